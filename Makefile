@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/glint_celem.toml
 
-.PHONY: all install gds lef views kit-study test signoff pending clean
+.PHONY: all install gds lef views kit-study pcell-sweep test signoff pending clean
 
 all: views signoff
 
@@ -20,6 +20,11 @@ views: gds lef
 
 kit-study: install
 	$(PYTHON) -m glint_celem.kit_study --out doc/kit_study.rst
+
+# Each deck run needs an empty run folder
+pcell-sweep: install
+	rm -rf build/pcell_sweep
+	$(PYTHON) -m glint_celem.benches.pcell_sweep --run-dir build/pcell_sweep --cores $$(nproc)
 
 test: install
 	$(PYTHON) -m pytest -q tests

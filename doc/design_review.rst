@@ -9,12 +9,12 @@ Findings of the first review
 +----+----------+--------------------------------------------------+----------------------------------------------------+------------------------------------------------------+
 | id | severity | failing case                                     | fix                                                | covering test or run                                 |
 +====+==========+==================================================+====================================================+======================================================+
-| R1 | high     | The kit's DRC deck runs the global density rules | The lone check and the PCell sweep run the deck    | ``tests/test_drc.py``: a sheet of three kit          |
-|    |          | by default. A sheet of kit inverters fails       | with ``--no_density`` and say so in every report.  | inverters is 100% clean, the same sheet with one     |
-|    |          | AFil.g, GFil.g, M1.j to M5.j, TM1.c and TM2.c    | A marker in no instance or in several fails the    | planted spacing error reports exactly that copy, and |
-|    |          | with sheet-sized markers, so every sweep point   | sweep.                                             | a marker outside every instance or in two instances  |
-|    |          | reads as a miss.                                 |                                                    | fails. The sweep bench itself comes with the PCell   |
-|    |          |                                                  |                                                    | sweep.                                               |
+| R1 | high     | The kit's DRC deck runs the global density rules | The lone check and the PCell sweep run the deck    | ``tests/test_drc.py``: a copy of the lone primitive  |
+|    |          | by default. A sheet of kit inverters fails       | with ``--no_density`` and say so in every report.  | sheet with one planted spacing error reports exactly |
+|    |          | AFil.g, GFil.g, M1.j to M5.j, TM1.c and TM2.c    | A marker in no instance or in several fails the    | that instance, and a marker outside every instance   |
+|    |          | with sheet-sized markers, so every sweep point   | sweep.                                             | or in two instances fails. The sweep bench           |
+|    |          | reads as a miss.                                 |                                                    | ``glint_celem.benches.pcell_sweep`` prints           |
+|    |          |                                                  |                                                    | ``first_pass_clean_pct`` and fails on such a marker. |
 +----+----------+--------------------------------------------------+----------------------------------------------------+------------------------------------------------------+
 | R2 | high     | A primitive without a tap fails LU.b when placed | Each primitive has a ``tap`` parameter, on by      | ``tests/test_primitives.py``: a lone NMOS stack gets |
 |    |          | alone, and a device under 0.30 um has no room    | default. Cells turn it off because their rail taps | LU.b with the tap off and no marker with it on, and  |

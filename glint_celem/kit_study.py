@@ -2,16 +2,25 @@
 
 import argparse
 import hashlib
+import json
 import math
 import os
-import re
+import shutil
+import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as db
+
 from glint_celem import tech
+from glint_celem.cells import c2, row
+from glint_celem.kit_lef import MARK
 
 COMMAND = "python3 -m glint_celem.kit_study"
+LEF_SCRIPT = Path(__file__).with_name("kit_lef.py")
+OPENROAD = "openroad"
+OPENROAD_TIMEOUT = 300
 
 ROW_CELL = "sg13g2_inv_1"
 PIN_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1")
@@ -21,7 +30,6 @@ COMPARED = (
     "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_nor2_1", "sg13g2_and2_1",
     "sg13g2_xor2_1",
 )
-SITE_NAME = "CoreSite"
 ROUTING_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 CUT_LAYER = "Via1"
 GDS_LAYERS = ("NWell", "pSD", "Activ", "Cont", "GatPoly", "Metal1",
@@ -30,20 +38,10 @@ NMOS_MODEL = "sg13_lv_nmos"
 PMOS_MODEL = "sg13_lv_pmos"
 FLOW_ENV = "FLOW_HOME"
 
-# The design's expectations (the glint-celem architecture, sections "Row template" and "Cells"),
-# in nanometres or square micrometres. These are what the study checks; no
-# measured value is taken from here.
+# The architecture's expectations for routing, pin access and kit areas, in
+# nanometres or square micrometres. The row template itself is the layout's,
+# read from glint_celem.cells.row and glint_celem.cells.c2 by template().
 DESIGN = {
-    "row_height": 3780,
-    "site": (480, 3780),
-    "site_symmetry": "Y",
-    "rail_layer": "Metal1",
-    "rail_width": 440,
-    "vss_centre": 0,
-    "vdd_centre": 3780,
-    "nwell_bottom": 1750,
-    "nwell_side": 240,
-    "psd_side": 70,
     "metal1": ("HORIZONTAL", 420),
     "metal2_direction": "VERTICAL",
     "metal2_tracks": (0, 420),
@@ -51,9 +49,6 @@ DESIGN = {
     "via_inset": 105,
     "pin_width": 570,
     "review_pin_width": 440,   # design review of the architecture, finding R8
-    "nmos_w": 740,
-    "pmos_w": 1120,
-    "gate_l": 130,
     "areas": {
         "loop": 23.59, "sg13g2_lgcp_1": 27.22, "sg13g2_mux2_1": 18.14,
         "sg13g2_dlhq_1": 30.84, "sg13g2_dllrq_1": 29.03,
@@ -66,11 +61,15 @@ class KitStudyError(Exception):
     """A kit file is missing, incomplete or cannot be read."""
 
 
-# ---------------------------------------------------------------- numbers
+# Numbers
 
-def um(nm):
+def nm(value_um):
+    return int(round(value_um * 1000))
+
+
+def um(value_nm):
     """Nanometres as a micrometre string without trailing zeros."""
-    text = f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
+    text = f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".")
     return "0" if text in ("-0", "") else text
 
 
@@ -87,242 +86,86 @@ def short(cell):
     return cell.replace("sg13g2_", "", 1)
 
 
-# ---------------------------------------------------------------- LEF
-
-_TOKEN = re.compile(r'"[^"]*"|;|[^\s;]+')
-
-# Block kinds: how the block ends, which blocks open inside it, and which
-# statements it may hold (None: any statement that ends with ';').
-_NAMED, _KIND, _BARE = "name", "kind", "bare"
-_BLOCKS = {
-    "LIBRARY": (None, {"MACRO", "SITE", "LAYER", "VIA", "VIARULE", "UNITS",
-                       "PROPERTYDEFINITIONS"},
-                {"VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE",
-                 "MANUFACTURINGGRID", "USEMINSPACING", "CLEARANCEMEASURE",
-                 "FIXEDMASK"}),
-    "MACRO": (_NAMED, {"PIN", "OBS"},
-              {"CLASS", "FIXEDMASK", "FOREIGN", "ORIGIN", "EEQ", "LEQ", "SIZE",
-               "SYMMETRY", "SITE", "PROPERTY", "SOURCE", "POWER"}),
-    "PIN": (_NAMED, {"PORT"},
-            {"TAPERRULE", "DIRECTION", "USE", "NETEXPR", "SUPPLYSENSITIVITY",
-             "GROUNDSENSITIVITY", "SHAPE", "MUSTJOIN", "PROPERTY",
-             "CAPACITANCE", "RESISTANCE", "LEAKAGE", "CURRENTSOURCE"}),
-    "PORT": (_BARE, set(),
-             {"LAYER", "RECT", "POLYGON", "PATH", "VIA", "WIDTH", "CLASS",
-              "DESIGNRULEWIDTH"}),
-    "OBS": (_BARE, set(),
-            {"LAYER", "RECT", "POLYGON", "PATH", "VIA", "WIDTH",
-             "DESIGNRULEWIDTH"}),
-    "SITE": (_NAMED, set(), {"CLASS", "SYMMETRY", "ROWPATTERN", "SIZE"}),
-    "LAYER": (_NAMED, set(), None),
-    "VIA": (_NAMED, set(), None),
-    "VIARULE": (_NAMED, set(), None),
-    "UNITS": (_KIND, set(), None),
-    "PROPERTYDEFINITIONS": (_KIND, set(), None),
-}
-_UNNAMED_OPENERS = {"PORT", "OBS", "UNITS", "PROPERTYDEFINITIONS"}
-
-# A statement may run over several lines (SPACINGTABLE does), but never into
-# a line that starts with one of these: that means a ';' is missing.
-_LINE_STARTERS = {"END", "MACRO", "PIN", "PORT", "OBS", "SITE", "LAYER", "VIA",
-                  "VIARULE", "RECT", "SIZE", "CLASS", "ORIGIN", "FOREIGN",
-                  "SYMMETRY", "DIRECTION", "USE", "SHAPE", "PITCH", "OFFSET"}
-
+# Row template of the layout
 
 @dataclass
-class Statement:
-    keyword: str
-    args: list
-    line: int
-
-    def text(self):
-        return " ".join([self.keyword] + self.args) + " ;"
-
-
-@dataclass
-class Block:
-    kind: str
-    name: str
-    line: int
-    header: list = field(default_factory=list)
-    statements: list = field(default_factory=list)
-    blocks: list = field(default_factory=list)
-
-    def label(self):
-        return f"{self.kind} {self.name}" if self.name else self.kind
-
-    def first(self, keyword):
-        for statement in self.statements:
-            if statement.keyword == keyword:
-                return statement
-        return None
-
-    def children(self, kind):
-        return [block for block in self.blocks if block.kind == kind]
+class Template:
+    site_name: str
+    site_symmetry: tuple
+    row_height: int
+    site_width: int
+    rail_layer: str
+    rail_width: int
+    vss_centre: int
+    vdd_centre: int
+    tap_pitch: int
+    nwell_bottom: int
+    nwell_side: int
+    nwell_top: int
+    psd_side: int
+    nmos_w: int
+    pmos_w: int
+    gate_l: int
 
 
-def _strip_comment(line):
-    quoted = False
-    for index, char in enumerate(line):
-        if char == '"':
-            quoted = not quoted
-        elif char == "#" and not quoted:
-            return line[:index]
-    return line
+def template():
+    """The row template and X1 device sizes that the layout draws, in nanometres."""
+    return Template(
+        site_name=row.SITE_NAME,
+        site_symmetry=tuple(row.SITE_SYMMETRY.split()),
+        row_height=nm(row.ROW_HEIGHT),
+        site_width=nm(row.SITE_WIDTH),
+        rail_layer=row.RAIL_LAYER,
+        rail_width=nm(row.RAIL_WIDTH),
+        vss_centre=nm(row.VSS_CENTRE),
+        vdd_centre=nm(row.VDD_CENTRE),
+        tap_pitch=nm(row.TAP_PITCH),
+        nwell_bottom=nm(row.NWELL_BOTTOM),
+        nwell_side=nm(row.NWELL_OVERHANG),
+        nwell_top=nm(row.NWELL_TOP_OVERHANG),
+        psd_side=nm(row.PSD_OVERHANG),
+        nmos_w=nm(c2.OUTPUT_N),
+        pmos_w=nm(c2.OUTPUT_P),
+        gate_l=nm(c2.LENGTH),
+    )
 
 
-def _read_text(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise KitStudyError(f"{path}: {what} not found")
+# LEF through odb
+
+def read_lef_facts(tech_lef, cell_lef, openroad=OPENROAD):
+    """Both LEF files as read by odb under openroad -python, lengths in nm."""
+    for path, what in ((tech_lef, "technology LEF"), (cell_lef, "stdcell LEF")):
+        if not Path(path).is_file():
+            raise KitStudyError(f"{path}: {what} not found")
+    program = shutil.which(openroad)
+    if program is None:
+        raise KitStudyError(
+            f"{openroad} not found on PATH: the study reads LEF through OpenROAD's odb")
+    if not LEF_SCRIPT.is_file():
+        raise KitStudyError(f"{LEF_SCRIPT}: odb script not found")
+    command = [program, "-no_init", "-no_splash", "-exit", "-python", str(LEF_SCRIPT),
+               str(tech_lef), str(cell_lef)]
     try:
-        return path.read_text(errors="replace")
+        result = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True,
+                                text=True, errors="replace", timeout=OPENROAD_TIMEOUT)
     except OSError as error:
-        raise KitStudyError(f"{path}: cannot read {what}: {error.strerror}") from None
-
-
-def _tokens(path):
-    tokens = []
-    text = _read_text(path, "LEF file")
-    for number, line in enumerate(text.splitlines(), 1):
-        for token in _TOKEN.findall(_strip_comment(line)):
-            tokens.append((token, number))
-    return tokens
-
-
-def parse_lef(path):
-    """The LEF file as a tree of blocks and statements; strict about syntax."""
-    tokens = _tokens(path)
-    library = Block("LIBRARY", "", 1)
-    end = _parse_block(tokens, 0, library, path)
-    if end < len(tokens):
-        token, line = tokens[end]
-        raise KitStudyError(f"{path}:{line}: text after END LIBRARY: '{token}'")
-    return library
-
-
-def _parse_block(tokens, index, block, path):
-    ending, openers, allowed = _BLOCKS[block.kind]
-    while index < len(tokens):
-        token, line = tokens[index]
-        key = token.upper()
-        if key == "END":
-            if ending == _BARE:
-                return index + 1
-            if index + 1 >= len(tokens):
-                break
-            name = tokens[index + 1][0]
-            if ending == _NAMED:
-                closes = name == block.name
-            else:
-                closes = name.upper() == ("LIBRARY" if ending is None else block.kind)
-            if not closes:
-                raise KitStudyError(
-                    f"{path}:{line}: 'END {name}' does not close "
-                    f"{block.label()} opened at line {block.line}")
-            return index + 2
-        if key in openers:
-            child, index = _open_block(tokens, index, key, path)
-            index = _parse_block(tokens, index, child, path)
-            block.blocks.append(child)
-            continue
-        statement, index = _statement(tokens, index, path)
-        if allowed is not None and statement.keyword not in allowed \
-                and not statement.keyword.startswith("ANTENNA"):
-            raise KitStudyError(
-                f"{path}:{statement.line}: cannot parse '{statement.text()}' "
-                f"in {block.label()}")
-        block.statements.append(statement)
-    if block.kind == "LIBRARY":
-        raise KitStudyError(f"{path}: the file ends without END LIBRARY (truncated?)")
-    raise KitStudyError(
-        f"{path}: the file ends inside {block.label()} opened at line "
-        f"{block.line} (truncated?)")
-
-
-def _open_block(tokens, index, kind, path):
-    line = tokens[index][1]
-    rest = []
-    scan = index + 1
-    while scan < len(tokens) and tokens[scan][1] == line:
-        rest.append(tokens[scan][0])
-        scan += 1
-    if ";" in rest:
+        raise KitStudyError(f"cannot run {program}: {error}") from None
+    except subprocess.TimeoutExpired:
         raise KitStudyError(
-            f"{path}:{line}: cannot parse '{' '.join([tokens[index][0]] + rest)}'")
-    if kind in _UNNAMED_OPENERS:
-        if rest:
-            raise KitStudyError(
-                f"{path}:{line}: cannot parse '{' '.join([kind] + rest)}'")
-        return Block(kind, "", line), scan
-    if not rest:
-        raise KitStudyError(f"{path}:{line}: {kind} without a name")
-    return Block(kind, rest[0], line, header=[word.upper() for word in rest[1:]]), scan
-
-
-def _statement(tokens, index, path):
-    keyword, line = tokens[index]
-    if keyword == ";":
-        raise KitStudyError(f"{path}:{line}: stray ';'")
-    args = []
-    previous_line = line
-    index += 1
-    while index < len(tokens):
-        token, token_line = tokens[index]
-        if token == ";":
-            return Statement(keyword.upper(), args, line), index + 1
-        if token_line != previous_line and token.upper() in _LINE_STARTERS:
-            text = " ".join([keyword] + args)
-            raise KitStudyError(
-                f"{path}:{line}: cannot parse '{text}': no ';' before line {token_line}")
-        args.append(token)
-        previous_line = token_line
-        index += 1
-    raise KitStudyError(
-        f"{path}:{line}: the file ends inside '{keyword} ...' (truncated?)")
-
-
-def _number(token, statement, path):
-    try:
-        value = float(token)
-    except ValueError:
+            f"odb did not read {tech_lef} and {cell_lef} within {OPENROAD_TIMEOUT} s") from None
+    lines = (result.stdout + "\n" + result.stderr).splitlines()
+    complaints = [line.strip() for line in lines if line.startswith(("[WARNING", "[ERROR"))]
+    if result.returncode != 0 or complaints:
+        detail = complaints or [line.strip() for line in lines if line.strip()][-4:]
+        ending = f"signal {-result.returncode}" if result.returncode < 0 \
+            else f"exit code {result.returncode}"
         raise KitStudyError(
-            f"{path}:{statement.line}: cannot parse '{statement.text()}': "
-            f"'{token}' is not a number") from None
-    if not math.isfinite(value):
-        raise KitStudyError(f"{path}:{statement.line}: cannot parse '{statement.text()}'")
-    return value
-
-
-def _nm(token, statement, path):
-    return int(round(_number(token, statement, path) * 1000))
-
-
-def _size(statement, path):
-    args = statement.args
-    if len(args) != 3 or args[1].upper() != "BY":
-        raise KitStudyError(
-            f"{path}:{statement.line}: cannot parse '{statement.text()}', "
-            f"expected SIZE w BY h")
-    return _nm(args[0], statement, path), _nm(args[2], statement, path)
-
-
-def _rect(statement, path):
-    args = list(statement.args)
-    if len(args) >= 2 and args[0].upper() == "MASK":
-        args = args[2:]
-    if len(args) != 4:
-        raise KitStudyError(
-            f"{path}:{statement.line}: cannot parse '{statement.text()}', "
-            f"expected RECT x1 y1 x2 y2")
-    x1, y1, x2, y2 = (_nm(arg, statement, path) for arg in args)
-    return min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)
-
-
-def _one_word(statement, path):
-    if len(statement.args) != 1:
-        raise KitStudyError(f"{path}:{statement.line}: cannot parse '{statement.text()}'")
-    return statement.args[0]
+            f"odb cannot read {tech_lef} and {cell_lef} (openroad {ending}): "
+            + " | ".join(detail))
+    payload = [line[len(MARK):] for line in result.stdout.splitlines() if line.startswith(MARK)]
+    if len(payload) != 1:
+        raise KitStudyError(f"{LEF_SCRIPT.name} printed {len(payload)} result lines, expected one")
+    return json.loads(payload[0])
 
 
 @dataclass
@@ -355,7 +198,6 @@ class Pin:
     direction: str
     use: str
     rects: list
-    line: int
 
 
 @dataclass
@@ -366,7 +208,6 @@ class Macro:
     site: str
     symmetry: tuple
     pins: dict
-    line: int
 
     @property
     def area(self):
@@ -380,83 +221,39 @@ class Site:
     height: int
     symmetry: tuple
     cls: str
-    line: int
 
 
 @dataclass
 class CellLibrary:
     path: Path
-    site: Site
+    sites: dict
     macros: dict
 
 
-def _port_rects(block, path):
-    rects = []
-    layer = None
-    for statement in block.statements:
-        if statement.keyword == "LAYER":
-            if not statement.args:
-                raise KitStudyError(f"{path}:{statement.line}: LAYER without a name")
-            layer = statement.args[0]
-        elif statement.keyword == "RECT":
-            if layer is None:
-                raise KitStudyError(
-                    f"{path}:{statement.line}: RECT before any LAYER in {block.label()}")
-            rects.append(Rect(layer, *_rect(statement, path)))
-    return rects
-
-
-def _read_pin(block, path):
-    direction = block.first("DIRECTION")
-    use = block.first("USE")
-    rects = []
-    for port in block.children("PORT"):
-        rects.extend(_port_rects(port, path))
-    return Pin(block.name,
-               _one_word(direction, path).upper() if direction else "",
-               _one_word(use, path).upper() if use else "SIGNAL",
-               rects, block.line)
-
-
-def _read_macro(block, path):
-    size = block.first("SIZE")
-    if size is None:
-        raise KitStudyError(f"{path}: MACRO {block.name} (line {block.line}) has no SIZE")
-    width, height = _size(size, path)
-    site = block.first("SITE")
-    symmetry = block.first("SYMMETRY")
-    pins = {}
-    for pin in block.children("PIN"):
-        pins[pin.name] = _read_pin(pin, path)
-    return Macro(block.name, width, height,
-                 site.args[0] if site and site.args else "",
-                 tuple(symmetry.args) if symmetry else (),
-                 pins, block.line)
-
-
-def read_stdcell_lef(path):
-    """SITE CoreSite and every MACRO of the stdcell LEF."""
+def read_cell_library(facts, path):
+    """Sites and macros of the stdcell LEF from odb's facts."""
     path = Path(path)
-    library = parse_lef(path)
-    sites = [block for block in library.children("SITE") if block.name == SITE_NAME]
-    if not sites:
-        raise KitStudyError(f"{path}: no SITE {SITE_NAME}")
-    block = sites[0]
-    size = block.first("SIZE")
-    if size is None:
-        raise KitStudyError(f"{path}: SITE {SITE_NAME} (line {block.line}) has no SIZE")
-    width, height = _size(size, path)
-    symmetry = block.first("SYMMETRY")
-    cls = block.first("CLASS")
-    site = Site(SITE_NAME, width, height,
-                tuple(symmetry.args) if symmetry else (),
-                cls.args[0] if cls and cls.args else "", block.line)
+    sites = {entry["name"]: Site(entry["name"], entry["width"], entry["height"],
+                                 tuple(entry["symmetry"]), entry["class"])
+             for entry in facts["sites"]}
     macros = {}
-    for macro in library.children("MACRO"):
-        macros[macro.name] = _read_macro(macro, path)
+    for entry in facts["macros"]:
+        name = entry["name"]
+        if entry["width"] <= 0 or entry["height"] <= 0:
+            raise KitStudyError(f"{path}: MACRO {name} has no SIZE")
+        pins = {}
+        for pin in entry["pins"]:
+            if pin["vias"] or pin["polygons"]:
+                raise KitStudyError(
+                    f"{path}: MACRO {name} pin {pin['name']} has VIA or POLYGON ports, "
+                    f"which the study does not measure")
+            pins[pin["name"]] = Pin(pin["name"], pin["direction"], pin["use"],
+                                    [Rect(*rect) for rect in pin["rects"]])
+        macros[name] = Macro(name, entry["width"], entry["height"], entry["site"],
+                             tuple(entry["symmetry"]), pins)
     if not macros:
         raise KitStudyError(f"{path}: no MACRO")
-    return CellLibrary(path, site, macros)
+    return CellLibrary(path, sites, macros)
 
 
 def macro(library, name):
@@ -465,7 +262,17 @@ def macro(library, name):
     return library.macros[name]
 
 
-# ---------------------------------------------------------------- technology LEF
+def site_of(library, name):
+    """The SITE that a macro names."""
+    cell = macro(library, name)
+    if not cell.site:
+        raise KitStudyError(f"{library.path}: MACRO {name} names no SITE")
+    if cell.site not in library.sites:
+        raise KitStudyError(f"{library.path}: no SITE {cell.site}, which MACRO {name} names")
+    return library.sites[cell.site]
+
+
+# Technology LEF
 
 @dataclass
 class RoutingLayer:
@@ -474,7 +281,6 @@ class RoutingLayer:
     pitch: tuple
     offset: tuple
     width: int
-    line: int
 
 
 @dataclass
@@ -482,7 +288,6 @@ class ViaDef:
     name: str
     default: bool
     layers: dict
-    line: int
 
 
 @dataclass
@@ -495,90 +300,41 @@ class Technology:
     rule_enclosures: list
 
 
-def _pair(statement, path):
-    args = statement.args
-    if len(args) not in (1, 2):
-        raise KitStudyError(f"{path}:{statement.line}: cannot parse '{statement.text()}'")
-    values = [_nm(arg, statement, path) for arg in args]
-    return (values[0], values[-1])
-
-
-def read_tech_lef(path):
-    """Routing layers, Via1 definitions and the manufacturing grid."""
+def read_technology(facts, path):
+    """Routing layers, Via1 definitions and the manufacturing grid from odb's facts."""
     path = Path(path)
-    library = parse_lef(path)
-    grid_statement = library.first("MANUFACTURINGGRID")
-    if grid_statement is None:
+    if not facts["manufacturing_grid"]:
         raise KitStudyError(f"{path}: no MANUFACTURINGGRID")
-    grid = _nm(_one_word(grid_statement, path), grid_statement, path)
-    layers = {block.name: block for block in library.children("LAYER")}
+    layers = {layer["name"]: layer for layer in facts["layers"]}
     routing = {}
     for name in ROUTING_LAYERS:
-        block = layers.get(name)
-        if block is None:
+        layer = layers.get(name)
+        if layer is None:
             raise KitStudyError(f"{path}: no LAYER {name}")
-        kind = block.first("TYPE")
-        if kind is None or _one_word(kind, path).upper() != "ROUTING":
-            raise KitStudyError(f"{path}: LAYER {name} (line {block.line}) is not TYPE ROUTING")
-        missing = [key for key in ("DIRECTION", "PITCH", "WIDTH") if block.first(key) is None]
+        if layer["type"] != "ROUTING":
+            raise KitStudyError(f"{path}: LAYER {name} is not TYPE ROUTING")
+        missing = [key for key, absent in (
+            ("DIRECTION", layer["direction"] not in ("HORIZONTAL", "VERTICAL")),
+            ("PITCH", not any(layer["pitch"])),
+            ("WIDTH", not layer["width"])) if absent]
         if missing:
-            raise KitStudyError(
-                f"{path}: LAYER {name} (line {block.line}) has no {', '.join(missing)}")
-        offset = block.first("OFFSET")
-        width = block.first("WIDTH")
-        routing[name] = RoutingLayer(
-            name, _one_word(block.first("DIRECTION"), path).upper(),
-            _pair(block.first("PITCH"), path),
-            _pair(offset, path) if offset else None,
-            _nm(_one_word(width, path), width, path), block.line)
+            raise KitStudyError(f"{path}: LAYER {name} has no {', '.join(missing)}")
+        routing[name] = RoutingLayer(name, layer["direction"], tuple(layer["pitch"]),
+                                     tuple(layer["offset"]), layer["width"])
     cut = layers.get(CUT_LAYER)
     if cut is None:
         raise KitStudyError(f"{path}: no LAYER {CUT_LAYER}")
-    cut_enclosures = []
-    for statement in cut.statements:
-        if statement.keyword == "ENCLOSURE":
-            args = statement.args
-            where = ""
-            if args and args[0].upper() in ("BELOW", "ABOVE"):
-                where, args = args[0].upper(), args[1:]
-            if len(args) < 2:
-                raise KitStudyError(f"{path}:{statement.line}: cannot parse '{statement.text()}'")
-            cut_enclosures.append((where, _nm(args[0], statement, path),
-                                   _nm(args[1], statement, path)))
-    vias = []
-    for block in library.children("VIA"):
-        shapes = {}
-        current = None
-        for statement in block.statements:
-            if statement.keyword == "LAYER":
-                current = _one_word(statement, path)
-                shapes.setdefault(current, [])
-            elif statement.keyword == "RECT":
-                if current is None:
-                    raise KitStudyError(
-                        f"{path}:{statement.line}: RECT before any LAYER in VIA {block.name}")
-                shapes[current].append(_rect(statement, path))
-        vias.append(ViaDef(block.name, "DEFAULT" in block.header, shapes, block.line))
+    cut_enclosures = [(rule["where"], *rule["overhangs"]) for rule in cut["cut_enclosures"]]
+    vias = [ViaDef(via["name"], via["default"],
+                   {layer: [tuple(box) for box in boxes] for layer, boxes in via["shapes"].items()})
+            for via in facts["vias"]]
     rule_enclosures = []
-    for block in library.children("VIARULE"):
-        if "GENERATE" not in block.header:
-            continue
-        current = None
-        enclosures = {}
-        for statement in block.statements:
-            if statement.keyword == "LAYER":
-                current = _one_word(statement, path)
-            elif statement.keyword == "ENCLOSURE":
-                if len(statement.args) != 2 or current is None:
-                    raise KitStudyError(
-                        f"{path}:{statement.line}: cannot parse '{statement.text()}' "
-                        f"in VIARULE {block.name}")
-                enclosures[current] = (_nm(statement.args[0], statement, path),
-                                       _nm(statement.args[1], statement, path))
-        if CUT_LAYER in {s.args[0] for s in block.statements
-                         if s.keyword == "LAYER" and s.args} and "Metal1" in enclosures:
-            rule_enclosures.append((block.name, enclosures["Metal1"]))
-    return Technology(path, grid, routing, cut_enclosures, vias, rule_enclosures)
+    for rule in facts["via_rules"]:
+        enclosures = {entry["layer"]: entry["enclosure"] for entry in rule["layers"]}
+        if CUT_LAYER in enclosures and enclosures.get("Metal1"):
+            rule_enclosures.append((rule["name"], tuple(enclosures["Metal1"])))
+    return Technology(path, facts["manufacturing_grid"], routing, cut_enclosures, vias,
+                      rule_enclosures)
 
 
 @dataclass
@@ -614,7 +370,102 @@ def narrowest_via(vias, axis):
     return min(vias, key=lambda via: (via.metal1[axis], via.name))
 
 
-# ---------------------------------------------------------------- flow tracks
+# Netlist through klayout.db
+
+MOS_MODELS = {NMOS_MODEL.upper(): NMOS_MODEL, PMOS_MODEL.upper(): PMOS_MODEL}
+
+
+class MosReader(db.NetlistSpiceReaderDelegate):
+    """Reads the kit's MOSFETs as MOS4 devices that keep fingers and m.
+
+    KLayout's own MOS4 device drops ng and m, and puts in a default of
+    100 um for a missing l= or w=, so this delegate makes the devices itself
+    and stops at a MOSFET without both. The kit's SPICE file calls its
+    models as subcircuits (X lines), so those calls are read as devices too.
+    """
+
+    def wants_subcircuit(self, name):
+        return name.upper() in MOS_MODELS or super().wants_subcircuit(name)
+
+    def parse_element(self, text, element):
+        data = super().parse_element(text, element)
+        if data.model_name.upper() in MOS_MODELS:
+            given = self.parse_element_components(text).parameters
+            for key in ("W", "L"):
+                if key not in given:
+                    self.error(f"{data.model_name.lower()} device without {key.lower()}=")
+        return data
+
+    def element(self, circuit, element, name, model, value, nets, params):
+        if model.upper() not in MOS_MODELS:
+            return super().element(circuit, element, name, model, value, nets, params)
+        if len(nets) != 4:
+            self.error(f"{element}{name} has {len(nets)} nets, a MOSFET has four")
+        netlist = circuit.netlist()
+        device_class = netlist.device_class_by_name(model)
+        if device_class is None:
+            device_class = db.DeviceClassMOS4Transistor()
+            device_class.name = model
+            device_class.add_parameter(db.DeviceParameterDefinition("NF", "fingers", 1.0))
+            device_class.add_parameter(db.DeviceParameterDefinition("M", "multiplier", 1.0))
+            netlist.add(device_class)
+        device = circuit.create_device(device_class, element + name)
+        for terminal, net in zip(("D", "G", "S", "B"), nets):
+            device.connect_terminal(terminal, net)
+        device.set_parameter("W", params["W"] * 1e6)
+        device.set_parameter("L", params["L"] * 1e6)
+        device.set_parameter("NF", params.get("NG", params.get("NF", 1.0)))
+        device.set_parameter("M", params.get("M", 1.0))
+        return True
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    w: int
+    l: int
+    nf: int
+    m: int
+
+
+def read_devices(path, cell):
+    """MOSFETs of one subcircuit of a CDL or SPICE netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitStudyError(f"{path}: netlist not found")
+    netlist = db.Netlist()
+    try:
+        netlist.read(str(path), db.NetlistSpiceReader(MosReader()))
+    except RuntimeError as error:
+        raise KitStudyError(f"{path}: cannot read netlist: {error}") from None
+    circuit = netlist.circuit_by_name(cell)
+    if circuit is None:
+        raise KitStudyError(f"{path}: no .SUBCKT {cell}")
+    devices = []
+    for device in circuit.each_device():
+        model = MOS_MODELS.get(device.device_class().name.upper())
+        if model is None:
+            continue
+        devices.append(Device(device.name, model, nm(device.parameter("W")),
+                              nm(device.parameter("L")), int(device.parameter("NF")),
+                              int(device.parameter("M"))))
+    if not devices:
+        raise KitStudyError(f"{path}: .SUBCKT {cell} has no {NMOS_MODEL} or {PMOS_MODEL}")
+    return devices
+
+
+# Flow tracks
+
+def _read_text(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise KitStudyError(f"{path}: {what} not found")
+    try:
+        return path.read_text(errors="replace")
+    except OSError as error:
+        raise KitStudyError(f"{path}: cannot read {what}: {error.strerror}") from None
+
 
 @dataclass
 class Tracks:
@@ -668,101 +519,12 @@ def read_tracks(path):
     return tracks
 
 
-# ---------------------------------------------------------------- netlist
-
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-           "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
-                         text.strip().lower())
-    if not match:
-        raise ValueError(text)
-    return float(match.group(1)) * _SUFFIX.get(match.group(2) or "", 1.0)
-
-
-@dataclass
-class Device:
-    name: str
-    model: str
-    w: int
-    l: int
-    nf: int
-    m: int
-    line: int
-
-
-def read_devices(path, cell):
-    """MOSFETs of one subcircuit of a CDL or SPICE netlist."""
-    path = Path(path)
-    text = _read_text(path, "netlist")
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
-    inside = False
-    devices = []
-    found = False
-    for number, line in lines:
-        words = line.split()
-        if not words or line.lstrip().startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            found = found or inside
-            continue
-        if head == ".ends":
-            if inside:
-                break
-            continue
-        if not inside or head[0] not in "mx":
-            continue
-        params = {}
-        positional = []
-        for word in words[1:]:
-            if "=" in word:
-                key, value = word.split("=", 1)
-                params[key.lower()] = value
-            else:
-                positional.append(word)
-        models = [word for word in positional if word in (NMOS_MODEL, PMOS_MODEL)]
-        if not models:
-            continue
-        try:
-            w = int(round(spice_number(params["w"]) * 1e9))
-            l = int(round(spice_number(params["l"]) * 1e9))
-            nf = int(spice_number(params.get("ng", params.get("nf", "1"))))
-            m = int(spice_number(params.get("m", "1")))
-        except KeyError as error:
-            raise KitStudyError(
-                f"{path}:{number}: device {words[0]} has no {error.args[0]}=") from None
-        except ValueError as error:
-            raise KitStudyError(
-                f"{path}:{number}: cannot parse '{error.args[0]}' in device {words[0]}") from None
-        devices.append(Device(words[0], models[0], w, l, nf, m, number))
-    if not found:
-        raise KitStudyError(f"{path}: no .SUBCKT {cell}")
-    if not devices:
-        raise KitStudyError(f"{path}: .SUBCKT {cell} has no {NMOS_MODEL} or {PMOS_MODEL}")
-    return devices
-
-
-# ---------------------------------------------------------------- GDS
-
-def _db():
-    import klayout.db as db
-    return db
-
+# GDS through klayout.db
 
 def read_gds(path):
     path = Path(path)
     if not path.is_file():
         raise KitStudyError(f"{path}: GDS file not found")
-    db = _db()
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -795,7 +557,6 @@ class GdsCell:
 
 def gds_cell(layout, path, name, layers):
     """The cell's shapes on each of layers (name -> (layer, datatype))."""
-    db = _db()
     cell = layout.cell(name)
     if cell is None:
         raise KitStudyError(f"{path}: no cell {name}")
@@ -823,7 +584,6 @@ def gds_cell(layout, path, name, layers):
 
 
 def _box_region(x1, y1, x2, y2):
-    db = _db()
     return db.Region(db.Box(x1, y1, x2, y2))
 
 
@@ -839,7 +599,7 @@ def _polygons(region):
     return sorted(boxes, key=lambda b: (b.y1, b.x1))
 
 
-# ---------------------------------------------------------------- analysis
+# Analysis
 
 @dataclass
 class Rail:
@@ -941,7 +701,7 @@ def caught_range(width, offsets, pitch, inset, grid):
     return min(counts), max(counts)
 
 
-# ---------------------------------------------------------------- the study
+# The study
 
 @dataclass
 class Check:
@@ -986,22 +746,39 @@ def kit_layers(kit=tech.KIT_NAME):
         raise KitStudyError(f"kit {kit}: {error}") from None
 
 
-def study(sources, layers):
-    """Read every source and gather the page's figures and checks."""
-    library = read_stdcell_lef(sources.lef)
-    technology = read_tech_lef(sources.tech_lef)
-    tracks = read_tracks(sources.tracks)
+def step(text):
+    print(f"kit_study: {text}", file=sys.stderr, flush=True)
+
+
+def read_sources(sources, layers):
+    """Everything the study reads from the kit, as arguments for Study."""
+    step(f"reading {sources.tech_lef.name} and {sources.lef.name} through odb")
+    facts = read_lef_facts(sources.tech_lef, sources.lef)
+    library = read_cell_library(facts, sources.lef)
+    technology = read_technology(facts, sources.tech_lef)
     for name in (ROW_CELL,) + PIN_CELLS + COMPARED:
         macro(library, name)
+    step(f"reading {sources.tracks.name}")
+    tracks = read_tracks(sources.tracks)
+    step(f"reading {sources.netlist.name} through klayout.db.Netlist")
     devices = read_devices(sources.netlist, ROW_CELL)
+    step(f"reading {sources.gds.name}")
     layout = read_gds(sources.gds)
     cells = {name: gds_cell(layout, sources.gds, name, layers)
              for name in dict.fromkeys((ROW_CELL,) + PIN_CELLS)}
-    return Study(sources, layers, library, technology, tracks, devices, layout, cells)
+    return sources, layers, library, technology, tracks, devices, layout, cells
+
+
+def study(sources, layers):
+    """Read every source and gather the page's figures and checks."""
+    readings = read_sources(sources, layers)
+    step("comparing the row template of glint_celem.cells.row with the kit")
+    return Study(*readings)
 
 
 class Study:
     def __init__(self, sources, layers, library, technology, tracks, devices, layout, cells):
+        self.template = template()
         self.sources = sources
         self.layers = layers
         self.library = library
@@ -1012,7 +789,7 @@ class Study:
         self.cells = cells
         self.checks = []
         self.findings = []
-        self.site = library.site
+        self.site = site_of(library, ROW_CELL)
         self.inv = library.macros[ROW_CELL]
         self.rails = rails(self.inv, library.path)
         self._row()
@@ -1030,45 +807,47 @@ class Study:
 
     # -- row and site
     def _row(self):
-        site, lef, inv = self.site, "LEF", short(ROW_CELL)
-        self.check("row height", um(DESIGN['row_height']), um(site.height),
-                   f"{lef} SITE {SITE_NAME}", site.height == DESIGN["row_height"])
-        width, height = DESIGN["site"]
-        self.check("site size", f"{SITE_NAME} {um(width)} x {um(height)}",
-                   f"{site.name} {um(site.width)} x {um(site.height)}",
-                   f"{lef} SITE {SITE_NAME}", (site.width, site.height) == DESIGN["site"])
-        self.check("site symmetry", DESIGN["site_symmetry"], " ".join(site.symmetry) or "none",
-                   f"{lef} SITE {SITE_NAME}",
-                   site.symmetry == (DESIGN["site_symmetry"],))
-        core = [m for m in self.library.macros.values() if m.site == SITE_NAME]
+        site, lef, inv, t = self.site, "LEF", short(ROW_CELL), self.template
+        source = f"{lef} SITE {site.name}"
+        self.check("row height", um(t.row_height), um(site.height), source,
+                   site.height == t.row_height)
+        self.check("site size", f"{t.site_name} {um(t.site_width)} x {um(t.row_height)}",
+                   f"{site.name} {um(site.width)} x {um(site.height)}", source,
+                   (site.name, site.width, site.height) ==
+                   (t.site_name, t.site_width, t.row_height))
+        self.check("site symmetry", " ".join(t.site_symmetry),
+                   " ".join(site.symmetry) or "none", source,
+                   site.symmetry == t.site_symmetry)
+
+        # Compare the rails of every cell on the site; a cell whose rails
+        # cannot be found stops the study.
+        core = [m for m in self.library.macros.values() if m.site == site.name]
         self.off_row = sorted(m.name for m in core
                               if m.height != site.height or m.width % site.width)
         self.core_count = len(core)
         rails_ok = 0
         for cell in core:
-            try:
-                found = rails(cell, self.library.path)
-            except KitStudyError:
-                continue
+            found = rails(cell, self.library.path)
             if (found["VSS"].centre, found["VDD"].centre) == (0, site.height) and \
                     found["VSS"].rect.height == found["VDD"].rect.height == \
                     self.rails["VSS"].rect.height:
                 rails_ok += 1
         self.rails_same = rails_ok
+
         vss, vdd = self.rails["VSS"], self.rails["VDD"]
-        self.check("rail layer", DESIGN["rail_layer"],
+        self.check("rail layer", t.rail_layer,
                    vss.layer if vss.layer == vdd.layer else f"{vss.layer}, {vdd.layer}",
                    f"{lef} {inv} VSS, VDD",
-                   vss.layer == vdd.layer == DESIGN["rail_layer"])
-        self.check("rail width", um(DESIGN['rail_width']),
+                   vss.layer == vdd.layer == t.rail_layer)
+        self.check("rail width", um(t.rail_width),
                    f"{um(vss.rect.height)} (VSS), {um(vdd.rect.height)} (VDD)",
                    f"{lef} {inv} VSS, VDD",
-                   vss.rect.height == vdd.rect.height == DESIGN["rail_width"])
+                   vss.rect.height == vdd.rect.height == t.rail_width)
         self.check("rail centre lines",
-                   f"y = {um(DESIGN['vss_centre'])} (VSS), {um(DESIGN['vdd_centre'])} (VDD)",
+                   f"y = {um(t.vss_centre)} (VSS), {um(t.vdd_centre)} (VDD)",
                    f"y = {um(vss.centre)} (VSS), {um(vdd.centre)} (VDD)",
                    f"{lef} {inv} VSS, VDD",
-                   (vss.centre, vdd.centre) == (DESIGN["vss_centre"], DESIGN["vdd_centre"]))
+                   (vss.centre, vdd.centre) == (t.vss_centre, t.vdd_centre))
 
     # -- NWell and pSD
     def _wells(self):
@@ -1092,22 +871,19 @@ class Study:
         nwell = _bbox(cell.regions["NWell"])
         self.nwell_box = nwell
         sides = (b.x1 - nwell.x1, nwell.x2 - b.x2)
-        self.check("NWell bottom", f"about y = {um(DESIGN['nwell_bottom'])}",
-                   f"y = {um(nwell.y1)}", f"{gds} NWell",
-                   abs(nwell.y1 - DESIGN["nwell_bottom"]) <= 50,
-                   "" if nwell.y1 == DESIGN["nwell_bottom"] else "close, not equal")
-        self.check("NWell top", "beyond the top edge",
+        t = self.template
+        self.check("NWell bottom", f"y = {um(t.nwell_bottom)}",
+                   f"y = {um(nwell.y1)}", f"{gds} NWell", nwell.y1 == t.nwell_bottom)
+        self.check("NWell top", f"{um(t.nwell_top)} past the top edge",
                    f"y = {um(nwell.y2)}, {um(nwell.y2 - b.y2)} past it",
-                   f"{gds} NWell", nwell.y2 > b.y2)
-        self.check("NWell past each side", um(DESIGN['nwell_side']),
+                   f"{gds} NWell", nwell.y2 - b.y2 == t.nwell_top)
+        self.check("NWell past each side", um(t.nwell_side),
                    f"{um(sides[0])} left, {um(sides[1])} right",
-                   f"{gds} NWell",
-                   sides == (DESIGN["nwell_side"],) * 2)
+                   f"{gds} NWell", sides == (t.nwell_side,) * 2)
         psd_sides = sorted({(b.x1 - p.x1, p.x2 - b.x2) for p in self.psd})
-        self.check("pSD past each side", um(DESIGN['psd_side']),
+        self.check("pSD past each side", um(t.psd_side),
                    "; ".join(f"{um(l)} left, {um(r)} right" for l, r in psd_sides),
-                   f"{gds} pSD",
-                   psd_sides == [(DESIGN["psd_side"],) * 2])
+                   f"{gds} pSD", psd_sides == [(t.psd_side,) * 2])
         top = max(self.psd, key=lambda box: (box.y2, box.x1))
         bottom = min(self.psd, key=lambda box: (box.y1, box.x1))
         if top.y2 < b.y2:
@@ -1148,15 +924,16 @@ class Study:
                 "cut": (contacts[0][2] - contacts[0][0]) if contacts else 0,
             }
         ptap, ntap = self.taps["ptap"], self.taps["ntap"]
-        ok = (ptap["under_rail"] and ntap["under_rail"] and ptap["contacts"]
-              and ntap["contacts"] and ptap["in_psd"] and ntap["in_nwell"]
-              and not ntap["touches_psd"])
+        placed = bool(ptap["under_rail"] and ntap["under_rail"] and ptap["contacts"]
+                      and ntap["contacts"] and ptap["in_psd"] and ntap["in_nwell"]
+                      and not ntap["touches_psd"])
         gds = f"GDS {short(ROW_CELL)}"
         pitches = sorted(set(ptap["pitches"]) | set(ntap["pitches"]))
-        self.check("taps", "ptap under VSS, ntap under VDD, contacted",
-                   f"as designed, contacts {'/'.join(um(p) for p in pitches)} apart"
-                   if ok else "not as designed, see Taps",
-                   f"{gds} Activ, Cont", bool(ok))
+        pitch = self.template.tap_pitch
+        self.check("taps", f"ptap under VSS, ntap under VDD, {um(pitch)} pitch",
+                   ("as designed" if placed else "not as designed, see Taps")
+                   + (f", contacts {'/'.join(um(p) for p in pitches)} apart" if pitches else ""),
+                   f"{gds} Activ, Cont", placed and pitches == [pitch])
         self.check("pSD over the ptap strip", "yes",
                    "yes" if ptap["in_psd"] else "no", f"{gds} pSD, Activ",
                    ptap["in_psd"])
@@ -1166,8 +943,8 @@ class Study:
         self.pmos_in_psd = not pmos.is_empty() and (pmos - psd).is_empty()
         self.check("pSD over the PMOS area", "yes", "yes" if self.pmos_in_psd else "no",
                    f"{gds} pSD, Activ", self.pmos_in_psd)
-        # every kit cell: Activ under both rails
-        db = _db()
+
+        # Look for Activ under both rails in every kit cell
         number, datatype = self.layers["Activ"]
         index = self.layout.find_layer(number, datatype)
         to_nm = db.ICplxTrans(self.layout.dbu / 0.001)
@@ -1196,7 +973,8 @@ class Study:
                 f"{self.sources.netlist}: .SUBCKT {ROW_CELL} has {len(nmos)} {NMOS_MODEL} "
                 f"and {len(pmos)} {PMOS_MODEL}, expected one of each")
         n, p = nmos[0], pmos[0]
-        # gates in the GDS: GatPoly over Activ, away from the tap strips
+
+        # Find the gates, GatPoly over Activ away from the tap strips
         taps = _box_region(0, 0, 0, 0)
         for tap in self.taps.values():
             b = tap["box"]
@@ -1207,14 +985,15 @@ class Study:
         for gate in _polygons(gates):
             inside = not (_box_region(gate.x1, gate.y1, gate.x2, gate.y2) & nwell).is_empty()
             self.gds_gates.append(("pmos" if inside else "nmos", gate))
-        cdl = f"netlist {short(ROW_CELL)}"
-        self.check("X1 nmos W", um(DESIGN['nmos_w']), f"{um(n.w)} ({n.model})",
-                   f"{cdl} {n.name}", n.w == DESIGN["nmos_w"])
-        self.check("X1 pmos W", um(DESIGN['pmos_w']), f"{um(p.w)} ({p.model})",
-                   f"{cdl} {p.name}", p.w == DESIGN["pmos_w"])
-        self.check("X1 L", um(DESIGN['gate_l']),
+
+        cdl, t = f"netlist {short(ROW_CELL)}", self.template
+        self.check("X1 nmos W", um(t.nmos_w), f"{um(n.w)} ({n.model})",
+                   f"{cdl} {n.name}", n.w == t.nmos_w)
+        self.check("X1 pmos W", um(t.pmos_w), f"{um(p.w)} ({p.model})",
+                   f"{cdl} {p.name}", p.w == t.pmos_w)
+        self.check("X1 L", um(t.gate_l),
                    um(n.l) if n.l == p.l else f"{um(n.l)} (nmos), {um(p.l)} (pmos)",
-                   f"{cdl} {n.name}, {p.name}", n.l == p.l == DESIGN["gate_l"])
+                   f"{cdl} {n.name}, {p.name}", n.l == p.l == t.gate_l)
 
     # -- pins
     def _pins(self):
@@ -1375,19 +1154,19 @@ class Study:
                        round(area_um2(value), 2) == expected)
 
 
-# ---------------------------------------------------------------- the page
+# The page
 
 def grid_table(header, rows):
-    rows = [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
+    rows = [[str(cell) for cell in entry] for entry in rows]
+    widths = [max(len(entry[i]) for entry in [header] + rows) for i in range(len(header))]
     rule = "+" + "+".join("-" * (w + 2) for w in widths) + "+"
 
     def line(cells):
         return "| " + " | ".join(c.ljust(w) for c, w in zip(cells, widths)) + " |"
 
     out = [rule, line(header), rule.replace("-", "=")]
-    for row in rows:
-        out += [line(row), rule]
+    for entry in rows:
+        out += [line(entry), rule]
     return "\n".join(out)
 
 
@@ -1416,7 +1195,7 @@ def access_computation(s):
     site, t2 = s.site, s.tracks["Metal2"]
     pitch = t2.x_pitch
     lines = [
-        f"site width          s = {um(site.width)}   (SITE {SITE_NAME})",
+        f"site width          s = {um(site.width)}   (SITE {site.name})",
         f"Metal2 track pitch  p = {um(pitch)}, offset {um(t2.x_offset)}   (make_tracks.tcl)",
         "track x seen from the cell's left edge, cell at site n (row starting on x = 0):",
     ]
@@ -1448,9 +1227,12 @@ def render(s):
     add(_title("Kit study: the IHP SG13G2 row template", "="))
     add(f"This page is generated by ``{COMMAND}`` and must not be edited by hand: "
         f"change the script and run it again.\n")
-    add("It reads the kit's standard-cell LEF, technology LEF, standard-cell GDS and "
-        "netlist, and the flow's track file, and checks the row template of the "
-        "design (the glint-celem architecture, section \"Row template\") against them. Lengths are in um.\n")
+    add("It reads the kit's standard-cell and technology LEF through OpenROAD's odb, its "
+        "standard-cell netlist through klayout.db.Netlist and its standard-cell GDS through "
+        "klayout.db, together with the flow's track file. It checks the row template that "
+        "the layout draws (glint_celem/cells/row.py, and the X1 device sizes of "
+        "glint_celem/cells/c2.py) and the routing and pin-access figures of the design "
+        "(the glint-celem architecture) against them. Lengths are in um.\n")
 
     add(_title("Sources", "-"))
     src = s.sources
@@ -1494,7 +1276,7 @@ def render(s):
         ["SIZE", f"{um(site.width)} BY {um(site.height)}"],
         ["SYMMETRY", " ".join(site.symmetry)],
         ["row height", um(site.height)],
-        [f"cells on {SITE_NAME}", str(s.core_count)],
+        [f"cells on {site.name}", str(s.core_count)],
         ["cells not one row high or not a whole number of sites",
          ", ".join(s.off_row) or "none"],
     ]) + "\n")
@@ -1505,7 +1287,7 @@ def render(s):
         [name, rail.layer, rail.rect.text(), um(rail.rect.height),
          f"{um(rail.rect.x1)} to {um(rail.rect.x2)}", f"y = {um(rail.centre)}"]
         for name, rail in s.rails.items()]) + "\n")
-    add(f"{s.rails_same} of the {s.core_count} cells on {SITE_NAME} have rails of the "
+    add(f"{s.rails_same} of the {s.core_count} cells on {site.name} have rails of the "
         f"same width on the same centre lines.\n")
 
     add(_title("NWell and pSD", "-"))
@@ -1586,9 +1368,8 @@ def render(s):
         layer, track = s.technology.routing[name], s.tracks[name]
         pitch = um(layer.pitch[0]) if layer.pitch[0] == layer.pitch[1] else \
             f"{um(layer.pitch[0])} {um(layer.pitch[1])}"
-        offset = "not given" if layer.offset is None else (
-            um(layer.offset[0]) if layer.offset[0] == layer.offset[1]
-            else f"{um(layer.offset[0])} {um(layer.offset[1])}")
+        offset = um(layer.offset[0]) if layer.offset[0] == layer.offset[1] \
+            else f"{um(layer.offset[0])} {um(layer.offset[1])}"
         rows.append([name, layer.direction.lower(), pitch, offset, um(layer.width),
                      f"{um(track.x_offset)} + {um(track.x_pitch)} k",
                      f"{um(track.y_offset)} + {um(track.y_pitch)} k"])
@@ -1641,17 +1422,22 @@ def render(s):
     return "\n".join(out).rstrip() + "\n"
 
 
-# ---------------------------------------------------------------- command
+# Command
+
+def kit_sources(kit=tech.KIT_NAME, lef=None, tech_lef=None, gds=None, netlist=None,
+                tracks=None):
+    """The study's files; any path given replaces the kit's file of that kind."""
+    given = {"lef": lef, "tech_lef": tech_lef, "gds": gds, "netlist": netlist,
+             "tracks": tracks}
+    return Sources(**{kind: Path(path) if path else kit_file(kind, kit)
+                      for kind, path in given.items()})
+
 
 def build_study(kit=tech.KIT_NAME, lef=None, tech_lef=None, gds=None, netlist=None,
                 tracks=None):
-    """The Study of the kit; any path given replaces the kit's file of that kind."""
-    given = {"lef": lef, "tech_lef": tech_lef, "gds": gds, "netlist": netlist,
-             "tracks": tracks}
+    """The Study of the kit; paths as for kit_sources."""
     layers = kit_layers(kit)
-    sources = Sources(**{kind: Path(path) if path else kit_file(kind, kit)
-                         for kind, path in given.items()})
-    return study(sources, layers)
+    return study(kit_sources(kit, lef, tech_lef, gds, netlist, tracks), layers)
 
 
 def build_page(kit=tech.KIT_NAME, **paths):

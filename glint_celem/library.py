@@ -1,15 +1,11 @@
-"""KLayout library glint_celem and primitive sheets"""
+"""KLayout library glint_celem"""
 
-import argparse
 import inspect
-import sys
-import tempfile
-import time
-from pathlib import Path
 
 import klayout.db as db
 
-from glint_celem import drc, tech
+from glint_celem import build, tech
+from glint_celem.cells import CELLS
 from glint_celem.layout import Canvas, new_layout
 from glint_celem.primitives import (
     CONNECTIONS, DRAWERS, FUNCTIONS, MODES, POLARITIES, draw_dualrail_tree, draw_keeper,
@@ -17,10 +13,6 @@ from glint_celem.primitives import (
 )
 
 LIBRARY_NAME = "glint_celem"
-SHEET_NAME = "sheet"
-PITCH = 30.0
-COLUMNS = 10
-MARGIN = 1.0
 
 
 def default(function, name):
@@ -109,16 +101,37 @@ class KeeperCell(db.PCellDeclarationHelper):
         produce(self, draw_keeper)
 
 
+class RowCell(db.PCellDeclarationHelper):
+    """A row cell without parameters, drawn by the code that writes its GDS."""
+
+    def __init__(self, cell_name):
+        super().__init__()
+        self.cell_name = cell_name
+
+    def display_text_impl(self):
+        return self.cell_name
+
+    def produce_impl(self):
+        built = build.build_cell(self.cell_name)
+        self.cell.copy_tree(built.cell(self.cell_name))
+
+
 DECLARATIONS = {"stack": StackCell, "dualrail_tree": DualrailTreeCell, "keeper": KeeperCell}
 
 
 class GlintLibrary(db.Library):
     def __init__(self):
         super().__init__()
-        self.description = "glint-celem primitives for IHP SG13G2"
+        self.description = "glint-celem primitives and cells for IHP SG13G2"
         self.layout().dbu = tech.DBU
         for name, declaration in DECLARATIONS.items():
             self.layout().register_pcell(name, declaration())
+
+        # Add the row cells beside the primitives
+        for name in sorted(CELLS):
+            if name in DECLARATIONS:
+                raise ValueError(f"cell {name} has the name of a primitive")
+            self.layout().register_pcell(name, RowCell(name))
         self.register(LIBRARY_NAME)
 
 
@@ -135,121 +148,29 @@ def register():
     return _library
 
 
-# Sheets of primitives
+def create_cell(layout, name, parameters=None):
+    """Create a variant of one library PCell in layout and return its cell.
 
-def place_sheet(points, path, pitch=PITCH, columns=COLUMNS):
-    """Write a GDS with one library instance per point, pitch um apart.
-
-    points is a list of (name, pcell, parameters). Returns (name, DBox) pairs,
-    each instance box grown by MARGIN, for drc.assign_markers.
+    KLayout only prints an error raised inside a PCell and leaves the variant
+    without shapes, so the drawing code runs once outside it first to raise
+    the error here.
     """
     register()
-    layout = new_layout()
-    top = layout.create_cell(SHEET_NAME)
-    boxes = []
-    for index, (name, pcell, parameters) in enumerate(points):
-        if pcell not in DRAWERS:
-            raise ValueError(f"unknown primitive {pcell!r}")
+    parameters = dict(parameters or {})
 
-        # Check the parameters with the drawing function first, for a clear error
-        DRAWERS[pcell](Canvas(layout, layout.create_cell(f"probe_{index}")), **parameters)
-        cell = layout.create_cell(pcell, LIBRARY_NAME, parameters)
-        if cell is None or cell.bbox().empty():
-            raise ValueError(f"library {LIBRARY_NAME} drew nothing for {name}")
+    # Draw once outside KLayout
+    if name in DRAWERS:
+        probe = new_layout()
+        DRAWERS[name](Canvas(probe, probe.create_cell("probe")), **parameters)
+    elif name in CELLS:
+        if parameters:
+            raise ValueError(f"cell {name} takes no parameters, got {sorted(parameters)}")
+        build.build_cell(name)
+    else:
+        raise ValueError(f"library {LIBRARY_NAME} has no PCell {name!r}")
 
-        # Place it on the grid
-        row, column = divmod(index, columns)
-        trans = db.DTrans(db.DVector(column * pitch, row * pitch))
-        top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        boxes.append((name, cell.dbbox().transformed(trans).enlarged(MARGIN, MARGIN)))
-
-    # Drop the probe cells and write the sheet
-    for index in range(len(points)):
-        layout.delete_cell(layout.cell(f"probe_{index}").cell_index())
-    layout.write(str(path))
-    return boxes
-
-
-def rule_counts(markers):
-    counts = {}
-    for marker in markers:
-        counts[marker.rule] = counts.get(marker.rule, 0) + 1
-    return counts
-
-
-def describe(counts):
-    return ", ".join(f"{rule} x{count}" for rule, count in sorted(counts.items())) or "clean"
-
-
-def check_points(points, run_dir, cores=1, label="sheet"):
-    """Place the points on one sheet, run the kit deck once and return markers by instance."""
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    gds = run_dir / f"{label.replace(' ', '_')}.gds"
-    boxes = place_sheet(points, gds)
-    print(f"{label}: {len(points)} instances on {gds}, deck run with --no_density", flush=True)
-    start = time.monotonic()
-    markers = drc.run_drc(gds, run_dir / "deck", topcell=SHEET_NAME, cores=cores)
-    print(f"{label}: deck took {time.monotonic() - start:.1f} s, "
-          f"{len(markers)} markers ({describe(rule_counts(markers))})", flush=True)
-    by_instance, stray = drc.assign_markers(markers, boxes)
-    return by_instance, stray
-
-
-# Sweep of the architecture
-
-def sweep_points():
-    points = []
-    for polarity in POLARITIES:
-        for connection in CONNECTIONS:
-            for fingers in (1, 2, 3, 4):
-                for w in (0.15, 0.74, 2.0):
-                    points.append(("stack", dict(polarity=polarity, connection=connection,
-                                                 fingers=fingers, w=w)))
-    for function in FUNCTIONS:
-        for discharge in (False, True):
-            for w in (0.15, 0.5):
-                for l in (0.13, 0.5):
-                    points.append(("dualrail_tree", dict(function=function, discharge=discharge,
-                                                         w=w, l=l)))
-    for mode in MODES:
-        for wn in (0.15, 2.0):
-            for wp in (0.15, 2.0):
-                for l in (0.13, 0.5):
-                    points.append(("keeper", dict(mode=mode, wn=wn, wp=wp, ln=l, lp=l)))
-    return [(f"{pcell}_{index:02d}", pcell, parameters)
-            for index, (pcell, parameters) in enumerate(points)]
-
-
-def run_sweep(run_dir, cores=1):
-    points = sweep_points()
-    by_instance, stray = check_points(points, run_dir, cores, label="sweep")
-    verdict = drc.sheet_verdict(by_instance, stray)
-    for name, pcell, parameters in points:
-        listed = " ".join(f"{key}={value}" for key, value in parameters.items())
-        print(f"sweep: {name} {listed}: {describe(rule_counts(by_instance[name]))}")
-    for marker in stray:
-        print(f"sweep: stray {marker.rule} {marker.box_text()}")
-    for line in verdict.lines():
-        print(f"sweep: {line}")
-    return verdict
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m glint_celem.library",
-        description="Run the kit deck once over the primitive sweep and list markers by point.")
-    parser.add_argument("--run-dir", help="empty or new run folder (default: a new temporary folder)")
-    parser.add_argument("--cores", type=int, default=1, help="deck parts run in parallel (default 1)")
-    arguments = parser.parse_args(argv)
-    run_dir = arguments.run_dir or tempfile.mkdtemp(prefix="glint_sweep_")
-    try:
-        verdict = run_sweep(run_dir, arguments.cores)
-    except (drc.DrcError, ValueError, tech.KitError) as error:
-        print(f"sweep: error: {error}", file=sys.stderr)
-        return 1
-    return 0 if verdict.passed else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    # Draw the variant
+    cell = layout.create_cell(name, LIBRARY_NAME, parameters)
+    if cell is None or cell.dbbox().area() == 0:
+        raise ValueError(f"library {LIBRARY_NAME} drew nothing for {name}")
+    return cell

@@ -5,9 +5,11 @@ import os
 import re
 from functools import lru_cache
 from pathlib import Path
+from xml.etree import ElementTree
 
 KIT_NAME = "ihp-sg13g2"
 DBU = 0.001
+SOURCE = re.compile(r"(\d+)/(\d+)(?:@\d+)?")
 
 
 class KitError(RuntimeError):
@@ -75,9 +77,18 @@ def rule(name, kit=KIT_NAME):
 
 @lru_cache(maxsize=None)
 def _layer_table(path):
-    text = Path(path).read_text()
-    pairs = re.findall(r"<name>([^<]+)</name>\s*<source>(\d+)/(\d+)(?:@\d+)?</source>", text)
-    return {name: (int(layer), int(datatype)) for name, layer, datatype in pairs}
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise KitError(f"cannot read {path}: {error}") from None
+    table = {}
+    for entry in root.iter("properties"):
+        name = (entry.findtext("name") or "").strip()
+        source = (entry.findtext("source") or "").strip()
+        match = SOURCE.fullmatch(source)
+        if name and match:
+            table[name] = (int(match.group(1)), int(match.group(2)))
+    return table
 
 
 def layer(name, kit=KIT_NAME):

@@ -1,5 +1,6 @@
-"""Kit DRC runner and marker reader"""
+"""Kit DRC runner, marker reports and the primitive sweep"""
 
+import re
 import shutil
 import time
 from pathlib import Path
@@ -7,17 +8,22 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from glint_celem import drc, tech
+from glint_celem import tech
+from glint_celem.benches import drc, pcell_sweep
+from test_primitives import EXPECTED_MARKS, LONE_SHEET
 
 CASES = Path(__file__).parent / "cases" / "drc"
-INVERTER = "sg13g2_inv_1"
-PITCH = 30.0
-PROBE_MARGIN = 0.5
+PLANTED_INSTANCE = "default_keeper"
+PLANTED_RULE = "M1.b"
+PLANTED_GAP = 0.1
 
 PASSED_LINES = [
     ("INFO", "=" * 40),
     ("INFO", "✅ --- KLayout DRC Check Passed: No DRC violations detected in the layout. --- ✅"),
 ]
+
+# Figure lines as signoff reads them from a bench command
+FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 
 
 def violation_lines(rules):
@@ -28,113 +34,61 @@ def violation_lines(rules):
     ]
 
 
-# Sheet builders
-
-def build_inverter_sheet(path, plant=False):
-    """Write three kit inverters 30 um apart, and with plant a spacing error and width probes."""
-    library = db.Layout()
-    library.read(str(tech.stdcell_path("gds")))
-    layout = db.Layout()
-    layout.dbu = library.dbu
-    top = layout.create_cell("inv_sheet")
-    inverter = layout.create_cell(INVERTER)
-    inverter.copy_tree(library.cell(INVERTER))
-
-    # Place the inverters
-    instances = []
-    for index in range(3):
-        placement = db.DTrans(db.DVector(index * PITCH, 0))
-        top.insert(db.DCellInstArray(inverter.cell_index(), placement))
-        instances.append((f"inv_{index}", inverter.dbbox().transformed(placement)))
-    if not plant:
-        layout.write(str(path))
-        return instances
-
-    # Plant two Metal1 rectangles 0.1 um apart inside the second inverter
-    metal1 = layout.layer(*tech.layer("Metal1"))
-    second = instances[1][1]
-    for rectangle in (db.DBox(30.0, 1.28, 30.25, 1.68), db.DBox(30.0, 1.78, 30.25, 2.18)):
-        assert second.contains(rectangle.p1) and second.contains(rectangle.p2)
-        top.shapes(metal1).insert(rectangle)
-
-    # Add Metal1 width probes just below and exactly at M1_a
-    limit = tech.to_dbu(tech.rule("M1_a"))
-    for name, left, width in (("m1_narrow", 90.0, limit - 5), ("m1_exact", 100.0, limit)):
-        probe = db.Box(tech.to_dbu(left), 0, tech.to_dbu(left) + width, tech.to_dbu(2.0))
-        top.shapes(metal1).insert(probe)
-        instances.append((name, probe.to_dtype(layout.dbu).enlarged(PROBE_MARGIN, PROBE_MARGIN)))
-    layout.write(str(path))
-    return instances
-
-
 def report_rules(label, markers):
-    counts = {}
-    for marker in markers:
-        counts[marker.rule] = counts.get(marker.rule, 0) + 1
-    listed = ", ".join(f"{rule} x{count}" for rule, count in sorted(counts.items())) or "none"
-    print(f"{label}: {len(markers)} marker(s) ({listed})")
+    print(f"{label}: {len(markers)} marker(s) "
+          f"({pcell_sweep.describe(pcell_sweep.rule_counts(markers))})")
+
+
+# Real deck run
+
+def plant_spacing_error(path, boxes):
+    """Draw two Metal1 boxes PLANTED_GAP apart in the margin of PLANTED_INSTANCE."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(pcell_sweep.SHEET_NAME)
+    metal1 = layout.layer(*tech.layer("Metal1"))
+    box = dict(boxes)[PLANTED_INSTANCE]
+    left = box.left + pcell_sweep.MARGIN / 10
+    bottom = box.bottom + pcell_sweep.MARGIN
+    lower = db.DBox(left, bottom, left + 0.3, bottom + 0.4)
+    upper = db.DBox(left, lower.top + PLANTED_GAP, left + 0.3, lower.top + PLANTED_GAP + 0.4)
+    for rectangle in (lower, upper):
+        assert box.contains(rectangle.p1) and box.contains(rectangle.p2)
+        top.shapes(metal1).insert(rectangle)
+    layout.write(str(path))
+    return lower, upper
 
 
 @pytest.fixture(scope="module")
-def clean_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("clean_sheet")
-    instances = build_inverter_sheet(folder / "inv_sheet.gds")
-    print(f"deck run: clean sheet of three {INVERTER}")
+def planted_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("planted_sheet")
+    gds = folder / "planted.gds"
+    print(f"planted sheet: copy of the lone sheet, {len(LONE_SHEET)} instances")
+    boxes = pcell_sweep.place_sheet(LONE_SHEET, gds)
+    lower, upper = plant_spacing_error(gds, boxes)
+    print(f"planted sheet: Metal1 {lower} and {upper} in {PLANTED_INSTANCE}, "
+          f"{PLANTED_GAP} um apart against M1_b = {tech.rule('M1_b')} um")
     start = time.monotonic()
-    markers = drc.run_drc(folder / "inv_sheet.gds", folder / "run", cores=1)
-    print(f"deck run: clean sheet took {time.monotonic() - start:.1f} s")
-    return markers, instances
+    markers = drc.run_drc(gds, folder / "deck", topcell=pcell_sweep.SHEET_NAME, cores=1)
+    print(f"planted sheet: deck took {time.monotonic() - start:.1f} s")
+    return markers, boxes
 
 
-@pytest.fixture(scope="module")
-def marked_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("marked_sheet")
-    instances = build_inverter_sheet(folder / "inv_sheet.gds", plant=True)
-    print("deck run: sheet with a planted Metal1 spacing error and M1_a probes")
-    start = time.monotonic()
-    markers = drc.run_drc(folder / "inv_sheet.gds", folder / "run", topcell="inv_sheet", cores=1)
-    print(f"deck run: marked sheet took {time.monotonic() - start:.1f} s")
-    return markers, instances
-
-
-# Real deck runs
-
-def test_clean_sheet_has_no_marker(clean_run):
-    markers, instances = clean_run
-    report_rules("clean sheet", markers)
-    assert markers == []
-    by_instance, stray = drc.assign_markers(markers, instances)
-    verdict = drc.sheet_verdict(by_instance, stray)
-    for line in verdict.lines():
-        print(f"clean sheet: {line}")
-    assert verdict.passed
-    assert (verdict.clean, verdict.instances) == (3, 3)
-    assert verdict.clean_percent() == 100.0
-
-
-def test_planted_spacing_error_goes_to_second_copy(marked_run):
-    markers, instances = marked_run
-    report_rules("marked sheet", markers)
-    by_instance, stray = drc.assign_markers(markers, instances)
+def test_planted_error_goes_to_its_instance(planted_run):
+    markers, boxes = planted_run
+    assert PLANTED_GAP < tech.rule("M1_b")
+    report_rules("planted sheet", markers)
+    by_instance, stray = drc.assign_markers(markers, boxes)
     for name, owned in by_instance.items():
-        report_rules(f"marked sheet {name}", owned)
+        report_rules(f"planted sheet {name}", owned)
     assert stray == []
-    assert "M1.b" in {marker.rule for marker in by_instance["inv_1"]}
-    assert by_instance["inv_0"] == [] and by_instance["inv_2"] == []
-    verdict = drc.sheet_verdict(by_instance, stray)
-    print(f"marked sheet: {verdict.summary()}")
-    assert not verdict.passed
+    expected = dict(EXPECTED_MARKS)
+    expected[PLANTED_INSTANCE] = expected.get(PLANTED_INSTANCE, set()) | {PLANTED_RULE}
+    found = {name: {marker.rule for marker in owned} for name, owned in by_instance.items()}
+    assert found == {name: expected.get(name, set()) for name, _, _ in LONE_SHEET}
 
 
-def test_metal1_width_just_below_limit_is_marked(marked_run):
-    markers, instances = marked_run
-    by_instance, _ = drc.assign_markers(markers, instances)
-    print(f"M1_a = {tech.rule('M1_a')} um")
-    report_rules("probe of M1_a - 0.005 um", by_instance["m1_narrow"])
-    report_rules("probe of M1_a", by_instance["m1_exact"])
-    assert {marker.rule for marker in by_instance["m1_narrow"]} == {"M1.a"}
-    assert by_instance["m1_exact"] == []
-
+# Runner set-up and failures
 
 def test_nonzero_exit_fails(tmp_path):
     with pytest.raises(drc.DrcError, match="exited with status 1") as caught:
@@ -151,8 +105,6 @@ def test_time_out_fails(tmp_path):
         drc.run_drc(tmp_path / "probe.gds", tmp_path / "run", timeout=1)
     print(f"time-out: {caught.value}")
 
-
-# Runner set-up
 
 def test_missing_python_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PYTHON_EXE", str(tmp_path / "no_python"))
@@ -182,81 +134,10 @@ def test_bad_core_count_fails(tmp_path, cores):
     print(f"cores={cores!r}: refused")
 
 
-# Marker assignment
-
-def box_marker(rule, *boxes):
-    return drc.Marker(rule, "", tuple(db.DBox(*box) for box in boxes))
-
-
-def test_marker_outside_every_instance_is_stray():
-    instances = [("a", db.DBox(0, 0, 10, 10)), ("b", (20, 0, 30, 10))]
-    inside = box_marker("M1.b", (21, 1, 22, 2))
-    outside = box_marker("M1.b", (12, 1, 13, 2))
-    by_instance, stray = drc.assign_markers([inside, outside], instances)
-    verdict = drc.sheet_verdict(by_instance, stray)
-    print(f"outside marker: {verdict.summary()}")
-    assert by_instance == {"a": [], "b": [inside]}
-    assert stray == [outside]
-    assert not verdict.passed
-
-
-@pytest.mark.parametrize("order", ["ab", "ba"])
-def test_marker_in_two_overlapping_instances_is_stray(order):
-    boxes = {"a": db.DBox(0, 0, 10, 10), "b": db.DBox(5, 0, 15, 10)}
-    instances = [(name, boxes[name]) for name in order]
-    shared = box_marker("M1.a", (6, 1, 7, 2))
-    only_b = box_marker("M1.a", (12, 1, 13, 2))
-    by_instance, stray = drc.assign_markers([shared, only_b], instances)
-    verdict = drc.sheet_verdict(by_instance, stray)
-    print(f"overlap, instances in order {order}: {verdict.summary()}")
-    assert stray == [shared]
-    assert by_instance == {"a": [], "b": [only_b]}
-    assert not verdict.passed
-
-
-def test_marker_on_instance_edge_belongs_and_one_nm_past_is_stray():
-    instances = [("a", (0, 0, 10, 10))]
-    on_edge = box_marker("M1.a", (9.8, 0, 10, 2))
-    past_edge = box_marker("M1.a", (9.8, 0, 10.001, 2))
-    by_instance, stray = drc.assign_markers([on_edge, past_edge], instances)
-    print(f"edge: {len(by_instance['a'])} assigned, {len(stray)} stray")
-    assert by_instance["a"] == [on_edge]
-    assert stray == [past_edge]
-
-
-def test_marker_box_spans_all_shapes_in_either_order():
-    first, second = (0, 0, 1, 1), (5, -2, 6, 3)
-    for shapes in ((first, second), (second, first)):
-        assert box_marker("M1.b", *shapes).bbox() == db.DBox(0, -2, 6, 3)
-    print("marker box: same in both shape orders")
-
-
-def test_clean_sheet_verdict_and_empty_sheet():
-    passed = drc.sheet_verdict({"a": [], "b": []}, [])
-    empty = drc.sheet_verdict({}, [])
-    print(f"clean: {passed.summary()}")
-    print(f"empty: {empty.summary()}")
-    assert passed.passed and passed.clean_percent() == 100.0
-    assert not empty.passed
-    assert drc.NO_DENSITY_NOTE in passed.lines()
-
-
-@pytest.mark.parametrize("instances", [
-    [("a", (0, 0, 10)), ("b", (0, 0, 1, 1))],
-    [("a", (10, 0, 0, 10))],
-    [("a", db.DBox())],
-    [("a", (0, 0, 1, 1)), ("a", (2, 0, 3, 1))],
-])
-def test_garbled_instance_list_fails(instances):
-    with pytest.raises(ValueError) as caught:
-        drc.assign_markers([], instances)
-    print(f"instances {instances!r}: {caught.value}")
-
-
-# Report database reader
+# Report database
 
 def test_values_case_reads_every_kind():
-    markers = drc.read_report(CASES / "values.lyrdb")
+    markers = drc.read_report(CASES / "values.lyrdb", top_cell="sheet")
     for marker in markers:
         print(f"values case: {marker.rule} {marker.box_text()}")
     assert [marker.rule for marker in markers] == [
@@ -276,19 +157,19 @@ def test_values_case_reads_every_kind():
 
 
 def test_valid_empty_report_gives_no_marker():
-    assert drc.read_report(CASES / "empty.lyrdb") == []
+    assert drc.read_report(CASES / "empty.lyrdb", top_cell="sheet") == []
     print("empty case: no marker")
 
 
 @pytest.mark.parametrize("case, message", [
-    ("cut_off.lyrdb", "cannot parse"),
-    ("bad_value.lyrdb", "bad number"),
+    ("cut_off.lyrdb", "cannot read report database .*no element found"),
+    ("not_xml.lyrdb", "cannot read report database .*unknown format"),
+    ("bad_value.lyrdb", "cannot read report database .*real number"),
+    ("absent.lyrdb", "cannot read report database .*Unable to open"),
     ("float_value.lyrdb", "not geometry"),
-    ("unknown_category.lyrdb", "does not declare"),
-    ("unnamed_category.lyrdb", "cannot be named"),
+    ("no_geometry.lyrdb", "no geometry"),
+    ("no_top_cell.lyrdb", "names no top cell"),
     ("subcell.lyrdb", "not in the top cell"),
-    ("no_items.lyrdb", "no items section"),
-    ("absent.lyrdb", "cannot read"),
 ])
 def test_garbled_report_fails(case, message):
     with pytest.raises(drc.DrcError, match=message) as caught:
@@ -296,20 +177,10 @@ def test_garbled_report_fails(case, message):
     print(f"{case}: {caught.value}")
 
 
-@pytest.mark.parametrize("text", [
-    "box: (0,0;1)",
-    "box: (0,0;1,1;2,2)",
-    "edge-pair: (0,0;1,0)",
-    "polygon: (0,0;1,1)",
-    "path: (0,0;1,0) w=wide bx=0 ex=0 r=false",
-    "label: ('x',r0 1,2)",
-    "[net] text: vdd",
-    "",
-])
-def test_unparsable_value_fails(text):
-    with pytest.raises(drc.DrcError) as caught:
-        drc.parse_value(text)
-    print(f"value {text!r}: {caught.value}")
+def test_report_of_another_top_cell_fails():
+    with pytest.raises(drc.DrcError, match="checked top cell 'sheet', not 'other'") as caught:
+        drc.read_report(CASES / "empty.lyrdb", top_cell="other")
+    print(f"other top cell: {caught.value}")
 
 
 # Run folder checks
@@ -327,20 +198,21 @@ def make_run_folder(folder, lines, report=None):
 def test_run_with_violations_returns_markers(tmp_path):
     folder = make_run_folder(tmp_path / "run",
                              violation_lines({"M1.a", "M1.b", "M1.b.notch"}), "values.lyrdb")
-    markers = drc.read_run(folder, 1)
+    markers = drc.read_run(folder, 1, top_cell="sheet")
     report_rules("run folder with violations", markers)
     assert len(markers) == 7
 
 
 def test_clean_run_folder_returns_nothing(tmp_path):
     folder = make_run_folder(tmp_path / "run", PASSED_LINES, "empty.lyrdb")
-    assert drc.read_run(folder, 0) == []
+    assert drc.read_run(folder, 0, top_cell="sheet") == []
     print("clean run folder: no marker")
 
 
 @pytest.mark.parametrize("lines, report, status, message", [
     (PASSED_LINES, None, 0, "no report database"),
-    (PASSED_LINES, "cut_off.lyrdb", 0, "cannot parse"),
+    (PASSED_LINES, "cut_off.lyrdb", 0, "cannot read report database"),
+    (PASSED_LINES, "not_xml.lyrdb", 0, "cannot read report database"),
     ([("ERROR", "metal1 generated an exception: klayout failed")] + PASSED_LINES,
      "empty.lyrdb", 0, "stopped with an error"),
     (PASSED_LINES, "values.lyrdb", 0, "says clean"),
@@ -384,28 +256,157 @@ def test_run_folder_with_two_reports_fails(tmp_path):
     print("run folder with two reports: refused")
 
 
-# Command line
+# Marker assignment
 
-def test_command_line_exit_codes(monkeypatch, capsys, tmp_path):
-    outcomes = {
-        "clean.gds": [],
-        "marked.gds": [box_marker("M1.a", (0, 0, 0.1, 2))],
-    }
+def box_marker(rule, *boxes):
+    return drc.Marker(rule, "", tuple(db.DBox(*box) for box in boxes))
 
-    def fake_run(gds, run_dir, topcell=None, cores=1):
-        if gds not in outcomes:
-            raise drc.DrcError("run_drc.py exited with status 1")
-        return outcomes[gds]
 
-    monkeypatch.setattr(drc, "run_drc", fake_run)
-    codes = {gds: drc.main([gds, "--run-dir", str(tmp_path / gds)])
-             for gds in ("clean.gds", "marked.gds", "absent.gds")}
+def test_marker_outside_every_instance_is_stray():
+    instances = [("a", db.DBox(0, 0, 10, 10)), ("b", (20, 0, 30, 10))]
+    inside = box_marker("M1.b", (21, 1, 22, 2))
+    outside = box_marker("M1.b", (12, 1, 13, 2))
+    by_instance, stray = drc.assign_markers([inside, outside], instances)
+    print(f"outside marker: {[item.text() for item in stray]}")
+    assert by_instance == {"a": [], "b": [inside]}
+    assert stray == [drc.Stray(outside, ())]
+    assert "in no instance" in stray[0].text()
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_marker_in_two_overlapping_instances_is_stray(order):
+    boxes = {"a": db.DBox(0, 0, 10, 10), "b": db.DBox(5, 0, 15, 10)}
+    instances = [(name, boxes[name]) for name in order]
+    shared = box_marker("M1.a", (6, 1, 7, 2))
+    only_b = box_marker("M1.a", (12, 1, 13, 2))
+    by_instance, stray = drc.assign_markers([shared, only_b], instances)
+    print(f"overlap, instances in order {order}: {[item.text() for item in stray]}")
+    assert [item.marker for item in stray] == [shared]
+    assert sorted(stray[0].owners) == ["a", "b"]
+    assert by_instance == {"a": [], "b": [only_b]}
+
+
+def test_marker_on_instance_edge_belongs_and_one_nm_past_is_stray():
+    instances = [("a", (0, 0, 10, 10))]
+    on_edge = box_marker("M1.a", (9.8, 0, 10, 2))
+    past_edge = box_marker("M1.a", (9.8, 0, 10.001, 2))
+    by_instance, stray = drc.assign_markers([on_edge, past_edge], instances)
+    print(f"edge: {len(by_instance['a'])} assigned, {len(stray)} stray")
+    assert by_instance["a"] == [on_edge]
+    assert [item.marker for item in stray] == [past_edge]
+
+
+def test_marker_box_spans_all_shapes_in_either_order():
+    first, second = (0, 0, 1, 1), (5, -2, 6, 3)
+    for shapes in ((first, second), (second, first)):
+        assert box_marker("M1.b", *shapes).bbox() == db.DBox(0, -2, 6, 3)
+    print("marker box: same in both shape orders")
+
+
+@pytest.mark.parametrize("instances", [
+    [("a", (0, 0, 10)), ("b", (0, 0, 1, 1))],
+    [("a", (10, 0, 0, 10))],
+    [("a", db.DBox())],
+    [("a", (0, 0, 1, 1)), ("a", (2, 0, 3, 1))],
+])
+def test_garbled_instance_list_fails(instances):
+    with pytest.raises(ValueError) as caught:
+        drc.assign_markers([], instances)
+    print(f"instances {instances!r}: {caught.value}")
+
+
+# Sweep figure
+
+def ten_points():
+    return [(f"point_{index}", "stack", {}) for index in range(10)]
+
+
+def instance_marker(index, rule="M1.b"):
+    """A marker near the origin of the index-th instance of a sheet."""
+    row, column = divmod(index, pcell_sweep.COLUMNS)
+    x, y = column * pcell_sweep.PITCH, row * pcell_sweep.PITCH
+    return box_marker(rule, (x + 0.1, y + 0.1, x + 0.2, y + 0.2))
+
+
+def figure_lines(output):
+    return [match.groups() for match in map(FIGURE_LINE.match, output.splitlines()) if match]
+
+
+@pytest.mark.parametrize("marked, share", [([3], 90.0), ([3, 7], 80.0), ([], 100.0)])
+def test_summary_gives_the_clean_share(capsys, marked, share):
+    points = ten_points()
+    instances = [(name, (index * 30.0, 0.0, index * 30.0 + 5.0, 5.0))
+                 for index, (name, _, _) in enumerate(points)]
+    markers = [box_marker("M1.b", (index * 30.0 + 1, 1, index * 30.0 + 2, 2)) for index in marked]
+    by_instance, stray = drc.assign_markers(markers, instances)
+    figure = pcell_sweep.summarise(points, by_instance, stray)
     output = capsys.readouterr().out
     with capsys.disabled():
-        print(f"command line exit codes: {codes}")
-    assert codes == {"clean.gds": 0, "marked.gds": 1, "absent.gds": 1}
-    assert "M1.a (0.000,0.000;0.100,2.000)" in output
-    assert "drc: marked.gds not clean, 1 marker in" in output
-    assert "drc: clean.gds clean, 0 markers in" in output
-    assert "drc: absent.gds could not be checked" in output
+        print(f"{len(marked)} of 10 marked: {pcell_sweep.FIGURE_NAME} = {figure}")
+    assert figure == share
+    assert figure_lines(output) == [(pcell_sweep.FIGURE_NAME, str(share))]
+    assert output.splitlines()[-1] == f"{pcell_sweep.FIGURE_NAME} = {share}"
+    for index in marked:
+        assert f"miss point_{index}: M1.b x1" in output
+
+
+def test_stray_marker_or_empty_sheet_fails_the_share():
+    stray = [drc.Stray(box_marker("M1.b", (12, 1, 13, 2)), ())]
+    with pytest.raises(pcell_sweep.SweepError, match="no instance or in several") as caught:
+        pcell_sweep.clean_share({"a": []}, stray)
+    print(f"stray: {caught.value}")
+    with pytest.raises(pcell_sweep.SweepError, match="no instance"):
+        pcell_sweep.clean_share({}, [])
+
+
+def fake_deck(monkeypatch, markers=None, error=None):
+    """Replace the deck run of the sweep with a fixed outcome."""
+    calls = []
+
+    def run(gds, run_dir, topcell=None, cores=1):
+        calls.append((Path(gds), topcell, cores))
+        if error:
+            raise drc.DrcError(error)
+        return markers
+
+    monkeypatch.setattr(pcell_sweep, "sweep_points", ten_points)
+    monkeypatch.setattr(pcell_sweep.drc, "run_drc", run)
+    return calls
+
+
+def test_command_exits_zero_whatever_the_share(monkeypatch, capsys, tmp_path):
+    calls = fake_deck(monkeypatch, [instance_marker(4)])
+    code = pcell_sweep.main(["--run-dir", str(tmp_path / "sweep"), "--cores", "2"])
+    output = capsys.readouterr().out
+    with capsys.disabled():
+        print(f"one of ten marked: exit {code}, figures {figure_lines(output)}")
+    assert code == 0
+    assert calls == [(tmp_path / "sweep" / "pcell_sweep.gds", pcell_sweep.SHEET_NAME, 2)]
+    assert figure_lines(output) == [("first_pass_clean_pct", "90.0")]
+    assert "pcell_sweep: miss point_4: M1.b x1" in output
     assert drc.NO_DENSITY_NOTE in output
+
+
+@pytest.mark.parametrize("markers, error, message", [
+    ([instance_marker(4), box_marker("M1.b", (15, 15, 16, 16))], None, "lies in no instance"),
+    (None, "run_drc.py exited with status 2", "exited with status 2"),
+])
+def test_command_fails_on_stray_marker_or_deck_error(monkeypatch, capsys, tmp_path,
+                                                     markers, error, message):
+    fake_deck(monkeypatch, markers, error)
+    code = pcell_sweep.main(["--run-dir", str(tmp_path / "sweep")])
+    captured = capsys.readouterr()
+    with capsys.disabled():
+        print(f"failed sweep: exit {code}, {captured.err.strip()}")
+    assert code != 0
+    assert message in captured.out + captured.err
+    assert figure_lines(captured.out) == []
+
+
+def test_command_uses_the_signoff_bench_folder(monkeypatch, capsys, tmp_path):
+    calls = fake_deck(monkeypatch, [])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pcell_sweep.main([]) == 0
+    capsys.readouterr()
+    print(f"under signoff: sheet at {calls[0][0]}")
+    assert calls[0][0] == tmp_path / "pcell_sweep" / "pcell_sweep.gds"

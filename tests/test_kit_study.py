@@ -1,6 +1,7 @@
-"""Tests of the kit study: the real kit's page, and strict failures on bad input."""
+"""Tests of the kit study: the real kit's page, the layout's template, and failures."""
 
 import os
+import stat
 import subprocess
 import sys
 from pathlib import Path
@@ -8,24 +9,56 @@ from pathlib import Path
 import pytest
 
 from glint_celem import kit_study as ks
+from glint_celem import tech
+from glint_celem.cells import c2, row
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "kit_study"
 
 
 @pytest.fixture(scope="module")
-def page():
-    return ks.build_page()
+def readings():
+    print("kit study: reading the kit")
+    return ks.read_sources(ks.kit_sources(), ks.kit_layers())
+
+
+@pytest.fixture(scope="module")
+def study(readings):
+    return ks.Study(*readings)
+
+
+@pytest.fixture(scope="module")
+def page(study):
+    return ks.render(study)
 
 
 def run(args, capsys):
     code = ks.main(args)
-    return code, capsys.readouterr().err
+    err = capsys.readouterr().err
+    print(err)
+    return code, err
 
 
-# ---------------------------------------------------------------- the real kit
+def error_line(err):
+    lines = [line for line in err.splitlines() if line.startswith("kit_study: error:")]
+    assert len(lines) == 1, err
+    return lines[0]
+
+
+def kit_file_copy(kind, tmp_path, name, change):
+    """A copy of one of the kit's files, changed by a function of its text."""
+    text = tech.stdcell_path(kind).read_text()
+    changed = change(text)
+    assert changed != text
+    path = tmp_path / name
+    path.write_text(changed)
+    return path
+
+
+# Real kit
 
 def test_real_kit_page(page):
+    print("kit study: page of the real kit")
     lines = page.splitlines()
     assert lines[0] == "Kit study: the IHP SG13G2 row template"
     assert set(lines[1]) == {"="}
@@ -40,8 +73,8 @@ def test_real_kit_page(page):
     assert "sg13_lv_nmos" in page and "sg13_lv_pmos" in page
 
 
-def test_real_kit_confirms_the_design():
-    study = ks.build_study()
+def test_real_kit_confirms_the_layout_template(study):
+    print("kit study: every check of the real kit")
     failed = [check.item for check in study.checks if not check.ok]
     assert failed == []
     assert study.site.height == 3780
@@ -49,88 +82,275 @@ def test_real_kit_confirms_the_design():
     assert study.width_needed == 570
     assert sorted(set(study.offsets)) == [0, 60, 120, 180, 240, 300, 360]
     assert study.nwell_box.y1 == 1750
+    assert study.rails_same == study.core_count == 84
     widths = {(cell, pin.name): ks.pin_width(pin) for cell, pin in study.inputs}
     assert widths[("sg13g2_nand2_1", "B")] == 290
     assert study.narrowest == ("sg13g2_nand2_1", "B", 290)
+    assert [(d.name, d.model, d.w, d.l, d.nf, d.m) for d in study.devices] == [
+        ("MN0", "sg13_lv_nmos", 740, 130, 1, 1), ("MP0", "sg13_lv_pmos", 1120, 130, 1, 1)]
 
 
-def test_a_wrong_design_value_is_listed_as_a_difference(monkeypatch):
-    monkeypatch.setitem(ks.DESIGN, "rail_width", 400)
-    text = ks.build_page()
+def test_template_is_the_layout_values():
+    print("kit study: template from row.py and c2.py")
+    template = ks.template()
+    assert template.site_name == row.SITE_NAME
+    assert template.nwell_bottom == round(row.NWELL_BOTTOM * 1000)
+    assert template.nwell_top == round(row.NWELL_TOP_OVERHANG * 1000)
+    assert template.tap_pitch == round(row.TAP_PITCH * 1000)
+    assert (template.nmos_w, template.pmos_w, template.gate_l) == (
+        round(c2.OUTPUT_N * 1000), round(c2.OUTPUT_P * 1000), round(c2.LENGTH * 1000))
+
+
+# A changed template value, one grid step past the kit's either way
+@pytest.mark.parametrize("module, name, value, items, design", [
+    (row, "NWELL_BOTTOM", 1.80, ["NWell bottom"], "y = 1.8"),
+    (row, "NWELL_BOTTOM", 1.755, ["NWell bottom"], "y = 1.755"),
+    (row, "NWELL_BOTTOM", 1.745, ["NWell bottom"], "y = 1.745"),
+    (row, "NWELL_TOP_OVERHANG", 0.385, ["NWell top"], "0.385 past the top edge"),
+    (row, "NWELL_OVERHANG", 0.245, ["NWell past each side"], "0.245"),
+    (row, "PSD_OVERHANG", 0.065, ["pSD past each side"], "0.065"),
+    (row, "RAIL_WIDTH", 0.445, ["rail width"], "0.445"),
+    (row, "VDD_CENTRE", 3.775, ["rail centre lines"], "y = 0 (VSS), 3.775 (VDD)"),
+    (row, "ROW_HEIGHT", 3.785, ["row height", "site size"], "3.785"),
+    (row, "SITE_WIDTH", 0.475, ["site size"], "CoreSite 0.475 x 3.78"),
+    (row, "SITE_NAME", "OtherSite", ["site size"], "OtherSite 0.48 x 3.78"),
+    (row, "SITE_SYMMETRY", "X Y", ["site symmetry"], "X Y"),
+    (row, "RAIL_LAYER", "Metal2", ["rail layer"], "Metal2"),
+    (row, "TAP_PITCH", 0.96, ["taps"], "ptap under VSS, ntap under VDD, 0.96 pitch"),
+    (c2, "OUTPUT_N", 0.745, ["X1 nmos W"], "0.745"),
+    (c2, "OUTPUT_P", 1.115, ["X1 pmos W"], "1.115"),
+    (c2, "LENGTH", 0.135, ["X1 L"], "0.135"),
+])
+def test_a_changed_template_value_is_listed(readings, monkeypatch, module, name, value,
+                                            items, design):
+    print(f"kit study: {module.__name__}.{name} = {value}")
+    monkeypatch.setattr(module, name, value)
+    changed = ks.Study(*readings)
+    text = ks.render(changed)
+    assert [c.item for c in changed.checks if not c.ok] == items
+    [check] = [c for c in changed.checks if c.item == items[0]]
+    assert check.design == design
+    checked = text.split("Design values checked")[1].split("Differences from the design")[0]
+    table_row = [line for line in checked.splitlines() if line.startswith(f"| {items[0]} ")]
+    assert len(table_row) == 1 and "| differs" in table_row[0]
     section = text.split("Differences from the design")[1].split("Row and site")[0]
     assert "There are none" not in section
-    assert "- rail width: the design says 0.4; the kit has 0.44 (VSS), 0.44 (VDD)" in section
-    assert "| differs" in text
+    assert f"- {items[0]}: the design says {design}; the kit has " in section
+
+
+def test_nwell_bottom_moved_to_1_80_shows_on_the_page(readings, monkeypatch):
+    print("kit study: row.NWELL_BOTTOM = 1.80")
+    monkeypatch.setattr(row, "NWELL_BOTTOM", 1.80)
+    text = ks.render(ks.Study(*readings))
+    assert ("- NWell bottom: the design says y = 1.8; the kit has y = 1.75 "
+            "(GDS inv_1 NWell).") in text
+    assert "every one of the" not in text
+
+
+def test_a_wrong_architecture_value_is_listed(readings, monkeypatch):
+    print("kit study: Via1 inset expected at 0.1")
+    monkeypatch.setitem(ks.DESIGN, "via_inset", 100)
+    text = ks.render(ks.Study(*readings))
+    section = text.split("Differences from the design")[1].split("Row and site")[0]
+    assert ("- Via1 centre inside the pin edge: the design says 0.1; the kit has "
+            "0.105 (Via1_YX) (tech LEF VIA).") in section
 
 
 def test_command_writes_the_page(tmp_path):
+    print("kit study: the command writes a page")
     out = tmp_path / "doc" / "kit_study.rst"
     result = subprocess.run([sys.executable, "-m", "glint_celem.kit_study", "--out", str(out)],
                             cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr)
     assert result.returncode == 0, result.stderr
+    assert "through odb" in result.stderr and "klayout.db.Netlist" in result.stderr
     text = out.read_text()
     assert "3.78" in text and "CoreSite" in text and "0.57" in text
 
 
 def test_committed_page_is_current(page):
+    print("kit study: doc/kit_study.rst against a fresh build")
     committed = ROOT / "doc" / "kit_study.rst"
     assert committed.read_text() == page, \
         "doc/kit_study.rst is stale: run python3 -m glint_celem.kit_study --out doc/kit_study.rst"
 
 
-# ---------------------------------------------------------------- failures
+# LEF through odb
 
-def test_missing_lef_fails(tmp_path, capsys):
+@pytest.fixture(scope="module")
+def small_library():
+    print("kit study: good.lef through odb")
+    facts = ks.read_lef_facts(tech.stdcell_path("tech_lef"), CASES / "good.lef")
+    return ks.read_cell_library(facts, CASES / "good.lef")
+
+
+def test_small_lef_reads(small_library):
+    site = small_library.sites["CoreSite"]
+    assert (site.width, site.height, site.symmetry, site.cls) == (480, 3780, ("Y",), "CORE")
+    cell = small_library.macros["cell_a"]
+    assert (cell.width, cell.height, cell.area, cell.site) == (960, 3780, 960 * 3780, "CoreSite")
+    assert [r.text() for r in cell.pins["A"].rects] == ["0.1 1.5 0.4 1.9", "0.1 1.5 0.7 1.7"]
+    assert (cell.pins["A"].direction, cell.pins["VDD"].use) == ("INPUT", "POWER")
+    rails = ks.rails(cell, small_library.path)
+    assert (rails["VSS"].centre, rails["VDD"].centre) == (0, 3780)
+    assert rails["VDD"].rect.height == 440
+
+
+def test_lef_without_the_row_cell_fails(tmp_path, capsys):
+    print("kit study: a stdcell LEF without sg13g2_inv_1")
+    out = tmp_path / "page.rst"
+    code, err = run(["--lef", str(CASES / "good.lef"), "--out", str(out)], capsys)
+    assert code == 1
+    assert "good.lef: no MACRO sg13g2_inv_1" in error_line(err)
+    assert not out.exists()
+
+
+def test_missing_macro_fails(small_library):
+    print("kit study: a compared cell missing from the LEF")
+    with pytest.raises(ks.KitStudyError, match="no MACRO sg13g2_xor2_1"):
+        ks.macro(small_library, "sg13g2_xor2_1")
+
+
+@pytest.mark.parametrize("kind, option", [("lef", "--lef"), ("tech_lef", "--tech-lef")])
+def test_missing_lef_fails(tmp_path, capsys, kind, option):
+    print(f"kit study: {option} names no file")
     missing = tmp_path / "none.lef"
     out = tmp_path / "page.rst"
-    code, err = run(["--lef", str(missing), "--out", str(out)], capsys)
+    code, err = run([option, str(missing), "--out", str(out)], capsys)
     assert code == 1
-    assert str(missing) in err and "not found" in err
+    assert str(missing) in error_line(err) and "not found" in err
     assert not out.exists()
-    with pytest.raises(ks.KitStudyError, match="not found"):
-        ks.read_stdcell_lef(missing)
 
 
 @pytest.mark.parametrize("name, message", [
-    ("no_coresite.lef", "no SITE CoreSite"),
-    ("macro_no_size.lef", "MACRO cell_b .line 16. has no SIZE"),
-    ("truncated.lef", "ends inside 'RECT"),
-    ("missing_semicolon.lef", r"12: cannot parse 'SIZE 0.96 BY 3.78': no ';'"),
-    ("bad_number.lef", "'zero' is not a number"),
-    ("unknown_statement.lef", "cannot parse 'WIDGET 3 ;' in MACRO cell_a"),
-    ("wrong_end.lef", "'END cell_b' does not close MACRO cell_a"),
+    ("bad_number.lef", "line 18, on token zero"),
+    ("truncated.lef", "line 24, on token 1.52"),
+    ("wrong_end.lef", "END MACRO name cell_b is different from the MACRO name cell_a"),
 ])
-def test_garbled_lef_fails(name, message):
+def test_garbled_lef_fails_in_odb(name, message):
+    print(f"kit study: {name} through odb")
     with pytest.raises(ks.KitStudyError, match=message) as caught:
-        ks.read_stdcell_lef(CASES / name)
-    assert name in str(caught.value)
+        ks.read_lef_facts(tech.stdcell_path("tech_lef"), CASES / name)
+    assert "odb cannot read" in str(caught.value) and "discarded due to errors" in str(caught.value)
 
 
 def test_garbled_lef_exits_one(tmp_path, capsys):
-    code, err = run(["--lef", str(CASES / "macro_no_size.lef"),
+    print("kit study: the command on a garbled LEF")
+    code, err = run(["--lef", str(CASES / "wrong_end.lef"),
                      "--out", str(tmp_path / "page.rst")], capsys)
     assert code == 1
-    assert "macro_no_size.lef" in err and "has no SIZE" in err
-    assert err.startswith("kit_study: error:")
+    assert "wrong_end.lef" in error_line(err)
 
 
-def test_truncated_between_blocks_fails(tmp_path):
-    text = (CASES / "good.lef").read_text()
-    cut = tmp_path / "cut.lef"
-    cut.write_text(text[:text.index("END LIBRARY")])
-    with pytest.raises(ks.KitStudyError, match="without END LIBRARY"):
-        ks.read_stdcell_lef(cut)
+def test_macro_without_size_fails():
+    print("kit study: macro_no_size.lef")
+    facts = ks.read_lef_facts(tech.stdcell_path("tech_lef"), CASES / "macro_no_size.lef")
+    with pytest.raises(ks.KitStudyError, match="MACRO cell_b has no SIZE"):
+        ks.read_cell_library(facts, CASES / "macro_no_size.lef")
 
+
+def test_tech_lef_without_pitch_fails():
+    print("kit study: tech_no_pitch.lef")
+    facts = ks.read_lef_facts(CASES / "tech_no_pitch.lef", CASES / "good.lef")
+    with pytest.raises(ks.KitStudyError, match="LAYER Metal2 has no PITCH"):
+        ks.read_technology(facts, CASES / "tech_no_pitch.lef")
+
+
+def test_tech_lef_with_a_nondefault_rule_reads(tmp_path, study):
+    print("kit study: the kit's tech LEF with a NONDEFAULTRULE added")
+    rule = ("NONDEFAULTRULE double_metal2\n  LAYER Metal2\n    WIDTH 0.4 ;\n"
+            "    SPACING 0.42 ;\n  END Metal2\nEND double_metal2\n\n")
+    path = kit_file_copy("tech_lef", tmp_path, "ndr_tech.lef",
+                         lambda text: text.replace("END LIBRARY", rule + "END LIBRARY"))
+    facts = ks.read_lef_facts(path, tech.stdcell_path("lef"))
+    technology = ks.read_technology(facts, path)
+    assert technology.routing == study.technology.routing
+    assert technology.vias == study.technology.vias
+    assert technology.cut_enclosures == study.technology.cut_enclosures
+
+
+def test_unreadable_kit_cell_fails(tmp_path, capsys):
+    print("kit study: sg13g2_a21o_1 with its VSS pin made a signal")
+
+    def change(text):
+        start = text.index("MACRO sg13g2_a21o_1\n")
+        end = text.index("END sg13g2_a21o_1", start)
+        return text[:start] + text[start:end].replace("USE GROUND", "USE SIGNAL") + text[end:]
+
+    path = kit_file_copy("lef", tmp_path, "cells.lef", change)
+    out = tmp_path / "page.rst"
+    code, err = run(["--lef", str(path), "--out", str(out)], capsys)
+    assert code == 1
+    assert "MACRO sg13g2_a21o_1 has 0 GROUND pins, expected one" in error_line(err)
+    assert not out.exists()
+
+
+# The openroad run
+
+def fake_openroad(folder, body):
+    program = folder / "openroad"
+    program.write_text("#!/bin/sh\n" + body + "\n")
+    program.chmod(program.stat().st_mode | stat.S_IXUSR)
+    return program
+
+
+def lef_pair():
+    return tech.stdcell_path("tech_lef"), CASES / "good.lef"
+
+
+def test_missing_openroad_fails(tmp_path, monkeypatch):
+    print("kit study: no openroad on PATH")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ks.KitStudyError, match="openroad not found on PATH"):
+        ks.read_lef_facts(*lef_pair())
+
+
+def test_failing_openroad_fails(tmp_path, monkeypatch):
+    print("kit study: openroad exits 3")
+    fake_openroad(tmp_path, 'echo "odb is broken here" >&2\nexit 3')
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ks.KitStudyError, match="exit code 3.*odb is broken here"):
+        ks.read_lef_facts(*lef_pair())
+
+
+def test_openroad_without_a_result_fails(tmp_path, monkeypatch):
+    print("kit study: openroad prints no result")
+    fake_openroad(tmp_path, "exit 0")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ks.KitStudyError, match="printed 0 result lines"):
+        ks.read_lef_facts(*lef_pair())
+
+
+def test_odb_warning_fails(tmp_path, monkeypatch):
+    print("kit study: odb warns but exits 0")
+    fake_openroad(tmp_path, f"echo '[WARNING ODB-0000] a warning'\necho '{ks.MARK}{{}}'")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ks.KitStudyError, match=r"exit code 0.*\[WARNING ODB-0000\] a warning"):
+        ks.read_lef_facts(*lef_pair())
+
+
+def test_openroad_time_out_fails(tmp_path, monkeypatch):
+    print("kit study: openroad runs past the time limit")
+    fake_openroad(tmp_path, "exec /bin/sleep 30")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setattr(ks, "OPENROAD_TIMEOUT", 1)
+    with pytest.raises(ks.KitStudyError, match="within 1 s"):
+        ks.read_lef_facts(*lef_pair())
+
+
+# Other kit files
 
 def test_unknown_kit_fails(tmp_path, capsys):
+    print("kit study: kit nokit")
     out = tmp_path / "page.rst"
     code, err = run(["--kit", "nokit", "--out", str(out)], capsys)
     assert code == 1
-    assert "nokit" in err
+    assert "nokit" in error_line(err)
     assert not out.exists()
 
 
 def test_gds_without_the_cell_fails(tmp_path, capsys):
+    print("kit study: a GDS without sg13g2_inv_1")
     import klayout.db as db
     layout = db.Layout()
     layout.dbu = 0.001
@@ -140,42 +360,52 @@ def test_gds_without_the_cell_fails(tmp_path, capsys):
     layout.write(str(gds))
     code, err = run(["--gds", str(gds), "--out", str(tmp_path / "page.rst")], capsys)
     assert code == 1
-    assert "cells.gds" in err and "no cell sg13g2_inv_1" in err
+    assert "cells.gds" in err and "no cell sg13g2_inv_1" in error_line(err)
 
 
 def test_unreadable_gds_fails(tmp_path, capsys):
+    print("kit study: a file that is no GDS")
     gds = tmp_path / "broken.gds"
     gds.write_bytes(b"this is not a GDS stream")
     code, err = run(["--gds", str(gds), "--out", str(tmp_path / "page.rst")], capsys)
     assert code == 1
-    assert "broken.gds" in err
+    assert "broken.gds" in error_line(err)
 
 
 def test_missing_make_tracks_fails(tmp_path, capsys, monkeypatch):
+    print("kit study: FLOW_HOME without make_tracks.tcl")
     monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     code, err = run(["--out", str(tmp_path / "page.rst")], capsys)
     assert code == 1
-    assert "make_tracks.tcl not found" in err and str(tmp_path) in err
+    assert "make_tracks.tcl not found" in err and str(tmp_path) in error_line(err)
 
 
 def test_flow_home_unset_fails(tmp_path, capsys, monkeypatch):
+    print("kit study: FLOW_HOME unset")
     monkeypatch.delenv("FLOW_HOME", raising=False)
     code, err = run(["--out", str(tmp_path / "page.rst")], capsys)
     assert code == 1
-    assert "FLOW_HOME is not set" in err
+    assert "FLOW_HOME is not set" in error_line(err)
 
 
 def test_garbled_make_tracks_fails():
+    print("kit study: bad_tracks.tcl")
     with pytest.raises(ks.KitStudyError, match=r"bad_tracks.tcl:2: cannot parse"):
         ks.read_tracks(CASES / "bad_tracks.tcl")
 
 
-def test_tech_lef_without_pitch_fails():
-    with pytest.raises(ks.KitStudyError, match="LAYER Metal2 .line 12. has no PITCH"):
-        ks.read_tech_lef(CASES / "tech_no_pitch.lef")
+# Netlist through klayout.db.Netlist
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    print("kit study: --netlist names no file")
+    missing = tmp_path / "none.cdl"
+    code, err = run(["--netlist", str(missing), "--out", str(tmp_path / "page.rst")], capsys)
+    assert code == 1
+    assert f"{missing}: netlist not found" in error_line(err)
 
 
 def test_netlist_without_the_cell_fails(tmp_path):
+    print("kit study: a netlist without sg13g2_inv_1")
     netlist = tmp_path / "cells.cdl"
     netlist.write_text(".SUBCKT other Y A VDD VSS\n"
                        "MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1\n.ENDS\n")
@@ -183,42 +413,35 @@ def test_netlist_without_the_cell_fails(tmp_path):
         ks.read_devices(netlist, "sg13g2_inv_1")
 
 
-def test_netlist_device_without_length_fails(tmp_path):
+@pytest.mark.parametrize("device, message", [
+    ("MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n", "sg13_lv_nmos device without l="),
+    ("MN0 Y A VSS VSS sg13_lv_nmos m=1 l=130.00n", "sg13_lv_nmos device without w="),
+    ("MN0 Y A VSS sg13_lv_nmos w=740.00n l=130.00n", "four"),
+])
+def test_garbled_netlist_device_fails(tmp_path, device, message):
+    print(f"kit study: netlist line {device}")
     netlist = tmp_path / "cells.cdl"
-    netlist.write_text(".SUBCKT sg13g2_inv_1 Y A VDD VSS\n"
-                       "MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n\n.ENDS\n")
-    with pytest.raises(ks.KitStudyError, match="cells.cdl:2: device MN0 has no l="):
+    netlist.write_text(f".SUBCKT sg13g2_inv_1 Y A VDD VSS\n{device}\n.ENDS\n")
+    with pytest.raises(ks.KitStudyError, match=message) as caught:
         ks.read_devices(netlist, "sg13g2_inv_1")
+    assert "cells.cdl, line 2" in str(caught.value)
 
 
-# ---------------------------------------------------------------- readers
-
-def test_small_lef_reads():
-    library = ks.read_stdcell_lef(CASES / "good.lef")
-    assert (library.site.width, library.site.height, library.site.symmetry) == (480, 3780, ("Y",))
-    cell = library.macros["cell_a"]
-    assert (cell.width, cell.height, cell.area) == (960, 3780, 960 * 3780)
-    assert [r.text() for r in cell.pins["A"].rects] == ["0.1 1.5 0.4 1.9", "0.1 1.5 0.7 1.7"]
-    rails = ks.rails(cell, library.path)
-    assert (rails["VSS"].centre, rails["VDD"].centre) == (0, 3780)
-    assert rails["VDD"].rect.height == 440
-
-
-def test_netlist_reads_with_continuation(tmp_path):
+def test_netlist_reads_with_continuation_and_model_calls(tmp_path):
+    print("kit study: SPICE netlist with X calls and a continuation line")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n"
                        "XN0 Y A VSS VSS sg13_lv_nmos w=0.74u\n+ l=130n ng=1 m=1\n"
-                       "XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=2\n.ends\n")
+                       "XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=2 m=3\n.ends\n")
     devices = ks.read_devices(netlist, "sg13g2_inv_1")
-    assert [(d.model, d.w, d.l, d.nf) for d in devices] == [
-        ("sg13_lv_nmos", 740, 130, 1), ("sg13_lv_pmos", 1120, 130, 2)]
+    assert [(d.name, d.model, d.w, d.l, d.nf, d.m) for d in devices] == [
+        ("XN0", "sg13_lv_nmos", 740, 130, 1, 1), ("XP0", "sg13_lv_pmos", 1120, 130, 2, 3)]
 
 
-# ---------------------------------------------------------------- picks, both orders
+# Picks, both orders
 
 def _pin(name, rects):
-    return ks.Pin(name, "INPUT", "SIGNAL",
-                  [ks.Rect("Metal1", *rect) for rect in rects], 1)
+    return ks.Pin(name, "INPUT", "SIGNAL", [ks.Rect("Metal1", *rect) for rect in rects])
 
 
 def test_pin_width_takes_the_widest_rect_in_either_order():
@@ -243,7 +466,7 @@ def test_narrowest_via_in_either_order():
     assert ks.narrowest_via([narrow, wide], 1).name == "Via1_XX"
 
 
-# ---------------------------------------------------------------- pin access
+# Pin access
 
 def test_offsets_and_width_for_the_kit_pitches():
     offsets = ks.track_offsets(480, 420, 0)

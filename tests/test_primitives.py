@@ -5,12 +5,15 @@ import itertools
 import klayout.db as db
 import pytest
 
-from glint_celem import library
+from glint_celem import library, tech
+from glint_celem.benches import pcell_sweep
+from glint_celem.cells import CELLS
 from glint_celem.layout import Canvas, new_layout
 from glint_celem.primitives import (
     ParameterError, draw_dualrail_tree, draw_keeper, draw_stack,
 )
-from glint_celem.primitives import stack as stack_module
+from glint_celem.primitives import board as board_module
+from glint_celem.primitives.devices import contact_height
 from glint_celem.primitives.dualrail_tree import NETWORKS, network
 
 # Instances of the lone sheet: name, primitive, parameters
@@ -33,14 +36,15 @@ EXPECTED_MARKS = {"nmos_tap_off": {"LU.b"}}
 
 
 def report(label, markers):
-    print(f"{label}: {len(markers)} marker(s) ({library.describe(library.rule_counts(markers))})")
+    counts = pcell_sweep.rule_counts(markers)
+    print(f"{label}: {len(markers)} marker(s) ({pcell_sweep.describe(counts)})")
 
 
 @pytest.fixture(scope="module")
 def lone_sheet(tmp_path_factory):
     folder = tmp_path_factory.mktemp("lone_sheet")
-    print(f"lone sheet: {len(LONE_SHEET)} library instances {library.PITCH} um apart")
-    by_instance, stray = library.check_points(LONE_SHEET, folder, cores=1, label="lone sheet")
+    print(f"lone sheet: {len(LONE_SHEET)} library instances {pcell_sweep.PITCH} um apart")
+    by_instance, stray = pcell_sweep.check_points(LONE_SHEET, folder, cores=1, label="lone sheet")
     for name, owned in by_instance.items():
         report(f"lone sheet {name}", owned)
     return by_instance, stray
@@ -50,7 +54,7 @@ def lone_sheet(tmp_path_factory):
 
 def test_lone_sheet_has_no_stray_marker(lone_sheet):
     _, stray = lone_sheet
-    report("lone sheet stray", stray)
+    report("lone sheet stray", [item.marker for item in stray])
     assert stray == []
 
 
@@ -72,13 +76,13 @@ def test_lone_nmos_with_tap_passes_latch_up(lone_sheet):
     assert "LU.b" not in {marker.rule for marker in by_instance["nmos_tap_on"]}
 
 
-def test_register_gives_the_three_pcells():
+def test_register_gives_the_primitives_and_cells():
     registered = library.register()
     found = db.Library.library_by_name(library.LIBRARY_NAME)
     assert found is not None and library.register() is registered
     names = set(found.layout().pcell_names())
     print(f"library {library.LIBRARY_NAME}: {sorted(names)}")
-    assert names == {"stack", "dualrail_tree", "keeper"}
+    assert names == {"stack", "dualrail_tree", "keeper"} | set(CELLS)
 
 
 # Parameter limits
@@ -148,9 +152,9 @@ def test_value_at_a_limit_draws(function, parameters):
 
 def test_library_refusal_is_reported_by_the_sheet(tmp_path):
     with pytest.raises(ParameterError, match="fingers"):
-        library.place_sheet([("bad", "stack", {"fingers": 5})], tmp_path / "bad.gds")
+        pcell_sweep.place_sheet([("bad", "stack", {"fingers": 5})], tmp_path / "bad.gds")
     with pytest.raises(ValueError, match="unknown primitive"):
-        library.place_sheet([("bad", "nokit_cell", {})], tmp_path / "bad.gds")
+        pcell_sweep.place_sheet([("bad", "nokit_cell", {})], tmp_path / "bad.gds")
     print("sheet: out-of-range and unknown primitives refused")
 
 
@@ -164,7 +168,7 @@ def test_narrow_device_gets_dogbone_contacts():
         activ = [shape.box for shape in board.select("Activ")]
         heights = sorted({round(box[3] - box[1], 3) for box in activ})
         print(f"W={w}: Activ heights {heights}")
-        assert heights == [w, stack_module.contact_height()]
+        assert heights == [w, contact_height()]
 
 
 def test_shared_ends_are_uncontacted_and_abuttable():
@@ -174,27 +178,27 @@ def test_shared_ends_are_uncontacted_and_abuttable():
     activ = board.select("Activ")[0].box
     gates = board.select("GatPoly", kind="gate")
     print(f"shared ends: Activ {activ}, gates at {[shape.box[0] for shape in gates]}")
-    assert round(gates[0].box[0] - activ[0], 3) == stack_module.tech.rule("Act_c")
-    assert round(activ[2] - gates[-1].box[2], 3) == stack_module.tech.rule("Act_c")
+    assert round(gates[0].box[0] - activ[0], 3) == tech.rule("Act_c")
+    assert round(activ[2] - gates[-1].box[2], 3) == tech.rule("Act_c")
     assert not board.select("Cont", kind="diffusion")
 
 
 def test_crossing_nets_are_refused():
-    columns = [stack_module.Diffusion(x, None, [], 0, 1) for x in (0.0, 1.0, 2.0, 3.0)]
-    first = stack_module.Route("first", [columns[0], columns[2]])
-    second = stack_module.Route("second", [columns[1], columns[3]])
+    columns = [board_module.Diffusion(x, None, [], 0, 1) for x in (0.0, 1.0, 2.0, 3.0)]
+    first = board_module.Route("first", [columns[0], columns[2]])
+    second = board_module.Route("second", [columns[1], columns[3]])
     with pytest.raises(ValueError, match="crossing"):
-        stack_module.assign_tracks([first, second])
+        board_module.assign_tracks([first, second])
     print("tracks: crossing nets refused")
 
 
 @pytest.mark.parametrize("order", ("outer first", "inner first"))
 def test_nested_nets_take_inner_track_first(order):
-    columns = [stack_module.Diffusion(x, None, [], 0, 1) for x in (0.0, 1.0, 2.0, 3.0)]
-    outer = stack_module.Route("outer", [columns[0], columns[3]])
-    inner = stack_module.Route("inner", [columns[1], columns[2]])
+    columns = [board_module.Diffusion(x, None, [], 0, 1) for x in (0.0, 1.0, 2.0, 3.0)]
+    outer = board_module.Route("outer", [columns[0], columns[3]])
+    inner = board_module.Route("inner", [columns[1], columns[2]])
     routes = [outer, inner] if order == "outer first" else [inner, outer]
-    tracks = {route.net: route.track for route in stack_module.assign_tracks(routes)}
+    tracks = {route.net: route.track for route in board_module.assign_tracks(routes)}
     print(f"nested routes, {order}: {tracks}")
     assert tracks == {"inner": 0, "outer": 1}
 
@@ -205,16 +209,16 @@ def test_pad_without_room_is_refused():
     board = draw_stack(Canvas(layout, cell), fingers=1, tap=False)
     strip_top = max(shape.box[3] for shape in board.select("Activ"))
     with pytest.raises(ValueError, match="no room"):
-        stack_module.find_pad(board, "other", [0.0], "up", strip_top, reach=0.05)
+        board_module.find_pad(board, "other", [0.0], "up", strip_top, reach=0.05)
     print("pad search: refused when the reach is too short")
 
 
 def test_box_distance_in_both_orders():
     near = (0.0, 0.0, 1.0, 1.0)
     far = (1.3, 1.4, 2.0, 2.0)
-    assert stack_module.box_distance(near, far) == pytest.approx(0.5)
-    assert stack_module.box_distance(far, near) == pytest.approx(0.5)
-    assert stack_module.box_distance(near, (0.5, 0.5, 3.0, 3.0)) == 0.0
+    assert board_module.box_distance(near, far) == pytest.approx(0.5)
+    assert board_module.box_distance(far, near) == pytest.approx(0.5)
+    assert board_module.box_distance(near, (0.5, 0.5, 3.0, 3.0)) == 0.0
 
 
 # Network function

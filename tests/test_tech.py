@@ -59,3 +59,12 @@ def test_off_grid_edge_is_refused():
     canvas.box("Metal1", 0.0, 0.0, 0.16, 0.5)
     with pytest.raises(ValueError, match="off the"):
         canvas.box("Metal1", 0.0, 0.0, 0.161, 0.5)
+
+
+def test_garbled_layer_table_fails(tmp_path, monkeypatch):
+    print("tech: a layer table cut short")
+    path = tmp_path / "sg13g2.lyp"
+    path.write_text("<layer-properties><properties><name>Metal1.drawing</name>")
+    monkeypatch.setattr(tech, "layer_properties_path", lambda kit=tech.KIT_NAME: path)
+    with pytest.raises(tech.KitError, match="cannot read"):
+        tech.layer("Metal1")

@@ -1,13 +1,21 @@
 """Row template shared by every cell"""
 
 from glint_celem.layout import rules
-from glint_celem.primitives.devices import contact_height, tap_strip
+from glint_celem.primitives.devices import contact, contact_height
 
+# The kit study reads these values and compares them with the kit's cells
+SITE_NAME = "CoreSite"
+SITE_SYMMETRY = "Y"
 ROW_HEIGHT = 3.78
 SITE_WIDTH = 0.48
+RAIL_LAYER = "Metal1"
 RAIL_WIDTH = 0.44
+VSS_CENTRE = 0.0
+VDD_CENTRE = ROW_HEIGHT
+TAP_PITCH = SITE_WIDTH
 NWELL_BOTTOM = 1.75
 NWELL_OVERHANG = 0.24
+NWELL_TOP_OVERHANG = 0.39
 PSD_OVERHANG = 0.07
 PSD_PMOS_BOTTOM = 1.76
 
@@ -32,22 +40,33 @@ def pmos_top():
     return psd_pmos_top() - rules().psd_over_pgate
 
 
+def tap_strip(canvas, left, right, y_centre):
+    """Tap Activ along a rail, one contact in the middle of each site."""
+    r = rules()
+    half_height = contact_height() / 2
+    canvas.box("Activ", left, y_centre - half_height, right, y_centre + half_height)
+    x = left + TAP_PITCH / 2
+    while x + r.contact / 2 + r.activ_over_contact <= right + 1e-9:
+        contact(canvas, x, y_centre)
+        x += TAP_PITCH
+
+
 def draw_row(canvas, sites):
     """Rails, taps, wells, implant and boundary of a cell of the given width in sites."""
     width = sites * SITE_WIDTH
     half_rail = RAIL_WIDTH / 2
 
     # Draw supply rails
-    canvas.box("Metal1", 0, -half_rail, width, half_rail)
-    canvas.box("Metal1", 0, ROW_HEIGHT - half_rail, width, ROW_HEIGHT + half_rail)
+    canvas.box(RAIL_LAYER, 0, VSS_CENTRE - half_rail, width, VSS_CENTRE + half_rail)
+    canvas.box(RAIL_LAYER, 0, VDD_CENTRE - half_rail, width, VDD_CENTRE + half_rail)
 
     # Draw taps under the rails
-    tap_strip(canvas, 0, width, 0.0, "p", implant=False)
-    tap_strip(canvas, 0, width, ROW_HEIGHT, "n")
+    tap_strip(canvas, 0, width, VSS_CENTRE)
+    tap_strip(canvas, 0, width, VDD_CENTRE)
 
     # Draw wells and implants
     canvas.box("NWell", -NWELL_OVERHANG, NWELL_BOTTOM, width + NWELL_OVERHANG,
-               ROW_HEIGHT + 0.39)
+               ROW_HEIGHT + NWELL_TOP_OVERHANG)
     ptap_implant = tap_half_height() + rules().psd_over_ptap
     canvas.box("pSD", -PSD_OVERHANG, -ptap_implant, width + PSD_OVERHANG, ptap_implant)
     canvas.box("pSD", -PSD_OVERHANG, PSD_PMOS_BOTTOM, width + PSD_OVERHANG, psd_pmos_top())
@@ -56,10 +75,10 @@ def draw_row(canvas, sites):
     canvas.box("prBoundary.boundary", 0, 0, width, ROW_HEIGHT)
 
     # Label rails
-    canvas.box("Metal1.pin", 0, -half_rail, width, half_rail)
-    canvas.box("Metal1.pin", 0, ROW_HEIGHT - half_rail, width, ROW_HEIGHT + half_rail)
-    canvas.label("Metal1.text", "VSS", width / 2, 0.0)
-    canvas.label("Metal1.text", "VDD", width / 2, ROW_HEIGHT)
+    canvas.box(f"{RAIL_LAYER}.pin", 0, VSS_CENTRE - half_rail, width, VSS_CENTRE + half_rail)
+    canvas.box(f"{RAIL_LAYER}.pin", 0, VDD_CENTRE - half_rail, width, VDD_CENTRE + half_rail)
+    canvas.label(f"{RAIL_LAYER}.text", "VSS", width / 2, VSS_CENTRE)
+    canvas.label(f"{RAIL_LAYER}.text", "VDD", width / 2, VDD_CENTRE)
     return width
 
 

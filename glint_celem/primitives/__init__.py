@@ -1,10 +1,9 @@
 """Parameterised device primitives"""
 
+from glint_celem.primitives.board import LENGTH, WIDTH, ParameterError
 from glint_celem.primitives.dualrail_tree import FUNCTIONS, draw_dualrail_tree
 from glint_celem.primitives.keeper import MODES, draw_keeper
-from glint_celem.primitives.stack import (
-    CONNECTIONS, FINGERS, LENGTH, POLARITIES, WIDTH, ParameterError, draw_stack,
-)
+from glint_celem.primitives.stack import CONNECTIONS, FINGERS, POLARITIES, draw_stack
 
 DRAWERS = {
     "stack": draw_stack,

@@ -158,18 +158,3 @@ def metal_pad(canvas, x, y, horizontal=True):
         canvas.box("Metal1", x - half - cap, y - half, x + half + cap, y + half)
     else:
         canvas.box("Metal1", x - half, y - half - cap, x + half, y + half + cap)
-
-
-def tap_strip(canvas, left, right, y_centre, polarity, pitch=0.48, offset=0.24, implant=True):
-    """Contacted tap Activ along a line; ptap gets pSD, ntap is plain Activ."""
-    r = rules()
-    half_height = contact_height() / 2
-    canvas.box("Activ", left, y_centre - half_height, right, y_centre + half_height)
-    x = left + offset
-    while x + r.contact / 2 + r.activ_over_contact <= right + 1e-9:
-        contact(canvas, x, y_centre)
-        x += pitch
-    if polarity == "p" and implant:
-        margin = r.psd_over_ptap
-        canvas.box("pSD", left - margin, y_centre - half_height - margin,
-                   right + margin, y_centre + half_height + margin)

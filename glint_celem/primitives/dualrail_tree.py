@@ -1,10 +1,11 @@
 """Differential NMOS pull-down network of a SABL gate"""
 
 from glint_celem.layout import rules
-from glint_celem.primitives.stack import (
-    LENGTH, WIDTH, Board, Route, check_choice, check_flag, check_length, contact_height,
-    draw_strip, finish_device, gate_pad, plan_fingers, route_side,
+from glint_celem.primitives.board import (
+    LENGTH, WIDTH, Board, Route, check_choice, check_flag, check_length, draw_strip,
+    finish_device, gate_pad, route_side,
 )
+from glint_celem.primitives.devices import contact_height, plan_fingers
 
 FUNCTIONS = ("AND", "XOR")
 

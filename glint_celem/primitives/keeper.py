@@ -2,11 +2,12 @@
 
 from glint_celem import tech
 from glint_celem.layout import rules
-from glint_celem.primitives.stack import (
-    LENGTH, WIDTH, Board, Route, ceil_grid, check_choice, check_flag, check_length,
-    contact_height, draw_nwell, draw_pad, draw_strip, draw_tap, find_pad, floor_grid,
-    gate_pad, metal_area_height, plan_fingers, pmos_implant, route_side,
+from glint_celem.primitives.board import (
+    LENGTH, WIDTH, Board, Route, check_choice, check_flag, check_length, draw_nwell,
+    draw_pad, draw_strip, draw_tap, find_pad, gate_pad, metal_area_height, pmos_implant,
+    route_side,
 )
+from glint_celem.primitives.devices import ceil_grid, contact_height, floor_grid, plan_fingers
 
 MODES = ("inverter", "gated")
 

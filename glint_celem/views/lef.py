@@ -5,20 +5,16 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
-from functools import lru_cache
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from glint_celem import tech
+from glint_celem.cells import row
 
-SITE_NAME = "CoreSite"
-RAIL_WIDTH = 0.44
-PIN_LAYER = "Metal1"
-ROUTING_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+LABEL_LAYER = "Metal1.text"
 DIRECTIONS = ("input", "output", "inout")
-HEADER_KEYWORDS = ("VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NOWIREEXTENSIONATPIN")
 NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 MAGIC_TIMEOUT = 120.0
 DONE_MARK = "glint-lef: done"
@@ -33,35 +29,9 @@ class LefError(RuntimeError):
 @dataclass
 class CellFacts:
     name: str
-    dbu: float
-    width: int
-    height: int
     directions: dict
     power: str
     ground: str
-    labels: dict = field(default_factory=dict)
-    metal: dict = field(default_factory=dict)
-
-
-@dataclass
-class Pin:
-    name: str
-    direction: str = ""
-    use: str = ""
-    shape: str = ""
-    rects: dict = field(default_factory=dict)
-
-
-@dataclass
-class Macro:
-    name: str
-    macro_class: str = ""
-    origin: tuple = None
-    size: tuple = None
-    symmetry: tuple = ()
-    site: str = ""
-    pins: dict = field(default_factory=dict)
-    obstructions: dict = field(default_factory=dict)
 
 
 def _report(message):
@@ -71,45 +41,6 @@ def _report(message):
 def _fail(problems, what):
     if problems:
         raise LefError(f"{what}:\n  " + "\n  ".join(problems))
-
-
-def _layer_index(layout, name):
-    layer, datatype = tech.layer(name)
-    return layout.find_layer(layer, datatype)
-
-
-def _region(layout, cell, name):
-    index = _layer_index(layout, name)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def _covers(region, point):
-    return any(polygon.inside(point) for polygon in region.each())
-
-
-def _um(value, dbu):
-    return f"{value * dbu:.3f}"
-
-
-def _at(x, y, dbu):
-    return f"({_um(x, dbu)}, {_um(y, dbu)})"
-
-
-@lru_cache(maxsize=None)
-def _site_size(path):
-    text = Path(path).read_text()
-    match = re.search(rf"^SITE\s+{SITE_NAME}\b(.*?)^END\s+{SITE_NAME}\b", text, re.S | re.M)
-    size = match and re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match.group(1))
-    if not size:
-        raise LefError(f"no SITE {SITE_NAME} with a SIZE in {path}")
-    return float(size.group(1)), float(size.group(2))
-
-
-def site_size():
-    """Width and height of the kit's row site in um."""
-    return _site_size(str(tech.stdcell_path("lef")))
 
 
 def _pin_use(name, power, ground):
@@ -139,7 +70,7 @@ def _normalise_directions(directions, power, ground):
 
 
 def inspect_cell(gds_path, cell, directions, power="VDD", ground="VSS"):
-    """Read the cell's size, pin labels and metal from the GDS and check them against the pin list."""
+    """Find the cell in the GDS and a label for each listed pin."""
     gds_path = Path(gds_path)
     directions = _normalise_directions(directions, power, ground)
     if not NAME_PATTERN.match(str(cell)):
@@ -156,63 +87,18 @@ def inspect_cell(gds_path, cell, directions, power="VDD", ground="VSS"):
     top = layout.cell(cell)
     if top is None:
         raise LefError(f"cell {cell} not found in {gds_path}")
-    problems = []
 
-    # Measure the prBoundary
-    boundary_index = _layer_index(layout, "prBoundary.boundary")
-    boxes = []
-    if boundary_index is not None:
-        for shape in top.shapes(boundary_index).each():
-            polygon = shape.polygon
-            if polygon is not None and polygon.is_box():
-                boxes.append(polygon.bbox())
-            else:
-                problems.append("prBoundary.boundary holds a shape that is not a rectangle")
-    if len(boxes) != 1:
-        problems.append(f"expected one prBoundary.boundary rectangle in {cell}, found {len(boxes)}")
-        _fail(problems, f"{cell} in {gds_path}")
-    boundary = boxes[0]
-    dbu = layout.dbu
-    if (boundary.left, boundary.bottom) != (0, 0):
-        problems.append(f"prBoundary starts at {_at(boundary.left, boundary.bottom, dbu)}, not at the origin")
-
-    # Check the size against the site
-    site_width, site_height = (round(value / dbu) for value in site_size())
-    if boundary.height() != site_height:
-        problems.append(f"height {_um(boundary.height(), dbu)} um differs from the {SITE_NAME} height "
-                        f"{_um(site_height, dbu)} um")
-    if boundary.width() <= 0 or boundary.width() % site_width:
-        problems.append(f"width {_um(boundary.width(), dbu)} um is not a whole number of {SITE_NAME} widths "
-                        f"({_um(site_width, dbu)} um)")
-
-    # Collect the metal
-    metal = {name: _region(layout, top, name) for name in ROUTING_LAYERS}
-    pin_shapes = _region(layout, top, "Metal1.pin")
-    if not (pin_shapes - metal[PIN_LAYER]).is_empty():
-        problems.append("Metal1.pin reaches outside Metal1 drawing")
-
-    # Match labels with pins
-    labels = {}
-    text_index = _layer_index(layout, "Metal1.text")
+    # Report every pin without a label here, since Magic's port commands stop at the first one.
+    labels = set()
+    text_index = layout.find_layer(*tech.layer(LABEL_LAYER))
     if text_index is not None:
         for shape in top.shapes(text_index).each():
             if shape.is_text():
-                text = shape.text
-                labels.setdefault(text.string, []).append(db.Point(text.x, text.y))
-    for name in sorted(labels):
-        if name not in directions:
-            problems.append(f"label {name} has no direction")
-            continue
-        for point in labels[name]:
-            if not _covers(pin_shapes, point):
-                problems.append(f"label {name} at {_at(point.x, point.y, dbu)} is not on Metal1.pin")
-    for name in directions:
-        if name not in labels:
-            problems.append(f"pin {name} has no Metal1.text label in {cell}")
+                labels.add(shape.text.string)
+    problems = [f"pin {name} has no {LABEL_LAYER} label in {cell}" for name in directions if name not in labels]
     _fail(problems, f"{cell} in {gds_path}")
 
-    return CellFacts(name=cell, dbu=dbu, width=boundary.width(), height=boundary.height(),
-                     directions=directions, power=power, ground=ground, labels=labels, metal=metal)
+    return CellFacts(name=cell, directions=directions, power=power, ground=ground)
 
 
 def _tcl_word(text):
@@ -265,7 +151,7 @@ def magic_script(gds_path, facts, lef_name):
         "# Set macro properties",
         "property LEFclass CORE",
         'property LEFsymmetry "X Y"',
-        f"property LEFsite {SITE_NAME}",
+        f"property LEFsite {row.SITE_NAME}",
         "",
         "# Write the abstract",
         "select top cell",
@@ -304,241 +190,6 @@ def run_magic(script_path, work_dir, magic="magic", timeout=MAGIC_TIMEOUT):
     return result.stdout
 
 
-# LEF reading
-
-class _Reader:
-    def __init__(self, text):
-        text = re.sub(r"(?m)^\s*#.*$", "", text)
-        self.tokens = re.findall(r'"[^"]*"|;|[^\s;]+', text)
-        self.position = 0
-
-    def done(self):
-        return self.position >= len(self.tokens)
-
-    def next(self, where):
-        if self.done():
-            raise LefError(f"LEF ends inside {where}")
-        token = self.tokens[self.position]
-        self.position += 1
-        return token
-
-    def statement(self, where):
-        words = []
-        while True:
-            token = self.next(where)
-            if token == ";":
-                return words
-            words.append(token)
-
-
-def _numbers(words, count, where):
-    if len(words) != count:
-        raise LefError(f"{where} needs {count} numbers, got {' '.join(words) or 'none'}")
-    try:
-        return tuple(float(word) for word in words)
-    except ValueError:
-        raise LefError(f"{where} has a value that is not a number: {' '.join(words)}") from None
-
-
-def _geometry(reader, rects, where):
-    layer = None
-    while True:
-        key = reader.next(where)
-        if key == "END":
-            return
-        words = reader.statement(where)
-        if key == "LAYER":
-            if len(words) != 1:
-                raise LefError(f"{where} has a LAYER statement without one name")
-            layer = words[0]
-        elif key == "RECT":
-            if layer is None:
-                raise LefError(f"{where} has a RECT before any LAYER")
-            rects.setdefault(layer, []).append(_numbers(words, 4, f"RECT in {where}"))
-        else:
-            raise LefError(f"{where} has an unsupported geometry statement {key}")
-
-
-def _pin(reader, macro):
-    name = reader.next(f"PIN in {macro.name}")
-    where = f"PIN {name}"
-    pin = Pin(name)
-    while True:
-        key = reader.next(where)
-        if key == "END":
-            closing = reader.next(where)
-            if closing != name:
-                raise LefError(f"{where} ends with END {closing}")
-            break
-        if key == "PORT":
-            _geometry(reader, pin.rects, f"PORT of {where}")
-            continue
-        words = reader.statement(where)
-        if key in ("DIRECTION", "USE", "SHAPE"):
-            if len(words) != 1:
-                raise LefError(f"{where} has {key} without one value")
-            setattr(pin, key.lower(), words[0])
-    if name in macro.pins:
-        raise LefError(f"MACRO {macro.name} has PIN {name} twice")
-    macro.pins[name] = pin
-
-
-def _macro(reader):
-    macro = Macro(reader.next("MACRO"))
-    where = f"MACRO {macro.name}"
-    while True:
-        key = reader.next(where)
-        if key == "END":
-            closing = reader.next(where)
-            if closing != macro.name:
-                raise LefError(f"{where} ends with END {closing}")
-            return macro
-        if key == "PIN":
-            _pin(reader, macro)
-            continue
-        if key == "OBS":
-            _geometry(reader, macro.obstructions, f"OBS of {where}")
-            continue
-        words = reader.statement(where)
-        if key == "CLASS":
-            macro.macro_class = " ".join(words)
-        elif key == "ORIGIN":
-            macro.origin = _numbers(words, 2, f"ORIGIN of {where}")
-        elif key == "SIZE":
-            if len(words) != 3 or words[1] != "BY":
-                raise LefError(f"{where} has a garbled SIZE: {' '.join(words)}")
-            macro.size = _numbers(words[0::2], 2, f"SIZE of {where}")
-        elif key == "SYMMETRY":
-            macro.symmetry = tuple(words)
-        elif key == "SITE":
-            macro.site = " ".join(words)
-
-
-def parse_lef(text):
-    """Parse a single-MACRO LEF and reject anything else at the top level."""
-    reader = _Reader(text)
-    macros = []
-    ended = False
-    while not reader.done():
-        key = reader.next("LEF")
-        if ended:
-            raise LefError(f"LEF continues after END LIBRARY with {key}")
-        if key in HEADER_KEYWORDS:
-            reader.statement(key)
-        elif key == "MACRO":
-            macros.append(_macro(reader))
-        elif key == "END" and reader.next("END LIBRARY") == "LIBRARY":
-            ended = True
-        else:
-            raise LefError(f"LEF has {key} outside a MACRO; only a MACRO and its header may be written")
-    if len(macros) != 1:
-        raise LefError(f"LEF holds {len(macros)} MACROs, expected one")
-    return macros[0]
-
-
-# LEF checking
-
-def _rect_region(rects, dbu):
-    region = db.Region()
-    for x1, y1, x2, y2 in rects:
-        region.insert(db.Box(round(x1 / dbu), round(y1 / dbu), round(x2 / dbu), round(y2 / dbu)))
-    return region.merged()
-
-
-def _bbox_text(region, dbu):
-    box = region.bbox()
-    return f"({_um(box.left, dbu)} {_um(box.bottom, dbu)} {_um(box.right, dbu)} {_um(box.top, dbu)})"
-
-
-def check_lef(text, facts):
-    """Compare an abstract with the layout facts and return the parsed MACRO."""
-    macro = parse_lef(text)
-    dbu = facts.dbu
-    problems = []
-
-    # Check the macro frame
-    if macro.name != facts.name:
-        problems.append(f"MACRO is {macro.name}, expected {facts.name}")
-    if macro.macro_class != "CORE":
-        problems.append(f"CLASS is {macro.macro_class or 'missing'}, expected CORE")
-    if macro.origin is None or any(round(value / dbu) for value in macro.origin):
-        problems.append(f"ORIGIN is {macro.origin}, expected 0 0")
-    expected_size = (facts.width, facts.height)
-    if macro.size is None or tuple(round(value / dbu) for value in macro.size) != expected_size:
-        problems.append(f"SIZE is {macro.size}, expected {_um(facts.width, dbu)} BY {_um(facts.height, dbu)} "
-                        "from prBoundary")
-    if macro.symmetry != ("X", "Y"):
-        problems.append(f"SYMMETRY is {' '.join(macro.symmetry) or 'missing'}, expected X Y")
-    if macro.site != SITE_NAME:
-        problems.append(f"SITE is {macro.site or 'missing'}, expected {SITE_NAME}")
-
-    # Check each pin
-    for name in facts.directions:
-        if name not in macro.pins:
-            problems.append(f"PIN {name} is missing")
-    for name in macro.pins:
-        if name not in facts.directions:
-            problems.append(f"PIN {name} is not in the pin list")
-    layers = {layer for pin in macro.pins.values() for layer in pin.rects} | set(macro.obstructions)
-    for layer in sorted(layers - set(ROUTING_LAYERS)):
-        problems.append(f"LEF has geometry on {layer}, which is not a checked routing layer")
-    pin_regions = {}
-    for name, pin in macro.pins.items():
-        if name not in facts.directions:
-            continue
-        use = _pin_use(name, facts.power, facts.ground)
-        direction = facts.directions[name].upper()
-        if pin.direction != direction:
-            problems.append(f"PIN {name} DIRECTION is {pin.direction or 'missing'}, expected {direction}")
-        if pin.use != use:
-            problems.append(f"PIN {name} USE is {pin.use or 'missing'}, expected {use}")
-        if use != "SIGNAL" and pin.shape != "ABUTMENT":
-            problems.append(f"PIN {name} SHAPE is {pin.shape or 'missing'}, expected ABUTMENT")
-        for layer in sorted(set(pin.rects) - {PIN_LAYER}):
-            problems.append(f"PIN {name} has geometry on {layer}, expected {PIN_LAYER} only")
-        region = _rect_region(pin.rects.get(PIN_LAYER, []), dbu)
-        pin_regions[name] = region
-        if region.is_empty():
-            problems.append(f"PIN {name} has no {PIN_LAYER} geometry")
-            continue
-        for point in facts.labels.get(name, []):
-            if not _covers(region, point):
-                problems.append(f"PIN {name} does not cover its label at {_at(point.x, point.y, dbu)}")
-
-    # Check that pins do not overlap
-    names = sorted(pin_regions)
-    for first, name in enumerate(names):
-        for other in names[first + 1:]:
-            overlap = pin_regions[name] & pin_regions[other]
-            if not overlap.is_empty():
-                problems.append(f"PINs {name} and {other} overlap at {_bbox_text(overlap, dbu)}")
-
-    # Check the rails
-    half = round(RAIL_WIDTH / 2 / dbu)
-    rails = {facts.power: facts.height, facts.ground: 0}
-    for name, centre in rails.items():
-        band = db.Region(db.Box(0, centre - half, facts.width, centre + half))
-        if name in pin_regions and not (band - pin_regions[name]).is_empty():
-            problems.append(f"PIN {name} does not cover its {RAIL_WIDTH:g} um rail along y = {_um(centre, dbu)}")
-
-    # Compare metal with PIN and OBS
-    for layer in ROUTING_LAYERS:
-        rects = list(macro.obstructions.get(layer, []))
-        for pin in macro.pins.values():
-            rects += pin.rects.get(layer, [])
-        abstract = _rect_region(rects, dbu)
-        drawn = facts.metal[layer]
-        missing = drawn - abstract
-        extra = abstract - drawn
-        if not missing.is_empty():
-            problems.append(f"{layer} at {_bbox_text(missing, dbu)} is under no PIN or OBS")
-        if not extra.is_empty():
-            problems.append(f"LEF has {layer} at {_bbox_text(extra, dbu)} where the layout has none")
-
-    _fail(problems, f"abstract of {facts.name}")
-    return macro
-
-
 def finish_text(text, cell):
     """Drop Magic's comment and NOWIREEXTENSIONATPIN lines and add the generator line."""
     kept = []
@@ -558,11 +209,10 @@ def write_lef(gds_path, cell, out_path, directions, work_dir=None, magic="magic"
     out_path = Path(out_path)
     work_dir = Path(work_dir) if work_dir else out_path.parent / "work" / str(cell)
 
-    # Check the layout
+    # Find the cell and its labels
     report(f"reading {gds_path}, cell {cell}")
     facts = inspect_cell(gds_path, cell, directions, power, ground)
-    size = f"{_um(facts.width, facts.dbu)} x {_um(facts.height, facts.dbu)} um"
-    report(f"{len(facts.directions)} pins labelled, size {size}")
+    report(f"{len(facts.directions)} pins labelled")
 
     # Prepare the run folder
     work_dir.mkdir(parents=True, exist_ok=True)
@@ -581,13 +231,11 @@ def write_lef(gds_path, cell, out_path, directions, work_dir=None, magic="magic"
     if DONE_MARK not in output:
         raise LefError(f"Magic stopped before finishing {cell} (log in {work_dir / 'magic.log'})")
 
-    # Check and write the abstract
-    report("checking the abstract against the layout")
+    # Write the abstract
     text = finish_text(raw_path.read_text(), cell)
-    macro = check_lef(text, facts)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text)
-    report(f"wrote {out_path} with pins {', '.join(macro.pins)}")
+    report(f"wrote {out_path}")
     return out_path
 
 

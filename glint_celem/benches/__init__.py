@@ -1,0 +1,1 @@
+"""Benches that run the kit's tools on sheets of library cells"""

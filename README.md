@@ -12,7 +12,7 @@ The cells still to come, and every figure that is not met yet, are listed in `si
 
 C2_X1 is 8 sites wide (3.84 um, 14.515 um2), 0.62 of the kit-gate C-element built from nand2_1, o21ai_1 and nand2_1 (23.59 um2). Its inputs A and B are horizontal Metal1 pins 1.28 um and 2.185 um long, so the router reaches them from many Metal2 tracks. The cell joins the internal node X of its two networks with one short vertical Metal2 strap, which its LEF lists as an obstruction, because the channel between the networks holds no further Metal1 track.
 
-The library also registers the KLayout PCell library `glint_celem` with three primitives, `stack`, `dualrail_tree` and `keeper`. Call `glint_celem.library.register()` in KLayout's Python to use them. Each primitive draws its own tap by default, so that it is clean in the kit's DRC when you place it alone.
+The package also registers the KLayout PCell library `glint_celem`. It holds every row cell, so that you can place C2_X1 from KLayout's library browser, and three primitives, `stack`, `dualrail_tree` and `keeper`. Call `glint_celem.library.register()` in KLayout's Python to use them. Each primitive draws its own tap by default, so that it is clean in the kit's DRC when you place it alone.
 
 ## What you need
 
@@ -33,7 +33,8 @@ You can also build single views.
 |---|---|
 | `make gds` | `build/gds/CELL.gds` |
 | `make lef` | `build/lef/CELL.lef`, which must equal the committed `lef/CELL.lef` |
-| `make kit-study` | `doc/kit_study.rst`, the row template read from the kit |
+| `make kit-study` | `doc/kit_study.rst`, the row template of `glint_celem/cells/row.py` checked against the kit |
+| `make pcell-sweep` | the 80-point primitive sweep in `build/pcell_sweep`, one run of the kit's DRC deck, ending with `first_pass_clean_pct` |
 
 GDS files are built and never committed. The committed views in `lef/` and `verilog/` are compared with the rebuilt ones at sign-off.
 
@@ -41,7 +42,7 @@ GDS files are built and never committed. The committed views in `lef/` and `veri
 
 | path | contents |
 |---|---|
-| `glint_celem/` | the package: technology access, primitives, cells, views and the kit study |
+| `glint_celem/` | the package: technology access, primitives, cells, views, benches and the kit study |
 | `cdl/` | hand-written schematics, one per cell |
 | `lef/`, `verilog/` | committed views |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
