@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/glint_celem.toml
 
-.PHONY: all install gds lef views kit-study pcell-sweep test signoff pending clean
+.PHONY: all install gds lef extract lib verilog views kit-study kit-comparison pcell-sweep test signoff pending clean
 
 all: views signoff
 
@@ -16,20 +16,32 @@ gds: install
 lef: gds
 	$(PYTHON) -m glint_celem.build lef
 
-views: gds lef
+extract: gds
+	signoff extract $(CONFIG)
+
+lib: extract
+	$(PYTHON) -m glint_celem.characterise --out build/lib
+
+verilog: lib
+	$(PYTHON) -m glint_celem.views.verilog --lib build/lib/glint_celem_tt.lib --out build/verilog
+
+views: gds lef lib verilog
 
 kit-study: install
 	$(PYTHON) -m glint_celem.kit_study --out doc/kit_study.rst
+
+kit-comparison: install
+	$(PYTHON) -m glint_celem.kit_comparison --out doc/kit_comparison.md
 
 # Each deck run needs an empty run folder
 pcell-sweep: install
 	rm -rf build/pcell_sweep
 	$(PYTHON) -m glint_celem.benches.pcell_sweep --run-dir build/pcell_sweep --cores $$(nproc)
 
-test: install
+test: install extract
 	$(PYTHON) -m pytest -q tests
 
-signoff: views
+signoff: views block
 	signoff run $(CONFIG)
 
 pending:
@@ -37,3 +49,5 @@ pending:
 
 clean:
 	rm -rf build
+
+include block/block.mk

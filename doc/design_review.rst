@@ -22,9 +22,10 @@ Findings of the first review
 |    |          |                                                  | the contacts.                                      |                                                      |
 +----+----------+--------------------------------------------------+----------------------------------------------------+------------------------------------------------------+
 | R3 | high     | CI on two cores overruns its budget, and a 20 ps | The synthesis case leaves the landing job. The     | ``.ci/run`` prints the core count and the time of    |
-|    |          | transient step puts the fastest slew 4% off.     | transient step is a tenth of the fastest edge, at  | each step. The step-rule check against a 1 ps run    |
-|    |          |                                                  | most 10 ps. Each landing prints its step times.    | comes with the characteriser, and the transient      |
-|    |          |                                                  |                                                    | count with the Liberty views.                        |
+|    |          | transient step puts the fastest slew 4% off.     | transient step is a tenth of the fastest edge, at  | each step, and ``make lib`` the transient count.     |
+|    |          |                                                  | most 10 ps. Each landing prints its step times.    | ``tests/test_characterise.py`` checks the step rule  |
+|    |          |                                                  |                                                    | against a 1 ps run of a C2_X1 arc at the fastest     |
+|    |          |                                                  |                                                    | grid point.                                          |
 +----+----------+--------------------------------------------------+----------------------------------------------------+------------------------------------------------------+
 | R4 | medium   | A planted fault without a build step leaves the  | Every fault entry has ``build = "make gds"`` and   | Comes with CKMUX2_X1, CKG_X1 and VCHK2_X1, whose     |
 |    |          | healthy layout in the copy, and a bench that     | remakes the views its check reads. The VCHK2 bench | faults and fault bench are listed as pending.        |
@@ -34,9 +35,11 @@ Findings of the first review
 |    |          | wrong gate and times the falling output 39%      | named pins cut and their load restored, and stops  |                                                      |
 |    |          | short.                                           | when a loop edge remains.                          |                                                      |
 +----+----------+--------------------------------------------------+----------------------------------------------------+------------------------------------------------------+
-| R6 | medium   | A C-element written with ``function : "IQ"``     | Every statetable cell writes its output with       | Comes with the Liberty views: a Yosys and ABC run on |
-|    |          | stops ABC with "cannot find var IQ".             | ``state_function``, and ABC gets our state-holding | a small XOR with the kit's and our Liberty.          |
-|    |          |                                                  | cells as ``dont_use``.                             |                                                      |
+| R6 | medium   | A C-element written with ``function : "IQ"``     | Every statetable cell writes its output with       | ``tests/test_synthesis.py`` runs Yosys and ABC on a  |
+|    |          | stops ABC with "cannot find var IQ".             | ``state_function``, and ABC gets our state-holding | small XOR with the kit's and our typical Liberty and |
+|    |          |                                                  | cells as ``dont_use``.                             | C2_X1 as dont_use. It exits 0 and the netlist holds  |
+|    |          |                                                  |                                                    | no cell of ours. Sign-off's liberty and logic checks |
+|    |          |                                                  |                                                    | read the same file.                                  |
 +----+----------+--------------------------------------------------+----------------------------------------------------+------------------------------------------------------+
 | R7 | low      | A validity-checker bench that drives only T      | The bench drives T and then F. The NOR-branch row  | Comes with VCHK2_X1 and its fault bench.             |
 |    |          | cannot see the NOR devices on F.                 | binds, the all-device row is a stretch row, and    |                                                      |
@@ -45,8 +48,10 @@ Findings of the first review
 | R8 | low      | Metal2 tracks at 0.42 um against 0.48 um sites   | Input pins offer at least 0.57 um of Metal1 across | The kit study computes the width and finds that 0.57 |
 |    |          | leave a narrow pin without on-track access at    | their Via1 row where the cell's width allows.      | um holds at one alignment and 0.625 um at any. The   |
 |    |          | four of seven offsets.                           |                                                    | C2_X1 input pins are 1.28 um (A) and 2.185 um (B)    |
-|    |          |                                                  |                                                    | long. The routed block at seven site offsets comes   |
-|    |          |                                                  |                                                    | next.                                                |
+|    |          |                                                  |                                                    | long. The routed block (``make block``) places C2_X1 |
+|    |          |                                                  |                                                    | at seven site offsets, routes with no detailed-      |
+|    |          |                                                  |                                                    | routing violation and passes sign-off's routed       |
+|    |          |                                                  |                                                    | check.                                               |
 +----+----------+--------------------------------------------------+----------------------------------------------------+------------------------------------------------------+
 
 Cases of the second reading

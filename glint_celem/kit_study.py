@@ -16,6 +16,7 @@ import klayout.db as db
 from glint_celem import tech
 from glint_celem.cells import c2, row
 from glint_celem.kit_lef import MARK
+from glint_celem.netlist import MOS_MODELS, NMOS_MODEL, PMOS_MODEL, NetlistError, read_netlist, subcircuit
 
 COMMAND = "python3 -m glint_celem.kit_study"
 LEF_SCRIPT = Path(__file__).with_name("kit_lef.py")
@@ -34,8 +35,6 @@ ROUTING_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 CUT_LAYER = "Via1"
 GDS_LAYERS = ("NWell", "pSD", "Activ", "Cont", "GatPoly", "Metal1",
               "Metal1.pin", "Metal1.text", "prBoundary.boundary")
-NMOS_MODEL = "sg13_lv_nmos"
-PMOS_MODEL = "sg13_lv_pmos"
 FLOW_ENV = "FLOW_HOME"
 
 # The architecture's expectations for routing, pin access and kit areas, in
@@ -372,53 +371,6 @@ def narrowest_via(vias, axis):
 
 # Netlist through klayout.db
 
-MOS_MODELS = {NMOS_MODEL.upper(): NMOS_MODEL, PMOS_MODEL.upper(): PMOS_MODEL}
-
-
-class MosReader(db.NetlistSpiceReaderDelegate):
-    """Reads the kit's MOSFETs as MOS4 devices that keep fingers and m.
-
-    KLayout's own MOS4 device drops ng and m, and puts in a default of
-    100 um for a missing l= or w=, so this delegate makes the devices itself
-    and stops at a MOSFET without both. The kit's SPICE file calls its
-    models as subcircuits (X lines), so those calls are read as devices too.
-    """
-
-    def wants_subcircuit(self, name):
-        return name.upper() in MOS_MODELS or super().wants_subcircuit(name)
-
-    def parse_element(self, text, element):
-        data = super().parse_element(text, element)
-        if data.model_name.upper() in MOS_MODELS:
-            given = self.parse_element_components(text).parameters
-            for key in ("W", "L"):
-                if key not in given:
-                    self.error(f"{data.model_name.lower()} device without {key.lower()}=")
-        return data
-
-    def element(self, circuit, element, name, model, value, nets, params):
-        if model.upper() not in MOS_MODELS:
-            return super().element(circuit, element, name, model, value, nets, params)
-        if len(nets) != 4:
-            self.error(f"{element}{name} has {len(nets)} nets, a MOSFET has four")
-        netlist = circuit.netlist()
-        device_class = netlist.device_class_by_name(model)
-        if device_class is None:
-            device_class = db.DeviceClassMOS4Transistor()
-            device_class.name = model
-            device_class.add_parameter(db.DeviceParameterDefinition("NF", "fingers", 1.0))
-            device_class.add_parameter(db.DeviceParameterDefinition("M", "multiplier", 1.0))
-            netlist.add(device_class)
-        device = circuit.create_device(device_class, element + name)
-        for terminal, net in zip(("D", "G", "S", "B"), nets):
-            device.connect_terminal(terminal, net)
-        device.set_parameter("W", params["W"] * 1e6)
-        device.set_parameter("L", params["L"] * 1e6)
-        device.set_parameter("NF", params.get("NG", params.get("NF", 1.0)))
-        device.set_parameter("M", params.get("M", 1.0))
-        return True
-
-
 @dataclass
 class Device:
     name: str
@@ -431,17 +383,11 @@ class Device:
 
 def read_devices(path, cell):
     """MOSFETs of one subcircuit of a CDL or SPICE netlist."""
-    path = Path(path)
-    if not path.is_file():
-        raise KitStudyError(f"{path}: netlist not found")
-    netlist = db.Netlist()
     try:
-        netlist.read(str(path), db.NetlistSpiceReader(MosReader()))
-    except RuntimeError as error:
-        raise KitStudyError(f"{path}: cannot read netlist: {error}") from None
-    circuit = netlist.circuit_by_name(cell)
-    if circuit is None:
-        raise KitStudyError(f"{path}: no .SUBCKT {cell}")
+        netlist = read_netlist(path)
+        circuit = subcircuit(netlist, cell, path)
+    except NetlistError as error:
+        raise KitStudyError(str(error)) from None
     devices = []
     for device in circuit.each_device():
         model = MOS_MODELS.get(device.device_class().name.upper())

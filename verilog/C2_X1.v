@@ -1,4 +1,7 @@
 // C2_X1 Muller C-element
+// Written by glint_celem.views.verilog from the Liberty library
+// glint_celem_tt. Each specify delay is the cell_rise and cell_fall entry at
+// an input slew of 0.0966 ns and a load of 0.0234 pF.
 
 `timescale 1ns/10ps
 
@@ -30,6 +33,11 @@ module C2_X1 (Y, A, B);
 	input A, B;
 
 	glint_celem_c2 celem (Y, A, B);
+
+	specify
+		(A +=> Y) = (0.197, 0.210);
+		(B +=> Y) = (0.194, 0.205);
+	endspecify
 
 endmodule
 `endcelldefine

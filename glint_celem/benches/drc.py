@@ -3,7 +3,6 @@
 import ast
 import os
 import re
-import signal
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.rdb as rdb
 
-from glint_celem import tech
+from glint_celem import process_group, tech
 
 NO_DENSITY_NOTE = (
     "Density rules M1.j to M5.j, TM1.c, TM2.c, AFil.g and GFil.g were not checked. "
@@ -101,21 +100,16 @@ def run_drc(gds_path, run_dir, topcell=None, cores=1, kit=tech.KIT_NAME, timeout
 
     # Run it in its own process group so a time-out ends every child
     try:
-        process = subprocess.Popen(command, cwd=run_dir, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True,
-                                   start_new_session=True)
+        status, output = process_group.run(command, timeout, cwd=run_dir, stdout=subprocess.PIPE,
+                                           stderr=subprocess.STDOUT, text=True)
     except OSError as error:
         raise DrcError(f"cannot start {python}: {error}") from error
-    try:
-        output, _ = process.communicate(timeout=timeout)
     except subprocess.TimeoutExpired:
-        os.killpg(process.pid, signal.SIGKILL)
-        process.communicate()
         raise DrcError(f"run_drc.py did not finish within {timeout} s on {gds_path}") from None
 
     # Keep the deck output beside its report
     (run_dir / DECK_OUTPUT_NAME).write_text(output)
-    return read_run(run_dir, process.returncode, output, top_cell=topcell)
+    return read_run(run_dir, status, output, top_cell=topcell)
 
 
 # Run folder

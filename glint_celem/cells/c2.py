@@ -20,6 +20,38 @@ LENGTH = 0.13
 PIN_WIDTH = 0.22
 OUTPUT_WIDTH = 0.26
 
+# Logic for the characteriser and Liberty, where IQ holds while A and B differ
+INPUTS = ("A", "B")
+OUTPUT = "Y"
+STATETABLE = {
+    "inputs": "A B",
+    "node": "IQ",
+    "rows": ("L L : - : L", "H H : - : H", "L H : - : N", "H L : - : N"),
+}
+STATE_FUNCTION = "IQ"
+
+# Timing arcs by output edge. Each side state starts from input levels that force
+# the opposite stored output, moves the other input to the level that lets Y switch,
+# and then switches the pin.
+ARCS = (
+    {"pin": "A", "sense": "positive_unate",
+     "rise": ({"start": {"A": 0, "B": 0}, "side": {"B": 1}},),
+     "fall": ({"start": {"A": 1, "B": 1}, "side": {"B": 0}},)},
+    {"pin": "B", "sense": "positive_unate",
+     "rise": ({"start": {"A": 0, "B": 0}, "side": {"A": 1}},),
+     "fall": ({"start": {"A": 1, "B": 1}, "side": {"A": 0}},)},
+)
+
+# Leakage states, every input state and each held output, with their Liberty condition
+LEAKAGE = (
+    ("!A&!B", {"A": 0, "B": 0, "Y": 0}),
+    ("A&B", {"A": 1, "B": 1, "Y": 1}),
+    ("!A&B&!Y", {"A": 0, "B": 1, "Y": 0}),
+    ("!A&B&Y", {"A": 0, "B": 1, "Y": 1}),
+    ("A&!B&!Y", {"A": 1, "B": 0, "Y": 0}),
+    ("A&!B&Y", {"A": 1, "B": 0, "Y": 1}),
+)
+
 
 def via1_stack(canvas, x, y):
     """Via1 on a contact pad, with Metal1 and Metal2 end caps vertical."""

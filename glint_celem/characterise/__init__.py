@@ -1,0 +1,5 @@
+"""Cell characteriser for the Liberty views"""
+
+
+class CharacteriseError(RuntimeError):
+    pass

@@ -1,0 +1,204 @@
+"""ngspice decks for arcs and leakage"""
+
+from glint_celem.characterise import CharacteriseError
+from glint_celem.characterise.cells import SUPPLIES
+from glint_celem.ngspice import Deck, control_start, point_lines
+
+# Index grid of the kit's 7 by 7 tables
+SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)   # ns
+LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)           # pF
+
+# Thresholds as shares of VDD
+DELAY_THRESHOLD = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+
+# The transient step is a tenth of the fastest edge in the run, at most 10 ps. A point
+# runs first at a tenth of its input slew, and again where the output edge is faster.
+STEP_SHARE = 0.1
+MAX_STEP = 10e-12
+
+# Timeline in seconds. The tail after the measured ramp grows with the load, so that
+# a 0.3 pF load at ss still settles within 1% of VDD before the window closes.
+PREAMBLE_START = 0.1e-9
+PREAMBLE_SETTLE = 0.3e-9
+TAIL = 0.5e-9
+TAIL_PER_PF = 20e-9
+
+ARC_NAMES = ("runs", "step", "edge", "stop", "pin_mid", "out_mid", "out_low", "out_high",
+             "out_start", "out_end", "supply_charge", "pin_charge")
+LEAKAGE_NAMES = ("supply", "output")
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def slew_literal(slew):
+    return number(slew * 1e-9)
+
+
+def load_literal(load):
+    return number(load * 1e-12)
+
+
+def header(title, cell, corner):
+    return [
+        f"* {title}",
+        "* written by python3 -m glint_celem.characterise",
+        f".lib cornerMOSlv.lib {corner.models}",
+        f".include {cell.netlist.resolve()}",
+        f".temp {number(corner.temp)}",
+    ]
+
+
+def check_ports(cell):
+    known = {*cell.inputs, cell.output, *SUPPLIES}
+    unknown = [port for port in cell.ports if port not in known]
+    if unknown:
+        raise CharacteriseError(f"{cell.name}: port {' '.join(unknown)} is no input, output or supply")
+
+
+# Arc deck
+
+def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None):
+    """Deck that sweeps one edge and side state over the grid; step in seconds overrides the rule."""
+    check_ports(cell)
+    vdd = corner.vdd
+    start = dict(side_state.start)
+    side = dict(side_state.side)
+    lines = header(f"{cell.name} {edge.pin} {edge.pin_direction} to {edge.output} {edge.direction}"
+                   f"{side_state.label()}, corner {corner.name}", cell, corner)
+    lines += [
+        f".param vdd={number(vdd)} ramp=1e-9 edge=1e-9 load=1e-15",
+        f".param preamble={number(PREAMBLE_START)}",
+        "Vvdd VDD 0 {vdd}",
+        "Vvss VSS 0 0",
+    ]
+
+    # Drive the pin, the moving side inputs and the steady ones
+    for pin in cell.inputs:
+        before = number(start[pin] * vdd)
+        if pin == edge.pin:
+            after = number((1 - start[pin]) * vdd)
+            lines.append(f"V{pin} {pin} 0 PWL(0 {before} {{edge}} {before} {{edge+ramp}} {after})")
+        elif pin in side and side[pin] != start[pin]:
+            after = number(side[pin] * vdd)
+            lines.append(f"V{pin} {pin} 0 PWL(0 {before} {{preamble}} {before} {{preamble+ramp}} {after})")
+        else:
+            lines.append(f"V{pin} {pin} 0 {before}")
+    lines += [
+        f"Cload {cell.output} 0 {{load}}",
+        f"Xcell {' '.join(cell.ports)} {cell.name}",
+    ]
+
+    # Sweep the grid with the timeline and step of each point
+    mid = number(DELAY_THRESHOLD * vdd)
+    low = number(SLEW_LOW * vdd)
+    high = number(SLEW_HIGH * vdd)
+    pin_way = f"{edge.pin_direction}=1"
+    out_way = f"{edge.direction}=1"
+    out = f"v({cell.output})"
+    slew_measures = [
+        f"  meas tran out_low when {out}={low} {out_way} td=$&edge",
+        f"  meas tran out_high when {out}={high} {out_way} td=$&edge",
+    ]
+    lines += control_start()
+    lines.append(f"foreach slew {' '.join(slew_literal(slew) for slew in slews)}")
+    lines.append(f" foreach load {' '.join(load_literal(load) for load in loads)}")
+    lines += [
+        f"  let ramp = $slew / {number(SLEW_HIGH - SLEW_LOW)}",
+        f"  let edge = {number(PREAMBLE_START)} + ramp + {number(PREAMBLE_SETTLE)}",
+        f"  let stop = edge + ramp + {number(TAIL)} + {number(TAIL_PER_PF)} * $load / 1e-12",
+    ]
+    if step is None:
+        lines += [
+            f"  let step = $slew * {number(STEP_SHARE)}",
+            f"  if step > {number(MAX_STEP)}",
+            f"   let step = {number(MAX_STEP)}",
+            "  end",
+        ]
+    else:
+        lines.append(f"  let step = {number(step)}")
+
+    # Run one step past the window, since ngspice may end just short of the stop time
+    lines += [
+        "  let finish = stop + step",
+        "  let runs = 1",
+        "  alterparam ramp = $&ramp",
+        "  alterparam edge = $&edge",
+        "  alterparam load = $load",
+        "  reset",
+        "  tran $&step $&finish",
+    ]
+
+    # Run again where the output edge is the fastest edge in the run
+    if step is None:
+        lines += slew_measures + [
+            "  let output_edge = abs(out_high - out_low)",
+            f"  if output_edge * {number(STEP_SHARE)} < step",
+            f"   let step = output_edge * {number(STEP_SHARE)}",
+            "   let finish = stop + step",
+            "   let runs = 2",
+            "   tran $&step $&finish",
+            "  end",
+        ]
+
+    # Measure the last run
+    lines += [
+        f"  meas tran pin_mid when v({edge.pin})={mid} {pin_way}",
+        f"  meas tran out_mid when {out}={mid} {out_way} td=$&edge",
+        *slew_measures,
+        f"  meas tran out_start find {out} at=$&edge",
+        f"  meas tran out_end find {out} at=$&stop",
+        "  meas tran supply_charge integ i(Vvdd) from=$&edge to=$&stop",
+        f"  meas tran pin_charge integ i(V{edge.pin}) from=$&edge to=$&stop",
+        *(f"  {line}" for line in point_lines("$slew $load", ARC_NAMES)),
+        "  destroy all",
+        " end",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    points = tuple(f"{slew_literal(slew)} {load_literal(load)}" for slew in slews for load in loads)
+    return Deck("\n".join(lines) + "\n", points, ARC_NAMES, "tran")
+
+
+# Leakage deck
+
+def leakage_deck(cell, corner):
+    """Deck with one copy of the cell per leakage state, solved in one operating point.
+
+    Each copy has its own supply and input sources, so that the power of every source is read apart.
+    """
+    check_ports(cell)
+    vdd = corner.vdd
+    lines = header(f"{cell.name} leakage, corner {corner.name}", cell, corner)
+    for index, (_when, state) in enumerate(cell.leakage, 1):
+        state = dict(state)
+        nets = {pin: f"{pin}_{index}" for pin in (*cell.inputs, cell.output)}
+        nets["VDD"] = f"VDD_{index}"
+        nets["VSS"] = "0"
+        lines.append(f"Vvdd_{index} VDD_{index} 0 {number(vdd)}")
+        for pin in cell.inputs:
+            lines.append(f"V{pin}_{index} {pin}_{index} 0 {number(state[pin] * vdd)}")
+        lines.append(f"Xcell_{index} {' '.join(nets[port] for port in cell.ports)} {cell.name}")
+        lines.append(f".nodeset v({nets[cell.output]})={number(state[cell.output] * vdd)}")
+    lines += control_start()
+    lines.append("op")
+    names = (*LEAKAGE_NAMES, *(input_name(pin) for pin in cell.inputs))
+    for index in range(1, len(cell.leakage) + 1):
+        lines += [
+            f"let supply = i(Vvdd_{index})",
+            f"let output = v({cell.output}_{index})",
+        ]
+        lines += [f"let {input_name(pin)} = i(V{pin}_{index})" for pin in cell.inputs]
+        lines += point_lines(index, names)
+    lines += [".endc", ".end"]
+    points = tuple(str(index) for index in range(1, len(cell.leakage) + 1))
+    return Deck("\n".join(lines) + "\n", points, names, "op")
+
+
+def input_name(pin):
+    """Name of an input source's current in the results; ngspice prints vector names in lower case."""
+    return f"input_{pin.lower()}"

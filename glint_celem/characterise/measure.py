@@ -1,0 +1,87 @@
+"""Figures from ngspice results"""
+
+from dataclasses import dataclass
+
+from glint_celem.characterise import CharacteriseError
+from glint_celem.characterise.deck import input_name
+
+# Liberty units of ns, pF, pJ and pW
+NS = 1e9
+PF = 1e12
+PJ = 1e12
+PW = 1e12
+
+# Output limits as shares of VDD, for the stored level before the edge and the rail at the end
+STORED_LIMIT = 0.1
+SETTLED_LIMIT = 0.01
+
+
+@dataclass(frozen=True)
+class Point:
+    """Figures of one edge and side state at one grid point."""
+    delay: float         # ns
+    slew: float          # ns
+    energy: float        # pJ, internal
+    capacitance: float   # pF, of the switching pin
+
+
+@dataclass(frozen=True)
+class Leakage:
+    total: float     # pW, from every source, for Liberty
+    supply: float    # pW, from VDD alone, for the energy
+
+
+def leakage_power(values, state, output, vdd, what):
+    """Leakage of one state, whose output must sit at its held level; state maps pins to levels."""
+    settled = values["output"]
+    held = state[output] * vdd
+    if abs(settled - held) > STORED_LIMIT * vdd:
+        raise CharacteriseError(f"{what}: output settled at {settled:.4g} V, not at the held level {held:.4g} V")
+    supply = -values["supply"] * vdd * PW
+    if supply <= 0:
+        raise CharacteriseError(f"{what}: supply current {values['supply']:.4g} A draws no power")
+
+    # Add the power of the input sources, which feed gate leakage
+    inputs = sum(-values[input_name(pin)] * level * vdd * PW for pin, level in state.items() if pin != output)
+    return Leakage(supply + inputs, supply)
+
+
+def edge_point(values, edge, vdd, load, leakage_before, leakage_after, what):
+    """Figures of one grid point; load in pF, leakage in pW."""
+    rising = edge.direction == "rise"
+    stored = 0.0 if rising else vdd
+    final = vdd if rising else 0.0
+
+    # Require the stored level before the edge and the new rail at the end
+    if abs(values["out_start"] - stored) > STORED_LIMIT * vdd:
+        raise CharacteriseError(f"{what}: output at {values['out_start']:.4g} V before the edge, "
+                                f"not at the stored {stored:.4g} V")
+    if abs(values["out_end"] - final) > SETTLED_LIMIT * vdd:
+        raise CharacteriseError(f"{what}: output at {values['out_end']:.4g} V when the window closes, "
+                                f"not settled at {final:.4g} V")
+
+    # Delay and slew
+    delay = (values["out_mid"] - values["pin_mid"]) * NS
+    if rising:
+        slew = (values["out_high"] - values["out_low"]) * NS
+    else:
+        slew = (values["out_low"] - values["out_high"]) * NS
+
+    # Subtract leakage, split at the output's crossing, and the charge that VDD gives the load
+    supply = -values["supply_charge"] * vdd * PJ
+    leaked = (leakage_before * (values["out_mid"] - values["edge"])
+              + leakage_after * (values["stop"] - values["out_mid"])) / PW * PJ
+    charged = load / PF * vdd * (values["out_end"] - values["out_start"]) * PJ if rising else 0.0
+    energy = supply - leaked - charged
+
+    # Take the pin's charge over its swing
+    charge = values["pin_charge"] if edge.pin_direction == "fall" else -values["pin_charge"]
+    capacitance = charge / vdd * PF
+    return Point(delay, slew, energy, capacitance)
+
+
+def slowest(points):
+    """Figures of the side state with the longest delay; the first of equals."""
+    if not points:
+        raise CharacteriseError("no side state to choose from")
+    return max(points, key=lambda point: point.delay)

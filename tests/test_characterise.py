@@ -1,0 +1,403 @@
+"""Characteriser: decks, measurements and Liberty"""
+
+import os
+import re
+import stat
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from glint_celem import corners, ngspice
+from glint_celem.cells import c2
+from glint_celem.characterise import CharacteriseError, cells, deck, liberty, measure, run
+from glint_celem.corners import CornerError
+from glint_celem.ngspice import NgspiceError
+
+ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases" / "characterise"
+BUILD = ROOT / "build"
+
+
+def tt():
+    return corners.select(corners.read_corners(ROOT / corners.LIMITS), ["tt"])[0]
+
+
+def one_input(name, netlist):
+    """Description of a one-input test cell whose Y follows A."""
+    data = {
+        "INPUTS": ("A",),
+        "OUTPUT": "Y",
+        "FUNCTION": "A",
+        "ARCS": ({"pin": "A", "sense": "positive_unate",
+                  "rise": ({"start": {"A": 0}},), "fall": ({"start": {"A": 1}},)},),
+        "LEAKAGE": (("!A", {"A": 0, "Y": 0}), ("A", {"A": 1, "Y": 1})),
+    }
+    return cells.describe(name, CASES / netlist, 1.0, data)
+
+
+def near(value, expected, share):
+    return abs(value - expected) <= share * abs(expected)
+
+
+# Hand calculations through the deck writer and reader
+
+def test_delay_line_gives_its_delay_and_the_input_slew(tmp_path):
+    print("delay line: Y repeats A 50 ps later, at slew 96.6 ps and 23.4 fF")
+    cell = one_input("DELAY_LINE", "delay_line.spice")
+    figures, summary = run.characterise([cell], [tt()], tmp_path, slews=(0.0966,), loads=(0.0234,), report=print)
+    arc = figures[0].arcs[0]
+    for direction, point in (("rise", arc.rise[0][0]), ("fall", arc.fall[0][0])):
+        print(f"delay line {direction}: delay {point.delay * 1e3:.4f} ps, slew {point.slew * 1e3:.4f} ps")
+        assert abs(point.delay - 0.050) < 1e-4
+        assert abs(point.slew - 0.0966) < 1e-4
+    assert summary.operating_points == 1
+
+
+def test_switch_probe_gives_capacitance_energy_and_leakage(tmp_path):
+    print("switch probe: 10 fF on A, 10 fF charged from VDD on each rise of Y, 1.2 MOhm across the supply")
+    cell = one_input("SWITCH_PROBE", "switch_probe.spice")
+    figures, _summary = run.characterise([cell], [tt()], tmp_path, slews=(0.0186,), loads=(0.001,), report=print)
+    result = figures[0]
+
+    # Capacitance by charge over swing: 10 fF
+    rise, fall = result.capacitance["A"]
+    print(f"switch probe: A rise {rise * 1e3:.4f} fF, fall {fall * 1e3:.4f} fF")
+    assert near(rise, 0.010, 0.01) and near(fall, 0.010, 0.01)
+
+    # Energy: C V^2 = 10 fF * 1.44 V^2 = 14.4 fJ over a rise and a fall
+    arc = result.arcs[0]
+    energy = arc.rise[0][0].energy + arc.fall[0][0].energy
+    print(f"switch probe: rise {arc.rise[0][0].energy * 1e3:.4f} fJ, fall {arc.fall[0][0].energy * 1e3:.4f} fJ")
+    assert near(energy, 0.0144, 0.01)
+
+    # Leakage: V^2 / R = 1.44 V^2 / 1.2 MOhm = 1.2 uW
+    for when, power in result.leakage:
+        print(f"switch probe: leakage {when} {power:.6g} pW")
+        assert near(power, 1.2e6, 0.01)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a current that jumps within one time step, as an ideal "
+                   "switch's does, puts the energy 1.9% over C V^2 at the step rule's 1.5 ps")
+def test_ideal_switch_probe_gives_its_energy(tmp_path):
+    print("ideal switch probe: the switched capacitor with ideal switches")
+    cell = one_input("IDEAL_SWITCH_PROBE", "ideal_switch_probe.spice")
+    figures, _summary = run.characterise([cell], [tt()], tmp_path, slews=(0.0186,), loads=(0.001,), report=print)
+    arc = figures[0].arcs[0]
+    energy = arc.rise[0][0].energy + arc.fall[0][0].energy
+    print(f"ideal switch probe: {energy * 1e3:.4f} fJ against 14.4 fJ")
+    assert near(energy, 0.0144, 0.01)
+
+
+def test_step_rule_matches_one_picosecond(tmp_path):
+    print("step rule: C2_X1 A rise at slew 18.6 ps and 1 fF, tt, against a 1 ps step")
+    cell = cells.from_module(c2, BUILD)
+    edge = cell.arcs[0][2]
+    corner = tt()
+
+    # Run both decks at once
+    def one(step):
+        name = "rule" if step is None else "fixed"
+        source = deck.arc_deck(cell, edge, edge.side_states[0], corner, (0.0186,), (0.001,), step)
+        values = ngspice.run_deck(tmp_path / name, source)[source.points[0]]
+        return values, measure.edge_point(values, edge, corner.vdd, 0.001, 0.0, 0.0, name)
+
+    start = time.monotonic()
+    with ThreadPoolExecutor(2) as pool:
+        (rule_values, rule), (_fixed_values, fixed) = pool.map(one, (None, 1e-12))
+    print(f"step rule: {rule_values['step'] * 1e12:.3g} ps step, both runs in {time.monotonic() - start:.1f} s")
+    for name in ("delay", "slew"):
+        ruled, reference = getattr(rule, name), getattr(fixed, name)
+        print(f"step rule: {name} {ruled * 1e3:.3f} ps against {reference * 1e3:.3f} ps at 1 ps")
+        assert abs(ruled - reference) <= max(0.01 * reference, 0.001)
+
+
+# Runs that cannot be read
+
+def test_failed_measure_stops(tmp_path):
+    print("failed measure: an output that never rises")
+    cell = one_input("STUCK_OUTPUT", "stuck_output.spice")
+    with pytest.raises(NgspiceError, match=r"ngspice.log:\d+: meas tran out_\w+ when .* failed!") as caught:
+        run.characterise([cell], [tt()], tmp_path, slews=(0.0186,), loads=(0.001,), report=print)
+    print(f"failed measure: {caught.value}")
+
+    # Keep the log that names the measure
+    log = Path(str(caught.value).split(":")[0])
+    assert log.name == ngspice.LOG and "failed" in log.read_text()
+
+
+def test_nonzero_exit_stops(tmp_path):
+    print("ngspice exit: models of process nokit")
+    corner = corners.Corner("tt", "nokit", 1.2, 25.0, Path("lib/nokit.lib"))
+    cell = one_input("DELAY_LINE", "delay_line.spice")
+    with pytest.raises(NgspiceError, match="exited with 1") as caught:
+        run.characterise([cell], [corner], tmp_path, slews=(0.0186,), loads=(0.001,), report=print)
+    print(f"ngspice exit: {str(caught.value).splitlines()[0]}")
+
+
+def test_missing_output_stops(tmp_path):
+    print("missing output: a run that exits 0 and writes nothing")
+    cell = one_input("DELAY_LINE", "delay_line.spice")
+    source = deck.leakage_deck(cell, tt())
+    with pytest.raises(NgspiceError, match="no results file") as caught:
+        ngspice.run_deck(tmp_path / "true", source, command=("true",))
+    print(f"missing output: {caught.value}")
+
+
+def test_missing_ngspice_stops(tmp_path):
+    print("missing ngspice: a command that does not exist")
+    cell = one_input("DELAY_LINE", "delay_line.spice")
+    source = deck.leakage_deck(cell, tt())
+    with pytest.raises(NgspiceError, match="not found"):
+        ngspice.run_deck(tmp_path / "absent", source, command=(str(tmp_path / "no-ngspice"),))
+
+
+def alive(pid):
+    """Whether a process still runs; a zombie has ended."""
+    try:
+        return Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0] != "Z"
+    except FileNotFoundError:
+        return False
+
+
+def test_time_out_ends_the_process_group(tmp_path):
+    print("time-out: a stand-in for ngspice whose child sleeps for a minute")
+    script = tmp_path / "slow-ngspice"
+    script.write_text("#!/bin/sh\nsleep 60 &\necho $! > child.pid\nwait\n")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    cell = one_input("DELAY_LINE", "delay_line.spice")
+    source = deck.leakage_deck(cell, tt())
+    with pytest.raises(NgspiceError, match="ngspice ran past 1 s") as caught:
+        ngspice.run_deck(tmp_path / "slow", source, command=(str(script),), time_out=1)
+    print(f"time-out: {caught.value}")
+
+    # Require the child to end with the stand-in
+    child = int((tmp_path / "slow" / "child.pid").read_text())
+    deadline = time.monotonic() + 5
+    while alive(child) and time.monotonic() < deadline:
+        time.sleep(0.1)
+    print(f"time-out: child {child} {'still runs' if alive(child) else 'ended'}")
+    if alive(child):
+        os.kill(child, 9)
+        pytest.fail(f"child {child} outlived the time-out")
+
+
+def test_garbled_line_stops():
+    print("garbled results: a value line with a stray word")
+    with pytest.raises(NgspiceError, match=r":5: cannot read") as caught:
+        ngspice.read_results(CASES / "garbled_results.txt", ("1.86e-11 1e-15",), deck.ARC_NAMES)
+    print(f"garbled results: {caught.value}")
+
+
+def test_incomplete_results_stop():
+    print("incomplete results: a point without its charges")
+    with pytest.raises(NgspiceError, match="has no supply_charge pin_charge") as caught:
+        ngspice.read_results(CASES / "incomplete_results.txt", ("1.86e-11 1e-15",), deck.ARC_NAMES)
+    print(f"incomplete results: {caught.value}")
+
+
+def test_missing_point_stops():
+    print("missing point: the second grid point never printed")
+    with pytest.raises(NgspiceError, match="point 9.66e-11 1e-15 is missing"):
+        ngspice.read_results(CASES / "incomplete_results.txt", ("1.86e-11 1e-15", "9.66e-11 1e-15"),
+                             deck.ARC_NAMES[:-2])
+
+
+@pytest.mark.parametrize("values, message", [
+    ("delay = 1e-10\ndelay = 2e-10\n", ":4: delay repeats at point bench"),
+    ("delay = 1e-10s\n", ":3: delay is no number: '1e-10s'"),
+    ("delay = nan\n", ":3: delay is nan"),
+    ("delay = \n", r":3: cannot read 'delay = '"),
+    ("slew = 1e-10\n", ":3: unexpected value slew"),
+])
+def test_unreadable_value_stops(tmp_path, values, message):
+    print(f"results: {values.strip()!r}")
+    results = tmp_path / "results.txt"
+    results.write_text("deck\npoint bench\n" + values)
+    with pytest.raises(NgspiceError, match=message):
+        ngspice.read_results(results, ("bench",), ("delay",))
+
+
+# Measurement by hand and at its limits
+
+EDGE = cells.Edge("A", "Y", "positive_unate", "rise", ())
+RISE = {"runs": 1, "step": 1e-12, "edge": 1e-9, "stop": 3e-9, "pin_mid": 1.1e-9, "out_mid": 1.2e-9,
+        "out_low": 1.15e-9, "out_high": 1.25e-9, "out_start": 0.0, "out_end": 1.2,
+        "supply_charge": -2e-14, "pin_charge": -5e-15}
+
+
+def test_edge_point_by_hand():
+    print("edge point: 24 fJ from VDD, 0.2 ns at 1 uW and 1.8 ns at 2 uW, 10 fF charged to 1.2 V")
+    point = measure.edge_point(RISE, EDGE, 1.2, 0.01, 1e6, 2e6, "hand")
+    print(f"edge point: {point}")
+    assert point.delay == pytest.approx(0.1)
+    assert point.slew == pytest.approx(0.1)
+    assert point.energy == pytest.approx(0.024 - 0.0002 - 0.0036 - 0.0144)
+    assert point.capacitance == pytest.approx(0.005 / 1.2)
+
+
+@pytest.mark.parametrize("field, share, message", [
+    ("out_end", -0.0099, None),
+    ("out_end", -0.0101, "not settled"),
+    ("out_start", 0.099, None),
+    ("out_start", 0.101, "not at the stored"),
+])
+def test_output_level_limits(field, share, message):
+    values = dict(RISE)
+    values[field] += 1.2 * share
+    print(f"output limits: {field} {share:+.2%} of VDD off its rail")
+    if message is None:
+        measure.edge_point(values, EDGE, 1.2, 0.01, 1e6, 1e6, field)
+    else:
+        with pytest.raises(CharacteriseError, match=message):
+            measure.edge_point(values, EDGE, 1.2, 0.01, 1e6, 1e6, field)
+
+
+@pytest.mark.parametrize("share, passes", [(0.099, True), (0.101, False)])
+def test_held_level_limit(share, passes):
+    values = {"supply": -1e-9, "output": 1.2 * (1 - share), "input_a": -1e-11}
+    print(f"held limit: output {share:.1%} of VDD under the held high")
+    if passes:
+        power = measure.leakage_power(values, {"A": 1, "Y": 1}, "Y", 1.2, "held")
+        print(f"held limit: {power}")
+        assert power.supply == pytest.approx(1200.0)
+        assert power.total == pytest.approx(1212.0)
+    else:
+        with pytest.raises(CharacteriseError, match="not at the held level"):
+            measure.leakage_power(values, {"A": 1, "Y": 1}, "Y", 1.2, "held")
+
+
+def test_leakage_without_supply_power_stops():
+    print("leakage: a supply that gives no current")
+    with pytest.raises(CharacteriseError, match="draws no power"):
+        measure.leakage_power({"supply": 0.0, "output": 0.0, "input_a": 0.0}, {"A": 0, "Y": 0}, "Y", 1.2, "zero")
+
+
+def test_slowest_side_state_in_both_orders():
+    fast = measure.Point(0.2, 0.05, 0.01, 0.004)
+    slow = measure.Point(0.3, 0.04, 0.02, 0.003)
+    print("slowest: delays 0.2 and 0.3 ns in both orders")
+    assert measure.slowest([fast, slow]) is slow
+    assert measure.slowest([slow, fast]) is slow
+    twin = measure.Point(0.3, 0.06, 0.03, 0.005)
+    assert measure.slowest([slow, twin]) is slow
+    with pytest.raises(CharacteriseError):
+        measure.slowest([])
+
+
+# Corners and descriptions
+
+def test_corners_from_limits_file():
+    found = {corner.name: corner for corner in corners.read_corners(ROOT / corners.LIMITS)}
+    print(f"corners: {sorted(found)}")
+    assert found["tt"] == corners.Corner("tt", "tt", 1.2, 25.0, Path("lib/glint_celem_tt.lib"))
+    assert (found["tt"].models, found["tt"].library) == ("mos_tt", "glint_celem_tt")
+    assert (found["ss"].models, found["ss"].vdd, found["ss"].temp) == ("mos_ss", 1.08, 125.0)
+
+
+def test_corner_without_vdd_stops():
+    print("corners: a corner without vdd")
+    with pytest.raises(CornerError, match="corner 2 has no vdd"):
+        corners.read_corners(CASES / "no_vdd.limits.toml")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[corner]]\nname = \"tt\"\nvdd = 1.2\n", "corner 1 has no process, temp, lib"),
+    ("[[corner]\n", "cannot read TOML"),
+    ("corner = 5\n", "has no \\[\\[corner\\]\\]"),
+    ("corner = [1]\n", "corner 1 is no table"),
+    ("[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = \"high\"\ntemp = 25\nlib = [\"a.lib\"]\n",
+     "corner tt has a vdd or temp that is no number"),
+    ("[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 0\ntemp = 25\nlib = [\"a.lib\"]\n", "corner tt has vdd 0"),
+    ("[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25\nlib = []\n", "needs one lib path"),
+])
+def test_garbled_limits_file_stops(tmp_path, text, message):
+    print(f"corners: limits file {text!r}")
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text(text)
+    with pytest.raises(CornerError, match=message):
+        corners.read_corners(garbled)
+
+
+def test_repeated_corner_stops(tmp_path):
+    print("corners: tt twice")
+    table = "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 25\nlib = [\"a.lib\"]\n"
+    repeated = tmp_path / "limits.toml"
+    repeated.write_text(table + table)
+    with pytest.raises(CornerError, match="corner names repeat: tt tt"):
+        corners.read_corners(repeated)
+
+
+def test_missing_limits_file_and_unknown_corner_stop(tmp_path):
+    print("corners: a missing limits file and the corner nokit")
+    with pytest.raises(CornerError, match="limits file not found"):
+        corners.read_corners(tmp_path / "absent.toml")
+    with pytest.raises(CornerError, match="unknown corner nokit"):
+        corners.select(corners.read_corners(ROOT / corners.LIMITS), ["nokit"])
+
+
+def test_description_mistakes_stop():
+    print("descriptions: a pin that starts where it ends, and a leakage state without Y")
+    arc = {"pin": "A", "sense": "positive_unate", "rise": ({"start": {"A": 1}},), "fall": ({"start": {"A": 1}},)}
+    data = {"INPUTS": ("A",), "OUTPUT": "Y", "FUNCTION": "A", "ARCS": (arc,),
+            "LEAKAGE": (("!A", {"A": 0, "Y": 0}),)}
+    with pytest.raises(CharacteriseError, match="starts A at the level it switches to"):
+        cells.describe("DELAY_LINE", CASES / "delay_line.spice", 1.0, data)
+    arc = dict(arc, rise=({"start": {"A": 0}},))
+    data = dict(data, ARCS=(arc,), LEAKAGE=(("!A", {"A": 0}),))
+    with pytest.raises(CharacteriseError, match="does not give every input and Y"):
+        cells.describe("DELAY_LINE", CASES / "delay_line.spice", 1.0, data)
+
+
+# Liberty text
+
+def c2_figures():
+    """Figures of C2_X1 at tt with made-up table values, on the port order of its schematic."""
+    data = {key: getattr(c2, key) for key in ("INPUTS", "OUTPUT", "ARCS", "LEAKAGE", "STATETABLE",
+                                              "STATE_FUNCTION")}
+    cell = cells.describe("C2_X1", ROOT / "cdl" / "C2_X1.cdl", 14.5152, data)
+    rows = tuple(tuple(measure.Point(0.1 + 0.01 * i + 0.001 * j, 0.05 + 0.01 * j, 0.007, 0.004)
+                       for j in range(7)) for i in range(7))
+    arcs = tuple(run.ArcFigures(pin, sense, rows, rows) for pin, sense, _rise, _fall in cell.arcs)
+    leakage = tuple((when, 100.0 + index) for index, (when, _state) in enumerate(cell.leakage))
+    return run.CellFigures(cell, tt(), leakage, arcs, {"A": (0.0041, 0.0042), "B": (0.0039, 0.0040)},
+                           deck.SLEWS, deck.LOADS)
+
+
+def test_liberty_writes_the_statetable_as_the_kit():
+    print("liberty: C2_X1 statetable, state_function, area and limits")
+    figures = c2_figures()
+    text = liberty.library_text(figures.corner, [figures])
+    assert text == liberty.library_text(figures.corner, [figures])
+    assert "Written by python3 -m glint_celem.characterise" in text.splitlines()[1]
+    assert ('    statetable ("A B", "IQ") {\n'
+            '      table : "L L : - : L ,\\\n'
+            '               H H : - : H ,\\\n'
+            '               L H : - : N ,\\\n'
+            '               H L : - : N ";\n'
+            '    }\n') in text
+    assert '      state_function : "IQ";\n' in text
+    assert not re.search(r"^\s*function\s*:", text, re.MULTILINE)
+    assert "    area : 14.5152;\n" in text
+    assert "      max_capacitance : 0.3;\n" in text
+    assert "    cell_leakage_power : 102.5;\n" in text
+    assert text.count("timing () {") == 2 and text.count("internal_power () {") == 2
+    assert "      capacitance : 0.00415;\n" in text
+
+
+def test_liberty_needs_a_function():
+    print("liberty: a cell with neither function nor state_function")
+    figures = c2_figures()
+    bare = run.CellFigures(cells.CellView(**{**figures.cell.__dict__, "state_function": None}), figures.corner,
+                           figures.leakage, figures.arcs, figures.capacitance, figures.slews, figures.loads)
+    with pytest.raises(CharacteriseError, match="give either a function"):
+        liberty.library_text(bare.corner, [bare])
+
+
+def test_committed_libraries_name_their_generator():
+    for corner in corners.read_corners(ROOT / corners.LIMITS):
+        head = (ROOT / corner.lib).read_text().splitlines()[:3]
+        print(f"committed {corner.lib}: {head[1].strip()}")
+        assert f"--corner {corner.name}" in head[1]
+        assert "python3 -m glint_celem.characterise" in head[1]

@@ -1,0 +1,257 @@
+"""Tests of the kit comparison and its ngspice bench"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from glint_celem import kit_comparison as kc
+from glint_celem import ngspice, tech
+from glint_celem.benches import kit_loop
+from glint_celem.corners import Corner
+from glint_celem.liberty import LibertyError
+from glint_celem.ngspice import NgspiceError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "kit_comparison"
+LIMITS = ROOT / "signoff" / "glint_celem.limits.toml"
+TT = Corner("tt", "tt", 1.2, 25.0, Path("lib/glint_celem_tt.lib"))
+SS = Corner("ss", "ss", 1.08, 125.0, Path("lib/glint_celem_ss.lib"))
+
+STUCK = kit_loop.Subject("stuck output", ("Rtie y vss 1",), c_element=False, inverting=False)
+
+
+@pytest.fixture(scope="module")
+def pins():
+    return kit_loop.kit_pins(tech.stdcell_path("spice"))
+
+
+@pytest.fixture(scope="module")
+def library_run(tmp_path_factory):
+    """The comparison of the library's own Liberty files at every corner."""
+    work = tmp_path_factory.mktemp("kit_comparison")
+    print("running the comparison at every corner")
+
+    # Run from the project's root, where the limits file's Liberty paths start
+    start = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        results, spice_name = kc.compare(LIMITS, work)
+    finally:
+        os.chdir(start)
+    return results, spice_name, work
+
+
+def run(args, capsys):
+    code = kc.main(["--limits", str(LIMITS), *args])
+    return code, capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- ratios
+
+def test_ratio_columns_with_ours_smaller_and_larger():
+    ours = kc.Figures(area_um2=10.0, rise_ns=0.1, fall_ns=0.4, energy_fj=6.0, leakage_pw=100.0)
+    kit = kc.Figures(area_um2=20.0, rise_ns=0.2, fall_ns=0.2, energy_fj=3.0, leakage_pw=400.0)
+    rows = {row[0]: row[1:] for row in kc.figure_rows(ours, kit)}
+    assert rows["area (um2)"] == ("10.0000", "20.0000", "0.50")
+    assert rows["A to Y rise delay (ns)"] == ("0.1000", "0.2000", "0.50")
+    assert rows["A to Y fall delay (ns)"] == ("0.4000", "0.2000", "2.00")
+    assert rows["energy per output transition (fJ)"] == ("6.00", "3.00", "2.00")
+    assert rows["leakage (pW)"] == ("100.0", "400.0", "0.25")
+
+
+def test_ratio_of_a_zero_kit_figure_fails():
+    with pytest.raises(kc.ComparisonError, match="no ratio"):
+        kc.ratio(1.0, 0.0, "leakage")
+
+
+def test_schematic_note_each_way():
+    assert "5% to 8% faster" in kc.schematic_note(0.05, 0.08)
+    assert "between -3% and 4% off" in kc.schematic_note(-0.04, 0.03)
+
+
+@pytest.mark.parametrize("bench, ok", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
+def test_check_limit_each_side(bench, ok):
+    check = kc.Check("tt", "delay", bench, 1.0, "table", "ns", 0.10, 4)
+    assert check.ok is ok
+
+
+def test_check_over_a_scale():
+    assert kc.Check("tt", "discharge", 0.0099, 0.0, "none", "fJ", 0.01, 3, scale=1.0).ok
+    assert not kc.Check("tt", "discharge", -0.0101, 0.0, "none", "fJ", 0.01, 3, scale=1.0).ok
+
+
+def test_swapped_gap_takes_the_nearer_edge():
+    table = kc.KitLiberty(area_um2=1.0, nand2_rise_ns=0.10, nand2_fall_ns=0.20)
+    near_fall = kit_loop.Edges(delay_rise_ns=0.19, delay_fall_ns=0.20, supply_rise_fj=0, supply_fall_fj=0)
+    near_rise = kit_loop.Edges(delay_rise_ns=0.10, delay_fall_ns=0.105, supply_rise_fj=0, supply_fall_fj=0)
+    assert kc.swapped_gap(near_fall, table) == pytest.approx(0.05)
+    assert kc.swapped_gap(near_rise, table) == pytest.approx(0.05)
+
+
+# ---------------------------------------------------------------- our Liberty
+
+def test_our_figures_from_a_case_liberty():
+    ours = kc.our_figures(CASES / "c2_tt.lib", TT)
+    assert ours == kc.Figures(area_um2=14.515, rise_ns=pytest.approx(0.1), fall_ns=pytest.approx(0.2),
+                              energy_fj=pytest.approx(5.0), leakage_pw=120.0)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(LibertyError, match="Liberty file not found"):
+        kc.our_figures(tmp_path / "none.lib", TT)
+
+
+def test_garbled_liberty_fails():
+    with pytest.raises(LibertyError, match="truncated.lib: cannot parse Liberty"):
+        kc.our_figures(CASES / "truncated.lib", TT)
+
+
+def test_missing_cell_fails():
+    with pytest.raises(LibertyError, match="other_cell.lib: no cell C2_X1"):
+        kc.our_figures(CASES / "other_cell.lib", TT)
+
+
+def test_missing_power_table_fails():
+    with pytest.raises(kc.ComparisonError, match="rise_power from A to Y: not found"):
+        kc.our_figures(CASES / "no_rise_power.lib", TT)
+
+
+def test_liberty_of_another_corner_fails():
+    with pytest.raises(LibertyError, match="nominal 1.08 V and 125 C, corner tt is 1.2 V and 25 C"):
+        kc.our_figures(CASES / "c2_ss.lib", TT)
+    assert kc.our_figures(CASES / "c2_ss.lib", SS).area_um2 == 14.515
+
+
+def test_kit_liberty_names():
+    assert kc.kit_liberty_path(TT).name == "sg13g2_stdcell_typ_1p20V_25C.lib"
+    assert kc.kit_liberty_path(SS).name == "sg13g2_stdcell_slow_1p08V_125C.lib"
+    fast = Corner("ff", "ff", 1.32, -40.0, Path("lib/glint_celem_ff.lib"))
+    assert kc.kit_liberty_path(fast).name == "sg13g2_stdcell_fast_1p32V_m40C.lib"
+    with pytest.raises(kc.ComparisonError, match="no Liberty of process nokit"):
+        kc.kit_liberty_path(Corner("x", "nokit", 1.2, 25.0, Path("lib/nokit.lib")))
+
+
+# ---------------------------------------------------------------- bench
+
+def test_kit_pins_in_netlist_order(pins):
+    assert pins == {"sg13g2_nand2_1": ("Y", "A", "B", "VDD", "VSS"),
+                    "sg13g2_o21ai_1": ("Y", "A1", "A2", "B1", "VDD", "VSS")}
+
+
+def test_loop_instances(pins):
+    lines = kit_loop.loop_subject(pins).lines
+    assert lines == ("Xnand_a n1 a b vdd vss sg13g2_nand2_1",
+                     "Xo21ai n2 a b y vdd vss sg13g2_o21ai_1",
+                     "Xnand_y y n1 n2 vdd vss sg13g2_nand2_1")
+
+
+def test_ramp_of_the_named_slew():
+    assert kit_loop.ramp_ns(0.0966) == pytest.approx(0.161)
+
+
+def test_held_enable_stops_the_fall_and_fails(tmp_path, pins):
+    # B held high: Y goes high with A, or starts there, and cannot fall, so a delay measure fails
+    held = kit_loop.Subject("kit loop, B held", kit_loop.loop_subject(pins).lines,
+                            c_element=False, inverting=False)
+    with pytest.raises(NgspiceError, match=r"meas tran delay_(rise|fall) .* failed"):
+        kit_loop.measure_edges(TT, held, 0.0966, 0.0234, tmp_path / "run", tech.stdcell_path("spice"))
+
+
+def test_leakage_state_that_does_not_hold_fails(tmp_path, pins):
+    with pytest.raises(kit_loop.BenchError, match=r"state A=1 B=1 settled at Y = .* not 0 V"):
+        kit_loop.measure_leakage(TT, kit_loop.loop_subject(pins), ((1, 1, 0),), tmp_path / "run",
+                                 tech.stdcell_path("spice"))
+
+
+def test_run_folder_holds_deck_spiceinit_and_one_thread(tmp_path):
+    capacitor = kit_loop.capacitor_subject(TT.vdd)
+    edges = kit_loop.measure_edges(TT, capacitor, 0.0966, 0.0234, tmp_path / "run")
+    folder = tmp_path / "run"
+    assert sorted(path.name for path in folder.iterdir()) == \
+        [ngspice.SPICEINIT, ngspice.DECK, ngspice.LOG, ngspice.RESULTS]
+    deck = (folder / ngspice.DECK).read_text()
+    assert "set num_threads=1" in deck and ".lib cornerMOSlv.lib mos_tt" in deck and ".temp 25" in deck
+    assert "PWL(0n 0 5n 0 5.161n 1.2 13n 1.2 13.161n 0)" in deck
+    assert edges.supply_rise_fj == pytest.approx(0.0234 * 1.2 ** 2 * 1000, rel=0.01)
+
+
+# ---------------------------------------------------------------- whole command
+
+def test_command_on_a_case_liberty(tmp_path, capsys):
+    out = tmp_path / "page.md"
+    code, err = run(["--out", str(out), "--work", str(tmp_path / "work"), "--corner", "tt",
+                     "--lib", f"tt={CASES / 'c2_tt.lib'}"], capsys)
+    assert code == 0, err
+    page = out.read_text()
+    assert "| area (um2) | 14.5150 | 23.5872 | 0.62 |" in page
+    assert "| A to Y rise delay (ns) | 0.1000 |" in page
+    assert "## Results at ss" not in page
+    assert "kit_comparison: tt: ngspice run loop_edges" in err
+    for name in ("loop_edges", "loop_leakage", "nand2_edges", "capacitor_edges", "resistor_leakage"):
+        assert (tmp_path / "work" / "tt" / name / "ngspice.log").is_file()
+
+
+def test_command_with_a_garbled_liberty_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "page.md"
+    code, err = run(["--out", str(out), "--work", str(tmp_path / "work"), "--corner", "tt",
+                     "--lib", f"tt={CASES / 'truncated.lib'}"], capsys)
+    assert code == 1
+    assert "truncated.lib: cannot parse Liberty" in err
+    assert not out.exists()
+
+
+def test_command_with_a_failed_measure_writes_nothing(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(kit_loop, "loop_subject", lambda pins: STUCK)
+    out = tmp_path / "page.md"
+    code, err = run(["--out", str(out), "--work", str(tmp_path / "work"), "--corner", "tt",
+                     "--lib", f"tt={CASES / 'c2_tt.lib'}"], capsys)
+    assert code == 1
+    assert re.search(r"ngspice.log:\d+: meas tran delay_rise .* failed", err), err
+    assert "failed" in (tmp_path / "work" / "tt" / "loop_edges" / ngspice.LOG).read_text()
+    assert not out.exists()
+
+
+def test_unknown_corner_fails(tmp_path, capsys):
+    code, err = run(["--out", str(tmp_path / "page.md"), "--corner", "nokit"], capsys)
+    assert code == 1 and "unknown corner nokit" in err
+
+
+# ---------------------------------------------------------------- the library's page
+
+def test_bench_checks_within_limits(library_run):
+    results, _, _ = library_run
+    assert [result.corner.name for result in results] == ["tt", "ss"]
+    for result in results:
+        for check in result.checks:
+            print(f"{check.corner} {check.item}: {check.difference * 100:+.2f}%")
+            assert check.ok
+        assert result.swap_gap > kc.DELAY_LIMIT
+
+
+def test_kit_loop_area(library_run):
+    results, _, _ = library_run
+    for result in results:
+        assert result.kit.area_um2 == pytest.approx(23.5872)
+
+
+def test_committed_page_is_current(library_run):
+    results, spice_name, _ = library_run
+    page = kc.build_page(results, spice_name)
+    committed = (ROOT / "doc" / "kit_comparison.md").read_text()
+    assert committed == page, \
+        "doc/kit_comparison.md is stale: run python3 -m glint_celem.kit_comparison --out doc/kit_comparison.md"
+
+
+def test_module_command_runs(tmp_path):
+    out = tmp_path / "page.md"
+    result = subprocess.run([sys.executable, "-m", "glint_celem.kit_comparison", "--limits", str(LIMITS),
+                             "--out", str(out),
+                             "--work", str(tmp_path / "work"), "--corner", "tt",
+                             "--lib", f"tt={CASES / 'c2_tt.lib'}"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr
+    assert out.read_text().startswith("# C2_X1 against the kit-gate C-element\n")

@@ -1,16 +1,18 @@
 # glint-celem
 
-glint-celem is a Python package of KLayout PCells that draws the state-holding, clocking and dual-rail cells of a quasi-delay-insensitive (QDI) pipeline for the IHP SG13G2 process. Every cell is a row cell on the kit's CoreSite that abuts the kit's sg13g2_stdcell cells and routes with them. The package also writes each cell's LEF abstract, Verilog model and hand-written schematic, and, as the library grows, its Liberty timing and datasheet.
+glint-celem is a Python package of KLayout PCells that draws the state-holding, clocking and dual-rail cells of a quasi-delay-insensitive (QDI) pipeline for the IHP SG13G2 process. Every cell is a row cell on the kit's CoreSite that abuts the kit's sg13g2_stdcell cells and routes with them. The package also writes each cell's LEF abstract, Liberty timing at the typical and slow corners, Verilog model and hand-written schematic, and, as the library grows, its datasheet.
 
 ## Cells
 
 | cell | function | state |
 |---|---|---|
-| C2_X1 | Muller C-element, Y = AB + Y(A+B) | drawn, clean in DRC, LVS, abutment and LEF checks |
+| C2_X1 | Muller C-element, Y = AB + Y(A+B) | drawn, clean in DRC, LVS, abutment and LEF checks, characterised at tt and ss, routed in the block |
 
 The cells still to come, and every figure that is not met yet, are listed in `signoff/pending`.
 
 C2_X1 is 8 sites wide (3.84 um, 14.515 um2), 0.62 of the kit-gate C-element built from nand2_1, o21ai_1 and nand2_1 (23.59 um2). Its inputs A and B are horizontal Metal1 pins 1.28 um and 2.185 um long, so the router reaches them from many Metal2 tracks. The cell joins the internal node X of its two networks with one short vertical Metal2 strap, which its LEF lists as an obstruction, because the channel between the networks holds no further Metal1 track.
+
+`doc/kit_comparison.md`, written by `make kit-comparison` from the Liberty files and an ngspice run of the kit's cells, compares C2_X1 with the kit-gate loop for area, delay, energy and leakage at both corners.
 
 The package also registers the KLayout PCell library `glint_celem`. It holds every row cell, so that you can place C2_X1 from KLayout's library browser, and three primitives, `stack`, `dualrail_tree` and `keeper`. Call `glint_celem.library.register()` in KLayout's Python to use them. Each primitive draws its own tap by default, so that it is clean in the kit's DRC when you place it alone.
 
@@ -33,10 +35,15 @@ You can also build single views.
 |---|---|
 | `make gds` | `build/gds/CELL.gds` |
 | `make lef` | `build/lef/CELL.lef`, which must equal the committed `lef/CELL.lef` |
+| `make extract` | `build/extracted/CELL.spice`, the netlist with parasitics from `signoff extract` |
+| `make lib` | `build/lib/glint_celem_tt.lib` and `glint_celem_ss.lib`, characterised with ngspice on the extracted netlists |
+| `make verilog` | `build/verilog/CELL.v`, with specify delays from the typical Liberty |
+| `make block` | `build/block/6_final.odb` and `.gds`, the routed block described in `block/README.md` |
+| `make kit-comparison` | `doc/kit_comparison.md` |
 | `make kit-study` | `doc/kit_study.rst`, the row template of `glint_celem/cells/row.py` checked against the kit |
 | `make pcell-sweep` | the 80-point primitive sweep in `build/pcell_sweep`, one run of the kit's DRC deck, ending with `first_pass_clean_pct` |
 
-GDS files are built and never committed. The committed views in `lef/` and `verilog/` are compared with the rebuilt ones at sign-off.
+GDS files are built and never committed. The committed views in `lef/`, `lib/` and `verilog/` are compared with the rebuilt ones at sign-off. After a change to a cell, run `python3 -m glint_celem.characterise` to refresh `lib/`, then copy the rebuilt LEF and Verilog views into place.
 
 ## Repository
 
@@ -44,7 +51,8 @@ GDS files are built and never committed. The committed views in `lef/` and `veri
 |---|---|
 | `glint_celem/` | the package: technology access, primitives, cells, views, benches and the kit study |
 | `cdl/` | hand-written schematics, one per cell |
-| `lef/`, `verilog/` | committed views |
+| `lef/`, `lib/`, `verilog/` | committed views |
+| `block/` | the routed block that places every row cell at seven site offsets |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | pytest suite; `tests/cases/` holds inputs written here |
-| `doc/` | kit study and design review |
+| `doc/` | kit study, kit comparison and design review |

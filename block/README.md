@@ -1,0 +1,120 @@
+# Routed block
+
+The routed block shows that every row cell of glint-celem places, routes and passes the kit's DRC and LVS among the kit's own cells. It is a small structural netlist, `glint_block`, which the OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`) takes through placement, routing and GDS on the ihp-sg13g2 platform.
+
+## Design
+
+The flow's Metal2 tracks lie at x = 0.42 k um and the sites step by 0.48 um. As a cell moves along its row, each pin therefore meets seven different offsets from the Metal2 tracks before the pattern repeats after 3.36 um, which is seven sites. The block holds seven copies of each row cell, one at each of these offsets, so that the router has to find access to every pin at every offset.
+
+Each input of a copy has its own kit driver and each output a kit load, and every driver and load reaches a port. The drivers are inverters, because the flow's timing-driven placement removes buffers that it finds needless and would take a buffer driver out of the netlist. Today the library has one row cell, C2_X1, so the block holds 28 cells before the flow adds its port buffers.
+
+| instance | cell | connection |
+|---|---|---|
+| `drive_a_k` | sg13g2_inv_1 | port `a[k]` to pin A of `c2_k` |
+| `drive_b_k` | sg13g2_inv_2 | port `b[k]` to pin B of `c2_k` |
+| `c2_k` | C2_X1 | the C-element under test |
+| `load_k` | sg13g2_nand2_1 | Y of `c2_k` and of the next copy to port `y[k]` |
+
+| port | direction | width |
+|---|---|---|
+| `a` | input | 7 |
+| `b` | input | 7 |
+| `y` | output | 7 |
+
+The block has no clock. The flow still needs constraints, so `constraint.sdc` defines a virtual clock of 10 ns and budgets 2 ns at each port.
+
+## Running the flow
+
+You build the block from the project's root.
+
+```
+make block
+```
+
+The target first runs `make gds`, then the whole flow from scratch, and then checks the result. It needs `FLOW_HOME`, the committed `lef/` and `lib/` views and `build/gds/`. It uses every core of the machine and a fixed router seed. On 8 cores the flow took between 76 s and 94 s, and the checks take a few seconds more. The flow keeps its work in `build/block/work` and runs with a home folder of its own in `build/block/home`, so it needs nothing from your home folder and writes nothing into the flow's installation.
+
+| file | contents |
+|---|---|
+| `build/block/6_final.odb` | the routed database |
+| `build/block/6_final.gds` | the final layout, with the kit's cells and ours merged in |
+| `build/block/offsets.tsv` | each copy's row, site index, x and offset from the Metal2 tracks in the routed database |
+| `build/block/summary.md` | die and core size, cell counts and routing violations |
+| `build/block/flow.log` | the flow's whole output |
+
+The two final files are copied out of the flow's results only when every check passes.
+
+## Checks
+
+`check_block.py` holds every rule that the block must meet. The placement hook calls it after the floorplan and `make block` calls it on the routed result, and any failure stops the build.
+
+| check | when | rule |
+|---|---|---|
+| floorplan | after the floorplan | the core is at least 100 um on each side, and each die margin is at least the platform's CORE_MARGIN |
+| offsets | after the floorplan, and on the routed database | each row cell has seven copies on whole sites, one at each site index modulo 7 and each at a different Metal2 track offset |
+| core | on the routed database | the core is still at least 100 um on each side |
+| GDS | on the final layout | the layout has one top cell, seven instances of each row cell, and every row cell has shapes |
+| routing | after detailed routing | the flow's metric `detailedroute__route__drc_errors` is zero |
+
+An input that the checks cannot read, such as a missing file, a garbled table or a missing metric, fails as well.
+
+## Results
+
+| figure | value |
+|---|---|
+| die | 136.32 um by 139.86 um |
+| core | 100.80 um by 102.06 um, 210 sites by 27 rows |
+| cells without fill | 49, of which 21 are port buffers that the flow added |
+| fill cells | 753 |
+| C2_X1 in the GDS | 7 |
+| detailed-routing violations | 0 |
+
+| instance | row | site | x (um) | offset from the Metal2 tracks (um) |
+|---|---|---|---|---|
+| `c2_0` | 2 | 7 | 21.120 | 0.120 |
+| `c2_1` | 5 | 36 | 35.040 | 0.180 |
+| `c2_2` | 8 | 65 | 48.960 | 0.240 |
+| `c2_3` | 11 | 94 | 62.880 | 0.300 |
+| `c2_4` | 14 | 123 | 76.800 | 0.360 |
+| `c2_5` | 17 | 152 | 90.720 | 0.000 |
+| `c2_6` | 20 | 181 | 104.640 | 0.060 |
+
+Sign-off judges the routed block with the kit's DRC and LVS through the `[routed]` table of `signoff/glint_celem.toml`.
+
+```
+signoff run signoff/glint_celem.toml --only routed
+```
+
+## Floorplan and placement
+
+`place_cells.tcl` runs after the floorplan. It puts copy j of the c-th row cell on row 2 + 3j + c at site column 7 + 29j + 2c, in the row's orientation, with the status FIRM, so that the placers leave it there. The column steps by 29 sites, one more than a multiple of seven, which sends each copy to the next track offset. The rows and columns keep the copies apart, so that each copy gets other kit cells as neighbours.
+
+The core corners sit on whole sites and rows, because the flow snaps a core that does not and would leave it under 100 um. Each margin between die and core is the platform's CORE_MARGIN of 17.5 um rounded up to that grid. A narrower margin brings the ports too close to the power ring.
+
+The ports lie on the top and bottom edges only. On the left and right edges the Metal1 rails reach the power ring through via stacks that cross Metal3, and a Metal3 port beside one of them gave a spacing violation that detailed routing cleared only after 27 iterations.
+
+Fill uses the kit's sg13g2_fill cells only. The platform's default list also holds sg13g2_decap_4 and sg13g2_decap_8, which break rule M1.b.
+
+## Synthesis
+
+The netlist is already mapped, so `config.mk` hands it to the flow through `SYNTH_NETLIST_FILES`. Yosys then copies it unchanged, and nothing of ours reaches ABC. Our LEF, Liberty and GDS enter the flow through `ADDITIONAL_LEFS`, `ADDITIONAL_TYP_LIBS` and `ADDITIONAL_GDS`. The flow reads only the typical corner, so the slow Liberty is not used here.
+
+## Adding a row cell
+
+When a new row cell is drawn, you make three changes.
+
+1. Add its name to `GLINT_ROW_CELLS` in `config.mk`. Its LEF and GDS are then taken from `lef/` and `build/gds/`, and its Liberty must be in `lib/glint_celem_tt.lib`.
+2. Add seven copies to `glint_block.v`, each with a kit driver on every input and a kit load on every output that reaches a port. Use inverters or gates as drivers, never buffers.
+3. Run `make block` and update the results above from `build/block/summary.md` and `build/block/offsets.tsv`.
+
+The placement hook places the copies of each cell in the list by itself, and the checks count them.
+
+## Files
+
+| file | contents |
+|---|---|
+| `glint_block.v` | the structural netlist |
+| `config.mk` | the flow's configuration |
+| `constraint.sdc` | the virtual clock and port budgets |
+| `place_cells.tcl` | the placement hook |
+| `check_block.py` | the checks of the floorplan and the routed result |
+| `block.mk` | the `block` target, included from the top Makefile |
