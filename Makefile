@@ -36,7 +36,7 @@ kit-comparison: install
 # Each deck run needs an empty run folder
 pcell-sweep: install
 	rm -rf build/pcell_sweep
-	$(PYTHON) -m glint_celem.benches.pcell_sweep --run-dir build/pcell_sweep --cores $$(nproc)
+	$(PYTHON) -m glint_celem.benches.pcell_sweep --run-dir build/pcell_sweep --judge signoff/glint_celem.limits.toml
 
 test: install extract
 	$(PYTHON) -m pytest -q tests

@@ -1,14 +1,24 @@
 // Routed block of the glint_celem row cells
 
-module glint_block (a, b, y);
+module glint_block (a, b, y, rn, z, clk, gate, w);
 
 	input  [6:0] a;
 	input  [6:0] b;
 	output [6:0] y;
+	input  [6:0] rn;
+	output [6:0] z;
+	input  [6:0] clk;
+	input  [6:0] gate;
+	output [6:0] w;
 
 	wire [6:0] a_inv;
 	wire [6:0] b_inv;
 	wire [6:0] c;
+	wire [6:0] rn_inv;
+	wire [6:0] r;
+	wire [6:0] clk_inv;
+	wire [6:0] gate_inv;
+	wire [6:0] g;
 
 	// Drivers
 	// Drive the row cells with inverters, since timing-driven placement removes buffers.
@@ -45,5 +55,64 @@ module glint_block (a, b, y);
 	sg13g2_nand2_1 load_4 (.A(c[4]), .B(c[5]), .Y(y[4]));
 	sg13g2_nand2_1 load_5 (.A(c[5]), .B(c[6]), .Y(y[5]));
 	sg13g2_nand2_1 load_6 (.A(c[6]), .B(c[0]), .Y(y[6]));
+
+	// Drivers of the reset and clock-gate inputs
+	sg13g2_inv_1 drive_rn_0 (.A(rn[0]), .Y(rn_inv[0]));
+	sg13g2_inv_1 drive_rn_1 (.A(rn[1]), .Y(rn_inv[1]));
+	sg13g2_inv_1 drive_rn_2 (.A(rn[2]), .Y(rn_inv[2]));
+	sg13g2_inv_1 drive_rn_3 (.A(rn[3]), .Y(rn_inv[3]));
+	sg13g2_inv_1 drive_rn_4 (.A(rn[4]), .Y(rn_inv[4]));
+	sg13g2_inv_1 drive_rn_5 (.A(rn[5]), .Y(rn_inv[5]));
+	sg13g2_inv_1 drive_rn_6 (.A(rn[6]), .Y(rn_inv[6]));
+
+	sg13g2_inv_2 drive_clk_0 (.A(clk[0]), .Y(clk_inv[0]));
+	sg13g2_inv_2 drive_clk_1 (.A(clk[1]), .Y(clk_inv[1]));
+	sg13g2_inv_2 drive_clk_2 (.A(clk[2]), .Y(clk_inv[2]));
+	sg13g2_inv_2 drive_clk_3 (.A(clk[3]), .Y(clk_inv[3]));
+	sg13g2_inv_2 drive_clk_4 (.A(clk[4]), .Y(clk_inv[4]));
+	sg13g2_inv_2 drive_clk_5 (.A(clk[5]), .Y(clk_inv[5]));
+	sg13g2_inv_2 drive_clk_6 (.A(clk[6]), .Y(clk_inv[6]));
+
+	sg13g2_inv_1 drive_gate_0 (.A(gate[0]), .Y(gate_inv[0]));
+	sg13g2_inv_1 drive_gate_1 (.A(gate[1]), .Y(gate_inv[1]));
+	sg13g2_inv_1 drive_gate_2 (.A(gate[2]), .Y(gate_inv[2]));
+	sg13g2_inv_1 drive_gate_3 (.A(gate[3]), .Y(gate_inv[3]));
+	sg13g2_inv_1 drive_gate_4 (.A(gate[4]), .Y(gate_inv[4]));
+	sg13g2_inv_1 drive_gate_5 (.A(gate[5]), .Y(gate_inv[5]));
+	sg13g2_inv_1 drive_gate_6 (.A(gate[6]), .Y(gate_inv[6]));
+
+	// C-elements with reset, one for each Metal2 track offset
+	C2R_X1 c2r_0 (.A(a_inv[0]), .B(b_inv[3]), .RN(rn_inv[0]), .Y(r[0]));
+	C2R_X1 c2r_1 (.A(a_inv[1]), .B(b_inv[4]), .RN(rn_inv[1]), .Y(r[1]));
+	C2R_X1 c2r_2 (.A(a_inv[2]), .B(b_inv[5]), .RN(rn_inv[2]), .Y(r[2]));
+	C2R_X1 c2r_3 (.A(a_inv[3]), .B(b_inv[6]), .RN(rn_inv[3]), .Y(r[3]));
+	C2R_X1 c2r_4 (.A(a_inv[4]), .B(b_inv[0]), .RN(rn_inv[4]), .Y(r[4]));
+	C2R_X1 c2r_5 (.A(a_inv[5]), .B(b_inv[1]), .RN(rn_inv[5]), .Y(r[5]));
+	C2R_X1 c2r_6 (.A(a_inv[6]), .B(b_inv[2]), .RN(rn_inv[6]), .Y(r[6]));
+
+	// Clock gates, one for each Metal2 track offset
+	CKG_X1 ckg_0 (.CLK(clk_inv[0]), .GATE(gate_inv[0]), .GCLK(g[0]));
+	CKG_X1 ckg_1 (.CLK(clk_inv[1]), .GATE(gate_inv[1]), .GCLK(g[1]));
+	CKG_X1 ckg_2 (.CLK(clk_inv[2]), .GATE(gate_inv[2]), .GCLK(g[2]));
+	CKG_X1 ckg_3 (.CLK(clk_inv[3]), .GATE(gate_inv[3]), .GCLK(g[3]));
+	CKG_X1 ckg_4 (.CLK(clk_inv[4]), .GATE(gate_inv[4]), .GCLK(g[4]));
+	CKG_X1 ckg_5 (.CLK(clk_inv[5]), .GATE(gate_inv[5]), .GCLK(g[5]));
+	CKG_X1 ckg_6 (.CLK(clk_inv[6]), .GATE(gate_inv[6]), .GCLK(g[6]));
+
+	// Loads of the reset C-elements and the clock gates
+	sg13g2_nor2_1 load_r_0 (.A(r[0]), .B(c[0]), .Y(z[0]));
+	sg13g2_nor2_1 load_r_1 (.A(r[1]), .B(c[1]), .Y(z[1]));
+	sg13g2_nor2_1 load_r_2 (.A(r[2]), .B(c[2]), .Y(z[2]));
+	sg13g2_nor2_1 load_r_3 (.A(r[3]), .B(c[3]), .Y(z[3]));
+	sg13g2_nor2_1 load_r_4 (.A(r[4]), .B(c[4]), .Y(z[4]));
+	sg13g2_nor2_1 load_r_5 (.A(r[5]), .B(c[5]), .Y(z[5]));
+	sg13g2_nor2_1 load_r_6 (.A(r[6]), .B(c[6]), .Y(z[6]));
+	sg13g2_inv_1 load_g_0 (.A(g[0]), .Y(w[0]));
+	sg13g2_inv_1 load_g_1 (.A(g[1]), .Y(w[1]));
+	sg13g2_inv_1 load_g_2 (.A(g[2]), .Y(w[2]));
+	sg13g2_inv_1 load_g_3 (.A(g[3]), .Y(w[3]));
+	sg13g2_inv_1 load_g_4 (.A(g[4]), .Y(w[4]));
+	sg13g2_inv_1 load_g_5 (.A(g[5]), .Y(w[5]));
+	sg13g2_inv_1 load_g_6 (.A(g[6]), .Y(w[6]));
 
 endmodule

@@ -92,7 +92,7 @@ if { [catch { exec $::env(PYTHON_EXE) $glint_check floorplan \
 puts $glint_message
 
 # Check the site offsets
-if { [catch { exec $::env(PYTHON_EXE) $glint_check offsets $glint_table --cells $::env(GLINT_ROW_CELLS) } glint_message] } {
+if { [catch { exec $::env(PYTHON_EXE) $glint_check offsets $glint_table --cells {*}$::env(GLINT_ROW_CELLS) } glint_message] } {
   puts $glint_message
   utl::error FLW 9202 "Row cells do not meet every Metal2 track offset"
 }

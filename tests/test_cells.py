@@ -6,7 +6,7 @@ import pytest
 from glint_celem import tech
 from glint_celem.build import build_cell
 from glint_celem.cells import CELLS
-from glint_celem.cells import row
+from glint_celem.cells import c2r, row
 
 
 def labels(layout, cell):
@@ -34,3 +34,45 @@ def test_unknown_cell_fails(capsys):
     print("cells: an unknown cell name")
     assert main(["gds", "NOCELL_X1", "--build", "build/test_unknown"]) == 1
     assert "unknown cell" in capsys.readouterr().err
+
+
+def pin_box(layout, cell, name):
+    """The Metal1.pin box under a pin's label."""
+    text_layer = layout.layer(*tech.layer("Metal1.text"))
+    pin_layer = layout.layer(*tech.layer("Metal1.pin"))
+    spots = [shape.text.trans.disp for shape in cell.shapes(text_layer).each()
+             if shape.is_text() and shape.text.string == name]
+    assert len(spots) == 1, f"{name} has {len(spots)} labels"
+    boxes = [shape.box for shape in cell.shapes(pin_layer).each() if shape.box.contains(spots[0])]
+    assert len(boxes) == 1, f"{name} label sits on {len(boxes)} pin boxes"
+    return boxes[0]
+
+
+def test_reset_pin_offers_a_via_row():
+    layout = build_cell(c2r.NAME)
+    box = pin_box(layout, layout.cell(c2r.NAME), "RN")
+    length = box.width() * layout.dbu
+    print(f"cells: C2R_X1 RN pin {length:.3f} um along its Via1 row")
+    assert length >= c2r.PIN_LENGTH - 1e-9
+
+
+@pytest.mark.parametrize("pin_length, fits", [(0.58, True), (0.59, False)])
+def test_reset_cell_width_limit(monkeypatch, pin_length, fits):
+    monkeypatch.setattr(c2r, "PIN_LENGTH", pin_length)
+    print(f"cells: C2R_X1 with a {pin_length} um RN pin in {c2r.SITES} sites")
+    if fits:
+        build_cell(c2r.NAME)
+    else:
+        with pytest.raises(ValueError, match=f"more than {c2r.SITES} sites"):
+            build_cell(c2r.NAME)
+
+
+@pytest.mark.parametrize("width, fits", [(0.69, True), (0.695, False)])
+def test_reset_nmos_width_limit(monkeypatch, width, fits):
+    monkeypatch.setattr(c2r, "RESET_N", width)
+    print(f"cells: C2R_X1 with a {width} um reset NMOS under the RN pad")
+    if fits:
+        build_cell(c2r.NAME)
+    else:
+        with pytest.raises(ValueError, match="RN pad comes too close"):
+            build_cell(c2r.NAME)

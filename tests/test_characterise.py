@@ -10,10 +10,10 @@ from pathlib import Path
 import pytest
 
 from glint_celem import corners, ngspice
-from glint_celem.cells import c2
-from glint_celem.characterise import CharacteriseError, cells, deck, liberty, measure, run
+from glint_celem.cells import c2, c2r, ckg
+from glint_celem.characterise import CharacteriseError, cells, constraint, deck, liberty, measure, run
 from glint_celem.corners import CornerError
-from glint_celem.ngspice import NgspiceError
+from glint_celem.ngspice import Deck, NgspiceError
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "characterise"
@@ -93,7 +93,7 @@ def test_ideal_switch_probe_gives_its_energy(tmp_path):
 def test_step_rule_matches_one_picosecond(tmp_path):
     print("step rule: C2_X1 A rise at slew 18.6 ps and 1 fF, tt, against a 1 ps step")
     cell = cells.from_module(c2, BUILD)
-    edge = cell.arcs[0][2]
+    edge = cell.arcs[0].rise
     corner = tt()
 
     # Run both decks at once
@@ -274,6 +274,31 @@ def test_leakage_without_supply_power_stops():
         measure.leakage_power({"supply": 0.0, "output": 0.0, "input_a": 0.0}, {"A": 0, "Y": 0}, "Y", 1.2, "zero")
 
 
+def test_pin_run_gives_its_capacitance(tmp_path):
+    print("pin run: 10 fF on A of the switch probe, by charge over swing")
+    cell = one_input("SWITCH_PROBE", "switch_probe.spice")
+    source = constraint.pin_deck(cell, "A", (), tt())
+    values = ngspice.run_deck(tmp_path / "pin", source)[source.points[0]]
+    rise, fall = measure.pin_capacitance(values, 1.2, "switch probe")
+    print(f"pin run: A rise {rise * 1e3:.4f} fF, fall {fall * 1e3:.4f} fF")
+    assert near(rise, 0.010, 0.01) and near(fall, 0.010, 0.01)
+
+
+@pytest.mark.parametrize("rise_charge, fall_charge, passes", [
+    (-1.2e-14, 1.2e-14, True),
+    (1.2e-14, 1.2e-14, False),
+    (-1.2e-14, -1.2e-14, False),
+])
+def test_pin_capacitance_must_be_positive(rise_charge, fall_charge, passes):
+    values = {"runs": 1, "rise_charge": rise_charge, "fall_charge": fall_charge}
+    print(f"pin capacitance: charges {rise_charge:g} C rising and {fall_charge:g} C falling")
+    if passes:
+        assert measure.pin_capacitance(values, 1.2, "probe") == pytest.approx((0.01, 0.01))
+    else:
+        with pytest.raises(CharacteriseError, match="which is no capacitance"):
+            measure.pin_capacitance(values, 1.2, "probe")
+
+
 def test_slowest_side_state_in_both_orders():
     fast = measure.Point(0.2, 0.05, 0.01, 0.004)
     slow = measure.Point(0.3, 0.04, 0.02, 0.003)
@@ -350,6 +375,174 @@ def test_description_mistakes_stop():
         cells.describe("DELAY_LINE", CASES / "delay_line.spice", 1.0, data)
 
 
+@pytest.mark.parametrize("change, message", [
+    ({"ARCS": ({"pin": "A", "sense": "positive_unate", "timing_type": "clear",
+                "rise": ({"start": {"A": 0}},), "fall": ({"start": {"A": 1}},)},)},
+     "clear arc from A needs fall side states, not rise and fall"),
+    ({"ARCS": ({"pin": "A", "sense": "positive_unate", "timing_type": "rising_edge",
+                "fall": ({"start": {"A": 1}},)},)}, "timing type 'rising_edge'"),
+    ({"ARCS": ({"pin": "A", "sense": "positive_unate",
+                "rise": ({"start": {"A": 1}, "steps": ({"A": 0}, {})},), "fall": ({"start": {"A": 1}},)},)},
+     "a step that moves nothing"),
+    ({"CONSTRAINTS": ({"pin": "A", "related": "A", "timing_type": "setup_rising", "captures": {0: 0, 1: 1}},)},
+     "needs two different inputs"),
+    ({"CONSTRAINTS": ({"pin": "A", "related": "B", "timing_type": "recovery_rising", "captures": {0: 0, 1: 1}},)},
+     "timing type is none of"),
+    ({"STATE_NETS": {"D": "IQ"}}, "not the state node or its inverse"),
+    ({"PIN_STATES": {"C": {"A": 0}}}, "pin state for C, which is no input"),
+])
+def test_description_mistakes_of_the_new_fields_stop(change, message):
+    print(f"descriptions: {message}")
+    arc = {"pin": "A", "sense": "positive_unate", "rise": ({"start": {"A": 0}},), "fall": ({"start": {"A": 1}},)}
+    data = {"INPUTS": ("A",), "OUTPUT": "Y", "FUNCTION": "A", "ARCS": (arc,),
+            "LEAKAGE": (("!A", {"A": 0, "Y": 0}), ("A", {"A": 1, "Y": 1}))}
+    data.update(change)
+    with pytest.raises(CharacteriseError, match=re.escape(message)):
+        cells.describe("DELAY_LINE", CASES / "delay_line.spice", 1.0, data)
+
+
+def test_steps_that_move_the_output_wait_the_tail():
+    print("arc deck: CKG_X1 CLK fall after CLK rises and GATE falls")
+    cell = cells.from_module(ckg, BUILD)
+    edge = cell.arcs[0].fall
+    state = edge.side_states[1]
+    print(f"arc deck: side state {state.label()}, steps {state.steps}")
+    assert state.label() == "_CLK1_GATE0" and state.moves_output
+    text = deck.arc_deck(cell, edge, state, tt(), (0.0186,), (0.3,)).text
+    assert "VCLK CLK 0 PWL(0 0 {preamble} 0 {preamble+ramp} 1.2 {edge} 1.2 {edge+ramp} 0)" in text
+    assert "VGATE GATE 0 PWL(0 1.2 {preamble+1*gap} 1.2 {preamble+1*gap+ramp} 0)" in text
+    assert "  let edge = 1e-10 + 2 * gap" in text
+
+
+def test_held_states_leak_in_their_state(tmp_path):
+    print("held leakage: CKG_X1 at tt, each latch level started on its side")
+    cell = cells.from_module(ckg, BUILD)
+    corner = tt()
+    source = deck.leakage_deck(cell, corner)
+    assert ".nodeset v(Xcell_4.Q)=1.2" in source.text and ".nodeset v(Xcell_4.S)=0" in source.text
+    results = ngspice.run_deck(tmp_path / "leakage", source)
+    assert "gmin" not in (tmp_path / "leakage" / ngspice.LOG).read_text()
+    for index, (when, state) in enumerate(cell.leakage, 1):
+        levels = dict(run.pin_levels(cell, state))
+        power = measure.leakage_power(results[str(index)], levels, cell.output, corner.vdd, when)
+        print(f"held leakage: {when} GCLK at {results[str(index)]['output']:.3f} V, {power.total:.1f} pW")
+
+
+# Constraint search: the bisection on a made-up boundary
+
+SEARCH_CONTROL = ("* Made-up bisection for the characteriser tests: a trial passes on one side of a boundary.",
+                  "R1 a 0 1k", "V1 a 0 1")
+
+
+def made_up_search(tmp_path, name, boundary, good, bad, steps=constraint.SEARCH_STEPS):
+    """Values of a bisection whose trial passes where mid lies on good's side of boundary."""
+    way = "ge" if good > bad else "le"
+    trial = [f"let pass = mid {way} {boundary}", "set passed = \"$&pass\"", "let runs = runs + 1"]
+    lines = [*SEARCH_CONTROL, *ngspice.control_start(), "op", "setplot const",
+             "let runs = 0", "let step = 0", "let reference = 0",
+             *constraint.search_lines(trial, good, bad, steps),
+             *ngspice.point_lines("search", constraint.SEARCH_NAMES), ".endc", ".end"]
+    source = Deck("\n".join(lines) + "\n", ("search",), constraint.SEARCH_NAMES, "tran")
+    return ngspice.run_deck(tmp_path / name, source)["search"]
+
+
+@pytest.mark.parametrize("boundary, good, bad", [
+    (0.3, 1.0, 0.0),
+    (0.3, 0.0, 1.0),
+    (0.7, 1.0, 0.0),
+    (-0.7, 0.0, -1.0),
+])
+def test_bisection_finds_an_off_centre_boundary(tmp_path, boundary, good, bad):
+    values = made_up_search(tmp_path, "search", boundary, good, bad)
+    found = constraint.search_result(values, good, bad)
+    width = abs(good - bad) / 2 ** constraint.SEARCH_STEPS
+    print(f"bisection: boundary {boundary}, passing end {good}, found {found:.9f} in {values['runs']:g} trials")
+    assert values["runs"] == constraint.SEARCH_STEPS + 2
+    if good > bad:
+        assert boundary <= found <= boundary + width
+    else:
+        assert boundary - width <= found <= boundary
+
+
+@pytest.mark.parametrize("boundary, message", [(1.5, "the trial at 1 fails"), (-0.5, "the trial at 0 passes")])
+def test_boundary_outside_the_window_fails(tmp_path, boundary, message):
+    values = made_up_search(tmp_path, "outside", boundary, 1.0, 0.0)
+    print(f"bisection: boundary {boundary} outside 0 to 1, {values['steps']:g} steps run")
+    assert values["steps"] == 0
+    with pytest.raises(CharacteriseError, match=message + ", so the boundary lies outside the window"):
+        constraint.search_result(values, 1.0, 0.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"steps": 11}, "ran 11 steps, not 12"),
+    ({"good": 0.5}, "apart, not"),
+    ({"good": 1.5}, "left the window"),
+    ({"good_passes": 0.5}, "the trial at 1 fails"),
+])
+def test_bisection_result_that_does_not_add_up_fails(change, message):
+    values = {"good": 0.30029296875, "bad": 0.2900390625 + 0.009765625, "good_passes": 1, "bad_passes": 0,
+              "steps": 12}
+    values["bad"] = values["good"] - 1 / 4096
+    values.update(change)
+    print(f"bisection result: {change}")
+    with pytest.raises(CharacteriseError, match=message):
+        constraint.search_result(values, 1.0, 0.0)
+
+
+def test_missing_or_garbled_search_result_fails(tmp_path):
+    print("bisection result: no steps printed, and a garbled line")
+    with pytest.raises(CharacteriseError, match="the results have no steps"):
+        constraint.search_result({"good": 0.3, "bad": 0.29, "good_passes": 1, "bad_passes": 0}, 1.0, 0.0)
+    garbled = tmp_path / "results.txt"
+    garbled.write_text("deck\npoint search\ngood = 3.0e-01 bad\n")
+    with pytest.raises(NgspiceError, match="cannot read"):
+        ngspice.read_results(garbled, ("search",), constraint.SEARCH_NAMES)
+
+
+# Constraint search on CKG_X1 at tt, checked by fresh trials on either side
+
+@pytest.fixture(scope="module")
+def ckg_searches(tmp_path_factory):
+    """Found setup and hold of each GATE edge at the fastest grid point, and trials around each."""
+    folder = tmp_path_factory.mktemp("ckg")
+    cell = cells.from_module(ckg, BUILD)
+    corner = tt()
+    slew = constraint.CONSTRAINT_SLEWS[0]
+    timeline = constraint.Timeline.at(slew, slew)
+    cases = [(item, direction) for item in cell.constraints for direction in ("rise", "fall")]
+
+    def search(case):
+        item, direction = case
+        name = f"{item.timing_type}_{direction}"
+        source = constraint.constraint_deck(cell, item, direction, corner, slew, slew)
+        values = ngspice.run_deck(folder / name, source)["search"]
+        found, step = constraint.constraint_point(values, timeline, name)
+        offset = max(step, 0.001)
+        trials = constraint.constraint_deck(cell, item, direction, corner, slew, slew,
+                                            skews=((found + offset) * 1e-9, (found - offset) * 1e-9))
+        checked = ngspice.run_deck(folder / f"{name}_trials", trials)
+        outside, inside = (checked[point]["passes"] for point in trials.points)
+        print(f"ckg {name}: found {found * 1e3:.2f} ps, step {step * 1e3:.3f} ps; "
+              f"{offset * 1e3:.2f} ps beyond {'captures' if outside else 'fails'}, "
+              f"{offset * 1e3:.2f} ps inside {'captures' if inside else 'fails'}")
+        return (item.timing_type, direction), (found, outside, inside)
+
+    start = time.monotonic()
+    with ThreadPoolExecutor(len(cases)) as pool:
+        found = dict(pool.map(search, cases))
+    print(f"ckg searches: {len(cases)} searches and their trials in {time.monotonic() - start:.1f} s")
+    return found
+
+
+@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_found_constraint_captures_just_beyond_and_not_just_inside(ckg_searches, timing_type, direction):
+    found, outside, inside = ckg_searches[(timing_type, direction)]
+    print(f"{timing_type} {direction}: {found * 1e3:.2f} ps")
+    assert outside == 1, "GATE one step beyond the found value must be captured"
+    assert inside == 0, "GATE one step inside the found value must not be captured"
+
+
 # Liberty text
 
 def c2_figures():
@@ -359,7 +552,7 @@ def c2_figures():
     cell = cells.describe("C2_X1", ROOT / "cdl" / "C2_X1.cdl", 14.5152, data)
     rows = tuple(tuple(measure.Point(0.1 + 0.01 * i + 0.001 * j, 0.05 + 0.01 * j, 0.007, 0.004)
                        for j in range(7)) for i in range(7))
-    arcs = tuple(run.ArcFigures(pin, sense, rows, rows) for pin, sense, _rise, _fall in cell.arcs)
+    arcs = tuple(run.ArcFigures(arc.pin, arc.sense, rows, rows) for arc in cell.arcs)
     leakage = tuple((when, 100.0 + index) for index, (when, _state) in enumerate(cell.leakage))
     return run.CellFigures(cell, tt(), leakage, arcs, {"A": (0.0041, 0.0042), "B": (0.0039, 0.0040)},
                            deck.SLEWS, deck.LOADS)
@@ -393,6 +586,51 @@ def test_liberty_needs_a_function():
                            figures.leakage, figures.arcs, figures.capacitance, figures.slews, figures.loads)
     with pytest.raises(CharacteriseError, match="give either a function"):
         liberty.library_text(bare.corner, [bare])
+
+
+def module_figures(module, constraint_rows=None):
+    """Figures of a cell at tt with made-up tables, on the port order of its schematic."""
+    data = {key: getattr(module, key) for key in cells.DESCRIPTION_KEYS if hasattr(module, key)}
+    cell = cells.describe(module.NAME, ROOT / "cdl" / f"{module.NAME}.cdl", 20.0, data)
+    rows = tuple(tuple(measure.Point(0.1 + 0.01 * i, 0.05 + 0.01 * j, 0.007, 0.004) for j in range(7))
+                 for i in range(7))
+    arcs = tuple(run.ArcFigures(arc.pin, arc.sense, rows if arc.rise else None, rows if arc.fall else None,
+                                arc.timing_type) for arc in cell.arcs)
+    table = constraint_rows or tuple(tuple(0.1 + 0.01 * i - 0.001 * j for j in range(4)) for i in range(4))
+    constraints = tuple(run.ConstraintFigures(item.pin, item.related, item.timing_type, table, table)
+                        for item in cell.constraints)
+    leakage = tuple((when, 100.0) for when, _state in cell.leakage)
+    capacitance = {pin: (0.004, 0.005) for pin in cell.inputs}
+    return run.CellFigures(cell, tt(), leakage, arcs, capacitance, deck.SLEWS, deck.LOADS, constraints)
+
+
+def test_liberty_writes_the_clear_arc_with_its_fall_alone():
+    print("liberty: C2R_X1 statetable on A B RN and the clear arc from RN")
+    text = liberty.library_text(tt(), [module_figures(c2r)])
+    assert 'statetable ("A B RN", "IQ") {\n      table : "- - L : - : L ,\\\n' in text
+    clear = text[text.index('related_pin : "RN";'):]
+    clear = clear[:clear.index("\n      }\n")]
+    assert "timing_type : clear;" in clear and "timing_sense : positive_unate;" in clear
+    assert "cell_fall" in clear and "fall_transition" in clear
+    assert "cell_rise" not in clear and "rise_transition" not in clear
+    assert "CONSTRAINT_4x4" not in text
+
+
+def test_liberty_writes_the_clock_gate():
+    print("liberty: CKG_X1 clock gating attributes, setup and hold")
+    text = liberty.library_text(tt(), [module_figures(ckg)])
+    for line in ('    clock_gating_integrated_cell : "latch_posedge";', "      clock_gate_out_pin : true;",
+                 '      state_function : "CLK & IQ";', "      clock : true;", "      clock_gate_clock_pin : true;",
+                 "      clock_gate_enable_pin : true;", "        timing_type : setup_rising;",
+                 "        timing_type : hold_rising;", "  lu_table_template (CONSTRAINT_4x4) {",
+                 "    variable_1 : constrained_pin_transition;", '    index_2 ("0.0186, 0.51636, 1.263, 2.5074");',
+                 '            "0.1, 0.099, 0.098, 0.097", \\'):
+        print(f"liberty: {line.strip()}")
+        assert line + "\n" in text
+    assert text.count("rise_constraint (CONSTRAINT_4x4)") == 2
+    assert text.count("fall_constraint (CONSTRAINT_4x4)") == 2
+    gate = text[text.index("    pin (GATE) {"):]
+    assert 'related_pin : "CLK";' in gate
 
 
 def test_committed_libraries_name_their_generator():

@@ -410,3 +410,65 @@ def test_command_uses_the_signoff_bench_folder(monkeypatch, capsys, tmp_path):
     capsys.readouterr()
     print(f"under signoff: sheet at {calls[0][0]}")
     assert calls[0][0] == tmp_path / "pcell_sweep" / "pcell_sweep.gds"
+
+
+# Stand-in judgement of the sweep figure
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "glint_celem.limits.toml"
+SWEEP_CASES = Path(__file__).parent / "cases" / "pcell_sweep"
+
+
+def test_minimum_comes_from_the_specification():
+    minimum = pcell_sweep.spec_minimum(LIMITS)
+    print(f"{pcell_sweep.SPEC_ROW}: min {minimum}")
+    assert minimum == 90.0
+
+
+@pytest.mark.parametrize("share, met", [(90.0, True), (89.99, False), (100.0, True), (0.0, False)])
+def test_judgement_at_the_limit(capsys, share, met):
+    assert pcell_sweep.judge(share, 90.0) is met
+    output = capsys.readouterr().out
+    with capsys.disabled():
+        print(f"share {share}: {output.strip()}")
+    assert ("met" if met else "missed") in output
+
+
+@pytest.mark.parametrize("case, message", [
+    ("nothing.limits.toml", "not found"),
+    ("cut_off.limits.toml", "cannot read"),
+    ("wrong_figure.limits.toml", "judges"),
+    ("no_min.limits.toml", "no numeric min"),
+])
+def test_bad_limits_file_fails(case, message):
+    with pytest.raises(pcell_sweep.SweepError, match=message) as caught:
+        pcell_sweep.spec_minimum(SWEEP_CASES / case)
+    print(f"{case}: {caught.value}")
+
+
+def test_limits_file_without_the_row_fails(tmp_path):
+    path = tmp_path / "other.limits.toml"
+    path.write_text('[[spec]]\nname = "c2_area"\nfigure = "C2_X1.area_um2"\nmax = 12.97\n')
+    with pytest.raises(pcell_sweep.SweepError, match="0 \\[\\[spec\\]\\] rows") as caught:
+        pcell_sweep.spec_minimum(path)
+    print(f"no row: {caught.value}")
+
+
+@pytest.mark.parametrize("marked, code", [([], 0), ([4], 0), ([4, 7], 1)])
+def test_judged_command_exits_one_below_the_minimum(monkeypatch, capsys, tmp_path, marked, code):
+    fake_deck(monkeypatch, [instance_marker(index) for index in marked])
+    result = pcell_sweep.main(["--run-dir", str(tmp_path / "sweep"), "--judge", str(LIMITS)])
+    output = capsys.readouterr().out
+    with capsys.disabled():
+        print(f"{len(marked)} of ten marked under --judge: exit {result}")
+    assert result == code
+    assert figure_lines(output) == [("first_pass_clean_pct", str(100.0 - 10.0 * len(marked)))]
+
+
+def test_judged_command_stops_on_a_bad_limits_file_before_the_deck(monkeypatch, capsys, tmp_path):
+    calls = fake_deck(monkeypatch, [])
+    result = pcell_sweep.main(["--run-dir", str(tmp_path / "sweep"),
+                               "--judge", str(SWEEP_CASES / "no_min.limits.toml")])
+    captured = capsys.readouterr()
+    print(f"bad limits file: exit {result}, deck runs {len(calls)}")
+    assert result == 1 and calls == []
+    assert "no numeric min" in captured.err

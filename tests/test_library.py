@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from glint_celem import build, library
+from glint_celem.cells import CELLS
 from glint_celem.layout import new_layout
 
 CELL = "C2_X1"
@@ -57,17 +58,18 @@ def differences(first, second):
     return found, sorted(left)
 
 
-def test_cell_from_library_matches_make_gds(tmp_path):
-    print(f"{CELL}: writing the make gds view in {tmp_path / 'gds'}")
-    build.write_gds([CELL], tmp_path / "gds")
-    place_through_library(tmp_path / "placed.gds", CELL)
-    found, layers = differences(tmp_path / "placed.gds", tmp_path / "gds" / f"{CELL}.gds")
-    print(f"{CELL}: compared {len(layers)} layers {layers}, differences {found}")
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_cell_from_library_matches_make_gds(tmp_path, name):
+    print(f"{name}: writing the make gds view in {tmp_path / 'gds'}")
+    build.write_gds([name], tmp_path / "gds")
+    place_through_library(tmp_path / "placed.gds", name)
+    found, layers = differences(tmp_path / "placed.gds", tmp_path / "gds" / f"{name}.gds")
+    print(f"{name}: compared {len(layers)} layers {layers}, differences {found}")
     assert found == {}
 
     # Check that no layer was compared empty
     for layer, (region, texts) in layer_shapes(tmp_path / "placed.gds").items():
-        print(f"{CELL} layer {layer}: {region.count()} polygons, {len(texts)} labels")
+        print(f"{name} layer {layer}: {region.count()} polygons, {len(texts)} labels")
         assert region.count() or texts
 
 

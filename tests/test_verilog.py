@@ -71,6 +71,77 @@ def simulate(model, tmp_path):
     return float(found["RISE"]), float(found["FALL"])
 
 
+RESET_BENCH = """\
+`timescale 1ns/1ps
+module bench;
+	reg a, b, rn;
+	wire y;
+	realtime start;
+	C2R_X1 dut (.Y(y), .A(a), .B(b), .RN(rn));
+	initial begin
+		a = 1; b = 1; rn = 0;
+		#5 $display("CLEARED %b", y);
+		start = $realtime; rn = 1;
+		@(posedge y) $display("RELEASE %0.3f", $realtime - start);
+		#5 start = $realtime; rn = 0;
+		@(negedge y) $display("CLEAR %0.3f", $realtime - start);
+		#5 b = 0; rn = 1;
+		#5 $display("HELD %b", y);
+		$finish;
+	end
+endmodule
+"""
+
+GATE_BENCH = """\
+`timescale 1ns/1ps
+module bench;
+	reg clk, gate;
+	wire gclk;
+	realtime start;
+	integer pulses;
+	CKG_X1 dut (.GCLK(gclk), .CLK(clk), .GATE(gate));
+	initial pulses = 0;
+	always @(posedge gclk) pulses = pulses + 1;
+	initial begin
+		clk = 0; gate = 1;
+		#5 start = $realtime; clk = 1;
+		@(posedge gclk) $display("RISE %0.3f", $realtime - start);
+		#5 gate = 0;
+		#1 $display("HELD %b", gclk);
+		start = $realtime; clk = 0;
+		@(negedge gclk) $display("FALL %0.3f", $realtime - start);
+		#5 clk = 1;
+		#1 gate = 1;
+		#5 clk = 0;
+		#5 $display("PULSES %0d", pulses);
+		$finish;
+	end
+endmodule
+"""
+
+
+def run_bench(model, bench, tmp_path):
+    """Lines that Icarus Verilog prints for a bench around a model."""
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} not found on PATH"
+    (tmp_path / "model.v").write_text(model)
+    (tmp_path / "bench.v").write_text(bench)
+    compiled = tmp_path / "bench.vvp"
+    print("simulating the model with iverilog -gspecify")
+    subprocess.run(["iverilog", "-gspecify", "-o", str(compiled), str(tmp_path / "model.v"),
+                    str(tmp_path / "bench.v")], check=True, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True,
+                            timeout=60)
+    print(result.stdout)
+    return dict(re.findall(r"^([A-Z]+) (\S+)$", result.stdout, re.M))
+
+
+def generate_cell(lib, tmp_path, cell):
+    out = tmp_path / "verilog"
+    verilog.write_models(lib, out, [cell])
+    return (out / f"{cell}.v").read_text()
+
+
 # ---------------------------------------------------------------- specify delays of the cases
 
 def test_rise_comes_first(tmp_path):
@@ -135,6 +206,66 @@ def test_path_polarity_follows_the_timing_sense(tmp_path, case, wanted):
     assert polarities(generate(CASES / case, tmp_path)) == wanted
 
 
+# ---------------------------------------------------------------- reset and clock gate
+
+def test_reset_path_takes_the_clear_fall_and_the_release_rise(tmp_path):
+    text = generate_cell(CASES / "c2r.lib", tmp_path, "C2R_X1")
+    assert specify(text) == {("A", "Y"): (0.111, 0.222), ("B", "Y"): (0.131, 0.242), ("RN", "Y"): (0.144, 0.333)}
+    assert verilog.C2R_PRIMITIVE in text
+
+
+def test_simulator_clears_releases_and_holds(tmp_path):
+    # The model's 10 ps time precision rounds 0.144 ns to 0.14 ns and 0.333 ns to 0.33 ns
+    found = run_bench(generate_cell(CASES / "c2r.lib", tmp_path, "C2R_X1"), RESET_BENCH, tmp_path)
+    assert found == {"CLEARED": "0", "RELEASE": "0.140", "CLEAR": "0.330", "HELD": "0"}
+
+
+def test_clock_gate_limits_take_the_larger_edge_each(tmp_path):
+    text = generate_cell(CASES / "ckg.lib", tmp_path, "CKG_X1")
+    assert specify(text) == {("CLK", "GCLK"): (0.181, 0.172)}
+    assert "\t\t$setuphold(posedge CLK, GATE, 0.151, -0.009);\n" in text
+    head = " ".join(line[3:] for line in text.splitlines()[:6])
+    assert "a constrained and a related slew of 0.0186 ns" in head
+
+
+def test_simulator_gates_the_clock(tmp_path):
+    found = run_bench(generate_cell(CASES / "ckg.lib", tmp_path, "CKG_X1"), GATE_BENCH, tmp_path)
+    assert found == {"RISE": "0.180", "HELD": "1", "FALL": "0.170", "PULSES": "1"}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("timing_type : hold_rising;", "timing_type : setup_rising;", "GATE has no hold against CLK"),
+    ('index_1 ("0.0186, 0.51636");\n    index_2', 'index_1 ("0.0187, 0.51636");\n    index_2',
+     r"the slew 0.0186 is not a point of index_1 \(0.0187, 0.51636\)"),
+    ("variable_2 : related_pin_transition;", "variable_2 : total_output_net_capacitance;",
+     "template variable_2 is total_output_net_capacitance, not a pin transition"),
+    ('fall_constraint (CONSTRAINT_2x2) {\n          values ("0.123',
+     'fall_constraint (CONSTRAINT_9x9) {\n          values ("0.123', "names no table template"),
+    ("timing_type : hold_rising;", "timing_type : recovery_rising;",
+     "timing_type recovery_rising has no specify form"),
+    ('related_pin : "CLK";\n        timing_type : setup_rising;',
+     'related_pin : "GATE";\n        timing_type : setup_rising;', "setup_rising is not against CLK"),
+])
+def test_incomplete_clock_gate_liberty_fails(tmp_path, old, new, message):
+    text = (CASES / "ckg.lib").read_text()
+    assert old in text
+    lib = tmp_path / "ckg.lib"
+    lib.write_text(text.replace(old, new, 1))
+    with pytest.raises(LibertyError, match=message):
+        generate_cell(lib, tmp_path, "CKG_X1")
+
+
+def test_arc_without_a_model_path_fails(tmp_path):
+    text = (CASES / "ckg.lib").read_text()
+    arc = ('      timing () {\n        related_pin : "GATE";\n        timing_sense : positive_unate;\n'
+           '        cell_rise (DELAY_2x2) {\n          values ("0.1, 0.1", "0.1, 0.1");\n        }\n'
+           '        cell_fall (DELAY_2x2) {\n          values ("0.1, 0.1", "0.1, 0.1");\n        }\n      }\n')
+    lib = tmp_path / "ckg.lib"
+    lib.write_text(text.replace('      state_function : "CLK & IQ";\n', '      state_function : "CLK & IQ";\n' + arc))
+    with pytest.raises(LibertyError, match="arc from GATE to GCLK, which its Verilog model has no path for"):
+        generate_cell(lib, tmp_path, "CKG_X1")
+
+
 # ---------------------------------------------------------------- failures
 
 def test_missing_liberty_fails(tmp_path):
@@ -169,7 +300,7 @@ def test_incomplete_liberty_fails(tmp_path, case, message):
 
 def test_command_exits_one_and_writes_nothing(tmp_path, capsys):
     out = tmp_path / "out"
-    code = verilog.main(["--lib", str(CASES / "other_cell.lib"), "--out", str(out)])
+    code = verilog.main(["C2_X1", "--lib", str(CASES / "other_cell.lib"), "--out", str(out)])
     assert code == 1
     assert "no cell C2_X1" in capsys.readouterr().err
     assert not out.exists()
@@ -189,25 +320,51 @@ def test_command_writes_the_committed_model(tmp_path):
     result = subprocess.run([sys.executable, "-m", "glint_celem.views.verilog", "--lib", str(TYPICAL),
                              "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr
-    committed = (ROOT / "verilog" / "C2_X1.v").read_text()
-    assert (out / "C2_X1.v").read_text() == committed, \
-        "verilog/C2_X1.v is stale: run make verilog"
+    for cell in sorted(verilog.MODELS):
+        print(f"comparing verilog/{cell}.v")
+        committed = (ROOT / "verilog" / f"{cell}.v").read_text()
+        assert (out / f"{cell}.v").read_text() == committed, f"verilog/{cell}.v is stale: run make verilog"
 
 
-def test_committed_delays_are_the_named_table_entries():
+@pytest.mark.parametrize("cell, output, paths", [
+    ("C2_X1", "Y", {"A", "B"}),
+    ("C2R_X1", "Y", {"A", "B", "RN"}),
+    ("CKG_X1", "GCLK", {"CLK"}),
+])
+def test_committed_delays_are_the_named_table_entries(cell, output, paths):
     """Each committed delay against the typical Liberty, looked up without the generator."""
     library = parse_liberty(TYPICAL.read_text())
-    output = select_pin(select_cell(library, "C2_X1"), "Y")
-    delays = specify((ROOT / "verilog" / "C2_X1.v").read_text())
-    assert set(delays) == {("A", "Y"), ("B", "Y")}
+    pin = select_pin(select_cell(library, cell), output)
+    delays = specify((ROOT / "verilog" / f"{cell}.v").read_text())
+    assert {source for source, _ in delays} == paths
     for (source, _), (rise, fall) in delays.items():
-        timing = [group for group in output.get_groups("timing")
-                  if group["related_pin"].value == source]
-        assert len(timing) == 1
+        timing = [group for group in pin.get_groups("timing") if group["related_pin"].value == source]
         for name, written in (("cell_rise", rise), ("cell_fall", fall)):
-            table = timing[0].get_group(name)
+            entries = []
+            for group in timing:
+                for table in group.get_groups(name):
+                    slews = list(table.get_array("index_1")[0])
+                    loads = list(table.get_array("index_2")[0])
+                    entries.append(table.get_array("values")[slews.index(0.0966)][loads.index(0.0234)])
+            assert len(entries) == 1
+            print(f"{cell} {source} {name}: table {entries[0]:.6f} ns, Verilog {written:.3f} ns")
+            assert written == pytest.approx(entries[0], abs=0.0005)
+
+
+def test_committed_limits_are_the_named_table_entries():
+    """The clock gate's setup and hold against the typical Liberty, looked up without the generator."""
+    library = parse_liberty(TYPICAL.read_text())
+    gate = select_pin(select_cell(library, "CKG_X1"), "GATE")
+    line = re.search(r"\$setuphold\(posedge CLK, GATE, (-?[0-9.]+), (-?[0-9.]+)\);",
+                     (ROOT / "verilog" / "CKG_X1.v").read_text())
+    assert line, "verilog/CKG_X1.v has no $setuphold"
+    written = {"setup_rising": float(line.group(1)), "hold_rising": float(line.group(2))}
+    for group in gate.get_groups("timing"):
+        kind = group["timing_type"]
+        entries = []
+        for name in ("rise_constraint", "fall_constraint"):
+            table = group.get_group(name)
             slews = list(table.get_array("index_1")[0])
-            loads = list(table.get_array("index_2")[0])
-            entry = table.get_array("values")[slews.index(0.0966)][loads.index(0.0234)]
-            print(f"{source} {name}: table {entry:.6f} ns, Verilog {written:.3f} ns")
-            assert written == pytest.approx(entry, abs=0.0005)
+            entries.append(table.get_array("values")[slews.index(0.0186)][slews.index(0.0186)])
+        print(f"CKG_X1 {kind}: tables {entries[0]:.6f} and {entries[1]:.6f} ns, Verilog {written[kind]:.3f} ns")
+        assert written[kind] == pytest.approx(max(entries), abs=0.0005)

@@ -5,6 +5,7 @@ import os
 import sys
 import tempfile
 import time
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -16,6 +17,7 @@ from glint_celem.primitives import CONNECTIONS, DRAWERS, FUNCTIONS, MODES, POLAR
 
 BENCH_NAME = "pcell_sweep"
 FIGURE_NAME = "first_pass_clean_pct"
+SPEC_ROW = "pcell_first_pass"
 SHEET_NAME = "sheet"
 PITCH = 30.0
 COLUMNS = 10
@@ -149,6 +151,39 @@ def run_sweep(run_dir, cores=1):
     return summarise(points, by_instance, stray)
 
 
+# Stand-in judgement
+
+def spec_minimum(path, row=SPEC_ROW):
+    """The min of the named [[spec]] row of a limits file, which must give this figure."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise SweepError(f"limits file not found: {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SweepError(f"cannot read {path}: {error}") from None
+    rows = [entry for entry in data.get("spec", []) if entry.get("name") == row]
+    if len(rows) != 1:
+        raise SweepError(f"{path} has {len(rows)} [[spec]] rows named {row}, expected one")
+    if rows[0].get("figure") != f"{BENCH_NAME}.{FIGURE_NAME}":
+        raise SweepError(f"{path}: row {row} judges {rows[0].get('figure')!r}, "
+                         f"not {BENCH_NAME}.{FIGURE_NAME}")
+    minimum = rows[0].get("min")
+    if isinstance(minimum, bool) or not isinstance(minimum, (int, float)):
+        raise SweepError(f"{path}: row {row} has no numeric min")
+    return float(minimum)
+
+
+def judge(share, minimum):
+    """Print the verdict of the figure against the row's minimum; True when it is met."""
+    met = share >= minimum
+    state = "met" if met else "missed"
+    print(f"{BENCH_NAME}: {SPEC_ROW} {state}: {FIGURE_NAME} = {share} against a minimum of {minimum:g}",
+          flush=True)
+    return met
+
+
 # Command line
 
 def default_run_dir():
@@ -166,19 +201,27 @@ def main(argv=None):
                     f"and print {FIGURE_NAME}.")
     parser.add_argument("--run-dir", help="empty or new run folder (default: pcell_sweep in "
                         "$SIGNOFF_DIR under signoff, else a new temporary folder)")
-    parser.add_argument("--cores", type=int, default=1,
-                        help="deck parts run in parallel (default 1)")
+    parser.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)),
+                        help="deck parts run in parallel (default: the cores this process may use)")
+    parser.add_argument("--judge", metavar="LIMITS",
+                        help=f"limits file whose row {SPEC_ROW} the figure is held to; "
+                             "a figure below its min then exits 1")
     arguments = parser.parse_args(argv)
     run_dir = arguments.run_dir or default_run_dir()
 
-    # Only a run that cannot finish exits non-zero, so signoff judges the figure
+    # Read the row first, so that a bad limits file stops before the deck runs
     start = time.monotonic()
     try:
-        run_sweep(run_dir, arguments.cores)
+        minimum = spec_minimum(arguments.judge) if arguments.judge else None
+        share = run_sweep(run_dir, arguments.cores)
     except (drc.DrcError, SweepError, ValueError, tech.KitError) as error:
         print(f"{BENCH_NAME}: failed: {error}", file=sys.stderr, flush=True)
         return 1
     print(f"{BENCH_NAME}: finished in {time.monotonic() - start:.1f} s", flush=True)
+
+    # Without --judge only a run that cannot finish exits non-zero
+    if minimum is not None and not judge(share, minimum):
+        return 1
     return 0
 
 

@@ -4,7 +4,7 @@ from glint_celem import tech
 from glint_celem.cells import row
 from glint_celem.layout import rules
 from glint_celem.primitives.devices import (
-    contact, contact_column, gate, metal_pad, on_grid, plan_fingers, poly_contact,
+    contact, contact_column, gate, metal_pad, on_grid, plan_fingers, poly_contact, via1,
 )
 
 NAME = "C2_X1"
@@ -51,19 +51,6 @@ LEAKAGE = (
     ("A&!B&!Y", {"A": 1, "B": 0, "Y": 0}),
     ("A&!B&Y", {"A": 1, "B": 0, "Y": 1}),
 )
-
-
-def via1_stack(canvas, x, y):
-    """Via1 on a contact pad, with Metal1 and Metal2 end caps vertical."""
-    r = rules()
-    half = r.via1 / 2
-    canvas.box("Via1", x - half, y - half, x + half, y + half)
-    side1 = half + r.metal1_over_via1
-    cap1 = half + r.metal1_endcap_via1
-    canvas.box("Metal1", x - side1, y - cap1, x + side1, y + cap1)
-    side2 = max(half + r.metal2_over_via1, r.metal2_width / 2)
-    cap2 = half + r.metal2_endcap_via1
-    return x - side2, y - cap2, x + side2, y + cap2
 
 
 def draw(canvas):
@@ -156,8 +143,8 @@ def draw(canvas):
     # Join X of both networks on Metal2, since Metal1 is full in the channel
     contact(canvas, d[3], signal_n)
     contact(canvas, d[3], signal_p)
-    low = via1_stack(canvas, d[3], signal_n)
-    high = via1_stack(canvas, d[3], signal_p)
+    low = via1(canvas, d[3], signal_n)
+    high = via1(canvas, d[3], signal_p)
 
     # Grow the upper X landing to the Metal1 minimum area
     canvas.box("Metal1", d[3] - OUTPUT_WIDTH / 2, b_top + r.metal1_space, d[3] + OUTPUT_WIDTH / 2,

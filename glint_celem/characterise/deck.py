@@ -61,32 +61,51 @@ def check_ports(cell):
 
 # Arc deck
 
+def waveform(pin, events, start_level, vdd):
+    """PWL source of one input from its level at time zero and its moves as (time expression, level)."""
+    level = start_level
+    points = [f"0 {number(level * vdd)}"]
+    for time, new in events:
+        if new == level:
+            continue
+        points.append(f"{{{time}}} {number(level * vdd)} {{{time}+ramp}} {number(new * vdd)}")
+        level = new
+    if len(points) == 1:
+        return f"V{pin} {pin} 0 {number(level * vdd)}"
+    return f"V{pin} {pin} 0 PWL({' '.join(points)})"
+
+
 def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None):
-    """Deck that sweeps one edge and side state over the grid; step in seconds overrides the rule."""
+    """Deck that sweeps one edge and side state over the grid; step in seconds overrides the rule.
+
+    The steps of the side state ramp one after another from the preamble's start. A step that
+    may move the output waits as long as the tail before the next one, and a side move that
+    keeps the output waits the preamble's settling time.
+    """
     check_ports(cell)
     vdd = corner.vdd
     start = dict(side_state.start)
-    side = dict(side_state.side)
+    count = len(side_state.steps)
+    long_gap = side_state.moves_output and count > 0
     lines = header(f"{cell.name} {edge.pin} {edge.pin_direction} to {edge.output} {edge.direction}"
                    f"{side_state.label()}, corner {corner.name}", cell, corner)
     lines += [
-        f".param vdd={number(vdd)} ramp=1e-9 edge=1e-9 load=1e-15",
+        f".param vdd={number(vdd)} ramp=1e-9 edge=1e-9 load=1e-15" + (" gap=1e-9" if long_gap else ""),
         f".param preamble={number(PREAMBLE_START)}",
         "Vvdd VDD 0 {vdd}",
         "Vvss VSS 0 0",
     ]
 
-    # Drive the pin, the moving side inputs and the steady ones
+    # Drive every input through the steps, and the pin through its edge
     for pin in cell.inputs:
-        before = number(start[pin] * vdd)
+        events = []
+        for index, step_levels in enumerate(side_state.steps):
+            if pin in dict(step_levels):
+                time = "preamble" if index == 0 else f"preamble+{index}*gap"
+                events.append((time, dict(step_levels)[pin]))
         if pin == edge.pin:
-            after = number((1 - start[pin]) * vdd)
-            lines.append(f"V{pin} {pin} 0 PWL(0 {before} {{edge}} {before} {{edge+ramp}} {after})")
-        elif pin in side and side[pin] != start[pin]:
-            after = number(side[pin] * vdd)
-            lines.append(f"V{pin} {pin} 0 PWL(0 {before} {{preamble}} {before} {{preamble+ramp}} {after})")
-        else:
-            lines.append(f"V{pin} {pin} 0 {before}")
+            events.append(("edge", 1 - side_state.levels()[pin]))
+        lines.append(waveform(pin, events, start[pin], vdd))
     lines += [
         f"Cload {cell.output} 0 {{load}}",
         f"Xcell {' '.join(cell.ports)} {cell.name}",
@@ -106,11 +125,15 @@ def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None
     lines += control_start()
     lines.append(f"foreach slew {' '.join(slew_literal(slew) for slew in slews)}")
     lines.append(f" foreach load {' '.join(load_literal(load) for load in loads)}")
-    lines += [
-        f"  let ramp = $slew / {number(SLEW_HIGH - SLEW_LOW)}",
-        f"  let edge = {number(PREAMBLE_START)} + ramp + {number(PREAMBLE_SETTLE)}",
-        f"  let stop = edge + ramp + {number(TAIL)} + {number(TAIL_PER_PF)} * $load / 1e-12",
-    ]
+    lines.append(f"  let ramp = $slew / {number(SLEW_HIGH - SLEW_LOW)}")
+    if long_gap:
+        lines += [
+            f"  let gap = ramp + {number(PREAMBLE_SETTLE)} + {number(TAIL)} + {number(TAIL_PER_PF)} * $load / 1e-12",
+            f"  let edge = {number(PREAMBLE_START)} + {count} * gap",
+        ]
+    else:
+        lines.append(f"  let edge = {number(PREAMBLE_START)} + ramp + {number(PREAMBLE_SETTLE)}")
+    lines.append(f"  let stop = edge + ramp + {number(TAIL)} + {number(TAIL_PER_PF)} * $load / 1e-12")
     if step is None:
         lines += [
             f"  let step = $slew * {number(STEP_SHARE)}",
@@ -127,6 +150,7 @@ def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None
         "  let runs = 1",
         "  alterparam ramp = $&ramp",
         "  alterparam edge = $&edge",
+        *(["  alterparam gap = $&gap"] if long_gap else []),
         "  alterparam load = $load",
         "  reset",
         "  tran $&step $&finish",
@@ -146,7 +170,7 @@ def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None
 
     # Measure the last run
     lines += [
-        f"  meas tran pin_mid when v({edge.pin})={mid} {pin_way}",
+        f"  meas tran pin_mid when v({edge.pin})={mid} {pin_way} td=$&edge",
         f"  meas tran out_mid when {out}={mid} {out_way} td=$&edge",
         *slew_measures,
         f"  meas tran out_start find {out} at=$&edge",
@@ -184,6 +208,11 @@ def leakage_deck(cell, corner):
             lines.append(f"V{pin}_{index} {pin}_{index} 0 {number(state[pin] * vdd)}")
         lines.append(f"Xcell_{index} {' '.join(nets[port] for port in cell.ports)} {cell.name}")
         lines.append(f".nodeset v({nets[cell.output]})={number(state[cell.output] * vdd)}")
+
+        # Start the nets that hold the state on their side, since the output alone may not set them
+        for net, polarity in cell.state_nets:
+            level = state[cell.node] if polarity else 1 - state[cell.node]
+            lines.append(f".nodeset v(Xcell_{index}.{net})={number(level * vdd)}")
     lines += control_start()
     lines.append("op")
     names = (*LEAKAGE_NAMES, *(input_name(pin) for pin in cell.inputs))

@@ -5,6 +5,7 @@ from glint_celem.characterise.deck import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW
 
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
 COMMAND = "python3 -m glint_celem.characterise"
 
 
@@ -34,9 +35,9 @@ def table(lines, indent, kind, template, slews, loads, rows):
     lines.append(f"{pad}}}")
 
 
-def header(corner, slews, loads, options):
+def header(corner, slews, loads, options, constraint_slews=None):
     name = corner.library
-    return [
+    lines = [
         f"/* {name} holds the glint-celem cells at corner {corner.name} ({corner.models}, "
         f"{number(corner.vdd)} V, {number(corner.temp)} C).",
         f"   Written by {COMMAND}, which rebuilds this file alone with --corner {corner.name}{options},",
@@ -87,6 +88,18 @@ def header(corner, slews, loads, options):
         "  }",
     ]
 
+    # Constraint template, where a cell has setup or hold
+    if constraint_slews:
+        lines += [
+            f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f"    index_1 (\"{index(constraint_slews)}\");",
+            f"    index_2 (\"{index(constraint_slews)}\");",
+            "  }",
+        ]
+    return lines
+
 
 def statetable(lines, state):
     opening = f"    statetable (\"{state['inputs']}\", \"{state['node']}\") {{"
@@ -105,7 +118,10 @@ def cell_lines(figures):
     slews, loads = figures.slews, figures.loads
     if (cell.state_function is None) == (cell.function is None):
         raise CharacteriseError(f"{cell.name}: give either a function or a statetable with a state_function")
+    gating = cell.clock_gating or {}
     lines = [f"  cell ({cell.name}) {{", f"    area : {number(cell.area)};"]
+    if gating:
+        lines.append(f"    clock_gating_integrated_cell : \"{gating['kind']}\";")
 
     # Leakage of each state, and their mean
     powers = [power for _when, power in figures.leakage]
@@ -122,8 +138,11 @@ def cell_lines(figures):
         lines += [f"    pin ({node}) {{", "      direction : \"internal\";", f"      internal_node : \"{node}\";",
                   "    }"]
 
-    # Output with its arcs and internal power
-    lines += [f"    pin ({cell.output}) {{", "      direction : \"output\";",
+    # Output with its arcs and internal power, where a clear or preset arc has one edge
+    lines += [f"    pin ({cell.output}) {{"]
+    if gating:
+        lines.append("      clock_gate_out_pin : true;")
+    lines += ["      direction : \"output\";",
               f"      min_capacitance : {number(loads[0])};", f"      max_capacitance : {number(loads[-1])};"]
     if cell.state_function is not None:
         lines.append(f"      state_function : \"{cell.state_function}\";")
@@ -131,28 +150,53 @@ def cell_lines(figures):
         lines.append(f"      function : \"{cell.function}\";")
     for arc in figures.arcs:
         lines += ["      timing () {", f"        related_pin : \"{arc.pin}\";",
-                  f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+                  f"        timing_sense : {arc.sense};", f"        timing_type : {arc.timing_type};"]
         for kind, rows, field in (("cell_rise", arc.rise, "delay"), ("rise_transition", arc.rise, "slew"),
                                   ("cell_fall", arc.fall, "delay"), ("fall_transition", arc.fall, "slew")):
-            values = [[getattr(point, field) for point in row] for row in rows]
-            table(lines, 8, kind, DELAY_TEMPLATE, slews, loads, values)
+            if rows is not None:
+                values = [[getattr(point, field) for point in row] for row in rows]
+                table(lines, 8, kind, DELAY_TEMPLATE, slews, loads, values)
         lines.append("      }")
+
+    # One internal power group per pin, whose rise and fall may come from two arcs
+    powers = {}
     for arc in figures.arcs:
-        lines += ["      internal_power () {", f"        related_pin : \"{arc.pin}\";"]
+        entry = powers.setdefault(arc.pin, {"rise_power": None, "fall_power": None})
         for kind, rows in (("rise_power", arc.rise), ("fall_power", arc.fall)):
-            values = [[point.energy for point in row] for row in rows]
-            table(lines, 8, kind, POWER_TEMPLATE, slews, loads, values)
+            if rows is not None:
+                if entry[kind] is not None:
+                    raise CharacteriseError(f"{cell.name}: two arcs from {arc.pin} give a {kind}")
+                entry[kind] = rows
+    for pin, entry in powers.items():
+        lines += ["      internal_power () {", f"        related_pin : \"{pin}\";"]
+        for kind, rows in entry.items():
+            if rows is not None:
+                values = [[point.energy for point in row] for row in rows]
+                table(lines, 8, kind, POWER_TEMPLATE, slews, loads, values)
         lines.append("      }")
     lines.append("    }")
 
-    # Inputs
+    # Inputs, with the clock gate's roles and each constraint against the related pin
     for pin in cell.inputs:
         rise, fall = figures.capacitance[pin]
-        lines += [f"    pin ({pin}) {{", "      direction : \"input\";",
+        lines += [f"    pin ({pin}) {{"]
+        if gating.get("clock") == pin:
+            lines += ["      clock : true;", "      clock_gate_clock_pin : true;"]
+        if gating.get("enable") == pin:
+            lines.append("      clock_gate_enable_pin : true;")
+        lines += ["      direction : \"input\";",
                   f"      max_transition : {number(slews[-1])};",
                   f"      capacitance : {number((rise + fall) / 2)};",
                   f"      rise_capacitance : {number(rise)};",
-                  f"      fall_capacitance : {number(fall)};", "    }"]
+                  f"      fall_capacitance : {number(fall)};"]
+        for item in figures.constraints:
+            if item.pin == pin:
+                lines += ["      timing () {", f"        related_pin : \"{item.related}\";",
+                          f"        timing_type : {item.timing_type};"]
+                table(lines, 8, "rise_constraint", CONSTRAINT_TEMPLATE, item.slews, item.slews, item.rise)
+                table(lines, 8, "fall_constraint", CONSTRAINT_TEMPLATE, item.slews, item.slews, item.fall)
+                lines.append("      }")
+        lines.append("    }")
     lines.append("  }")
     return lines
 
@@ -162,7 +206,10 @@ def library_text(corner, figures, options=""):
     if not figures:
         raise CharacteriseError(f"no cell to write at corner {corner.name}")
     first = figures[0]
-    lines = header(corner, first.slews, first.loads, options)
+    constraint_slews = sorted({item.slews for cell_figures in figures for item in cell_figures.constraints})
+    if len(constraint_slews) > 1:
+        raise CharacteriseError(f"the cells at corner {corner.name} have constraints on different grids")
+    lines = header(corner, first.slews, first.loads, options, constraint_slews[0] if constraint_slews else None)
     for cell_figures in figures:
         if cell_figures.corner != corner:
             raise CharacteriseError(f"{cell_figures.cell.name}: figures of corner {cell_figures.corner.name} "

@@ -80,6 +80,16 @@ def edge_point(values, edge, vdd, load, leakage_before, leakage_after, what):
     return Point(delay, slew, energy, capacitance)
 
 
+def pin_capacitance(values, vdd, what):
+    """Rise and fall capacitance in pF of a pin's own run, by charge over swing."""
+    rise = -values["rise_charge"] / vdd * PF
+    fall = values["fall_charge"] / vdd * PF
+    if rise <= 0 or fall <= 0:
+        raise CharacteriseError(f"{what}: the pin takes {rise:.4g} pF rising and {fall:.4g} pF falling, "
+                                f"which is no capacitance")
+    return rise, fall
+
+
 def slowest(points):
     """Figures of the side state with the longest delay; the first of equals."""
     if not points:

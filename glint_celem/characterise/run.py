@@ -8,8 +8,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from glint_celem.characterise import CharacteriseError
-from glint_celem.characterise.deck import LOADS, SLEWS, arc_deck, leakage_deck, load_literal, slew_literal
-from glint_celem.characterise.measure import edge_point, leakage_power, slowest
+from glint_celem.characterise.constraint import (
+    CONSTRAINT_SLEWS, SEARCH_STEPS, Timeline, constraint_deck, constraint_point, pin_deck,
+)
+from glint_celem.characterise.deck import (
+    LOADS, MAX_STEP, SLEWS, arc_deck, leakage_deck, load_literal, slew_literal,
+)
+from glint_celem.characterise.measure import edge_point, leakage_power, pin_capacitance, slowest
 from glint_celem.ngspice import run_deck
 
 
@@ -22,14 +27,39 @@ class Job:
     deck: object
     edge: object = None
     side_state: object = None
+    constraint: object = None
+    direction: str = None
+    point: tuple = None      # constrained and related slew in ns
+    pin: str = None          # of a capacitance run
+
+    @property
+    def kind(self):
+        if self.edge is not None:
+            return "arc"
+        if self.constraint is not None:
+            return "constraint"
+        if self.pin is not None:
+            return "pin"
+        return "leakage"
 
 
 @dataclass(frozen=True)
 class ArcFigures:
     pin: str
     sense: str
-    rise: tuple    # rows by slew of Points by load
+    rise: tuple    # rows by slew of Points by load, or None
     fall: tuple
+    timing_type: str = "combinational"
+
+
+@dataclass(frozen=True)
+class ConstraintFigures:
+    pin: str
+    related: str
+    timing_type: str
+    rise: tuple    # rows by constrained slew of ns by related slew
+    fall: tuple
+    slews: tuple = CONSTRAINT_SLEWS
 
 
 @dataclass(frozen=True)
@@ -41,6 +71,7 @@ class CellFigures:
     capacitance: dict    # pin: (rise, fall) in pF
     slews: tuple
     loads: tuple
+    constraints: tuple = ()   # ConstraintFigures
 
 
 @dataclass(frozen=True)
@@ -64,8 +95,9 @@ def state_key(levels):
 
 # Plan
 
-def plan(cells, corners, build, slews=SLEWS, loads=LOADS, step=None):
-    """Jobs, one deck per cell, corner and edge with its side state, and one for leakage."""
+def plan(cells, corners, build, slews=SLEWS, loads=LOADS, step=None, constraint_slews=CONSTRAINT_SLEWS):
+    """Jobs: one deck per cell, corner and edge with its side state, one per constraint, edge and
+    grid point, one per pin without an arc, and one for leakage."""
     root = Path(build) / "characterise"
     jobs = []
     for corner in corners:
@@ -76,6 +108,18 @@ def plan(cells, corners, build, slews=SLEWS, loads=LOADS, step=None):
                     name = f"{edge.pin}_{edge.pin_direction}{side_state.label()}"
                     deck = arc_deck(cell, edge, side_state, corner, slews, loads, step)
                     jobs.append(Job(corner, cell, name, folder / name, deck, edge, side_state))
+            for constraint in cell.constraints:
+                for direction in ("rise", "fall"):
+                    for pin_slew in constraint_slews:
+                        for related_slew in constraint_slews:
+                            name = (f"{constraint.pin}_{constraint.timing_type}_{direction}"
+                                    f"_{slew_literal(pin_slew)}_{slew_literal(related_slew)}")
+                            deck = constraint_deck(cell, constraint, direction, corner, pin_slew, related_slew)
+                            jobs.append(Job(corner, cell, name, folder / name, deck, constraint=constraint,
+                                            direction=direction, point=(pin_slew, related_slew)))
+            for pin, levels in cell.pin_states:
+                name = f"{pin}_capacitance"
+                jobs.append(Job(corner, cell, name, folder / name, pin_deck(cell, pin, levels, corner), pin=pin))
             jobs.append(Job(corner, cell, "leakage", folder / "leakage", leakage_deck(cell, corner)))
     return jobs
 
@@ -92,7 +136,11 @@ def run_jobs(jobs, workers, report=print):
 
     def run_job(job):
         label = f"{job.corner.name} {job.cell.name} {job.name}"
-        if job.deck.analysis == "tran":
+        if job.kind == "constraint":
+            say(f"{label}: started, bisection in {SEARCH_STEPS} steps")
+        elif job.kind == "pin":
+            say(f"{label}: started, one rise and fall")
+        elif job.deck.analysis == "tran":
             say(f"{label}: started, {len(job.deck.points)} grid points")
         else:
             say(f"{label}: started, {len(job.deck.points)} states in one operating point")
@@ -103,8 +151,17 @@ def run_jobs(jobs, workers, report=print):
         say(f"{label}: finished in {time.monotonic() - start:.1f} s{counted}")
         return results
 
-    # Start the longest decks first
-    order = sorted(range(len(jobs)), key=lambda index: jobs[index].deck.analysis != "tran")
+    # Start the longest decks first: grid sweeps, those with more steps leading, then searches by
+    # their count of time steps, which grows with the span of their edges over the fastest one
+    def weight(index):
+        job = jobs[index]
+        if job.kind == "arc":
+            return (0, -len(job.side_state.steps))
+        if job.kind == "constraint":
+            return (1, -sum(job.point) / min(*job.point, 10 * MAX_STEP * 1e9))
+        return (2, 0)
+
+    order = sorted(range(len(jobs)), key=weight)
     results = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run_job, jobs[index]): index for index in order}
@@ -122,7 +179,12 @@ def run_jobs(jobs, workers, report=print):
 
 # Assemble
 
-def assemble(cell, corner, jobs, results, slews, loads):
+def pin_levels(cell, state):
+    """Levels of the inputs and the output in a leakage state, without the state node."""
+    return tuple(item for item in state if item[0] != cell.node)
+
+
+def assemble(cell, corner, jobs, results, slews, loads, constraint_slews=CONSTRAINT_SLEWS):
     """Figures of one cell at one corner from its jobs' results."""
     mine = [(job, result) for job, result in zip(jobs, results) if job.cell is cell and job.corner is corner]
 
@@ -130,11 +192,12 @@ def assemble(cell, corner, jobs, results, slews, loads):
     leakage = {}
     listed = []
     for job, result in mine:
-        if job.edge is None:
+        if job.kind == "leakage":
             for index, (when, state) in enumerate(cell.leakage, 1):
-                power = leakage_power(result[str(index)], dict(state), cell.output, corner.vdd,
+                levels = pin_levels(cell, state)
+                power = leakage_power(result[str(index)], dict(levels), cell.output, corner.vdd,
                                       f"{cell.name} {corner.name} leakage state {when}")
-                leakage[state] = power.supply
+                leakage[levels] = power.supply
                 listed.append((when, power.total))
     if not listed:
         raise CharacteriseError(f"{cell.name} {corner.name}: no leakage run")
@@ -151,23 +214,60 @@ def assemble(cell, corner, jobs, results, slews, loads):
         tables[edge] = tuple(
             tuple(slowest([points[row][column] for points in candidates]) for column in range(len(loads)))
             for row in range(len(slews)))
+    arcs = [ArcFigures(arc.pin, arc.sense, tables.get(arc.rise), tables.get(arc.fall), arc.timing_type)
+            for arc in cell.arcs]
 
-    # Arcs, and pin capacitance where the pin's slowest edge is at the fastest slew and least load
-    arcs = [ArcFigures(pin, sense, tables[rise], tables[fall]) for pin, sense, rise, fall in cell.arcs]
+    # Constraints, each table by constrained slew and related slew
+    constraints = []
+    for constraint in cell.constraints:
+        found = {}
+        for job, result in mine:
+            if job.constraint is constraint:
+                what = (f"{cell.name} {corner.name} {constraint.timing_type} of {constraint.pin} {job.direction} "
+                        f"at {job.point[0]} ns by {job.point[1]} ns")
+                value, _step = constraint_point(result["search"], Timeline.at(*job.point), what)
+                found[(job.direction, *job.point)] = value
+        directions = []
+        for direction in ("rise", "fall"):
+            rows = []
+            for pin_slew in constraint_slews:
+                row = []
+                for related_slew in constraint_slews:
+                    key = (direction, pin_slew, related_slew)
+                    if key not in found:
+                        raise CharacteriseError(f"{cell.name} {corner.name}: {constraint.timing_type} of "
+                                                f"{constraint.pin} {direction} has no search at {pin_slew} ns by "
+                                                f"{related_slew} ns")
+                    row.append(found[key])
+                rows.append(tuple(row))
+            directions.append(tuple(rows))
+        constraints.append(ConstraintFigures(constraint.pin, constraint.related, constraint.timing_type,
+                                             *directions, tuple(constraint_slews)))
+
+    # Take pin capacitance from the pin's slowest edge at the fastest slew and least load where
+    # the pin switches the output both ways, and else from its own run in the pin's state
     capacitance = {}
+    for job, result in mine:
+        if job.kind == "pin":
+            capacitance[job.pin] = pin_capacitance(result[job.deck.points[0]], corner.vdd,
+                                                   f"{cell.name} {corner.name} {job.pin}")
     for pin in cell.inputs:
+        if pin in capacitance:
+            continue
         edges = [edge for edge in cell.edges() if edge.pin == pin]
-        if not edges:
-            raise CharacteriseError(f"{cell.name}: input {pin} has no arc to measure its capacitance on")
+        directions = {edge.pin_direction for edge in edges}
+        if directions != {"rise", "fall"}:
+            raise CharacteriseError(f"{cell.name}: input {pin} has no arc for each of its edges and no pin state "
+                                    f"to measure its capacitance in")
         capacitance[pin] = tuple(
             slowest([tables[edge][0][0] for edge in edges if edge.pin_direction == direction]).capacitance
             for direction in ("rise", "fall"))
-    return CellFigures(cell, corner, tuple(listed), tuple(arcs), capacitance, tuple(slews), tuple(loads))
+    return CellFigures(cell, corner, tuple(listed), tuple(arcs), capacitance, tuple(slews), tuple(loads),
+                       tuple(constraints))
 
 
 def side_state_points(cell, corner, edge, job, result, leakage, slews, loads):
-    before = dict(job.side_state.start)
-    before.update(job.side_state.side)
+    before = job.side_state.levels()
     after = dict(before)
     after[edge.pin] = 1 - before[edge.pin]
     before[cell.output] = 0 if edge.direction == "rise" else 1
@@ -190,14 +290,16 @@ def side_state_points(cell, corner, edge, job, result, leakage, slews, loads):
     return tuple(rows)
 
 
-def characterise(cells, corners, build, workers=None, slews=SLEWS, loads=LOADS, step=None, report=print):
+def characterise(cells, corners, build, workers=None, slews=SLEWS, loads=LOADS, step=None, report=print,
+                 constraint_slews=CONSTRAINT_SLEWS):
     """Figures of every cell at every corner, and a summary of the runs."""
     workers = workers or worker_count()
     start = time.monotonic()
-    jobs = plan(cells, corners, build, slews, loads, step)
+    jobs = plan(cells, corners, build, slews, loads, step, constraint_slews)
     report(f"characterise: {len(jobs)} decks on {workers} workers")
     results = run_jobs(jobs, workers, report)
-    figures = [assemble(cell, corner, jobs, results, slews, loads) for corner in corners for cell in cells]
+    figures = [assemble(cell, corner, jobs, results, slews, loads, constraint_slews)
+               for corner in corners for cell in cells]
     transients = sum(values["runs"] for result in results for values in result.values() if "runs" in values)
     operating_points = sum(job.deck.analysis == "op" for job in jobs)
     summary = Summary(int(transients), operating_points, time.monotonic() - start, workers)

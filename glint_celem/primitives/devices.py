@@ -158,3 +158,24 @@ def metal_pad(canvas, x, y, horizontal=True):
         canvas.box("Metal1", x - half - cap, y - half, x + half + cap, y + half)
     else:
         canvas.box("Metal1", x - half, y - half - cap, x + half, y + half + cap)
+
+
+def via1(canvas, x, y, across=False):
+    """Via1 on a contact pad; returns the Metal2 landing box.
+
+    Its Metal1 end caps lie above and below, or left and right when across is
+    set. The Metal2 end caps always lie above and below, for a vertical strap.
+    """
+    r = rules()
+    half = r.via1 / 2
+    canvas.box("Via1", x - half, y - half, x + half, y + half)
+    side1 = half + r.metal1_over_via1
+    cap1 = half + r.metal1_endcap_via1
+    if across:
+        canvas.box("Metal1", x - cap1, y - side1, x + cap1, y + side1)
+    else:
+        canvas.box("Metal1", x - side1, y - cap1, x + side1, y + cap1)
+    side2 = max(half + r.metal2_over_via1, r.metal2_width / 2)
+    cap2 = half + r.metal2_endcap_via1
+    return x - side2, y - cap2, x + side2, y + cap2
+

@@ -18,7 +18,13 @@ SLEW_NS = 0.0966
 LOAD_PF = 0.0234
 POINT_TEXT = f"an input slew of {SLEW_NS} ns and a load of {LOAD_PF} pF"
 
-WRITTEN_TIMING_TYPES = ("combinational",)
+# Grid point of every setup and hold limit, the constraint index's nearest to SLEW_NS
+CONSTRAINT_SLEW_NS = 0.0186
+CONSTRAINT_TEXT = f"a constrained and a related slew of {CONSTRAINT_SLEW_NS} ns"
+
+WRITTEN_TIMING_TYPES = ("combinational", "combinational_rise", "combinational_fall", "clear", "preset")
+CHECK_TYPES = {"setup_rising": "setup", "hold_rising": "hold"}
+CONSTRAINT_VARIABLES = {"constrained_pin_transition": "constrained", "related_pin_transition": "related"}
 DELAY_PLACES = 3
 
 
@@ -52,6 +58,56 @@ endprimitive
 """
 
 
+C2R_PRIMITIVE = """\
+`ifndef GLINT_CELEM_C2R_UDP
+`define GLINT_CELEM_C2R_UDP
+primitive glint_celem_c2r (Y, A, B, RN);
+	output Y;
+	reg Y;
+	input A, B, RN;
+
+	table
+	//	A B RN : Y : Y+
+		? ? 0 : ? : 0;
+		0 0 1 : ? : 0;
+		1 1 1 : ? : 1;
+		0 1 1 : ? : -;
+		1 0 1 : ? : -;
+		x 0 1 : 0 : -;
+		0 x 1 : 0 : -;
+		x 1 1 : 1 : -;
+		1 x 1 : 1 : -;
+		0 0 x : ? : 0;
+		0 1 x : 0 : -;
+		1 0 x : 0 : -;
+		x 0 x : 0 : -;
+		0 x x : 0 : -;
+	endtable
+endprimitive
+`endif
+"""
+
+CKG_PRIMITIVE = """\
+`ifndef GLINT_CELEM_LATCH_LOW_UDP
+`define GLINT_CELEM_LATCH_LOW_UDP
+primitive glint_celem_latch_low (IQ, CLK, GATE);
+	output IQ;
+	reg IQ;
+	input CLK, GATE;
+
+	table
+	//	CLK GATE : IQ : IQ+
+		0 0 : ? : 0;
+		0 1 : ? : 1;
+		1 ? : ? : -;
+		x 0 : 0 : -;
+		x 1 : 1 : -;
+	endtable
+endprimitive
+`endif
+"""
+
+
 @dataclass(frozen=True)
 class Model:
     title: str
@@ -59,9 +115,14 @@ class Model:
     inputs: tuple
     primitive: str
     body: str
+    paths: tuple = None      # inputs with a delay path to every output, by default every input
+    checks: tuple = ()       # (pin, related) with setup and hold against the related pin's rise
 
     def ports(self):
         return self.outputs + self.inputs
+
+    def path_inputs(self):
+        return self.inputs if self.paths is None else self.paths
 
 
 MODELS = {
@@ -71,6 +132,22 @@ MODELS = {
         inputs=("A", "B"),
         primitive=C2_PRIMITIVE,
         body="\tglint_celem_c2 celem (Y, A, B);\n",
+    ),
+    "C2R_X1": Model(
+        title="Muller C-element with active-low reset",
+        outputs=("Y",),
+        inputs=("A", "B", "RN"),
+        primitive=C2R_PRIMITIVE,
+        body="\tglint_celem_c2r celem (Y, A, B, RN);\n",
+    ),
+    "CKG_X1": Model(
+        title="latch-based clock gate",
+        outputs=("GCLK",),
+        inputs=("CLK", "GATE"),
+        primitive=CKG_PRIMITIVE,
+        body="\twire IQ;\n\n\tglint_celem_latch_low latch (IQ, CLK, GATE);\n\tand gating (GCLK, CLK, IQ);\n",
+        paths=("CLK",),
+        checks=(("GATE", "CLK"),),
     ),
 }
 
@@ -140,7 +217,11 @@ def specify_paths(library, cell_name, model, path):
                                          SLEW_NS, LOAD_PF) * scale.time_ns
                         if entry[table_name] is None or value > entry[table_name]:
                             entry[table_name] = value
-        for source in model.inputs:
+        for source in delays:
+            if source not in model.path_inputs():
+                raise LibertyError(f"{path}: cell {cell_name} has an arc from {source} to {output}, "
+                                   f"which its Verilog model has no path for")
+        for source in model.path_inputs():
             if source not in delays:
                 raise LibertyError(f"{path}: cell {cell_name} has no timing arc from {source} to {output}")
             entry = delays[source]
@@ -154,12 +235,111 @@ def specify_paths(library, cell_name, model, path):
     return paths
 
 
+# Timing checks
+
+@dataclass(frozen=True)
+class TimingCheck:
+    pin: str
+    related: str
+    setup_ns: float
+    hold_ns: float
+
+    def line(self):
+        return (f"\t\t$setuphold(posedge {self.related}, {self.pin}, {self.setup_ns:.{DELAY_PLACES}f}, "
+                f"{self.hold_ns:.{DELAY_PLACES}f});")
+
+
+def index_numbers(value, path, where):
+    values = value if isinstance(value, list) else [value]
+    if len(values) != 1:
+        raise LibertyError(f"{path}: {where} is not one list")
+    try:
+        return [float(item) for item in text(values[0]).split(",")]
+    except ValueError:
+        raise LibertyError(f"{path}: {where}: {text(values[0])!r} is not a list of numbers") from None
+
+
+def constraint_at(library, table, scale, path, where, constrained_ns, related_ns):
+    """A constraint table's entry in ns at a constrained and a related slew in ns."""
+    where = f"{where} {table.group_name}"
+    names = [text(table.args[0])] if table.args else []
+    templates = [group for group in library.get_groups("lu_table_template")
+                 if group.args and text(group.args[0]) in names]
+    if len(templates) != 1:
+        raise LibertyError(f"{path}: {where} names no table template of the library")
+    template = templates[0]
+    wanted = {"constrained": constrained_ns / scale.time_ns, "related": related_ns / scale.time_ns}
+    positions = []
+    sizes = []
+    for axis in (1, 2):
+        variable = text(template[f"variable_{axis}"]) if f"variable_{axis}" in template else None
+        if variable not in CONSTRAINT_VARIABLES:
+            raise LibertyError(f"{path}: {where}: template variable_{axis} is {variable}, not a pin transition")
+        key = f"index_{axis}"
+        source = table if key in table else template
+        if key not in source:
+            raise LibertyError(f"{path}: {where} has no {key}")
+        index = index_numbers(source[key], path, f"{where} {key}")
+        value = wanted[CONSTRAINT_VARIABLES[variable]]
+        hits = [place for place, item in enumerate(index) if abs(item - value) <= 1e-6 * abs(value)]
+        if not hits:
+            raise LibertyError(f"{path}: {where}: the slew {value:g} is not a point of {key} "
+                               f"({', '.join(f'{item:g}' for item in index)})")
+        positions.append(hits[0])
+        sizes.append(len(index))
+    if "values" not in table:
+        raise LibertyError(f"{path}: {where} has no values")
+    rows = table["values"] if isinstance(table["values"], list) else [table["values"]]
+    try:
+        rows = [[float(item) for item in text(row).split(",")] for row in rows]
+    except ValueError:
+        raise LibertyError(f"{path}: {where}: values are not lists of numbers") from None
+    if len(rows) != sizes[0] or any(len(row) != sizes[1] for row in rows):
+        raise LibertyError(f"{path}: {where}: values are not {sizes[0]} rows of {sizes[1]}")
+    return rows[positions[0]][positions[1]] * scale.time_ns
+
+
+def timing_checks(library, cell_name, model, path):
+    """Setup and hold of each checked pin: the larger of its rise and fall constraints at the named point."""
+    cell = cell_group(library, cell_name, path)
+    scale = units(library, path)
+    checks = []
+    for pin_name, related in model.checks:
+        pins = [group for group in cell.get_groups("pin") if text(group.args[0]) == pin_name]
+        if len(pins) != 1:
+            raise LibertyError(f"{path}: cell {cell_name} has no pin {pin_name}")
+        limits = {"setup": None, "hold": None}
+        for timing in pins[0].get_groups("timing"):
+            kind = text(timing["timing_type"]) if "timing_type" in timing else "combinational"
+            if kind not in CHECK_TYPES:
+                raise LibertyError(f"{path}: cell {cell_name} pin {pin_name}: timing_type {kind} has no "
+                                   f"specify form here")
+            if related_pins(timing) != [related]:
+                raise LibertyError(f"{path}: cell {cell_name} pin {pin_name}: {kind} is not against {related}")
+            for table_name in ("rise_constraint", "fall_constraint"):
+                tables = timing.get_groups(table_name)
+                if len(tables) != 1:
+                    raise LibertyError(f"{path}: cell {cell_name} pin {pin_name} {kind} has no {table_name}")
+                value = constraint_at(library, tables[0], scale, path, f"cell {cell_name} pin {pin_name} {kind}",
+                                      CONSTRAINT_SLEW_NS, CONSTRAINT_SLEW_NS)
+                check = CHECK_TYPES[kind]
+                if limits[check] is None or value > limits[check]:
+                    limits[check] = value
+        for check, value in limits.items():
+            if value is None:
+                raise LibertyError(f"{path}: cell {cell_name} pin {pin_name} has no {check} against {related}")
+        checks.append(TimingCheck(pin_name, related, limits["setup"], limits["hold"]))
+    return checks
+
+
 # Model text
 
-def model_text(cell_name, model, paths, lib_name):
+def model_text(cell_name, model, paths, lib_name, checks=()):
+    limits = (f" Each setup and hold limit is the larger of the rise_constraint and "
+              f"fall_constraint entries at {CONSTRAINT_TEXT}." if checks else "")
     note = textwrap.wrap(f"Written by glint_celem.views.verilog from the Liberty library "
                          f"{lib_name}. Each specify delay is the cell_rise and cell_fall "
-                         f"entry at {POINT_TEXT}.", 76)
+                         f"entry at {POINT_TEXT}.{limits}", 76)
     lines = [
         f"// {cell_name} {model.title}",
         *[f"// {line}" for line in note],
@@ -178,12 +358,25 @@ def model_text(cell_name, model, paths, lib_name):
         "",
         "\tspecify",
         *[path.line() for path in paths],
+        *[check.line() for check in checks],
         "\tendspecify",
         "",
         "endmodule",
         "`endcelldefine",
     ]
     return "\n".join(lines) + "\n"
+
+
+def liberty_cells(lib_path):
+    """Names of the library's cells that a Liberty file holds, sorted."""
+    library = read_liberty(lib_path)
+    names = sorted(text(group.args[0]) for group in library.get_groups("cell"))
+    unknown = [name for name in names if name not in CELLS]
+    if unknown:
+        raise LibertyError(f"{lib_path}: {', '.join(unknown)} is no cell of the library")
+    if not names:
+        raise LibertyError(f"{lib_path}: the library holds no cell")
+    return names
 
 
 def build_models(lib_path, cells):
@@ -199,7 +392,11 @@ def build_models(lib_path, cells):
         for path in paths:
             _report(f"{name}: {path.source} to {path.target} rise {path.rise_ns:.{DELAY_PLACES}f} ns, "
                     f"fall {path.fall_ns:.{DELAY_PLACES}f} ns")
-        texts[name] = model_text(name, MODELS[name], paths, library_name(library))
+        checks = timing_checks(library, name, MODELS[name], lib_path)
+        for check in checks:
+            _report(f"{name}: {check.pin} against {check.related} setup {check.setup_ns:.{DELAY_PLACES}f} ns, "
+                    f"hold {check.hold_ns:.{DELAY_PLACES}f} ns")
+        texts[name] = model_text(name, MODELS[name], paths, library_name(library), checks)
     return texts
 
 
@@ -217,12 +414,12 @@ def write_models(lib_path, out, cells):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Write each cell's Verilog model with specify delays from a Liberty file.")
-    parser.add_argument("cells", nargs="*", help="cells to write, by default every cell")
+    parser.add_argument("cells", nargs="*", help="cells to write, by default every cell of the Liberty file")
     parser.add_argument("--lib", required=True, help="typical Liberty file")
     parser.add_argument("--out", required=True, help="folder for CELL.v")
     args = parser.parse_args(argv)
-    cells = args.cells or sorted(CELLS)
     try:
+        cells = args.cells or liberty_cells(args.lib)
         write_models(args.lib, args.out, cells)
     except LibertyError as error:
         print(f"verilog: error: {error}", file=sys.stderr)

@@ -1,0 +1,45 @@
+// CKG_X1 latch-based clock gate
+// Written by glint_celem.views.verilog from the Liberty library
+// glint_celem_tt. Each specify delay is the cell_rise and cell_fall entry at
+// an input slew of 0.0966 ns and a load of 0.0234 pF. Each setup and hold
+// limit is the larger of the rise_constraint and fall_constraint entries at a
+// constrained and a related slew of 0.0186 ns.
+
+`timescale 1ns/10ps
+
+`ifndef GLINT_CELEM_LATCH_LOW_UDP
+`define GLINT_CELEM_LATCH_LOW_UDP
+primitive glint_celem_latch_low (IQ, CLK, GATE);
+	output IQ;
+	reg IQ;
+	input CLK, GATE;
+
+	table
+	//	CLK GATE : IQ : IQ+
+		0 0 : ? : 0;
+		0 1 : ? : 1;
+		1 ? : ? : -;
+		x 0 : 0 : -;
+		x 1 : 1 : -;
+	endtable
+endprimitive
+`endif
+
+`celldefine
+module CKG_X1 (GCLK, CLK, GATE);
+
+	output GCLK;
+	input CLK, GATE;
+
+	wire IQ;
+
+	glint_celem_latch_low latch (IQ, CLK, GATE);
+	and gating (GCLK, CLK, IQ);
+
+	specify
+		(CLK +=> GCLK) = (0.195, 0.190);
+		$setuphold(posedge CLK, GATE, 0.151, -0.061);
+	endspecify
+
+endmodule
+`endcelldefine

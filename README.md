@@ -7,6 +7,8 @@ glint-celem is a Python package of KLayout PCells that draws the state-holding, 
 | cell | function | state |
 |---|---|---|
 | C2_X1 | Muller C-element, Y = AB + Y(A+B) | drawn, clean in DRC, LVS, abutment and LEF checks, characterised at tt and ss, routed in the block |
+| C2R_X1 | C2_X1 with active-low reset RN, see `doc/cells/C2R_X1.md` | the same |
+| CKG_X1 | latch-based clock gate, GCLK = CLK & latched GATE, see `doc/cells/CKG_X1.md` | the same |
 
 The cells still to come, and every figure that is not met yet, are listed in `signoff/pending`.
 
@@ -36,7 +38,7 @@ You can also build single views.
 | `make gds` | `build/gds/CELL.gds` |
 | `make lef` | `build/lef/CELL.lef`, which must equal the committed `lef/CELL.lef` |
 | `make extract` | `build/extracted/CELL.spice`, the netlist with parasitics from `signoff extract` |
-| `make lib` | `build/lib/glint_celem_tt.lib` and `glint_celem_ss.lib`, characterised with ngspice on the extracted netlists |
+| `make lib` | `build/lib/glint_celem_tt.lib` and `glint_celem_ss.lib`, characterised with ngspice on the extracted netlists as `doc/characterisation.md` describes |
 | `make verilog` | `build/verilog/CELL.v`, with specify delays from the typical Liberty |
 | `make block` | `build/block/6_final.odb` and `.gds`, the routed block described in `block/README.md` |
 | `make kit-comparison` | `doc/kit_comparison.md` |
@@ -55,4 +57,4 @@ GDS files are built and never committed. The committed views in `lef/`, `lib/` a
 | `block/` | the routed block that places every row cell at seven site offsets |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | pytest suite; `tests/cases/` holds inputs written here |
-| `doc/` | kit study, kit comparison and design review |
+| `doc/` | kit study, kit comparison, characterisation, cell guides and design review |

@@ -6,20 +6,23 @@ The routed block shows that every row cell of glint-celem places, routes and pas
 
 The flow's Metal2 tracks lie at x = 0.42 k um and the sites step by 0.48 um. As a cell moves along its row, each pin therefore meets seven different offsets from the Metal2 tracks before the pattern repeats after 3.36 um, which is seven sites. The block holds seven copies of each row cell, one at each of these offsets, so that the router has to find access to every pin at every offset.
 
-Each input of a copy has its own kit driver and each output a kit load, and every driver and load reaches a port. The drivers are inverters, because the flow's timing-driven placement removes buffers that it finds needless and would take a buffer driver out of the netlist. Today the library has one row cell, C2_X1, so the block holds 28 cells before the flow adds its port buffers.
+Each input of a copy has its own kit driver and each output a kit load, and every driver and load reaches a port. The drivers are inverters, because the flow's timing-driven placement removes buffers that it finds needless and would take a buffer driver out of the netlist. The block holds C2_X1, C2R_X1 and CKG_X1, seven copies each, and 56 kit cells around them. The flow adds a buffer at each of the 56 ports.
 
 | instance | cell | connection |
 |---|---|---|
-| `drive_a_k` | sg13g2_inv_1 | port `a[k]` to pin A of `c2_k` |
-| `drive_b_k` | sg13g2_inv_2 | port `b[k]` to pin B of `c2_k` |
-| `c2_k` | C2_X1 | the C-element under test |
+| `drive_a_k`, `drive_rn_k`, `drive_gate_k` | sg13g2_inv_1 | ports `a[k]`, `rn[k]`, `gate[k]` to the row cells |
+| `drive_b_k`, `drive_clk_k` | sg13g2_inv_2 | ports `b[k]`, `clk[k]` to the row cells |
+| `c2_k` | C2_X1 | A from `drive_a_k`, B from `drive_b_k` |
+| `c2r_k` | C2R_X1 | A from `drive_a_k`, B from the B driver three copies on, RN from `drive_rn_k` |
+| `ckg_k` | CKG_X1 | CLK from `drive_clk_k`, GATE from `drive_gate_k` |
 | `load_k` | sg13g2_nand2_1 | Y of `c2_k` and of the next copy to port `y[k]` |
+| `load_r_k` | sg13g2_nor2_1 | Y of `c2r_k` and of `c2_k` to port `z[k]` |
+| `load_g_k` | sg13g2_inv_1 | GCLK of `ckg_k` to port `w[k]` |
 
 | port | direction | width |
 |---|---|---|
-| `a` | input | 7 |
-| `b` | input | 7 |
-| `y` | output | 7 |
+| `a`, `b`, `rn`, `clk`, `gate` | input | 7 each |
+| `y`, `z`, `w` | output | 7 each |
 
 The block has no clock. The flow still needs constraints, so `constraint.sdc` defines a virtual clock of 10 ns and budgets 2 ns at each port.
 
@@ -31,7 +34,7 @@ You build the block from the project's root.
 make block
 ```
 
-The target first runs `make gds`, then the whole flow from scratch, and then checks the result. It needs `FLOW_HOME`, the committed `lef/` and `lib/` views and `build/gds/`. It uses every core of the machine and a fixed router seed. On 8 cores the flow took between 76 s and 94 s, and the checks take a few seconds more. The flow keeps its work in `build/block/work` and runs with a home folder of its own in `build/block/home`, so it needs nothing from your home folder and writes nothing into the flow's installation.
+The target first runs `make gds`, then the whole flow from scratch, and then checks the result. It needs `FLOW_HOME`, the committed `lef/` and `lib/` views and `build/gds/`. It uses every core of the machine and a fixed router seed. On 8 cores the flow took between 76 s and 94 s with C2_X1 alone, and 84 s with three row cells, and the checks take a few seconds more. The flow keeps its work in `build/block/work` and runs with a home folder of its own in `build/block/home`, so it needs nothing from your home folder and writes nothing into the flow's installation.
 
 | file | contents |
 |---|---|
@@ -59,24 +62,22 @@ An input that the checks cannot read, such as a missing file, a garbled table or
 
 ## Results
 
+These figures come from `make block` on 8 cores, read from `build/block/summary.md` and `build/block/offsets.tsv`.
+
 | figure | value |
 |---|---|
 | die | 136.32 um by 139.86 um |
 | core | 100.80 um by 102.06 um, 210 sites by 27 rows |
-| cells without fill | 49, of which 21 are port buffers that the flow added |
-| fill cells | 753 |
-| C2_X1 in the GDS | 7 |
+| cells without fill | 133 |
+| fill cells | 751 |
+| C2_X1, C2R_X1, CKG_X1 in the GDS | 7 each |
 | detailed-routing violations | 0 |
 
-| instance | row | site | x (um) | offset from the Metal2 tracks (um) |
-|---|---|---|---|---|
-| `c2_0` | 2 | 7 | 21.120 | 0.120 |
-| `c2_1` | 5 | 36 | 35.040 | 0.180 |
-| `c2_2` | 8 | 65 | 48.960 | 0.240 |
-| `c2_3` | 11 | 94 | 62.880 | 0.300 |
-| `c2_4` | 14 | 123 | 76.800 | 0.360 |
-| `c2_5` | 17 | 152 | 90.720 | 0.000 |
-| `c2_6` | 20 | 181 | 104.640 | 0.060 |
+| cell | rows | site columns | offsets from the Metal2 tracks (um) |
+|---|---|---|---|
+| C2_X1 | 2 to 20 in steps of 3 | 7 to 181 in steps of 29 | 0.12, 0.18, 0.24, 0.30, 0.36, 0.00, 0.06 |
+| C2R_X1 | 3 to 21 in steps of 3 | 9 to 183 in steps of 29 | 0.24, 0.30, 0.36, 0.00, 0.06, 0.12, 0.18 |
+| CKG_X1 | 4 to 22 in steps of 3 | 11 to 185 in steps of 29 | 0.36, 0.00, 0.06, 0.12, 0.18, 0.24, 0.30 |
 
 Sign-off judges the routed block with the kit's DRC and LVS through the `[routed]` table of `signoff/glint_celem.toml`.
 

@@ -1,0 +1,31 @@
+# CKG_X1, latch-based clock gate
+
+CKG_X1 gates a clock with an enable. A latch holds GATE while CLK is high and is transparent while CLK is low, and the output is the AND of CLK and the latch output. GCLK therefore carries whole clock pulses only. A change of GATE while CLK is high waits until CLK falls, so it can neither cut a pulse short nor start one.
+
+The cell has an internal CLK inverter, a clocked inverter from GATE into the storage node, a feedback inverter and a clocked feedback inverter, then a NAND2 of CLK and the latch output and the output inverter, 18 transistors in all.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input, clock | clock to be gated |
+| GATE | input | enable, sampled on the rising edge of CLK |
+| GCLK | output | gated clock |
+| VDD | supply | 1.2 V |
+| VSS | ground | 0 V |
+
+## Function
+
+| CLK | GATE | latch output | GCLK |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 0 | 1 | 1 | 0 |
+| 1 | any | held | held latch output |
+
+## Timing
+
+GATE must be stable for the setup time before the rising edge of CLK and for the hold time after it. The Liberty files `lib/glint_celem_tt.lib` and `lib/glint_celem_ss.lib` give both on a 4 by 4 grid of GATE and CLK slews. Synthesis and timing tools read the cell as `clock_gating_integrated_cell : "latch_posedge"`.
+
+## Layout
+
+The cell is 11 sites wide (5.28 um by 3.78 um, 19.96 um2), against 15 sites (27.22 um2) for the kit's sg13g2_lgcp_1. All devices but the output inverter are 0.30 um wide, the narrowest Activ that holds a contact. The storage node and the latch output each cross the cell on a short Metal2 strap, which the LEF lists as an obstruction.
