@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/glint_celem.toml
 
-.PHONY: all install gds lef extract lib verilog views kit-study kit-comparison pcell-sweep test signoff pending clean
+.PHONY: all install gds lef extract lib verilog views kit-study kit-comparison glitch pcell-sweep test signoff pending clean
 
 all: views signoff
 
@@ -32,6 +32,9 @@ kit-study: install
 
 kit-comparison: install
 	$(PYTHON) -m glint_celem.kit_comparison --out doc/kit_comparison.md
+
+glitch: extract
+	$(PYTHON) -m glint_celem.benches.glitch
 
 # Each deck run needs an empty run folder
 pcell-sweep: install

@@ -8,7 +8,7 @@ export DESIGN_NICKNAME = glint_block
 export PLATFORM = ihp-sg13g2
 
 # Row cells of the library, each placed at seven site offsets
-export GLINT_ROW_CELLS = C2_X1 C2R_X1 CKG_X1
+export GLINT_ROW_CELLS = C2_X1 C2R_X1 CKG_X1 CKMUX2_X1
 
 # Netlist and constraints
 export VERILOG_FILES = $(GLINT_ROOT)/block/glint_block.v

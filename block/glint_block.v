@@ -1,6 +1,6 @@
 // Routed block of the glint_celem row cells
 
-module glint_block (a, b, y, rn, z, clk, gate, w);
+module glint_block (a, b, y, rn, z, clk, gate, w, s, v);
 
 	input  [6:0] a;
 	input  [6:0] b;
@@ -10,6 +10,8 @@ module glint_block (a, b, y, rn, z, clk, gate, w);
 	input  [6:0] clk;
 	input  [6:0] gate;
 	output [6:0] w;
+	input  [6:0] s;
+	output [6:0] v;
 
 	wire [6:0] a_inv;
 	wire [6:0] b_inv;
@@ -19,6 +21,8 @@ module glint_block (a, b, y, rn, z, clk, gate, w);
 	wire [6:0] clk_inv;
 	wire [6:0] gate_inv;
 	wire [6:0] g;
+	wire [6:0] s_inv;
+	wire [6:0] m;
 
 	// Drivers
 	// Drive the row cells with inverters, since timing-driven placement removes buffers.
@@ -114,5 +118,32 @@ module glint_block (a, b, y, rn, z, clk, gate, w);
 	sg13g2_inv_1 load_g_4 (.A(g[4]), .Y(w[4]));
 	sg13g2_inv_1 load_g_5 (.A(g[5]), .Y(w[5]));
 	sg13g2_inv_1 load_g_6 (.A(g[6]), .Y(w[6]));
+
+	// Drivers of the clock multiplexer selects
+	sg13g2_inv_1 drive_s_0 (.A(s[0]), .Y(s_inv[0]));
+	sg13g2_inv_1 drive_s_1 (.A(s[1]), .Y(s_inv[1]));
+	sg13g2_inv_1 drive_s_2 (.A(s[2]), .Y(s_inv[2]));
+	sg13g2_inv_1 drive_s_3 (.A(s[3]), .Y(s_inv[3]));
+	sg13g2_inv_1 drive_s_4 (.A(s[4]), .Y(s_inv[4]));
+	sg13g2_inv_1 drive_s_5 (.A(s[5]), .Y(s_inv[5]));
+	sg13g2_inv_1 drive_s_6 (.A(s[6]), .Y(s_inv[6]));
+
+	// Clock multiplexers between neighbouring clocks, one for each Metal2 track offset
+	CKMUX2_X1 ckmux2_0 (.A0(clk_inv[0]), .A1(clk_inv[1]), .S(s_inv[0]), .X(m[0]));
+	CKMUX2_X1 ckmux2_1 (.A0(clk_inv[1]), .A1(clk_inv[2]), .S(s_inv[1]), .X(m[1]));
+	CKMUX2_X1 ckmux2_2 (.A0(clk_inv[2]), .A1(clk_inv[3]), .S(s_inv[2]), .X(m[2]));
+	CKMUX2_X1 ckmux2_3 (.A0(clk_inv[3]), .A1(clk_inv[4]), .S(s_inv[3]), .X(m[3]));
+	CKMUX2_X1 ckmux2_4 (.A0(clk_inv[4]), .A1(clk_inv[5]), .S(s_inv[4]), .X(m[4]));
+	CKMUX2_X1 ckmux2_5 (.A0(clk_inv[5]), .A1(clk_inv[6]), .S(s_inv[5]), .X(m[5]));
+	CKMUX2_X1 ckmux2_6 (.A0(clk_inv[6]), .A1(clk_inv[0]), .S(s_inv[6]), .X(m[6]));
+
+	// Loads of the clock multiplexers
+	sg13g2_inv_1 load_m_0 (.A(m[0]), .Y(v[0]));
+	sg13g2_inv_1 load_m_1 (.A(m[1]), .Y(v[1]));
+	sg13g2_inv_1 load_m_2 (.A(m[2]), .Y(v[2]));
+	sg13g2_inv_1 load_m_3 (.A(m[3]), .Y(v[3]));
+	sg13g2_inv_1 load_m_4 (.A(m[4]), .Y(v[4]));
+	sg13g2_inv_1 load_m_5 (.A(m[5]), .Y(v[5]));
+	sg13g2_inv_1 load_m_6 (.A(m[6]), .Y(v[6]));
 
 endmodule

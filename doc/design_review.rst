@@ -27,9 +27,14 @@ Findings of the first review
 |    |          |                                                  |                                                    | against a 1 ps run of a C2_X1 arc at the fastest     |
 |    |          |                                                  |                                                    | grid point.                                          |
 +----+----------+--------------------------------------------------+----------------------------------------------------+------------------------------------------------------+
-| R4 | medium   | A planted fault without a build step leaves the  | Every fault entry has ``build = "make gds"`` and   | Comes with CKMUX2_X1, CKG_X1 and VCHK2_X1, whose     |
-|    |          | healthy layout in the copy, and a bench that     | remakes the views its check reads. The VCHK2 bench | faults and fault bench are listed as pending.        |
-|    |          | crashes on a missing crossing is no catch.       | prints 20 ns when Y never crosses.                 |                                                      |
+| R4 | medium   | A planted fault without a build step leaves the  | Every fault entry has ``build = "make gds"`` and   | Two planted faults, ckmux2_swap_select_data and      |
+|    |          | healthy layout in the copy, and a bench that     | remakes the views its check reads. The VCHK2 bench | ckg_swap_enable_clock, swap a select or enable pin   |
+|    |          | crashes on a missing crossing is no catch.       | prints 20 ns when Y never crosses.                 | with a data or clock pin in both the layout and the  |
+|    |          |                                                  |                                                    | schematic. Each [[fault]] entry rebuilds the GDS     |
+|    |          |                                                  |                                                    | with make gds, and signoff run reports both caught   |
+|    |          |                                                  |                                                    | on logic. The VCHK2 stuck-open fault and its bench   |
+|    |          |                                                  |                                                    | come with VCHK2_X1 and are listed as pending.        |
+|    |          |                                                  |                                                    |                                                      |
 +----+----------+--------------------------------------------------+----------------------------------------------------+------------------------------------------------------+
 | R5 | medium   | OpenSTA breaks the kit C-element loop at the     | The timing script reads a loop-free copy with the  | Comes with the synthesis case.                       |
 |    |          | wrong gate and times the falling output 39%      | named pins cut and their load restored, and stops  |                                                      |

@@ -1,4 +1,4 @@
-"""C2_X1 against the kit-gate C-element"""
+"""Our cells against the kit's"""
 
 import argparse
 import math
@@ -17,11 +17,12 @@ from glint_celem.liberty import (
 )
 from glint_celem.netlist import NetlistError
 from glint_celem.ngspice import NgspiceError
-from glint_celem.views.verilog import LOAD_PF, SLEW_NS
+from glint_celem.views.verilog import CONSTRAINT_SLEW_NS, LOAD_PF, SLEW_NS, constraint_at
 
 COMMAND = "python3 -m glint_celem.kit_comparison"
 BENCH = "glint_celem.benches.kit_loop"
 WORK = Path("build/kit_comparison")
+PAGE = "doc/kit_comparison.md"
 
 CELL = "C2_X1"
 OUTPUT = "Y"
@@ -34,6 +35,9 @@ ENERGY_LIMIT = 0.01
 LEAKAGE_LIMIT = 0.01
 VOLTAGE_TOLERANCE = 1e-6
 
+# Largest gap that sign-off found between the kit's own tables and a straight-ramp re-simulation
+METHOD_SPREAD = 0.078
+
 
 class ComparisonError(RuntimeError):
     pass
@@ -43,11 +47,33 @@ def step(message):
     print(f"kit_comparison: {message}", file=sys.stderr, flush=True)
 
 
+# Clock cells and their kit counterparts
+
+@dataclass(frozen=True)
+class Pair:
+    """One of our cells and the kit cell of the same function, both read from Liberty."""
+
+    cell: str
+    kit_cell: str
+    function: str
+    output: str
+    inputs: tuple            # pins whose arcs to the output are shown, in page order
+    checked: tuple = ()      # (pin, related pin) of each setup and hold shown
+
+
+PAIRS = (
+    Pair("CKG_X1", "sg13g2_lgcp_1", "latch-based clock gate, GCLK = CLK & latched GATE", "GCLK",
+         ("CLK",), (("GATE", "CLK"),)),
+    Pair("CKMUX2_X1", "sg13g2_mux2_1", "hazard-free clock multiplexer, X = S ? A1 : A0", "X", ("A0", "S")),
+)
+CELLS = (CELL, *(pair.cell for pair in PAIRS))
+
+
 # Figures
 
 @dataclass(frozen=True)
 class Figures:
-    """One side of the comparison at one corner."""
+    """One side of the C2_X1 comparison at one corner."""
 
     area_um2: float
     rise_ns: float
@@ -65,6 +91,32 @@ ROWS = (
 )
 
 
+@dataclass(frozen=True)
+class ArcFigures:
+    pin: str
+    rise_ns: float
+    fall_ns: float
+    energy_fj: float
+
+
+@dataclass(frozen=True)
+class ConstraintFigures:
+    pin: str
+    related: str
+    setup_ns: float
+    hold_ns: float
+
+
+@dataclass(frozen=True)
+class CellFigures:
+    """One side of a clock-cell pair at one corner."""
+
+    area_um2: float
+    arcs: tuple          # ArcFigures, in the pair's input order
+    leakage_pw: float
+    constraints: tuple   # ConstraintFigures, in the pair's order
+
+
 def ratio(ours, kit, what):
     """Ours over the kit's."""
     if kit == 0 or not math.isfinite(kit) or not math.isfinite(ours):
@@ -78,37 +130,103 @@ def _worst(values, what):
     return max(values)
 
 
-def our_figures(path, corner):
-    """C2_X1's figures from our Liberty of one corner."""
-    library = read_liberty(path, [CELL])
+def open_liberty(path, corner, cells):
+    """The library of one corner with the named cells, and its units."""
+    library = read_liberty(path, set(cells))
     check_operating_point(library, path, corner)
-    scale = units(library, path)
-    cell = cell_group(library, CELL, path)
-    where = f"cell {CELL}"
-    pins = [pin for pin in cell.get_groups("pin") if text(pin.args[0]) == OUTPUT]
-    if len(pins) != 1:
-        raise LibertyError(f"{path}: {where} has no single pin {OUTPUT}")
-    output = pins[0]
+    return library, units(library, path)
 
-    # Delays and energies of the arc from A
+
+def arc_figures(library, scale, path, name, output, pin):
+    """The largest delays and energies of the arc from pin to output at the operating point."""
+    cell = cell_group(library, name, path)
+    where = f"cell {name}"
+    pins = [group for group in cell.get_groups("pin") if text(group.args[0]) == output]
+    if len(pins) != 1:
+        raise LibertyError(f"{path}: {where} has no single pin {output}")
+
+    # Gather every table of the arc
     tables = {"cell_rise": [], "cell_fall": [], "rise_power": [], "fall_power": []}
     for kind, names in (("timing", ("cell_rise", "cell_fall")),
                         ("internal_power", ("rise_power", "fall_power"))):
-        for group in output.get_groups(kind):
-            if INPUT not in related_pins(group):
+        for group in pins[0].get_groups(kind):
+            if pin not in related_pins(group):
                 continue
-            for name in names:
-                for table in group.get_groups(name):
-                    tables[name].append(table_at(library, table, scale, path,
-                                                 f"{where} pin {OUTPUT} {kind} from {INPUT}",
-                                                 SLEW_NS, LOAD_PF))
-    picked = {name: _worst(values, f"{path}: {where} {name} from {INPUT} to {OUTPUT}")
-              for name, values in tables.items()}
-    return Figures(
-        area_um2=number(cell, "area", path, where),
+            for table_name in names:
+                for table in group.get_groups(table_name):
+                    tables[table_name].append(table_at(library, table, scale, path,
+                                                       f"{where} pin {output} {kind} from {pin}",
+                                                       SLEW_NS, LOAD_PF))
+
+    # Keep the slowest and costliest of each
+    picked = {table_name: _worst(values, f"{path}: {where} {table_name} from {pin} to {output}")
+              for table_name, values in tables.items()}
+    return ArcFigures(
+        pin=pin,
         rise_ns=picked["cell_rise"] * scale.time_ns,
         fall_ns=picked["cell_fall"] * scale.time_ns,
         energy_fj=(picked["rise_power"] + picked["fall_power"]) / 2 * scale.energy_fj,
+    )
+
+
+def constraint_figures(library, scale, path, name, pin, related,
+                       constrained_ns=CONSTRAINT_SLEW_NS, related_ns=CONSTRAINT_SLEW_NS):
+    """Setup and hold of pin against the rising edge of related, each the larger of its rise and fall."""
+    cell = cell_group(library, name, path)
+    where = f"cell {name} pin {pin}"
+    pins = [group for group in cell.get_groups("pin") if text(group.args[0]) == pin]
+    if len(pins) != 1:
+        raise LibertyError(f"{path}: cell {name} has no single pin {pin}")
+    found = {"setup_rising": [], "hold_rising": []}
+    for timing in pins[0].get_groups("timing"):
+        kind = text(timing["timing_type"]) if "timing_type" in timing else "combinational"
+        if kind not in found or related not in related_pins(timing):
+            continue
+        for table_name in ("rise_constraint", "fall_constraint"):
+            tables = timing.get_groups(table_name)
+            if len(tables) != 1:
+                raise LibertyError(f"{path}: {where} {kind} has {len(tables)} {table_name} tables, not one")
+            found[kind].append(constraint_at(library, tables[0], scale, path, f"{where} {kind}",
+                                             constrained_ns, related_ns))
+    return ConstraintFigures(
+        pin=pin,
+        related=related,
+        setup_ns=_worst(found["setup_rising"], f"{path}: {where} setup_rising against {related}"),
+        hold_ns=_worst(found["hold_rising"], f"{path}: {where} hold_rising against {related}"),
+    )
+
+
+def cell_figures(library, scale, path, name, pair):
+    """Figures of the named cell, ours or the kit's, for one pair."""
+    cell = cell_group(library, name, path)
+    where = f"cell {name}"
+    return CellFigures(
+        area_um2=number(cell, "area", path, where),
+        arcs=tuple(arc_figures(library, scale, path, name, pair.output, pin) for pin in pair.inputs),
+        leakage_pw=number(cell, "cell_leakage_power", path, where) * scale.leakage_pw,
+        constraints=tuple(constraint_figures(library, scale, path, name, pin, related)
+                          for pin, related in pair.checked),
+    )
+
+
+def pair_figures(path, corner, pair, kit=False):
+    """One side of a pair from one Liberty file, the kit's cell when kit is set."""
+    name = pair.kit_cell if kit else pair.cell
+    library, scale = open_liberty(path, corner, [name])
+    return cell_figures(library, scale, path, name, pair)
+
+
+def our_figures(path, corner):
+    """C2_X1's figures from our Liberty of one corner."""
+    library, scale = open_liberty(path, corner, [CELL])
+    cell = cell_group(library, CELL, path)
+    where = f"cell {CELL}"
+    arc = arc_figures(library, scale, path, CELL, OUTPUT, INPUT)
+    return Figures(
+        area_um2=number(cell, "area", path, where),
+        rise_ns=arc.rise_ns,
+        fall_ns=arc.fall_ns,
+        energy_fj=arc.energy_fj,
         leakage_pw=number(cell, "cell_leakage_power", path, where) * scale.leakage_pw,
     )
 
@@ -130,11 +248,8 @@ class KitLiberty:
     nand2_fall_ns: float
 
 
-def kit_liberty_figures(path, corner):
+def kit_liberty_figures(library, scale, path):
     """The loop's area and nand2_1's A to Y delays from the kit's Liberty."""
-    library = read_liberty(path, set(LOOP_CELLS))
-    check_operating_point(library, path, corner)
-    scale = units(library, path)
     area = sum(number(cell_group(library, name, path), "area", path, f"cell {name}")
                for name in LOOP_CELLS)
     nand2 = cell_group(library, kit_loop.NAND2, path)
@@ -226,12 +341,10 @@ def run_benches(corner, work, spice, pins):
         return {name: future.result() for name, future in futures.items()}
 
 
-def compare_corner(corner, our_lib, work, spice, pins):
-    step(f"{corner.name}: reading {our_lib}")
+def compare_corner(corner, our_lib, kit_lib, kit_table, work, spice, pins):
+    """C2_X1 against the kit loop at one corner, with the kit's Liberty figures already read."""
+    step(f"{corner.name}: reading {CELL} from {our_lib}")
     ours = our_figures(our_lib, corner)
-    kit_lib = kit_liberty_path(corner)
-    step(f"{corner.name}: reading {kit_lib}")
-    kit_table = kit_liberty_figures(kit_lib, corner)
     results = run_benches(corner, work, spice, pins)
 
     # Kit loop figures
@@ -282,6 +395,26 @@ def swapped_gap(edges, kit_table):
                abs(edges.delay_fall_ns - kit_table.nand2_rise_ns) / kit_table.nand2_rise_ns)
 
 
+# Results
+
+@dataclass(frozen=True)
+class PairResult:
+    pair: Pair
+    corner: object
+    ours: CellFigures
+    kit: CellFigures
+    our_lib: Path
+    kit_lib: Path
+
+
+@dataclass(frozen=True)
+class Comparison:
+    cells: tuple         # the cells compared, in the order of CELLS
+    loop: tuple          # CornerResult of C2_X1 against the kit loop, one a corner
+    pairs: tuple         # PairResult, one a pair and corner
+    spice_name: str = None
+
+
 # Page
 
 def fixed(value, places):
@@ -290,9 +423,13 @@ def fixed(value, places):
     return written[1:] if written.startswith("-") and float(written) == 0 else written
 
 
-def percent(share):
-    written = fixed(share * 100, 2)
+def signed(value, places):
+    written = fixed(value, places)
     return written if written.startswith("-") else "+" + written
+
+
+def percent(share):
+    return signed(share * 100, 2)
 
 
 def schematic_note(low, high):
@@ -305,32 +442,91 @@ def schematic_note(low, high):
             f"{fixed(-low * 100, 0)}% off the kit's own tables.")
 
 
+def ratio_row(label, mine, theirs, places):
+    """Figure, ours, the kit's, ours over the kit's."""
+    return (label, fixed(mine, places), fixed(theirs, places), fixed(ratio(mine, theirs, label), 2))
+
+
 def figure_rows(ours, kit):
     """Table rows of one corner: figure, C2_X1, kit loop, C2_X1 over kit loop."""
+    return [ratio_row(label, getattr(ours, field), getattr(kit, field), places)
+            for field, label, places in ROWS]
+
+
+def pair_rows(pair, ours, kit):
+    """Table rows of one pair at one corner: figure, ours, the kit's, ours over the kit's."""
+    rows = [ratio_row("area (um2)", ours.area_um2, kit.area_um2, 4)]
+    for mine, theirs in zip(ours.arcs, kit.arcs, strict=True):
+        arc = f"{mine.pin} to {pair.output}"
+        rows += [
+            ratio_row(f"{arc} rise delay (ns)", mine.rise_ns, theirs.rise_ns, 4),
+            ratio_row(f"{arc} fall delay (ns)", mine.fall_ns, theirs.fall_ns, 4),
+            ratio_row(f"{arc} energy per output transition (fJ)", mine.energy_fj, theirs.energy_fj, 2),
+        ]
+    rows.append(ratio_row("leakage (pW)", ours.leakage_pw, kit.leakage_pw, 1))
+    return rows
+
+
+def constraint_rows(ours, kit):
+    """Table rows of setup and hold in ns: check, ours, the kit's, ours less the kit's."""
     rows = []
-    for field, label, places in ROWS:
-        mine, theirs = getattr(ours, field), getattr(kit, field)
-        rows.append((label, fixed(mine, places), fixed(theirs, places),
-                     fixed(ratio(mine, theirs, label), 2)))
+    for mine, theirs in zip(ours.constraints, kit.constraints, strict=True):
+        for label, first, second in (
+                (f"{mine.pin} setup before {mine.related} rises (ns)", mine.setup_ns, theirs.setup_ns),
+                (f"{mine.pin} hold after {mine.related} rises (ns)", mine.hold_ns, theirs.hold_ns)):
+            rows.append((label, fixed(first, 4), fixed(second, 4), signed(first - second, 4)))
     return rows
 
 
 def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
-    return lines
+    """A Markdown table, with each bar inside a cell escaped so that it stays in its cell."""
+    def line(cells):
+        return "| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |"
+    return [line(header), "|" + "|".join("---" for _ in header) + "|", *(line(row) for row in rows)]
 
 
-def build_page(results, spice_name):
-    our_names = ", ".join(f"`{result.our_lib}`" for result in results)
-    kit_names = ", ".join(f"`{result.kit_lib.name}`" for result in results)
+def command_text(cells):
+    """The command that writes the page of these cells."""
+    flags = "" if tuple(cells) == CELLS else "".join(f" --cell {cell}" for cell in cells)
+    return f"{COMMAND} --out {PAGE}{flags}"
+
+
+def code_list(paths):
+    """Each path once, in code type, joined as in a sentence."""
+    written = [f"`{path}`" for path in dict.fromkeys(str(path) for path in paths)]
+    return written[0] if len(written) == 1 else ", ".join(written[:-1]) + " and " + written[-1]
+
+
+def corner_line(corner):
+    return f"Corner {corner.name} uses the models {corner.models} at {corner.vdd:g} V and {corner.temp:g} C."
+
+
+# What each pair's section says of the two cells
+PAIR_TEXT = {
+    "CKG_X1": (
+        "CKG_X1 and sg13g2_lgcp_1 are both latch-based clock gates. A latch that is transparent while "
+        "CLK is low holds GATE, and GCLK is CLK ANDed with the latch output, so GCLK carries whole "
+        "clock pulses only. Both Liberty cells are `latch_posedge` clock-gating cells with the same "
+        "pins, so their tables describe the same arcs and checks. The page shows the CLK to GCLK arc "
+        "and the setup and hold of GATE against the rising edge of CLK. "
+        "GCLK falls with CLK from two side states, with GATE still high or with GATE fallen while the "
+        "latch was closed. Our characteriser keeps the side state with the slower edge at each grid "
+        "point, energy included, so CKG_X1's `fall_power` can include the latch turning over as CLK "
+        "falls in the second state."
+    ),
+    "CKMUX2_X1": (
+        "CKMUX2_X1 and sg13g2_mux2_1 both give X = S ? A1 : A0 on the same pins. CKMUX2_X1 adds the "
+        "consensus term A0·A1 to its first stage, so that X holds its level while S switches with A0 "
+        "and A1 at the same level. The page shows the arc from A0, the clock path while S is low, and "
+        "the arc from S, the select path. The arc from A1, the clock path while S is high, is left off."
+    ),
+}
+
+
+def loop_section(results, spice_name):
+    """The C2_X1 comparison with the kit loop and the checks of its bench."""
     lines = [
-        "# C2_X1 against the kit-gate C-element",
-        "",
-        f"This page is written by `{COMMAND} --out doc/kit_comparison.md`. Do not edit it by hand. "
-        "Change the script or the Liberty files and run the command again.",
-        "",
-        "## The two circuits",
+        "## C2_X1 and the kit loop",
         "",
         "C2_X1 is the library's Muller C-element. Its output Y rises when A and B are both high, "
         "falls when both are low, and holds while they differ.",
@@ -344,27 +540,19 @@ def build_page(results, spice_name):
             ("nand_y", "sg13g2_nand2_1", "A = n1, B = n2, Y = Y", "Y = !(n1 & n2)"),
         )),
         "",
-        "## Operating point",
-        "",
-        f"Every delay and energy is taken with A switching through an input slew of {SLEW_NS} ns "
-        f"(20% to 80%) and a load of {LOAD_PF} pF on Y, while B already sits at the level that lets Y "
-        "switch. This is one point of the characterisation grid, and the Verilog models take their "
-        "specify delays from the same point.",
+        "The delays and the energy are those of A switching, while B already sits at the level that "
+        "lets Y switch.",
         "",
     ]
 
     # Results of each corner
     for result in results:
-        corner = result.corner
         lines += [
-            f"## Results at {corner.name}",
+            f"### Results at {result.corner.name}",
             "",
-            f"Corner {corner.name} uses the models {corner.models} at {corner.vdd:g} V and "
-            f"{corner.temp:g} C. A ratio under 1 means that C2_X1 is smaller, faster or more frugal "
-            "than the kit loop.",
+            corner_line(result.corner),
             "",
-            *table(("figure", "C2_X1", "kit loop", "C2_X1 / kit loop"),
-                   figure_rows(result.ours, result.kit)),
+            *table(("figure", "C2_X1", "kit loop", "C2_X1 / kit loop"), figure_rows(result.ours, result.kit)),
             "",
         ]
 
@@ -372,12 +560,12 @@ def build_page(results, spice_name):
     gains = [-check.difference for result in results for check in result.checks if check.unit == "ns"]
     low, high = min(gains), max(gains)
     lines += [
-        "## Where each figure comes from",
+        "### Where the figures come from",
         "",
-        f"C2_X1's figures are read from our Liberty files ({our_names}). The kit loop's area is read "
-        f"from the kit's Liberty files ({kit_names}). The kit has no Liberty cell for the loop, so its "
-        f"delays, energy and leakage come from ngspice runs of the bench `{BENCH}`, which instantiates "
-        f"the three cells from the kit's `{spice_name}`.",
+        f"C2_X1's figures are read from our Liberty files ({code_list(r.our_lib for r in results)}). The kit "
+        f"loop's area is read from the kit's Liberty files ({code_list(r.kit_lib.name for r in results)}). The "
+        "kit has no Liberty cell for the loop, so its delays, energy and leakage come from ngspice runs "
+        f"of the bench `{BENCH}`, which instantiates the three cells from the kit's `{spice_name}`.",
         "",
         *table(("figure", "C2_X1", "kit loop"), (
             ("area", "`area` of C2_X1", "sum of the `area` of nand2_1, o21ai_1 and nand2_1"),
@@ -403,7 +591,7 @@ def build_page(results, spice_name):
         "The kit's SPICE netlist is a schematic without wiring, while our Liberty is characterised on "
         "the netlist extracted from the layout. " + schematic_note(low, high),
         "",
-        "## Checks of the bench",
+        "### Checks of the bench",
         "",
         "Sign-off does not simulate the kit loop again, so each kind of measurement is compared once "
         "with a second simulation or a hand calculation. The page is only written when every check "
@@ -427,14 +615,136 @@ def build_page(results, spice_name):
         "run replaces the subject with a bare load that a smooth conductance charges from VDD while "
         "A is high, and the resistor run puts a resistor across the supply in the leakage bench.",
         "",
+    ]
+    return lines
+
+
+def pair_section(pair, results):
+    """One clock cell against its kit counterpart at every corner."""
+    lines = [f"## {pair.cell} and {pair.kit_cell}", "", PAIR_TEXT[pair.cell], ""]
+    for result in results:
+        lines += [
+            f"### Results at {result.corner.name}",
+            "",
+            corner_line(result.corner),
+            "",
+            *table(("figure", pair.cell, pair.kit_cell, f"{pair.cell} / {pair.kit_cell}"),
+                   pair_rows(pair, result.ours, result.kit)),
+            "",
+        ]
+        if pair.checked:
+            lines += [
+                *table(("check", pair.cell, pair.kit_cell, f"{pair.cell} less {pair.kit_cell}"),
+                       constraint_rows(result.ours, result.kit)),
+                "",
+            ]
+    return lines
+
+
+def pair_sources(results):
+    """Where the clock cells' figures come from, and how far apart the two methods can be."""
+    pairs = list(dict.fromkeys(result.pair for result in results))
+    cells = " and ".join(pair.cell for pair in pairs)
+    lines = [
+        "## Where the clock cells' figures come from",
+        "",
+        f"Both sides of {'this pair' if len(pairs) == 1 else 'these pairs'} are read from Liberty "
+        f"files, ours from {code_list(r.our_lib for r in results)} and the kit's from "
+        f"{code_list(r.kit_lib.name for r in results)}. No bench runs for them.",
+        "",
+        *table(("figure", "read from, on both sides"), (
+            ("area", "`area`"),
+            ("delay", "the largest `cell_rise` and the largest `cell_fall` of the output's timing groups "
+                      "from the pin, at the operating point"),
+            ("energy per output transition", "the mean of the largest `rise_power` and the largest "
+                                             "`fall_power` of the output's internal_power groups from "
+                                             "the pin, at the operating point"),
+            ("leakage", "`cell_leakage_power`, which each side averages over its own set of states"),
+        ) + ((("setup and hold", "the larger of `rise_constraint` and `fall_constraint` in the pin's "
+                                 "`setup_rising` or `hold_rising` group against the related pin, at the "
+                                 "constraint point"),) if any(pair.checked for pair in pairs) else ())),
+        "",
+        "Where a cell holds more than one group for an arc, the page takes the largest entry, the "
+        "worst case over the groups' conditions." + (
+            " sg13g2_mux2_1 holds three groups for S, one for each `when` condition and one without."
+            if any(pair.kit_cell == "sg13g2_mux2_1" for pair in pairs) else ""),
+        "",
+        f"The kit's tables come from the kit's own characterisation. Ours for {cells} come from ngspice "
+        "runs with a straight input ramp on the netlist that `signoff extract` writes from our layout. "
+        "Sign-off re-simulated a copy of the kit's inverter with a straight ramp and found the kit's "
+        f"own tables up to {fixed(METHOD_SPREAD * 100, 1)}% off, on a rise delay at 300 fF. A difference "
+        "of that size between one of our figures and the kit's, a ratio within "
+        f"{fixed(METHOD_SPREAD * 100, 1)}% of 1, is within the spread of the two methods and does not "
+        "by itself show that either cell is better.",
+        "",
+    ]
+    return lines
+
+
+def build_page(comparison):
+    cells = comparison.cells
+    pairs = [pair for pair in PAIRS if pair.cell in cells]
+    counterparts = []
+    if CELL in cells:
+        counterparts.append((CELL, "Muller C-element",
+                             "the kit loop, sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1 with the "
+                             "output fed back", "the kit's Liberty for the area, an ngspice bench for the rest"))
+    counterparts += [(pair.cell, pair.function, pair.kit_cell, "the kit's Liberty") for pair in pairs]
+    lines = [
+        "# Our cells against the kit's",
+        "",
+        f"This page is written by `{command_text(cells)}`. Do not edit it by hand. "
+        "Change the script or the Liberty files and run the command again.",
+        "",
+        "Each of our cells below does a job that you could also do with the kit's own cells. The page "
+        "sets each beside its kit counterpart at every corner, so that you can see what our cell costs "
+        "or saves in area, delay, energy and leakage.",
+        "",
+        *table(("our cell", "function", "kit counterpart", "kit figures from"), counterparts),
+        "",
+        "## Operating point",
+        "",
+        f"Every delay and energy is taken with the input switching through a slew of {SLEW_NS} ns "
+        f"(20% to 80%) and a load of {LOAD_PF} pF on the output. This is one point of the "
+        "characterisation grid, and the Verilog models take their specify delays from the same point.",
+        "",
+    ]
+    if any(pair.checked for pair in pairs):
+        lines += [
+            "Each setup and hold is taken at a constrained and a related slew of "
+            f"{CONSTRAINT_SLEW_NS} ns, the point of the 4 by 4 constraint grid nearest to {SLEW_NS} ns, "
+            "where the Verilog models take their limits too. A negative difference there means that "
+            "our cell asks for less margin than the kit's.",
+            "",
+        ]
+    lines += [
+        "A ratio under 1 means that our cell is smaller, faster or more frugal than the kit's.",
+        "",
+    ]
+    if comparison.loop:
+        lines += loop_section(comparison.loop, comparison.spice_name)
+    for pair in pairs:
+        lines += pair_section(pair, [result for result in comparison.pairs if result.pair == pair])
+    if comparison.pairs:
+        lines += pair_sources(comparison.pairs)
+
+    # Command
+    needs = (f"ngspice and the kit under `$PDK_ROOT/{tech.KIT_NAME}`" if comparison.loop
+             else f"the kit under `$PDK_ROOT/{tech.KIT_NAME}`")
+    lines += [
         "## Running it again",
         "",
-        f"You need ngspice and the kit under `$PDK_ROOT/{tech.KIT_NAME}`. The command reads the corners "
-        f"from `{LIMITS}` and keeps every deck and log under `{WORK}/CORNER/RUN/`.",
+        f"You need {needs}. The command reads the corners from `{LIMITS}` and keeps every deck and log "
+        f"of the kit loop under `{WORK}/CORNER/RUN/`.",
         "",
         "```",
-        f"{COMMAND} --out doc/kit_comparison.md",
+        command_text(cells),
         "```",
+        "",
+        "To compare only some of the cells, give `--cell NAME` once for each. With `--cell "
+        f"{' --cell '.join(pair.cell for pair in PAIRS)}` the command reads Liberty files only and runs "
+        "no ngspice. The command writes no page when a cell is missing on either side, when a table "
+        "lacks the named point or when a check of the bench is out of its limit.",
         "",
     ]
     return "\n".join(lines)
@@ -449,36 +759,82 @@ def parse_lib_argument(value):
     return corner, Path(path)
 
 
-def compare(limits=LIMITS, work=WORK, names=None, libs=None):
+def select_cells(wanted):
+    """The named cells in page order, every cell when none is named."""
+    if not wanted:
+        return CELLS
+    unknown = [name for name in wanted if name not in CELLS]
+    if unknown:
+        raise ComparisonError(f"no comparison of {', '.join(unknown)}, only of {', '.join(CELLS)}")
+    return tuple(name for name in CELLS if name in wanted)
+
+
+def compare_pairs(corner, pairs, our_lib, our_scale, our_library, kit_lib, kit_scale, kit_library):
+    results = []
+    for pair in pairs:
+        result = PairResult(pair, corner,
+                            cell_figures(our_library, our_scale, our_lib, pair.cell, pair),
+                            cell_figures(kit_library, kit_scale, kit_lib, pair.kit_cell, pair),
+                            our_lib, kit_lib)
+        step(f"{corner.name}: {pair.cell} area {fixed(result.ours.area_um2, 4)} um2, "
+             f"{pair.kit_cell} {fixed(result.kit.area_um2, 4)} um2")
+        results.append(result)
+    return results
+
+
+def compare(limits=LIMITS, work=WORK, names=None, libs=None, cells=None):
+    cells = select_cells(cells)
     corners = select(read_corners(limits), names)
     libs = dict(libs or {})
-    spice = tech.stdcell_path("spice")
-    step(f"reading {spice.name} through klayout.db.Netlist")
-    pins = kit_loop.kit_pins(spice)
-    results = []
+    pairs = [pair for pair in PAIRS if pair.cell in cells]
+    spice = pins = None
+    if CELL in cells:
+        spice = tech.stdcell_path("spice")
+        step(f"reading {spice.name} through klayout.db.Netlist")
+        pins = kit_loop.kit_pins(spice)
+    loop, pair_results = [], []
     for corner in corners:
-        our_lib = libs.get(corner.name, corner.lib)
-        results.append(compare_corner(corner, our_lib, work, spice, pins))
-    missed = [check for result in results for check in result.checks if not check.ok]
+        our_lib = Path(libs.get(corner.name, corner.lib))
+        kit_lib = kit_liberty_path(corner)
+        kit_cells = list(dict.fromkeys([*(LOOP_CELLS if CELL in cells else ()),
+                                        *(pair.kit_cell for pair in pairs)]))
+        step(f"{corner.name}: reading {', '.join(kit_cells)} from {kit_lib}")
+        kit_library, kit_scale = open_liberty(kit_lib, corner, kit_cells)
+
+        # Read both sides of the clock cells before any bench runs
+        if pairs:
+            step(f"{corner.name}: reading {', '.join(pair.cell for pair in pairs)} from {our_lib}")
+            our_library, our_scale = open_liberty(our_lib, corner, [pair.cell for pair in pairs])
+            pair_results += compare_pairs(corner, pairs, our_lib, our_scale, our_library,
+                                          kit_lib, kit_scale, kit_library)
+
+        # Run the kit loop's bench
+        if CELL in cells:
+            kit_table = kit_liberty_figures(kit_library, kit_scale, kit_lib)
+            loop.append(compare_corner(corner, our_lib, kit_lib, kit_table, work, spice, pins))
+
+    missed = [check for result in loop for check in result.checks if not check.ok]
     if missed:
         raise ComparisonError("bench checks out of limit: " + "; ".join(
             f"{check.corner} {check.item} {percent(check.difference)}% (limit {check.limit * 100:g}%)"
             for check in missed))
-    return results, spice.name
+    return Comparison(cells, tuple(loop), tuple(pair_results), spice.name if spice else None)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Compare C2_X1 with the kit-gate C-element.")
+    parser = argparse.ArgumentParser(description="Compare our cells with the kit's cells of the same function.")
     parser.add_argument("--out", required=True, help="Markdown page to write")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file with the [[corner]] entries")
     parser.add_argument("--work", type=Path, default=WORK, help="folder for the ngspice runs")
     parser.add_argument("--corner", action="append", help="corner to compare, by default every corner")
+    parser.add_argument("--cell", action="append", choices=CELLS,
+                        help="our cell to compare, by default every cell")
     parser.add_argument("--lib", action="append", type=parse_lib_argument, default=[], metavar="CORNER=PATH",
                         help="our Liberty file of a corner, in place of the limits file's")
     args = parser.parse_args(argv)
     try:
-        results, spice_name = compare(args.limits, args.work, args.corner, dict(args.lib))
-        page = build_page(results, spice_name)
+        comparison = compare(args.limits, args.work, args.corner, dict(args.lib), args.cell)
+        page = build_page(comparison)
     except (ComparisonError, LibertyError, BenchError, CornerError, NetlistError, NgspiceError,
             tech.KitError) as error:
         print(f"kit_comparison: error: {error}", file=sys.stderr)

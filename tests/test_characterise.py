@@ -10,9 +10,10 @@ from pathlib import Path
 import pytest
 
 from glint_celem import corners, ngspice
-from glint_celem.cells import c2, c2r, ckg
+from glint_celem.cells import c2, c2r, ckg, ckmux2
 from glint_celem.characterise import CharacteriseError, cells, constraint, deck, liberty, measure, run
 from glint_celem.corners import CornerError
+from glint_celem.liberty import cell_group, read_liberty
 from glint_celem.ngspice import Deck, NgspiceError
 
 ROOT = Path(__file__).parents[1]
@@ -428,6 +429,180 @@ def test_held_states_leak_in_their_state(tmp_path):
         print(f"held leakage: {when} GCLK at {results[str(index)]['output']:.3f} V, {power.total:.1f} pW")
 
 
+# Combinational cells: the multiplexer's function, side states and non_unate select
+
+def mux_data(**changes):
+    data = {key: getattr(ckmux2, key) for key in cells.DESCRIPTION_KEYS if hasattr(ckmux2, key)}
+    data.update(changes)
+    return data
+
+
+def mux_view(**changes):
+    return cells.describe("CKMUX2_X1", ROOT / "cdl" / "CKMUX2_X1.cdl", 20.0, mux_data(**changes))
+
+
+def with_arc(pin, **edges):
+    """The multiplexer's arcs with one arc's fields replaced."""
+    return tuple(dict(arc, **edges) if arc["pin"] == pin else arc for arc in ckmux2.ARCS)
+
+
+def test_multiplexer_side_states_are_named_by_their_levels():
+    cell = mux_view()
+    names = [edge.run_name(state) for edge in cell.edges() for state in edge.side_states]
+    print(f"multiplexer runs: {' '.join(names)}")
+    assert names == ["A0_rise_A10_S0", "A0_rise_A11_S0", "A0_fall_A10_S0", "A0_fall_A11_S0",
+                     "A1_rise_A00_S1", "A1_rise_A01_S1", "A1_fall_A00_S1", "A1_fall_A01_S1",
+                     "S_rise_A00_A11", "S_fall_A01_A10", "S_rise_A01_A10", "S_fall_A00_A11"]
+    assert [when for when, _state in cell.leakage] == [when for when, _state in ckmux2.LEAKAGE]
+
+
+def test_non_unate_edge_takes_the_pin_edge_of_each_side_state():
+    select = mux_view().arcs[2]
+    print(f"non_unate: {select.pin} {select.sense}")
+    assert [select.rise.pin_direction_of(state) for state in select.rise.side_states] == ["rise", "fall"]
+    assert [select.fall.pin_direction_of(state) for state in select.fall.side_states] == ["rise", "fall"]
+    with pytest.raises(CharacteriseError, match="has a pin edge for each side state"):
+        select.rise.pin_direction
+
+
+def test_non_unate_deck_follows_the_falling_select():
+    print("arc deck: CKMUX2_X1 S falling with A0 high and A1 low, X rising")
+    cell = mux_view()
+    edge = cell.arcs[2].rise
+    text = deck.arc_deck(cell, edge, edge.side_states[1], tt(), (0.0186,), (0.001,)).text
+    assert text.startswith("* CKMUX2_X1 S fall to X rise_A01_A10, corner tt\n")
+    for line in ("VA0 A0 0 1.2", "VA1 A1 0 0", "VS S 0 PWL(0 1.2 {edge} 1.2 {edge+ramp} 0)",
+                 "  meas tran pin_mid when v(S)=0.6 fall=1 td=$&edge",
+                 "  meas tran out_mid when v(X)=0.6 rise=1 td=$&edge"):
+        print(f"arc deck: {line.strip()}")
+        assert line + "\n" in text
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"FUNCTION": "(S&A0) | (!S&A1)"}, "A0 rise from A0=0 A1=0 S=0 takes X from 0 to 0 by the function, not a rise"),
+    ({"FUNCTION": "S&A1", "ARCS": ckmux2.ARCS[:1]},
+     "X does not depend on A0 by its function, but the description has an arc from A0"),
+    ({"FUNCTION": "(S&A1) | (!S&A0"}, "cannot read the function '(S&A1) | (!S&A0'"),
+    ({"FUNCTION": "(S&A2) | (!S&A0)"}, "names A2, which is no pin here"),
+    ({"ARCS": with_arc("A0", sense="non_unate")}, "the arc from A0 is non_unate, but the function makes it positive_unate"),
+    ({"ARCS": with_arc("A0", rise=({"start": {"A0": 0, "A1": 0, "S": 0}},))},
+     "the rise from A0 has no side state for A1=1 S=0"),
+    ({"ARCS": with_arc("A0", rise=({"start": {"A0": 0, "A1": 1, "S": 0}},
+                                   {"start": {"A0": 0, "A1": 0, "S": 0}, "side": {"A1": 1}}))},
+     "the rise from A0 repeats A1=1 S=0"),
+    ({"ARCS": with_arc("A0", rise=({"start": {"A0": 0, "A1": 0, "S": 0}},) * 2)},
+     "side states share the run name A0_rise_A10_S0"),
+    ({"ARCS": with_arc("S", timing_type="clear")}, "the non_unate arc from S is clear, not combinational"),
+])
+def test_arcs_that_do_not_fit_the_function_stop(changes, message):
+    print(f"multiplexer description: {message}")
+    with pytest.raises(CharacteriseError, match=re.escape(message)):
+        mux_view(**changes)
+
+
+def test_multiplexer_description_fits_its_function():
+    cell = mux_view()
+    print(f"multiplexer: {cell.function}, {len(cell.arcs)} arcs, {len(cell.leakage)} leakage states")
+    assert cell.function == "(S&A1) | (!S&A0)" and cell.statetable is None
+
+
+def replaced_leakage(index, entry):
+    listed = list(ckmux2.LEAKAGE)
+    if entry is None:
+        del listed[index]
+    else:
+        listed[index] = entry
+    return tuple(listed)
+
+
+@pytest.mark.parametrize("leakage, message", [
+    (replaced_leakage(0, ("!A0&!A1&!S", {"A0": 0, "A1": 0, "S": 0, "X": 1})),
+     "leakage state !A0&!A1&!S holds X at 1, but the function gives 0"),
+    (replaced_leakage(7, None), "no leakage state for the input state A0=1 A1=1 S=1"),
+    (replaced_leakage(0, ("!A0&!A1", {"A0": 0, "A1": 0, "S": 0, "X": 0})),
+     "leakage condition '!A0&!A1' also holds in state !A0&!A1&S"),
+    (replaced_leakage(1, ("!A0&!A1", {"A0": 0, "A1": 0, "S": 1, "X": 0})),
+     "leakage condition '!A0&!A1' also holds in state !A0&!A1&!S"),
+    (replaced_leakage(0, ("A0&!A1&!S", {"A0": 0, "A1": 0, "S": 0, "X": 0})),
+     "leakage condition 'A0&!A1&!S' does not hold in its own state"),
+    (replaced_leakage(0, ("!A0&&!A1", {"A0": 0, "A1": 0, "S": 0, "X": 0})),
+     "cannot read the leakage condition '!A0&&!A1'"),
+    (replaced_leakage(0, ("!A0&!A1&!S&!Y", {"A0": 0, "A1": 0, "S": 0, "X": 0})), "names Y, which is no pin here"),
+])
+def test_leakage_that_does_not_fit_the_function_stops(leakage, message):
+    print(f"multiplexer leakage: {message}")
+    with pytest.raises(CharacteriseError, match=re.escape(message)):
+        mux_view(LEAKAGE=leakage)
+
+
+def made_up_results(cell, jobs, delays, charges):
+    """Results of every run at one grid point: delays and pin charges in seconds and coulombs by run name."""
+    results = []
+    for job in jobs:
+        if job.kind == "leakage":
+            result = {}
+            for index, (_when, state) in enumerate(cell.leakage, 1):
+                result[str(index)] = {"supply": -1e-10, "output": dict(state)[cell.output] * 1.2,
+                                      **{deck.input_name(pin): 0.0 for pin in cell.inputs}}
+            results.append(result)
+            continue
+        rising = job.edge.direction == "rise"
+        delay = delays.get(job.name, 0.1e-9)
+        values = {"runs": 1, "step": 1e-12, "edge": 1e-9, "stop": 3e-9, "pin_mid": 1.1e-9,
+                  "out_mid": 1.1e-9 + delay, "out_low": 1.1e-9 + delay - 0.01e-9 * (1 if rising else -1),
+                  "out_high": 1.1e-9 + delay + 0.01e-9 * (1 if rising else -1),
+                  "out_start": 0.0 if rising else 1.2, "out_end": 1.2 if rising else 0.0,
+                  "supply_charge": -2e-14, "pin_charge": charges.get(job.name, -4.8e-15)}
+        results.append({job.deck.points[0]: values})
+    return results
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-9, 0.2e-9), (0.2e-9, 0.3e-9)])
+def test_non_unate_arc_keeps_the_slower_select_edge_in_both_orders(tmp_path, first, second):
+    print(f"non_unate slowest: X rise by S rising {first * 1e9:.1f} ns, by S falling {second * 1e9:.1f} ns")
+    cell = mux_view()
+    corner = tt()
+    jobs = run.plan([cell], [corner], tmp_path, slews=(0.0186,), loads=(0.001,))
+
+    # S rising charges 5 fF with X rising and 6 fF with X falling, S falling 3 fF with X rising and
+    # 4 fF with X falling; the X fall takes the X rise's delays crossed and 50 ps later
+    delays = {"S_rise_A00_A11": first, "S_fall_A01_A10": second,
+              "S_rise_A01_A10": second + 0.05e-9, "S_fall_A00_A11": first + 0.05e-9}
+    charges = {"S_rise_A00_A11": -6e-15, "S_rise_A01_A10": -7.2e-15, "S_fall_A01_A10": 3.6e-15,
+               "S_fall_A00_A11": 4.8e-15}
+    figures = run.assemble(cell, corner, jobs, made_up_results(cell, jobs, delays, charges),
+                           (0.0186,), (0.001,))
+    select = figures.arcs[2]
+    print(f"non_unate slowest: {select.pin} {select.sense} rise {select.rise[0][0].delay:.3f} ns, "
+          f"fall {select.fall[0][0].delay:.3f} ns; S capacitance {figures.capacitance['S']}")
+    assert select.sense == "non_unate"
+    assert select.rise[0][0].delay == pytest.approx(max(first, second) * 1e9)
+    assert select.fall[0][0].delay == pytest.approx((max(first, second) + 0.05e-9) * 1e9)
+
+    # Capacitance of each S edge from its slower side state over both X edges
+    rising = 0.005 if first > second else 0.006
+    falling = 0.004 if first > second else 0.003
+    assert figures.capacitance["S"] == pytest.approx((rising, falling))
+
+
+def test_multiplexer_runs_at_the_fastest_grid_point(tmp_path):
+    print("multiplexer: every edge and side state at tt, slew 18.6 ps and 1 fF")
+    cell = cells.from_module(ckmux2, BUILD)
+    figures, summary = run.characterise([cell], [tt()], tmp_path, slews=(0.0186,), loads=(0.001,), report=print)
+    result = figures[0]
+    assert summary.transients >= 12 and summary.operating_points == 1
+    for arc in result.arcs:
+        for direction, rows in (("rise", arc.rise), ("fall", arc.fall)):
+            point = rows[0][0]
+            print(f"multiplexer: {arc.pin} to X {direction} {point.delay * 1e3:.1f} ps, slew {point.slew * 1e3:.1f} ps, "
+                  f"{point.energy * 1e3:.2f} fJ")
+            assert point.delay > 0 and point.slew > 0 and point.energy > 0
+    for pin, (rise, fall) in result.capacitance.items():
+        print(f"multiplexer: {pin} {rise * 1e3:.3f} fF rising, {fall * 1e3:.3f} fF falling")
+        assert 0.001 < rise < 0.02 and 0.001 < fall < 0.02
+    assert len(result.leakage) == 8 and all(power > 0 for _when, power in result.leakage)
+
+
 # Constraint search: the bisection on a made-up boundary
 
 SEARCH_CONTROL = ("* Made-up bisection for the characteriser tests: a trial passes on one side of a boundary.",
@@ -631,6 +806,28 @@ def test_liberty_writes_the_clock_gate():
     assert text.count("fall_constraint (CONSTRAINT_4x4)") == 2
     gate = text[text.index("    pin (GATE) {"):]
     assert 'related_pin : "CLK";' in gate
+
+
+def test_liberty_writes_the_multiplexer_function_and_non_unate_select():
+    print("liberty: CKMUX2_X1 function, eight leakage states and the non_unate arc from S")
+    text = liberty.library_text(tt(), [module_figures(ckmux2)])
+    assert '      function : "(S&A1) | (!S&A0)";\n' in text
+    assert "statetable" not in text and "state_function" not in text and "internal_node" not in text
+    assert text.count("      when : ") == 8
+    select = text[text.index('        related_pin : "S";'):]
+    select = select[:select.index("\n      }\n")]
+    assert "timing_sense : non_unate;" in select and "timing_type : combinational;" in select
+    for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        assert f"{table} (TIMING_DELAY_7x7ds1)" in select
+    assert text.count("internal_power () {") == 3
+
+
+def test_committed_libraries_hold_every_described_cell():
+    for corner in corners.read_corners(ROOT / corners.LIMITS):
+        library = read_liberty(ROOT / corner.lib)
+        for name in cells.library_cells():
+            print(f"committed {corner.lib}: cell {name}")
+            cell_group(library, name, corner.lib)
 
 
 def test_committed_libraries_name_their_generator():

@@ -21,6 +21,8 @@ LIMITS = ROOT / "signoff" / "glint_celem.limits.toml"
 TT = Corner("tt", "tt", 1.2, 25.0, Path("lib/glint_celem_tt.lib"))
 SS = Corner("ss", "ss", 1.08, 125.0, Path("lib/glint_celem_ss.lib"))
 
+CKG, CKMUX2 = kc.PAIRS
+
 STUCK = kit_loop.Subject("stuck output", ("Rtie y vss 1",), c_element=False, inverting=False)
 
 
@@ -31,7 +33,7 @@ def pins():
 
 @pytest.fixture(scope="module")
 def library_run(tmp_path_factory):
-    """The comparison of the library's own Liberty files at every corner."""
+    """The comparison of every cell of the library's own Liberty files at every corner."""
     work = tmp_path_factory.mktemp("kit_comparison")
     print("running the comparison at every corner")
 
@@ -39,10 +41,10 @@ def library_run(tmp_path_factory):
     start = os.getcwd()
     os.chdir(ROOT)
     try:
-        results, spice_name = kc.compare(LIMITS, work)
+        comparison = kc.compare(LIMITS, work)
     finally:
         os.chdir(start)
-    return results, spice_name, work
+    return comparison, work
 
 
 def run(args, capsys):
@@ -135,6 +137,168 @@ def test_kit_liberty_names():
         kc.kit_liberty_path(Corner("x", "nokit", 1.2, 25.0, Path("lib/nokit.lib")))
 
 
+# ---------------------------------------------------------------- clock cells
+
+def test_pairs_name_our_cells_and_the_kits():
+    assert [(pair.cell, pair.kit_cell, pair.inputs) for pair in kc.PAIRS] == \
+        [("CKG_X1", "sg13g2_lgcp_1", ("CLK",)), ("CKMUX2_X1", "sg13g2_mux2_1", ("A0", "S"))]
+    assert CKG.checked == (("GATE", "CLK"),) and CKMUX2.checked == ()
+
+
+def test_our_clock_cells_from_a_case_liberty():
+    # The S arc's larger rise sits in its first group and its larger fall in the second
+    gate = kc.pair_figures(CASES / "clock_tt.lib", TT, CKG)
+    assert gate == kc.CellFigures(
+        area_um2=19.9584,
+        arcs=(kc.ArcFigures("CLK", pytest.approx(0.19), pytest.approx(0.18), pytest.approx(10.0)),),
+        leakage_pw=150.0,
+        constraints=(kc.ConstraintFigures("GATE", "CLK", pytest.approx(0.15), pytest.approx(-0.03)),))
+    mux = kc.pair_figures(CASES / "clock_tt.lib", TT, CKMUX2)
+    assert mux == kc.CellFigures(
+        area_um2=19.9584,
+        arcs=(kc.ArcFigures("A0", pytest.approx(0.18), pytest.approx(0.2), pytest.approx(5.0)),
+              kc.ArcFigures("S", pytest.approx(0.3), pytest.approx(0.35), pytest.approx(8.0))),
+        leakage_pw=200.0, constraints=())
+
+
+def test_kit_clock_cells_from_a_case_liberty():
+    # Here the S arc's larger fall sits in the first of three groups and its larger rise in the last
+    gate = kc.pair_figures(CASES / "kit_clock_tt.lib", TT, CKG, kit=True)
+    assert gate.area_um2 == 27.216 and gate.leakage_pw == 390.0
+    assert gate.arcs == (kc.ArcFigures("CLK", pytest.approx(0.17), pytest.approx(0.15), pytest.approx(7.0)),)
+    mux = kc.pair_figures(CASES / "kit_clock_tt.lib", TT, CKMUX2, kit=True)
+    assert mux.area_um2 == 18.144 and mux.leakage_pw == 246.0
+    assert mux.arcs == (kc.ArcFigures("A0", pytest.approx(0.2), pytest.approx(0.24), pytest.approx(8.5)),
+                        kc.ArcFigures("S", pytest.approx(0.26), pytest.approx(0.27), pytest.approx(10.5)))
+
+
+@pytest.mark.parametrize("case, kit, setup, hold", [
+    ("clock_tt.lib", False, 0.15, -0.03),      # setup from rise_constraint, hold from fall_constraint
+    ("kit_clock_tt.lib", True, 0.08, -0.01),   # setup from fall_constraint, hold from rise_constraint
+])
+def test_setup_and_hold_take_the_larger_edge(case, kit, setup, hold):
+    print(f"reading GATE constraints of {case}")
+    figures = kc.pair_figures(CASES / case, TT, CKG, kit=kit)
+    assert figures.constraints == (kc.ConstraintFigures("GATE", "CLK", pytest.approx(setup),
+                                                        pytest.approx(hold)),)
+
+
+@pytest.mark.parametrize("constrained, related, setup, hold", [
+    (0.0186, 0.0186, 0.15, -0.03),
+    (0.51636, 0.0186, 0.28, -0.2),     # second row: the constrained pin's slew is variable_1
+    (0.0186, 0.51636, 0.33, 0.005),    # second column
+])
+def test_constraint_point_on_each_axis(constrained, related, setup, hold):
+    library, scale = kc.open_liberty(CASES / "clock_tt.lib", TT, ["CKG_X1"])
+    figures = kc.constraint_figures(library, scale, CASES / "clock_tt.lib", "CKG_X1", "GATE", "CLK",
+                                    constrained, related)
+    assert (figures.setup_ns, figures.hold_ns) == (pytest.approx(setup), pytest.approx(hold))
+
+
+def test_constraint_point_off_the_grid_fails():
+    library, scale = kc.open_liberty(CASES / "clock_tt.lib", TT, ["CKG_X1"])
+    with pytest.raises(LibertyError, match=r"the slew 0.3 is not a point of index_1"):
+        kc.constraint_figures(library, scale, CASES / "clock_tt.lib", "CKG_X1", "GATE", "CLK", 0.3, 0.0186)
+
+
+def test_missing_hold_fails():
+    with pytest.raises(kc.ComparisonError, match="pin GATE hold_rising against CLK: not found"):
+        kc.pair_figures(CASES / "ckg_no_hold_tt.lib", TT, CKG)
+
+
+@pytest.mark.parametrize("case, pair, kit, missing", [
+    ("c2_tt.lib", CKG, False, "CKG_X1"),
+    ("ckg_no_hold_tt.lib", CKMUX2, False, "CKMUX2_X1"),
+    ("clock_tt.lib", CKG, True, "sg13g2_lgcp_1"),
+    ("clock_tt.lib", CKMUX2, True, "sg13g2_mux2_1"),
+])
+def test_missing_cell_on_either_side_fails(case, pair, kit, missing):
+    print(f"reading {missing} from {case}")
+    with pytest.raises(LibertyError, match=f"{case}: no cell {missing}$"):
+        kc.pair_figures(CASES / case, TT, pair, kit=kit)
+
+
+def test_clock_liberty_of_another_corner_fails():
+    with pytest.raises(LibertyError, match="nominal 1.2 V and 25 C, corner ss is 1.08 V and 125 C"):
+        kc.pair_figures(CASES / "clock_tt.lib", SS, CKG)
+
+
+def test_pair_ratio_columns_with_ours_smaller_and_larger():
+    ours = kc.CellFigures(10.0, (kc.ArcFigures("A0", 0.1, 0.4, 6.0), kc.ArcFigures("S", 0.3, 0.1, 2.0)), 100.0, ())
+    kit = kc.CellFigures(20.0, (kc.ArcFigures("A0", 0.2, 0.2, 3.0), kc.ArcFigures("S", 0.1, 0.4, 8.0)), 50.0, ())
+    rows = {row[0]: row[1:] for row in kc.pair_rows(CKMUX2, ours, kit)}
+    assert list(rows) == ["area (um2)", "A0 to X rise delay (ns)", "A0 to X fall delay (ns)",
+                          "A0 to X energy per output transition (fJ)", "S to X rise delay (ns)",
+                          "S to X fall delay (ns)", "S to X energy per output transition (fJ)", "leakage (pW)"]
+    assert rows["area (um2)"] == ("10.0000", "20.0000", "0.50")
+    assert rows["A0 to X rise delay (ns)"] == ("0.1000", "0.2000", "0.50")
+    assert rows["A0 to X fall delay (ns)"] == ("0.4000", "0.2000", "2.00")
+    assert rows["A0 to X energy per output transition (fJ)"] == ("6.00", "3.00", "2.00")
+    assert rows["S to X rise delay (ns)"] == ("0.3000", "0.1000", "3.00")
+    assert rows["S to X fall delay (ns)"] == ("0.1000", "0.4000", "0.25")
+    assert rows["S to X energy per output transition (fJ)"] == ("2.00", "8.00", "0.25")
+    assert rows["leakage (pW)"] == ("100.0", "50.0", "2.00")
+
+
+def test_pair_ratio_of_a_zero_kit_figure_fails():
+    ours = kc.CellFigures(10.0, (kc.ArcFigures("CLK", 0.1, 0.1, 1.0),), 100.0, ())
+    kit = kc.CellFigures(20.0, (kc.ArcFigures("CLK", 0.1, 0.1, 1.0),), 0.0, ())
+    with pytest.raises(kc.ComparisonError, match="leakage .pW.: no ratio"):
+        kc.pair_rows(CKG, ours, kit)
+
+
+def test_constraint_rows_with_ours_smaller_and_larger():
+    ours = kc.CellFigures(1.0, (), 1.0, (kc.ConstraintFigures("GATE", "CLK", 0.15, -0.06),))
+    kit = kc.CellFigures(1.0, (), 1.0, (kc.ConstraintFigures("GATE", "CLK", 0.08, -0.01),))
+    assert kc.constraint_rows(ours, kit) == [
+        ("GATE setup before CLK rises (ns)", "0.1500", "0.0800", "+0.0700"),
+        ("GATE hold after CLK rises (ns)", "-0.0600", "-0.0100", "-0.0500"),
+    ]
+
+
+def test_table_keeps_a_bar_in_its_cell():
+    assert kc.table(("instance", "function"), [("o21ai", "n2 = !((A | B) & Y)")]) == [
+        "| instance | function |", "|---|---|", "| o21ai | n2 = !((A \\| B) & Y) |"]
+
+
+def test_cells_in_page_order():
+    assert kc.select_cells(None) == ("C2_X1", "CKG_X1", "CKMUX2_X1")
+    assert kc.select_cells(["CKMUX2_X1", "C2_X1"]) == ("C2_X1", "CKMUX2_X1")
+    with pytest.raises(kc.ComparisonError, match="no comparison of NOCELL_X1"):
+        kc.select_cells(["NOCELL_X1"])
+    assert kc.command_text(kc.CELLS) == "python3 -m glint_celem.kit_comparison --out doc/kit_comparison.md"
+    assert kc.command_text(("CKG_X1",)).endswith("--out doc/kit_comparison.md --cell CKG_X1")
+
+
+def test_command_for_the_clock_cells_on_a_case_liberty(tmp_path, capsys):
+    # Our side from the case file, the kit's from the kit's Liberty, and no ngspice run
+    out = tmp_path / "page.md"
+    code, err = run(["--out", str(out), "--work", str(tmp_path / "work"), "--corner", "tt",
+                     "--cell", "CKMUX2_X1", "--cell", "CKG_X1", "--lib", f"tt={CASES / 'clock_tt.lib'}"], capsys)
+    assert code == 0, err
+    page = out.read_text()
+    assert "`python3 -m glint_celem.kit_comparison --out doc/kit_comparison.md --cell CKG_X1 --cell CKMUX2_X1`" \
+        in page
+    assert "| area (um2) | 19.9584 | 27.2160 | 0.73 |" in page
+    assert "| area (um2) | 19.9584 | 18.1440 | 1.10 |" in page
+    assert "| CLK to GCLK rise delay (ns) | 0.1900 |" in page
+    assert "| S to X fall delay (ns) | 0.3500 |" in page
+    assert "| GATE setup before CLK rises (ns) | 0.1500 |" in page
+    assert "up to 7.8% off" in page
+    assert "C2_X1 and the kit loop" not in page and "### Results at ss" not in page
+    assert "kit_comparison: tt: CKMUX2_X1 area 19.9584 um2, sg13g2_mux2_1 18.1440 um2" in err
+    assert not (tmp_path / "work").exists()
+
+
+def test_command_with_a_clock_cell_missing_writes_nothing(tmp_path, capsys):
+    out = tmp_path / "page.md"
+    code, err = run(["--out", str(out), "--work", str(tmp_path / "work"), "--corner", "tt",
+                     "--lib", f"tt={CASES / 'c2_tt.lib'}"], capsys)
+    assert code == 1
+    assert "c2_tt.lib: no cell CKG_X1" in err
+    assert not out.exists() and not (tmp_path / "work").exists()
+
+
 # ---------------------------------------------------------------- bench
 
 def test_kit_pins_in_netlist_order(pins):
@@ -183,13 +347,14 @@ def test_run_folder_holds_deck_spiceinit_and_one_thread(tmp_path):
 
 def test_command_on_a_case_liberty(tmp_path, capsys):
     out = tmp_path / "page.md"
-    code, err = run(["--out", str(out), "--work", str(tmp_path / "work"), "--corner", "tt",
+    code, err = run(["--out", str(out), "--work", str(tmp_path / "work"), "--corner", "tt", "--cell", "C2_X1",
                      "--lib", f"tt={CASES / 'c2_tt.lib'}"], capsys)
     assert code == 0, err
     page = out.read_text()
     assert "| area (um2) | 14.5150 | 23.5872 | 0.62 |" in page
     assert "| A to Y rise delay (ns) | 0.1000 |" in page
-    assert "## Results at ss" not in page
+    assert "### Results at ss" not in page
+    assert "## CKG_X1" not in page and "--cell C2_X1`" in page
     assert "kit_comparison: tt: ngspice run loop_edges" in err
     for name in ("loop_edges", "loop_leakage", "nand2_edges", "capacitor_edges", "resistor_leakage"):
         assert (tmp_path / "work" / "tt" / name / "ngspice.log").is_file()
@@ -197,7 +362,7 @@ def test_command_on_a_case_liberty(tmp_path, capsys):
 
 def test_command_with_a_garbled_liberty_writes_nothing(tmp_path, capsys):
     out = tmp_path / "page.md"
-    code, err = run(["--out", str(out), "--work", str(tmp_path / "work"), "--corner", "tt",
+    code, err = run(["--out", str(out), "--work", str(tmp_path / "work"), "--corner", "tt", "--cell", "C2_X1",
                      "--lib", f"tt={CASES / 'truncated.lib'}"], capsys)
     assert code == 1
     assert "truncated.lib: cannot parse Liberty" in err
@@ -207,7 +372,7 @@ def test_command_with_a_garbled_liberty_writes_nothing(tmp_path, capsys):
 def test_command_with_a_failed_measure_writes_nothing(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(kit_loop, "loop_subject", lambda pins: STUCK)
     out = tmp_path / "page.md"
-    code, err = run(["--out", str(out), "--work", str(tmp_path / "work"), "--corner", "tt",
+    code, err = run(["--out", str(out), "--work", str(tmp_path / "work"), "--corner", "tt", "--cell", "C2_X1",
                      "--lib", f"tt={CASES / 'c2_tt.lib'}"], capsys)
     assert code == 1
     assert re.search(r"ngspice.log:\d+: meas tran delay_rise .* failed", err), err
@@ -223,7 +388,7 @@ def test_unknown_corner_fails(tmp_path, capsys):
 # ---------------------------------------------------------------- the library's page
 
 def test_bench_checks_within_limits(library_run):
-    results, _, _ = library_run
+    results = library_run[0].loop
     assert [result.corner.name for result in results] == ["tt", "ss"]
     for result in results:
         for check in result.checks:
@@ -233,14 +398,22 @@ def test_bench_checks_within_limits(library_run):
 
 
 def test_kit_loop_area(library_run):
-    results, _, _ = library_run
+    results = library_run[0].loop
     for result in results:
         assert result.kit.area_um2 == pytest.approx(23.5872)
 
 
+def test_clock_cells_of_the_library(library_run):
+    results = library_run[0].pairs
+    assert [(result.pair.cell, result.corner.name) for result in results] == \
+        [("CKG_X1", "tt"), ("CKMUX2_X1", "tt"), ("CKG_X1", "ss"), ("CKMUX2_X1", "ss")]
+    for result in results:
+        print(f"{result.corner.name} {result.pair.cell}: {result.ours}")
+        assert result.kit.area_um2 == pytest.approx({"CKG_X1": 27.216, "CKMUX2_X1": 18.144}[result.pair.cell])
+
+
 def test_committed_page_is_current(library_run):
-    results, spice_name, _ = library_run
-    page = kc.build_page(results, spice_name)
+    page = kc.build_page(library_run[0])
     committed = (ROOT / "doc" / "kit_comparison.md").read_text()
     assert committed == page, \
         "doc/kit_comparison.md is stale: run python3 -m glint_celem.kit_comparison --out doc/kit_comparison.md"
@@ -250,8 +423,8 @@ def test_module_command_runs(tmp_path):
     out = tmp_path / "page.md"
     result = subprocess.run([sys.executable, "-m", "glint_celem.kit_comparison", "--limits", str(LIMITS),
                              "--out", str(out),
-                             "--work", str(tmp_path / "work"), "--corner", "tt",
+                             "--work", str(tmp_path / "work"), "--corner", "tt", "--cell", "C2_X1",
                              "--lib", f"tt={CASES / 'c2_tt.lib'}"],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr
-    assert out.read_text().startswith("# C2_X1 against the kit-gate C-element\n")
+    assert out.read_text().startswith("# Our cells against the kit's\n")

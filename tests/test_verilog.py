@@ -119,6 +119,31 @@ module bench;
 endmodule
 """
 
+MUX_BENCH = """\
+`timescale 1ns/1ps
+module bench;
+	reg a0, a1, s;
+	wire x;
+	realtime start;
+	CKMUX2_X1 dut (.X(x), .A0(a0), .A1(a1), .S(s));
+	initial begin
+		a0 = 0; a1 = 0; s = 0;
+		#5 start = $realtime; a0 = 1;
+		@(posedge x) $display("RISE %0.3f", $realtime - start);
+		#5 start = $realtime; s = 1;
+		@(negedge x) $display("SELECT %0.3f", $realtime - start);
+		#5 a1 = 1;
+		#5 s = 1'bx;
+		#5 $display("HIGH %b", x);
+		a0 = 0; a1 = 0;
+		#5 $display("LOW %b", x);
+		a0 = 1;
+		#5 $display("SPLIT %b", x);
+		$finish;
+	end
+endmodule
+"""
+
 
 def run_bench(model, bench, tmp_path):
     """Lines that Icarus Verilog prints for a bench around a model."""
@@ -266,6 +291,44 @@ def test_arc_without_a_model_path_fails(tmp_path):
         generate_cell(lib, tmp_path, "CKG_X1")
 
 
+# ---------------------------------------------------------------- clock multiplexer
+
+def test_multiplexer_select_path_is_non_unate(tmp_path):
+    text = generate_cell(CASES / "ckmux2.lib", tmp_path, "CKMUX2_X1")
+    print(f"specify paths: {specify(text)}")
+    assert specify(text) == {("A0", "X"): (0.211, 0.242), ("A1", "X"): (0.191, 0.222), ("S", "X"): (0.231, 0.252)}
+    assert polarities(text) == {("A0", "X"): "+", ("A1", "X"): "+", ("S", "X"): ""}
+    assert verilog.CKMUX2_PRIMITIVE in text
+    assert "module CKMUX2_X1 (X, A0, A1, S);\n\n\toutput X;\n\tinput A0, A1, S;\n\n" \
+           "\tglint_celem_ckmux2 mux (X, A0, A1, S);\n" in text
+
+
+def test_multiplexer_takes_the_worst_of_two_select_groups_each_way(tmp_path):
+    # The first group has the larger rise and the second the larger fall
+    text = generate_cell(CASES / "ckmux2_when.lib", tmp_path, "CKMUX2_X1")
+    print(f"S to X: {specify(text)[('S', 'X')]}")
+    assert specify(text)[("S", "X")] == (0.231, 0.252)
+    assert polarities(text)[("S", "X")] == ""
+
+
+def test_simulator_selects_and_holds_the_common_level(tmp_path):
+    # The model's 10 ps time precision rounds 0.211 ns to 0.21 ns and 0.252 ns to 0.25 ns
+    found = run_bench(generate_cell(CASES / "ckmux2.lib", tmp_path, "CKMUX2_X1"), MUX_BENCH, tmp_path)
+    assert found == {"RISE": "0.210", "SELECT": "0.250", "HIGH": "1", "LOW": "0", "SPLIT": "x"}
+
+
+def test_multiplexer_without_its_select_arc_fails(tmp_path):
+    text = (CASES / "ckmux2.lib").read_text()
+    # Drop the last timing group of X, the one from S
+    start = text.index('      timing () {\n        related_pin : "S";')
+    end = text.index("    }\n  }\n}\n")
+    lib = tmp_path / "ckmux2.lib"
+    lib.write_text(text[:start] + text[end:])
+    print("generating CKMUX2_X1 without the timing group from S")
+    with pytest.raises(LibertyError, match="no timing arc from S to X"):
+        generate_cell(lib, tmp_path, "CKMUX2_X1")
+
+
 # ---------------------------------------------------------------- failures
 
 def test_missing_liberty_fails(tmp_path):
@@ -330,6 +393,7 @@ def test_command_writes_the_committed_model(tmp_path):
     ("C2_X1", "Y", {"A", "B"}),
     ("C2R_X1", "Y", {"A", "B", "RN"}),
     ("CKG_X1", "GCLK", {"CLK"}),
+    ("CKMUX2_X1", "X", {"A0", "A1", "S"}),
 ])
 def test_committed_delays_are_the_named_table_entries(cell, output, paths):
     """Each committed delay against the typical Liberty, looked up without the generator."""

@@ -1,16 +1,19 @@
 """Cell descriptions for characterisation"""
 
 from dataclasses import dataclass
+from itertools import product
 from pathlib import Path
 
 import klayout.db as db
+from lark.exceptions import LarkError
+from liberty.boolean_functions import parse_boolean_function
 
 from glint_celem import tech
 from glint_celem.cells import CELLS
 from glint_celem.characterise import CharacteriseError
 from glint_celem.netlist import PinReader, read_netlist, read_pins, subcircuit
 
-SENSES = ("positive_unate", "negative_unate")
+SENSES = ("positive_unate", "negative_unate", "non_unate")
 SUPPLIES = ("VDD", "VSS")
 
 # Arc timing types whose delays come from an output edge, with the output edges each one has
@@ -36,8 +39,12 @@ class SideState:
     steps: tuple   # moves before the edge, each a tuple of (pin, level)
     moves_output: bool = False   # whether a step may move the output, which then needs time to settle
 
-    def label(self):
-        return "".join(f"_{pin}{level}" for step in self.steps for pin, level in step)
+    def label(self, pin=None):
+        """Run name suffix from the moves, or from the other inputs' levels where nothing moves."""
+        moves = [item for step in self.steps for item in step]
+        if not moves and pin is not None:
+            moves = [item for item in self.start if item[0] != pin]
+        return "".join(f"_{name}{level}" for name, level in moves)
 
     def levels(self):
         """Level of every input just before the edge."""
@@ -58,9 +65,21 @@ class Edge:
 
     @property
     def pin_direction(self):
+        """Edge of the pin for a unate arc."""
+        if self.sense == "non_unate":
+            raise CharacteriseError(f"the non_unate arc from {self.pin} has a pin edge for each side state")
         if self.sense == "positive_unate":
             return self.direction
         return "fall" if self.direction == "rise" else "rise"
+
+    def pin_direction_of(self, side_state):
+        """Edge of the pin in one side state, which a non_unate arc reads from the pin's level there."""
+        if self.sense == "non_unate":
+            return "rise" if side_state.levels()[self.pin] == 0 else "fall"
+        return self.pin_direction
+
+    def run_name(self, side_state):
+        return f"{self.pin}_{self.pin_direction_of(side_state)}{side_state.label(self.pin)}"
 
 
 @dataclass(frozen=True)
@@ -148,6 +167,102 @@ def has_net(path, name, net):
     return any(item.name.upper() == net.upper() for item in circuit.each_net())
 
 
+# Logic of a combinational cell
+
+def expression(name, text, known, what):
+    """Evaluator of a Liberty boolean expression over the known pins, taking a dict of levels to 0 or 1."""
+    try:
+        parsed = parse_boolean_function(text)
+    except LarkError as error:
+        reason = str(error).strip().splitlines()[0]
+        raise CharacteriseError(f"{name}: cannot read the {what} {text!r}: {reason}") from None
+    symbols = tuple(parsed.free_symbols)
+    unknown = sorted(symbol.name for symbol in symbols if symbol.name not in known)
+    if unknown:
+        raise CharacteriseError(f"{name}: the {what} {text!r} names {' '.join(unknown)}, which is no pin here")
+
+    def evaluate(levels):
+        return 1 if bool(parsed.subs({symbol: bool(levels[symbol.name]) for symbol in symbols})) else 0
+    return evaluate
+
+
+def input_states(inputs):
+    """Every input state as a dict of levels, the first input changing slowest."""
+    return [dict(zip(inputs, levels)) for levels in product((0, 1), repeat=len(inputs))]
+
+
+def check_arcs_against_function(name, function, inputs, output, arcs):
+    """Require each arc to fit the function: the sense, the output edge of each side state,
+    and one side state for every level of the other inputs that lets the edge through."""
+    for arc in arcs:
+        pin = arc.pin
+        others = tuple(item for item in inputs if item != pin)
+
+        # Find the unateness in the pin and the levels of the others that let it through
+        ways = set()
+        through = []
+        for levels in input_states(others):
+            low, high = function({**levels, pin: 0}), function({**levels, pin: 1})
+            if low != high:
+                ways.add("positive_unate" if high > low else "negative_unate")
+                through.append(tuple(sorted(levels.items())))
+        if not ways:
+            raise CharacteriseError(f"{name}: {output} does not depend on {pin} by its function, "
+                                    f"but the description has an arc from {pin}")
+        sense = ways.pop() if len(ways) == 1 else "non_unate"
+        if arc.sense != sense:
+            raise CharacteriseError(f"{name}: the arc from {pin} is {arc.sense}, but the function makes it {sense}")
+
+        # Require each side state's edge and every level of the others that lets it through
+        for edge in arc.edges():
+            wanted = 1 if edge.direction == "rise" else 0
+            seen = []
+            for state in edge.side_states:
+                before = state.levels()
+                after = {**before, pin: 1 - before[pin]}
+                moves = (function(before), function(after))
+                if moves != (1 - wanted, wanted):
+                    shown = " ".join(f"{item}={level}" for item, level in sorted(before.items()))
+                    raise CharacteriseError(f"{name}: {pin} {edge.pin_direction_of(state)} from {shown} takes "
+                                            f"{output} from {moves[0]} to {moves[1]} by the function, "
+                                            f"not a {edge.direction}")
+                seen.append(tuple(sorted((item, level) for item, level in before.items() if item != pin)))
+            repeated = sorted({levels for levels in seen if seen.count(levels) > 1})
+            missing = [levels for levels in through if levels not in seen]
+            for what, found in (("repeats", repeated), ("has no side state for", missing)):
+                if found:
+                    shown = ", ".join(" ".join(f"{item}={level}" for item, level in levels) for levels in found)
+                    raise CharacteriseError(f"{name}: the {edge.direction} from {pin} {what} {shown}")
+
+
+def check_leakage_against_function(name, function, inputs, output, leakage):
+    """Require a leakage state for every input state, each with the output that the function gives."""
+    listed = {}
+    for when, state in leakage:
+        levels = dict(state)
+        key = tuple(levels[item] for item in inputs)
+        listed[key] = when
+        if levels[output] != function(levels):
+            raise CharacteriseError(f"{name}: leakage state {when} holds {output} at {levels[output]}, "
+                                    f"but the function gives {function(levels)}")
+    missing = [state for state in input_states(inputs) if tuple(state[item] for item in inputs) not in listed]
+    if missing:
+        shown = ", ".join(" ".join(f"{item}={level}" for item, level in state.items()) for state in missing)
+        raise CharacteriseError(f"{name}: no leakage state for the input state {shown}")
+
+
+def check_leakage_conditions(name, inputs, output, leakage):
+    """Require each leakage condition to hold in its own state and in no other listed one."""
+    for index, (when, state) in enumerate(leakage):
+        condition = expression(name, when, (*inputs, output), "leakage condition")
+        for other_index, (other_when, other) in enumerate(leakage):
+            holds = condition(dict(other))
+            if other_index == index and not holds:
+                raise CharacteriseError(f"{name}: leakage condition {when!r} does not hold in its own state")
+            if other_index != index and holds:
+                raise CharacteriseError(f"{name}: leakage condition {when!r} also holds in state {other_when}")
+
+
 # Description from plain data
 
 def levels(mapping, pins, what):
@@ -174,10 +289,11 @@ def side_state_from_data(entry, pin, start_level, inputs, what):
         raise CharacteriseError(f"{what} does not start every input")
     state = SideState(start, steps, "steps" in entry)
 
-    # The pin may move in a step, but it must stand at its starting level at the edge
+    # The pin may move in a step, but it must stand at its starting level at the edge,
+    # which a non_unate arc leaves to each side state
     if "side" in entry and pin in dict(steps[0]):
         raise CharacteriseError(f"{what} moves {pin} itself")
-    if state.levels()[pin] != start_level:
+    if start_level is not None and state.levels()[pin] != start_level:
         raise CharacteriseError(f"{what} starts {pin} at the level it switches to")
     return state
 
@@ -188,7 +304,9 @@ def edge_from_data(name, arc, inputs, output, direction):
     entries = arc.get(direction)
     if not entries:
         raise CharacteriseError(f"{name}: arc from {pin} has no {direction} side state")
-    start_level = 0 if Edge(pin, output, sense, direction, ()).pin_direction == "rise" else 1
+    start_level = None
+    if sense != "non_unate":
+        start_level = 0 if Edge(pin, output, sense, direction, ()).pin_direction == "rise" else 1
     states = tuple(side_state_from_data(entry, pin, start_level, inputs, f"{name}: {pin} {direction} side state")
                    for entry in entries)
     return Edge(pin, output, sense, direction, states)
@@ -204,6 +322,8 @@ def arc_from_data(name, arc, inputs, output):
         raise CharacteriseError(f"{name}: arc from {pin} has sense {sense!r}")
     if timing_type not in ARC_TYPES:
         raise CharacteriseError(f"{name}: arc from {pin} has timing type {timing_type!r}")
+    if sense == "non_unate" and timing_type != "combinational":
+        raise CharacteriseError(f"{name}: the non_unate arc from {pin} is {timing_type}, not combinational")
 
     # Require the output edges of the timing type, so that a clear arc has the fall alone
     wanted = ARC_TYPES[timing_type]
@@ -253,6 +373,19 @@ def describe(name, netlist, area, data):
     arcs = tuple(arc_from_data(name, arc, inputs, output) for arc in arc_data)
     constraints = tuple(constraint_from_data(name, item, inputs, output) for item in data.get("CONSTRAINTS", ()))
 
+    # Require a run name of its own for each side state, since each run has its own folder
+    names = [edge.run_name(state) for arc in arcs for edge in arc.edges() for state in edge.side_states]
+    repeated = sorted({item for item in names if names.count(item) > 1})
+    if repeated:
+        raise CharacteriseError(f"{name}: side states share the run name {' '.join(repeated)}, "
+                                f"so their runs would share a folder")
+
+    # Hold the arcs of a combinational cell against its function
+    function = None
+    if "FUNCTION" in data:
+        function = expression(name, data["FUNCTION"], inputs, "function")
+        check_arcs_against_function(name, function, inputs, output, arcs)
+
     # Collect leakage states. A held state may give the statetable's node, and else takes the
     # output's level where the output is the node. STATE_NETS name the nets that carry it.
     statetable = data.get("STATETABLE")
@@ -281,6 +414,9 @@ def describe(name, netlist, area, data):
     pin_keys = [tuple(item for item in state if item[0] != node) for _when, state in leakage]
     if len(set(pin_keys)) != len(pin_keys):
         raise CharacteriseError(f"{name}: a leakage state repeats")
+    check_leakage_conditions(name, inputs, output, leakage)
+    if function is not None:
+        check_leakage_against_function(name, function, inputs, output, leakage)
 
     # Pins without an arc take their capacitance in a state of the other inputs
     pin_states = []

@@ -87,8 +87,9 @@ def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None
     start = dict(side_state.start)
     count = len(side_state.steps)
     long_gap = side_state.moves_output and count > 0
-    lines = header(f"{cell.name} {edge.pin} {edge.pin_direction} to {edge.output} {edge.direction}"
-                   f"{side_state.label()}, corner {corner.name}", cell, corner)
+    pin_direction = edge.pin_direction_of(side_state)
+    lines = header(f"{cell.name} {edge.pin} {pin_direction} to {edge.output} {edge.direction}"
+                   f"{side_state.label(edge.pin)}, corner {corner.name}", cell, corner)
     lines += [
         f".param vdd={number(vdd)} ramp=1e-9 edge=1e-9 load=1e-15" + (" gap=1e-9" if long_gap else ""),
         f".param preamble={number(PREAMBLE_START)}",
@@ -115,7 +116,7 @@ def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None
     mid = number(DELAY_THRESHOLD * vdd)
     low = number(SLEW_LOW * vdd)
     high = number(SLEW_HIGH * vdd)
-    pin_way = f"{edge.pin_direction}=1"
+    pin_way = f"{pin_direction}=1"
     out_way = f"{edge.direction}=1"
     out = f"v({cell.output})"
     slew_measures = [

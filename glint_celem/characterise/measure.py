@@ -46,8 +46,8 @@ def leakage_power(values, state, output, vdd, what):
     return Leakage(supply + inputs, supply)
 
 
-def edge_point(values, edge, vdd, load, leakage_before, leakage_after, what):
-    """Figures of one grid point; load in pF, leakage in pW."""
+def edge_point(values, edge, vdd, load, leakage_before, leakage_after, what, pin_direction=None):
+    """Figures of one grid point; load in pF, leakage in pW. A non_unate edge needs the pin's direction."""
     rising = edge.direction == "rise"
     stored = 0.0 if rising else vdd
     final = vdd if rising else 0.0
@@ -75,7 +75,8 @@ def edge_point(values, edge, vdd, load, leakage_before, leakage_after, what):
     energy = supply - leaked - charged
 
     # Take the pin's charge over its swing
-    charge = values["pin_charge"] if edge.pin_direction == "fall" else -values["pin_charge"]
+    pin_direction = pin_direction or edge.pin_direction
+    charge = values["pin_charge"] if pin_direction == "fall" else -values["pin_charge"]
     capacitance = charge / vdd * PF
     return Point(delay, slew, energy, capacitance)
 

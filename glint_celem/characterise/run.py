@@ -105,7 +105,7 @@ def plan(cells, corners, build, slews=SLEWS, loads=LOADS, step=None, constraint_
             folder = root / corner.name / cell.name
             for edge in cell.edges():
                 for side_state in edge.side_states:
-                    name = f"{edge.pin}_{edge.pin_direction}{side_state.label()}"
+                    name = edge.run_name(side_state)
                     deck = arc_deck(cell, edge, side_state, corner, slews, loads, step)
                     jobs.append(Job(corner, cell, name, folder / name, deck, edge, side_state))
             for constraint in cell.constraints:
@@ -202,13 +202,17 @@ def assemble(cell, corner, jobs, results, slews, loads, constraint_slews=CONSTRA
     if not listed:
         raise CharacteriseError(f"{cell.name} {corner.name}: no leakage run")
 
-    # Points of each edge, the slowest side state at each grid point
+    # Points of each edge, the slowest side state at each grid point, and each side state's
+    # points by the pin's direction for the capacitance
     tables = {}
+    by_pin = {}
     for edge in cell.edges():
         candidates = []
         for job, result in mine:
             if job.edge is edge:
-                candidates.append(side_state_points(cell, corner, edge, job, result, leakage, slews, loads))
+                points = side_state_points(cell, corner, edge, job, result, leakage, slews, loads)
+                candidates.append(points)
+                by_pin.setdefault((edge.pin, edge.pin_direction_of(job.side_state)), []).append(points)
         if len(candidates) != len(edge.side_states):
             raise CharacteriseError(f"{cell.name} {corner.name}: {edge.pin} {edge.direction} lacks a side state run")
         tables[edge] = tuple(
@@ -244,8 +248,8 @@ def assemble(cell, corner, jobs, results, slews, loads, constraint_slews=CONSTRA
         constraints.append(ConstraintFigures(constraint.pin, constraint.related, constraint.timing_type,
                                              *directions, tuple(constraint_slews)))
 
-    # Take pin capacitance from the pin's slowest edge at the fastest slew and least load where
-    # the pin switches the output both ways, and else from its own run in the pin's state
+    # Take pin capacitance from the pin's slowest side state of each pin edge at the fastest slew and
+    # least load where the pin switches the output both ways, and else from its own run in the pin's state
     capacitance = {}
     for job, result in mine:
         if job.kind == "pin":
@@ -254,14 +258,11 @@ def assemble(cell, corner, jobs, results, slews, loads, constraint_slews=CONSTRA
     for pin in cell.inputs:
         if pin in capacitance:
             continue
-        edges = [edge for edge in cell.edges() if edge.pin == pin]
-        directions = {edge.pin_direction for edge in edges}
-        if directions != {"rise", "fall"}:
+        if (pin, "rise") not in by_pin or (pin, "fall") not in by_pin:
             raise CharacteriseError(f"{cell.name}: input {pin} has no arc for each of its edges and no pin state "
                                     f"to measure its capacitance in")
-        capacitance[pin] = tuple(
-            slowest([tables[edge][0][0] for edge in edges if edge.pin_direction == direction]).capacitance
-            for direction in ("rise", "fall"))
+        capacitance[pin] = tuple(slowest([points[0][0] for points in by_pin[(pin, direction)]]).capacitance
+                                 for direction in ("rise", "fall"))
     return CellFigures(cell, corner, tuple(listed), tuple(arcs), capacitance, tuple(slews), tuple(loads),
                        tuple(constraints))
 
@@ -285,7 +286,8 @@ def side_state_points(cell, corner, edge, job, result, leakage, slews, loads):
         for load in loads:
             point = f"{slew_literal(slew)} {load_literal(load)}"
             what = f"{cell.name} {corner.name} {job.name} at {slew} ns, {load} pF"
-            row.append(edge_point(result[point], edge, corner.vdd, load, powers[0], powers[1], what))
+            row.append(edge_point(result[point], edge, corner.vdd, load, powers[0], powers[1], what,
+                                  edge.pin_direction_of(job.side_state)))
         rows.append(tuple(row))
     return tuple(rows)
 

@@ -107,6 +107,27 @@ endprimitive
 `endif
 """
 
+# X takes the common level of A0 and A1 while S is unknown, as the consensus pair holds it in the cell
+CKMUX2_PRIMITIVE = """\
+`ifndef GLINT_CELEM_CKMUX2_UDP
+`define GLINT_CELEM_CKMUX2_UDP
+primitive glint_celem_ckmux2 (X, A0, A1, S);
+	output X;
+	input A0, A1, S;
+
+	table
+	//	A0 A1 S : X
+		0 ? 0 : 0;
+		1 ? 0 : 1;
+		? 0 1 : 0;
+		? 1 1 : 1;
+		0 0 x : 0;
+		1 1 x : 1;
+	endtable
+endprimitive
+`endif
+"""
+
 
 @dataclass(frozen=True)
 class Model:
@@ -148,6 +169,13 @@ MODELS = {
         body="\twire IQ;\n\n\tglint_celem_latch_low latch (IQ, CLK, GATE);\n\tand gating (GCLK, CLK, IQ);\n",
         paths=("CLK",),
         checks=(("GATE", "CLK"),),
+    ),
+    "CKMUX2_X1": Model(
+        title="hazard-free clock multiplexer",
+        outputs=("X",),
+        inputs=("A0", "A1", "S"),
+        primitive=CKMUX2_PRIMITIVE,
+        body="\tglint_celem_ckmux2 mux (X, A0, A1, S);\n",
     ),
 }
 

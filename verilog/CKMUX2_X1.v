@@ -1,0 +1,41 @@
+// CKMUX2_X1 hazard-free clock multiplexer
+// Written by glint_celem.views.verilog from the Liberty library
+// glint_celem_tt. Each specify delay is the cell_rise and cell_fall entry at
+// an input slew of 0.0966 ns and a load of 0.0234 pF.
+
+`timescale 1ns/10ps
+
+`ifndef GLINT_CELEM_CKMUX2_UDP
+`define GLINT_CELEM_CKMUX2_UDP
+primitive glint_celem_ckmux2 (X, A0, A1, S);
+	output X;
+	input A0, A1, S;
+
+	table
+	//	A0 A1 S : X
+		0 ? 0 : 0;
+		1 ? 0 : 1;
+		? 0 1 : 0;
+		? 1 1 : 1;
+		0 0 x : 0;
+		1 1 x : 1;
+	endtable
+endprimitive
+`endif
+
+`celldefine
+module CKMUX2_X1 (X, A0, A1, S);
+
+	output X;
+	input A0, A1, S;
+
+	glint_celem_ckmux2 mux (X, A0, A1, S);
+
+	specify
+		(A0 +=> X) = (0.227, 0.283);
+		(A1 +=> X) = (0.189, 0.219);
+		(S => X) = (0.248, 0.268);
+	endspecify
+
+endmodule
+`endcelldefine

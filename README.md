@@ -9,12 +9,13 @@ glint-celem is a Python package of KLayout PCells that draws the state-holding, 
 | C2_X1 | Muller C-element, Y = AB + Y(A+B) | drawn, clean in DRC, LVS, abutment and LEF checks, characterised at tt and ss, routed in the block |
 | C2R_X1 | C2_X1 with active-low reset RN, see `doc/cells/C2R_X1.md` | the same |
 | CKG_X1 | latch-based clock gate, GCLK = CLK & latched GATE, see `doc/cells/CKG_X1.md` | the same |
+| CKMUX2_X1 | hazard-free clock multiplexer, X = S ? A1 : A0, see `doc/cells/CKMUX2_X1.md` | the same |
 
 The cells still to come, and every figure that is not met yet, are listed in `signoff/pending`.
 
 C2_X1 is 8 sites wide (3.84 um, 14.515 um2), 0.62 of the kit-gate C-element built from nand2_1, o21ai_1 and nand2_1 (23.59 um2). Its inputs A and B are horizontal Metal1 pins 1.28 um and 2.185 um long, so the router reaches them from many Metal2 tracks. The cell joins the internal node X of its two networks with one short vertical Metal2 strap, which its LEF lists as an obstruction, because the channel between the networks holds no further Metal1 track.
 
-`doc/kit_comparison.md`, written by `make kit-comparison` from the Liberty files and an ngspice run of the kit's cells, compares C2_X1 with the kit-gate loop for area, delay, energy and leakage at both corners.
+`doc/kit_comparison.md`, written by `make kit-comparison`, compares each cell with its nearest kit cell for area, delay, energy and leakage at both corners: C2_X1 with the kit-gate loop, which an ngspice run of the kit's cells measures, CKG_X1 with sg13g2_lgcp_1 and CKMUX2_X1 with sg13g2_mux2_1, both read from the kit's Liberty.
 
 The package also registers the KLayout PCell library `glint_celem`. It holds every row cell, so that you can place C2_X1 from KLayout's library browser, and three primitives, `stack`, `dualrail_tree` and `keeper`. Call `glint_celem.library.register()` in KLayout's Python to use them. Each primitive draws its own tap by default, so that it is clean in the kit's DRC when you place it alone.
 
@@ -43,6 +44,7 @@ You can also build single views.
 | `make block` | `build/block/6_final.odb` and `.gds`, the routed block described in `block/README.md` |
 | `make kit-comparison` | `doc/kit_comparison.md` |
 | `make kit-study` | `doc/kit_study.rst`, the row template of `glint_celem/cells/row.py` checked against the kit |
+| `make glitch` | the glitch figures of CKMUX2_X1 and the kit's sg13g2_mux2_1 when S switches under steady clocks |
 | `make pcell-sweep` | the 80-point primitive sweep in `build/pcell_sweep`, one run of the kit's DRC deck, ending with `first_pass_clean_pct` |
 
 GDS files are built and never committed. The committed views in `lef/`, `lib/` and `verilog/` are compared with the rebuilt ones at sign-off. After a change to a cell, run `python3 -m glint_celem.characterise` to refresh `lib/`, then copy the rebuilt LEF and Verilog views into place.

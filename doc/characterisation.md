@@ -34,8 +34,11 @@ An arc is measured from the state that lets the output switch. For a C-element, 
 | C2_X1 | A to Y and B to Y, rise and fall |
 | C2R_X1 | A to Y and B to Y with RN high; RN to Y as a clear arc (Y falls when RN falls from a stored high); RN to Y as `combinational_rise` (Y rises when RN is released while A and B are high) |
 | CKG_X1 | CLK to GCLK, rise and fall, with the latched GATE high; setup and hold of GATE against the rising edge of CLK |
+| CKMUX2_X1 | A0 to X and A1 to X with S selecting the pin and the other data pin at either level; S to X as one `non_unate` group, whose rise table keeps the slower of the two S edges that raise X and whose fall table the slower of the two that lower it |
 
 The release of RN needs its own arc. Without it a timing tool would never see that Y can rise on the rising edge of RN.
+
+A combinational cell such as CKMUX2_X1 carries a Liberty `function`. The characteriser checks each described arc against that function before it runs anything. Every side state must let its edge through with the declared sense, and each level of the other inputs that lets the edge through must have its side state. The leakage states must cover every input state with the output that the function gives. Each side state holds the other inputs at static levels, and its run folder is named after those levels.
 
 ## Setup and hold
 

@@ -1,8 +1,24 @@
-# C2_X1 against the kit-gate C-element
+# Our cells against the kit's
 
 This page is written by `python3 -m glint_celem.kit_comparison --out doc/kit_comparison.md`. Do not edit it by hand. Change the script or the Liberty files and run the command again.
 
-## The two circuits
+Each of our cells below does a job that you could also do with the kit's own cells. The page sets each beside its kit counterpart at every corner, so that you can see what our cell costs or saves in area, delay, energy and leakage.
+
+| our cell | function | kit counterpart | kit figures from |
+|---|---|---|---|
+| C2_X1 | Muller C-element | the kit loop, sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1 with the output fed back | the kit's Liberty for the area, an ngspice bench for the rest |
+| CKG_X1 | latch-based clock gate, GCLK = CLK & latched GATE | sg13g2_lgcp_1 | the kit's Liberty |
+| CKMUX2_X1 | hazard-free clock multiplexer, X = S ? A1 : A0 | sg13g2_mux2_1 | the kit's Liberty |
+
+## Operating point
+
+Every delay and energy is taken with the input switching through a slew of 0.0966 ns (20% to 80%) and a load of 0.0234 pF on the output. This is one point of the characterisation grid, and the Verilog models take their specify delays from the same point.
+
+Each setup and hold is taken at a constrained and a related slew of 0.0186 ns, the point of the 4 by 4 constraint grid nearest to 0.0966 ns, where the Verilog models take their limits too. A negative difference there means that our cell asks for less margin than the kit's.
+
+A ratio under 1 means that our cell is smaller, faster or more frugal than the kit's.
+
+## C2_X1 and the kit loop
 
 C2_X1 is the library's Muller C-element. Its output Y rises when A and B are both high, falls when both are low, and holds while they differ.
 
@@ -11,16 +27,14 @@ You can build the same function from three of the kit's cells, with the output f
 | instance | kit cell | connections | function |
 |---|---|---|---|
 | nand_a | sg13g2_nand2_1 | A = A, B = B, Y = n1 | n1 = !(A & B) |
-| o21ai | sg13g2_o21ai_1 | A1 = A, A2 = B, B1 = Y, Y = n2 | n2 = !((A | B) & Y) |
+| o21ai | sg13g2_o21ai_1 | A1 = A, A2 = B, B1 = Y, Y = n2 | n2 = !((A \| B) & Y) |
 | nand_y | sg13g2_nand2_1 | A = n1, B = n2, Y = Y | Y = !(n1 & n2) |
 
-## Operating point
+The delays and the energy are those of A switching, while B already sits at the level that lets Y switch.
 
-Every delay and energy is taken with A switching through an input slew of 0.0966 ns (20% to 80%) and a load of 0.0234 pF on Y, while B already sits at the level that lets Y switch. This is one point of the characterisation grid, and the Verilog models take their specify delays from the same point.
+### Results at tt
 
-## Results at tt
-
-Corner tt uses the models mos_tt at 1.2 V and 25 C. A ratio under 1 means that C2_X1 is smaller, faster or more frugal than the kit loop.
+Corner tt uses the models mos_tt at 1.2 V and 25 C.
 
 | figure | C2_X1 | kit loop | C2_X1 / kit loop |
 |---|---|---|---|
@@ -30,9 +44,9 @@ Corner tt uses the models mos_tt at 1.2 V and 25 C. A ratio under 1 means that C
 | energy per output transition (fJ) | 9.98 | 15.96 | 0.63 |
 | leakage (pW) | 156.4 | 240.5 | 0.65 |
 
-## Results at ss
+### Results at ss
 
-Corner ss uses the models mos_ss at 1.08 V and 125 C. A ratio under 1 means that C2_X1 is smaller, faster or more frugal than the kit loop.
+Corner ss uses the models mos_ss at 1.08 V and 125 C.
 
 | figure | C2_X1 | kit loop | C2_X1 / kit loop |
 |---|---|---|---|
@@ -42,9 +56,9 @@ Corner ss uses the models mos_ss at 1.08 V and 125 C. A ratio under 1 means that
 | energy per output transition (fJ) | 8.12 | 12.73 | 0.64 |
 | leakage (pW) | 659.9 | 1307.7 | 0.50 |
 
-## Where each figure comes from
+### Where the figures come from
 
-C2_X1's figures are read from our Liberty files (`lib/glint_celem_tt.lib`, `lib/glint_celem_ss.lib`). The kit loop's area is read from the kit's Liberty files (`sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib`). The kit has no Liberty cell for the loop, so its delays, energy and leakage come from ngspice runs of the bench `glint_celem.benches.kit_loop`, which instantiates the three cells from the kit's `sg13g2_stdcell.spice`.
+C2_X1's figures are read from our Liberty files (`lib/glint_celem_tt.lib` and `lib/glint_celem_ss.lib`). The kit loop's area is read from the kit's Liberty files (`sg13g2_stdcell_typ_1p20V_25C.lib` and `sg13g2_stdcell_slow_1p08V_125C.lib`). The kit has no Liberty cell for the loop, so its delays, energy and leakage come from ngspice runs of the bench `glint_celem.benches.kit_loop`, which instantiates the three cells from the kit's `sg13g2_stdcell.spice`.
 
 | figure | C2_X1 | kit loop |
 |---|---|---|
@@ -59,7 +73,7 @@ The bench drives A with a straight ramp of the named slew over 20% to 80%, so th
 
 The kit's SPICE netlist is a schematic without wiring, while our Liberty is characterised on the netlist extracted from the layout. The nand2_1 check below shows the schematic 5% to 8% faster than the kit's own tables, so expect the kit loop's delays to be optimistic by a similar share.
 
-## Checks of the bench
+### Checks of the bench
 
 Sign-off does not simulate the kit loop again, so each kind of measurement is compared once with a second simulation or a hand calculation. The page is only written when every check is within its limit.
 
@@ -78,10 +92,100 @@ Sign-off does not simulate the kit loop again, so each kind of measurement is co
 
 The nand2_1 run is the delay measurement on one lone kit cell at the same slew and load. Each of its delays is at least 18% away from the other edge's table entry, more than the limit, so a swapped edge would show. The capacitor run replaces the subject with a bare load that a smooth conductance charges from VDD while A is high, and the resistor run puts a resistor across the supply in the leakage bench.
 
+## CKG_X1 and sg13g2_lgcp_1
+
+CKG_X1 and sg13g2_lgcp_1 are both latch-based clock gates. A latch that is transparent while CLK is low holds GATE, and GCLK is CLK ANDed with the latch output, so GCLK carries whole clock pulses only. Both Liberty cells are `latch_posedge` clock-gating cells with the same pins, so their tables describe the same arcs and checks. The page shows the CLK to GCLK arc and the setup and hold of GATE against the rising edge of CLK. GCLK falls with CLK from two side states, with GATE still high or with GATE fallen while the latch was closed. Our characteriser keeps the side state with the slower edge at each grid point, energy included, so CKG_X1's `fall_power` can include the latch turning over as CLK falls in the second state.
+
+### Results at tt
+
+Corner tt uses the models mos_tt at 1.2 V and 25 C.
+
+| figure | CKG_X1 | sg13g2_lgcp_1 | CKG_X1 / sg13g2_lgcp_1 |
+|---|---|---|---|
+| area (um2) | 19.9584 | 27.2160 | 0.73 |
+| CLK to GCLK rise delay (ns) | 0.1948 | 0.1746 | 1.12 |
+| CLK to GCLK fall delay (ns) | 0.1900 | 0.1544 | 1.23 |
+| CLK to GCLK energy per output transition (fJ) | 10.58 | 7.13 | 1.48 |
+| leakage (pW) | 149.6 | 389.7 | 0.38 |
+
+| check | CKG_X1 | sg13g2_lgcp_1 | CKG_X1 less sg13g2_lgcp_1 |
+|---|---|---|---|
+| GATE setup before CLK rises (ns) | 0.1506 | 0.0745 | +0.0761 |
+| GATE hold after CLK rises (ns) | -0.0609 | -0.0197 | -0.0412 |
+
+### Results at ss
+
+Corner ss uses the models mos_ss at 1.08 V and 125 C.
+
+| figure | CKG_X1 | sg13g2_lgcp_1 | CKG_X1 / sg13g2_lgcp_1 |
+|---|---|---|---|
+| area (um2) | 19.9584 | 27.2160 | 0.73 |
+| CLK to GCLK rise delay (ns) | 0.2981 | 0.2559 | 1.16 |
+| CLK to GCLK fall delay (ns) | 0.2837 | 0.2243 | 1.26 |
+| CLK to GCLK energy per output transition (fJ) | 8.61 | 5.92 | 1.46 |
+| leakage (pW) | 749.1 | 1819.5 | 0.41 |
+
+| check | CKG_X1 | sg13g2_lgcp_1 | CKG_X1 less sg13g2_lgcp_1 |
+|---|---|---|---|
+| GATE setup before CLK rises (ns) | 0.2531 | 0.1198 | +0.1332 |
+| GATE hold after CLK rises (ns) | -0.1037 | -0.0303 | -0.0734 |
+
+## CKMUX2_X1 and sg13g2_mux2_1
+
+CKMUX2_X1 and sg13g2_mux2_1 both give X = S ? A1 : A0 on the same pins. CKMUX2_X1 adds the consensus term A0·A1 to its first stage, so that X holds its level while S switches with A0 and A1 at the same level. The page shows the arc from A0, the clock path while S is low, and the arc from S, the select path. The arc from A1, the clock path while S is high, is left off.
+
+### Results at tt
+
+Corner tt uses the models mos_tt at 1.2 V and 25 C.
+
+| figure | CKMUX2_X1 | sg13g2_mux2_1 | CKMUX2_X1 / sg13g2_mux2_1 |
+|---|---|---|---|
+| area (um2) | 19.9584 | 18.1440 | 1.10 |
+| A0 to X rise delay (ns) | 0.2270 | 0.1826 | 1.24 |
+| A0 to X fall delay (ns) | 0.2828 | 0.2043 | 1.38 |
+| A0 to X energy per output transition (fJ) | 11.64 | 8.80 | 1.32 |
+| S to X rise delay (ns) | 0.2480 | 0.2182 | 1.14 |
+| S to X fall delay (ns) | 0.2676 | 0.2380 | 1.12 |
+| S to X energy per output transition (fJ) | 13.45 | 9.68 | 1.39 |
+| leakage (pW) | 223.0 | 246.3 | 0.91 |
+
+### Results at ss
+
+Corner ss uses the models mos_ss at 1.08 V and 125 C.
+
+| figure | CKMUX2_X1 | sg13g2_mux2_1 | CKMUX2_X1 / sg13g2_mux2_1 |
+|---|---|---|---|
+| area (um2) | 19.9584 | 18.1440 | 1.10 |
+| A0 to X rise delay (ns) | 0.3513 | 0.2685 | 1.31 |
+| A0 to X fall delay (ns) | 0.4268 | 0.3023 | 1.41 |
+| A0 to X energy per output transition (fJ) | 9.46 | 6.70 | 1.41 |
+| S to X rise delay (ns) | 0.3790 | 0.3275 | 1.16 |
+| S to X fall delay (ns) | 0.4092 | 0.3613 | 1.13 |
+| S to X energy per output transition (fJ) | 10.83 | 7.82 | 1.38 |
+| leakage (pW) | 1033.3 | 1057.0 | 0.98 |
+
+## Where the clock cells' figures come from
+
+Both sides of these pairs are read from Liberty files, ours from `lib/glint_celem_tt.lib` and `lib/glint_celem_ss.lib` and the kit's from `sg13g2_stdcell_typ_1p20V_25C.lib` and `sg13g2_stdcell_slow_1p08V_125C.lib`. No bench runs for them.
+
+| figure | read from, on both sides |
+|---|---|
+| area | `area` |
+| delay | the largest `cell_rise` and the largest `cell_fall` of the output's timing groups from the pin, at the operating point |
+| energy per output transition | the mean of the largest `rise_power` and the largest `fall_power` of the output's internal_power groups from the pin, at the operating point |
+| leakage | `cell_leakage_power`, which each side averages over its own set of states |
+| setup and hold | the larger of `rise_constraint` and `fall_constraint` in the pin's `setup_rising` or `hold_rising` group against the related pin, at the constraint point |
+
+Where a cell holds more than one group for an arc, the page takes the largest entry, the worst case over the groups' conditions. sg13g2_mux2_1 holds three groups for S, one for each `when` condition and one without.
+
+The kit's tables come from the kit's own characterisation. Ours for CKG_X1 and CKMUX2_X1 come from ngspice runs with a straight input ramp on the netlist that `signoff extract` writes from our layout. Sign-off re-simulated a copy of the kit's inverter with a straight ramp and found the kit's own tables up to 7.8% off, on a rise delay at 300 fF. A difference of that size between one of our figures and the kit's, a ratio within 7.8% of 1, is within the spread of the two methods and does not by itself show that either cell is better.
+
 ## Running it again
 
-You need ngspice and the kit under `$PDK_ROOT/ihp-sg13g2`. The command reads the corners from `signoff/glint_celem.limits.toml` and keeps every deck and log under `build/kit_comparison/CORNER/RUN/`.
+You need ngspice and the kit under `$PDK_ROOT/ihp-sg13g2`. The command reads the corners from `signoff/glint_celem.limits.toml` and keeps every deck and log of the kit loop under `build/kit_comparison/CORNER/RUN/`.
 
 ```
 python3 -m glint_celem.kit_comparison --out doc/kit_comparison.md
 ```
+
+To compare only some of the cells, give `--cell NAME` once for each. With `--cell CKG_X1 --cell CKMUX2_X1` the command reads Liberty files only and runs no ngspice. The command writes no page when a cell is missing on either side, when a table lacks the named point or when a check of the bench is out of its limit.

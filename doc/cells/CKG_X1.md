@@ -26,6 +26,8 @@ The cell has an internal CLK inverter, a clocked inverter from GATE into the sto
 
 GATE must be stable for the setup time before the rising edge of CLK and for the hold time after it. The Liberty files `lib/glint_celem_tt.lib` and `lib/glint_celem_ss.lib` give both on a 4 by 4 grid of GATE and CLK slews. Synthesis and timing tools read the cell as `clock_gating_integrated_cell : "latch_posedge"`.
 
+The setup time for a falling GATE grows with the CLK slew. At tt with a 0.0186 ns GATE slew, `lib/glint_celem_tt.lib` gives 0.123 ns with a 0.0186 ns CLK slew and 0.619 ns with a 2.5074 ns CLK slew, while the kit's sg13g2_lgcp_1 needs less at slow CLK edges. The clocked pull-up of the input stage is gated by CLK itself, so it weakens early in a slow CLK ramp, and the 0.30 um devices add to that. Drive CLK with the sharp edges of a clock net and the setup stays near its lowest value.
+
 ## Layout
 
 The cell is 11 sites wide (5.28 um by 3.78 um, 19.96 um2), against 15 sites (27.22 um2) for the kit's sg13g2_lgcp_1. All devices but the output inverter are 0.30 um wide, the narrowest Activ that holds a contact. The storage node and the latch output each cross the cell on a short Metal2 strap, which the LEF lists as an obstruction.

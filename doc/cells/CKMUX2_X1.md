@@ -1,0 +1,52 @@
+# CKMUX2_X1, hazard-free clock multiplexer
+
+CKMUX2_X1 selects one of two clocks. X follows A0 while S is low and A1 while S is high.
+
+The first stage is an AOI222 on the pairs (S, A1), (SB, A0) and (A0, A1), where SB comes from an inverter on S. The output inverter turns its result into X = S ? A1 : A0. The pair (A0, A1) is the consensus term of the multiplexer. It adds nothing to the logic function, but it keeps the first stage driven while S changes with A0 and A1 at the same level, so X does not glitch then. The cell has 16 transistors: 12 in the AOI222 and 2 in each inverter.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| A0 | input, clock | clock selected while S is low |
+| A1 | input, clock | clock selected while S is high |
+| S | input | select |
+| X | output, clock | selected clock |
+| VDD | supply | 1.2 V |
+| VSS | ground | 0 V |
+
+## Function
+
+| S | A0 | A1 | X |
+|---|---|---|---|
+| 0 | 0 | any | 0 |
+| 0 | 1 | any | 1 |
+| 1 | any | 0 | 0 |
+| 1 | any | 1 | 1 |
+
+## Switching the select
+
+You can switch S while A0 and A1 are at the same level, both high or both low. X then keeps that level through the whole S edge, because the consensus pair holds the first stage whichever of the other two pairs is turning off.
+
+The cell does not sequence a switch between two running clocks. If you switch S while A0 and A1 differ, X moves from one clock to the other at once, and the part of a pulse that remains can be shorter than either clock's high or low phase. To change clocks without such a short pulse, stop both clocks at the same level while S switches, or use a sequenced clock switch.
+
+## Glitch figures
+
+The glitch bench switches S up and down once with straight ramps of 0.0186 ns (20% to 80% of VDD), the fastest slew of the characterisation grid, while X drives 1 fF, the lightest load of the grid. One copy of the cell has A0 and A1 both high, and the bench takes the deepest dip of X below VDD. Another copy has both low, and the bench takes the highest bump of X above VSS. Each figure is the larger one over the two S edges, as a share of VDD. The kit's sg13g2_mux2_1 runs in the same bench beside it.
+
+| corner | A0 and A1 | CKMUX2_X1 | sg13g2_mux2_1 |
+|---|---|---|---|
+| tt (mos_tt, 1.2 V, 25 C) | both high, dip | 0.0058 | 0.0048 |
+| tt (mos_tt, 1.2 V, 25 C) | both low, bump | 0.0033 | 0.0030 |
+| ss (mos_ss, 1.08 V, 125 C) | both high, dip | 0.0066 | 0.0049 |
+| ss (mos_ss, 1.08 V, 125 C) | both low, bump | 0.0040 | 0.0032 |
+
+`python3 -m glint_celem.benches.glitch` made these figures from the extracted netlist build/extracted/CKMUX2_X1.spice, which `signoff extract` writes. It reads the corners from signoff/glint_celem.limits.toml.
+
+Both cells keep X within 1% of VDD of its level. In CKMUX2_X1 the excursion that remains is the S edge itself, which couples into the first stage through the gate capacitance of the select devices. With A0 and A1 high at tt, the first stage peaks in the middle of the S ramp, before SB switches.
+
+The kit's cell stays as clean in this bench for another reason. In sg13g2_mux2_1 every A0 and A1 device is in series with a select device in both networks, so with A0 and A1 at the same level nothing drives its first stage the wrong way. While S and its inverse are both low or both high during a select edge, nothing drives that stage at all, and it holds its level on its own capacitance. CKMUX2_X1 drives the stage through the whole edge.
+
+## Layout
+
+The cell is 11 sites wide (5.28 um by 3.78 um, 19.96 um2), one site more than the kit's sg13g2_mux2_1 (10 sites, 18.14 um2), which has no consensus term and 12 transistors. The output NMOS is wider than in the other cells, so that X falls nearly as fast as it rises even when A0 and A1 are both high. Its Activ ends the NW.d space below the NWell, which makes it the widest single finger that the row holds. The PMOS drain of the first stage reaches its NMOS drains through a short Metal2 strap, which the LEF lists as an obstruction. Each input pin offers at least 1.27 um of Metal1 along its Via1 row. The device sizes and the reason for each are in the schematic `cdl/CKMUX2_X1.cdl`.
