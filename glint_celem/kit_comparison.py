@@ -13,11 +13,12 @@ from glint_celem.benches import kit_loop
 from glint_celem.benches.kit_loop import BenchError
 from glint_celem.corners import LIMITS, CornerError, read_corners, select
 from glint_celem.liberty import (
-    LibertyError, cell_group, number, read_liberty, related_pins, table_at, text, units,
+    LibertyError, cell_group, constraint_at, number, read_liberty, related_pins, table_at, text,
+    units,
 )
 from glint_celem.netlist import NetlistError
 from glint_celem.ngspice import NgspiceError
-from glint_celem.views.verilog import CONSTRAINT_SLEW_NS, LOAD_PF, SLEW_NS, constraint_at
+from glint_celem.views.verilog import CONSTRAINT_SLEW_NS, LOAD_PF, SLEW_NS
 
 COMMAND = "python3 -m glint_celem.kit_comparison"
 BENCH = "glint_celem.benches.kit_loop"

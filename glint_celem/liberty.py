@@ -9,6 +9,7 @@ from liberty.parser import LibertyParser
 
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLES = ("total_output_net_capacitance",)
+CONSTRAINT_VARIABLES = {"constrained_pin_transition": "constrained", "related_pin_transition": "related"}
 GRID_TOLERANCE = 1e-6
 
 TIME_UNITS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
@@ -205,3 +206,46 @@ def table_at(library, table, scale, path, where, slew_ns, load_pf):
 
 def related_pins(group):
     return text(group["related_pin"]).split() if "related_pin" in group else []
+
+
+def constraint_at(library, table, scale, path, where, constrained_ns, related_ns):
+    """A constraint table's entry in ns at a constrained and a related slew in ns."""
+    where = f"{where} {table.group_name}"
+    names = [text(table.args[0])] if table.args else []
+    templates = [group for group in library.get_groups("lu_table_template")
+                 if group.args and text(group.args[0]) in names]
+    if len(templates) != 1:
+        raise LibertyError(f"{path}: {where} names no table template of the library")
+    template = templates[0]
+    wanted = {"constrained": constrained_ns / scale.time_ns, "related": related_ns / scale.time_ns}
+
+    # Find the named slew on each axis
+    positions = []
+    sizes = []
+    for axis in (1, 2):
+        variable = text(template[f"variable_{axis}"]) if f"variable_{axis}" in template else None
+        if variable not in CONSTRAINT_VARIABLES:
+            raise LibertyError(f"{path}: {where}: template variable_{axis} is {variable}, not a pin transition")
+        key = f"index_{axis}"
+        source = table if key in table else template
+        if key not in source:
+            raise LibertyError(f"{path}: {where} has no {key}")
+        index = _numbers(source[key], path, f"{where} {key}")
+        if len(index) != 1:
+            raise LibertyError(f"{path}: {where} {key} is not one list")
+        value = wanted[CONSTRAINT_VARIABLES[variable]]
+        hits = [place for place, item in enumerate(index[0])
+                if math.isclose(item, value, rel_tol=GRID_TOLERANCE)]
+        if not hits:
+            raise LibertyError(f"{path}: {where}: the slew {value:g} is not a point of {key} "
+                               f"({', '.join(f'{item:g}' for item in index[0])})")
+        positions.append(hits[0])
+        sizes.append(len(index[0]))
+
+    # Read the entry
+    if "values" not in table:
+        raise LibertyError(f"{path}: {where} has no values")
+    rows = _numbers(table["values"], path, f"{where} values")
+    if len(rows) != sizes[0] or any(len(row) != sizes[1] for row in rows):
+        raise LibertyError(f"{path}: {where}: values are not {sizes[0]} rows of {sizes[1]}")
+    return rows[positions[0]][positions[1]] * scale.time_ns

@@ -8,7 +8,8 @@ from pathlib import Path
 
 from glint_celem.cells import CELLS
 from glint_celem.liberty import (
-    LibertyError, cell_group, library_name, read_liberty, related_pins, table_at, text, units,
+    LibertyError, cell_group, constraint_at, library_name, read_liberty, related_pins, table_at, text,
+    units,
 )
 
 COMMAND = "python3 -m glint_celem.views.verilog"
@@ -24,7 +25,6 @@ CONSTRAINT_TEXT = f"a constrained and a related slew of {CONSTRAINT_SLEW_NS} ns"
 
 WRITTEN_TIMING_TYPES = ("combinational", "combinational_rise", "combinational_fall", "clear", "preset")
 CHECK_TYPES = {"setup_rising": "setup", "hold_rising": "hold"}
-CONSTRAINT_VARIABLES = {"constrained_pin_transition": "constrained", "related_pin_transition": "related"}
 DELAY_PLACES = 3
 
 
@@ -275,56 +275,6 @@ class TimingCheck:
     def line(self):
         return (f"\t\t$setuphold(posedge {self.related}, {self.pin}, {self.setup_ns:.{DELAY_PLACES}f}, "
                 f"{self.hold_ns:.{DELAY_PLACES}f});")
-
-
-def index_numbers(value, path, where):
-    values = value if isinstance(value, list) else [value]
-    if len(values) != 1:
-        raise LibertyError(f"{path}: {where} is not one list")
-    try:
-        return [float(item) for item in text(values[0]).split(",")]
-    except ValueError:
-        raise LibertyError(f"{path}: {where}: {text(values[0])!r} is not a list of numbers") from None
-
-
-def constraint_at(library, table, scale, path, where, constrained_ns, related_ns):
-    """A constraint table's entry in ns at a constrained and a related slew in ns."""
-    where = f"{where} {table.group_name}"
-    names = [text(table.args[0])] if table.args else []
-    templates = [group for group in library.get_groups("lu_table_template")
-                 if group.args and text(group.args[0]) in names]
-    if len(templates) != 1:
-        raise LibertyError(f"{path}: {where} names no table template of the library")
-    template = templates[0]
-    wanted = {"constrained": constrained_ns / scale.time_ns, "related": related_ns / scale.time_ns}
-    positions = []
-    sizes = []
-    for axis in (1, 2):
-        variable = text(template[f"variable_{axis}"]) if f"variable_{axis}" in template else None
-        if variable not in CONSTRAINT_VARIABLES:
-            raise LibertyError(f"{path}: {where}: template variable_{axis} is {variable}, not a pin transition")
-        key = f"index_{axis}"
-        source = table if key in table else template
-        if key not in source:
-            raise LibertyError(f"{path}: {where} has no {key}")
-        index = index_numbers(source[key], path, f"{where} {key}")
-        value = wanted[CONSTRAINT_VARIABLES[variable]]
-        hits = [place for place, item in enumerate(index) if abs(item - value) <= 1e-6 * abs(value)]
-        if not hits:
-            raise LibertyError(f"{path}: {where}: the slew {value:g} is not a point of {key} "
-                               f"({', '.join(f'{item:g}' for item in index)})")
-        positions.append(hits[0])
-        sizes.append(len(index))
-    if "values" not in table:
-        raise LibertyError(f"{path}: {where} has no values")
-    rows = table["values"] if isinstance(table["values"], list) else [table["values"]]
-    try:
-        rows = [[float(item) for item in text(row).split(",")] for row in rows]
-    except ValueError:
-        raise LibertyError(f"{path}: {where}: values are not lists of numbers") from None
-    if len(rows) != sizes[0] or any(len(row) != sizes[1] for row in rows):
-        raise LibertyError(f"{path}: {where}: values are not {sizes[0]} rows of {sizes[1]}")
-    return rows[positions[0]][positions[1]] * scale.time_ns
 
 
 def timing_checks(library, cell_name, model, path):
