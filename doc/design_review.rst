@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of glint-celem was read by three reviewers before any design work, each hunting one kind of failure: ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification later added two cases on the dual-rail gates. This page keeps every finding with the fix that the plan took and the test or run that covers it. Where the part that brings the test is not built yet, the last column names that part, and the part stands in ``signoff/pending``.
+The plan of glint-celem was read by three reviewers before any design work, each hunting one kind of failure: ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification later added two cases on the dual-rail gates, and a review of the plan for the third group of cells added findings of its own. This page keeps every finding with the fix that the plan took and the test or run that covers it. Where the part that brings the test is not built yet, the last column names that part, and the part stands in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -87,3 +87,22 @@ The second reading found two cases by reading the plan and the specification. Ea
 |    |                                                     | deck would also hide any mismatch between the       |                                                      |
 |    |                                                     | routed rails.                                       |                                                      |
 +----+-----------------------------------------------------+-----------------------------------------------------+------------------------------------------------------+
+
+Findings of the third group's review
+------------------------------------
+
+Before the third group of cells was planned in detail, one reviewer read the revised plan, the specification, the pending list and the issues that carry the work, and hunted failures between the parts. This section keeps each finding as its part lands.
+
++----+----------+--------------------------------------------------+----------------------------------------------------+------------------------------------------------------+
+| id | severity | failing case                                     | fix                                                | covering test or run                                 |
++====+==========+==================================================+====================================================+======================================================+
+| T4 | high     | A default timing group that takes its delay from | Each timing group takes its delay, transition and  | ``tests/test_liberty_groups.py``: the CKG_X1 CLK     |
+|    |          | one side state and its transition from another   | energy from one side state, the slowest by delay   | fall keeps delay, transition and energy of the       |
+|    |          | fails sign-off's arcs check, which re-simulates  | at each grid point. Side states of one edge that   | slower state with the states in both orders; the     |
+|    |          | a group in its slowest state and compares both   | differ by more than 10% in delay or transition at  | split rule just either side of 10% for delay and for |
+|    |          | tables there. CKG_X1's GCLK fall with GATE held  | any grid point get ``when`` groups of their own    | transition. ``signoff run --only liberty,arcs``      |
+|    |          | high is 16 to 38% slower in transition than the  | beside the default group. Sign-off re-simulates    | passes with the new groups, and CKG_X1's group with  |
+|    |          | table shows.                                     | the ``when`` groups, the pulse width and each      | ``when : "GATE"`` gives a 0.1565 ns fall transition  |
+|    |          |                                                  | pin's energy, so the project writes no check of    | at a 2.5074 ns CLK slew and 0.0234 pF at tt.         |
+|    |          |                                                  | its own for them.                                  |                                                      |
++----+----------+--------------------------------------------------+----------------------------------------------------+------------------------------------------------------+

@@ -13,8 +13,8 @@ from glint_celem.benches import kit_loop
 from glint_celem.benches.kit_loop import BenchError
 from glint_celem.corners import LIMITS, CornerError, read_corners, select
 from glint_celem.liberty import (
-    LibertyError, cell_group, constraint_at, number, read_liberty, related_pins, table_at, text,
-    units,
+    LibertyError, cell_group, constraint_at, leakage_pw, number, read_liberty, related_pins, table_at,
+    text, units, when_holds,
 )
 from glint_celem.netlist import NetlistError
 from glint_celem.ngspice import NgspiceError
@@ -48,6 +48,57 @@ def step(message):
     print(f"kit_comparison: {message}", file=sys.stderr, flush=True)
 
 
+# Energy states
+
+@dataclass(frozen=True)
+class Transition:
+    """One edge of an input pin, with the level of every pin that a when may name just before it."""
+
+    pin: str
+    before: str                  # levels such as "CLK=0 GATE=1 GCLK=0"
+    output_follows: bool = True  # the output switches with the pin
+
+    def levels(self):
+        """The levels before the edge as a dict of 0 or 1, in the written order."""
+        levels = {}
+        for item in self.before.split():
+            name, separator, level = item.partition("=")
+            if not separator or not name or level not in ("0", "1") or name in levels:
+                raise ComparisonError(f"state {self.before!r}: {item!r} is not one pin at 0 or 1")
+            levels[name] = int(level)
+        if self.pin not in levels:
+            raise ComparisonError(f"state {self.before!r} gives no level of the switching pin {self.pin}")
+        return levels
+
+    @property
+    def edge(self):
+        return "rise" if self.levels()[self.pin] == 0 else "fall"
+
+
+@dataclass(frozen=True)
+class Arc:
+    """An arc shown on the page, with the state before each edge of the output."""
+
+    pin: str
+    rise_before: str     # the output rises from these levels
+    fall_before: str     # the output falls from these levels
+
+    def transitions(self):
+        return (Transition(self.pin, self.rise_before), Transition(self.pin, self.fall_before))
+
+
+@dataclass(frozen=True)
+class Cycle:
+    """A rise and a fall of one input, with the output following or holding."""
+
+    label: str           # the condition in the row's name, such as "GATE high"
+    transitions: tuple   # Transition of the rise, then of the fall
+
+    @property
+    def pin(self):
+        return self.transitions[0].pin
+
+
 # Clock cells and their kit counterparts
 
 @dataclass(frozen=True)
@@ -58,16 +109,31 @@ class Pair:
     kit_cell: str
     function: str
     output: str
-    inputs: tuple            # pins whose arcs to the output are shown, in page order
+    arcs: tuple              # Arc of each input whose arc to the output is shown, in page order
     checked: tuple = ()      # (pin, related pin) of each setup and hold shown
+    cycles: tuple = ()       # Cycle of each whole-cycle energy shown
+
+    @property
+    def inputs(self):
+        return tuple(arc.pin for arc in self.arcs)
 
 
 PAIRS = (
     Pair("CKG_X1", "sg13g2_lgcp_1", "latch-based clock gate, GCLK = CLK & latched GATE", "GCLK",
-         ("CLK",), (("GATE", "CLK"),)),
-    Pair("CKMUX2_X1", "sg13g2_mux2_1", "hazard-free clock multiplexer, X = S ? A1 : A0", "X", ("A0", "S")),
+         (Arc("CLK", "CLK=0 GATE=1 GCLK=0", "CLK=1 GATE=1 GCLK=1"),),
+         (("GATE", "CLK"),),
+         (Cycle("GATE high", (Transition("CLK", "CLK=0 GATE=1 GCLK=0"),
+                              Transition("CLK", "CLK=1 GATE=1 GCLK=1"))),
+          Cycle("GATE low", (Transition("CLK", "CLK=0 GATE=0 GCLK=0", output_follows=False),
+                             Transition("CLK", "CLK=1 GATE=0 GCLK=0", output_follows=False))))),
+    Pair("CKMUX2_X1", "sg13g2_mux2_1", "hazard-free clock multiplexer, X = S ? A1 : A0", "X",
+         (Arc("A0", "A0=0 A1=0 S=0 X=0", "A0=1 A1=0 S=0 X=1"),
+          Arc("S", "A0=0 A1=1 S=0 X=0", "A0=0 A1=1 S=1 X=1"))),
 )
 CELLS = (CELL, *(pair.cell for pair in PAIRS))
+
+# The kit loop's bench switches A in the same states
+C2_ARC = Arc(INPUT, "A=0 B=1 Y=0", "A=1 B=0 Y=1")
 
 
 # Figures
@@ -87,7 +153,7 @@ ROWS = (
     ("area_um2", "area (um2)", 4),
     ("rise_ns", "A to Y rise delay (ns)", 4),
     ("fall_ns", "A to Y fall delay (ns)", 4),
-    ("energy_fj", "energy per output transition (fJ)", 2),
+    ("energy_fj", "A to Y whole-cell energy per output transition (fJ)", 2),
     ("leakage_pw", "leakage (pW)", 1),
 )
 
@@ -97,7 +163,14 @@ class ArcFigures:
     pin: str
     rise_ns: float
     fall_ns: float
-    energy_fj: float
+    energy_fj: float     # whole-cell energy per output transition
+
+
+@dataclass(frozen=True)
+class CycleFigures:
+    pin: str
+    label: str
+    energy_fj: float     # whole-cell energy of the input's rise and fall
 
 
 @dataclass(frozen=True)
@@ -116,6 +189,7 @@ class CellFigures:
     arcs: tuple          # ArcFigures, in the pair's input order
     leakage_pw: float
     constraints: tuple   # ConstraintFigures, in the pair's order
+    cycles: tuple = ()   # CycleFigures, in the pair's order
 
 
 def ratio(ours, kit, what):
@@ -138,35 +212,163 @@ def open_liberty(path, corner, cells):
     return library, units(library, path)
 
 
-def arc_figures(library, scale, path, name, output, pin):
-    """The largest delays and energies of the arc from pin to output at the operating point."""
+def pin_groups(cell, name, path):
+    """The cell's pins other than internal nodes, by name."""
+    pins = {}
+    for group in cell.get_groups("pin"):
+        direction = text(group["direction"]) if "direction" in group else ""
+        if direction == "internal":
+            continue
+        pin = text(group.args[0])
+        if pin in pins:
+            raise LibertyError(f"{path}: cell {name} has pin {pin} twice")
+        pins[pin] = group
+    return pins
+
+
+# Whole-cell energy
+
+@dataclass(frozen=True)
+class EdgeEnergy:
+    """The energy of one input edge, split into the output's entry and the pin's own entry."""
+
+    output_fj: float
+    pin_fj: float
+
+    @property
+    def total_fj(self):
+        return self.output_fj + self.pin_fj
+
+
+def group_name(group):
+    if group is None:
+        return "no group"
+    return f"when {text(group['when'])!r}" if "when" in group else "the group without when"
+
+
+def applying_group(groups, levels, path, where):
+    """The one internal_power group of a family that applies at the levels, or None.
+
+    A group with when applies where its condition holds. A group without when applies only
+    where no conditional group of the same family holds."""
+    defaults = [group for group in groups if "when" not in group]
+    if len(defaults) > 1:
+        raise LibertyError(f"{path}: {where} has {len(defaults)} internal_power groups without when")
+    holding = [group for group in groups if "when" in group and when_holds(group, levels, path, where)]
+    if len(holding) > 1:
+        state = " ".join(f"{pin}={level}" for pin, level in levels.items())
+        raise LibertyError(f"{path}: {where}: the conditions "
+                           f"{', '.join(repr(text(group['when'])) for group in holding)} all hold at {state}")
+    if holding:
+        return holding[0]
+    return defaults[0] if defaults else None
+
+
+def edge_entry(library, scale, path, where, group, edge, load_pf):
+    """The group's rise_power or fall_power entry in fJ at the operating point."""
+    tables = group.get_groups(f"{edge}_power")
+    if len(tables) != 1:
+        raise LibertyError(f"{path}: {where} ({group_name(group)}) has {len(tables)} {edge}_power tables, not one")
+    return table_at(library, tables[0], scale, path, f"{where} ({group_name(group)})", SLEW_NS, load_pf)
+
+
+def transition_energy(library, scale, path, name, output, transition):
+    """The output's entry from the pin when the output follows, and the pin's own entry.
+
+    Each comes from the group that applies in the state just before the edge. An input pin
+    where no group applies adds nothing. An output that follows must have a group that applies."""
     cell = cell_group(library, name, path)
+    pins = pin_groups(cell, name, path)
+    levels = transition.levels()
+    state = " ".join(f"{pin}={level}" for pin, level in levels.items())
+    if set(levels) != set(pins):
+        raise ComparisonError(f"{path}: cell {name} has pins {', '.join(sorted(pins))}, "
+                              f"the state {state} gives {', '.join(sorted(levels))}")
+    pin = transition.pin
+    edge = transition.edge
+
+    # Entry of the output
+    output_fj, output_group = 0.0, "no output edge"
+    if transition.output_follows:
+        where = f"cell {name} pin {output} internal_power from {pin}"
+        family = [group for group in pins[output].get_groups("internal_power") if pin in related_pins(group)]
+        group = applying_group(family, levels, path, where)
+        if group is None:
+            raise LibertyError(f"{path}: {where}: no group applies at {state}")
+        output_edge = "rise" if levels[output] == 0 else "fall"
+        output_fj = edge_entry(library, scale, path, where, group, output_edge, LOAD_PF)
+        output_group = group_name(group)
+
+    # Entry of the input pin
+    where = f"cell {name} pin {pin} internal_power"
+    family = pins[pin].get_groups("internal_power")
+    related = sorted({item for group in family for item in related_pins(group)})
+    if related:
+        raise LibertyError(f"{path}: {where} is against {' '.join(related)}, which this comparison does not read")
+    group = applying_group(family, levels, path, where)
+    pin_fj = 0.0 if group is None else edge_entry(library, scale, path, where, group, edge, None)
+
+    step(f"{name} {pin} {edge} at {state}: {output} {fixed(output_fj, 2)} fJ ({output_group}), "
+         f"{pin} {fixed(pin_fj, 2)} fJ ({group_name(group)})")
+    return EdgeEnergy(output_fj, pin_fj)
+
+
+def arc_energy(library, scale, path, name, output, arc):
+    """Whole-cell energy per output transition of an arc, the mean over the output's rise and fall."""
+    energies = []
+    for transition, level in zip(arc.transitions(), (0, 1)):
+        if transition.levels().get(output) != level:
+            raise ComparisonError(f"{name} arc from {arc.pin}: the state {transition.before!r} does not hold "
+                                  f"{output} at {level} before its {('rise', 'fall')[level]}")
+        energies.append(transition_energy(library, scale, path, name, output, transition).total_fj)
+    return sum(energies) / 2
+
+
+def cycle_energy(library, scale, path, name, output, cycle):
+    """Whole-cell energy of a rise and a fall of one input."""
+    edges = [transition.edge for transition in cycle.transitions]
+    if edges != ["rise", "fall"] or len({transition.pin for transition in cycle.transitions}) != 1:
+        raise ComparisonError(f"{name} cycle with {cycle.label}: the transitions are not a rise "
+                              f"and a fall of one pin")
+
+    # Require the output to switch on both edges or on neither
+    outputs = [transition.levels().get(output) for transition in cycle.transitions]
+    for transition in cycle.transitions:
+        if transition.output_follows != (outputs[0] != outputs[1]):
+            raise ComparisonError(f"{name} cycle with {cycle.label}: {output} is at {outputs[0]} and then "
+                                  f"{outputs[1]}, which does not fit the output "
+                                  f"{'following' if transition.output_follows else 'holding'}")
+    return sum(transition_energy(library, scale, path, name, output, transition).total_fj
+               for transition in cycle.transitions)
+
+
+def arc_figures(library, scale, path, name, output, arc):
+    """The largest delays and the whole-cell energy of the arc from pin to output at the operating point."""
+    cell = cell_group(library, name, path)
+    pin = arc.pin
     where = f"cell {name}"
     pins = [group for group in cell.get_groups("pin") if text(group.args[0]) == output]
     if len(pins) != 1:
         raise LibertyError(f"{path}: {where} has no single pin {output}")
 
-    # Gather every table of the arc
-    tables = {"cell_rise": [], "cell_fall": [], "rise_power": [], "fall_power": []}
-    for kind, names in (("timing", ("cell_rise", "cell_fall")),
-                        ("internal_power", ("rise_power", "fall_power"))):
-        for group in pins[0].get_groups(kind):
-            if pin not in related_pins(group):
-                continue
-            for table_name in names:
-                for table in group.get_groups(table_name):
-                    tables[table_name].append(table_at(library, table, scale, path,
-                                                       f"{where} pin {output} {kind} from {pin}",
-                                                       SLEW_NS, LOAD_PF))
+    # Gather every delay table of the arc
+    delays = {"cell_rise": [], "cell_fall": []}
+    for group in pins[0].get_groups("timing"):
+        if pin not in related_pins(group):
+            continue
+        for table_name, values in delays.items():
+            for table in group.get_groups(table_name):
+                values.append(table_at(library, table, scale, path, f"{where} pin {output} timing from {pin}",
+                                       SLEW_NS, LOAD_PF))
 
-    # Keep the slowest and costliest of each
+    # Keep the slowest of each
     picked = {table_name: _worst(values, f"{path}: {where} {table_name} from {pin} to {output}")
-              for table_name, values in tables.items()}
+              for table_name, values in delays.items()}
     return ArcFigures(
         pin=pin,
-        rise_ns=picked["cell_rise"] * scale.time_ns,
-        fall_ns=picked["cell_fall"] * scale.time_ns,
-        energy_fj=(picked["rise_power"] + picked["fall_power"]) / 2 * scale.energy_fj,
+        rise_ns=picked["cell_rise"],
+        fall_ns=picked["cell_fall"],
+        energy_fj=arc_energy(library, scale, path, name, output, arc),
     )
 
 
@@ -203,10 +405,13 @@ def cell_figures(library, scale, path, name, pair):
     where = f"cell {name}"
     return CellFigures(
         area_um2=number(cell, "area", path, where),
-        arcs=tuple(arc_figures(library, scale, path, name, pair.output, pin) for pin in pair.inputs),
-        leakage_pw=number(cell, "cell_leakage_power", path, where) * scale.leakage_pw,
+        arcs=tuple(arc_figures(library, scale, path, name, pair.output, arc) for arc in pair.arcs),
+        leakage_pw=leakage_pw(cell, scale, path, where),
         constraints=tuple(constraint_figures(library, scale, path, name, pin, related)
                           for pin, related in pair.checked),
+        cycles=tuple(CycleFigures(cycle.pin, cycle.label,
+                                  cycle_energy(library, scale, path, name, pair.output, cycle))
+                     for cycle in pair.cycles),
     )
 
 
@@ -222,13 +427,13 @@ def our_figures(path, corner):
     library, scale = open_liberty(path, corner, [CELL])
     cell = cell_group(library, CELL, path)
     where = f"cell {CELL}"
-    arc = arc_figures(library, scale, path, CELL, OUTPUT, INPUT)
+    arc = arc_figures(library, scale, path, CELL, OUTPUT, C2_ARC)
     return Figures(
         area_um2=number(cell, "area", path, where),
         rise_ns=arc.rise_ns,
         fall_ns=arc.fall_ns,
         energy_fj=arc.energy_fj,
-        leakage_pw=number(cell, "cell_leakage_power", path, where) * scale.leakage_pw,
+        leakage_pw=leakage_pw(cell, scale, path, where),
     )
 
 
@@ -267,8 +472,8 @@ def kit_liberty_figures(library, scale, path):
                                                      SLEW_NS, LOAD_PF))
     return KitLiberty(
         area_um2=area,
-        nand2_rise_ns=_worst(delays["cell_rise"], f"{path}: {kit_loop.NAND2} cell_rise from A") * scale.time_ns,
-        nand2_fall_ns=_worst(delays["cell_fall"], f"{path}: {kit_loop.NAND2} cell_fall from A") * scale.time_ns,
+        nand2_rise_ns=_worst(delays["cell_rise"], f"{path}: {kit_loop.NAND2} cell_rise from A"),
+        nand2_fall_ns=_worst(delays["cell_fall"], f"{path}: {kit_loop.NAND2} cell_fall from A"),
     )
 
 
@@ -462,8 +667,11 @@ def pair_rows(pair, ours, kit):
         rows += [
             ratio_row(f"{arc} rise delay (ns)", mine.rise_ns, theirs.rise_ns, 4),
             ratio_row(f"{arc} fall delay (ns)", mine.fall_ns, theirs.fall_ns, 4),
-            ratio_row(f"{arc} energy per output transition (fJ)", mine.energy_fj, theirs.energy_fj, 2),
+            ratio_row(f"{arc} whole-cell energy per output transition (fJ)", mine.energy_fj, theirs.energy_fj, 2),
         ]
+    for mine, theirs in zip(ours.cycles, kit.cycles, strict=True):
+        rows.append(ratio_row(f"whole-cell energy per {mine.pin} cycle with {mine.label} (fJ)",
+                              mine.energy_fj, theirs.energy_fj, 2))
     rows.append(ratio_row("leakage (pW)", ours.leakage_pw, kit.leakage_pw, 1))
     return rows
 
@@ -508,12 +716,13 @@ PAIR_TEXT = {
         "CKG_X1 and sg13g2_lgcp_1 are both latch-based clock gates. A latch that is transparent while "
         "CLK is low holds GATE, and GCLK is CLK ANDed with the latch output, so GCLK carries whole "
         "clock pulses only. Both Liberty cells are `latch_posedge` clock-gating cells with the same "
-        "pins, so their tables describe the same arcs and checks. The page shows the CLK to GCLK arc "
-        "and the setup and hold of GATE against the rising edge of CLK. "
+        "pins, so their tables describe the same arcs and checks. The page shows the CLK to GCLK arc, "
+        "the energy of a whole CLK cycle with GATE high and with GATE low, and the setup and hold of "
+        "GATE against the rising edge of CLK. A gate that holds GCLK low still sees every CLK edge, "
+        "so the cycle with GATE low is what a stopped clock still costs. "
         "GCLK falls with CLK from two side states, with GATE still high or with GATE fallen while the "
-        "latch was closed. Our characteriser keeps the side state with the slower edge at each grid "
-        "point, energy included, so CKG_X1's `fall_power` can include the latch turning over as CLK "
-        "falls in the second state."
+        "latch was closed. The fall delay is the slower of the two, and the energy is that of the "
+        "state with GATE still high."
     ),
     "CKMUX2_X1": (
         "CKMUX2_X1 and sg13g2_mux2_1 both give X = S ? A1 : A0 on the same pins. CKMUX2_X1 adds the "
@@ -572,16 +781,14 @@ def loop_section(results, spice_name):
             ("area", "`area` of C2_X1", "sum of the `area` of nand2_1, o21ai_1 and nand2_1"),
             ("A to Y delay", "`cell_rise` and `cell_fall` of the arc from A at the operating point",
              "ngspice transient, 50% of A to 50% of Y"),
-            ("energy per output transition",
-             "mean of `rise_power` and `fall_power` of the arc from A at the operating point",
+            ("whole-cell energy per output transition",
+             "Y's and A's internal_power entries at the operating point, as the section on energy "
+             "describes",
              "ngspice transient, the mean of the two edges' supply energy after the load's CV² "
              "is taken off the rising edge"),
             ("leakage", "`cell_leakage_power`, the mean over the six held states",
              "ngspice operating point, the mean over the same six held states"),
         )),
-        "",
-        "The energy is the cell's own share. The energy that the supply spends on the load, CV² for "
-        "each rise of Y, comes on top for both circuits alike.",
         "",
         "The bench drives A with a straight ramp of the named slew over 20% to 80%, so the ramp runs "
         "from 0 to 100% in the slew divided by 0.6. It measures the rise of Y on the rising edge of A "
@@ -657,17 +864,17 @@ def pair_sources(results):
             ("area", "`area`"),
             ("delay", "the largest `cell_rise` and the largest `cell_fall` of the output's timing groups "
                       "from the pin, at the operating point"),
-            ("energy per output transition", "the mean of the largest `rise_power` and the largest "
-                                             "`fall_power` of the output's internal_power groups from "
-                                             "the pin, at the operating point"),
+            ("whole-cell energy", "the output's and the switching pin's internal_power entries at the "
+                                  "operating point, as the section on energy describes"),
             ("leakage", "`cell_leakage_power`, which each side averages over its own set of states"),
         ) + ((("setup and hold", "the larger of `rise_constraint` and `fall_constraint` in the pin's "
                                  "`setup_rising` or `hold_rising` group against the related pin, at the "
                                  "constraint point"),) if any(pair.checked for pair in pairs) else ())),
         "",
-        "Where a cell holds more than one group for an arc, the page takes the largest entry, the "
+        "Where a cell holds more than one timing group for an arc, the delay is the largest entry, the "
         "worst case over the groups' conditions." + (
-            " sg13g2_mux2_1 holds three groups for S, one for each `when` condition and one without."
+            " sg13g2_mux2_1 holds three timing groups for S, one for each `when` condition and one "
+            "without."
             if any(pair.kit_cell == "sg13g2_mux2_1" for pair in pairs) else ""),
         "",
         f"The kit's tables come from the kit's own characterisation. Ours for {cells} come from ngspice "
@@ -680,6 +887,59 @@ def pair_sources(results):
         "",
     ]
     return lines
+
+
+def state_text(transition):
+    return ", ".join(f"{pin}={level}" for pin, level in transition.levels().items())
+
+
+def state_rows(cells, pairs):
+    """Cells, figure, input edge, output, levels before the edge: one row for each edge summed."""
+    shown = []
+    if CELL in cells:
+        shown.append(("C2_X1 and the kit loop", OUTPUT, [(f"{C2_ARC.pin} to {OUTPUT}", C2_ARC.transitions())]))
+    for pair in pairs:
+        figures = [(f"{arc.pin} to {pair.output}", arc.transitions()) for arc in pair.arcs]
+        figures += [(f"{cycle.pin} cycle with {cycle.label}", cycle.transitions) for cycle in pair.cycles]
+        shown.append((f"{pair.cell} and {pair.kit_cell}", pair.output, figures))
+    rows = []
+    for names, output, figures in shown:
+        for figure, transitions in figures:
+            for transition in transitions:
+                levels = transition.levels()
+                if transition.output_follows:
+                    follows = f"{output} {'rises' if levels[output] == 0 else 'falls'}"
+                else:
+                    follows = f"{output} holds"
+                rows.append((names, figure, f"{transition.pin} {transition.edge}s", follows,
+                             state_text(transition)))
+    return rows
+
+
+def energy_section(cells, pairs):
+    """The rule that adds up each energy, and the states it is taken in."""
+    return [
+        "## Energy",
+        "",
+        "Each energy that the page reads from Liberty is that of the whole cell, as a power tool that "
+        "honours `when` adds it up. An input edge costs the output's `rise_power` or `fall_power` entry "
+        "from that pin when the output follows, plus the pin's own entry for its edge, each from the "
+        "internal_power group that applies in the state just before the edge. A group with `when` "
+        "applies where its condition holds, and a group without `when` only where no conditional group "
+        "of the same pin and related pin holds. A pin where no group applies adds nothing.",
+        "",
+        "The energy per output transition is the mean over the output's rise and fall, and the energy "
+        "per cycle is the sum over the input's rise and fall. Neither includes the CV² that the supply "
+        "spends on the output's load, which comes on top for both sides alike. The kit puts part of "
+        "some cells' energy in groups of their input pins, while our characteriser puts the whole "
+        "supply energy of an edge that switches the output in the output's group.",
+        "",
+        "Both sides of a comparison are taken in the same states, which this table gives.",
+        "",
+        *table(("cells", "figure", "input edge", "output", "levels before the edge"),
+               state_rows(cells, pairs)),
+        "",
+    ]
 
 
 def build_page(comparison):
@@ -721,6 +981,7 @@ def build_page(comparison):
     lines += [
         "A ratio under 1 means that our cell is smaller, faster or more frugal than the kit's.",
         "",
+        *energy_section(cells, pairs),
     ]
     if comparison.loop:
         lines += loop_section(comparison.loop, comparison.spice_name)
@@ -745,7 +1006,8 @@ def build_page(comparison):
         "To compare only some of the cells, give `--cell NAME` once for each. With `--cell "
         f"{' --cell '.join(pair.cell for pair in PAIRS)}` the command reads Liberty files only and runs "
         "no ngspice. The command writes no page when a cell is missing on either side, when a table "
-        "lacks the named point or when a check of the bench is out of its limit.",
+        "lacks the named point, when no internal_power group of the output applies to an edge or two "
+        "groups of one pin apply at once, or when a check of the bench is out of its limit.",
         "",
     ]
     return "\n".join(lines)

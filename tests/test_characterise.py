@@ -546,6 +546,14 @@ def made_up_results(cell, jobs, delays, charges):
                                       **{deck.input_name(pin): 0.0 for pin in cell.inputs}}
             results.append(result)
             continue
+        if job.kind == "pin_power":
+            function = cells.expression(cell.name, cell.function, cell.inputs, "function")
+            level = function(job.pin_power.side_state.levels()) * 1.2
+            values = {"runs": 1, "step": 1e-12, "edge": 1e-9, "second": 2e-9, "stop": 3e-9, "first_mid": 1.1e-9,
+                      "second_mid": 2.1e-9, "out_start": level, "out_low": level, "out_high": level,
+                      "first_charge": -1e-15, "second_charge": -1e-15}
+            results.append({point: values for point in job.deck.points})
+            continue
         rising = job.edge.direction == "rise"
         delay = delays.get(job.name, 0.1e-9)
         values = {"runs": 1, "step": 1e-12, "edge": 1e-9, "stop": 3e-9, "pin_mid": 1.1e-9,
@@ -578,6 +586,11 @@ def test_non_unate_arc_keeps_the_slower_select_edge_in_both_orders(tmp_path, fir
     assert select.sense == "non_unate"
     assert select.rise[0][0].delay == pytest.approx(max(first, second) * 1e9)
     assert select.fall[0][0].delay == pytest.approx((max(first, second) + 0.05e-9) * 1e9)
+
+    # Give each level of A0 and A1 its own group, since the two S edges are 50% apart
+    groups = {item.when: item for item in select.conditions}
+    assert groups["!A0&A1"].rise[0][0].delay == pytest.approx(first * 1e9)
+    assert groups["A0&!A1"].rise[0][0].delay == pytest.approx(second * 1e9)
 
     # Capacitance of each S edge from its slower side state over both X edges
     rising = 0.005 if first > second else 0.006

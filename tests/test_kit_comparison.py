@@ -1,5 +1,6 @@
 """Tests of the kit comparison and its ngspice bench"""
 
+import dataclasses
 import os
 import re
 import subprocess
@@ -12,7 +13,7 @@ from glint_celem import kit_comparison as kc
 from glint_celem import ngspice, tech
 from glint_celem.benches import kit_loop
 from glint_celem.corners import Corner
-from glint_celem.liberty import LibertyError
+from glint_celem.liberty import LibertyError, cell_group, read_liberty, related_pins, text
 from glint_celem.ngspice import NgspiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,7 +62,7 @@ def test_ratio_columns_with_ours_smaller_and_larger():
     assert rows["area (um2)"] == ("10.0000", "20.0000", "0.50")
     assert rows["A to Y rise delay (ns)"] == ("0.1000", "0.2000", "0.50")
     assert rows["A to Y fall delay (ns)"] == ("0.4000", "0.2000", "2.00")
-    assert rows["energy per output transition (fJ)"] == ("6.00", "3.00", "2.00")
+    assert rows["A to Y whole-cell energy per output transition (fJ)"] == ("6.00", "3.00", "2.00")
     assert rows["leakage (pW)"] == ("100.0", "400.0", "0.25")
 
 
@@ -118,7 +119,8 @@ def test_missing_cell_fails():
 
 
 def test_missing_power_table_fails():
-    with pytest.raises(kc.ComparisonError, match="rise_power from A to Y: not found"):
+    with pytest.raises(LibertyError, match="pin Y internal_power from A .the group without when. has 0 rise_power "
+                                           "tables, not one"):
         kc.our_figures(CASES / "no_rise_power.lib", TT)
 
 
@@ -143,33 +145,43 @@ def test_pairs_name_our_cells_and_the_kits():
     assert [(pair.cell, pair.kit_cell, pair.inputs) for pair in kc.PAIRS] == \
         [("CKG_X1", "sg13g2_lgcp_1", ("CLK",)), ("CKMUX2_X1", "sg13g2_mux2_1", ("A0", "S"))]
     assert CKG.checked == (("GATE", "CLK"),) and CKMUX2.checked == ()
+    assert [cycle.label for cycle in CKG.cycles] == ["GATE high", "GATE low"] and CKMUX2.cycles == ()
 
 
 def test_our_clock_cells_from_a_case_liberty():
-    # The S arc's larger rise sits in its first group and its larger fall in the second
+    # The S arc's larger rise sits in its first group and its larger fall in the second. Its
+    # energy comes from the !A0&A1 group alone, which applies in both of the arc's states.
     gate = kc.pair_figures(CASES / "clock_tt.lib", TT, CKG)
     assert gate == kc.CellFigures(
         area_um2=19.9584,
         arcs=(kc.ArcFigures("CLK", pytest.approx(0.19), pytest.approx(0.18), pytest.approx(10.0)),),
         leakage_pw=150.0,
-        constraints=(kc.ConstraintFigures("GATE", "CLK", pytest.approx(0.15), pytest.approx(-0.03)),))
+        constraints=(kc.ConstraintFigures("GATE", "CLK", pytest.approx(0.15), pytest.approx(-0.03)),),
+        cycles=(kc.CycleFigures("CLK", "GATE high", pytest.approx(20.0)),
+                kc.CycleFigures("CLK", "GATE low", 0.0)))
     mux = kc.pair_figures(CASES / "clock_tt.lib", TT, CKMUX2)
     assert mux == kc.CellFigures(
         area_um2=19.9584,
         arcs=(kc.ArcFigures("A0", pytest.approx(0.18), pytest.approx(0.2), pytest.approx(5.0)),
-              kc.ArcFigures("S", pytest.approx(0.3), pytest.approx(0.35), pytest.approx(8.0))),
+              kc.ArcFigures("S", pytest.approx(0.3), pytest.approx(0.35), pytest.approx(6.0))),
         leakage_pw=200.0, constraints=())
 
 
 def test_kit_clock_cells_from_a_case_liberty():
-    # Here the S arc's larger fall sits in the first of three groups and its larger rise in the last
+    # Here the S arc's larger fall sits in the first of three groups and its larger rise in the last.
+    # Each CLK edge adds the CLK pin's group without when, 7 fJ rising and 8.5 fJ falling, and each
+    # S edge the S pin's group without when, 2 fJ rising and 3 fJ falling, since A0 and A1 differ.
     gate = kc.pair_figures(CASES / "kit_clock_tt.lib", TT, CKG, kit=True)
     assert gate.area_um2 == 27.216 and gate.leakage_pw == 390.0
-    assert gate.arcs == (kc.ArcFigures("CLK", pytest.approx(0.17), pytest.approx(0.15), pytest.approx(7.0)),)
+    assert gate.arcs == (kc.ArcFigures("CLK", pytest.approx(0.17), pytest.approx(0.15),
+                                       pytest.approx((9 + 7 + 5 + 8.5) / 2)),)
+    assert gate.cycles == (kc.CycleFigures("CLK", "GATE high", pytest.approx(9 + 7 + 5 + 8.5)),
+                           kc.CycleFigures("CLK", "GATE low", pytest.approx(7 + 8.5)))
     mux = kc.pair_figures(CASES / "kit_clock_tt.lib", TT, CKMUX2, kit=True)
     assert mux.area_um2 == 18.144 and mux.leakage_pw == 246.0
     assert mux.arcs == (kc.ArcFigures("A0", pytest.approx(0.2), pytest.approx(0.24), pytest.approx(8.5)),
-                        kc.ArcFigures("S", pytest.approx(0.26), pytest.approx(0.27), pytest.approx(10.5)))
+                        kc.ArcFigures("S", pytest.approx(0.26), pytest.approx(0.27),
+                                      pytest.approx((10 + 2 + 8 + 3) / 2)))
 
 
 @pytest.mark.parametrize("case, kit, setup, hold", [
@@ -228,15 +240,16 @@ def test_pair_ratio_columns_with_ours_smaller_and_larger():
     kit = kc.CellFigures(20.0, (kc.ArcFigures("A0", 0.2, 0.2, 3.0), kc.ArcFigures("S", 0.1, 0.4, 8.0)), 50.0, ())
     rows = {row[0]: row[1:] for row in kc.pair_rows(CKMUX2, ours, kit)}
     assert list(rows) == ["area (um2)", "A0 to X rise delay (ns)", "A0 to X fall delay (ns)",
-                          "A0 to X energy per output transition (fJ)", "S to X rise delay (ns)",
-                          "S to X fall delay (ns)", "S to X energy per output transition (fJ)", "leakage (pW)"]
+                          "A0 to X whole-cell energy per output transition (fJ)", "S to X rise delay (ns)",
+                          "S to X fall delay (ns)", "S to X whole-cell energy per output transition (fJ)",
+                          "leakage (pW)"]
     assert rows["area (um2)"] == ("10.0000", "20.0000", "0.50")
     assert rows["A0 to X rise delay (ns)"] == ("0.1000", "0.2000", "0.50")
     assert rows["A0 to X fall delay (ns)"] == ("0.4000", "0.2000", "2.00")
-    assert rows["A0 to X energy per output transition (fJ)"] == ("6.00", "3.00", "2.00")
+    assert rows["A0 to X whole-cell energy per output transition (fJ)"] == ("6.00", "3.00", "2.00")
     assert rows["S to X rise delay (ns)"] == ("0.3000", "0.1000", "3.00")
     assert rows["S to X fall delay (ns)"] == ("0.1000", "0.4000", "0.25")
-    assert rows["S to X energy per output transition (fJ)"] == ("2.00", "8.00", "0.25")
+    assert rows["S to X whole-cell energy per output transition (fJ)"] == ("2.00", "8.00", "0.25")
     assert rows["leakage (pW)"] == ("100.0", "50.0", "2.00")
 
 
@@ -299,6 +312,212 @@ def test_command_with_a_clock_cell_missing_writes_nothing(tmp_path, capsys):
     assert not out.exists() and not (tmp_path / "work").exists()
 
 
+# ---------------------------------------------------------------- whole-cell energy
+
+def groups_of(case, cell_name, pin_name, related=None):
+    """The internal_power groups of one pin, those from the related pin when given."""
+    library = read_liberty(CASES / case if isinstance(case, str) else case, [cell_name])
+    cell = cell_group(library, cell_name, case)
+    pin = [group for group in cell.get_groups("pin") if text(group.args[0]) == pin_name][0]
+    groups = pin.get_groups("internal_power")
+    return [group for group in groups if related is None or related in related_pins(group)]
+
+
+def case_copy(tmp_path, old, new, case="clock_groups_tt.lib"):
+    """A copy of a case library with one text replaced once."""
+    written = (CASES / case).read_text()
+    assert old in written, old
+    path = tmp_path / case
+    path.write_text(written.replace(old, new, 1))
+    return path
+
+
+def condition(group):
+    return text(group["when"]) if group is not None and "when" in group else group
+
+
+@pytest.mark.parametrize("case, positive", [
+    ("clock_groups_tt.lib", "!A0&A1"),    # the group without when comes first
+    ("kit_clock_tt.lib", "(!A0 * A1)"),   # the group without when comes last
+])
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_conditional_group_applies_where_it_holds_and_the_default_elsewhere(case, positive, order):
+    cell_name = "CKMUX2_X1" if case.startswith("clock") else "sg13g2_mux2_1"
+    groups = groups_of(case, cell_name, "X", "S")
+    if order == "reversed":
+        groups = groups[::-1]
+    print(f"{case} S groups {order}: {[condition(group) or 'default' for group in groups]}")
+    holding = kc.applying_group(groups, {"A0": 0, "A1": 1, "S": 0, "X": 0}, case, "X from S")
+    assert condition(holding) == positive
+    neither = kc.applying_group(groups, {"A0": 1, "A1": 1, "S": 0, "X": 1}, case, "X from S")
+    assert neither is not None and "when" not in neither
+
+
+def test_no_group_applies_where_the_only_condition_fails():
+    groups = groups_of("clock_groups_tt.lib", "CKG_X1", "CLK")
+    assert [condition(group) for group in groups] == ["!GATE"]
+    assert kc.applying_group(groups, {"CLK": 0, "GATE": 1, "GCLK": 0}, "case", "CLK") is None
+    assert condition(kc.applying_group(groups, {"CLK": 0, "GATE": 0, "GCLK": 0}, "case", "CLK")) == "!GATE"
+
+
+def test_when_naming_a_pin_the_state_does_not_give_fails():
+    groups = groups_of("clock_groups_tt.lib", "CKMUX2_X1", "X", "S")
+    with pytest.raises(LibertyError, match="when '!A0&A1' names A1, which the state A0=0 S=0 X=0 does not give"):
+        kc.applying_group(groups, {"A0": 0, "S": 0, "X": 0}, "case", "X from S")
+
+
+def test_when_naming_an_unknown_pin_in_the_library_fails(tmp_path):
+    path = case_copy(tmp_path, 'when : "!GATE";\n        rise_power (PIN_POWER_7x1)',
+                     'when : "!ENABLE";\n        rise_power (PIN_POWER_7x1)')
+    with pytest.raises(LibertyError, match="pin CLK internal_power: when '!ENABLE' names ENABLE, which the state "
+                                           "CLK=0 GATE=1 GCLK=0 does not give"):
+        kc.pair_figures(path, TT, CKG)
+
+
+def test_two_groups_without_when_fail():
+    groups = groups_of("clock_groups_tt.lib", "CKMUX2_X1", "X", "S")
+    default = [group for group in groups if "when" not in group][0]
+    with pytest.raises(LibertyError, match="has 2 internal_power groups without when"):
+        kc.applying_group([default, default], {"A0": 0, "A1": 1, "S": 0, "X": 0}, "case", "X from S")
+
+
+def test_two_conditions_that_hold_at_once_fail(tmp_path):
+    path = case_copy(tmp_path, 'when : "A0&!A1";\n        rise_power (POWER_2x2)',
+                     'when : "A1";\n        rise_power (POWER_2x2)')
+    with pytest.raises(LibertyError, match="the conditions '!A0&A1', 'A1' all hold at A0=0 A1=1 S=0 X=0"):
+        kc.pair_figures(path, TT, CKMUX2)
+
+
+def test_missing_pin_table_fails(tmp_path):
+    old = ('        fall_power (PIN_POWER_7x1) {\n          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, '
+           '2.5074");\n          values ("0.0073, 0.0075, 0.0077, 0.008, 0.0085, 0.0095, 0.0115");\n        }\n')
+    path = case_copy(tmp_path, old, "")
+    print("reading CKG_X1 without the fall_power table of its CLK pin group")
+    with pytest.raises(LibertyError, match="pin CLK internal_power .when '!GATE'. has 0 fall_power tables, not one"):
+        kc.pair_figures(path, TT, CKG)
+
+
+def test_output_edge_without_a_group_fails(tmp_path):
+    # Give the default group a condition and narrow the GATE group to CLK low, so that no group
+    # of GCLK applies when CLK falls with GATE high
+    path = case_copy(tmp_path, 'related_pin : "CLK";\n        rise_power (POWER_2x2)',
+                     'related_pin : "CLK";\n        when : "!CLK&!GATE";\n        rise_power (POWER_2x2)')
+    path = case_copy(tmp_path, 'when : "GATE";\n        rise_power (POWER_2x2)',
+                     'when : "GATE&!CLK";\n        rise_power (POWER_2x2)', case=path)
+    with pytest.raises(LibertyError, match="pin GCLK internal_power from CLK: no group applies at "
+                                           "CLK=1 GATE=1 GCLK=1"):
+        kc.pair_figures(path, TT, CKG)
+
+
+def test_input_pin_group_against_a_related_pin_fails(tmp_path):
+    group = ('      internal_power () {\n        rise_power (passive_POWER_2x1) {\n'
+             '          index_1 ("0.0186, 0.0966");')
+    path = case_copy(tmp_path, group, group.replace("{\n", '{\n        related_pin : "GATE";\n', 1),
+                     case="kit_clock_tt.lib")
+    with pytest.raises(LibertyError, match="pin CLK internal_power is against GATE"):
+        kc.pair_figures(path, TT, CKG, kit=True)
+
+
+def test_pin_power_table_over_slew_and_load_fails(tmp_path):
+    path = case_copy(tmp_path, "rise_power (PIN_POWER_7x1) {\n          index_1",
+                     "rise_power (POWER_2x2) {\n          index_1")
+    with pytest.raises(LibertyError, match="pin CLK internal_power .when '!GATE'. rise_power has two axes and was "
+                                           "asked without a load"):
+        kc.pair_figures(path, TT, CKG)
+
+
+@pytest.mark.parametrize("arc, message", [
+    (kc.Arc("CLK", "CLK=0 GCLK=0", "CLK=1 GATE=1 GCLK=1"),
+     "cell CKG_X1 has pins CLK, GATE, GCLK, the state CLK=0 GCLK=0 gives CLK, GCLK"),
+    (kc.Arc("CLK", "CLK=0 GATE=1 GCLK=0 RESET=0", "CLK=1 GATE=1 GCLK=1"),
+     "the state .* gives CLK, GATE, GCLK, RESET"),
+    (kc.Arc("CLK", "CLK=1 GATE=1 GCLK=1", "CLK=0 GATE=1 GCLK=0"), "does not hold GCLK at 0 before its rise"),
+    (kc.Arc("CLK", "CLK=0 GATE=1 GCLK=0", "CLK=1 GATE=1 GCLK=0"), "does not hold GCLK at 1 before its fall"),
+    (kc.Arc("CLK", "CLK=0 GATE=high GCLK=0", "CLK=1 GATE=1 GCLK=1"), "'GATE=high' is not one pin at 0 or 1"),
+    (kc.Arc("CLK", "CLK=0 GATE=1 GATE=0 GCLK=0", "CLK=1 GATE=1 GCLK=1"), "'GATE=0' is not one pin at 0 or 1"),
+    (kc.Arc("CLK", "GATE=1 GCLK=0", "CLK=1 GATE=1 GCLK=1"), "gives no level of the switching pin CLK"),
+])
+def test_state_that_does_not_fit_the_cell_fails(arc, message):
+    pair = dataclasses.replace(CKG, arcs=(arc,), cycles=())
+    with pytest.raises(kc.ComparisonError, match=message):
+        kc.pair_figures(CASES / "clock_groups_tt.lib", TT, pair)
+
+
+@pytest.mark.parametrize("transitions, message", [
+    ((kc.Transition("CLK", "CLK=1 GATE=1 GCLK=1"), kc.Transition("CLK", "CLK=0 GATE=1 GCLK=0")),
+     "not a rise and a fall of one pin"),
+    ((kc.Transition("CLK", "CLK=0 GATE=1 GCLK=0"),), "not a rise and a fall of one pin"),
+    ((kc.Transition("CLK", "CLK=0 GATE=1 GCLK=0"), kc.Transition("GATE", "CLK=1 GATE=1 GCLK=1")),
+     "not a rise and a fall of one pin"),
+    ((kc.Transition("CLK", "CLK=0 GATE=0 GCLK=0"), kc.Transition("CLK", "CLK=1 GATE=0 GCLK=0")),
+     "GCLK is at 0 and then 0, which does not fit the output following"),
+    ((kc.Transition("CLK", "CLK=0 GATE=1 GCLK=0", output_follows=False),
+      kc.Transition("CLK", "CLK=1 GATE=1 GCLK=1", output_follows=False)),
+     "GCLK is at 0 and then 1, which does not fit the output holding"),
+])
+def test_cycle_that_does_not_fit_fails(transitions, message):
+    pair = dataclasses.replace(CKG, cycles=(kc.Cycle("GATE odd", transitions),))
+    with pytest.raises(kc.ComparisonError, match=message):
+        kc.pair_figures(CASES / "clock_groups_tt.lib", TT, pair)
+
+
+def test_our_split_groups_from_a_case_liberty():
+    # GCLK's edges take the GATE group, 4 and 6 fJ, not the default group's 4 and 16 fJ. The CLK pin
+    # group holds only with GATE low, where it adds 9 fJ rising and 7.5 fJ falling.
+    gate = kc.pair_figures(CASES / "clock_groups_tt.lib", TT, CKG)
+    assert gate.arcs == (kc.ArcFigures("CLK", pytest.approx(0.19), pytest.approx(0.21), pytest.approx(5.0)),)
+    assert gate.cycles == (kc.CycleFigures("CLK", "GATE high", pytest.approx(10.0)),
+                           kc.CycleFigures("CLK", "GATE low", pytest.approx(16.5)))
+    mux = kc.pair_figures(CASES / "clock_groups_tt.lib", TT, CKMUX2)
+    assert mux.arcs == (kc.ArcFigures("A0", pytest.approx(0.18), pytest.approx(0.2), pytest.approx(4.0)),
+                        kc.ArcFigures("S", pytest.approx(0.3), pytest.approx(0.35), pytest.approx(13.0)))
+
+
+def test_whole_cell_rows_with_ours_smaller_and_larger():
+    rows = {}
+    for pair in kc.PAIRS:
+        ours = kc.pair_figures(CASES / "clock_groups_tt.lib", TT, pair)
+        kit = kc.pair_figures(CASES / "kit_clock_tt.lib", TT, pair, kit=True)
+        rows.update({row[0]: row[1:] for row in kc.pair_rows(pair, ours, kit)})
+    for label, row in rows.items():
+        print(f"{label}: {row}")
+    assert rows["CLK to GCLK whole-cell energy per output transition (fJ)"] == ("5.00", "14.75", "0.34")
+    assert rows["whole-cell energy per CLK cycle with GATE high (fJ)"] == ("10.00", "29.50", "0.34")
+    assert rows["whole-cell energy per CLK cycle with GATE low (fJ)"] == ("16.50", "15.50", "1.06")
+    assert rows["A0 to X whole-cell energy per output transition (fJ)"] == ("4.00", "8.50", "0.47")
+    assert rows["S to X whole-cell energy per output transition (fJ)"] == ("13.00", "11.50", "1.13")
+
+
+def test_cycle_rows_sit_before_the_leakage():
+    ours = kc.pair_figures(CASES / "clock_groups_tt.lib", TT, CKG)
+    kit = kc.pair_figures(CASES / "kit_clock_tt.lib", TT, CKG, kit=True)
+    assert [row[0] for row in kc.pair_rows(CKG, ours, kit)] == [
+        "area (um2)", "CLK to GCLK rise delay (ns)", "CLK to GCLK fall delay (ns)",
+        "CLK to GCLK whole-cell energy per output transition (fJ)",
+        "whole-cell energy per CLK cycle with GATE high (fJ)", "whole-cell energy per CLK cycle with GATE low (fJ)",
+        "leakage (pW)"]
+
+
+def test_command_with_split_groups_against_the_kit(tmp_path, capsys):
+    out = tmp_path / "page.md"
+    code, err = run(["--out", str(out), "--work", str(tmp_path / "work"), "--corner", "tt",
+                     "--cell", "CKG_X1", "--cell", "CKMUX2_X1",
+                     "--lib", f"tt={CASES / 'clock_groups_tt.lib'}"], capsys)
+    assert code == 0, err
+    page = out.read_text()
+    print(page)
+    assert "## Energy\n" in page and "and a group without `when` only where no conditional group" in page
+    assert "| CKG_X1 and sg13g2_lgcp_1 | CLK cycle with GATE low | CLK rises | GCLK holds | CLK=0, GATE=0, GCLK=0 |" \
+        in page
+    assert "| CKMUX2_X1 and sg13g2_mux2_1 | S to X | S falls | X falls | A0=0, A1=1, S=1, X=1 |" in page
+    assert "| CLK to GCLK whole-cell energy per output transition (fJ) | 5.00 |" in page
+    assert "| whole-cell energy per CLK cycle with GATE high (fJ) | 10.00 |" in page
+    # The kit's CLK pin group without when is all that sg13g2_lgcp_1 spends with GATE low
+    assert "| whole-cell energy per CLK cycle with GATE low (fJ) | 16.50 | 15.46 | 1.07 |" in page
+    assert "sg13g2_lgcp_1 CLK rise at CLK=0 GATE=0 GCLK=0: GCLK 0.00 fJ (no output edge), " \
+           "CLK 7.02 fJ (the group without when)" in err
+
+
 # ---------------------------------------------------------------- bench
 
 def test_kit_pins_in_netlist_order(pins):
@@ -353,6 +572,9 @@ def test_command_on_a_case_liberty(tmp_path, capsys):
     page = out.read_text()
     assert "| area (um2) | 14.5150 | 23.5872 | 0.62 |" in page
     assert "| A to Y rise delay (ns) | 0.1000 |" in page
+    assert "| A to Y whole-cell energy per output transition (fJ) | 5.00 |" in page
+    assert "| C2_X1 and the kit loop | A to Y | A rises | Y rises | A=0, B=1, Y=0 |" in page
+    assert "| C2_X1 and the kit loop | A to Y | A falls | Y falls | A=1, B=0, Y=1 |" in page
     assert "### Results at ss" not in page
     assert "## CKG_X1" not in page and "--cell C2_X1`" in page
     assert "kit_comparison: tt: ngspice run loop_edges" in err

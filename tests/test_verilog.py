@@ -291,6 +291,118 @@ def test_arc_without_a_model_path_fails(tmp_path):
         generate_cell(lib, tmp_path, "CKG_X1")
 
 
+# ---------------------------------------------------------------- pulse width checks
+
+WIDTH_LINES = "\t\t$width(posedge CLK, 0.211);\n\t\t$width(negedge CLK, 0.173);\n"
+
+NARROW_BENCH = """\
+`timescale 1ns/1ps
+module bench;
+	reg clk, gate;
+	wire gclk;
+	CKG_X1 dut (.GCLK(gclk), .CLK(clk), .GATE(gate));
+	initial begin
+		clk = 0; gate = 1;
+		#5 clk = 1;
+		#0.1 clk = 0;
+		#5 clk = 1;
+		#5 clk = 0;
+		#5 $display("DONE");
+		$finish;
+	end
+endmodule
+"""
+
+
+def pulse_width_copy(tmp_path, old, new):
+    text = (CASES / "ckg_pulse_width.lib").read_text()
+    assert old in text, old
+    lib = tmp_path / "ckg_pulse_width.lib"
+    lib.write_text(text.replace(old, new, 1))
+    return lib
+
+
+def second_width_group(high, low):
+    """A second min_pulse_width group of CLK with the given entries at 0.0186 ns."""
+    return ('      timing () {\n        related_pin : "CLK";\n        timing_type : min_pulse_width;\n'
+            f'        rise_constraint (PULSE_WIDTH_4) {{\n          values ("{high}, 0.61, 1.21, 2.41");\n        }}\n'
+            f'        fall_constraint (PULSE_WIDTH_4) {{\n          values ("{low}, 0.52, 1.12, 2.32");\n        }}\n'
+            '      }\n')
+
+
+def test_pulse_width_checks_from_the_min_pulse_width_group(tmp_path):
+    text = generate_cell(CASES / "ckg_pulse_width.lib", tmp_path, "CKG_X1")
+    print(text)
+    assert "\t\t$setuphold(posedge CLK, GATE, 0.151, -0.009);\n" + WIDTH_LINES + "\tendspecify\n" in text
+    head = " ".join(line[3:] for line in text.splitlines()[:8])
+    assert "Each pulse width limit is the min_pulse_width rise_constraint entry for a high pulse" in head
+
+
+def test_cell_without_a_pulse_width_group_writes_none(tmp_path):
+    text = generate_cell(CASES / "ckg.lib", tmp_path, "CKG_X1")
+    assert "$width" not in text and "pulse width" not in text
+
+
+@pytest.mark.parametrize("first, second, high, low", [
+    (("0.211", "0.173"), ("0.199", "0.188"), 0.211, 0.188),   # larger high first, larger low second
+    (("0.211", "0.173"), ("0.233", "0.155"), 0.233, 0.173),   # larger high second, larger low first
+])
+def test_two_pulse_width_groups_take_the_larger_each_way(tmp_path, first, second, high, low):
+    anchor = '      timing () {\n        related_pin : "CLK";\n        timing_type : min_pulse_width;\n'
+    lib = pulse_width_copy(tmp_path, anchor, second_width_group(*second) + anchor)
+    text = generate_cell(lib, tmp_path, "CKG_X1")
+    print(f"groups {first} and {second}: {[line for line in text.splitlines() if '$width' in line]}")
+    assert f"\t\t$width(posedge CLK, {high:.3f});\n\t\t$width(negedge CLK, {low:.3f});\n" in text
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('        fall_constraint (PULSE_WIDTH_4) {\n          index_1 ("0.0186, 0.51636, 1.263, 2.5074");\n'
+     '          values ("0.173, 0.52, 1.12, 2.32");\n        }\n', "",
+     "min_pulse_width has 0 fall_constraint tables, not one"),
+    ('values ("0.173, 0.52', 'values ("-0.001, 0.52', "fall_constraint is -0.001 ns, not a positive width"),
+    ('values ("0.211, 0.61', 'values ("0, 0.61', "rise_constraint is 0 ns, not a positive width"),
+    ('values ("0.211, 0.61, 1.21, 2.41")', 'values ("0.211, 0.61, 1.21")', "values are not 1 rows of 4"),
+    ('values ("0.211, 0.61', 'values ("0.211 0.61', "'0.211 0.61, 1.21, 2.41' is not a list of numbers"),
+    ('related_pin : "CLK";\n        timing_type : min_pulse_width;',
+     'related_pin : "GATE";\n        timing_type : min_pulse_width;', "min_pulse_width is against GATE"),
+    ("    variable_1 : constrained_pin_transition;\n    index_1 (\"0.0186, 0.51636, 1.263, 2.5074\");",
+     "    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n"
+     "    index_1 (\"0.0186, 0.51636, 1.263, 2.5074\");", "has two axes and was asked without a related slew"),
+    ('index_1 ("0.0186, 0.51636, 1.263, 2.5074");\n          values ("0.211',
+     'index_1 ("0.0187, 0.51636, 1.263, 2.5074");\n          values ("0.211',
+     r"the slew 0.0186 is not a point of index_1 \(0.0187, 0.51636, 1.263, 2.5074\)"),
+    ("timing_type : min_pulse_width;", "timing_type : setup_rising;",
+     "pin CLK: timing_type setup_rising has no specify form here"),
+])
+def test_incomplete_pulse_width_group_fails(tmp_path, old, new, message):
+    lib = pulse_width_copy(tmp_path, old, new)
+    print(f"generating CKG_X1 with {old!r} replaced")
+    with pytest.raises(LibertyError, match=message):
+        generate_cell(lib, tmp_path, "CKG_X1")
+
+
+def test_simulator_accepts_the_pulse_width_checks(tmp_path):
+    found = run_bench(generate_cell(CASES / "ckg_pulse_width.lib", tmp_path, "CKG_X1"), GATE_BENCH, tmp_path)
+    assert found == {"RISE": "0.180", "HELD": "1", "FALL": "0.170", "PULSES": "1"}
+
+
+@pytest.mark.xfail(strict=True, reason="Icarus Verilog 13 parses $width and ignores it ('Timing checks are "
+                                       "not supported'), so no simulator on this machine reports the violation")
+def test_simulator_reports_a_too_narrow_pulse(tmp_path):
+    model = generate_cell(CASES / "ckg_pulse_width.lib", tmp_path, "CKG_X1")
+    (tmp_path / "model.v").write_text(model)
+    (tmp_path / "bench.v").write_text(NARROW_BENCH)
+    compiled = tmp_path / "bench.vvp"
+    print("simulating a 0.1 ns high pulse of CLK against a limit of 0.211 ns")
+    built = subprocess.run(["iverilog", "-gspecify", "-o", str(compiled), str(tmp_path / "model.v"),
+                            str(tmp_path / "bench.v")], check=True, capture_output=True, text=True, timeout=60)
+    print(built.stderr)
+    result = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True, timeout=60)
+    print(result.stdout, result.stderr)
+    assert "DONE" in result.stdout
+    assert re.search(r"\$width", result.stdout + result.stderr), "no $width violation reported"
+
+
 # ---------------------------------------------------------------- clock multiplexer
 
 def test_multiplexer_select_path_is_non_unate(tmp_path):
@@ -396,7 +508,10 @@ def test_command_writes_the_committed_model(tmp_path):
     ("CKMUX2_X1", "X", {"A0", "A1", "S"}),
 ])
 def test_committed_delays_are_the_named_table_entries(cell, output, paths):
-    """Each committed delay against the typical Liberty, looked up without the generator."""
+    """Each committed delay against the typical Liberty, looked up without the generator.
+
+    An arc split by side state has a group for each state and one without when, and the delay
+    is the largest entry of them."""
     library = parse_liberty(TYPICAL.read_text())
     pin = select_pin(select_cell(library, cell), output)
     delays = specify((ROOT / "verilog" / f"{cell}.v").read_text())
@@ -410,9 +525,10 @@ def test_committed_delays_are_the_named_table_entries(cell, output, paths):
                     slews = list(table.get_array("index_1")[0])
                     loads = list(table.get_array("index_2")[0])
                     entries.append(table.get_array("values")[slews.index(0.0966)][loads.index(0.0234)])
-            assert len(entries) == 1
-            print(f"{cell} {source} {name}: table {entries[0]:.6f} ns, Verilog {written:.3f} ns")
-            assert written == pytest.approx(entries[0], abs=0.0005)
+            assert entries, f"{cell} has no {name} from {source}"
+            print(f"{cell} {source} {name}: tables {', '.join(f'{entry:.6f}' for entry in entries)} ns, "
+                  f"Verilog {written:.3f} ns")
+            assert written == pytest.approx(max(entries), abs=0.0005)
 
 
 def test_committed_limits_are_the_named_table_entries():
@@ -432,3 +548,27 @@ def test_committed_limits_are_the_named_table_entries():
             entries.append(table.get_array("values")[slews.index(0.0186)][slews.index(0.0186)])
         print(f"CKG_X1 {kind}: tables {entries[0]:.6f} and {entries[1]:.6f} ns, Verilog {written[kind]:.3f} ns")
         assert written[kind] == pytest.approx(max(entries), abs=0.0005)
+
+
+def test_committed_pulse_widths_are_the_named_table_entries():
+    """Each committed $width against the typical Liberty, looked up without the generator."""
+    library = parse_liberty(TYPICAL.read_text())
+    for cell in sorted(verilog.MODELS):
+        written = dict(((edge, pin), float(value)) for edge, pin, value in re.findall(
+            r"\$width\((posedge|negedge) (\w+), ([0-9.]+)\);", (ROOT / "verilog" / f"{cell}.v").read_text()))
+        wanted = {}
+        for pin in select_cell(library, cell).get_groups("pin"):
+            for group in pin.get_groups("timing"):
+                if group["timing_type"] != "min_pulse_width":
+                    continue
+                for name, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                    table = group.get_group(name)
+                    slews = list(table.get_array("index_1")[0])
+                    entry = table.get_array("values")[0][slews.index(0.0186)]
+                    key = (edge, pin.args[0])
+                    wanted[key] = max(wanted.get(key, entry), entry)
+        print(f"{cell}: tables {wanted}, Verilog {written}")
+        assert set(written) == set(wanted), \
+            f"verilog/{cell}.v: $width checks {sorted(written)}, Liberty {sorted(wanted)}"
+        for key, value in wanted.items():
+            assert written[key] == pytest.approx(value, abs=0.0005)

@@ -3,7 +3,9 @@
 // glint_celem_tt. Each specify delay is the cell_rise and cell_fall entry at
 // an input slew of 0.0966 ns and a load of 0.0234 pF. Each setup and hold
 // limit is the larger of the rise_constraint and fall_constraint entries at a
-// constrained and a related slew of 0.0186 ns.
+// constrained and a related slew of 0.0186 ns. Each pulse width limit is the
+// min_pulse_width rise_constraint entry for a high pulse and fall_constraint
+// entry for a low pulse at a constrained slew of 0.0186 ns.
 
 `timescale 1ns/10ps
 
@@ -39,6 +41,8 @@ module CKG_X1 (GCLK, CLK, GATE);
 	specify
 		(CLK +=> GCLK) = (0.195, 0.190);
 		$setuphold(posedge CLK, GATE, 0.151, -0.061);
+		$width(posedge CLK, 0.092);
+		$width(negedge CLK, 0.114);
 	endspecify
 
 endmodule

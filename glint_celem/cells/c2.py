@@ -42,6 +42,14 @@ ARCS = (
      "fall": ({"start": {"A": 1, "B": 1}, "side": {"A": 0}},)},
 )
 
+# Input energy in the states that keep Y still, A and B each moving away and back
+PIN_POWER = (
+    {"pin": "A", "when": "!B&!Y", "start": {"A": 0, "B": 0}},
+    {"pin": "A", "when": "B&Y", "start": {"A": 1, "B": 1}},
+    {"pin": "B", "when": "!A&!Y", "start": {"A": 0, "B": 0}},
+    {"pin": "B", "when": "A&Y", "start": {"A": 1, "B": 1}},
+)
+
 # Leakage states, every input state and each held output, with their Liberty condition
 LEAKAGE = (
     ("!A&!B", {"A": 0, "B": 0, "Y": 0}),

@@ -60,6 +60,20 @@ ARCS = (
      "rise": ({"start": {"A": 1, "B": 1, "RN": 0}},)},
 )
 
+# Input energy in the states that keep Y still. A and B see Y held by the majority stage or
+# cleared by RN, and RN moves while A and B cannot raise Y on its release.
+PIN_POWER = (
+    {"pin": "A", "when": "!B&!Y", "start": {"A": 0, "B": 0, "RN": 1}},
+    {"pin": "A", "when": "B&RN&Y", "start": {"A": 1, "B": 1, "RN": 1}},
+    {"pin": "A", "when": "B&!RN", "start": {"A": 0, "B": 1, "RN": 0}},
+    {"pin": "B", "when": "!A&!Y", "start": {"A": 0, "B": 0, "RN": 1}},
+    {"pin": "B", "when": "A&RN&Y", "start": {"A": 1, "B": 1, "RN": 1}},
+    {"pin": "B", "when": "A&!RN", "start": {"A": 1, "B": 0, "RN": 0}},
+    {"pin": "RN", "when": "!A&!B", "start": {"A": 0, "B": 0, "RN": 1}},
+    {"pin": "RN", "when": "A&!B&!Y", "start": {"A": 0, "B": 0, "RN": 1}, "steps": ({"A": 1},)},
+    {"pin": "RN", "when": "!A&B&!Y", "start": {"A": 0, "B": 0, "RN": 1}, "steps": ({"B": 1},)},
+)
+
 # Leakage states, every input state and each held output, with their Liberty condition
 LEAKAGE = (
     ("!A&!B&!RN", {"A": 0, "B": 0, "RN": 0, "Y": 0}),

@@ -35,7 +35,8 @@ STATE_NETS = {"Q": "IQ", "S": "!IQ"}
 CLOCK_GATING = {"kind": "latch_posedge", "clock": "CLK", "enable": "GATE", "output": "GCLK"}
 
 # Timing arcs by output edge, with GATE latched high. CLK falls either with GATE
-# still high or after GATE has fallen behind the closed latch, and the slower is kept.
+# still high or after GATE has fallen behind the closed latch. The default group keeps
+# the slower, and each gets a group of its own where they differ.
 ARCS = (
     {"pin": "CLK", "sense": "positive_unate",
      "rise": ({"start": {"CLK": 0, "GATE": 1}},),
@@ -51,6 +52,24 @@ CONSTRAINTS = (
 
 # GATE has no arc, so its capacitance is taken while the latch is transparent
 PIN_STATES = {"GATE": {"CLK": 0}}
+
+# Input energy with GCLK still. CLK moves with the latch holding low. GATE moves through
+# the open latch while CLK is low, and behind the closed one with either level held.
+PIN_POWER = (
+    {"pin": "CLK", "when": "!GATE", "start": {"CLK": 0, "GATE": 0}},
+    {"pin": "GATE", "when": "!CLK", "start": {"CLK": 0, "GATE": 0}},
+    {"pin": "GATE", "when": "CLK&!GCLK", "start": {"CLK": 0, "GATE": 0}, "steps": ({"CLK": 1},)},
+    {"pin": "GATE", "when": "CLK&GCLK", "start": {"CLK": 0, "GATE": 1}, "steps": ({"CLK": 1},)},
+)
+
+# Narrowest CLK pulses, each the widest of its states, with GCLK's level during and after
+# the pulse. A low pulse must also be long enough for the open latch to take a new GATE.
+PULSE_WIDTHS = (
+    {"pin": "CLK", "start": {"CLK": 0, "GATE": 1}, "during": 1, "after": 0},
+    {"pin": "CLK", "start": {"CLK": 0, "GATE": 1}, "steps": ({"CLK": 1},), "during": 0, "after": 1},
+    {"pin": "CLK", "start": {"CLK": 0, "GATE": 0}, "steps": ({"CLK": 1}, {"GATE": 1}), "during": 0, "after": 1},
+    {"pin": "CLK", "start": {"CLK": 0, "GATE": 1}, "steps": ({"CLK": 1}, {"GATE": 0}), "during": 0, "after": 0},
+)
 
 # Leakage states, every input state and each held latch level
 LEAKAGE = (

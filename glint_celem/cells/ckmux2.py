@@ -34,7 +34,8 @@ FUNCTION = "(S&A1) | (!S&A0)"
 # Timing arcs by output edge, each side state given by the input levels just before the edge.
 # A data arc has S at the level that selects the pin and the other data pin at either level.
 # S is non_unate. X rises on S rising with A1 high and A0 low, or on S falling with A0 high
-# and A1 low, and falls on the other two. Each edge keeps its slowest side state.
+# and A1 low, and falls on the other two. The default group keeps each edge's slowest side
+# state, and side states that differ get groups of their own.
 ARCS = (
     {"pin": "A0", "sense": "positive_unate",
      "rise": ({"start": {"A0": 0, "A1": 0, "S": 0}}, {"start": {"A0": 0, "A1": 1, "S": 0}}),
@@ -46,6 +47,19 @@ ARCS = (
      "rise": ({"start": {"A0": 0, "A1": 1, "S": 0}}, {"start": {"A0": 1, "A1": 0, "S": 1}}),
      "fall": ({"start": {"A0": 1, "A1": 0, "S": 0}}, {"start": {"A0": 0, "A1": 1, "S": 1}})},
 )
+
+# Input energy with X still: a data pin while the other is selected, S while A0 and A1 agree
+PIN_POWER = (
+    {"pin": "A0", "when": "!A1&S", "start": {"A0": 0, "A1": 0, "S": 1}},
+    {"pin": "A0", "when": "A1&S", "start": {"A0": 0, "A1": 1, "S": 1}},
+    {"pin": "A1", "when": "!A0&!S", "start": {"A0": 0, "A1": 0, "S": 0}},
+    {"pin": "A1", "when": "A0&!S", "start": {"A0": 1, "A1": 0, "S": 0}},
+    {"pin": "S", "when": "!A0&!A1", "start": {"A0": 0, "A1": 0, "S": 0}},
+    {"pin": "S", "when": "A0&A1", "start": {"A0": 1, "A1": 1, "S": 0}},
+)
+
+# A synthesis tool would take the cell for data multiplexers, so it reaches a netlist by instantiation only
+DONT_USE = True
 
 # Leakage states, every input state
 LEAKAGE = (

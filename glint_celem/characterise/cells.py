@@ -5,12 +5,11 @@ from itertools import product
 from pathlib import Path
 
 import klayout.db as db
-from lark.exceptions import LarkError
-from liberty.boolean_functions import parse_boolean_function
 
 from glint_celem import tech
 from glint_celem.cells import CELLS
 from glint_celem.characterise import CharacteriseError
+from glint_celem.liberty import boolean
 from glint_celem.netlist import PinReader, read_netlist, read_pins, subcircuit
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -30,7 +29,8 @@ CHECKS = {"setup_rising": ("setup", "rise"), "hold_rising": ("hold", "rise")}
 
 # Module attributes that describe a cell's logic
 DESCRIPTION_KEYS = ("INPUTS", "OUTPUT", "ARCS", "LEAKAGE", "STATETABLE", "STATE_FUNCTION", "FUNCTION",
-                    "STATE_NETS", "CONSTRAINTS", "CLOCK_GATING", "PIN_STATES")
+                    "STATE_NETS", "CONSTRAINTS", "CLOCK_GATING", "PIN_STATES", "PIN_POWER", "PULSE_WIDTHS",
+                    "DONT_USE")
 
 
 @dataclass(frozen=True)
@@ -113,6 +113,44 @@ class Constraint:
 
 
 @dataclass(frozen=True)
+class PinPower:
+    """Energy of one input's rise and fall in one state that keeps the output still."""
+    pin: str
+    when: str
+    side_state: SideState
+
+    @property
+    def run_name(self):
+        """Run name from every input's level at the first edge, since states with the same moves differ there."""
+        return f"{self.pin}_power" + "".join(f"_{name}{level}" for name, level in sorted(self.side_state.levels().items()))
+
+    @property
+    def first_direction(self):
+        """Edge of the pin's first move, away from its level in the state."""
+        return "rise" if self.side_state.levels()[self.pin] == 0 else "fall"
+
+
+@dataclass(frozen=True)
+class PulseWidth:
+    """Narrowest pulse of pin from one state, with the output's level during and after it."""
+    pin: str
+    side_state: SideState
+    during: int
+    after: int
+
+    @property
+    def pulse(self):
+        """High for a pulse from a low pin, low for one from a high pin."""
+        return "high" if self.side_state.levels()[self.pin] == 0 else "low"
+
+    @property
+    def run_name(self):
+        return f"{self.pin}_{self.pulse}_pulse" + "".join(
+            f"_{name}{level}" for name, level in sorted(self.side_state.levels().items()) if name != self.pin) + \
+            self.side_state.label()
+
+
+@dataclass(frozen=True)
 class CellView:
     name: str
     netlist: Path
@@ -129,6 +167,9 @@ class CellView:
     constraints: tuple = ()
     clock_gating: dict = None
     pin_states: tuple = ()   # (pin, levels of the other inputs) for pins without an arc
+    pin_powers: tuple = ()   # PinPower
+    pulse_widths: tuple = ()  # PulseWidth
+    dont_use: bool = False
 
     def edges(self):
         for arc in self.arcs:
@@ -172,17 +213,12 @@ def has_net(path, name, net):
 def expression(name, text, known, what):
     """Evaluator of a Liberty boolean expression over the known pins, taking a dict of levels to 0 or 1."""
     try:
-        parsed = parse_boolean_function(text)
-    except LarkError as error:
-        reason = str(error).strip().splitlines()[0]
-        raise CharacteriseError(f"{name}: cannot read the {what} {text!r}: {reason}") from None
-    symbols = tuple(parsed.free_symbols)
-    unknown = sorted(symbol.name for symbol in symbols if symbol.name not in known)
+        evaluate, names = boolean(text)
+    except ValueError as error:
+        raise CharacteriseError(f"{name}: cannot read the {what} {text!r}: {error}") from None
+    unknown = sorted(item for item in names if item not in known)
     if unknown:
         raise CharacteriseError(f"{name}: the {what} {text!r} names {' '.join(unknown)}, which is no pin here")
-
-    def evaluate(levels):
-        return 1 if bool(parsed.subs({symbol: bool(levels[symbol.name]) for symbol in symbols})) else 0
     return evaluate
 
 
@@ -355,6 +391,71 @@ def constraint_from_data(name, data, inputs, output):
     return Constraint(pin, related, timing_type, tuple(sorted(captures.items())), others)
 
 
+def pin_power_from_data(name, entry, inputs, output):
+    """PinPower from a pin, its when condition and a start with optional steps."""
+    pin = entry.get("pin")
+    when = entry.get("when")
+    if pin not in inputs:
+        raise CharacteriseError(f"{name}: pin power of {pin}, which is no input")
+    if not isinstance(when, str) or not when.strip():
+        raise CharacteriseError(f"{name}: pin power of {pin} has no when condition")
+    what = f"{name}: pin power of {pin} when {when}"
+    data = {key: value for key, value in entry.items() if key in ("start", "steps")}
+    unknown = sorted(set(entry) - {"pin", "when", "start", "steps"})
+    if unknown:
+        raise CharacteriseError(f"{what} has unknown keys {' '.join(unknown)}")
+    state = side_state_from_data(data, pin, None, inputs, what)
+
+    # The condition reads the other inputs and the output, never the pin that moves
+    condition = expression(name, when, (*inputs, output), "pin power condition")
+    if pin in boolean(when)[1]:
+        raise CharacteriseError(f"{what} names {pin} itself, which moves")
+    levels = state.levels()
+    if not any(condition({**levels, output: level}) for level in (0, 1)):
+        raise CharacteriseError(f"{what} does not hold in its own state")
+    return PinPower(pin, when, state)
+
+
+def check_pin_power_conditions(name, inputs, output, pin_powers):
+    """Require the conditions of one pin to exclude each other, so that a tool applies one at a time."""
+    for index, first in enumerate(pin_powers):
+        for second in pin_powers[index + 1:]:
+            if first.pin != second.pin:
+                continue
+            one = expression(name, first.when, (*inputs, output), "pin power condition")
+            other = expression(name, second.when, (*inputs, output), "pin power condition")
+            both = [state for state in input_states((*inputs, output)) if one(state) and other(state)]
+            if both:
+                shown = " ".join(f"{item}={level}" for item, level in both[0].items())
+                raise CharacteriseError(f"{name}: pin power conditions {first.when!r} and {second.when!r} of "
+                                        f"{first.pin} both hold at {shown}")
+
+
+def pulse_width_from_data(name, entry, inputs):
+    """PulseWidth from a pin, a start with optional steps, and the output's levels during and after."""
+    pin = entry.get("pin")
+    if pin not in inputs:
+        raise CharacteriseError(f"{name}: pulse width of {pin}, which is no input")
+    what = f"{name}: pulse width of {pin}"
+    unknown = sorted(set(entry) - {"pin", "start", "steps", "during", "after"})
+    if unknown:
+        raise CharacteriseError(f"{what} has unknown keys {' '.join(unknown)}")
+    for key in ("during", "after"):
+        if entry.get(key) not in (0, 1):
+            raise CharacteriseError(f"{what} gives the output {key} the pulse as {entry.get(key)!r}, not 0 or 1")
+    data = {key: value for key, value in entry.items() if key in ("start", "steps")}
+    state = side_state_from_data(data, pin, None, inputs, what)
+    return PulseWidth(pin, state, entry["during"], entry["after"])
+
+
+def condition(pin, levels, inputs):
+    """Liberty when and sdf_cond of the other inputs' levels, in input order."""
+    others = [item for item in inputs if item != pin]
+    when = "&".join(item if levels[item] else f"!{item}" for item in others)
+    sdf = " && ".join(f"{item} == 1'b{levels[item]}" for item in others)
+    return when, sdf
+
+
 def describe(name, netlist, area, data):
     """CellView from plain data: INPUTS, OUTPUT, ARCS, LEAKAGE, the logic, and optional constraints."""
     try:
@@ -433,9 +534,33 @@ def describe(name, netlist, area, data):
         roles = {key: clock_gating.get(key) for key in ("clock", "enable", "output")}
         if roles["clock"] not in inputs or roles["enable"] not in inputs or roles["output"] != output:
             raise CharacteriseError(f"{name}: clock gating needs a clock and an enable input and the output")
+
+    # Input energy in states that keep the output still, one run name each
+    pin_powers = tuple(pin_power_from_data(name, entry, inputs, output) for entry in data.get("PIN_POWER", ()))
+    check_pin_power_conditions(name, inputs, output, pin_powers)
+    if function is not None:
+        for item in pin_powers:
+            levels_before = item.side_state.levels()
+            moved = {**levels_before, item.pin: 1 - levels_before[item.pin]}
+            if function(levels_before) != function(moved):
+                raise CharacteriseError(f"{name}: pin power of {item.pin} when {item.when} moves {output} "
+                                        f"by the function")
+    power_names = [item.run_name for item in pin_powers]
+    repeated = sorted({item for item in power_names if power_names.count(item) > 1})
+    if repeated:
+        raise CharacteriseError(f"{name}: pin power states share the run name {' '.join(repeated)}")
+    missing = [pin for pin in inputs if pin not in {item.pin for item in pin_powers}]
+    if "PIN_POWER" in data and missing:
+        raise CharacteriseError(f"{name}: no pin power state for {' '.join(missing)}")
+
+    # Pulse widths, and the flag that keeps synthesis from picking the cell
+    pulse_widths = tuple(pulse_width_from_data(name, entry, inputs) for entry in data.get("PULSE_WIDTHS", ()))
+    dont_use = data.get("DONT_USE", False)
+    if not isinstance(dont_use, bool):
+        raise CharacteriseError(f"{name}: DONT_USE is {dont_use!r}, not true or false")
     return CellView(name, Path(netlist), ports, area, inputs, output, arcs, tuple(leakage),
                     statetable, data.get("STATE_FUNCTION"), data.get("FUNCTION"), tuple(state_nets), constraints,
-                    clock_gating, tuple(pin_states))
+                    clock_gating, tuple(pin_states), pin_powers, pulse_widths, dont_use)
 
 
 def from_module(module, build):

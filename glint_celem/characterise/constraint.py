@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 from glint_celem.characterise import CharacteriseError
 from glint_celem.characterise.deck import (
-    DELAY_THRESHOLD, MAX_STEP, PREAMBLE_SETTLE, PREAMBLE_START, SLEW_HIGH, SLEW_LOW, STEP_SHARE, check_ports, header,
-    number, slew_literal,
+    DELAY_THRESHOLD, MAX_STEP, PREAMBLE_SETTLE, PREAMBLE_START, SLEW_HIGH, SLEW_LOW, STEP_SHARE, TAIL, TAIL_PER_PF,
+    check_ports, header, number, slew_literal, waveform,
 )
 from glint_celem.ngspice import Deck, control_start, point_lines
 
@@ -28,6 +28,13 @@ PUSH_OUT = 0.1
 OBSERVE = 1e-9
 
 SEARCH_NAMES = ("runs", "step", "reference", "good", "bad", "good_passes", "bad_passes", "steps")
+PULSE_NAMES = ("runs", "step", "good", "bad", "good_passes", "bad_passes", "steps")
+
+# Pulse width search: from no pulse to one that clears the ramps by PULSE_MARGIN. A pulse
+# passes when the output reaches within SWING_LIMIT of the other rail and is back within
+# SWING_LIMIT of its own rail when the run closes.
+PULSE_MARGIN = 1e-9
+SWING_LIMIT = 0.1
 TRIAL_NAMES = ("runs", "step", "reference", "passes")
 
 
@@ -249,19 +256,25 @@ def constraint_deck(cell, constraint, direction, corner, pin_slew, related_slew,
     ]
 
     # Bisect the window, or run the given trials
-    if skews is None:
-        lines += search_lines(trial, timeline.half_width, -timeline.half_width, steps)
-        lines += point_lines("search", SEARCH_NAMES)
-        lines += [".endc", ".end"]
-        return Deck("\n".join(lines) + "\n", ("search",), SEARCH_NAMES, "tran")
+    return search_deck(lines, trial, timeline.half_width, -timeline.half_width, steps, skews, SEARCH_NAMES,
+                       TRIAL_NAMES)
+
+
+def search_deck(lines, trial, good, bad, steps, trials, search_names, trial_names):
+    """Deck that ends its control lines with a bisection of mid between good and bad, or with one
+    trial at each value of trials where they are given."""
+    if trials is None:
+        lines = [*lines, *search_lines(trial, good, bad, steps), *point_lines("search", search_names), ".endc", ".end"]
+        return Deck("\n".join(lines) + "\n", ("search",), search_names, "tran")
     points = []
-    for skew in skews:
-        point = number(skew)
+    lines = list(lines)
+    for value in trials:
+        point = number(value)
         lines += [f"let mid = {point}", *trial, "let passes = $passed"]
-        lines += point_lines(point, TRIAL_NAMES)
+        lines += point_lines(point, trial_names)
         points.append(point)
     lines += [".endc", ".end"]
-    return Deck("\n".join(lines) + "\n", tuple(points), TRIAL_NAMES, "tran")
+    return Deck("\n".join(lines) + "\n", tuple(points), trial_names, "tran")
 
 
 def constraint_point(values, timeline, what, steps=SEARCH_STEPS):
@@ -309,3 +322,111 @@ def pin_deck(cell, pin, levels, corner, slew=CONSTRAINT_SLEWS[0]):
         ".end",
     ]
     return Deck("\n".join(lines) + "\n", (slew_literal(slew),), PIN_NAMES, "tran")
+
+
+# Pulse width deck
+
+def pulse_window(slew):
+    """Widest and narrowest pulse of the search in seconds, and the step, at one pin slew in ns."""
+    ramp = slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+    return ramp + PULSE_MARGIN, 0.0, min(STEP_SHARE * slew * 1e-9, MAX_STEP)
+
+
+def clipped(time, ramp):
+    """Expression that ramps from 0 to 1 over ramp seconds from time."""
+    return f"max(0, min(1, (time - {number(time)}) / {number(ramp)}))"
+
+
+def pulse_deck(cell, pulse_width, corner, slew, steps=SEARCH_STEPS, widths=None):
+    """Deck that finds the narrowest pulse of a pin at one slew from one state, in seconds from the
+    pin's mid crossing to its next one.
+
+    The side state's steps ramp one after another, each given the long gap to settle, and the
+    pulse follows. Every edge is a straight ramp of the slew. A pulse narrower than its ramp turns
+    before it reaches the rail, where the two ramps cross, so the pin is a behavioural source that
+    takes the lower of the two. A trial passes when the output comes within SWING_LIMIT of the
+    level it has during the pulse and is within SWING_LIMIT of the level it has after it when the
+    run closes. Without widths the deck bisects the window; with widths it runs one trial at each.
+    """
+    check_ports(cell)
+    vdd = corner.vdd
+    widest, narrowest, step = pulse_window(slew)
+    ramp = slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+    pin = pulse_width.pin
+    state = pulse_width.side_state
+    count = len(state.steps)
+    gap = ramp + PREAMBLE_SETTLE + TAIL + TAIL_PER_PF * CONSTRAINT_LOAD
+    start = PREAMBLE_START + count * gap if count else PREAMBLE_START + PREAMBLE_SETTLE
+    lines = header(f"{cell.name} {pin} {pulse_width.pulse} pulse width{state.label()} at {slew} ns, "
+                   f"corner {corner.name}", cell, corner)
+    lines += [
+        f".param vdd={number(vdd)} width={number(widest)}",
+        "Vvdd VDD 0 {vdd}",
+        "Vvss VSS 0 0",
+    ]
+
+    # Drive the other inputs through the steps, and the pin through its steps and the pulse
+    level = dict(state.start)[pin]
+    terms = [number(level)]
+    for index, step_levels in enumerate(state.steps):
+        time = PREAMBLE_START + index * gap
+        for name, new in step_levels:
+            if name == pin and new != level:
+                terms.append(f"{number(new - level)} * {clipped(time, ramp)}")
+                level = new
+    if level != state.levels()[pin]:
+        raise CharacteriseError(f"{cell.name}: pulse state of {pin} ends at the wrong level")
+    triangle = (f"max(0, min(1, min((time - {number(start)}) / {number(ramp)}, "
+                f"({number(start)} + {{width}} + {number(ramp)} - time) / {number(ramp)})))")
+    sign = "+" if level == 0 else "-"
+    lines.append(f"B{pin} {pin} 0 V = {number(vdd)} * ({' + '.join(terms)} {sign} {triangle})")
+    for name in cell.inputs:
+        if name == pin:
+            continue
+        events = []
+        for index, step_levels in enumerate(state.steps):
+            if name in dict(step_levels):
+                events.append((number(PREAMBLE_START + index * gap), dict(step_levels)[name]))
+        lines.append(waveform(name, events, dict(state.start)[name], vdd).replace("ramp}", f"{number(ramp)}}}"))
+    lines += [
+        f"Cload {cell.output} 0 {number(CONSTRAINT_LOAD * 1e-12)}",
+        f"Xcell {' '.join(cell.ports)} {cell.name}",
+    ]
+
+    # One trial at mid
+    out = f"v({cell.output})"
+    if pulse_width.during:
+        reach = [f"meas tran reach max {out} from={number(start)} to=$&close",
+                 f"let reached = reach gt {number((1 - SWING_LIMIT) * vdd)}"]
+    else:
+        reach = [f"meas tran reach min {out} from={number(start)} to=$&close",
+                 f"let reached = reach lt {number(SWING_LIMIT * vdd)}"]
+    if pulse_width.after:
+        settled = f"let settled = after gt {number((1 - SWING_LIMIT) * vdd)}"
+    else:
+        settled = f"let settled = after lt {number(SWING_LIMIT * vdd)}"
+    trial = [
+        f"let close = {number(start)} + mid + {number(ramp)} + {number(OBSERVE)}",
+        f"let finish = close + {number(step)}",
+        "alterparam width = $&mid",
+        "reset",
+        f"tran {number(step)} $&finish",
+        *reach,
+        f"meas tran after find {out} at=$&close",
+        settled,
+        "let pass = reached and settled",
+        "set passed = \"$&pass\"",
+        "setplot const",
+        "let runs = runs + 1",
+        "destroy all",
+    ]
+    lines += control_start()
+    lines += ["let runs = 0", f"let step = {number(step)}"]
+    return search_deck(lines, trial, widest, narrowest, steps, widths, PULSE_NAMES, ("runs", "passes"))
+
+
+def pulse_point(values, slew, what, steps=SEARCH_STEPS):
+    """Pulse width in ns and the bisection step in ns, from one search's values."""
+    widest, narrowest, _step = pulse_window(slew)
+    found = search_result(values, widest, narrowest, steps, what)
+    return found * 1e9, (widest - narrowest) / 2 ** steps * 1e9

@@ -28,6 +28,11 @@ TAIL_PER_PF = 20e-9
 ARC_NAMES = ("runs", "step", "edge", "stop", "pin_mid", "out_mid", "out_low", "out_high",
              "out_start", "out_end", "supply_charge", "pin_charge")
 LEAKAGE_NAMES = ("supply", "output")
+PIN_POWER_NAMES = ("runs", "step", "edge", "second", "stop", "first_mid", "second_mid", "out_start", "out_low",
+                   "out_high", "first_charge", "second_charge")
+
+# Load on the output while an input moves without moving it, as the constraint runs have
+STILL_LOAD = 0.001   # pF
 
 
 def number(value):
@@ -75,6 +80,29 @@ def waveform(pin, events, start_level, vdd):
     return f"V{pin} {pin} 0 PWL({' '.join(points)})"
 
 
+def step_events(side_state, pin):
+    """Moves of one input in a side state's steps, as (time expression, level)."""
+    events = []
+    for index, step_levels in enumerate(side_state.steps):
+        if pin in dict(step_levels):
+            time = "preamble" if index == 0 else f"preamble+{index}*gap"
+            events.append((time, dict(step_levels)[pin]))
+    return events
+
+
+def step_lines(step, indent):
+    """Control lines that set the step of a sweep point by the rule, or to step in seconds."""
+    pad = " " * indent
+    if step is not None:
+        return [f"{pad}let step = {number(step)}"]
+    return [
+        f"{pad}let step = $slew * {number(STEP_SHARE)}",
+        f"{pad}if step > {number(MAX_STEP)}",
+        f"{pad} let step = {number(MAX_STEP)}",
+        f"{pad}end",
+    ]
+
+
 def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None):
     """Deck that sweeps one edge and side state over the grid; step in seconds overrides the rule.
 
@@ -99,11 +127,7 @@ def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None
 
     # Drive every input through the steps, and the pin through its edge
     for pin in cell.inputs:
-        events = []
-        for index, step_levels in enumerate(side_state.steps):
-            if pin in dict(step_levels):
-                time = "preamble" if index == 0 else f"preamble+{index}*gap"
-                events.append((time, dict(step_levels)[pin]))
+        events = step_events(side_state, pin)
         if pin == edge.pin:
             events.append(("edge", 1 - side_state.levels()[pin]))
         lines.append(waveform(pin, events, start[pin], vdd))
@@ -135,15 +159,7 @@ def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None
     else:
         lines.append(f"  let edge = {number(PREAMBLE_START)} + ramp + {number(PREAMBLE_SETTLE)}")
     lines.append(f"  let stop = edge + ramp + {number(TAIL)} + {number(TAIL_PER_PF)} * $load / 1e-12")
-    if step is None:
-        lines += [
-            f"  let step = $slew * {number(STEP_SHARE)}",
-            f"  if step > {number(MAX_STEP)}",
-            f"   let step = {number(MAX_STEP)}",
-            "  end",
-        ]
-    else:
-        lines.append(f"  let step = {number(step)}")
+    lines += step_lines(step, 2)
 
     # Run one step past the window, since ngspice may end just short of the stop time
     lines += [
@@ -187,6 +203,90 @@ def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None
     ]
     points = tuple(f"{slew_literal(slew)} {load_literal(load)}" for slew in slews for load in loads)
     return Deck("\n".join(lines) + "\n", points, ARC_NAMES, "tran")
+
+
+# Input energy deck
+
+def pin_power_deck(cell, pin_power, corner, slews=SLEWS, step=None):
+    """Deck that moves one input away from its level and back in a state that keeps the output
+    still, over every input slew; step in seconds overrides the rule.
+
+    The second edge waits for the first edge's inner nodes to settle, and the run closes as long
+    after the second edge. The output's lowest and highest levels over both edges are printed,
+    so that an output that moves is found.
+    """
+    check_ports(cell)
+    vdd = corner.vdd
+    side_state = pin_power.side_state
+    start = dict(side_state.start)
+    count = len(side_state.steps)
+    long_gap = side_state.moves_output and count > 0
+    pin = pin_power.pin
+    first = pin_power.first_direction
+    second = "fall" if first == "rise" else "rise"
+    level = side_state.levels()[pin]
+    lines = header(f"{cell.name} {pin} energy when {pin_power.when}, corner {corner.name}", cell, corner)
+    lines += [
+        f".param vdd={number(vdd)} ramp=1e-9 edge=1e-9 second=3e-9" + (" gap=1e-9" if long_gap else ""),
+        f".param preamble={number(PREAMBLE_START)}",
+        "Vvdd VDD 0 {vdd}",
+        "Vvss VSS 0 0",
+    ]
+
+    # Drive every input through the steps, and the pin away and back
+    for name in cell.inputs:
+        events = step_events(side_state, name)
+        if name == pin:
+            events += [("edge", 1 - level), ("second", level)]
+        lines.append(waveform(name, events, start[name], vdd))
+    lines += [
+        f"Cload {cell.output} 0 {load_literal(STILL_LOAD)}",
+        f"Xcell {' '.join(cell.ports)} {cell.name}",
+    ]
+
+    # Sweep the slews, each with its own timeline and step
+    settle = TAIL + TAIL_PER_PF * STILL_LOAD
+    mid = number(DELAY_THRESHOLD * vdd)
+    out = f"v({cell.output})"
+    lines += control_start()
+    lines.append(f"foreach slew {' '.join(slew_literal(slew) for slew in slews)}")
+    lines.append(f" let ramp = $slew / {number(SLEW_HIGH - SLEW_LOW)}")
+    if long_gap:
+        lines += [
+            f" let gap = ramp + {number(PREAMBLE_SETTLE)} + {number(settle)}",
+            f" let edge = {number(PREAMBLE_START)} + {count} * gap",
+        ]
+    else:
+        lines.append(f" let edge = {number(PREAMBLE_START)} + ramp + {number(PREAMBLE_SETTLE)}")
+    lines += [
+        f" let second = edge + ramp + {number(settle)}",
+        f" let stop = second + ramp + {number(settle)}",
+    ]
+    lines += step_lines(step, 1)
+    lines += [
+        " let finish = stop + step",
+        " let runs = 1",
+        " alterparam ramp = $&ramp",
+        " alterparam edge = $&edge",
+        " alterparam second = $&second",
+        *([" alterparam gap = $&gap"] if long_gap else []),
+        " reset",
+        " tran $&step $&finish",
+        f" meas tran first_mid when v({pin})={mid} {first}=1 td=$&edge",
+        f" meas tran second_mid when v({pin})={mid} {second}=1 td=$&second",
+        f" meas tran out_start find {out} at=$&edge",
+        f" meas tran out_low min {out} from=$&edge to=$&stop",
+        f" meas tran out_high max {out} from=$&edge to=$&stop",
+        " meas tran first_charge integ i(Vvdd) from=$&edge to=$&second",
+        " meas tran second_charge integ i(Vvdd) from=$&second to=$&stop",
+        *(f" {line}" for line in point_lines("$slew", PIN_POWER_NAMES)),
+        " destroy all",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    points = tuple(slew_literal(slew) for slew in slews)
+    return Deck("\n".join(lines) + "\n", points, PIN_POWER_NAMES, "tran")
 
 
 # Leakage deck

@@ -5,7 +5,9 @@ from glint_celem.characterise.deck import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW
 
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
+PIN_POWER_TEMPLATE = "PIN_POWER_7x1"
 CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+PULSE_TEMPLATE = "PULSE_WIDTH_4"
 COMMAND = "python3 -m glint_celem.characterise"
 
 
@@ -35,13 +37,28 @@ def table(lines, indent, kind, template, slews, loads, rows):
     lines.append(f"{pad}}}")
 
 
-def header(corner, slews, loads, options, constraint_slews=None):
+def one_axis(lines, indent, kind, template, slews, values):
+    pad = " " * indent
+    lines += [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 (\"{index(slews)}\");",
+              f"{pad}  values (\"{index(values)}\");", f"{pad}}}"]
+
+
+def header(corner, slews, loads, options, constraint_slews=None, pulse_slews=None, pin_power=False):
     name = corner.library
     lines = [
         f"/* {name} holds the glint-celem cells at corner {corner.name} ({corner.models}, "
         f"{number(corner.vdd)} V, {number(corner.temp)} C).",
         f"   Written by {COMMAND}, which rebuilds this file alone with --corner {corner.name}{options},",
-        "   from the netlists that signoff extract writes. */",
+        "   from the netlists that signoff extract writes.",
+        "",
+        "   Internal energy is the energy that VDD gives over the transition, less the leakage over its",
+        "   window and, on a rising output, less the load's C*VDD^2; nothing is taken off a falling",
+        "   output. An output's table so holds the whole supply energy of a transition, the input's",
+        "   own share included. An input pin's table holds the energy of that pin moving while the",
+        "   output stays still, and applies only in the state that its when names.",
+        "",
+        "   Leakage is the power that every source delivers in the state, VDD and each input held high,",
+        "   because the inputs feed the gates' tunnelling current. */",
         "",
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
@@ -88,6 +105,22 @@ def header(corner, slews, loads, options, constraint_slews=None):
         "  }",
     ]
 
+    # One-axis templates of input energy and pulse width, where a cell has them
+    if pin_power:
+        lines += [
+            f"  power_lut_template ({PIN_POWER_TEMPLATE}) {{",
+            "    variable_1 : input_transition_time;",
+            f"    index_1 (\"{index(slews)}\");",
+            "  }",
+        ]
+    if pulse_slews:
+        lines += [
+            f"  lu_table_template ({PULSE_TEMPLATE}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            f"    index_1 (\"{index(pulse_slews)}\");",
+            "  }",
+        ]
+
     # Constraint template, where a cell has setup or hold
     if constraint_slews:
         lines += [
@@ -122,6 +155,8 @@ def cell_lines(figures):
     lines = [f"  cell ({cell.name}) {{", f"    area : {number(cell.area)};"]
     if gating:
         lines.append(f"    clock_gating_integrated_cell : \"{gating['kind']}\";")
+    if cell.dont_use:
+        lines.append("    dont_use : true;")
 
     # Leakage of each state, and their mean
     powers = [power for _when, power in figures.leakage]
@@ -149,26 +184,38 @@ def cell_lines(figures):
     else:
         lines.append(f"      function : \"{cell.function}\";")
     for arc in figures.arcs:
-        lines += ["      timing () {", f"        related_pin : \"{arc.pin}\";",
-                  f"        timing_sense : {arc.sense};", f"        timing_type : {arc.timing_type};"]
-        for kind, rows, field in (("cell_rise", arc.rise, "delay"), ("rise_transition", arc.rise, "slew"),
-                                  ("cell_fall", arc.fall, "delay"), ("fall_transition", arc.fall, "slew")):
-            if rows is not None:
-                values = [[getattr(point, field) for point in row] for row in rows]
-                table(lines, 8, kind, DELAY_TEMPLATE, slews, loads, values)
-        lines.append("      }")
+        groups = [(None, None, arc.sense, arc.rise, arc.fall)]
+        groups += [(item.when, item.sdf_cond, item.sense, item.rise, item.fall) for item in arc.conditions]
+        for when, sdf_cond, sense, rise, fall in groups:
+            lines += ["      timing () {", f"        related_pin : \"{arc.pin}\";"]
+            if sdf_cond is not None:
+                lines.append(f"        sdf_cond : \"{sdf_cond}\";")
+            lines += [f"        timing_sense : {sense};", f"        timing_type : {arc.timing_type};"]
+            if when is not None:
+                lines.append(f"        when : \"{when}\";")
+            for kind, rows, field in (("cell_rise", rise, "delay"), ("rise_transition", rise, "slew"),
+                                      ("cell_fall", fall, "delay"), ("fall_transition", fall, "slew")):
+                if rows is not None:
+                    values = [[getattr(point, field) for point in row] for row in rows]
+                    table(lines, 8, kind, DELAY_TEMPLATE, slews, loads, values)
+            lines.append("      }")
 
-    # One internal power group per pin, whose rise and fall may come from two arcs
+    # One internal power group per pin and condition, whose rise and fall may come from two arcs
     powers = {}
     for arc in figures.arcs:
-        entry = powers.setdefault(arc.pin, {"rise_power": None, "fall_power": None})
-        for kind, rows in (("rise_power", arc.rise), ("fall_power", arc.fall)):
-            if rows is not None:
-                if entry[kind] is not None:
-                    raise CharacteriseError(f"{cell.name}: two arcs from {arc.pin} give a {kind}")
-                entry[kind] = rows
-    for pin, entry in powers.items():
+        groups = [(None, arc.rise, arc.fall)] + [(item.when, item.rise, item.fall) for item in arc.conditions]
+        for when, rise, fall in groups:
+            entry = powers.setdefault((arc.pin, when), {"rise_power": None, "fall_power": None})
+            for kind, rows in (("rise_power", rise), ("fall_power", fall)):
+                if rows is not None:
+                    if entry[kind] is not None:
+                        shown = f" when {when}" if when else ""
+                        raise CharacteriseError(f"{cell.name}: two arcs from {arc.pin}{shown} give a {kind}")
+                    entry[kind] = rows
+    for (pin, when), entry in powers.items():
         lines += ["      internal_power () {", f"        related_pin : \"{pin}\";"]
+        if when is not None:
+            lines.append(f"        when : \"{when}\";")
         for kind, rows in entry.items():
             if rows is not None:
                 values = [[point.energy for point in row] for row in rows]
@@ -196,6 +243,23 @@ def cell_lines(figures):
                 table(lines, 8, "rise_constraint", CONSTRAINT_TEMPLATE, item.slews, item.slews, item.rise)
                 table(lines, 8, "fall_constraint", CONSTRAINT_TEMPLATE, item.slews, item.slews, item.fall)
                 lines.append("      }")
+
+        # Narrowest high pulse as the rise constraint and low pulse as the fall constraint
+        for item in figures.pulse_widths:
+            if item.pin == pin:
+                lines += ["      timing () {", f"        related_pin : \"{pin}\";",
+                          "        timing_type : min_pulse_width;"]
+                one_axis(lines, 8, "rise_constraint", PULSE_TEMPLATE, item.slews, item.high)
+                one_axis(lines, 8, "fall_constraint", PULSE_TEMPLATE, item.slews, item.low)
+                lines.append("      }")
+
+        # Energy of the pin moving while the output stays still, by the pin's own slew
+        for item in figures.pin_powers:
+            if item.pin == pin:
+                lines += ["      internal_power () {", f"        when : \"{item.when}\";"]
+                one_axis(lines, 8, "rise_power", PIN_POWER_TEMPLATE, slews, item.rise)
+                one_axis(lines, 8, "fall_power", PIN_POWER_TEMPLATE, slews, item.fall)
+                lines.append("      }")
         lines.append("    }")
     lines.append("  }")
     return lines
@@ -209,7 +273,15 @@ def library_text(corner, figures, options=""):
     constraint_slews = sorted({item.slews for cell_figures in figures for item in cell_figures.constraints})
     if len(constraint_slews) > 1:
         raise CharacteriseError(f"the cells at corner {corner.name} have constraints on different grids")
-    lines = header(corner, first.slews, first.loads, options, constraint_slews[0] if constraint_slews else None)
+    pulse_slews = sorted({item.slews for cell_figures in figures for item in cell_figures.pulse_widths})
+    if len(pulse_slews) > 1:
+        raise CharacteriseError(f"the cells at corner {corner.name} have pulse widths on different grids")
+    grids = {(cell_figures.slews, cell_figures.loads) for cell_figures in figures}
+    if len(grids) > 1:
+        raise CharacteriseError(f"the cells at corner {corner.name} have tables on different grids")
+    pin_power = any(cell_figures.pin_powers for cell_figures in figures)
+    lines = header(corner, first.slews, first.loads, options, constraint_slews[0] if constraint_slews else None,
+                   pulse_slews[0] if pulse_slews else None, pin_power)
     for cell_figures in figures:
         if cell_figures.corner != corner:
             raise CharacteriseError(f"{cell_figures.cell.name}: figures of corner {cell_figures.corner.name} "

@@ -15,6 +15,10 @@ PW = 1e12
 STORED_LIMIT = 0.1
 SETTLED_LIMIT = 0.01
 
+# Side states whose delays or transitions differ by more than this share of the smaller, at any
+# grid point, get timing groups of their own
+SPLIT_SHARE = 0.10
+
 
 @dataclass(frozen=True)
 class Point:
@@ -96,3 +100,46 @@ def slowest(points):
     if not points:
         raise CharacteriseError("no side state to choose from")
     return max(points, key=lambda point: point.delay)
+
+
+def apart(first, second, share=SPLIT_SHARE):
+    """Whether two figures differ by more than share of the smaller magnitude."""
+    return abs(first - second) > share * min(abs(first), abs(second))
+
+
+def states_differ(first, second, share=SPLIT_SHARE):
+    """Whether two side states' tables, rows of Points, differ in delay or transition at any grid point."""
+    if len(first) != len(second) or any(len(one) != len(other) for one, other in zip(first, second)):
+        raise CharacteriseError("side state tables of different sizes cannot be compared")
+    return any(apart(one.delay, other.delay, share) or apart(one.slew, other.slew, share)
+               for one_row, other_row in zip(first, second) for one, other in zip(one_row, other_row))
+
+
+def still_level(values, vdd, what):
+    """Level, 0 or 1, at which the output stays while an input moves; fails where it moves."""
+    start = values["out_start"]
+    level = 1 if start > vdd / 2 else 0
+    if abs(start - level * vdd) > STORED_LIMIT * vdd:
+        raise CharacteriseError(f"{what}: output at {start:.4g} V before the edge, at no rail")
+    for name in ("out_low", "out_high"):
+        if abs(values[name] - start) > STORED_LIMIT * vdd:
+            raise CharacteriseError(f"{what}: output moves from {start:.4g} V to {values[name]:.4g} V, "
+                                    f"so the state does not keep it still")
+    return level
+
+
+def pin_power_point(values, vdd, leakage_before, leakage_after, what):
+    """Internal energy in pJ of an input's first and second edge; leakage in pW of the state
+    before the first edge and of the state between the edges, each split at the pin's mid crossing."""
+    for name in ("edge", "second", "stop", "first_mid", "second_mid"):
+        if name not in values:
+            raise CharacteriseError(f"{what}: the results have no {name}")
+    if not values["edge"] < values["first_mid"] < values["second"] < values["second_mid"] < values["stop"]:
+        raise CharacteriseError(f"{what}: the pin's crossings are out of order")
+    first_leak = (leakage_before * (values["first_mid"] - values["edge"])
+                  + leakage_after * (values["second"] - values["first_mid"]))
+    second_leak = (leakage_after * (values["second_mid"] - values["second"])
+                   + leakage_before * (values["stop"] - values["second_mid"]))
+    first = -values["first_charge"] * vdd * PJ - first_leak / PW * PJ
+    second = -values["second_charge"] * vdd * PJ - second_leak / PW * PJ
+    return first, second

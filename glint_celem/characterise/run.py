@@ -8,13 +8,16 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from glint_celem.characterise import CharacteriseError
+from glint_celem.characterise.cells import condition, expression
 from glint_celem.characterise.constraint import (
-    CONSTRAINT_SLEWS, SEARCH_STEPS, Timeline, constraint_deck, constraint_point, pin_deck,
+    CONSTRAINT_SLEWS, SEARCH_STEPS, Timeline, constraint_deck, constraint_point, pin_deck, pulse_deck, pulse_point,
 )
 from glint_celem.characterise.deck import (
-    LOADS, MAX_STEP, SLEWS, arc_deck, leakage_deck, load_literal, slew_literal,
+    LOADS, MAX_STEP, SLEWS, arc_deck, leakage_deck, load_literal, pin_power_deck, slew_literal,
 )
-from glint_celem.characterise.measure import edge_point, leakage_power, pin_capacitance, slowest
+from glint_celem.characterise.measure import (
+    edge_point, leakage_power, pin_capacitance, pin_power_point, slowest, states_differ, still_level,
+)
 from glint_celem.ngspice import run_deck
 
 
@@ -29,8 +32,11 @@ class Job:
     side_state: object = None
     constraint: object = None
     direction: str = None
-    point: tuple = None      # constrained and related slew in ns
+    point: tuple = None      # constrained and related slew in ns, or the pin's slew of a pulse
     pin: str = None          # of a capacitance run
+    pin_power: object = None
+    pulse_width: object = None
+    pulse: str = None        # high or low
 
     @property
     def kind(self):
@@ -40,7 +46,21 @@ class Job:
             return "constraint"
         if self.pin is not None:
             return "pin"
+        if self.pin_power is not None:
+            return "pin_power"
+        if self.pulse_width is not None:
+            return "pulse"
         return "leakage"
+
+
+@dataclass(frozen=True)
+class ConditionFigures:
+    """Tables of one arc in the side states of one level of the other inputs."""
+    when: str
+    sdf_cond: str
+    sense: str
+    rise: tuple    # rows by slew of Points by load, or None where the state has no such edge
+    fall: tuple
 
 
 @dataclass(frozen=True)
@@ -50,6 +70,23 @@ class ArcFigures:
     rise: tuple    # rows by slew of Points by load, or None
     fall: tuple
     timing_type: str = "combinational"
+    conditions: tuple = ()   # ConditionFigures, where side states differ enough to be told apart
+
+
+@dataclass(frozen=True)
+class PinPowerFigures:
+    pin: str
+    when: str
+    rise: tuple    # pJ by slew
+    fall: tuple
+
+
+@dataclass(frozen=True)
+class PulseWidthFigures:
+    pin: str
+    high: tuple    # ns by pin slew
+    low: tuple
+    slews: tuple = CONSTRAINT_SLEWS
 
 
 @dataclass(frozen=True)
@@ -72,6 +109,8 @@ class CellFigures:
     slews: tuple
     loads: tuple
     constraints: tuple = ()   # ConstraintFigures
+    pin_powers: tuple = ()    # PinPowerFigures
+    pulse_widths: tuple = ()  # PulseWidthFigures
 
 
 @dataclass(frozen=True)
@@ -120,6 +159,16 @@ def plan(cells, corners, build, slews=SLEWS, loads=LOADS, step=None, constraint_
             for pin, levels in cell.pin_states:
                 name = f"{pin}_capacitance"
                 jobs.append(Job(corner, cell, name, folder / name, pin_deck(cell, pin, levels, corner), pin=pin))
+            for item in cell.pin_powers:
+                name = item.run_name
+                deck = pin_power_deck(cell, item, corner, slews, step)
+                jobs.append(Job(corner, cell, name, folder / name, deck, pin_power=item))
+            for item in cell.pulse_widths:
+                for slew in constraint_slews:
+                    name = f"{item.run_name}_{slew_literal(slew)}"
+                    deck = pulse_deck(cell, item, corner, slew)
+                    jobs.append(Job(corner, cell, name, folder / name, deck, pulse_width=item, pulse=item.pulse,
+                                    point=(slew,)))
             jobs.append(Job(corner, cell, "leakage", folder / "leakage", leakage_deck(cell, corner)))
     return jobs
 
@@ -136,7 +185,7 @@ def run_jobs(jobs, workers, report=print):
 
     def run_job(job):
         label = f"{job.corner.name} {job.cell.name} {job.name}"
-        if job.kind == "constraint":
+        if job.kind in ("constraint", "pulse"):
             say(f"{label}: started, bisection in {SEARCH_STEPS} steps")
         elif job.kind == "pin":
             say(f"{label}: started, one rise and fall")
@@ -157,7 +206,7 @@ def run_jobs(jobs, workers, report=print):
         job = jobs[index]
         if job.kind == "arc":
             return (0, -len(job.side_state.steps))
-        if job.kind == "constraint":
+        if job.kind in ("constraint", "pulse"):
             return (1, -sum(job.point) / min(*job.point, 10 * MAX_STEP * 1e9))
         return (2, 0)
 
@@ -202,24 +251,21 @@ def assemble(cell, corner, jobs, results, slews, loads, constraint_slews=CONSTRA
     if not listed:
         raise CharacteriseError(f"{cell.name} {corner.name}: no leakage run")
 
-    # Points of each edge, the slowest side state at each grid point, and each side state's
-    # points by the pin's direction for the capacitance
-    tables = {}
+    # Points of each side state of each edge, and each side state's points by the pin's direction
+    # for the capacitance
+    states = {}
     by_pin = {}
     for edge in cell.edges():
-        candidates = []
+        found = []
         for job, result in mine:
             if job.edge is edge:
                 points = side_state_points(cell, corner, edge, job, result, leakage, slews, loads)
-                candidates.append(points)
+                found.append((job.side_state, points))
                 by_pin.setdefault((edge.pin, edge.pin_direction_of(job.side_state)), []).append(points)
-        if len(candidates) != len(edge.side_states):
+        if len(found) != len(edge.side_states):
             raise CharacteriseError(f"{cell.name} {corner.name}: {edge.pin} {edge.direction} lacks a side state run")
-        tables[edge] = tuple(
-            tuple(slowest([points[row][column] for points in candidates]) for column in range(len(loads)))
-            for row in range(len(slews)))
-    arcs = [ArcFigures(arc.pin, arc.sense, tables.get(arc.rise), tables.get(arc.fall), arc.timing_type)
-            for arc in cell.arcs]
+        states[edge] = found
+    arcs = [arc_figures(cell, arc, states) for arc in cell.arcs]
 
     # Constraints, each table by constrained slew and related slew
     constraints = []
@@ -263,8 +309,112 @@ def assemble(cell, corner, jobs, results, slews, loads, constraint_slews=CONSTRA
                                     f"to measure its capacitance in")
         capacitance[pin] = tuple(slowest([points[0][0] for points in by_pin[(pin, direction)]]).capacitance
                                  for direction in ("rise", "fall"))
+    # Energy of each input in each state that keeps the output still
+    pin_powers = []
+    for item in cell.pin_powers:
+        runs = [(job, result) for job, result in mine if job.pin_power is item]
+        if len(runs) != 1:
+            raise CharacteriseError(f"{cell.name} {corner.name}: pin power of {item.pin} when {item.when} "
+                                    f"has {len(runs)} runs, not one")
+        job, result = runs[0]
+        pin_powers.append(pin_power_figures(cell, corner, item, job, result, leakage, slews))
+
+    # Pulse widths by the pin's slew, each the widest of the states that a pulse of its kind starts from
+    pulse_widths = []
+    for pin in dict.fromkeys(item.pin for item in cell.pulse_widths):
+        found = {}
+        for job, result in mine:
+            if job.pulse_width is not None and job.pulse_width.pin == pin:
+                slew = job.point[0]
+                what = f"{cell.name} {corner.name} {job.name}"
+                found.setdefault((job.pulse, slew), []).append(pulse_point(result["search"], slew, what)[0])
+        tables = []
+        for pulse in ("high", "low"):
+            missing = [slew for slew in constraint_slews if (pulse, slew) not in found]
+            if missing:
+                raise CharacteriseError(f"{cell.name} {corner.name}: no {pulse} pulse of {pin} is searched "
+                                        f"at {' '.join(f'{slew} ns' for slew in missing)}")
+            tables.append(tuple(max(found[(pulse, slew)]) for slew in constraint_slews))
+        pulse_widths.append(PulseWidthFigures(pin, *tables, tuple(constraint_slews)))
     return CellFigures(cell, corner, tuple(listed), tuple(arcs), capacitance, tuple(slews), tuple(loads),
-                       tuple(constraints))
+                       tuple(constraints), tuple(pin_powers), tuple(pulse_widths))
+
+
+def slowest_table(tables):
+    """Table of the slowest side state by delay at each grid point, from tables of Points."""
+    if not tables:
+        raise CharacteriseError("no side state table to choose from")
+    return tuple(tuple(slowest([table[row][column] for table in tables]) for column in range(len(tables[0][row])))
+                 for row in range(len(tables[0])))
+
+
+def arc_figures(cell, arc, states):
+    """Default tables of an arc, and a group for each level of the other inputs where two of them
+    differ by more than the split share in delay or transition at any grid point of one edge."""
+    default = {edge.direction: slowest_table([points for _state, points in states[edge]]) for edge in arc.edges()}
+
+    # Group the side states by the other inputs' levels just before the edge
+    grouped = {}
+    for edge in arc.edges():
+        for side_state, points in states[edge]:
+            when, sdf_cond = condition(arc.pin, side_state.levels(), cell.inputs)
+            entry = grouped.setdefault(when, {"sdf_cond": sdf_cond, "tables": {}, "senses": set()})
+            entry["tables"].setdefault(edge.direction, []).append(points)
+            unate = edge.pin_direction_of(side_state) == edge.direction
+            entry["senses"].add("positive_unate" if unate else "negative_unate")
+    tables = {when: {direction: slowest_table(found) for direction, found in entry["tables"].items()}
+              for when, entry in grouped.items()}
+
+    # Split where two levels of the others give one edge tables that differ
+    split = False
+    for edge in arc.edges():
+        found = [by_direction[edge.direction] for by_direction in tables.values() if edge.direction in by_direction]
+        if any(states_differ(first, second) for index, first in enumerate(found) for second in found[index + 1:]):
+            split = True
+    conditions = ()
+    if split:
+        items = []
+        for when, entry in grouped.items():
+            sense = arc.sense
+            if sense == "non_unate" and len(entry["senses"]) == 1:
+                sense = next(iter(entry["senses"]))
+            items.append(ConditionFigures(when, entry["sdf_cond"], sense, tables[when].get("rise"),
+                                          tables[when].get("fall")))
+        conditions = tuple(items)
+    return ArcFigures(arc.pin, arc.sense, default.get("rise"), default.get("fall"), arc.timing_type, conditions)
+
+
+def pin_power_figures(cell, corner, item, job, result, leakage, slews):
+    """Rise and fall energy of an input by slew, in a state that must keep the output still."""
+    firsts, seconds = [], []
+    for slew in slews:
+        values = result[slew_literal(slew)]
+        what = f"{cell.name} {corner.name} {job.name} at {slew} ns"
+        level = still_level(values, corner.vdd, what)
+        before = {**item.side_state.levels(), cell.output: level}
+        after = {**before, item.pin: 1 - before[item.pin]}
+        if not expression(cell.name, item.when, (*cell.inputs, cell.output), "pin power condition")(before):
+            shown = " ".join(f"{pin}={value}" for pin, value in sorted(before.items()))
+            raise CharacteriseError(f"{what}: the condition {item.when} does not hold in the state run, {shown}")
+        powers = state_leakage(cell, job, leakage, (before, after))
+        first, second = pin_power_point(values, corner.vdd, powers[0], powers[1], what)
+        firsts.append(first)
+        seconds.append(second)
+    if item.first_direction == "rise":
+        return PinPowerFigures(item.pin, item.when, tuple(firsts), tuple(seconds))
+    return PinPowerFigures(item.pin, item.when, tuple(seconds), tuple(firsts))
+
+
+def state_leakage(cell, job, leakage, states):
+    """VDD's leakage in pW of each listed state, which the energy of a run subtracts."""
+    powers = []
+    for state in states:
+        key = state_key(state)
+        if key not in leakage:
+            raise CharacteriseError(f"{cell.name}: the energy of {job.name} needs leakage state "
+                                    f"{' '.join(f'{pin}={level}' for pin, level in key)}, which is not listed")
+        powers.append(leakage[key])
+    return powers
 
 
 def side_state_points(cell, corner, edge, job, result, leakage, slews, loads):
@@ -273,13 +423,7 @@ def side_state_points(cell, corner, edge, job, result, leakage, slews, loads):
     after[edge.pin] = 1 - before[edge.pin]
     before[cell.output] = 0 if edge.direction == "rise" else 1
     after[cell.output] = 1 - before[cell.output]
-    powers = []
-    for state in (before, after):
-        key = state_key(state)
-        if key not in leakage:
-            raise CharacteriseError(f"{cell.name}: the energy of {job.name} needs leakage state "
-                                    f"{' '.join(f'{pin}={level}' for pin, level in key)}, which is not listed")
-        powers.append(leakage[key])
+    powers = state_leakage(cell, job, leakage, (before, after))
     rows = []
     for slew in slews:
         row = []

@@ -25,6 +25,7 @@ CONSTRAINT_TEXT = f"a constrained and a related slew of {CONSTRAINT_SLEW_NS} ns"
 
 WRITTEN_TIMING_TYPES = ("combinational", "combinational_rise", "combinational_fall", "clear", "preset")
 CHECK_TYPES = {"setup_rising": "setup", "hold_rising": "hold"}
+WIDTH_TYPE = "min_pulse_width"
 DELAY_PLACES = 3
 
 
@@ -242,7 +243,7 @@ def specify_paths(library, cell_name, model, path):
                 for table_name in entry:
                     for table in timing.get_groups(table_name):
                         value = table_at(library, table, scale, path, f"{where} from {source}",
-                                         SLEW_NS, LOAD_PF) * scale.time_ns
+                                         SLEW_NS, LOAD_PF)
                         if entry[table_name] is None or value > entry[table_name]:
                             entry[table_name] = value
         for source in delays:
@@ -289,6 +290,8 @@ def timing_checks(library, cell_name, model, path):
         limits = {"setup": None, "hold": None}
         for timing in pins[0].get_groups("timing"):
             kind = text(timing["timing_type"]) if "timing_type" in timing else "combinational"
+            if kind == WIDTH_TYPE:
+                continue
             if kind not in CHECK_TYPES:
                 raise LibertyError(f"{path}: cell {cell_name} pin {pin_name}: timing_type {kind} has no "
                                    f"specify form here")
@@ -310,14 +313,72 @@ def timing_checks(library, cell_name, model, path):
     return checks
 
 
+# Pulse width checks
+
+@dataclass(frozen=True)
+class PulseWidth:
+    pin: str
+    high_ns: float
+    low_ns: float
+
+    def lines(self):
+        return [f"\t\t$width(posedge {self.pin}, {self.high_ns:.{DELAY_PLACES}f});",
+                f"\t\t$width(negedge {self.pin}, {self.low_ns:.{DELAY_PLACES}f});"]
+
+
+def pulse_widths(library, cell_name, model, path):
+    """Least high and low pulse of each input with a min_pulse_width group, in port order.
+
+    rise_constraint bounds the high pulse and fall_constraint the low one. Where a pin has more
+    than one such group, each limit is the largest of the groups' entries."""
+    cell = cell_group(library, cell_name, path)
+    scale = units(library, path)
+    checked = {pin for pin, _related in model.checks}
+    widths = []
+    for pin_name in model.inputs:
+        pins = [group for group in cell.get_groups("pin") if text(group.args[0]) == pin_name]
+        if len(pins) != 1:
+            raise LibertyError(f"{path}: cell {cell_name} has no single pin {pin_name}")
+        where = f"cell {cell_name} pin {pin_name}"
+        limits = {"rise_constraint": None, "fall_constraint": None}
+
+        # Read every pulse width group of the pin
+        for timing in pins[0].get_groups("timing"):
+            kind = text(timing["timing_type"]) if "timing_type" in timing else "combinational"
+            if kind != WIDTH_TYPE and pin_name in checked:
+                continue
+            if kind != WIDTH_TYPE:
+                raise LibertyError(f"{path}: {where}: timing_type {kind} has no specify form here")
+            if related_pins(timing) not in ([], [pin_name]):
+                raise LibertyError(f"{path}: {where} {kind} is against {' '.join(related_pins(timing))}, "
+                                   f"not against the pin itself")
+            for table_name in limits:
+                tables = timing.get_groups(table_name)
+                if len(tables) != 1:
+                    raise LibertyError(f"{path}: {where} {kind} has {len(tables)} {table_name} tables, not one")
+                value = constraint_at(library, tables[0], scale, path, f"{where} {kind}",
+                                      CONSTRAINT_SLEW_NS, None)
+                if value <= 0:
+                    raise LibertyError(f"{path}: {where} {kind} {table_name} is {value:g} ns, "
+                                       f"not a positive width")
+                if limits[table_name] is None or value > limits[table_name]:
+                    limits[table_name] = value
+        if limits["rise_constraint"] is not None:
+            widths.append(PulseWidth(pin_name, limits["rise_constraint"], limits["fall_constraint"]))
+    return widths
+
+
 # Model text
 
-def model_text(cell_name, model, paths, lib_name, checks=()):
+def model_text(cell_name, model, paths, lib_name, checks=(), widths=()):
     limits = (f" Each setup and hold limit is the larger of the rise_constraint and "
               f"fall_constraint entries at {CONSTRAINT_TEXT}." if checks else "")
+    pulses = (f" Each pulse width limit is the min_pulse_width rise_constraint entry for a high "
+              f"pulse and fall_constraint entry for a low pulse at a constrained slew of "
+              f"{CONSTRAINT_SLEW_NS} ns." if widths else "")
     note = textwrap.wrap(f"Written by glint_celem.views.verilog from the Liberty library "
                          f"{lib_name}. Each specify delay is the cell_rise and cell_fall "
-                         f"entry at {POINT_TEXT}.{limits}", 76)
+                         f"entry at {POINT_TEXT}.{limits}{pulses}", 76)
     lines = [
         f"// {cell_name} {model.title}",
         *[f"// {line}" for line in note],
@@ -337,6 +398,7 @@ def model_text(cell_name, model, paths, lib_name, checks=()):
         "\tspecify",
         *[path.line() for path in paths],
         *[check.line() for check in checks],
+        *[line for width in widths for line in width.lines()],
         "\tendspecify",
         "",
         "endmodule",
@@ -374,7 +436,11 @@ def build_models(lib_path, cells):
         for check in checks:
             _report(f"{name}: {check.pin} against {check.related} setup {check.setup_ns:.{DELAY_PLACES}f} ns, "
                     f"hold {check.hold_ns:.{DELAY_PLACES}f} ns")
-        texts[name] = model_text(name, MODELS[name], paths, library_name(library), checks)
+        widths = pulse_widths(library, name, MODELS[name], lib_path)
+        for width in widths:
+            _report(f"{name}: {width.pin} least high pulse {width.high_ns:.{DELAY_PLACES}f} ns, "
+                    f"low pulse {width.low_ns:.{DELAY_PLACES}f} ns")
+        texts[name] = model_text(name, MODELS[name], paths, library_name(library), checks, widths)
     return texts
 
 

@@ -1,14 +1,19 @@
 /* Small Liberty in the form of the kit's, with sg13g2_lgcp_1 and sg13g2_mux2_1 at tt,
    for the kit comparison's tests. At slew 0.0966 ns and load 0.0234 pF:
    sg13g2_lgcp_1 CLK to GCLK has cell_rise 0.17 ns, cell_fall 0.15 ns, rise_power
-   0.009 pJ and fall_power 0.005 pJ. At both constraint slews 0.0186 ns, GATE hold
-   has rise -0.01 ns over fall -0.04 ns, and setup has fall 0.08 ns over rise 0.05 ns.
-   The hold group comes first, as in the kit.
+   0.009 pJ and fall_power 0.005 pJ. Its CLK pin has one power group without when,
+   over the slew alone as the kit writes it, with rise_power 0.007 pJ and
+   fall_power 0.0085 pJ. At both constraint slews 0.0186 ns, GATE hold has rise
+   -0.01 ns over fall -0.04 ns, and setup has fall 0.08 ns over rise 0.05 ns.
+   The hold group comes first, as in the kit. GATE's power groups, with !CLK and
+   without when, are not read.
    sg13g2_mux2_1 A0 to X has cell_rise 0.2 ns, cell_fall 0.24 ns, rise_power 0.009 pJ
    and fall_power 0.008 pJ. S to X has three groups: the first holds the larger
    cell_fall (0.27 ns), the last the larger cell_rise (0.26 ns). Of its three power
    groups the second holds the larger rise_power (0.01 pJ), the first the larger
-   fall_power (0.011 pJ). */
+   fall_power (0.011 pJ). The S pin has power groups with (A0 * A1) and
+   (!A0 * !A1) and one without when, whose rise_power is 0.002 pJ and fall_power
+   0.003 pJ. */
 library (kit_case_tt) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -30,6 +35,10 @@ library (kit_case_tt) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966");
     index_2 ("0.001, 0.0234");
+  }
+  power_lut_template (passive_POWER_2x1) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966");
   }
   lu_table_template (DELAY_2x2) {
     variable_1 : input_net_transition;
@@ -79,6 +88,16 @@ library (kit_case_tt) {
       clock_gate_clock_pin : true;
       direction : "input";
       capacitance : 0.005;
+      internal_power () {
+        rise_power (passive_POWER_2x1) {
+          index_1 ("0.0186, 0.0966");
+          values ("0.0068, 0.007");
+        }
+        fall_power (passive_POWER_2x1) {
+          index_1 ("0.0186, 0.0966");
+          values ("0.0082, 0.0085");
+        }
+      }
     }
     pin (GATE) {
       clock_gate_enable_pin : true;
@@ -104,6 +123,23 @@ library (kit_case_tt) {
         }
         fall_constraint (CONSTRAINT_2x2) {
           values ("0.08, -0.057", "0.17, 0.053");
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_POWER_2x1) {
+          values ("0.0019, 0.002");
+        }
+        fall_power (passive_POWER_2x1) {
+          values ("0.0019, 0.002");
+        }
+      }
+      internal_power () {
+        rise_power (passive_POWER_2x1) {
+          values ("0.0001, 0.0002");
+        }
+        fall_power (passive_POWER_2x1) {
+          values ("0.0001, 0.0002");
         }
       }
     }
@@ -221,6 +257,32 @@ library (kit_case_tt) {
     pin (S) {
       direction : "input";
       capacitance : 0.005;
+      internal_power () {
+        when : "(A0 * A1)";
+        rise_power (passive_POWER_2x1) {
+          values ("0.0004, 0.0005");
+        }
+        fall_power (passive_POWER_2x1) {
+          values ("0.0005, 0.0006");
+        }
+      }
+      internal_power () {
+        when : "(!A0 * !A1)";
+        rise_power (passive_POWER_2x1) {
+          values ("0.0006, 0.0007");
+        }
+        fall_power (passive_POWER_2x1) {
+          values ("0.0007, 0.0008");
+        }
+      }
+      internal_power () {
+        rise_power (passive_POWER_2x1) {
+          values ("0.0019, 0.002");
+        }
+        fall_power (passive_POWER_2x1) {
+          values ("0.0028, 0.003");
+        }
+      }
     }
   }
 }

@@ -15,7 +15,9 @@ The cells still to come, and every figure that is not met yet, are listed in `si
 
 C2_X1 is 8 sites wide (3.84 um, 14.515 um2), 0.62 of the kit-gate C-element built from nand2_1, o21ai_1 and nand2_1 (23.59 um2). Its inputs A and B are horizontal Metal1 pins 1.28 um and 2.185 um long, so the router reaches them from many Metal2 tracks. The cell joins the internal node X of its two networks with one short vertical Metal2 strap, which its LEF lists as an obstruction, because the channel between the networks holds no further Metal1 track.
 
-`doc/kit_comparison.md`, written by `make kit-comparison`, compares each cell with its nearest kit cell for area, delay, energy and leakage at both corners: C2_X1 with the kit-gate loop, which an ngspice run of the kit's cells measures, CKG_X1 with sg13g2_lgcp_1 and CKMUX2_X1 with sg13g2_mux2_1, both read from the kit's Liberty.
+The Liberty files give each arc a default timing group and, where side states differ, groups with `when` conditions, as the kit does. Every input pin has its own energy in the states that keep the output still, CKG_X1's CLK has a minimum pulse width, and CKMUX2_X1 is marked `dont_use` so that synthesis leaves it to clock paths. `doc/characterisation.md` says how each figure is taken.
+
+`doc/kit_comparison.md`, written by `make kit-comparison`, compares each cell with its nearest kit cell for area, delay, whole-cell energy and leakage at both corners: C2_X1 with the kit-gate loop, which an ngspice run of the kit's cells measures, CKG_X1 with sg13g2_lgcp_1 and CKMUX2_X1 with sg13g2_mux2_1, both read from the kit's Liberty.
 
 The package also registers the KLayout PCell library `glint_celem`. It holds every row cell, so that you can place C2_X1 from KLayout's library browser, and three primitives, `stack`, `dualrail_tree` and `keeper`. Call `glint_celem.library.register()` in KLayout's Python to use them. Each primitive draws its own tap by default, so that it is clean in the kit's DRC when you place it alone.
 

@@ -23,20 +23,26 @@ The characteriser reads these points from the specification, so it never runs a 
 | input waveform | a straight ramp, so a slew s runs from 0 to 100% in s / 0.6 |
 | transient step | a tenth of the fastest edge of the run, at most 10 ps |
 
-Each deck covers one cell, corner, edge and side state, and sweeps the whole grid inside ngspice. A grid point runs first with a step of a tenth of its input slew. Where the output edge turns out faster than ten such steps, the point runs again with a tenth of the output edge. Each deck runs in its own folder with one ngspice thread, and as many decks run at once as the machine has cores.
+Each arc deck covers one cell, corner, edge and side state, and sweeps the whole grid inside ngspice. A grid point runs first with a step of a tenth of its input slew. Where the output edge turns out faster than ten such steps, the point runs again with a tenth of the output edge. Each deck runs in its own folder with one ngspice thread, and as many decks run at once as the machine has cores.
 
 ## Arcs
 
-An arc is measured from the state that lets the output switch. For a C-element, the other input already sits at the level that lets Y follow, and Y starts from the opposite stored level. Where more than one side state lets an edge through, the characteriser measures each of them and keeps the slowest, because a timing tool takes the table as the worst case of its `when` condition.
+An arc is measured from the state that lets the output switch. For a C-element, the other input already sits at the level that lets Y follow, and Y starts from the opposite stored level. Where more than one side state lets an edge through, the characteriser measures each of them.
 
-| cell | arcs |
-|---|---|
-| C2_X1 | A to Y and B to Y, rise and fall |
-| C2R_X1 | A to Y and B to Y with RN high; RN to Y as a clear arc (Y falls when RN falls from a stored high); RN to Y as `combinational_rise` (Y rises when RN is released while A and B are high) |
-| CKG_X1 | CLK to GCLK, rise and fall, with the latched GATE high; setup and hold of GATE against the rising edge of CLK |
-| CKMUX2_X1 | A0 to X and A1 to X with S selecting the pin and the other data pin at either level; S to X as one `non_unate` group, whose rise table keeps the slower of the two S edges that raise X and whose fall table the slower of the two that lower it |
+The default timing group of an arc takes, at each grid point, the delay, the transition and the energy of the side state that is slowest by delay there. The three figures always come from one state, because a timing tool reads the group as the worst case of its conditions and sign-off re-simulates the group in that state. A group that took its delay from one state and its transition from another would show neither state.
+
+Where two side states of one edge differ by more than 10% of the smaller value in delay or in transition at any grid point, each level of the other inputs also gets a timing group and an internal_power group of its own, with `when` and `sdf_cond`, beside the default group. Each such group holds the edges that its state has, with that state's tables, and the sense that its state gives. The kit writes sg13g2_mux2_1 the same way.
+
+| cell | arcs | groups of their own |
+|---|---|---|
+| C2_X1 | A to Y and B to Y, rise and fall | none, each edge has one side state |
+| C2R_X1 | A to Y and B to Y with RN high; RN to Y as a clear arc (Y falls when RN falls from a stored high); RN to Y as `combinational_rise` (Y rises when RN is released while A and B are high) | the clear arc, by the levels of A and B |
+| CKG_X1 | CLK to GCLK, rise and fall, with the latched GATE high; setup and hold of GATE against the rising edge of CLK | CLK to GCLK, with GATE high and with GATE fallen behind the closed latch |
+| CKMUX2_X1 | A0 to X and A1 to X with S selecting the pin and the other data pin at either level; S to X as a `non_unate` arc | all three, by the levels of the other two pins; S gets a `positive_unate` group for A0 low and A1 high and a `negative_unate` one for A0 high and A1 low |
 
 The release of RN needs its own arc. Without it a timing tool would never see that Y can rise on the rising edge of RN.
+
+An enabled CKG_X1 falls with GATE still high, and that edge is slower than the default group shows at slow CLK edges. In `lib/glint_celem_tt.lib` its fall transition at a 2.5074 ns CLK slew and 0.0234 pF is 0.1565 ns, against 0.1131 ns in the default group. The group with `when : "GATE"` carries it.
 
 A combinational cell such as CKMUX2_X1 carries a Liberty `function`. The characteriser checks each described arc against that function before it runs anything. Every side state must let its edge through with the declared sense, and each level of the other inputs that lets the edge through must have its side state. The leakage states must cover every input state with the output that the function gives. Each side state holds the other inputs at static levels, and its run folder is named after those levels.
 
@@ -46,12 +52,36 @@ The characteriser finds the setup and hold of CKG_X1 by bisection inside one ngs
 
 A trial counts as a capture of a high GATE when GCLK stays above 50% of VDD from 1.1 times its reference delay after the clock edge until the run closes. The reference delay is that of GCLK with GATE held high. A trial counts as a capture of a low GATE when GCLK stays below 50% of VDD from the clock edge on.
 
+## Pulse width
+
+CKG_X1's CLK pin has a `min_pulse_width` group, as the kit writes sg13g2_lgcp_1. The `rise_constraint` is the narrowest high pulse and the `fall_constraint` the narrowest low pulse, on the four constraint slews of CLK, measured from one 50% crossing of CLK to the next.
+
+Both edges of a pulse are straight ramps of the slew. A pulse narrower than its ramp turns before it reaches the rail, where the falling ramp meets the rising one. The characteriser finds each width by bisection in 12 steps between no pulse and one that clears its ramps by 1 ns, with 1 fF on GCLK. A trial passes when GCLK comes within 10% of VDD of the level that it has during the pulse, and is within 10% of VDD of the level that it has after the pulse when the run closes, 1 ns after the pulse ends. Each width is the widest over these states of the enabled gate.
+
+| pulse | state before it | GCLK during | GCLK after |
+|---|---|---|---|
+| high | CLK low, GATE high | high | low |
+| low | CLK high, GATE high, latch high | low | high |
+| low | CLK high, GATE risen behind the closed latch | low | high |
+| low | CLK high, GATE fallen behind the closed latch | low | low |
+
+A low pulse is the only time that the latch is open, so the last two rows make it long enough for the latch to take a new GATE.
+
 ## Capacitance, energy and leakage
 
 | figure | how it is taken |
 |---|---|
 | pin capacitance | the charge that the input source delivers over the pin's swing, for the rising and the falling edge |
-| internal energy | the charge drawn from VDD over the arc's window, times VDD, less the leakage over the window and less the load's C times VDD squared on a rising output |
+| internal energy of an arc | the charge drawn from VDD over the arc's window, times VDD, less the leakage over the window and less the load's C times VDD squared on a rising output; nothing is taken off a falling output |
+| internal energy of an input pin | the same, over one edge of the pin in a state that keeps the output still, with 1 fF on the output |
 | leakage | the power from every source in each input state, and in each held state of a state-holding cell |
 
-The leakage includes the gate leakage that the input sources feed, because sign-off re-simulates it so. The operating point of a held state starts from `.nodeset` values on the storage nodes, so that ngspice settles in the state that the `when` condition names.
+An arc's internal energy is the whole energy that the supply spends on a transition of the output, the switching input's share included. The kit splits the same total differently. It takes part of it off the arc and puts it in a group of the input pin that applies on every edge of that pin.
+
+Every input pin has `internal_power` groups of its own, with `rise_power` and `fall_power` by the pin's slew. Each group holds one state in which the pin moves and the output stays still, and its `when` names that state, so a tool that honours `when` never adds it to an edge that switches the output. The characteriser fails a run in which the output moves by more than 10% of VDD, or whose `when` does not hold. A pin's rising energy can be negative, where the rising gate pushes charge back into VDD through its overlap capacitance, and its rise and fall then add up to the energy of the cycle. With GATE low, CKG_X1's CLK pin takes 4.24 fJ over a CLK cycle at a 0.0186 ns slew in `lib/glint_celem_tt.lib`.
+
+The leakage includes the power that every input held high delivers. That is the gate tunnelling current of the devices that the input drives, and sign-off re-simulates it so. At tt it is a large share of the whole. The characteriser's leakage runs at tt find about 30 pW for each high input against a mean of 130 to 180 pW from VDD, so the cells' tt figures lie 8 to 24% above VDD's share alone. At ss the subthreshold current of 125 C swamps it, and the two agree within 1%. The operating point of a held state starts from `.nodeset` values on the storage nodes, so that ngspice settles in the state that the `when` condition names.
+
+## Cells for instantiation only
+
+CKMUX2_X1's function is a plain multiplexer, so a synthesis tool would map data multiplexers onto it. Its Liberty cell carries `dont_use : true`, and it reaches a netlist by instantiation only.

@@ -18,6 +18,29 @@ Each setup and hold is taken at a constrained and a related slew of 0.0186 ns, t
 
 A ratio under 1 means that our cell is smaller, faster or more frugal than the kit's.
 
+## Energy
+
+Each energy that the page reads from Liberty is that of the whole cell, as a power tool that honours `when` adds it up. An input edge costs the output's `rise_power` or `fall_power` entry from that pin when the output follows, plus the pin's own entry for its edge, each from the internal_power group that applies in the state just before the edge. A group with `when` applies where its condition holds, and a group without `when` only where no conditional group of the same pin and related pin holds. A pin where no group applies adds nothing.
+
+The energy per output transition is the mean over the output's rise and fall, and the energy per cycle is the sum over the input's rise and fall. Neither includes the CV² that the supply spends on the output's load, which comes on top for both sides alike. The kit puts part of some cells' energy in groups of their input pins, while our characteriser puts the whole supply energy of an edge that switches the output in the output's group.
+
+Both sides of a comparison are taken in the same states, which this table gives.
+
+| cells | figure | input edge | output | levels before the edge |
+|---|---|---|---|---|
+| C2_X1 and the kit loop | A to Y | A rises | Y rises | A=0, B=1, Y=0 |
+| C2_X1 and the kit loop | A to Y | A falls | Y falls | A=1, B=0, Y=1 |
+| CKG_X1 and sg13g2_lgcp_1 | CLK to GCLK | CLK rises | GCLK rises | CLK=0, GATE=1, GCLK=0 |
+| CKG_X1 and sg13g2_lgcp_1 | CLK to GCLK | CLK falls | GCLK falls | CLK=1, GATE=1, GCLK=1 |
+| CKG_X1 and sg13g2_lgcp_1 | CLK cycle with GATE high | CLK rises | GCLK rises | CLK=0, GATE=1, GCLK=0 |
+| CKG_X1 and sg13g2_lgcp_1 | CLK cycle with GATE high | CLK falls | GCLK falls | CLK=1, GATE=1, GCLK=1 |
+| CKG_X1 and sg13g2_lgcp_1 | CLK cycle with GATE low | CLK rises | GCLK holds | CLK=0, GATE=0, GCLK=0 |
+| CKG_X1 and sg13g2_lgcp_1 | CLK cycle with GATE low | CLK falls | GCLK holds | CLK=1, GATE=0, GCLK=0 |
+| CKMUX2_X1 and sg13g2_mux2_1 | A0 to X | A0 rises | X rises | A0=0, A1=0, S=0, X=0 |
+| CKMUX2_X1 and sg13g2_mux2_1 | A0 to X | A0 falls | X falls | A0=1, A1=0, S=0, X=1 |
+| CKMUX2_X1 and sg13g2_mux2_1 | S to X | S rises | X rises | A0=0, A1=1, S=0, X=0 |
+| CKMUX2_X1 and sg13g2_mux2_1 | S to X | S falls | X falls | A0=0, A1=1, S=1, X=1 |
+
 ## C2_X1 and the kit loop
 
 C2_X1 is the library's Muller C-element. Its output Y rises when A and B are both high, falls when both are low, and holds while they differ.
@@ -41,7 +64,7 @@ Corner tt uses the models mos_tt at 1.2 V and 25 C.
 | area (um2) | 14.5152 | 23.5872 | 0.62 |
 | A to Y rise delay (ns) | 0.1968 | 0.1705 | 1.15 |
 | A to Y fall delay (ns) | 0.2099 | 0.2855 | 0.74 |
-| energy per output transition (fJ) | 9.98 | 15.96 | 0.63 |
+| A to Y whole-cell energy per output transition (fJ) | 9.98 | 15.96 | 0.63 |
 | leakage (pW) | 156.4 | 240.5 | 0.65 |
 
 ### Results at ss
@@ -53,7 +76,7 @@ Corner ss uses the models mos_ss at 1.08 V and 125 C.
 | area (um2) | 14.5152 | 23.5872 | 0.62 |
 | A to Y rise delay (ns) | 0.2965 | 0.2503 | 1.18 |
 | A to Y fall delay (ns) | 0.3174 | 0.4398 | 0.72 |
-| energy per output transition (fJ) | 8.12 | 12.73 | 0.64 |
+| A to Y whole-cell energy per output transition (fJ) | 8.12 | 12.73 | 0.64 |
 | leakage (pW) | 659.9 | 1307.7 | 0.50 |
 
 ### Where the figures come from
@@ -64,10 +87,8 @@ C2_X1's figures are read from our Liberty files (`lib/glint_celem_tt.lib` and `l
 |---|---|---|
 | area | `area` of C2_X1 | sum of the `area` of nand2_1, o21ai_1 and nand2_1 |
 | A to Y delay | `cell_rise` and `cell_fall` of the arc from A at the operating point | ngspice transient, 50% of A to 50% of Y |
-| energy per output transition | mean of `rise_power` and `fall_power` of the arc from A at the operating point | ngspice transient, the mean of the two edges' supply energy after the load's CV² is taken off the rising edge |
+| whole-cell energy per output transition | Y's and A's internal_power entries at the operating point, as the section on energy describes | ngspice transient, the mean of the two edges' supply energy after the load's CV² is taken off the rising edge |
 | leakage | `cell_leakage_power`, the mean over the six held states | ngspice operating point, the mean over the same six held states |
-
-The energy is the cell's own share. The energy that the supply spends on the load, CV² for each rise of Y, comes on top for both circuits alike.
 
 The bench drives A with a straight ramp of the named slew over 20% to 80%, so the ramp runs from 0 to 100% in the slew divided by 0.6. It measures the rise of Y on the rising edge of A with B high, and the fall of Y on the falling edge of A with B low. It integrates the current of the VDD source from each edge of A to the next edge of the sequence. Each run uses the corner's models, the kit's `.spiceinit`, one ngspice thread and its own run folder.
 
@@ -94,7 +115,7 @@ The nand2_1 run is the delay measurement on one lone kit cell at the same slew a
 
 ## CKG_X1 and sg13g2_lgcp_1
 
-CKG_X1 and sg13g2_lgcp_1 are both latch-based clock gates. A latch that is transparent while CLK is low holds GATE, and GCLK is CLK ANDed with the latch output, so GCLK carries whole clock pulses only. Both Liberty cells are `latch_posedge` clock-gating cells with the same pins, so their tables describe the same arcs and checks. The page shows the CLK to GCLK arc and the setup and hold of GATE against the rising edge of CLK. GCLK falls with CLK from two side states, with GATE still high or with GATE fallen while the latch was closed. Our characteriser keeps the side state with the slower edge at each grid point, energy included, so CKG_X1's `fall_power` can include the latch turning over as CLK falls in the second state.
+CKG_X1 and sg13g2_lgcp_1 are both latch-based clock gates. A latch that is transparent while CLK is low holds GATE, and GCLK is CLK ANDed with the latch output, so GCLK carries whole clock pulses only. Both Liberty cells are `latch_posedge` clock-gating cells with the same pins, so their tables describe the same arcs and checks. The page shows the CLK to GCLK arc, the energy of a whole CLK cycle with GATE high and with GATE low, and the setup and hold of GATE against the rising edge of CLK. A gate that holds GCLK low still sees every CLK edge, so the cycle with GATE low is what a stopped clock still costs. GCLK falls with CLK from two side states, with GATE still high or with GATE fallen while the latch was closed. The fall delay is the slower of the two, and the energy is that of the state with GATE still high.
 
 ### Results at tt
 
@@ -105,7 +126,9 @@ Corner tt uses the models mos_tt at 1.2 V and 25 C.
 | area (um2) | 19.9584 | 27.2160 | 0.73 |
 | CLK to GCLK rise delay (ns) | 0.1948 | 0.1746 | 1.12 |
 | CLK to GCLK fall delay (ns) | 0.1900 | 0.1544 | 1.23 |
-| CLK to GCLK energy per output transition (fJ) | 10.58 | 7.13 | 1.48 |
+| CLK to GCLK whole-cell energy per output transition (fJ) | 7.44 | 14.86 | 0.50 |
+| whole-cell energy per CLK cycle with GATE high (fJ) | 14.88 | 29.73 | 0.50 |
+| whole-cell energy per CLK cycle with GATE low (fJ) | 3.97 | 15.46 | 0.26 |
 | leakage (pW) | 149.6 | 389.7 | 0.38 |
 
 | check | CKG_X1 | sg13g2_lgcp_1 | CKG_X1 less sg13g2_lgcp_1 |
@@ -122,7 +145,9 @@ Corner ss uses the models mos_ss at 1.08 V and 125 C.
 | area (um2) | 19.9584 | 27.2160 | 0.73 |
 | CLK to GCLK rise delay (ns) | 0.2981 | 0.2559 | 1.16 |
 | CLK to GCLK fall delay (ns) | 0.2837 | 0.2243 | 1.26 |
-| CLK to GCLK energy per output transition (fJ) | 8.61 | 5.92 | 1.46 |
+| CLK to GCLK whole-cell energy per output transition (fJ) | 6.06 | 11.93 | 0.51 |
+| whole-cell energy per CLK cycle with GATE high (fJ) | 12.12 | 23.85 | 0.51 |
+| whole-cell energy per CLK cycle with GATE low (fJ) | 3.26 | 12.01 | 0.27 |
 | leakage (pW) | 749.1 | 1819.5 | 0.41 |
 
 | check | CKG_X1 | sg13g2_lgcp_1 | CKG_X1 less sg13g2_lgcp_1 |
@@ -143,10 +168,10 @@ Corner tt uses the models mos_tt at 1.2 V and 25 C.
 | area (um2) | 19.9584 | 18.1440 | 1.10 |
 | A0 to X rise delay (ns) | 0.2270 | 0.1826 | 1.24 |
 | A0 to X fall delay (ns) | 0.2828 | 0.2043 | 1.38 |
-| A0 to X energy per output transition (fJ) | 11.64 | 8.80 | 1.32 |
+| A0 to X whole-cell energy per output transition (fJ) | 11.53 | 8.80 | 1.31 |
 | S to X rise delay (ns) | 0.2480 | 0.2182 | 1.14 |
 | S to X fall delay (ns) | 0.2676 | 0.2380 | 1.12 |
-| S to X energy per output transition (fJ) | 13.45 | 9.68 | 1.39 |
+| S to X whole-cell energy per output transition (fJ) | 10.61 | 13.05 | 0.81 |
 | leakage (pW) | 223.0 | 246.3 | 0.91 |
 
 ### Results at ss
@@ -158,10 +183,10 @@ Corner ss uses the models mos_ss at 1.08 V and 125 C.
 | area (um2) | 19.9584 | 18.1440 | 1.10 |
 | A0 to X rise delay (ns) | 0.3513 | 0.2685 | 1.31 |
 | A0 to X fall delay (ns) | 0.4268 | 0.3023 | 1.41 |
-| A0 to X energy per output transition (fJ) | 9.46 | 6.70 | 1.41 |
+| A0 to X whole-cell energy per output transition (fJ) | 9.34 | 6.70 | 1.39 |
 | S to X rise delay (ns) | 0.3790 | 0.3275 | 1.16 |
 | S to X fall delay (ns) | 0.4092 | 0.3613 | 1.13 |
-| S to X energy per output transition (fJ) | 10.83 | 7.82 | 1.38 |
+| S to X whole-cell energy per output transition (fJ) | 8.59 | 10.47 | 0.82 |
 | leakage (pW) | 1033.3 | 1057.0 | 0.98 |
 
 ## Where the clock cells' figures come from
@@ -172,11 +197,11 @@ Both sides of these pairs are read from Liberty files, ours from `lib/glint_cele
 |---|---|
 | area | `area` |
 | delay | the largest `cell_rise` and the largest `cell_fall` of the output's timing groups from the pin, at the operating point |
-| energy per output transition | the mean of the largest `rise_power` and the largest `fall_power` of the output's internal_power groups from the pin, at the operating point |
+| whole-cell energy | the output's and the switching pin's internal_power entries at the operating point, as the section on energy describes |
 | leakage | `cell_leakage_power`, which each side averages over its own set of states |
 | setup and hold | the larger of `rise_constraint` and `fall_constraint` in the pin's `setup_rising` or `hold_rising` group against the related pin, at the constraint point |
 
-Where a cell holds more than one group for an arc, the page takes the largest entry, the worst case over the groups' conditions. sg13g2_mux2_1 holds three groups for S, one for each `when` condition and one without.
+Where a cell holds more than one timing group for an arc, the delay is the largest entry, the worst case over the groups' conditions. sg13g2_mux2_1 holds three timing groups for S, one for each `when` condition and one without.
 
 The kit's tables come from the kit's own characterisation. Ours for CKG_X1 and CKMUX2_X1 come from ngspice runs with a straight input ramp on the netlist that `signoff extract` writes from our layout. Sign-off re-simulated a copy of the kit's inverter with a straight ramp and found the kit's own tables up to 7.8% off, on a rise delay at 300 fF. A difference of that size between one of our figures and the kit's, a ratio within 7.8% of 1, is within the spread of the two methods and does not by itself show that either cell is better.
 
@@ -188,4 +213,4 @@ You need ngspice and the kit under `$PDK_ROOT/ihp-sg13g2`. The command reads the
 python3 -m glint_celem.kit_comparison --out doc/kit_comparison.md
 ```
 
-To compare only some of the cells, give `--cell NAME` once for each. With `--cell CKG_X1 --cell CKMUX2_X1` the command reads Liberty files only and runs no ngspice. The command writes no page when a cell is missing on either side, when a table lacks the named point or when a check of the bench is out of its limit.
+To compare only some of the cells, give `--cell NAME` once for each. With `--cell CKG_X1 --cell CKMUX2_X1` the command reads Liberty files only and runs no ngspice. The command writes no page when a cell is missing on either side, when a table lacks the named point, when no internal_power group of the output applies to an edge or two groups of one pin apply at once, or when a check of the bench is out of its limit.

@@ -24,6 +24,12 @@ The first stage is an AOI222 on the pairs (S, A1), (SB, A0) and (A0, A1), where 
 | 1 | any | 0 | 0 |
 | 1 | any | 1 | 1 |
 
+## Synthesis
+
+The function of CKMUX2_X1 is a plain multiplexer, so a synthesis tool would map data multiplexers onto it. Its Liberty cell carries `dont_use : true`. Place it by instantiation in clock paths.
+
+The arc from S has a timing group for each level of A0 and A1 that lets S through, beside the default `non_unate` group. With A0 low and A1 high X follows S, and with A0 high and A1 low X follows its inverse. The two states differ in delay, so hold and early-clock analysis read the faster one from its own group.
+
 ## Switching the select
 
 You can switch S while A0 and A1 are at the same level, both high or both low. X then keeps that level through the whole S edge, because the consensus pair holds the first stage whichever of the other two pairs is turning off.
