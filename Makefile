@@ -3,6 +3,10 @@
 PYTHON ?= python3
 CONFIG := signoff/glint_celem.toml
 
+# ngspice runs at once, by default the core count
+JOBS ?=
+JOBS_FLAG := $(if $(JOBS),-j $(JOBS))
+
 .PHONY: all install gds lef extract lib verilog views kit-study kit-comparison glitch pcell-sweep test signoff pending clean
 
 all: views signoff
@@ -20,7 +24,7 @@ extract: gds
 	signoff extract $(CONFIG)
 
 lib: extract
-	$(PYTHON) -m glint_celem.characterise --out build/lib
+	$(PYTHON) -m glint_celem.characterise --out build/lib $(JOBS_FLAG)
 
 verilog: lib
 	$(PYTHON) -m glint_celem.views.verilog --lib build/lib/glint_celem_tt.lib --out build/verilog
@@ -31,15 +35,15 @@ kit-study: install
 	$(PYTHON) -m glint_celem.kit_study --out doc/kit_study.rst
 
 kit-comparison: install
-	$(PYTHON) -m glint_celem.kit_comparison --out doc/kit_comparison.md
+	$(PYTHON) -m glint_celem.kit_comparison --out doc/kit_comparison.md $(JOBS_FLAG)
 
 glitch: extract
-	$(PYTHON) -m glint_celem.benches.glitch
+	$(PYTHON) -m glint_celem.benches.glitch $(JOBS_FLAG)
 
 # Each deck run needs an empty run folder
 pcell-sweep: install
 	rm -rf build/pcell_sweep
-	$(PYTHON) -m glint_celem.benches.pcell_sweep --run-dir build/pcell_sweep --judge signoff/glint_celem.limits.toml
+	$(PYTHON) -m glint_celem.benches.pcell_sweep --run-dir build/pcell_sweep --judge signoff/glint_celem.limits.toml $(JOBS_FLAG)
 
 test: install extract
 	$(PYTHON) -m pytest -q tests

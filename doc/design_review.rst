@@ -106,3 +106,12 @@ Before the third group of cells was planned in detail, one reviewer read the rev
 |    |          |                                                  | pin's energy, so the project writes no check of    | at a 2.5074 ns CLK slew and 0.0234 pF at tt.         |
 |    |          |                                                  | its own for them.                                  |                                                      |
 +----+----------+--------------------------------------------------+----------------------------------------------------+------------------------------------------------------+
+| T5 | high     | Eleven cells at tt and ss need about 48 minutes  | One step rule for every deck: breakpoints a tenth  | ``tests/test_step_rule.py``: the rule against a 1 ps |
+|    |          | of characterisation on two cores, which leaves   | of a measured edge apart near that edge, 10 ps     | run at the fastest and slowest points of an arc, and |
+|    |          | CI no room for the block, the tests and          | elsewhere, and a tenth of the fastest known edge   | of a setup and a hold; each edge's window with two   |
+|    |          | sign-off, and setup and hold decks are half of   | through a search trial. Setup and hold search the  | edges in both orders; a warm search against a cold   |
+|    |          | the deck time.                                   | whole grid in one deck, each point after the first | one with the answer outside the first bracket; a     |
+|    |          |                                                  | from a guess. ngspice warnings stop a run. The     | log with an unnamed warning. ``.ci/run`` prints the  |
+|    |          |                                                  | characteriser and the benches take ``-j N``, and   | summed deck CPU time and the 2-core projection of    |
+|    |          |                                                  | ``.ci/run`` prints the cost of each corner.        | every landing.                                       |
++----+----------+--------------------------------------------------+----------------------------------------------------+------------------------------------------------------+

@@ -526,15 +526,16 @@ class CornerResult:
     swap_gap: float
 
 
-def run_benches(corner, work, spice, pins):
-    """Every ngspice run of one corner, in parallel, each in its own folder."""
+def run_benches(corner, work, spice, pins, workers=None):
+    """Every ngspice run of one corner, in parallel on workers threads, by default one a core, each
+    in its own folder."""
     folder = Path(work) / corner.name
     loop = kit_loop.loop_subject(pins)
     edges = {"loop_edges": loop, "nand2_edges": kit_loop.nand2_subject(pins),
              "capacitor_edges": kit_loop.capacitor_subject(corner.vdd)}
     leakage = {"loop_leakage": (loop, kit_loop.HELD_STATES),
                "resistor_leakage": (kit_loop.resistor_subject(), ((0, 0, 0),))}
-    with ThreadPoolExecutor(max_workers=min(len(edges) + len(leakage), os.cpu_count() or 1)) as pool:
+    with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         futures = {}
         for name, subject in edges.items():
             step(f"{corner.name}: ngspice run {name} in {folder / name}")
@@ -547,11 +548,11 @@ def run_benches(corner, work, spice, pins):
         return {name: future.result() for name, future in futures.items()}
 
 
-def compare_corner(corner, our_lib, kit_lib, kit_table, work, spice, pins):
+def compare_corner(corner, our_lib, kit_lib, kit_table, work, spice, pins, workers=None):
     """C2_X1 against the kit loop at one corner, with the kit's Liberty figures already read."""
     step(f"{corner.name}: reading {CELL} from {our_lib}")
     ours = our_figures(our_lib, corner)
-    results = run_benches(corner, work, spice, pins)
+    results = run_benches(corner, work, spice, pins, workers)
 
     # Kit loop figures
     loop = results["loop_edges"]
@@ -1045,7 +1046,7 @@ def compare_pairs(corner, pairs, our_lib, our_scale, our_library, kit_lib, kit_s
     return results
 
 
-def compare(limits=LIMITS, work=WORK, names=None, libs=None, cells=None):
+def compare(limits=LIMITS, work=WORK, names=None, libs=None, cells=None, workers=None):
     cells = select_cells(cells)
     corners = select(read_corners(limits), names)
     libs = dict(libs or {})
@@ -1074,7 +1075,7 @@ def compare(limits=LIMITS, work=WORK, names=None, libs=None, cells=None):
         # Run the kit loop's bench
         if CELL in cells:
             kit_table = kit_liberty_figures(kit_library, kit_scale, kit_lib)
-            loop.append(compare_corner(corner, our_lib, kit_lib, kit_table, work, spice, pins))
+            loop.append(compare_corner(corner, our_lib, kit_lib, kit_table, work, spice, pins, workers))
 
     missed = [check for result in loop for check in result.checks if not check.ok]
     if missed:
@@ -1089,6 +1090,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="Markdown page to write")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file with the [[corner]] entries")
     parser.add_argument("--work", type=Path, default=WORK, help="folder for the ngspice runs")
+    parser.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs at once, by default the core count")
     parser.add_argument("--corner", action="append", help="corner to compare, by default every corner")
     parser.add_argument("--cell", action="append", choices=CELLS,
                         help="our cell to compare, by default every cell")
@@ -1096,7 +1098,9 @@ def main(argv=None):
                         help="our Liberty file of a corner, in place of the limits file's")
     args = parser.parse_args(argv)
     try:
-        comparison = compare(args.limits, args.work, args.corner, dict(args.lib), args.cell)
+        if args.jobs is not None and args.jobs < 1:
+            raise ComparisonError(f"-j takes a count of one or more, not {args.jobs}")
+        comparison = compare(args.limits, args.work, args.corner, dict(args.lib), args.cell, args.jobs)
         page = build_page(comparison)
     except (ComparisonError, LibertyError, BenchError, CornerError, NetlistError, NgspiceError,
             tech.KitError) as error:

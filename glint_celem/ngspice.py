@@ -17,13 +17,24 @@ RESULTS = "results.txt"
 SPICEINIT = ".spiceinit"
 TIME_OUT = 900
 
-# ngspice prints "failed" for a meas that finds no crossing, and "error" for the rest
-TROUBLE = re.compile(r"\bfailed\b|\berror\b", re.IGNORECASE)
+# ngspice prints "failed" for a meas that finds no crossing, "error" for the rest, and "warning"
+# for what it mends or skips on its own. A warning stops a run unless it is named here with the
+# reason it is harmless; none is.
+TROUBLE = re.compile(r"\bfailed\b|\berror\b|\bwarning\b", re.IGNORECASE)
+HARMLESS_WARNINGS = {}
 VALUE = re.compile(r"^(?:\w+\.)?(\w+) = (\S+)$")
 
 
 class NgspiceError(RuntimeError):
     """An ngspice run could not start, did not finish, or left no readable results."""
+
+
+class Results(dict):
+    """Values by point, with the CPU seconds of the ngspice run that printed them."""
+
+    def __init__(self, values, cpu_seconds=0.0):
+        super().__init__(values)
+        self.cpu_seconds = cpu_seconds
 
 
 @dataclass(frozen=True)
@@ -76,8 +87,9 @@ def run_deck(folder, deck, command=COMMAND, time_out=TIME_OUT):
     log = folder / LOG
     try:
         with open(log, "w") as handle:
-            status, _ = process_group.run([*command, DECK], time_out, cwd=folder, env=environment(),
-                                          stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT)
+            status, cpu_seconds = process_group.run_timed([*command, DECK], time_out, cwd=folder,
+                                                          env=environment(), stdin=subprocess.DEVNULL,
+                                                          stdout=handle, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise NgspiceError(f"{command[0]} not found") from None
     except OSError as error:
@@ -87,7 +99,7 @@ def run_deck(folder, deck, command=COMMAND, time_out=TIME_OUT):
     if status != 0:
         raise NgspiceError(f"{folder / DECK}: ngspice exited with {status}; last lines of {log}:\n{tail(log)}")
     check_log(log)
-    return read_results(folder / RESULTS, deck.points, deck.names)
+    return Results(read_results(folder / RESULTS, deck.points, deck.names), cpu_seconds)
 
 
 def tail(path, count=8):
@@ -98,9 +110,10 @@ def tail(path, count=8):
 # Log and results
 
 def check_log(path):
-    """Stop at the first failed measure, or else at the first error."""
+    """Stop at the first failed measure, or else at the first error or warning that is not named harmless."""
     lines = Path(path).read_text(errors="replace").splitlines()
-    trouble = [(number, line.strip()) for number, line in enumerate(lines, 1) if TROUBLE.search(line)]
+    trouble = [(number, line.strip()) for number, line in enumerate(lines, 1)
+               if TROUBLE.search(line) and not any(text in line for text in HARMLESS_WARNINGS)]
     trouble.sort(key=lambda item: "failed" not in item[1])
     if trouble:
         number, line = trouble[0]

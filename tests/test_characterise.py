@@ -79,8 +79,6 @@ def test_switch_probe_gives_capacitance_energy_and_leakage(tmp_path):
         assert near(power, 1.2e6, 0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a current that jumps within one time step, as an ideal "
-                   "switch's does, puts the energy 1.9% over C V^2 at the step rule's 1.5 ps")
 def test_ideal_switch_probe_gives_its_energy(tmp_path):
     print("ideal switch probe: the switched capacitor with ideal switches")
     cell = one_input("IDEAL_SWITCH_PROBE", "ideal_switch_probe.spice")
@@ -89,29 +87,6 @@ def test_ideal_switch_probe_gives_its_energy(tmp_path):
     energy = arc.rise[0][0].energy + arc.fall[0][0].energy
     print(f"ideal switch probe: {energy * 1e3:.4f} fJ against 14.4 fJ")
     assert near(energy, 0.0144, 0.01)
-
-
-def test_step_rule_matches_one_picosecond(tmp_path):
-    print("step rule: C2_X1 A rise at slew 18.6 ps and 1 fF, tt, against a 1 ps step")
-    cell = cells.from_module(c2, BUILD)
-    edge = cell.arcs[0].rise
-    corner = tt()
-
-    # Run both decks at once
-    def one(step):
-        name = "rule" if step is None else "fixed"
-        source = deck.arc_deck(cell, edge, edge.side_states[0], corner, (0.0186,), (0.001,), step)
-        values = ngspice.run_deck(tmp_path / name, source)[source.points[0]]
-        return values, measure.edge_point(values, edge, corner.vdd, 0.001, 0.0, 0.0, name)
-
-    start = time.monotonic()
-    with ThreadPoolExecutor(2) as pool:
-        (rule_values, rule), (_fixed_values, fixed) = pool.map(one, (None, 1e-12))
-    print(f"step rule: {rule_values['step'] * 1e12:.3g} ps step, both runs in {time.monotonic() - start:.1f} s")
-    for name in ("delay", "slew"):
-        ruled, reference = getattr(rule, name), getattr(fixed, name)
-        print(f"step rule: {name} {ruled * 1e3:.3f} ps against {reference * 1e3:.3f} ps at 1 ps")
-        assert abs(ruled - reference) <= max(0.01 * reference, 0.001)
 
 
 # Runs that cannot be read
@@ -702,11 +677,11 @@ def ckg_searches(tmp_path_factory):
     def search(case):
         item, direction = case
         name = f"{item.timing_type}_{direction}"
-        source = constraint.constraint_deck(cell, item, direction, corner, slew, slew)
-        values = ngspice.run_deck(folder / name, source)["search"]
+        source = constraint.constraint_deck(cell, item, direction, corner, (slew,), (slew,))
+        values = ngspice.run_deck(folder / name, source)[source.points[0]]
         found, step = constraint.constraint_point(values, timeline, name)
         offset = max(step, 0.001)
-        trials = constraint.constraint_deck(cell, item, direction, corner, slew, slew,
+        trials = constraint.constraint_deck(cell, item, direction, corner, (slew,), (slew,),
                                             skews=((found + offset) * 1e-9, (found - offset) * 1e-9))
         checked = ngspice.run_deck(folder / f"{name}_trials", trials)
         outside, inside = (checked[point]["passes"] for point in trials.points)

@@ -537,10 +537,10 @@ def test_ramp_of_the_named_slew():
 
 
 def test_held_enable_stops_the_fall_and_fails(tmp_path, pins):
-    # B held high: Y goes high with A, or starts there, and cannot fall, so a delay measure fails
+    # B held high: Y goes high with A, or starts there, and cannot fall, so a measure of an edge of Y fails
     held = kit_loop.Subject("kit loop, B held", kit_loop.loop_subject(pins).lines,
                             c_element=False, inverting=False)
-    with pytest.raises(NgspiceError, match=r"meas tran delay_(rise|fall) .* failed"):
+    with pytest.raises(NgspiceError, match=r"meas tran (delay_(rise|fall)|y_(first|second)_(low|high)) .* failed"):
         kit_loop.measure_edges(TT, held, 0.0966, 0.0234, tmp_path / "run", tech.stdcell_path("spice"))
 
 
@@ -597,7 +597,7 @@ def test_command_with_a_failed_measure_writes_nothing(tmp_path, capsys, monkeypa
     code, err = run(["--out", str(out), "--work", str(tmp_path / "work"), "--corner", "tt", "--cell", "C2_X1",
                      "--lib", f"tt={CASES / 'c2_tt.lib'}"], capsys)
     assert code == 1
-    assert re.search(r"ngspice.log:\d+: meas tran delay_rise .* failed", err), err
+    assert re.search(r"ngspice.log:\d+: meas tran (delay_rise|y_first_low) .* failed", err), err
     assert "failed" in (tmp_path / "work" / "tt" / "loop_edges" / ngspice.LOG).read_text()
     assert not out.exists()
 

@@ -289,14 +289,14 @@ def rc_filter():
 def test_pulse_width_of_a_low_pass(tmp_path):
     print("pulse width: 100 ps low pass at slew 18.6 ps, against 244.6 ps by hand")
     cell = rc_filter()
-    source = constraint.pulse_deck(cell, cell.pulse_widths[0], tt(), 0.0186)
-    values = ngspice.run_deck(tmp_path / "search", source)["search"]
+    source = constraint.pulse_deck(cell, cell.pulse_widths[0], tt(), (0.0186,))
+    values = ngspice.run_deck(tmp_path / "search", source)[source.points[0]]
     width, resolution = constraint.pulse_point(values, 0.0186, "low pass")
     print(f"pulse width: {width * 1e3:.2f} ps, bisection step {resolution * 1e3:.3f} ps")
     assert near(width, 0.2446, 0.005)
 
     # Run one trial 1% wider and one 30% narrower
-    trials = constraint.pulse_deck(cell, cell.pulse_widths[0], tt(), 0.0186,
+    trials = constraint.pulse_deck(cell, cell.pulse_widths[0], tt(), (0.0186,),
                                    widths=(width * 1.01e-9, width * 0.7e-9))
     results = ngspice.run_deck(tmp_path / "trials", trials)
     passes = [results[point]["passes"] for point in trials.points]

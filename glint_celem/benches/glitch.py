@@ -1,13 +1,15 @@
 """Select glitch bench of the clock multiplexer"""
 
 import argparse
+import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from glint_celem import tech
+from glint_celem import step_rule, tech
 from glint_celem.corners import LIMITS, CornerError, read_corners, select
 from glint_celem.netlist import NetlistError, PinReader, read_pins
 from glint_celem.ngspice import COMMAND, Deck, NgspiceError, control_start, point_lines, run_deck
@@ -32,7 +34,6 @@ SLEW_SHARE = 0.6
 S_RISE_NS = 1.0
 S_FALL_NS = 4.0
 STOP_NS = 7.0
-STEP_SHARE = 0.05
 
 # Levels that X must hold before the first S edge and at the end, as a share of VDD
 HIGH_SHARE = 0.9
@@ -100,7 +101,6 @@ def glitch_deck(corner, subject, slew_ns=SLEW_NS, load_pf=LOAD_PF):
     """One run with two copies of the subject, A0 and A1 both high in one and both low in the other."""
     vdd = corner.vdd
     ramp = ramp_ns(slew_ns)
-    tran_step = ramp * STEP_SHARE
     s_wave = (f"PWL(0 0 {S_RISE_NS:g}n 0 {S_RISE_NS + ramp:.6g}n {vdd:g} "
               f"{S_FALL_NS:g}n {vdd:g} {S_FALL_NS + ramp:.6g}n 0)")
     high = {"A0": "vdd", "A1": "vdd", "S": "s", "X": "x_high", "VDD": "vdd", "VSS": "0"}
@@ -121,14 +121,22 @@ def glitch_deck(corner, subject, slew_ns=SLEW_NS, load_pf=LOAD_PF):
         f".lib {MODEL_LIBRARY} {corner.models}",
         f".include {Path(subject.netlist).resolve()}",
         f".temp {corner.temp:g}",
+        step_rule.grid_parameters(("rise_grid", "fall_grid")),
         f"Vsupply vdd 0 DC {vdd:g}",
         f"Vs s 0 {s_wave}",
+        step_rule.grid_source("rise_grid", step_rule.OUTPUT_POINTS),
+        step_rule.grid_source("fall_grid", step_rule.OUTPUT_POINTS),
         instance("high", subject, high),
         instance("low", subject, low),
         f"Cload_high x_high 0 {load_pf:g}p",
         f"Cload_low x_low 0 {load_pf:g}p",
         *control_start(),
-        f"tran {tran_step / 10:.6g}n {STOP_NS:g}n 0 {tran_step:.6g}n",
+
+        # Keep the steps short over each S edge and the excursion that follows it
+        *step_rule.grid_control("rise_grid", f"{S_RISE_NS:g}e-9", f"{slew_ns:g}e-9", step_rule.OUTPUT_SPAN),
+        *step_rule.grid_control("fall_grid", f"{S_FALL_NS:g}e-9", f"{slew_ns:g}e-9", step_rule.OUTPUT_SPAN),
+        "reset",
+        step_rule.tran(f"{STOP_NS + step_rule.MAX_STEP * 1e9:.6g}e-9"),
         *measures,
         *point_lines(POINT, MEASURES),
         "quit",
@@ -182,21 +190,29 @@ def measure(corner, subject, run_dir, slew_ns=SLEW_NS, load_pf=LOAD_PF, command=
 
 # Run
 
-def run(corners, subject_list, work, slew_ns=SLEW_NS, load_pf=LOAD_PF):
-    """Print the figures of every subject at every corner; returns them by figure name."""
+def run(corners, subject_list, work, slew_ns=SLEW_NS, load_pf=LOAD_PF, workers=None):
+    """Print the figures of every subject at every corner; returns them by figure name. The runs
+    go on workers threads, by default one a core, and print in a fixed order."""
+    cases = [(corner, subject) for corner in corners for subject in subject_list]
+
+    def one(case):
+        corner, subject = case
+        step(f"{subject.cell} at {corner.name} ({corner.models}, {corner.vdd:g} V, {corner.temp:g} C), "
+             f"S slew {slew_ns:g} ns, {load_pf:g} pF on X")
+        start = time.monotonic()
+        result = measure(corner, subject, Path(work) / f"{subject.name}_{corner.name}", slew_ns, load_pf)
+        edges = ", ".join(f"{name} {value:.4f}" for name, value in result.edges.items())
+        step(f"{subject.cell} at {corner.name}: {edges} ({time.monotonic() - start:.1f} s)")
+        return result
+
+    with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
+        results = list(pool.map(one, cases))
     figures = {}
-    for corner in corners:
-        for subject in subject_list:
-            step(f"{subject.cell} at {corner.name} ({corner.models}, {corner.vdd:g} V, {corner.temp:g} C), "
-                 f"S slew {slew_ns:g} ns, {load_pf:g} pF on X")
-            start = time.monotonic()
-            result = measure(corner, subject, Path(work) / f"{subject.name}_{corner.name}", slew_ns, load_pf)
-            edges = ", ".join(f"{name} {value:.4f}" for name, value in result.edges.items())
-            step(f"{subject.cell} at {corner.name}: {edges} ({time.monotonic() - start:.1f} s)")
-            for name, value in (("high_dip_frac", result.high_dip_frac), ("low_bump_frac", result.low_bump_frac)):
-                figure = f"{subject.name}_{corner.name}_{name}"
-                figures[figure] = value
-                print(f"{figure} = {value:.4f}", flush=True)
+    for (corner, subject), result in zip(cases, results):
+        for name, value in (("high_dip_frac", result.high_dip_frac), ("low_bump_frac", result.low_bump_frac)):
+            figure = f"{subject.name}_{corner.name}_{name}"
+            figures[figure] = value
+            print(f"{figure} = {value:.4f}", flush=True)
     return figures
 
 
@@ -210,11 +226,14 @@ def main(argv=None):
     parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file with the [[corner]] entries")
     parser.add_argument("--corner", action="append", help="corner to run, by default every corner")
     parser.add_argument("--work", type=Path, default=WORK, help="folder for the ngspice runs")
+    parser.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs at once, by default the core count")
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
+        if args.jobs is not None and args.jobs < 1:
+            raise BenchError(f"-j takes a count of one or more, not {args.jobs}")
         corners = select(read_corners(args.limits), args.corner)
-        run(corners, subjects(args.netlist, args.cell), args.work)
+        run(corners, subjects(args.netlist, args.cell), args.work, workers=args.jobs)
     except (BenchError, CornerError, NetlistError, NgspiceError, tech.KitError) as error:
         print(f"{BENCH_NAME}: error: {error}", file=sys.stderr, flush=True)
         return 1

@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from glint_celem import step_rule
 from glint_celem.netlist import read_pins
 from glint_celem.ngspice import Deck, control_start, point_lines, run_deck
 
@@ -18,7 +19,6 @@ KIT_CELLS = (NAND2, O21AI)
 START_NS = 1.0
 PHASE_NS = 4.0
 SETTLE_MARGIN_NS = 0.01
-MAX_STEP_NS = 0.01
 
 # Held states of a C-element as (A, B, Y)
 HELD_STATES = ((0, 0, 0), (1, 1, 1), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1))
@@ -146,7 +146,6 @@ def transient_deck(corner, subject, slew_ns, load_pf, spice_path):
     """Deck of A's two edges with Y loaded."""
     ramp = ramp_ns(slew_ns)
     times = sequence()
-    step = min(ramp / 10, MAX_STEP_NS)
     half = corner.vdd / 2
     a_wave = _pwl((times.a_rise, times.a_fall), corner.vdd, ramp)
     if subject.c_element:
@@ -170,14 +169,48 @@ def transient_deck(corner, subject, slew_ns, load_pf, spice_path):
         f"meas tran y_after_{y_second} find v(y) at={times.stop - SETTLE_MARGIN_NS}n",
     ]
     names = [line.split()[2] for line in measures]
+
+    # Run with a window over each edge of A, and again with one over each edge of Y where either
+    # edge is faster than ten of the rule's largest steps
+    grids = ("a_rise_grid", "a_fall_grid", "y_first_grid", "y_second_grid")
+    edge_lines = []
+    for name, time, way in (("first", times.a_rise, y_first), ("second", times.a_fall, y_second)):
+        edge_lines += [
+            f"meas tran y_{name}_low when v(y)={LOW_SHARE * corner.vdd:g} {way}=1 td={time:.6g}n",
+            f"meas tran y_{name}_high when v(y)={HIGH_SHARE * corner.vdd:g} {way}=1 td={time:.6g}n",
+            f"let y_{name}_edge = abs(y_{name}_high - y_{name}_low) * {0.6 / (HIGH_SHARE - LOW_SHARE):.6g}",
+            f"let y_{name}_start = y_{name}_low",
+            f"if y_{name}_high < y_{name}_low",
+            f" let y_{name}_start = y_{name}_high",
+            "end",
+        ]
+    finish = f"{times.stop + step_rule.MAX_STEP * 1e9:.6g}e-9"
     lines = _header(corner, spice_path, subject, "A to Y edges") + [
+        step_rule.grid_parameters(grids),
         f"Vsupply vdd 0 DC {corner.vdd:g}",
         f"Va a 0 {a_wave}",
         f"Vb b 0 {b_wave}",
         "Xsubject y a b vdd 0 subject",
         f"Cload y 0 {load_pf}p",
+        step_rule.grid_source("a_rise_grid", step_rule.RAMP_POINTS),
+        step_rule.grid_source("a_fall_grid", step_rule.RAMP_POINTS),
+        step_rule.grid_source("y_first_grid", step_rule.OUTPUT_POINTS),
+        step_rule.grid_source("y_second_grid", step_rule.OUTPUT_POINTS),
         *control_start(),
-        f"tran {step / 10:.6g}n {times.stop:.6g}n 0 {step:.6g}n",
+        *step_rule.grid_control("a_rise_grid", f"{times.a_rise:.6g}e-9", f"{slew_ns:g}e-9", step_rule.RAMP_SPAN),
+        *step_rule.grid_control("a_fall_grid", f"{times.a_fall:.6g}e-9", f"{slew_ns:g}e-9", step_rule.RAMP_SPAN),
+        "reset",
+        step_rule.tran(finish),
+        *edge_lines,
+        f"if y_first_edge * {step_rule.STEP_SHARE:g} < {step_rule.MAX_STEP:g} or "
+        f"y_second_edge * {step_rule.STEP_SHARE:g} < {step_rule.MAX_STEP:g}",
+        *step_rule.grid_control("y_first_grid", f"y_first_start - {step_rule.OUTPUT_LEAD:g} * y_first_edge", "y_first_edge",
+                                step_rule.OUTPUT_SPAN, 1),
+        *step_rule.grid_control("y_second_grid", f"y_second_start - {step_rule.OUTPUT_LEAD:g} * y_second_edge", "y_second_edge",
+                                step_rule.OUTPUT_SPAN, 1),
+        " reset",
+        step_rule.tran(finish, indent=1),
+        "end",
         *measures,
         *point_lines(POINT, names),
         "quit",

@@ -201,7 +201,7 @@ def main(argv=None):
                     f"and print {FIGURE_NAME}.")
     parser.add_argument("--run-dir", help="empty or new run folder (default: pcell_sweep in "
                         "$SIGNOFF_DIR under signoff, else a new temporary folder)")
-    parser.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)),
+    parser.add_argument("-j", "--cores", type=int, default=len(os.sched_getaffinity(0)),
                         help="deck parts run in parallel (default: the cores this process may use)")
     parser.add_argument("--judge", metavar="LIMITS",
                         help=f"limits file whose row {SPEC_ROW} the figure is held to; "

@@ -29,6 +29,8 @@ def main(argv=None):
     parser.add_argument("--out", default="lib", help="folder for the Liberty files (default lib)")
     parser.add_argument("--build", default="build", help="build folder (default build)")
     parser.add_argument("--limits", default=str(LIMITS), help=f"limits file with the corners (default {LIMITS})")
+    parser.add_argument("-j", "--jobs", type=int, default=None,
+                        help="ngspice runs at once, by default the core count")
     args = parser.parse_args(argv)
 
     def report(text):
@@ -47,7 +49,9 @@ def main(argv=None):
         cells = [from_module(modules[name], build) for name in names]
 
         # Run every deck, then write each corner's library
-        figures, summary = characterise(cells, corners, build, report=report)
+        if args.jobs is not None and args.jobs < 1:
+            raise CharacteriseError(f"-j takes a count of one or more, not {args.jobs}")
+        figures, summary = characterise(cells, corners, build, workers=args.jobs, report=report)
         options = "".join(f" --cell {name}" for name in names) if set(names) != set(modules) else ""
         for corner in corners:
             text = library_text(corner, [item for item in figures if item.corner == corner], options)
@@ -63,6 +67,8 @@ def main(argv=None):
     points = "operating point" if summary.operating_points == 1 else "operating points"
     print(f"characterise: {summary.transients} transients and {summary.operating_points} {points} "
           f"in {summary.wall:.1f} s wall on {summary.workers} workers", flush=True)
+    print(f"characterise: {summary.cpu_seconds:.0f} deck CPU-s in all, so {summary.cpu_seconds / 2:.0f} s "
+          f"of characterisation on two cores", flush=True)
     return 0
 
 

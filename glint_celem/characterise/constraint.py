@@ -2,10 +2,11 @@
 
 from dataclasses import dataclass
 
+from glint_celem import step_rule
 from glint_celem.characterise import CharacteriseError
 from glint_celem.characterise.deck import (
     DELAY_THRESHOLD, MAX_STEP, PREAMBLE_SETTLE, PREAMBLE_START, SLEW_HIGH, SLEW_LOW, STEP_SHARE, TAIL, TAIL_PER_PF,
-    check_ports, header, number, slew_literal, waveform,
+    check_ports, header, number, slew_literal, step_events, waveform,
 )
 from glint_celem.ngspice import Deck, control_start, point_lines
 
@@ -27,7 +28,16 @@ PUSH_OUT = 0.1
 # A trial's run closes this long after its last input edge ends
 OBSERVE = 1e-9
 
+# A search's first edge starts here. The cell starts from the operating point of its input
+# levels, so the run needs no settling time before it.
+ORIGIN = PREAMBLE_START
+
 SEARCH_NAMES = ("runs", "step", "reference", "good", "bad", "good_passes", "bad_passes", "steps")
+
+# A warm search starts from its neighbour's result and steps out by this many resolutions first.
+# The bracket closes to the cold search's resolution, which a float may miss by a hair.
+WARM_BRACKET = 8
+RESOLUTION_SLACK = 1e-6
 PULSE_NAMES = ("runs", "step", "good", "bad", "good_passes", "bad_passes", "steps")
 
 # Pulse width search: from no pulse to one that clears the ramps by PULSE_MARGIN. A pulse
@@ -35,6 +45,7 @@ PULSE_NAMES = ("runs", "step", "good", "bad", "good_passes", "bad_passes", "step
 # SWING_LIMIT of its own rail when the run closes.
 PULSE_MARGIN = 1e-9
 SWING_LIMIT = 0.1
+PULSE_FLAT = 1e-3
 TRIAL_NAMES = ("runs", "step", "reference", "passes")
 
 
@@ -52,11 +63,16 @@ class Timeline:
         pin_ramp = pin_slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
         related_ramp = related_slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
         half_width = WINDOW_BASE + (pin_ramp + related_ramp) / 2
-        step = min(STEP_SHARE * min(pin_slew, related_slew) * 1e-9, MAX_STEP)
+        step = step_rule.decision_step(pin_slew, related_slew)
         return cls(pin_ramp, related_ramp, half_width, step)
 
 
 # Bisection in the control language
+
+def exact(value):
+    """A number for the control language with the precision of the bisection's ends."""
+    return f"{value:.12g}"
+
 
 def keep(names):
     """Lines that copy values of the plot of the last run into the constant plot, which outlives it."""
@@ -85,8 +101,17 @@ def search_lines(trial, good, bad, steps=SEARCH_STEPS):
         "let mid = bad",
         *trial,
         "let bad_passes = $passed",
+        *halving_lines(trial, f"repeat {steps}"),
+    ]
+    return lines
+
+
+def halving_lines(trial, loop):
+    """Control lines that halve a bracket between good and bad under the loop header, where good
+    passes and bad fails, counting the halvings in steps."""
+    return [
         "if good_passes > bad_passes",
-        f" repeat {steps}",
+        f" {loop}",
         "  let mid = (good + bad) / 2",
         *(f"  {line}" for line in trial),
         "  if $passed",
@@ -98,7 +123,98 @@ def search_lines(trial, good, bad, steps=SEARCH_STEPS):
         " end",
         "end",
     ]
-    return lines
+
+
+def warm_search_lines(trial, good, bad, guess, resolution, bracket=None):
+    """Control lines that find the boundary between a passing good and a failing bad end of a
+    window from a guess, to the given resolution.
+
+    The trial at the guess tells which side the boundary lies on. The search then steps away from
+    the guess by bracket resolutions, doubling the step each time, until a trial on the other side
+    brackets the boundary or the window's end is reached, and halves the bracket until it is no
+    wider than the resolution. guess is a control expression; it is moved into the window.
+    """
+    bracket = bracket or WARM_BRACKET
+    sign = 1 if bad > good else -1
+    past_bad = ">" if bad > good else "<"
+    past_good = "<" if bad > good else ">"
+    nested = [f"  {line}" for line in trial]
+    return [
+        f"let resolution = {exact(resolution)}",
+        f"let reach = {exact(bracket)} * resolution",
+        "let steps = 0",
+        f"let mid = {guess}",
+        f"if mid {past_bad} {exact(bad)}",
+        f" let mid = {exact(bad)}",
+        "end",
+        f"if mid {past_good} {exact(good)}",
+        f" let mid = {exact(good)}",
+        "end",
+        "let good = mid",
+        "let bad = mid",
+        "let ended = 0",
+        *trial,
+        "if $passed",
+        " let good_passes = 1",
+        " let bad_passes = 1",
+        " while bad_passes > 0.5 and ended < 0.5",
+        f"  let bad = good + {sign} * reach",
+        f"  if bad {past_bad} {exact(bad)}",
+        f"   let bad = {exact(bad)}",
+        "   let ended = 1",
+        "  end",
+        "  let mid = bad",
+        *nested,
+        "  if $passed",
+        "   let good = bad",
+        "   let reach = 2 * reach",
+        "  else",
+        "   let bad_passes = 0",
+        "  end",
+        " end",
+        "else",
+        " let good_passes = 0",
+        " let bad_passes = 0",
+        " while good_passes < 0.5 and ended < 0.5",
+        f"  let good = bad - {sign} * reach",
+        f"  if good {past_good} {exact(good)}",
+        f"   let good = {exact(good)}",
+        "   let ended = 1",
+        "  end",
+        "  let mid = good",
+        *nested,
+        "  if $passed",
+        "   let good_passes = 1",
+        "  else",
+        "   let bad = good",
+        "   let reach = 2 * reach",
+        "  end",
+        " end",
+        "end",
+        *halving_lines(trial, f"while abs(good - bad) > resolution * {exact(1 + RESOLUTION_SLACK)}"),
+    ]
+
+
+def warm_result(values, good, bad, resolution, what="search"):
+    """The passing end of a finished warm search; good and bad are the window's ends."""
+    missing = [name for name in ("good", "bad", "good_passes", "bad_passes", "steps") if name not in values]
+    if missing:
+        raise CharacteriseError(f"{what}: the results have no {' '.join(missing)}")
+    low, high = min(good, bad), max(good, bad)
+    if values["good_passes"] != 1:
+        raise CharacteriseError(f"{what}: no trial passes from the guess to {good:.6g}, so the boundary lies "
+                                f"outside the window {low:.6g} to {high:.6g}")
+    if values["bad_passes"] != 0:
+        raise CharacteriseError(f"{what}: no trial fails from the guess to {bad:.6g}, so the boundary lies "
+                                f"outside the window {low:.6g} to {high:.6g}")
+    found, other = values["good"], values["bad"]
+    if not (low <= found <= high and low <= other <= high):
+        raise CharacteriseError(f"{what}: the ends {found:.6g} and {other:.6g} left the window {low:.6g} to {high:.6g}")
+    if not 0 < abs(found - other) <= resolution * (1 + RESOLUTION_SLACK):
+        raise CharacteriseError(f"{what}: the ends are {abs(found - other):.6g} apart, not within {resolution:.6g}")
+    if (found - other) * (good - bad) < 0:
+        raise CharacteriseError(f"{what}: the passing end {found:.6g} crossed the failing end {other:.6g}")
+    return found
 
 
 def search_result(values, good, bad, steps=SEARCH_STEPS, what="search"):
@@ -134,20 +250,30 @@ def captured_level(constraint, pin_level):
     return dict(constraint.captures)[pin_level]
 
 
-def constraint_deck(cell, constraint, direction, corner, pin_slew, related_slew, skews=None,
-                    steps=SEARCH_STEPS):
-    """Deck that finds one constraint for one edge of the pin at one grid point, in seconds of skew.
+def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slews, skews=None,
+                    steps=SEARCH_STEPS, step=None):
+    """Deck that finds one constraint for one edge of the pin over a grid of pin and related slews,
+    in seconds of skew, the points in rows of pin slew.
 
-    Without skews the deck bisects the window; with skews it runs one trial at each, for a check
-    of a search. A setup skew is the time from the pin's mid crossing to the related pin's, and a
-    hold skew the time from the related pin's mid crossing to the pin's.
+    The first point is searched over its whole window. Each later one starts a warm search, which
+    closes to the same resolution, from a guess: along the first row, the result before or the line
+    through the two before; in later rows, the point above moved by the change along the row. With
+    skews the deck runs one trial at each, at a single grid point, for a check of a search. A setup
+    skew is the time from the pin's mid crossing to the related pin's, and a hold skew the time from
+    the related pin's mid crossing to the pin's. A step in seconds replaces the rule's step, for a
+    check of the rule.
     """
     check_ports(cell)
     if constraint.related_direction != "rise":
         raise CharacteriseError(f"{cell.name}: {constraint.timing_type} needs a rising related edge")
+    pin_slews, related_slews = tuple(pin_slews), tuple(related_slews)
+    if not pin_slews or not related_slews:
+        raise CharacteriseError(f"{cell.name}: a constraint deck needs a pin slew and a related slew")
+    if skews is not None and (len(pin_slews), len(related_slews)) != (1, 1):
+        raise CharacteriseError(f"{cell.name}: trials at given skews take one grid point")
     vdd = corner.vdd
-    timeline = Timeline.at(pin_slew, related_slew)
     new = 1 if direction == "rise" else 0
+    first = Timeline.at(pin_slews[0], related_slews[0])
 
     # The pin moves to the captured level before the edge for setup, away from it after the edge for hold
     if constraint.check == "setup":
@@ -159,14 +285,18 @@ def constraint_deck(cell, constraint, direction, corner, pin_slew, related_slew,
     output_level = captured_level(constraint, captured)
     raising = [level for level, output in constraint.captures if output == 1][0]
 
-    # Sources: the related pin rises once, the pin makes one edge, the others stay
+    # Sources: the related pin rises once, the pin makes one edge, the others stay. The first
+    # point's timeline with no skew gives the parameters, so that every ramp starts after time zero.
+    origin = ORIGIN
+    lead = max(first.related_ramp, first.pin_ramp) / 2
     lines = header(f"{cell.name} {constraint.timing_type} of {constraint.pin} {direction} against "
-                   f"{constraint.related} {constraint.related_direction}, {pin_slew} ns by {related_slew} ns, "
-                   f"corner {corner.name}", cell, corner)
+                   f"{constraint.related} {constraint.related_direction}, pin slews "
+                   f"{' '.join(f'{slew} ns' for slew in pin_slews)} by related slews "
+                   f"{' '.join(f'{slew} ns' for slew in related_slews)}, corner {corner.name}", cell, corner)
     others = dict(constraint.levels)
     lines += [
-        f".param vdd={number(vdd)} ramp={number(timeline.pin_ramp)} related_ramp={number(timeline.related_ramp)}",
-        f".param related_mid=1e-9 skew=0 before={number(before * vdd)} after={number(after * vdd)}",
+        f".param vdd={number(vdd)} ramp={number(first.pin_ramp)} related_ramp={number(first.related_ramp)}",
+        f".param related_mid={number(origin + lead)} skew=0 before={number(before * vdd)} after={number(after * vdd)}",
         "Vvdd VDD 0 {vdd}",
         "Vvss VSS 0 0",
         f"V{constraint.related} {constraint.related} 0 PWL(0 0 {{related_mid-related_ramp/2}} 0 "
@@ -181,55 +311,107 @@ def constraint_deck(cell, constraint, direction, corner, pin_slew, related_slew,
         f"Cload {cell.output} 0 {number(CONSTRAINT_LOAD * 1e-12)}",
         f"Xcell {' '.join(cell.ports)} {cell.name}",
     ]
+    lines += control_start()
+    lines.append("let runs = 0")
+    points = []
+    for row, pin_slew in enumerate(pin_slews):
+        for column, related_slew in enumerate(related_slews):
+            timeline = Timeline.at(pin_slew, related_slew)
+            lines.append("let runs = 0")
+            lines += reference_lines(cell, timeline, raising, vdd, step)
+            trial = trial_lines(cell, timeline, offset, output_level, before, after, vdd,
+                                "$&step" if step is None else step)
 
-    # Reference run with the pin held at the level that raises the output, again where its edge is faster
+            # Bisect the first window whole, and start each later one from the results before it
+            half = timeline.half_width
+            if skews is not None:
+                return search_deck(lines, trial, half, -half, steps, skews, SEARCH_NAMES, TRIAL_NAMES)
+            if (row, column) == (0, 0):
+                lines += search_lines(trial, half, -half, steps)
+            else:
+                guess = warm_guess(related_slews, row, column)
+                lines += warm_search_lines(trial, half, -half, guess, 2 * half / 2 ** steps)
+            lines.append(f"let found_{row}_{column} = good")
+            point = f"{slew_literal(pin_slew)} {slew_literal(related_slew)}"
+            lines += point_lines(point, SEARCH_NAMES)
+            points.append(point)
+    lines += [".endc", ".end"]
+    return Deck("\n".join(lines) + "\n", tuple(points), SEARCH_NAMES, "tran")
+
+
+def warm_guess(related_slews, row, column):
+    """Control expression of a warm search's start at one grid point, from the results before it."""
+    if row > 0:
+        if column == 0:
+            return f"found_{row - 1}_0"
+        return f"found_{row - 1}_{column} + found_{row}_{column - 1} - found_{row - 1}_{column - 1}"
+    if column == 1:
+        return "found_0_0"
+    share = ((related_slews[column] - related_slews[column - 1])
+             / (related_slews[column - 1] - related_slews[column - 2]))
+    return f"found_0_{column - 1} + (found_0_{column - 1} - found_0_{column - 2}) * {exact(share)}"
+
+
+def reference_lines(cell, timeline, raising, vdd, step=None):
+    """Control lines of one grid point's reference run, with the pin held at the level that raises
+    the output. They leave the output's delay from the related edge on the constant plot, and the
+    step of the trials: a tenth of the fastest of the two input edges and the output's edge, at
+    most the rule's, or the given step."""
+    out = f"v({cell.output})"
+    mid = number(DELAY_THRESHOLD * vdd)
+    related_half = number(timeline.related_ramp / 2)
+    origin = number(ORIGIN)
+    edge_lines, kept, faster = [], ("reference",), []
+    if step is None:
+        edge_lines = [
+            f"meas tran out_low when {out}={number(SLEW_LOW * vdd)} rise=1 td={origin}",
+            f"meas tran out_high when {out}={number(SLEW_HIGH * vdd)} rise=1 td={origin}",
+            "let output_edge = abs(out_high - out_low)",
+        ]
+        kept = ("reference", "output_edge")
+        faster = [
+            f"if output_edge * {number(STEP_SHARE)} < step",
+            f" let step = output_edge * {number(STEP_SHARE)}",
+            "end",
+        ]
+    return [
+        f"let step = {number(timeline.step if step is None else step)}",
+        "let runs = runs + 1",
+        f"let related_mid = {origin} + {number(max(timeline.related_ramp, timeline.pin_ramp) / 2)}",
+        f"let close = related_mid + {related_half} + {number(OBSERVE)}",
+        f"alterparam ramp = {number(timeline.pin_ramp)}",
+        f"alterparam related_ramp = {number(timeline.related_ramp)}",
+        f"alterparam before = {number(raising * vdd)}",
+        f"alterparam after = {number(raising * vdd)}",
+        "alterparam related_mid = $&related_mid",
+        "alterparam skew = 0",
+        "reset",
+        step_rule.tran("$&close", timeline.step if step is None else step),
+        f"meas tran out_mid when {out}={mid} rise=1 td={origin}",
+        *edge_lines,
+        "let reference = out_mid - related_mid",
+        *keep(kept),
+        *faster,
+        "destroy all",
+    ]
+
+
+def trial_lines(cell, timeline, offset, output_level, before, after, vdd, step):
+    """Control lines of one trial at mid, ending on the constant plot with passed set. The
+    earliest edge starts at the origin, and the run closes OBSERVE after the last edge, so that no
+    trial simulates idle time."""
     out = f"v({cell.output})"
     mid = number(DELAY_THRESHOLD * vdd)
     pin_half = number(timeline.pin_ramp / 2)
     related_half = number(timeline.related_ramp / 2)
-    origin = number(PREAMBLE_START + PREAMBLE_SETTLE)
-    reference_measures = [
-        f"meas tran out_mid when {out}={mid} rise=1 td=$&edge_start",
-        f"meas tran out_low when {out}={number(SLEW_LOW * vdd)} rise=1 td=$&edge_start",
-        f"meas tran out_high when {out}={number(SLEW_HIGH * vdd)} rise=1 td=$&edge_start",
-        "let output_edge = abs(out_high - out_low)",
-        "let reference = out_mid - related_mid",
-    ]
-    lines += control_start()
-    lines += [
-        f"let step = {number(timeline.step)}",
-        "let runs = 1",
-        f"let related_mid = {origin} + {related_half}",
-        f"let edge_start = {origin}",
-        f"let close = related_mid + {related_half} + {number(OBSERVE)}",
-        f"alterparam before = {number(raising * vdd)}",
-        f"alterparam after = {number(raising * vdd)}",
-        "alterparam related_mid = $&related_mid",
-        "reset",
-        "tran $&step $&close",
-        *reference_measures,
-        *keep(("output_edge", "reference")),
-        "destroy all",
-        f"if output_edge * {number(STEP_SHARE)} < step",
-        f" let step = output_edge * {number(STEP_SHARE)}",
-        " let runs = 2",
-        " reset",
-        " tran $&step $&close",
-        *(f" {line}" for line in reference_measures),
-        *(f" {line}" for line in keep(("output_edge", "reference"))),
-        " destroy all",
-        "end",
-    ]
-
-    # One trial at mid. Its earliest edge starts at the origin, and the run closes OBSERVE
-    # after its last edge, so that no trial simulates idle time.
+    origin = number(ORIGIN)
     if output_level == 1:
         window = f"related_mid + {number(1 + PUSH_OUT)} * reference"
         judge = ["meas tran extreme min " + out + " from=$&window to=$&close", f"let pass = extreme gt {mid}"]
     else:
         window = f"related_mid - {related_half}"
         judge = ["meas tran extreme max " + out + " from=$&window to=$&close", f"let pass = extreme lt {mid}"]
-    trial = [
+    return [
         f"let offset = {offset}",
         f"let lead = {related_half}",
         f"if {pin_half} - offset > lead",
@@ -247,17 +429,13 @@ def constraint_deck(cell, constraint, direction, corner, pin_slew, related_slew,
         "alterparam related_mid = $&related_mid",
         "alterparam skew = $&mid",
         "reset",
-        "tran $&step $&close",
+        step_rule.tran("$&close", step),
         *judge,
         "set passed = \"$&pass\"",
         "setplot const",
         "let runs = runs + 1",
         "destroy all",
     ]
-
-    # Bisect the window, or run the given trials
-    return search_deck(lines, trial, timeline.half_width, -timeline.half_width, steps, skews, SEARCH_NAMES,
-                       TRIAL_NAMES)
 
 
 def search_deck(lines, trial, good, bad, steps, trials, search_names, trial_names):
@@ -277,10 +455,14 @@ def search_deck(lines, trial, good, bad, steps, trials, search_names, trial_name
     return Deck("\n".join(lines) + "\n", tuple(points), trial_names, "tran")
 
 
-def constraint_point(values, timeline, what, steps=SEARCH_STEPS):
-    """Constraint in ns and the bisection step in ns, from one search's values."""
-    found = search_result(values, timeline.half_width, -timeline.half_width, steps, what)
-    return found * 1e9, 2 * timeline.half_width / 2 ** steps * 1e9
+def constraint_point(values, timeline, what, steps=SEARCH_STEPS, warm=False):
+    """Constraint in ns and the search's resolution in ns, from one search's values."""
+    resolution = 2 * timeline.half_width / 2 ** steps
+    if warm:
+        found = warm_result(values, timeline.half_width, -timeline.half_width, resolution, what)
+    else:
+        found = search_result(values, timeline.half_width, -timeline.half_width, steps, what)
+    return found * 1e9, resolution * 1e9
 
 
 # Pin capacitance deck
@@ -293,16 +475,18 @@ def pin_deck(cell, pin, levels, corner, slew=CONSTRAINT_SLEWS[0]):
     check_ports(cell)
     vdd = corner.vdd
     ramp = slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
-    step = min(STEP_SHARE * slew * 1e-9, MAX_STEP)
     rise = PREAMBLE_START + PREAMBLE_SETTLE
     fall = rise + ramp + 2 * PREAMBLE_SETTLE
     stop = fall + ramp + 2 * PREAMBLE_SETTLE
     lines = header(f"{cell.name} {pin} capacitance at {slew} ns, corner {corner.name}", cell, corner)
     lines += [
+        step_rule.grid_parameters(("rise_grid", "fall_grid")),
         f"Vvdd VDD 0 {number(vdd)}",
         "Vvss VSS 0 0",
         f"V{pin} {pin} 0 PWL(0 0 {number(rise)} 0 {number(rise + ramp)} {number(vdd)} {number(fall)} "
         f"{number(vdd)} {number(fall + ramp)} 0)",
+        step_rule.grid_source("rise_grid", step_rule.RAMP_POINTS),
+        step_rule.grid_source("fall_grid", step_rule.RAMP_POINTS),
     ]
     for other in cell.inputs:
         if other != pin:
@@ -313,7 +497,10 @@ def pin_deck(cell, pin, levels, corner, slew=CONSTRAINT_SLEWS[0]):
     ]
     lines += control_start()
     lines += [
-        f"tran {number(step)} {number(stop + step)}",
+        *step_rule.grid_control("rise_grid", number(rise), number(slew * 1e-9), step_rule.RAMP_SPAN),
+        *step_rule.grid_control("fall_grid", number(fall), number(slew * 1e-9), step_rule.RAMP_SPAN),
+        "reset",
+        step_rule.tran(number(stop + MAX_STEP)),
         "let runs = 1",
         f"meas tran rise_charge integ i(V{pin}) from={number(rise)} to={number(fall)}",
         f"meas tran fall_charge integ i(V{pin}) from={number(fall)} to={number(stop)}",
@@ -327,106 +514,143 @@ def pin_deck(cell, pin, levels, corner, slew=CONSTRAINT_SLEWS[0]):
 # Pulse width deck
 
 def pulse_window(slew):
-    """Widest and narrowest pulse of the search in seconds, and the step, at one pin slew in ns."""
+    """Widest and narrowest pulse of the search in seconds, and the step limit, at one pin slew in ns."""
     ramp = slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
-    return ramp + PULSE_MARGIN, 0.0, min(STEP_SHARE * slew * 1e-9, MAX_STEP)
+    return ramp + PULSE_MARGIN, 0.0, step_rule.decision_step(slew)
 
 
-def clipped(time, ramp):
-    """Expression that ramps from 0 to 1 over ramp seconds from time."""
-    return f"max(0, min(1, (time - {number(time)}) / {number(ramp)}))"
-
-
-def pulse_deck(cell, pulse_width, corner, slew, steps=SEARCH_STEPS, widths=None):
-    """Deck that finds the narrowest pulse of a pin at one slew from one state, in seconds from the
-    pin's mid crossing to its next one.
+def pulse_deck(cell, pulse_width, corner, slews, steps=SEARCH_STEPS, widths=None):
+    """Deck that finds the narrowest pulse of a pin from one state at each of its slews, in
+    seconds from the pin's mid crossing to its next one.
 
     The side state's steps ramp one after another, each given the long gap to settle, and the
     pulse follows. Every edge is a straight ramp of the slew. A pulse narrower than its ramp turns
-    before it reaches the rail, where the two ramps cross, so the pin is a behavioural source that
-    takes the lower of the two. A trial passes when the output comes within SWING_LIMIT of the
-    level it has during the pulse and is within SWING_LIMIT of the level it has after it when the
-    run closes. Without widths the deck bisects the window; with widths it runs one trial at each.
+    before it reaches the rail, where the two ramps cross; its top is then a flat of a thousandth
+    of the ramp, so that the PWL corners keep rising in time. A trial passes when the output comes
+    within SWING_LIMIT of the level it has during the pulse and is within SWING_LIMIT of the level
+    it has after it when the run closes. The first slew is searched over its whole window, and each
+    later one starts a warm search from the result before, or from the line through the two before.
+    With widths the deck runs one trial at each, at a single slew.
     """
     check_ports(cell)
+    slews = tuple(slews)
+    if not slews or (widths is not None and len(slews) != 1):
+        raise CharacteriseError(f"{cell.name}: a pulse deck takes slews, or one slew with widths")
     vdd = corner.vdd
-    widest, narrowest, step = pulse_window(slew)
-    ramp = slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
     pin = pulse_width.pin
     state = pulse_width.side_state
     count = len(state.steps)
-    gap = ramp + PREAMBLE_SETTLE + TAIL + TAIL_PER_PF * CONSTRAINT_LOAD
-    start = PREAMBLE_START + count * gap if count else PREAMBLE_START + PREAMBLE_SETTLE
-    lines = header(f"{cell.name} {pin} {pulse_width.pulse} pulse width{state.label()} at {slew} ns, "
-                   f"corner {corner.name}", cell, corner)
+    level = state.levels()[pin]
+    base = level * vdd
+
+    def timeline(slew):
+        ramp = slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+        gap = ramp + PREAMBLE_SETTLE + TAIL + TAIL_PER_PF * CONSTRAINT_LOAD
+        start = PREAMBLE_START + count * gap if count else PREAMBLE_START + PREAMBLE_SETTLE
+        return ramp, gap, start
+
+    ramp, gap, start = timeline(slews[0])
+    widest = pulse_window(slews[0])[0]
+    lines = header(f"{cell.name} {pin} {pulse_width.pulse} pulse width{state.label()} at "
+                   f"{' '.join(f'{slew} ns' for slew in slews)}, corner {corner.name}", cell, corner)
     lines += [
-        f".param vdd={number(vdd)} width={number(widest)}",
+        f".param vdd={number(vdd)} ramp={number(ramp)} gap={number(gap)} preamble={number(PREAMBLE_START)}",
+        f".param pulse_start={number(start)} pulse_turn={number(start + ramp)} pulse_back={number(start + widest)} "
+        f"pulse_end={number(start + widest + ramp)} pulse_top={number((1 - level) * vdd)}",
         "Vvdd VDD 0 {vdd}",
         "Vvss VSS 0 0",
     ]
 
-    # Drive the other inputs through the steps, and the pin through its steps and the pulse
-    level = dict(state.start)[pin]
-    terms = [number(level)]
-    for index, step_levels in enumerate(state.steps):
-        time = PREAMBLE_START + index * gap
-        for name, new in step_levels:
-            if name == pin and new != level:
-                terms.append(f"{number(new - level)} * {clipped(time, ramp)}")
-                level = new
-    if level != state.levels()[pin]:
-        raise CharacteriseError(f"{cell.name}: pulse state of {pin} ends at the wrong level")
-    triangle = (f"max(0, min(1, min((time - {number(start)}) / {number(ramp)}, "
-                f"({number(start)} + {{width}} + {number(ramp)} - time) / {number(ramp)})))")
-    sign = "+" if level == 0 else "-"
-    lines.append(f"B{pin} {pin} 0 V = {number(vdd)} * ({' + '.join(terms)} {sign} {triangle})")
+    # Drive every input through the steps, and the pin through its steps and the pulse
     for name in cell.inputs:
+        text = waveform(name, step_events(state, name), dict(state.start)[name], vdd)
         if name == pin:
-            continue
-        events = []
-        for index, step_levels in enumerate(state.steps):
-            if name in dict(step_levels):
-                events.append((number(PREAMBLE_START + index * gap), dict(step_levels)[name]))
-        lines.append(waveform(name, events, dict(state.start)[name], vdd).replace("ramp}", f"{number(ramp)}}}"))
+            text = text[:-1] if text.endswith(")") else f"V{pin} {pin} 0 PWL(0 {number(base)}"
+            text += (f" {{pulse_start}} {number(base)} {{pulse_turn}} {{pulse_top}} {{pulse_back}} {{pulse_top}} "
+                     f"{{pulse_end}} {number(base)})")
+        lines.append(text)
     lines += [
         f"Cload {cell.output} 0 {number(CONSTRAINT_LOAD * 1e-12)}",
         f"Xcell {' '.join(cell.ports)} {cell.name}",
     ]
-
-    # One trial at mid
-    out = f"v({cell.output})"
-    if pulse_width.during:
-        reach = [f"meas tran reach max {out} from={number(start)} to=$&close",
-                 f"let reached = reach gt {number((1 - SWING_LIMIT) * vdd)}"]
-    else:
-        reach = [f"meas tran reach min {out} from={number(start)} to=$&close",
-                 f"let reached = reach lt {number(SWING_LIMIT * vdd)}"]
-    if pulse_width.after:
-        settled = f"let settled = after gt {number((1 - SWING_LIMIT) * vdd)}"
-    else:
-        settled = f"let settled = after lt {number(SWING_LIMIT * vdd)}"
-    trial = [
-        f"let close = {number(start)} + mid + {number(ramp)} + {number(OBSERVE)}",
-        f"let finish = close + {number(step)}",
-        "alterparam width = $&mid",
-        "reset",
-        f"tran {number(step)} $&finish",
-        *reach,
-        f"meas tran after find {out} at=$&close",
-        settled,
-        "let pass = reached and settled",
-        "set passed = \"$&pass\"",
-        "setplot const",
-        "let runs = runs + 1",
-        "destroy all",
-    ]
     lines += control_start()
-    lines += ["let runs = 0", f"let step = {number(step)}"]
-    return search_deck(lines, trial, widest, narrowest, steps, widths, PULSE_NAMES, ("runs", "passes"))
+    lines.append("let runs = 0")
+
+    # Search each slew, placing its timeline first
+    out = f"v({cell.output})"
+    sign = "+" if level == 0 else "-"
+    points = []
+    for index, slew in enumerate(slews):
+        ramp, gap, start = timeline(slew)
+        widest, narrowest, step = pulse_window(slew)
+        flat = ramp * PULSE_FLAT
+        if pulse_width.during:
+            reach = [f"meas tran swing max {out} from={number(start)} to=$&close",
+                     f"let reached = swing gt {number((1 - SWING_LIMIT) * vdd)}"]
+        else:
+            reach = [f"meas tran swing min {out} from={number(start)} to=$&close",
+                     f"let reached = swing lt {number(SWING_LIMIT * vdd)}"]
+        if pulse_width.after:
+            settled = f"let settled = after gt {number((1 - SWING_LIMIT) * vdd)}"
+        else:
+            settled = f"let settled = after lt {number(SWING_LIMIT * vdd)}"
+        trial = [
+            f"let turn = {number(start + ramp)}",
+            f"let back = {number(start)} + mid",
+            "let share = 1",
+            f"if mid < {number(ramp + 2 * flat)}",
+            f" let turn = {number(start)} + ({number(ramp)} + mid) / 2 - {number(flat / 2)}",
+            f" let back = turn + {number(flat)}",
+            f" let share = (turn - {number(start)}) / {number(ramp)}",
+            "end",
+            f"let top = {number(base)} {sign} share * {number(vdd)}",
+            f"let ending = {number(start + ramp)} + mid",
+            f"let close = {number(start)} + mid + {number(ramp)} + {number(OBSERVE)}",
+            f"let finish = close + {number(step)}",
+            "alterparam pulse_turn = $&turn",
+            "alterparam pulse_back = $&back",
+            "alterparam pulse_end = $&ending",
+            "alterparam pulse_top = $&top",
+            "reset",
+            step_rule.tran("$&finish", step),
+            *reach,
+            f"meas tran after find {out} at=$&close",
+            settled,
+            "let pass = reached and settled",
+            "set passed = \"$&pass\"",
+            "setplot const",
+            "let runs = runs + 1",
+            "destroy all",
+        ]
+        lines += [
+            "let runs = 0",
+            f"let step = {number(step)}",
+            f"alterparam ramp = {number(ramp)}",
+            f"alterparam gap = {number(gap)}",
+            f"alterparam pulse_start = {number(start)}",
+        ]
+        if widths is not None:
+            return search_deck(lines, trial, widest, narrowest, steps, widths, PULSE_NAMES, ("runs", "passes"))
+        if index == 0:
+            lines += search_lines(trial, widest, narrowest, steps)
+        else:
+            lines += warm_search_lines(trial, widest, narrowest, warm_guess(slews, 0, index),
+                                       (widest - narrowest) / 2 ** steps)
+        lines.append(f"let found_0_{index} = good")
+        lines += point_lines(slew_literal(slew), PULSE_NAMES)
+        points.append(slew_literal(slew))
+    lines += [".endc", ".end"]
+    return Deck("\n".join(lines) + "\n", tuple(points), PULSE_NAMES, "tran")
 
 
-def pulse_point(values, slew, what, steps=SEARCH_STEPS):
-    """Pulse width in ns and the bisection step in ns, from one search's values."""
+def pulse_point(values, slew, what, steps=SEARCH_STEPS, warm=False):
+    """Pulse width in ns and the search's resolution in ns, from one search's values."""
     widest, narrowest, _step = pulse_window(slew)
-    found = search_result(values, widest, narrowest, steps, what)
-    return found * 1e9, (widest - narrowest) / 2 ** steps * 1e9
+    resolution = (widest - narrowest) / 2 ** steps
+    if warm:
+        found = warm_result(values, widest, narrowest, resolution, what)
+    else:
+        found = search_result(values, widest, narrowest, steps, what)
+    return found * 1e9, resolution * 1e9
+
+

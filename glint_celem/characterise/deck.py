@@ -1,8 +1,10 @@
 """ngspice decks for arcs and leakage"""
 
+from glint_celem import step_rule
 from glint_celem.characterise import CharacteriseError
 from glint_celem.characterise.cells import SUPPLIES
 from glint_celem.ngspice import Deck, control_start, point_lines
+from glint_celem.step_rule import MAX_STEP, STEP_SHARE
 
 # Index grid of the kit's 7 by 7 tables
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)   # ns
@@ -13,10 +15,8 @@ DELAY_THRESHOLD = 0.5
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 
-# The transient step is a tenth of the fastest edge in the run, at most 10 ps. A point
-# runs first at a tenth of its input slew, and again where the output edge is faster.
-STEP_SHARE = 0.1
-MAX_STEP = 10e-12
+# A point runs first with a window of breakpoints over its input ramp, and again with one over
+# the output edge where that edge is faster than ten of the rule's largest steps
 
 # Timeline in seconds. The tail after the measured ramp grows with the load, so that
 # a 0.3 pF load at ss still settles within 1% of VDD before the window closes.
@@ -90,17 +90,14 @@ def step_events(side_state, pin):
     return events
 
 
-def step_lines(step, indent):
-    """Control lines that set the step of a sweep point by the rule, or to step in seconds."""
-    pad = " " * indent
-    if step is not None:
-        return [f"{pad}let step = {number(step)}"]
-    return [
-        f"{pad}let step = $slew * {number(STEP_SHARE)}",
-        f"{pad}if step > {number(MAX_STEP)}",
-        f"{pad} let step = {number(MAX_STEP)}",
-        f"{pad}end",
-    ]
+def arc_timeline(slew, load, count):
+    """Ramp, gap between steps, edge and stop of one grid point in seconds; slew in ns, load in pF,
+    count the steps that each wait the long gap, or none."""
+    ramp = slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+    tail = TAIL + TAIL_PER_PF * load
+    gap = ramp + PREAMBLE_SETTLE + tail
+    edge = PREAMBLE_START + count * gap if count else PREAMBLE_START + ramp + PREAMBLE_SETTLE
+    return ramp, gap, edge, edge + ramp + tail
 
 
 def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None):
@@ -118,11 +115,16 @@ def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None
     pin_direction = edge.pin_direction_of(side_state)
     lines = header(f"{cell.name} {edge.pin} {pin_direction} to {edge.output} {edge.direction}"
                    f"{side_state.label(edge.pin)}, corner {corner.name}", cell, corner)
+    ramp, gap, edge_time, _stop = arc_timeline(slews[0], loads[0], count if long_gap else 0)
     lines += [
-        f".param vdd={number(vdd)} ramp=1e-9 edge=1e-9 load=1e-15" + (" gap=1e-9" if long_gap else ""),
+        f".param vdd={number(vdd)} ramp={number(ramp)} edge={number(edge_time)} load={load_literal(loads[0])}"
+        + (f" gap={number(gap)}" if long_gap else ""),
         f".param preamble={number(PREAMBLE_START)}",
+        step_rule.grid_parameters(("input_grid", "output_grid")),
         "Vvdd VDD 0 {vdd}",
         "Vvss VSS 0 0",
+        step_rule.grid_source("input_grid", step_rule.RAMP_POINTS),
+        step_rule.grid_source("output_grid", step_rule.OUTPUT_POINTS),
     ]
 
     # Drive every input through the steps, and the pin through its edge
@@ -159,29 +161,40 @@ def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None
     else:
         lines.append(f"  let edge = {number(PREAMBLE_START)} + ramp + {number(PREAMBLE_SETTLE)}")
     lines.append(f"  let stop = edge + ramp + {number(TAIL)} + {number(TAIL_PER_PF)} * $load / 1e-12")
-    lines += step_lines(step, 2)
 
-    # Run one step past the window, since ngspice may end just short of the stop time
+    # Run past the window by the largest step, since ngspice may end just short of the stop time
+    lines += step_rule.slew_step(step, 2)
+    if step is None:
+        lines += step_rule.grid_control("input_grid", "edge", "$slew", step_rule.RAMP_SPAN, 2)
     lines += [
-        "  let finish = stop + step",
+        *step_rule.park_control("output_grid", 2),
+        f"  let finish = stop + {number(MAX_STEP if step is None else step)}",
         "  let runs = 1",
         "  alterparam ramp = $&ramp",
         "  alterparam edge = $&edge",
         *(["  alterparam gap = $&gap"] if long_gap else []),
         "  alterparam load = $load",
         "  reset",
-        "  tran $&step $&finish",
+        step_rule.tran("$&finish", step, 2),
     ]
 
-    # Run again where the output edge is the fastest edge in the run
+    # Run again with a window over the output edge where it is faster than ten of the largest steps
     if step is None:
         lines += slew_measures + [
             "  let output_edge = abs(out_high - out_low)",
-            f"  if output_edge * {number(STEP_SHARE)} < step",
-            f"   let step = output_edge * {number(STEP_SHARE)}",
-            "   let finish = stop + step",
+            f"  if output_edge * {number(STEP_SHARE)} < {number(MAX_STEP)}",
+            "   let output_first = out_low",
+            "   if out_high < out_low",
+            "    let output_first = out_high",
+            "   end",
+            *step_rule.grid_control("output_grid", f"output_first - {step_rule.OUTPUT_LEAD:g} * output_edge", "output_edge",
+                                    step_rule.OUTPUT_SPAN, 3),
+            f"   if output_edge * {number(STEP_SHARE)} < step",
+            f"    let step = output_edge * {number(STEP_SHARE)}",
+            "   end",
             "   let runs = 2",
-            "   tran $&step $&finish",
+            "   reset",
+            step_rule.tran("$&finish", None, 3),
             "  end",
         ]
 
@@ -225,9 +238,12 @@ def pin_power_deck(cell, pin_power, corner, slews=SLEWS, step=None):
     first = pin_power.first_direction
     second = "fall" if first == "rise" else "rise"
     level = side_state.levels()[pin]
+    settle = TAIL + TAIL_PER_PF * STILL_LOAD
+    ramp, gap, edge_time, _stop = arc_timeline(slews[0], STILL_LOAD, count if long_gap else 0)
     lines = header(f"{cell.name} {pin} energy when {pin_power.when}, corner {corner.name}", cell, corner)
     lines += [
-        f".param vdd={number(vdd)} ramp=1e-9 edge=1e-9 second=3e-9" + (" gap=1e-9" if long_gap else ""),
+        f".param vdd={number(vdd)} ramp={number(ramp)} edge={number(edge_time)} "
+        f"second={number(edge_time + ramp + settle)}" + (f" gap={number(gap)}" if long_gap else ""),
         f".param preamble={number(PREAMBLE_START)}",
         "Vvdd VDD 0 {vdd}",
         "Vvss VSS 0 0",
@@ -244,8 +260,8 @@ def pin_power_deck(cell, pin_power, corner, slews=SLEWS, step=None):
         f"Xcell {' '.join(cell.ports)} {cell.name}",
     ]
 
-    # Sweep the slews, each with its own timeline and step
-    settle = TAIL + TAIL_PER_PF * STILL_LOAD
+    # Sweep the slews, each with its own timeline. The energy of the inner nodes has no edge to
+    # place windows on, so the run takes a tenth of the slew, at most the decision step, throughout.
     mid = number(DELAY_THRESHOLD * vdd)
     out = f"v({cell.output})"
     lines += control_start()
@@ -262,7 +278,7 @@ def pin_power_deck(cell, pin_power, corner, slews=SLEWS, step=None):
         f" let second = edge + ramp + {number(settle)}",
         f" let stop = second + ramp + {number(settle)}",
     ]
-    lines += step_lines(step, 1)
+    lines += step_rule.slew_step(step, 1)
     lines += [
         " let finish = stop + step",
         " let runs = 1",
@@ -271,7 +287,7 @@ def pin_power_deck(cell, pin_power, corner, slews=SLEWS, step=None):
         " alterparam second = $&second",
         *([" alterparam gap = $&gap"] if long_gap else []),
         " reset",
-        " tran $&step $&finish",
+        step_rule.tran("$&finish", "$&step", 1),
         f" meas tran first_mid when v({pin})={mid} {first}=1 td=$&edge",
         f" meas tran second_mid when v({pin})={mid} {second}=1 td=$&second",
         f" meas tran out_start find {out} at=$&edge",

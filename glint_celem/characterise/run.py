@@ -13,7 +13,7 @@ from glint_celem.characterise.constraint import (
     CONSTRAINT_SLEWS, SEARCH_STEPS, Timeline, constraint_deck, constraint_point, pin_deck, pulse_deck, pulse_point,
 )
 from glint_celem.characterise.deck import (
-    LOADS, MAX_STEP, SLEWS, arc_deck, leakage_deck, load_literal, pin_power_deck, slew_literal,
+    LOADS, SLEWS, arc_deck, leakage_deck, load_literal, pin_power_deck, slew_literal,
 )
 from glint_celem.characterise.measure import (
     edge_point, leakage_power, pin_capacitance, pin_power_point, slowest, states_differ, still_level,
@@ -114,11 +114,28 @@ class CellFigures:
 
 
 @dataclass(frozen=True)
+class CornerCost:
+    """Runs of one corner: its decks, their transients and CPU time, its wall time and slowest deck."""
+    corner: str
+    decks: int
+    transients: int
+    cpu_seconds: float
+    wall: float
+    slowest: str
+    slowest_seconds: float
+
+
+@dataclass(frozen=True)
 class Summary:
     transients: int
     operating_points: int
     wall: float
     workers: int
+    corners: tuple = ()   # CornerCost
+
+    @property
+    def cpu_seconds(self):
+        return sum(item.cpu_seconds for item in self.corners)
 
 
 def worker_count():
@@ -135,8 +152,8 @@ def state_key(levels):
 # Plan
 
 def plan(cells, corners, build, slews=SLEWS, loads=LOADS, step=None, constraint_slews=CONSTRAINT_SLEWS):
-    """Jobs: one deck per cell, corner and edge with its side state, one per constraint, edge and
-    grid point, one per pin without an arc, and one for leakage."""
+    """Jobs: one deck per cell, corner and edge with its side state, one per constraint and edge
+    that searches the whole grid of slews in turn, one per pin without an arc, and one for leakage."""
     root = Path(build) / "characterise"
     jobs = []
     for corner in corners:
@@ -149,13 +166,10 @@ def plan(cells, corners, build, slews=SLEWS, loads=LOADS, step=None, constraint_
                     jobs.append(Job(corner, cell, name, folder / name, deck, edge, side_state))
             for constraint in cell.constraints:
                 for direction in ("rise", "fall"):
-                    for pin_slew in constraint_slews:
-                        for related_slew in constraint_slews:
-                            name = (f"{constraint.pin}_{constraint.timing_type}_{direction}"
-                                    f"_{slew_literal(pin_slew)}_{slew_literal(related_slew)}")
-                            deck = constraint_deck(cell, constraint, direction, corner, pin_slew, related_slew)
-                            jobs.append(Job(corner, cell, name, folder / name, deck, constraint=constraint,
-                                            direction=direction, point=(pin_slew, related_slew)))
+                    name = f"{constraint.pin}_{constraint.timing_type}_{direction}"
+                    deck = constraint_deck(cell, constraint, direction, corner, constraint_slews, constraint_slews)
+                    jobs.append(Job(corner, cell, name, folder / name, deck, constraint=constraint,
+                                    direction=direction, point=tuple(constraint_slews)))
             for pin, levels in cell.pin_states:
                 name = f"{pin}_capacitance"
                 jobs.append(Job(corner, cell, name, folder / name, pin_deck(cell, pin, levels, corner), pin=pin))
@@ -164,11 +178,9 @@ def plan(cells, corners, build, slews=SLEWS, loads=LOADS, step=None, constraint_
                 deck = pin_power_deck(cell, item, corner, slews, step)
                 jobs.append(Job(corner, cell, name, folder / name, deck, pin_power=item))
             for item in cell.pulse_widths:
-                for slew in constraint_slews:
-                    name = f"{item.run_name}_{slew_literal(slew)}"
-                    deck = pulse_deck(cell, item, corner, slew)
-                    jobs.append(Job(corner, cell, name, folder / name, deck, pulse_width=item, pulse=item.pulse,
-                                    point=(slew,)))
+                deck = pulse_deck(cell, item, corner, constraint_slews)
+                jobs.append(Job(corner, cell, item.run_name, folder / item.run_name, deck, pulse_width=item,
+                                pulse=item.pulse, point=tuple(constraint_slews)))
             jobs.append(Job(corner, cell, "leakage", folder / "leakage", leakage_deck(cell, corner)))
     return jobs
 
@@ -185,8 +197,10 @@ def run_jobs(jobs, workers, report=print):
 
     def run_job(job):
         label = f"{job.corner.name} {job.cell.name} {job.name}"
-        if job.kind in ("constraint", "pulse"):
-            say(f"{label}: started, bisection in {SEARCH_STEPS} steps")
+        if job.kind == "constraint":
+            say(f"{label}: started, {len(job.point) ** 2} searches to {SEARCH_STEPS} halvings of the window")
+        elif job.kind == "pulse":
+            say(f"{label}: started, {len(job.point)} searches to {SEARCH_STEPS} halvings of the window")
         elif job.kind == "pin":
             say(f"{label}: started, one rise and fall")
         elif job.deck.analysis == "tran":
@@ -197,18 +211,21 @@ def run_jobs(jobs, workers, report=print):
         results = run_deck(job.folder, job.deck)
         runs = sum(int(values.get("runs", 0)) for values in results.values())
         counted = f", {runs} transients" if runs else ""
-        say(f"{label}: finished in {time.monotonic() - start:.1f} s{counted}")
+        cpu = getattr(results, "cpu_seconds", 0.0)
+        say(f"{label}: finished in {time.monotonic() - start:.1f} s, {cpu:.1f} CPU-s{counted}")
         return results
 
-    # Start the longest decks first: grid sweeps, those with more steps leading, then searches by
-    # their count of time steps, which grows with the span of their edges over the fastest one
+    # Start the longest decks first: rows of constraint searches, grid sweeps with more steps
+    # leading, then pulse searches, the slowest pin slew first
     def weight(index):
         job = jobs[index]
+        if job.kind == "constraint":
+            return (0, 0)
         if job.kind == "arc":
-            return (0, -len(job.side_state.steps))
-        if job.kind in ("constraint", "pulse"):
-            return (1, -sum(job.point) / min(*job.point, 10 * MAX_STEP * 1e9))
-        return (2, 0)
+            return (1, -len(job.side_state.steps))
+        if job.kind == "pulse":
+            return (2, 0)
+        return (3, 0)
 
     order = sorted(range(len(jobs)), key=weight)
     results = {}
@@ -273,10 +290,14 @@ def assemble(cell, corner, jobs, results, slews, loads, constraint_slews=CONSTRA
         found = {}
         for job, result in mine:
             if job.constraint is constraint:
-                what = (f"{cell.name} {corner.name} {constraint.timing_type} of {constraint.pin} {job.direction} "
-                        f"at {job.point[0]} ns by {job.point[1]} ns")
-                value, _step = constraint_point(result["search"], Timeline.at(*job.point), what)
-                found[(job.direction, *job.point)] = value
+                for row, pin_slew in enumerate(job.point):
+                    for column, related_slew in enumerate(job.point):
+                        what = (f"{cell.name} {corner.name} {constraint.timing_type} of {constraint.pin} "
+                                f"{job.direction} at {pin_slew} ns by {related_slew} ns")
+                        values = result[f"{slew_literal(pin_slew)} {slew_literal(related_slew)}"]
+                        value, _resolution = constraint_point(values, Timeline.at(pin_slew, related_slew), what,
+                                                              warm=(row, column) != (0, 0))
+                        found[(job.direction, pin_slew, related_slew)] = value
         directions = []
         for direction in ("rise", "fall"):
             rows = []
@@ -325,9 +346,10 @@ def assemble(cell, corner, jobs, results, slews, loads, constraint_slews=CONSTRA
         found = {}
         for job, result in mine:
             if job.pulse_width is not None and job.pulse_width.pin == pin:
-                slew = job.point[0]
-                what = f"{cell.name} {corner.name} {job.name}"
-                found.setdefault((job.pulse, slew), []).append(pulse_point(result["search"], slew, what)[0])
+                for index, slew in enumerate(job.point):
+                    what = f"{cell.name} {corner.name} {job.name} at {slew} ns"
+                    width = pulse_point(result[slew_literal(slew)], slew, what, warm=index > 0)[0]
+                    found.setdefault((job.pulse, slew), []).append(width)
         tables = []
         for pulse in ("high", "low"):
             missing = [slew for slew in constraint_slews if (pulse, slew) not in found]
@@ -438,15 +460,35 @@ def side_state_points(cell, corner, edge, job, result, leakage, slews, loads):
 
 def characterise(cells, corners, build, workers=None, slews=SLEWS, loads=LOADS, step=None, report=print,
                  constraint_slews=CONSTRAINT_SLEWS):
-    """Figures of every cell at every corner, and a summary of the runs."""
+    """Figures of every cell at every corner, and a summary of the runs. The corners run one
+    after another, so that each has a wall time of its own."""
     workers = workers or worker_count()
     start = time.monotonic()
     jobs = plan(cells, corners, build, slews, loads, step, constraint_slews)
     report(f"characterise: {len(jobs)} decks on {workers} workers")
-    results = run_jobs(jobs, workers, report)
+    results = [None] * len(jobs)
+    costs = []
+    for corner in corners:
+        began = time.monotonic()
+        indices = [index for index, job in enumerate(jobs) if job.corner is corner]
+        for index, result in zip(indices, run_jobs([jobs[index] for index in indices], workers, report)):
+            results[index] = result
+        mine = [(jobs[index], results[index]) for index in indices]
+        slowest_job, slowest_result = max(mine, key=lambda item: getattr(item[1], "cpu_seconds", 0.0))
+        cost = CornerCost(corner.name, len(indices), count_transients(result for _job, result in mine),
+                          sum(getattr(result, "cpu_seconds", 0.0) for _job, result in mine),
+                          time.monotonic() - began, f"{slowest_job.cell.name} {slowest_job.name}",
+                          getattr(slowest_result, "cpu_seconds", 0.0))
+        report(f"characterise: corner {cost.corner}: {cost.decks} decks, {cost.transients} transients, "
+               f"{cost.cpu_seconds:.1f} deck CPU-s, {cost.wall:.1f} s wall; slowest deck {cost.slowest} "
+               f"{cost.slowest_seconds:.1f} CPU-s")
+        costs.append(cost)
     figures = [assemble(cell, corner, jobs, results, slews, loads, constraint_slews)
                for corner in corners for cell in cells]
-    transients = sum(values["runs"] for result in results for values in result.values() if "runs" in values)
     operating_points = sum(job.deck.analysis == "op" for job in jobs)
-    summary = Summary(int(transients), operating_points, time.monotonic() - start, workers)
+    summary = Summary(count_transients(results), operating_points, time.monotonic() - start, workers, tuple(costs))
     return figures, summary
+
+
+def count_transients(results):
+    return int(sum(values["runs"] for result in results for values in result.values() if "runs" in values))

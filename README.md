@@ -49,6 +49,8 @@ You can also build single views.
 | `make glitch` | the glitch figures of CKMUX2_X1 and the kit's sg13g2_mux2_1 when S switches under steady clocks |
 | `make pcell-sweep` | the 80-point primitive sweep in `build/pcell_sweep`, one run of the kit's DRC deck, ending with `first_pass_clean_pct` |
 
+The characteriser and the benches run as many ngspice processes at once as the machine has cores. Give `JOBS=N` to `make`, or `-j N` to the commands, to run fewer.
+
 GDS files are built and never committed. The committed views in `lef/`, `lib/` and `verilog/` are compared with the rebuilt ones at sign-off. After a change to a cell, run `python3 -m glint_celem.characterise` to refresh `lib/`, then copy the rebuilt LEF and Verilog views into place.
 
 ## Repository

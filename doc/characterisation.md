@@ -21,9 +21,26 @@ The characteriser reads these points from the specification, so it never runs a 
 | delay threshold | 50% of VDD |
 | slew thresholds | 20% and 80% of VDD |
 | input waveform | a straight ramp, so a slew s runs from 0 to 100% in s / 0.6 |
-| transient step | a tenth of the fastest edge of the run, at most 10 ps |
+| transient step | at most 10 ps, and a tenth of each measured edge near that edge; a tenth of the fastest known edge throughout a search trial or an input energy run |
 
-Each arc deck covers one cell, corner, edge and side state, and sweeps the whole grid inside ngspice. A grid point runs first with a step of a tenth of its input slew. Where the output edge turns out faster than ten such steps, the point runs again with a tenth of the output edge. Each deck runs in its own folder with one ngspice thread, and as many decks run at once as the machine has cores.
+Each arc deck covers one cell, corner, edge and side state, and sweeps the whole grid inside ngspice. Each deck runs in its own folder with one ngspice thread. As many decks run at once as the machine has cores, or as `-j N` gives.
+
+## Transient step
+
+One step rule serves every deck of the characteriser and of the kit-loop and glitch benches. It lives in `glint_celem/step_rule.py`.
+
+Every step is at most 10 ps, which keeps the energy of a long settling tail within 0.1 fJ. Near an edge that a deck measures, a row of ngspice breakpoints a tenth of that edge apart keeps the steps no longer than that. A second source in the deck holds 0 V and has its PWL corners at those breakpoints. ngspice also keeps a breakpoint at every corner of a PWL input ramp. A fast input edge so no longer sets the step of the whole run, and ngspice's own error control follows the waveforms in between.
+
+| deck | windows of breakpoints |
+|---|---|
+| arc | the input ramp; then, where the output edge is faster than 100 ps, a second run with a window from five output edges before its first crossing to one after its second, which takes in the inner stages |
+| pin capacitance | each ramp of the pin |
+| kit loop | each ramp of A; then, where an edge of Y is faster than 100 ps, a second run with a window over each edge of Y |
+| glitch | each ramp of S and the seven slews after its start |
+
+A search trial, for setup, hold or pulse width, decides whether the cell captures, and that decision turns on how fast a latch resolves. Such a trial takes a tenth of the fastest edge that it knows over its whole run. For setup and hold that includes the output's edge in the grid point's reference run. An input energy deck measures inner nodes whose edges no window can be placed on, so it takes a tenth of the pin's slew throughout.
+
+The rule is checked against a run with a 1 ps step at the fastest and the slowest grid points of the C2_X1 A arc, where delay and transition agree within 0.5%. The same check on CKG_X1's setup and hold is in the tests with their figures. ngspice must read every deck without a warning, and the run log check stops at any warning that it does not name.
 
 ## Arcs
 
@@ -48,7 +65,11 @@ A combinational cell such as CKMUX2_X1 carries a Liberty `function`. The charact
 
 ## Setup and hold
 
-The characteriser finds the setup and hold of CKG_X1 by bisection inside one ngspice deck for each grid point. The search window reaches 0.5 ns plus half of both ramps on either side of the clock edge, and the bisection halves it 12 times, a fixed count. GCLK drives 1 fF during the search.
+The characteriser finds the setup and hold of CKG_X1 for one edge of GATE over the whole 4 by 4 grid in one ngspice deck, point after point along rows of GATE slew. The search window reaches 0.5 ns plus half of both ramps on either side of the clock edge, and its resolution is the window halved 12 times. GCLK drives 1 fF during the search.
+
+The first point is bisected over its whole window, 12 halvings. Each later point starts a warm search from a guess. Along the first row the guess is the point before, or the line through the two before. In later rows it is the point above, moved by the change between the two rows in the column before, or the point above alone in the first column. The trial at the guess tells which side the boundary lies on. The search then steps away from the guess by 8 resolutions, doubling the step each time, until a trial on the other side brackets the boundary, and halves the bracket until it is no wider than the resolution. A boundary outside the window fails the run, as it does for the first point.
+
+Near its boundary a trial's capture need not change only once with the skew, because a latch that is nearly balanced resolves late and its outcome turns on small numerical differences. Where it changes more than once, a warm search and a bisection of the whole window can stop at different changes. At slow clock edges such a band reaches 30 ps: at tt, with 0.51636 ns on GATE and 2.5074 ns on CLK, a rising GATE is captured at a setup of 295 ps, missed at 300 ps and captured again at 305 ps.
 
 A trial counts as a capture of a high GATE when GCLK stays above 50% of VDD from 1.1 times its reference delay after the clock edge until the run closes. The reference delay is that of GCLK with GATE held high. A trial counts as a capture of a low GATE when GCLK stays below 50% of VDD from the clock edge on.
 
@@ -56,7 +77,7 @@ A trial counts as a capture of a high GATE when GCLK stays above 50% of VDD from
 
 CKG_X1's CLK pin has a `min_pulse_width` group, as the kit writes sg13g2_lgcp_1. The `rise_constraint` is the narrowest high pulse and the `fall_constraint` the narrowest low pulse, on the four constraint slews of CLK, measured from one 50% crossing of CLK to the next.
 
-Both edges of a pulse are straight ramps of the slew. A pulse narrower than its ramp turns before it reaches the rail, where the falling ramp meets the rising one. The characteriser finds each width by bisection in 12 steps between no pulse and one that clears its ramps by 1 ns, with 1 fF on GCLK. A trial passes when GCLK comes within 10% of VDD of the level that it has during the pulse, and is within 10% of VDD of the level that it has after the pulse when the run closes, 1 ns after the pulse ends. Each width is the widest over these states of the enabled gate.
+Both edges of a pulse are straight ramps of the slew. A pulse narrower than its ramp turns before it reaches the rail, where the falling ramp meets the rising one, and its top is then a flat a thousandth of the ramp long. The characteriser searches each width between no pulse and one that clears its ramps by 1 ns, to 12 halvings of that window, with 1 fF on GCLK. One deck holds the four slews of a state, the first bisected whole and the others searched warm from the widths before them. A trial passes when GCLK comes within 10% of VDD of the level that it has during the pulse, and is within 10% of VDD of the level that it has after the pulse when the run closes, 1 ns after the pulse ends. Each width is the widest over these states of the enabled gate.
 
 | pulse | state before it | GCLK during | GCLK after |
 |---|---|---|---|
@@ -85,3 +106,7 @@ The leakage includes the power that every input held high delivers. That is the 
 ## Cells for instantiation only
 
 CKMUX2_X1's function is a plain multiplexer, so a synthesis tool would map data multiplexers onto it. Its Liberty cell carries `dont_use : true`, and it reaches a netlist by instantiation only.
+
+## Cost
+
+The characteriser prints, for each corner, its decks, their transients, the CPU time that the decks used and the wall time. Last it prints the summed deck CPU time and half of it, the characterisation time that a machine with two cores would take. `.ci/run` repeats these lines, so every run of CI measures the budget.

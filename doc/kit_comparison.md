@@ -62,9 +62,9 @@ Corner tt uses the models mos_tt at 1.2 V and 25 C.
 | figure | C2_X1 | kit loop | C2_X1 / kit loop |
 |---|---|---|---|
 | area (um2) | 14.5152 | 23.5872 | 0.62 |
-| A to Y rise delay (ns) | 0.1968 | 0.1705 | 1.15 |
+| A to Y rise delay (ns) | 0.1968 | 0.1706 | 1.15 |
 | A to Y fall delay (ns) | 0.2099 | 0.2855 | 0.74 |
-| A to Y whole-cell energy per output transition (fJ) | 9.98 | 15.96 | 0.63 |
+| A to Y whole-cell energy per output transition (fJ) | 9.99 | 16.00 | 0.62 |
 | leakage (pW) | 156.4 | 240.5 | 0.65 |
 
 ### Results at ss
@@ -74,9 +74,9 @@ Corner ss uses the models mos_ss at 1.08 V and 125 C.
 | figure | C2_X1 | kit loop | C2_X1 / kit loop |
 |---|---|---|---|
 | area (um2) | 14.5152 | 23.5872 | 0.62 |
-| A to Y rise delay (ns) | 0.2965 | 0.2503 | 1.18 |
+| A to Y rise delay (ns) | 0.2965 | 0.2504 | 1.18 |
 | A to Y fall delay (ns) | 0.3174 | 0.4398 | 0.72 |
-| A to Y whole-cell energy per output transition (fJ) | 8.12 | 12.73 | 0.64 |
+| A to Y whole-cell energy per output transition (fJ) | 8.12 | 12.74 | 0.64 |
 | leakage (pW) | 659.9 | 1307.7 | 0.50 |
 
 ### Where the figures come from
@@ -100,14 +100,14 @@ Sign-off does not simulate the kit loop again, so each kind of measurement is co
 
 | corner | measurement | bench | reference | reference from | difference | limit |
 |---|---|---|---|---|---|---|
-| tt | nand2_1 A to Y rise delay | 0.1187 ns | 0.1295 ns | cell_rise in sg13g2_stdcell_typ_1p20V_25C.lib | -8.36% | 10% |
-| tt | nand2_1 A to Y fall delay | 0.1522 ns | 0.1656 ns | cell_fall in sg13g2_stdcell_typ_1p20V_25C.lib | -8.08% | 10% |
-| tt | supply energy charging 23.4 fF | 33.750 fJ | 33.696 fJ | CV² | +0.16% | 1% |
+| tt | nand2_1 A to Y rise delay | 0.1187 ns | 0.1295 ns | cell_rise in sg13g2_stdcell_typ_1p20V_25C.lib | -8.32% | 10% |
+| tt | nand2_1 A to Y fall delay | 0.1523 ns | 0.1656 ns | cell_fall in sg13g2_stdcell_typ_1p20V_25C.lib | -8.05% | 10% |
+| tt | supply energy charging 23.4 fF | 33.691 fJ | 33.696 fJ | CV² | -0.01% | 1% |
 | tt | supply energy discharging 23.4 fF, over CV² | 0.000 fJ | 0.000 fJ | none drawn | +0.00% | 1% |
 | tt | leakage current of 1 Mohm | 1.2000 uA | 1.2000 uA | V/R | +0.00% | 1% |
-| ss | nand2_1 A to Y rise delay | 0.1645 ns | 0.1753 ns | cell_rise in sg13g2_stdcell_slow_1p08V_125C.lib | -6.12% | 10% |
-| ss | nand2_1 A to Y fall delay | 0.2287 ns | 0.2409 ns | cell_fall in sg13g2_stdcell_slow_1p08V_125C.lib | -5.08% | 10% |
-| ss | supply energy charging 23.4 fF | 27.337 fJ | 27.294 fJ | CV² | +0.16% | 1% |
+| ss | nand2_1 A to Y rise delay | 0.1646 ns | 0.1753 ns | cell_rise in sg13g2_stdcell_slow_1p08V_125C.lib | -6.07% | 10% |
+| ss | nand2_1 A to Y fall delay | 0.2288 ns | 0.2409 ns | cell_fall in sg13g2_stdcell_slow_1p08V_125C.lib | -5.06% | 10% |
+| ss | supply energy charging 23.4 fF | 27.290 fJ | 27.294 fJ | CV² | -0.01% | 1% |
 | ss | supply energy discharging 23.4 fF, over CV² | 0.000 fJ | 0.000 fJ | none drawn | +0.00% | 1% |
 | ss | leakage current of 1 Mohm | 1.0800 uA | 1.0800 uA | V/R | +0.00% | 1% |
 
@@ -124,11 +124,11 @@ Corner tt uses the models mos_tt at 1.2 V and 25 C.
 | figure | CKG_X1 | sg13g2_lgcp_1 | CKG_X1 / sg13g2_lgcp_1 |
 |---|---|---|---|
 | area (um2) | 19.9584 | 27.2160 | 0.73 |
-| CLK to GCLK rise delay (ns) | 0.1948 | 0.1746 | 1.12 |
-| CLK to GCLK fall delay (ns) | 0.1900 | 0.1544 | 1.23 |
-| CLK to GCLK whole-cell energy per output transition (fJ) | 7.44 | 14.86 | 0.50 |
-| whole-cell energy per CLK cycle with GATE high (fJ) | 14.88 | 29.73 | 0.50 |
-| whole-cell energy per CLK cycle with GATE low (fJ) | 3.97 | 15.46 | 0.26 |
+| CLK to GCLK rise delay (ns) | 0.1949 | 0.1746 | 1.12 |
+| CLK to GCLK fall delay (ns) | 0.1901 | 0.1544 | 1.23 |
+| CLK to GCLK whole-cell energy per output transition (fJ) | 7.45 | 14.86 | 0.50 |
+| whole-cell energy per CLK cycle with GATE high (fJ) | 14.91 | 29.73 | 0.50 |
+| whole-cell energy per CLK cycle with GATE low (fJ) | 3.96 | 15.46 | 0.26 |
 | leakage (pW) | 149.6 | 389.7 | 0.38 |
 
 | check | CKG_X1 | sg13g2_lgcp_1 | CKG_X1 less sg13g2_lgcp_1 |
@@ -143,8 +143,8 @@ Corner ss uses the models mos_ss at 1.08 V and 125 C.
 | figure | CKG_X1 | sg13g2_lgcp_1 | CKG_X1 / sg13g2_lgcp_1 |
 |---|---|---|---|
 | area (um2) | 19.9584 | 27.2160 | 0.73 |
-| CLK to GCLK rise delay (ns) | 0.2981 | 0.2559 | 1.16 |
-| CLK to GCLK fall delay (ns) | 0.2837 | 0.2243 | 1.26 |
+| CLK to GCLK rise delay (ns) | 0.2981 | 0.2559 | 1.17 |
+| CLK to GCLK fall delay (ns) | 0.2838 | 0.2243 | 1.27 |
 | CLK to GCLK whole-cell energy per output transition (fJ) | 6.06 | 11.93 | 0.51 |
 | whole-cell energy per CLK cycle with GATE high (fJ) | 12.12 | 23.85 | 0.51 |
 | whole-cell energy per CLK cycle with GATE low (fJ) | 3.26 | 12.01 | 0.27 |
@@ -169,9 +169,9 @@ Corner tt uses the models mos_tt at 1.2 V and 25 C.
 | A0 to X rise delay (ns) | 0.2270 | 0.1826 | 1.24 |
 | A0 to X fall delay (ns) | 0.2828 | 0.2043 | 1.38 |
 | A0 to X whole-cell energy per output transition (fJ) | 11.53 | 8.80 | 1.31 |
-| S to X rise delay (ns) | 0.2480 | 0.2182 | 1.14 |
+| S to X rise delay (ns) | 0.2481 | 0.2182 | 1.14 |
 | S to X fall delay (ns) | 0.2676 | 0.2380 | 1.12 |
-| S to X whole-cell energy per output transition (fJ) | 10.61 | 13.05 | 0.81 |
+| S to X whole-cell energy per output transition (fJ) | 10.60 | 13.05 | 0.81 |
 | leakage (pW) | 223.0 | 246.3 | 0.91 |
 
 ### Results at ss
@@ -182,10 +182,10 @@ Corner ss uses the models mos_ss at 1.08 V and 125 C.
 |---|---|---|---|
 | area (um2) | 19.9584 | 18.1440 | 1.10 |
 | A0 to X rise delay (ns) | 0.3513 | 0.2685 | 1.31 |
-| A0 to X fall delay (ns) | 0.4268 | 0.3023 | 1.41 |
+| A0 to X fall delay (ns) | 0.4269 | 0.3023 | 1.41 |
 | A0 to X whole-cell energy per output transition (fJ) | 9.34 | 6.70 | 1.39 |
-| S to X rise delay (ns) | 0.3790 | 0.3275 | 1.16 |
-| S to X fall delay (ns) | 0.4092 | 0.3613 | 1.13 |
+| S to X rise delay (ns) | 0.3791 | 0.3275 | 1.16 |
+| S to X fall delay (ns) | 0.4093 | 0.3613 | 1.13 |
 | S to X whole-cell energy per output transition (fJ) | 8.59 | 10.47 | 0.82 |
 | leakage (pW) | 1033.3 | 1057.0 | 0.98 |
 

@@ -42,10 +42,10 @@ The glitch bench switches S up and down once with straight ramps of 0.0186 ns (2
 
 | corner | A0 and A1 | CKMUX2_X1 | sg13g2_mux2_1 |
 |---|---|---|---|
-| tt (mos_tt, 1.2 V, 25 C) | both high, dip | 0.0058 | 0.0048 |
+| tt (mos_tt, 1.2 V, 25 C) | both high, dip | 0.0057 | 0.0048 |
 | tt (mos_tt, 1.2 V, 25 C) | both low, bump | 0.0033 | 0.0030 |
 | ss (mos_ss, 1.08 V, 125 C) | both high, dip | 0.0066 | 0.0049 |
-| ss (mos_ss, 1.08 V, 125 C) | both low, bump | 0.0040 | 0.0032 |
+| ss (mos_ss, 1.08 V, 125 C) | both low, bump | 0.0040 | 0.0031 |
 
 `python3 -m glint_celem.benches.glitch` made these figures from the extracted netlist build/extracted/CKMUX2_X1.spice, which `signoff extract` writes. It reads the corners from signoff/glint_celem.limits.toml.
 
