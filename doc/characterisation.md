@@ -59,7 +59,7 @@ Where two side states of one edge differ by more than 10% of the smaller value i
 
 The release of RN needs its own arc. Without it a timing tool would never see that Y can rise on the rising edge of RN.
 
-An enabled CKG_X1 falls with GATE still high, and that edge is slower than the default group shows at slow CLK edges. In `lib/glint_celem_tt.lib` its fall transition at a 2.5074 ns CLK slew and 0.0234 pF is 0.1565 ns, against 0.1131 ns in the default group. The group with `when : "GATE"` carries it.
+An enabled CKG_X1 falls with GATE still high, and that edge is slower than the default group shows at slow CLK edges. In `lib/glint_celem_tt.lib` its fall transition at a 2.5074 ns CLK slew and 0.0234 pF is 0.1566 ns, against 0.1131 ns in the default group. The group with `when : "GATE"` carries it.
 
 A combinational cell such as CKMUX2_X1 carries a Liberty `function`. The characteriser checks each described arc against that function before it runs anything. Every side state must let its edge through with the declared sense, and each level of the other inputs that lets the edge through must have its side state. The leakage states must cover every input state with the output that the function gives. Each side state holds the other inputs at static levels, and its run folder is named after those levels.
 
