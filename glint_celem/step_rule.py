@@ -35,15 +35,6 @@ def number(value):
     return f"{value:.6g}"
 
 
-def window(start, edge, span=RAMP_SPAN):
-    """Start, spacing and count of the breakpoints over an edge, in seconds, for a window that
-    begins at start and spans span edges."""
-    if edge <= 0:
-        raise ValueError(f"an edge of {edge} s has no window")
-    points = window_points(span)
-    return start, span * edge / (points - 1), points
-
-
 # Deck lines
 
 def grid_source(name, points):

@@ -24,12 +24,12 @@ def tt():
 
 def test_window_points_lie_a_tenth_of_an_edge_apart():
     for span, points in ((step_rule.RAMP_SPAN, step_rule.RAMP_POINTS), (step_rule.OUTPUT_SPAN, step_rule.OUTPUT_POINTS)):
-        start, spacing, count = step_rule.window(1e-9, 20e-12, span)
-        print(f"window over {span:.3g} edges of 20 ps: {count} breakpoints {spacing * 1e12:.3f} ps apart")
-        assert count == points and spacing <= 0.1 * 20e-12 * (1 + 1e-9)
-        assert spacing * (count - 1) == pytest.approx(span * 20e-12)
-    with pytest.raises(ValueError, match="has no window"):
-        step_rule.window(1e-9, 0.0)
+        lines = step_rule.grid_control("case_grid", "1e-9", "20e-12", span)
+        spacing = next(line for line in lines if line.startswith("let case_grid_spacing"))
+        share = span / (points - 1)
+        print(f"window over {span:.3g} edges: {points} breakpoints, {share:.4f} of an edge apart: {spacing}")
+        assert points == step_rule.window_points(span) and share <= step_rule.STEP_SHARE * (1 + 1e-9)
+        assert spacing == f"let case_grid_spacing = {step_rule.number(span)} * (20e-12) / {points - 1}"
 
 
 def two_edge_deck(first, second):
