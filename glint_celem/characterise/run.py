@@ -215,8 +215,8 @@ def run_jobs(jobs, workers, report=print):
         say(f"{label}: finished in {time.monotonic() - start:.1f} s, {cpu:.1f} CPU-s{counted}")
         return results
 
-    # Start the longest decks first: rows of constraint searches, grid sweeps with more steps
-    # leading, then pulse searches, the slowest pin slew first
+    # Start the longest decks first: grids of constraint searches, grid sweeps with more steps
+    # leading, then pulse searches
     def weight(index):
         job = jobs[index]
         if job.kind == "constraint":
@@ -330,6 +330,7 @@ def assemble(cell, corner, jobs, results, slews, loads, constraint_slews=CONSTRA
                                     f"to measure its capacitance in")
         capacitance[pin] = tuple(slowest([points[0][0] for points in by_pin[(pin, direction)]]).capacitance
                                  for direction in ("rise", "fall"))
+
     # Energy of each input in each state that keeps the output still
     pin_powers = []
     for item in cell.pin_powers:
