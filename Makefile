@@ -45,8 +45,9 @@ pcell-sweep: install
 	rm -rf build/pcell_sweep
 	$(PYTHON) -m glint_celem.benches.pcell_sweep --run-dir build/pcell_sweep --judge signoff/glint_celem.limits.toml $(JOBS_FLAG)
 
+# Name each test and pass its progress lines through as it runs
 test: install extract
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v -s tests
 
 signoff: views block
 	signoff run $(CONFIG)

@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import json
 import sys
 from pathlib import Path
 
@@ -10,7 +9,6 @@ from pathlib import Path
 # track offsets before the pattern repeats at 3.36 um.
 TRACK_OFFSETS = 7
 COLUMNS = ["instance", "cell", "row", "site", "x_um", "track_phase_um"]
-VIOLATION_METRIC = "detailedroute__route__drc_errors"
 TRACK_LAYER = "Metal2"
 
 # The kit's power ring needs a core of at least 100 um on each side.
@@ -134,12 +132,14 @@ def check_margins(die, core, margin):
 # Routed database
 
 def offsets_from_block(block, cells):
-    dbu = block.getDefUnits()
+    dbu = block.getDbUnitsPerMicron()
     layer = block.getDataBase().getTech().findLayer(TRACK_LAYER)
     grid = block.findTrackGrid(layer) if layer else None
     if grid is None:
         raise CheckError(f"the database has no {TRACK_LAYER} track grid")
-    tracks = list(grid.getGridX())
+    # Take a lone track as a list, because the binding returns it as a bare number
+    tracks = grid.getGridX()
+    tracks = [tracks] if isinstance(tracks, int) else list(tracks)
     if len(tracks) < 2:
         raise CheckError(f"the {TRACK_LAYER} track grid has {len(tracks)} tracks")
     track_pitch = tracks[1] - tracks[0]
@@ -173,51 +173,6 @@ def corners_um(rect, dbu):
     return [rect.xMin() / dbu, rect.yMin() / dbu, rect.xMax() / dbu, rect.yMax() / dbu]
 
 
-# Final layout
-
-def count_gds_instances(path, cells):
-    import klayout.db as kdb
-
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: {len(tops)} top cells, one expected")
-    counts = {cell: 0 for cell in cells}
-    empty = [cell for cell in cells if layout.has_cell(cell) and layout.cell(cell).bbox().empty()]
-    iterator = tops[0].begin_instances_rec()
-    while not iterator.at_end():
-        name = iterator.inst_cell().name
-        if name in counts:
-            counts[name] += 1
-        iterator.next()
-    return counts, empty
-
-
-# Routing report
-
-def route_violations(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    try:
-        metrics = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise CheckError(f"{path}: {error}") from None
-    if not isinstance(metrics, dict) or VIOLATION_METRIC not in metrics:
-        raise CheckError(f"{path}: no {VIOLATION_METRIC}")
-    value = metrics[VIOLATION_METRIC]
-    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
-        raise CheckError(f"{path}: {VIOLATION_METRIC} is {value!r}, not a count")
-    return value
-
-
 # Commands
 
 def run_offsets(arguments):
@@ -244,26 +199,13 @@ def run_routed(arguments):
     if odb.read_db(database, str(arguments.odb)) is None:
         raise CheckError(f"{arguments.odb}: not a database")
     block = database.getChip().getBlock()
-    dbu = block.getDefUnits()
+    dbu = block.getDbUnitsPerMicron()
 
     print("Checking site offsets in the routed database")
     records = offsets_from_block(block, arguments.cells)
     print_offsets(records)
     write_offsets(arguments.table, records, "routed")
     problems += check_offsets(records, arguments.cells)
-
-    print(f"Counting row cells in {arguments.gds}")
-    counts, empty = count_gds_instances(arguments.gds, arguments.cells)
-    for cell in arguments.cells:
-        if counts[cell] != TRACK_OFFSETS:
-            problems.append(f"{arguments.gds}: {counts[cell]} instances of {cell}, {TRACK_OFFSETS} needed")
-    for cell in empty:
-        problems.append(f"{arguments.gds}: {cell} has no shapes")
-
-    print(f"Reading routing violations from {arguments.metrics}")
-    violations = route_violations(arguments.metrics)
-    if violations:
-        problems.append(f"{violations} detailed-routing violations")
 
     print("Checking the core size")
     die = corners_um(block.getDieArea(), dbu)
@@ -280,8 +222,6 @@ def run_routed(arguments):
         f"| cells without fill | {len(insts) - len(fill)} |",
         f"| fill cells | {len(fill)} |",
     ]
-    summary += [f"| {cell} in the GDS | {counts[cell]} |" for cell in arguments.cells]
-    summary += [f"| detailed-routing violations | {violations} |"]
     Path(arguments.summary).write_text("<!-- Written by block/check_block.py routed -->\n"
                                        + "\n".join(summary) + "\n")
     print("\n".join(summary))
@@ -303,10 +243,8 @@ def main(argv=None):
     floorplan.add_argument("--margin", nargs="+", type=float, required=True)
     floorplan.set_defaults(run=run_floorplan)
 
-    routed = commands.add_parser("routed", help="the routed database, final GDS and routing report")
+    routed = commands.add_parser("routed", help="site offsets and core size in the routed database")
     routed.add_argument("--odb", required=True)
-    routed.add_argument("--gds", required=True)
-    routed.add_argument("--metrics", required=True)
     routed.add_argument("--cells", nargs="+", required=True)
     routed.add_argument("--table", required=True)
     routed.add_argument("--summary", required=True)

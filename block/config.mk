@@ -7,8 +7,11 @@ export DESIGN_NAME = glint_block
 export DESIGN_NICKNAME = glint_block
 export PLATFORM = ihp-sg13g2
 
-# Row cells of the library, each placed at seven site offsets
-export GLINT_ROW_CELLS = C2_X1 C2R_X1 CKG_X1 CKMUX2_X1
+# Library views, included the way a user's design includes them
+include $(GLINT_ROOT)/flow/glint_celem.mk
+
+# Place each row cell at seven site offsets
+export GLINT_ROW_CELLS = $(GLINT_CELEM_CELLS)
 
 # Netlist and constraints
 export VERILOG_FILES = $(GLINT_ROOT)/block/glint_block.v
@@ -16,11 +19,6 @@ export SDC_FILE = $(GLINT_ROOT)/block/constraint.sdc
 
 # Keep the structural netlist as written. Yosys only copies it, so nothing of ours reaches ABC.
 export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
-
-# Views of the row cells
-export ADDITIONAL_LEFS = $(foreach cell,$(GLINT_ROW_CELLS),$(GLINT_ROOT)/lef/$(cell).lef)
-export ADDITIONAL_TYP_LIBS = $(GLINT_ROOT)/lib/glint_celem_tt.lib
-export ADDITIONAL_GDS = $(foreach cell,$(GLINT_ROW_CELLS),$(GLINT_ROOT)/build/gds/$(cell).gds)
 
 # Floorplan
 # The core is 210 sites by 27 rows, 100.8 um by 102.06 um. Its corners sit on whole sites

@@ -10,7 +10,7 @@ proc glint_compare_rows { left right } {
 }
 
 set glint_block [ord::get_db_block]
-set glint_dbu [$glint_block getDefUnits]
+set glint_dbu [$glint_block getDbUnitsPerMicron]
 set glint_rows [lsort -command glint_compare_rows [$glint_block getRows]]
 set glint_row_count [llength $glint_rows]
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from glint_celem import tech
 from glint_celem.cells import CELLS
+from glint_celem.folders import FolderError, input_folder, output_folder
 from glint_celem.layout import Canvas, new_layout
 from glint_celem.views.lef import LefError, write_lef
 
@@ -47,10 +48,10 @@ def main(argv=None):
     build = Path(args.build)
     try:
         if args.view == "gds":
-            write_gds(names, build / "gds")
+            write_gds(names, output_folder(build / "gds"))
         else:
-            write_lefs(names, build / "gds", build / "lef")
-    except (LefError, tech.KitError, ValueError) as error:
+            write_lefs(names, input_folder(build / "gds"), output_folder(build / "lef"))
+    except (FolderError, LefError, tech.KitError, ValueError) as error:
         print(f"build: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -11,7 +11,9 @@ from pathlib import Path
 from glint_celem import tech
 from glint_celem.benches import kit_loop
 from glint_celem.benches.kit_loop import BenchError
+from glint_celem.cells import CELLS as CELL_MODULES
 from glint_celem.corners import LIMITS, CornerError, read_corners, select
+from glint_celem.folders import FolderError, input_folder, output_folder
 from glint_celem.liberty import (
     LibertyError, cell_group, constraint_at, leakage_pw, number, read_liberty, related_pins, table_at,
     text, units, when_holds,
@@ -25,10 +27,6 @@ BENCH = "glint_celem.benches.kit_loop"
 WORK = Path("build/kit_comparison")
 PAGE = "doc/kit_comparison.md"
 
-CELL = "C2_X1"
-OUTPUT = "Y"
-INPUT = "A"
-LOOP_CELLS = (kit_loop.NAND2, kit_loop.O21AI, kit_loop.NAND2)
 KIT_PROCESS_WORDS = {"tt": "typ", "ss": "slow", "ff": "fast"}
 
 DELAY_LIMIT = 0.10
@@ -118,22 +116,29 @@ class Pair:
         return tuple(arc.pin for arc in self.arcs)
 
 
-PAIRS = (
-    Pair("CKG_X1", "sg13g2_lgcp_1", "latch-based clock gate, GCLK = CLK & latched GATE", "GCLK",
-         (Arc("CLK", "CLK=0 GATE=1 GCLK=0", "CLK=1 GATE=1 GCLK=1"),),
-         (("GATE", "CLK"),),
-         (Cycle("GATE high", (Transition("CLK", "CLK=0 GATE=1 GCLK=0"),
-                              Transition("CLK", "CLK=1 GATE=1 GCLK=1"))),
-          Cycle("GATE low", (Transition("CLK", "CLK=0 GATE=0 GCLK=0", output_follows=False),
-                             Transition("CLK", "CLK=1 GATE=0 GCLK=0", output_follows=False))))),
-    Pair("CKMUX2_X1", "sg13g2_mux2_1", "hazard-free clock multiplexer, X = S ? A1 : A0", "X",
-         (Arc("A0", "A0=0 A1=0 S=0 X=0", "A0=1 A1=0 S=0 X=1"),
-          Arc("S", "A0=0 A1=1 S=0 X=0", "A0=0 A1=1 S=1 X=1"))),
-)
-CELLS = (CELL, *(pair.cell for pair in PAIRS))
+def pair_of(module):
+    """The Pair of a cell module whose KIT names one kit cell."""
+    kit = module.KIT
+    return Pair(module.NAME, kit["cell"], f"{module.TITLE}, {module.SUMMARY}", module.OUTPUT,
+                tuple(Arc(*arc) for arc in kit["arcs"]),
+                tuple(kit.get("checked", ())),
+                tuple(Cycle(label, tuple(Transition(*transition) for transition in transitions))
+                      for label, transitions in kit.get("cycles", ())))
 
-# The kit loop's bench switches A in the same states
-C2_ARC = Arc(INPUT, "A=0 B=1 Y=0", "A=1 B=0 Y=1")
+
+# Take the counterparts from the cell modules. The C-element whose KIT names a loop of kit
+# gates is measured against that loop in the kit_loop bench.
+LOOPED = [module for module in CELL_MODULES.values() if module.KIT and "loop" in module.KIT]
+if len(LOOPED) != 1:
+    raise ImportError(f"{len(LOOPED)} cell modules name a loop of kit gates, the kit_loop bench takes one")
+LOOP_MODULE = LOOPED[0]
+CELL = LOOP_MODULE.NAME
+OUTPUT = LOOP_MODULE.OUTPUT
+LOOP_CELLS = tuple(LOOP_MODULE.KIT["loop"])
+C2_ARC = Arc(*LOOP_MODULE.KIT["arcs"][0])
+INPUT = C2_ARC.pin
+PAIRS = tuple(pair_of(module) for module in CELL_MODULES.values() if module.KIT and "cell" in module.KIT)
+CELLS = tuple(name for name, module in CELL_MODULES.items() if module.KIT)
 
 
 # Figures
@@ -948,7 +953,7 @@ def build_page(comparison):
     pairs = [pair for pair in PAIRS if pair.cell in cells]
     counterparts = []
     if CELL in cells:
-        counterparts.append((CELL, "Muller C-element",
+        counterparts.append((CELL, LOOP_MODULE.TITLE,
                              "the kit loop, sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1 with the "
                              "output fed back", "the kit's Liberty for the area, an ngspice bench for the rest"))
     counterparts += [(pair.cell, pair.function, pair.kit_cell, "the kit's Liberty") for pair in pairs]
@@ -1100,9 +1105,15 @@ def main(argv=None):
     try:
         if args.jobs is not None and args.jobs < 1:
             raise ComparisonError(f"-j takes a count of one or more, not {args.jobs}")
+
+        # Check the folders before the first bench
+        for _corner, path in args.lib:
+            input_folder(path.parent)
+        output_folder(Path(args.out).parent)
+        output_folder(args.work)
         comparison = compare(args.limits, args.work, args.corner, dict(args.lib), args.cell, args.jobs)
         page = build_page(comparison)
-    except (ComparisonError, LibertyError, BenchError, CornerError, NetlistError, NgspiceError,
+    except (ComparisonError, FolderError, LibertyError, BenchError, CornerError, NetlistError, NgspiceError,
             tech.KitError) as error:
         print(f"kit_comparison: error: {error}", file=sys.stderr)
         return 1

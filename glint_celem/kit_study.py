@@ -37,8 +37,8 @@ GDS_LAYERS = ("NWell", "pSD", "Activ", "Cont", "GatPoly", "Metal1",
               "Metal1.pin", "Metal1.text", "prBoundary.boundary")
 FLOW_ENV = "FLOW_HOME"
 
-# The architecture's expectations for routing, pin access and kit areas, in
-# nanometres or square micrometres. The row template itself is the layout's,
+# Routing, pin access and kit areas that the design expects, in nanometres or
+# square micrometres. The row template itself is the layout's,
 # read from glint_celem.cells.row and glint_celem.cells.c2 by template().
 DESIGN = {
     "metal1": ("HORIZONTAL", 420),
@@ -47,7 +47,7 @@ DESIGN = {
     "offsets": (7, 60),
     "via_inset": 105,
     "pin_width": 570,
-    "review_pin_width": 440,   # design review of the architecture, finding R8
+    "review_pin_width": 440,   # the pin of finding R8 in the design review
     "areas": {
         "loop": 23.59, "sg13g2_lgcp_1": 27.22, "sg13g2_mux2_1": 18.14,
         "sg13g2_dlhq_1": 30.84, "sg13g2_dllrq_1": 29.03,
@@ -1177,8 +1177,8 @@ def render(s):
         "standard-cell netlist through klayout.db.Netlist and its standard-cell GDS through "
         "klayout.db, together with the flow's track file. It checks the row template that "
         "the layout draws (glint_celem/cells/row.py, and the X1 device sizes of "
-        "glint_celem/cells/c2.py) and the routing and pin-access figures of the design "
-        "(the glint-celem architecture) against them. Lengths are in um.\n")
+        "glint_celem/cells/c2.py) and the routing and pin-access figures that the design "
+        "expects against them. Lengths are in um.\n")
 
     add(_title("Sources", "-"))
     src = s.sources

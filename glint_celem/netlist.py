@@ -1,5 +1,6 @@
 """SPICE and CDL netlists through klayout.db"""
 
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -7,6 +8,10 @@ import klayout.db as db
 NMOS_MODEL = "sg13_lv_nmos"
 PMOS_MODEL = "sg13_lv_pmos"
 MOS_MODELS = {NMOS_MODEL.upper(): NMOS_MODEL, PMOS_MODEL.upper(): PMOS_MODEL}
+
+# An inline comment starts at a semicolon or at a dollar sign that stands alone as a word,
+# so that names such as $1 in KLayout's netlists keep their dollar sign
+INLINE_COMMENT = re.compile(r";.*|(?:^|\s)\$(?:\s.*)?$")
 
 
 class NetlistError(RuntimeError):
@@ -70,13 +75,62 @@ class PinReader(db.NetlistSpiceReaderDelegate):
         return True
 
 
+# Subcircuit pairing
+
+def statements(text):
+    """Line number and text of each statement, with continuation lines joined and comments dropped."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = INLINE_COMMENT.sub("", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and found:
+            found[-1] = (found[-1][0], f"{found[-1][1]} {line[1:]}")
+        else:
+            found.append((number, line))
+    return found
+
+
+def check_subcircuits(path):
+    """Stop at a netlist whose .SUBCKT and .ENDS lines do not pair up.
+
+    KLayout reads a subcircuit without its .ENDS to the end of the file and says nothing,
+    so a netlist cut short would only fail later in ngspice. This reads the pairing alone.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: netlist not found")
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise NetlistError(f"{path}: cannot read netlist: {error.strerror}") from None
+    opened = []
+    for number, line in statements(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise NetlistError(f"{path}:{number}: .SUBCKT without a name")
+            opened.append((words[1], number))
+        elif keyword == ".ends":
+            if not opened:
+                raise NetlistError(f"{path}:{number}: .ENDS without a .SUBCKT before it")
+            name, _start = opened.pop()
+            if len(words) > 1 and words[1].upper() != name.upper():
+                raise NetlistError(f"{path}:{number}: .ENDS {words[1]} closes .SUBCKT {name}")
+        elif keyword == ".end":
+            break
+    if opened:
+        name, number = opened[-1]
+        raise NetlistError(f"{path}: .SUBCKT {name} on line {number} has no .ENDS, as in a netlist cut short")
+
+
 # Reading
 
 def read_netlist(path, delegate=None):
     """A SPICE or CDL netlist, read with MosReader unless another delegate is given."""
     path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"{path}: netlist not found")
+    check_subcircuits(path)
     netlist = db.Netlist()
     try:
         netlist.read(str(path), db.NetlistSpiceReader(delegate or MosReader()))

@@ -2,9 +2,10 @@
 
 import importlib.util
 import json
+import shutil
+import subprocess
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 SCRIPT = Path(__file__).resolve().parents[1] / "block" / "check_block.py"
@@ -181,89 +182,170 @@ def test_garbled_floorplan_cannot_be_checked(arguments):
         check_block.check_margins(*arguments)
 
 
-# Routing report
+# Routed database
 
-def write_metrics(path, value):
-    path.write_text(json.dumps({"detailedroute__route__drc_errors__iter:0": 5,
-                                check_block.VIOLATION_METRIC: value}))
-    return path
+# Build a small database in OpenROAD's Python and run offsets_from_block on it. The
+# database units are 1000 per micron, while a new block keeps DEF units of 100, so a
+# check that took the DEF units would place every copy ten times too far.
+DATABASE_SCRIPT = '''\
+# Written by tests/test_block.py
+import importlib.util
+import json
+import sys
+
+import odb
+
+check_path, case = sys.argv[1], json.loads(sys.argv[2])
+
+spec = importlib.util.spec_from_file_location("check_block", check_path)
+check_block = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(check_block)
+
+# Build the tech, a site and the masters
+database = odb.dbDatabase.create()
+database.setDbuPerMicron(1000)
+tech = odb.dbTech.create(database, "tech")
+layer = odb.dbTechLayer.create(tech, case["layer"], "ROUTING")
+library = odb.dbLib.create(database, "cells", tech, "/")
+site = odb.dbSite.create(library, "CoreSite")
+site.setWidth(480)
+site.setHeight(3780)
+masters = {}
+for name in sorted({inst[1] for inst in case["insts"]}):
+    master = odb.dbMaster.create(library, name)
+    master.setWidth(3840)
+    master.setHeight(3780)
+    master.setType("CORE")
+    master.setFrozen()
+    masters[name] = master
+
+# Build the block, its rows and its track grid
+chip = odb.dbChip.create(database, tech)
+block = odb.dbBlock.create(chip, "glint_block")
+for index, (x, y, count) in enumerate(case["rows"]):
+    odb.dbRow.create(block, f"ROW_{index}", site, x, y, "R0", "HORIZONTAL", count, 480)
+if case["tracks"]:
+    origin, count, step = case["tracks"]
+    odb.dbTrackGrid.create(block, layer).addGridPatternX(origin, count, step)
+
+# Place the instances
+for name, master, x, y in case["insts"]:
+    inst = odb.dbInst.create(block, masters[master], name)
+    inst.setLocation(x, y)
+    inst.setPlacementStatus("FIRM")
+
+# Run the check
+print(f"offsets_from_block on {len(case['insts'])} instances in {len(case['rows'])} rows")
+try:
+    records = check_block.offsets_from_block(block, case["cells"])
+except check_block.CheckError as error:
+    print("RESULT " + json.dumps({"error": str(error)}))
+else:
+    problems = check_block.check_offsets(records, case["cells"])
+    print("RESULT " + json.dumps({"records": records, "problems": problems}))
+'''
+
+ROW_X = 17760
+ROW_Y = 18900
+ROW_HEIGHT = 3780
+ROW_SITES = 210
+SITE_WIDTH = 480
+TRACK_ORIGIN = 140
+TRACK_PITCH = 420
 
 
-@pytest.mark.parametrize("value", [0, 1])
-def test_violation_count_is_read(tmp_path, value):
-    print(f"{value} violations")
-    assert check_block.route_violations(write_metrics(tmp_path / "route.json", value)) == value
+def database_case(sites=SEVEN, layer="Metal2", tracks=(TRACK_ORIGIN, 300, TRACK_PITCH), extra=()):
+    """Seven rows with copy j of C2_X1 on row j at sites[j], and a kit inverter off the rows."""
+    insts = [[f"c2_{index}", CELL, ROW_X + SITE_WIDTH * site, ROW_Y + ROW_HEIGHT * index]
+             for index, site in enumerate(sites)]
+    insts.append(["drive_a_0", "sg13g2_inv_1", 1000, 1000])
+    insts.extend(extra)
+    return {
+        "layer": layer,
+        "tracks": list(tracks) if tracks else None,
+        "rows": [[ROW_X, ROW_Y + ROW_HEIGHT * index, ROW_SITES] for index in range(7)],
+        "insts": insts,
+        "cells": [CELL],
+    }
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    "{",
-    json.dumps({"detailedroute__route__drc_errors__iter:0": 5}),
-    json.dumps({check_block.VIOLATION_METRIC: "0"}),
-    json.dumps({check_block.VIOLATION_METRIC: -1}),
-    json.dumps({check_block.VIOLATION_METRIC: False}),
-    json.dumps([0]),
+def run_database_case(tmp_path, case):
+    assert shutil.which("openroad"), "openroad not found on PATH"
+    script = tmp_path / "database_case.py"
+    script.write_text(DATABASE_SCRIPT)
+    result = subprocess.run(["openroad", "-python", "-exit", str(script), str(SCRIPT), json.dumps(case)],
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+    lines = [line for line in result.stdout.splitlines() if line.startswith("RESULT ")]
+    assert result.returncode == 0 and len(lines) == 1, \
+        f"openroad exited {result.returncode}\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}"
+    outcome = json.loads(lines[0][len("RESULT "):])
+    print(f"  {outcome.get('error') or outcome['problems'] or 'pass'}")
+    return outcome
+
+
+def expected_phase(site):
+    return ((ROW_X + SITE_WIDTH * site - TRACK_ORIGIN) % TRACK_PITCH) / 1000
+
+
+def test_database_with_seven_offsets_passes(tmp_path):
+    print("database with seven copies at seven offsets and a kit cell off the rows")
+    outcome = run_database_case(tmp_path, database_case())
+    assert outcome["problems"] == []
+    records = outcome["records"]
+    assert [record["instance"] for record in records] == [f"c2_{index}" for index in range(7)]
+    assert [record["row"] for record in records] == list(range(7))
+    assert [record["site"] for record in records] == SEVEN
+    assert [record["x_um"] for record in records] == [(ROW_X + SITE_WIDTH * site) / 1000 for site in SEVEN]
+    assert [round(record["track_phase_um"], 3) for record in records] == \
+        [round(expected_phase(site), 3) for site in SEVEN]
+
+
+def test_database_copy_on_the_last_site_passes(tmp_path):
+    print("database with the last copy on the row's last site")
+    sites = SEVEN[:6] + [ROW_SITES - 1]
+    outcome = run_database_case(tmp_path, database_case(sites))
+    assert outcome["problems"] == [] and outcome["records"][6]["site"] == ROW_SITES - 1
+
+
+@pytest.mark.parametrize("repeat", [(0, 1), (1, 0)])
+def test_database_with_shared_offset_fails_in_both_orders(tmp_path, repeat):
+    sites = list(SEVEN)
+    sites[repeat[0]] = sites[repeat[1]] + 7
+    print(f"database with sites {sites}")
+    problems = run_database_case(tmp_path, database_case(sites))["problems"]
+    assert any("modulo 7" in problem for problem in problems)
+    assert any("track phases" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("where, x, y", [
+    ("between two rows", ROW_X + SITE_WIDTH * 50, ROW_Y + ROW_HEIGHT // 2),
+    ("one site before the row", ROW_X - SITE_WIDTH, ROW_Y),
+    ("just past the row's end", ROW_X + SITE_WIDTH * ROW_SITES, ROW_Y),
+    ("below every row", ROW_X + SITE_WIDTH * 50, ROW_Y - ROW_HEIGHT),
 ])
-def test_garbled_metrics_cannot_be_checked(tmp_path, text):
-    print(f"garbled metrics {text!r}")
-    path = tmp_path / "route.json"
-    path.write_text(text)
-    with pytest.raises(check_block.CheckError):
-        check_block.route_violations(path)
+def test_database_instance_outside_every_row_cannot_be_checked(tmp_path, where, x, y):
+    print(f"database with a copy {where}")
+    outcome = run_database_case(tmp_path, database_case(extra=[["c2_stray", CELL, x, y]]))
+    assert "lies in 0 rows" in outcome.get("error", "")
 
 
-def test_missing_metrics_cannot_be_checked(tmp_path):
-    print("missing metrics")
-    with pytest.raises(check_block.CheckError):
-        check_block.route_violations(tmp_path / "none.json")
+@pytest.mark.parametrize("case, message", [
+    (dict(layer="Metal3"), "no Metal2 track grid"),
+    (dict(tracks=None), "no Metal2 track grid"),
+    (dict(tracks=(TRACK_ORIGIN, 1, TRACK_PITCH)), "has 1 tracks"),
+])
+def test_database_without_metal2_tracks_cannot_be_checked(tmp_path, case, message):
+    print(f"database with {case}")
+    outcome = run_database_case(tmp_path, database_case(**case))
+    assert message in outcome.get("error", "")
 
 
-# Final layout
-
-def write_block_gds(path, count, drawn=True, tops=1):
-    """Write a top cell with count instances of C2_X1, itself empty unless drawn."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(CELL)
-    if drawn:
-        cell.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 3840, 3780))
-    top = layout.create_cell("glint_block")
-    for index in range(count):
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(20000 * index, 0))))
-    for index in range(tops - 1):
-        layout.create_cell(f"stray_{index}").shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 10, 10))
-    layout.write(str(path))
-    return path
-
-
-@pytest.mark.parametrize("count", [6, 7, 8])
-def test_gds_instances_are_counted(tmp_path, count):
-    print(f"GDS with {count} instances")
-    counts, empty = check_block.count_gds_instances(write_block_gds(tmp_path / "b.gds", count), [CELL])
-    assert counts == {CELL: count} and empty == []
-
-
-def test_empty_cell_in_gds_is_found(tmp_path):
-    print("GDS whose C2_X1 has no shapes")
-    _, empty = check_block.count_gds_instances(write_block_gds(tmp_path / "b.gds", 7, drawn=False), [CELL])
-    assert empty == [CELL]
-
-
-def test_two_top_cells_cannot_be_checked(tmp_path):
-    print("GDS with two top cells")
-    with pytest.raises(check_block.CheckError):
-        check_block.count_gds_instances(write_block_gds(tmp_path / "b.gds", 7, tops=2), [CELL])
-
-
-def test_garbled_gds_cannot_be_checked(tmp_path):
-    print("garbled GDS")
-    path = tmp_path / "b.gds"
-    path.write_bytes(b"not a stream file")
-    with pytest.raises(check_block.CheckError):
-        check_block.count_gds_instances(path, [CELL])
-
-
-def test_missing_gds_cannot_be_checked(tmp_path):
-    print("missing GDS")
-    with pytest.raises(check_block.CheckError):
-        check_block.count_gds_instances(tmp_path / "none.gds", [CELL])
+def test_missing_database_cannot_be_checked(tmp_path):
+    print("routed check of a missing database")
+    assert shutil.which("openroad"), "openroad not found on PATH"
+    result = subprocess.run(["openroad", "-python", "-exit", str(SCRIPT), "routed",
+                             "--odb", str(tmp_path / "none.odb"), "--cells", CELL,
+                             "--table", str(tmp_path / "offsets.tsv"), "--summary", str(tmp_path / "summary.md")],
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+    print(f"  openroad exited {result.returncode}")
+    assert "cannot check" in result.stdout and not (tmp_path / "offsets.tsv").exists()

@@ -13,7 +13,7 @@ from glint_celem import corners, ngspice
 from glint_celem.cells import c2, c2r, ckg, ckmux2
 from glint_celem.characterise import CharacteriseError, cells, constraint, deck, liberty, measure, run
 from glint_celem.corners import CornerError
-from glint_celem.liberty import cell_group, read_liberty
+from glint_celem.liberty import read_liberty
 from glint_celem.ngspice import Deck, NgspiceError
 
 ROOT = Path(__file__).parents[1]
@@ -813,9 +813,9 @@ def test_liberty_writes_the_multiplexer_function_and_non_unate_select():
 def test_committed_libraries_hold_every_described_cell():
     for corner in corners.read_corners(ROOT / corners.LIMITS):
         library = read_liberty(ROOT / corner.lib)
-        for name in cells.library_cells():
-            print(f"committed {corner.lib}: cell {name}")
-            cell_group(library, name, corner.lib)
+        found = [str(group.args[0]).strip('"') for group in library.get_groups("cell")]
+        print(f"committed {corner.lib}: cells {' '.join(found)}")
+        assert found == list(cells.library_cells())
 
 
 def test_committed_libraries_name_their_generator():

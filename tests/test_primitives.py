@@ -10,11 +10,32 @@ from glint_celem.benches import pcell_sweep
 from glint_celem.cells import CELLS
 from glint_celem.layout import Canvas, new_layout
 from glint_celem.primitives import (
-    ParameterError, draw_dualrail_tree, draw_keeper, draw_stack,
+    DRAWERS, FINGERS, LENGTH, POLARITIES, WIDTH, ParameterError, draw_dualrail_tree, draw_keeper,
+    draw_stack,
 )
 from glint_celem.primitives import board as board_module
+from glint_celem.primitives.board import clamp_choice, clamp_count, clamp_flag, clamp_length, number
 from glint_celem.primitives.devices import contact_height
 from glint_celem.primitives.dualrail_tree import NETWORKS, network
+from test_library import cell_differences
+
+# Values just past each limit and the limit that KLayout's route clamps them to
+CLAMPED = [
+    ("stack", "fingers", 0, 1), ("stack", "fingers", 5, 4),
+    ("stack", "w", 0.145, 0.15), ("stack", "w", 2.05, 2.0),
+    ("stack", "l", 0.125, 0.13), ("stack", "l", 0.505, 0.5),
+    ("dualrail_tree", "w", 0.145, 0.15), ("dualrail_tree", "w", 2.05, 2.0),
+    ("dualrail_tree", "l", 0.125, 0.13), ("dualrail_tree", "l", 0.505, 0.5),
+    ("keeper", "wn", 0.145, 0.15), ("keeper", "wn", 2.05, 2.0),
+    ("keeper", "wp", 0.145, 0.15), ("keeper", "wp", 2.05, 2.0),
+    ("keeper", "ln", 0.125, 0.13), ("keeper", "ln", 0.505, 0.5),
+    ("keeper", "lp", 0.125, 0.13), ("keeper", "lp", 0.505, 0.5),
+]
+
+
+def clamped_name(pcell, name, past, limit):
+    return f"clamped_{pcell}_{name}_{'below' if past < limit else 'above'}"
+
 
 # Instances of the lone sheet: name, primitive, parameters
 LONE_SHEET = [
@@ -31,6 +52,9 @@ LONE_SHEET = [
     ("keeper_l_max", "keeper", {"mode": "gated", "ln": 0.5, "lp": 0.5}),
     ("keeper_ln_below_lp", "keeper", {"mode": "gated", "ln": 0.13, "lp": 0.5}),
     ("keeper_lp_below_ln", "keeper", {"mode": "gated", "ln": 0.5, "lp": 0.13}),
+] + [
+    (clamped_name(pcell, name, past, limit), pcell, pcell_sweep.KLayoutRoute({name: past}))
+    for pcell, name, past, limit in CLAMPED
 ]
 EXPECTED_MARKS = {"nmos_tap_off": {"LU.b"}}
 
@@ -43,7 +67,10 @@ def report(label, markers):
 @pytest.fixture(scope="module")
 def lone_sheet(tmp_path_factory):
     folder = tmp_path_factory.mktemp("lone_sheet")
-    print(f"lone sheet: {len(LONE_SHEET)} library instances {pcell_sweep.PITCH} um apart")
+    routed = sum(1 for _, _, parameters in LONE_SHEET
+                 if isinstance(parameters, pcell_sweep.KLayoutRoute))
+    print(f"lone sheet: {len(LONE_SHEET)} library instances {pcell_sweep.PITCH} um apart, "
+          f"{routed} of them clamped through Layout.create_cell")
     by_instance, stray = pcell_sweep.check_points(LONE_SHEET, folder, cores=1, label="lone sheet")
     for name, owned in by_instance.items():
         report(f"lone sheet {name}", owned)
@@ -94,19 +121,9 @@ def draw(drawer, **parameters):
     return cell.dbbox()
 
 
-PAST_LIMITS = [
-    (draw_stack, "fingers", 0), (draw_stack, "fingers", 5),
-    (draw_stack, "w", 0.145), (draw_stack, "w", 2.05),
-    (draw_stack, "l", 0.125), (draw_stack, "l", 0.505),
+PAST_LIMITS = [(DRAWERS[pcell], name, past) for pcell, name, past, _ in CLAMPED] + [
     (draw_stack, "polarity", "x"), (draw_stack, "connection", "ring"),
-    (draw_dualrail_tree, "w", 0.145), (draw_dualrail_tree, "w", 2.05),
-    (draw_dualrail_tree, "l", 0.125), (draw_dualrail_tree, "l", 0.505),
-    (draw_dualrail_tree, "function", "NAND"),
-    (draw_keeper, "wn", 0.145), (draw_keeper, "wn", 2.05),
-    (draw_keeper, "wp", 0.145), (draw_keeper, "wp", 2.05),
-    (draw_keeper, "ln", 0.125), (draw_keeper, "ln", 0.505),
-    (draw_keeper, "lp", 0.125), (draw_keeper, "lp", 0.505),
-    (draw_keeper, "mode", "latch"),
+    (draw_dualrail_tree, "function", "NAND"), (draw_keeper, "mode", "latch"),
 ]
 
 
@@ -153,9 +170,85 @@ def test_value_at_a_limit_draws(function, parameters):
 def test_library_refusal_is_reported_by_the_sheet(tmp_path):
     with pytest.raises(ParameterError, match="fingers"):
         pcell_sweep.place_sheet([("bad", "stack", {"fingers": 5})], tmp_path / "bad.gds")
-    with pytest.raises(ValueError, match="unknown primitive"):
-        pcell_sweep.place_sheet([("bad", "nokit_cell", {})], tmp_path / "bad.gds")
+    for parameters in ({}, pcell_sweep.KLayoutRoute()):
+        with pytest.raises(ValueError, match="unknown primitive"):
+            pcell_sweep.place_sheet([("bad", "nokit_cell", parameters)], tmp_path / "bad.gds")
     print("sheet: out-of-range and unknown primitives refused")
+
+
+# Clamping on KLayout's route
+
+@pytest.mark.parametrize("pcell,name,past,limit", CLAMPED)
+def test_value_past_a_limit_draws_the_limit_through_klayout(pcell, name, past, limit):
+    layout = new_layout()
+    placed = pcell_sweep.place_point(layout, pcell, pcell_sweep.KLayoutRoute({name: past}))
+    reference = library.create_cell(layout, pcell, {name: limit})
+    found = cell_differences(placed, reference)
+    print(f"{pcell} {name}={past} through Layout.create_cell: box {placed.dbbox()}, "
+          f"against {name}={limit}: {found or 'same shapes'}")
+    assert placed.dbbox().area() > 0
+    assert found == {}
+
+
+def test_empty_drawing_through_klayout_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(library, "produce", lambda declaration, function: None)
+
+    # Use a set no other test places, since the library keeps the empty variant for the run
+    parameters = pcell_sweep.KLayoutRoute({"fingers": 3, "w": 1.85, "l": 0.455, "tap": False})
+    with pytest.raises(pcell_sweep.SweepError, match="KLayout drew nothing for stack") as caught:
+        pcell_sweep.place_sheet([("empty", "stack", parameters)], tmp_path / "empty.gds")
+    print(f"sheet with the drawing skipped: {caught.value}")
+
+
+NAN = float("nan")
+INF = float("inf")
+
+# Clamper, value, limits, default and the value drawn
+CLAMPS = [
+    (clamp_count, 0, FINGERS, 2, 1), (clamp_count, 5, FINGERS, 2, 4),
+    (clamp_count, 1, FINGERS, 2, 1), (clamp_count, 4, FINGERS, 2, 4),
+    (clamp_count, 3.0, FINGERS, 2, 3), (clamp_count, 2.5, FINGERS, 2, 3),
+    (clamp_count, 2.49, FINGERS, 2, 2), (clamp_count, -INF, FINGERS, 2, 1),
+    (clamp_count, INF, FINGERS, 2, 4), (clamp_count, NAN, FINGERS, 2, 2),
+    (clamp_count, "3", FINGERS, 2, 2), (clamp_count, True, FINGERS, 2, 2),
+    (clamp_count, None, FINGERS, 2, 2),
+    (clamp_length, 0.145, WIDTH, 0.5, 0.15), (clamp_length, 2.05, WIDTH, 0.5, 2.0),
+    (clamp_length, 0.125, LENGTH, 0.13, 0.13), (clamp_length, 0.505, LENGTH, 0.13, 0.5),
+    (clamp_length, 0.151, WIDTH, 0.5, 0.15), (clamp_length, 0.154, WIDTH, 0.5, 0.155),
+    (clamp_length, 1, WIDTH, 0.5, 1.0), (clamp_length, -INF, WIDTH, 0.5, 0.15),
+    (clamp_length, INF, WIDTH, 0.5, 2.0), (clamp_length, NAN, WIDTH, 0.5, 0.5),
+    (clamp_length, "wide", WIDTH, 0.5, 0.5), (clamp_length, False, WIDTH, 0.5, 0.5),
+    (clamp_choice, "p", POLARITIES, "n", "p"), (clamp_choice, "x", POLARITIES, "n", "n"),
+    (clamp_choice, "P", POLARITIES, "n", "n"), (clamp_choice, None, POLARITIES, "n", "n"),
+    (clamp_choice, NAN, POLARITIES, "n", "n"),
+]
+
+
+@pytest.mark.parametrize("clamp,value,limits,default,drawn", CLAMPS)
+def test_clamp_gives_the_drawn_value(clamp, value, limits, default, drawn):
+    found = clamp(value, limits, default)
+    print(f"{clamp.__name__}({value!r}, {limits}, default {default!r}) = {found!r}")
+    assert found == drawn and type(found) is type(drawn)
+
+
+@pytest.mark.parametrize("value,drawn", [
+    (True, True), (False, False), (1, True), (0, False), (1.0, True),
+    (2, "default"), (-1, "default"), ("yes", "default"), (None, "default"), (NAN, "default"),
+])
+def test_clamp_flag_gives_the_drawn_value(value, drawn):
+    for default in (False, True):
+        found = clamp_flag(value, default)
+        print(f"clamp_flag({value!r}, default {default}) = {found!r}")
+        assert found is (default if drawn == "default" else drawn)
+
+
+@pytest.mark.parametrize("value,found", [
+    (3, 3.0), (0.5, 0.5), (INF, INF), (-INF, -INF),
+    (NAN, None), ("1", None), (None, None), (True, None), ([1], None),
+])
+def test_number_takes_numbers_only(value, found):
+    print(f"number({value!r}) = {number(value)!r}")
+    assert number(value) == found
 
 
 # Drawing details

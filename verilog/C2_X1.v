@@ -3,25 +3,25 @@
 // glint_celem_tt. Each specify delay is the cell_rise and cell_fall entry at
 // an input slew of 0.0966 ns and a load of 0.0234 pF.
 
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 
-`ifndef GLINT_CELEM_C2_UDP
-`define GLINT_CELEM_C2_UDP
-primitive glint_celem_c2 (Y, A, B);
-	output Y;
-	reg Y;
+`ifndef GLINT_CELEM_C2_X1_IQ_UDP
+`define GLINT_CELEM_C2_X1_IQ_UDP
+primitive glint_celem_c2_x1_iq (IQ, A, B);
+	output IQ;
+	reg IQ;
 	input A, B;
 
 	table
-	//	A B : Y : Y+
+	//	A B : IQ : IQ+
 		0 0 : ? : 0;
-		1 1 : ? : 1;
 		0 1 : ? : -;
 		1 0 : ? : -;
-		x 0 : 0 : -;
+		1 1 : ? : 1;
 		0 x : 0 : -;
-		x 1 : 1 : -;
 		1 x : 1 : -;
+		x 0 : 0 : -;
+		x 1 : 1 : -;
 	endtable
 endprimitive
 `endif
@@ -32,7 +32,7 @@ module C2_X1 (Y, A, B);
 	output Y;
 	input A, B;
 
-	glint_celem_c2 celem (Y, A, B);
+	glint_celem_c2_x1_iq storage (Y, A, B);
 
 	specify
 		(A +=> Y) = (0.197, 0.210);

@@ -7,11 +7,11 @@
 // min_pulse_width rise_constraint entry for a high pulse and fall_constraint
 // entry for a low pulse at a constrained slew of 0.0186 ns.
 
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 
-`ifndef GLINT_CELEM_LATCH_LOW_UDP
-`define GLINT_CELEM_LATCH_LOW_UDP
-primitive glint_celem_latch_low (IQ, CLK, GATE);
+`ifndef GLINT_CELEM_CKG_X1_IQ_UDP
+`define GLINT_CELEM_CKG_X1_IQ_UDP
+primitive glint_celem_ckg_x1_iq (IQ, CLK, GATE);
 	output IQ;
 	reg IQ;
 	input CLK, GATE;
@@ -27,6 +27,22 @@ primitive glint_celem_latch_low (IQ, CLK, GATE);
 endprimitive
 `endif
 
+`ifndef GLINT_CELEM_CKG_X1_GCLK_UDP
+`define GLINT_CELEM_CKG_X1_GCLK_UDP
+primitive glint_celem_ckg_x1_gclk (GCLK, CLK, IQ);
+	output GCLK;
+	input CLK, IQ;
+
+	table
+	//	CLK IQ : GCLK
+		0 1 : 0;
+		1 1 : 1;
+		? 0 : 0;
+		0 x : 0;
+	endtable
+endprimitive
+`endif
+
 `celldefine
 module CKG_X1 (GCLK, CLK, GATE);
 
@@ -35,8 +51,8 @@ module CKG_X1 (GCLK, CLK, GATE);
 
 	wire IQ;
 
-	glint_celem_latch_low latch (IQ, CLK, GATE);
-	and gating (GCLK, CLK, IQ);
+	glint_celem_ckg_x1_iq storage (IQ, CLK, GATE);
+	glint_celem_ckg_x1_gclk drive (GCLK, CLK, IQ);
 
 	specify
 		(CLK +=> GCLK) = (0.195, 0.190);

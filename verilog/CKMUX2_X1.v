@@ -3,11 +3,11 @@
 // glint_celem_tt. Each specify delay is the cell_rise and cell_fall entry at
 // an input slew of 0.0966 ns and a load of 0.0234 pF.
 
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 
-`ifndef GLINT_CELEM_CKMUX2_UDP
-`define GLINT_CELEM_CKMUX2_UDP
-primitive glint_celem_ckmux2 (X, A0, A1, S);
+`ifndef GLINT_CELEM_CKMUX2_X1_X_UDP
+`define GLINT_CELEM_CKMUX2_X1_X_UDP
+primitive glint_celem_ckmux2_x1_x (X, A0, A1, S);
 	output X;
 	input A0, A1, S;
 
@@ -29,7 +29,7 @@ module CKMUX2_X1 (X, A0, A1, S);
 	output X;
 	input A0, A1, S;
 
-	glint_celem_ckmux2 mux (X, A0, A1, S);
+	glint_celem_ckmux2_x1_x drive (X, A0, A1, S);
 
 	specify
 		(A0 +=> X) = (0.227, 0.283);

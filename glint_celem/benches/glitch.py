@@ -11,7 +11,8 @@ from pathlib import Path
 
 from glint_celem import step_rule, tech
 from glint_celem.corners import LIMITS, CornerError, read_corners, select
-from glint_celem.netlist import NetlistError, PinReader, read_pins
+from glint_celem.folders import FolderError, input_folder, output_folder
+from glint_celem.netlist import NetlistError, PinReader, check_subcircuits, read_pins
 from glint_celem.ngspice import COMMAND, Deck, NgspiceError, control_start, point_lines, run_deck
 
 BENCH_NAME = "glitch"
@@ -233,8 +234,15 @@ def main(argv=None):
         if args.jobs is not None and args.jobs < 1:
             raise BenchError(f"-j takes a count of one or more, not {args.jobs}")
         corners = select(read_corners(args.limits), args.corner)
-        run(corners, subjects(args.netlist, args.cell), args.work, workers=args.jobs)
-    except (BenchError, CornerError, NetlistError, NgspiceError, tech.KitError) as error:
+
+        # Check the folders and both netlists before the first run
+        input_folder(args.netlist.parent)
+        output_folder(args.work)
+        subject_list = subjects(args.netlist, args.cell)
+        for subject in subject_list:
+            check_subcircuits(subject.netlist)
+        run(corners, subject_list, args.work, workers=args.jobs)
+    except (BenchError, CornerError, FolderError, NetlistError, NgspiceError, tech.KitError) as error:
         print(f"{BENCH_NAME}: error: {error}", file=sys.stderr, flush=True)
         return 1
     step(f"finished in {time.monotonic() - start:.1f} s")

@@ -12,6 +12,7 @@ import klayout.db as db
 
 from glint_celem import library, tech
 from glint_celem.benches import drc
+from glint_celem.folders import FolderError, output_folder
 from glint_celem.layout import new_layout
 from glint_celem.primitives import CONNECTIONS, DRAWERS, FUNCTIONS, MODES, POLARITIES
 
@@ -55,19 +56,42 @@ def sweep_points():
 
 # Sheets of primitives
 
+class KLayoutRoute(dict):
+    """Parameters of a point that place_sheet places through Layout.create_cell.
+
+    That is the route of a KLayout script or the library browser, which clamps
+    a value out of range where library.create_cell refuses it.
+    """
+
+
+def place_point(layout, pcell, parameters):
+    """Create the variant of one point in layout, through the route its parameters ask for."""
+    if pcell not in DRAWERS:
+        raise ValueError(f"unknown primitive {pcell!r}")
+    if not isinstance(parameters, KLayoutRoute):
+        return library.create_cell(layout, pcell, parameters)
+
+    # Place it as a KLayout script does, which reports a failed drawing only on stderr
+    library.register()
+    cell = layout.create_cell(pcell, library.LIBRARY_NAME, dict(parameters))
+    if cell is None or cell.dbbox().area() == 0:
+        raise SweepError(f"KLayout drew nothing for {pcell} {dict(parameters)}")
+    return cell
+
+
 def place_sheet(points, path, pitch=PITCH, columns=COLUMNS):
     """Write a GDS with one library instance per point, pitch um apart.
 
-    points is a list of (name, primitive, parameters). Returns (name, DBox)
-    pairs, each instance box grown by MARGIN, for drc.assign_markers.
+    points is a list of (name, primitive, parameters). Parameters given as a
+    KLayoutRoute go through Layout.create_cell, the others through
+    library.create_cell. Returns (name, DBox) pairs, each instance box grown
+    by MARGIN, for drc.assign_markers.
     """
     layout = new_layout()
     top = layout.create_cell(SHEET_NAME)
     boxes = []
     for index, (name, pcell, parameters) in enumerate(points):
-        if pcell not in DRAWERS:
-            raise ValueError(f"unknown primitive {pcell!r}")
-        cell = library.create_cell(layout, pcell, parameters)
+        cell = place_point(layout, pcell, parameters)
 
         # Place it on the grid
         row, column = divmod(index, columns)
@@ -213,8 +237,8 @@ def main(argv=None):
     start = time.monotonic()
     try:
         minimum = spec_minimum(arguments.judge) if arguments.judge else None
-        share = run_sweep(run_dir, arguments.cores)
-    except (drc.DrcError, SweepError, ValueError, tech.KitError) as error:
+        share = run_sweep(output_folder(run_dir), arguments.cores)
+    except (drc.DrcError, FolderError, SweepError, ValueError, tech.KitError) as error:
         print(f"{BENCH_NAME}: failed: {error}", file=sys.stderr, flush=True)
         return 1
     print(f"{BENCH_NAME}: finished in {time.monotonic() - start:.1f} s", flush=True)

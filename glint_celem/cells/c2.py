@@ -8,10 +8,12 @@ from glint_celem.primitives.devices import (
 )
 
 NAME = "C2_X1"
+TITLE = "Muller C-element"
+SUMMARY = "Y = AB + Y(A+B)"
 SITES = 8
 PINS = {"A": "input", "B": "input", "Y": "output", "VDD": "inout", "VSS": "inout"}
 
-# Device widths in um (architecture, C-elements)
+# Device widths in um
 MAJORITY_N = 0.50
 MAJORITY_P = 0.75
 OUTPUT_N = 0.74
@@ -59,6 +61,12 @@ LEAKAGE = (
     ("A&!B&!Y", {"A": 1, "B": 0, "Y": 0}),
     ("A&!B&Y", {"A": 1, "B": 0, "Y": 1}),
 )
+
+# Nearest kit counterpart, a C-element built from kit gates, and the arc shown against it
+KIT = {
+    "loop": ("sg13g2_nand2_1", "sg13g2_o21ai_1", "sg13g2_nand2_1"),
+    "arcs": (("A", "A=0 B=1 Y=0", "A=1 B=0 Y=1"),),
+}
 
 
 def draw(canvas):

@@ -8,10 +8,12 @@ from glint_celem.primitives.devices import (
 )
 
 NAME = "C2R_X1"
+TITLE = "Muller C-element with active-low reset"
+SUMMARY = "Y = AB + Y(A+B) while RN is high, 0 while RN is low"
 SITES = 9
 PINS = {"A": "input", "B": "input", "RN": "input", "Y": "output", "VDD": "inout", "VSS": "inout"}
 
-# Device widths in um (architecture, C-elements). The reset NMOS foots the whole
+# Device widths in um. The reset NMOS foots the whole
 # pull-down, so it takes the tallest Activ that keeps Cnt.e and Gat.d to the RN pad
 # on the A track. The reset PMOS only charges X while the foot is off, so it takes
 # 0.30 um, the narrowest Activ that holds a contact without a dogbone.
@@ -25,7 +27,8 @@ LENGTH = 0.13
 PIN_WIDTH = 0.22
 OUTPUT_WIDTH = 0.22
 
-# Metal1 that an input pin offers along its Via1 row (architecture, row template)
+# Metal1 that an input pin offers along its Via1 row, the least length at which an on-track
+# Via1 fits at all seven Metal2 track offsets when the pin's left edge is placed for it
 PIN_LENGTH = 0.57
 
 # Logic for the characteriser and Liberty. RN low clears IQ. With RN high, IQ
@@ -87,6 +90,9 @@ LEAKAGE = (
     ("A&!B&RN&!Y", {"A": 1, "B": 0, "RN": 1, "Y": 0}),
     ("A&!B&RN&Y", {"A": 1, "B": 0, "RN": 1, "Y": 1}),
 )
+
+# The kit has no C-element with a reset, in cells or as a short loop of its gates
+KIT = None
 
 
 def draw(canvas):

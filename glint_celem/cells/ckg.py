@@ -8,10 +8,12 @@ from glint_celem.primitives.devices import (
 )
 
 NAME = "CKG_X1"
+TITLE = "latch-based clock gate"
+SUMMARY = "GCLK = CLK & latched GATE"
 SITES = 11
 PINS = {"CLK": "input", "GATE": "input", "GCLK": "output", "VDD": "inout", "VSS": "inout"}
 
-# Device widths in um (architecture, clock cells). The other devices take 0.30 um,
+# Device widths in um. The output inverter is C2_X1's, and the other devices take 0.30 um,
 # the narrowest Activ that holds a contact (Cnt.a and Cnt.c) without a dogbone.
 SMALL_N = 0.30
 SMALL_P = 0.30
@@ -81,6 +83,16 @@ LEAKAGE = (
     ("CLK&GATE&GCLK", {"CLK": 1, "GATE": 1, "GCLK": 1, "IQ": 1}),
 )
 
+# Kit counterpart with the arc, the check and the whole-cycle energies shown against it
+KIT = {
+    "cell": "sg13g2_lgcp_1",
+    "arcs": (("CLK", "CLK=0 GATE=1 GCLK=0", "CLK=1 GATE=1 GCLK=1"),),
+    "checked": (("GATE", "CLK"),),
+    "cycles": (
+        ("GATE high", (("CLK", "CLK=0 GATE=1 GCLK=0", True), ("CLK", "CLK=1 GATE=1 GCLK=1", True))),
+        ("GATE low", (("CLK", "CLK=0 GATE=0 GCLK=0", False), ("CLK", "CLK=1 GATE=0 GCLK=0", False))),
+    ),
+}
 
 def minimum_length(width):
     """Length of a Metal1 box of the given width that meets the minimum area, one grid step over."""

@@ -8,6 +8,8 @@ from glint_celem.primitives.devices import (
 )
 
 NAME = "CKMUX2_X1"
+TITLE = "hazard-free clock multiplexer"
+SUMMARY = "X = S ? A1 : A0"
 SITES = 11
 PINS = {"A0": "input", "A1": "input", "S": "input", "X": "output", "VDD": "inout", "VSS": "inout"}
 
@@ -23,7 +25,8 @@ LENGTH = 0.13
 PIN_WIDTH = 0.22
 OUTPUT_WIDTH = 0.22
 
-# Metal1 that an input pin offers along its Via1 row (architecture, row template)
+# Metal1 that an input pin offers along its Via1 row, the least length at which an on-track
+# Via1 fits at all seven Metal2 track offsets when the pin's left edge is placed for it
 PIN_LENGTH = 0.57
 
 # Logic for the characteriser and Liberty: X = S ? A1 : A0, with no state
@@ -72,6 +75,13 @@ LEAKAGE = (
     ("A0&A1&!S", {"A0": 1, "A1": 1, "S": 0, "X": 1}),
     ("A0&A1&S", {"A0": 1, "A1": 1, "S": 1, "X": 1}),
 )
+
+# Kit counterpart with the arcs shown against it
+KIT = {
+    "cell": "sg13g2_mux2_1",
+    "arcs": (("A0", "A0=0 A1=0 S=0 X=0", "A0=1 A1=0 S=0 X=1"),
+             ("S", "A0=0 A1=1 S=0 X=0", "A0=0 A1=1 S=1 X=1")),
+}
 
 
 def draw(canvas):

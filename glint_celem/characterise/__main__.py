@@ -10,6 +10,7 @@ from glint_celem.characterise.cells import from_module, library_cells
 from glint_celem.characterise.liberty import library_text
 from glint_celem.characterise.run import characterise
 from glint_celem.corners import LIMITS, CornerError, read_corners, select
+from glint_celem.folders import FolderError, input_folder, output_folder
 from glint_celem.netlist import NetlistError
 from glint_celem.ngspice import NgspiceError
 
@@ -37,6 +38,10 @@ def main(argv=None):
         print(text, flush=True)
 
     try:
+        # Check the worker count
+        if args.jobs is not None and args.jobs < 1:
+            raise CharacteriseError(f"-j takes a count of one or more, not {args.jobs}")
+
         # Choose corners and cells
         corners = select(read_corners(args.limits), args.corner)
         modules = library_cells()
@@ -46,11 +51,15 @@ def main(argv=None):
             raise CharacteriseError(f"unknown cell {' '.join(unknown)}; cells with a logic description: "
                                     f"{' '.join(modules)}")
         build = Path(args.build)
+
+        # Check the folders before the netlists and layouts are read
+        input_folder(build / "extracted")
+        input_folder(build / "gds")
+        for folder in (Path(args.out), build / "lib", build / "characterise"):
+            output_folder(folder)
         cells = [from_module(modules[name], build) for name in names]
 
         # Run every deck, then write each corner's library
-        if args.jobs is not None and args.jobs < 1:
-            raise CharacteriseError(f"-j takes a count of one or more, not {args.jobs}")
         figures, summary = characterise(cells, corners, build, workers=args.jobs, report=report)
         options = "".join(f" --cell {name}" for name in names) if set(names) != set(modules) else ""
         for corner in corners:
@@ -61,7 +70,7 @@ def main(argv=None):
                 if target.resolve() not in written:
                     written.add(target.resolve())
                     write(target, text)
-    except (CharacteriseError, CornerError, NetlistError, NgspiceError, tech.KitError) as error:
+    except (CharacteriseError, CornerError, FolderError, NetlistError, NgspiceError, tech.KitError) as error:
         print(f"characterise: error: {error}", file=sys.stderr, flush=True)
         return 1
     points = "operating point" if summary.operating_points == 1 else "operating points"

@@ -18,6 +18,7 @@ from glint_celem.characterise.deck import (
 from glint_celem.characterise.measure import (
     edge_point, leakage_power, pin_capacitance, pin_power_point, slowest, states_differ, still_level,
 )
+from glint_celem.netlist import check_subcircuits
 from glint_celem.ngspice import run_deck
 
 
@@ -465,6 +466,10 @@ def characterise(cells, corners, build, workers=None, slews=SLEWS, loads=LOADS, 
     after another, so that each has a wall time of its own."""
     workers = workers or worker_count()
     start = time.monotonic()
+
+    # Check every netlist before the first deck, since ngspice stops on a cut one only when its turn comes
+    for netlist in dict.fromkeys(cell.netlist for cell in cells):
+        check_subcircuits(netlist)
     jobs = plan(cells, corners, build, slews, loads, step, constraint_slews)
     report(f"characterise: {len(jobs)} decks on {workers} workers")
     results = [None] * len(jobs)

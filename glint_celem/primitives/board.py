@@ -57,6 +57,47 @@ def check_flag(name, value):
     return value
 
 
+# Parameter clamping for KLayout's own placement
+
+def number(value):
+    """value as a float, or None for NaN, a bool, a string or anything else not a number."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return None
+    if math.isnan(value):
+        return None
+    return float(value)
+
+
+def clamp_choice(value, choices, default):
+    return value if value in choices else default
+
+
+def clamp_count(value, limits, default):
+    """Nearest whole number in limits, a half rounding up."""
+    found = number(value)
+    if found is None:
+        return default
+    low, high = limits
+    return int(math.floor(min(max(found, low), high) + 0.5))
+
+
+def clamp_length(value, limits, default):
+    """Nearest grid point in limits, whose ends lie on the grid."""
+    found = number(value)
+    if found is None:
+        return default
+    low, high = limits
+    return on_grid(min(max(found, low), high))
+
+
+def clamp_flag(value, default):
+    if isinstance(value, bool):
+        return value
+    if number(value) in (0.0, 1.0):
+        return bool(value)
+    return default
+
+
 # Drawn boxes, kept for spacing look-ups
 
 def net_label(net):

@@ -9,6 +9,9 @@ from glint_celem.primitives.devices import contact_height, plan_fingers
 
 FUNCTIONS = ("AND", "XOR")
 
+# Ranges by parameter, for the checks below and the PCell clamping
+LIMITS = {"function": FUNCTIONS, "w": WIDTH, "l": LENGTH}
+
 # Strips from left to right: diffusion nets (None is an uncontacted node) and
 # gate nets. X falls when the function is true, XB when it is false, and Z is
 # the foot. With the discharge tree each inner node N, P or Q gets an extra
@@ -52,10 +55,10 @@ def network(function, discharge):
 
 def draw_dualrail_tree(canvas, function="AND", discharge=True, w=0.5, l=0.13, tap=True):
     """Draw the pull-down network with its strips starting at (0, 0); returns the board."""
-    check_choice("function", function, FUNCTIONS)
+    check_choice("function", function, LIMITS["function"])
     check_flag("discharge", discharge)
-    w = check_length("w", w, WIDTH)
-    l = check_length("l", l, LENGTH)
+    w = check_length("w", w, LIMITS["w"])
+    l = check_length("l", l, LIMITS["l"])
     check_flag("tap", tap)
     r = rules()
     board = Board(canvas)

@@ -11,6 +11,9 @@ from glint_celem.primitives.devices import ceil_grid, contact_height, floor_grid
 
 MODES = ("inverter", "gated")
 
+# Ranges by parameter, for the checks below and the PCell clamping
+LIMITS = {"mode": MODES, "wn": WIDTH, "wp": WIDTH, "ln": LENGTH, "lp": LENGTH}
+
 # Nets of each strip: diffusions from left to right, then gates
 NETS = {
     "inverter": {"n": (["VSS", "Y"], ["A"]), "p": (["VDD", "Y"], ["A"])},
@@ -34,11 +37,11 @@ def middle_gap():
 
 def draw_keeper(canvas, mode="inverter", wn=0.15, wp=0.15, ln=0.13, lp=0.13, tap=True):
     """Draw the keeper with the NMOS channel starting at (0, 0); returns the board."""
-    check_choice("mode", mode, MODES)
-    wn = check_length("wn", wn, WIDTH)
-    wp = check_length("wp", wp, WIDTH)
-    ln = check_length("ln", ln, LENGTH)
-    lp = check_length("lp", lp, LENGTH)
+    check_choice("mode", mode, LIMITS["mode"])
+    wn = check_length("wn", wn, LIMITS["wn"])
+    wp = check_length("wp", wp, LIMITS["wp"])
+    ln = check_length("ln", ln, LIMITS["ln"])
+    lp = check_length("lp", lp, LIMITS["lp"])
     check_flag("tap", tap)
     r = rules()
     board = Board(canvas)

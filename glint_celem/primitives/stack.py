@@ -13,6 +13,10 @@ FINGERS = (1, 4)
 POLARITIES = ("n", "p")
 CONNECTIONS = ("series", "parallel")
 
+# Ranges by parameter, for the checks below and the PCell clamping
+LIMITS = {"polarity": POLARITIES, "connection": CONNECTIONS, "fingers": FINGERS,
+          "w": WIDTH, "l": LENGTH}
+
 
 # Stack primitive
 
@@ -37,11 +41,11 @@ def draw_stack(canvas, polarity="n", connection="series", fingers=2, w=0.5, l=0.
     that the strip can abut a neighbour. A strip too small to meet the
     minimum Activ area on its own gets longer ends instead.
     """
-    check_choice("polarity", polarity, POLARITIES)
-    check_choice("connection", connection, CONNECTIONS)
-    check_count("fingers", fingers, FINGERS)
-    w = check_length("w", w, WIDTH)
-    l = check_length("l", l, LENGTH)
+    check_choice("polarity", polarity, LIMITS["polarity"])
+    check_choice("connection", connection, LIMITS["connection"])
+    check_count("fingers", fingers, LIMITS["fingers"])
+    w = check_length("w", w, LIMITS["w"])
+    l = check_length("l", l, LIMITS["l"])
     check_flag("shared_ends", shared_ends)
     check_flag("tap", tap)
     board = Board(canvas)

@@ -6,7 +6,9 @@ import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
+from glint_celem import logic
 from glint_celem.cells import CELLS
+from glint_celem.folders import FolderError, input_folder, output_folder
 from glint_celem.liberty import (
     LibertyError, cell_group, constraint_at, library_name, read_liberty, related_pins, table_at, text,
     units,
@@ -35,101 +37,6 @@ def _report(message):
 
 # Models of the cells
 
-C2_PRIMITIVE = """\
-`ifndef GLINT_CELEM_C2_UDP
-`define GLINT_CELEM_C2_UDP
-primitive glint_celem_c2 (Y, A, B);
-	output Y;
-	reg Y;
-	input A, B;
-
-	table
-	//	A B : Y : Y+
-		0 0 : ? : 0;
-		1 1 : ? : 1;
-		0 1 : ? : -;
-		1 0 : ? : -;
-		x 0 : 0 : -;
-		0 x : 0 : -;
-		x 1 : 1 : -;
-		1 x : 1 : -;
-	endtable
-endprimitive
-`endif
-"""
-
-
-C2R_PRIMITIVE = """\
-`ifndef GLINT_CELEM_C2R_UDP
-`define GLINT_CELEM_C2R_UDP
-primitive glint_celem_c2r (Y, A, B, RN);
-	output Y;
-	reg Y;
-	input A, B, RN;
-
-	table
-	//	A B RN : Y : Y+
-		? ? 0 : ? : 0;
-		0 0 1 : ? : 0;
-		1 1 1 : ? : 1;
-		0 1 1 : ? : -;
-		1 0 1 : ? : -;
-		x 0 1 : 0 : -;
-		0 x 1 : 0 : -;
-		x 1 1 : 1 : -;
-		1 x 1 : 1 : -;
-		0 0 x : ? : 0;
-		0 1 x : 0 : -;
-		1 0 x : 0 : -;
-		x 0 x : 0 : -;
-		0 x x : 0 : -;
-	endtable
-endprimitive
-`endif
-"""
-
-CKG_PRIMITIVE = """\
-`ifndef GLINT_CELEM_LATCH_LOW_UDP
-`define GLINT_CELEM_LATCH_LOW_UDP
-primitive glint_celem_latch_low (IQ, CLK, GATE);
-	output IQ;
-	reg IQ;
-	input CLK, GATE;
-
-	table
-	//	CLK GATE : IQ : IQ+
-		0 0 : ? : 0;
-		0 1 : ? : 1;
-		1 ? : ? : -;
-		x 0 : 0 : -;
-		x 1 : 1 : -;
-	endtable
-endprimitive
-`endif
-"""
-
-# X takes the common level of A0 and A1 while S is unknown, as the consensus pair holds it in the cell
-CKMUX2_PRIMITIVE = """\
-`ifndef GLINT_CELEM_CKMUX2_UDP
-`define GLINT_CELEM_CKMUX2_UDP
-primitive glint_celem_ckmux2 (X, A0, A1, S);
-	output X;
-	input A0, A1, S;
-
-	table
-	//	A0 A1 S : X
-		0 ? 0 : 0;
-		1 ? 0 : 1;
-		? 0 1 : 0;
-		? 1 1 : 1;
-		0 0 x : 0;
-		1 1 x : 1;
-	endtable
-endprimitive
-`endif
-"""
-
-
 @dataclass(frozen=True)
 class Model:
     title: str
@@ -147,38 +54,51 @@ class Model:
         return self.inputs if self.paths is None else self.paths
 
 
-MODELS = {
-    "C2_X1": Model(
-        title="Muller C-element",
-        outputs=("Y",),
-        inputs=("A", "B"),
-        primitive=C2_PRIMITIVE,
-        body="\tglint_celem_c2 celem (Y, A, B);\n",
-    ),
-    "C2R_X1": Model(
-        title="Muller C-element with active-low reset",
-        outputs=("Y",),
-        inputs=("A", "B", "RN"),
-        primitive=C2R_PRIMITIVE,
-        body="\tglint_celem_c2r celem (Y, A, B, RN);\n",
-    ),
-    "CKG_X1": Model(
-        title="latch-based clock gate",
-        outputs=("GCLK",),
-        inputs=("CLK", "GATE"),
-        primitive=CKG_PRIMITIVE,
-        body="\twire IQ;\n\n\tglint_celem_latch_low latch (IQ, CLK, GATE);\n\tand gating (GCLK, CLK, IQ);\n",
-        paths=("CLK",),
-        checks=(("GATE", "CLK"),),
-    ),
-    "CKMUX2_X1": Model(
-        title="hazard-free clock multiplexer",
-        outputs=("X",),
-        inputs=("A0", "A1", "S"),
-        primitive=CKMUX2_PRIMITIVE,
-        body="\tglint_celem_ckmux2 mux (X, A0, A1, S);\n",
-    ),
-}
+def primitive_name(cell_name, net):
+    return f"glint_celem_{cell_name.lower()}_{net.lower()}"
+
+
+def model(module):
+    """The Verilog model of a cell module: user-defined primitives from its statetable or function."""
+    name = module.NAME
+    inputs = tuple(module.INPUTS)
+    output = module.OUTPUT
+    try:
+        # Write the function of a cell without state as one primitive
+        if hasattr(module, "FUNCTION"):
+            evaluate = logic.function_of(module.FUNCTION, inputs)
+            udp = primitive_name(name, output)
+            primitive = logic.primitive_text(udp, output, inputs, logic.function_rows(evaluate, inputs), False)
+            body = f"\t{udp} drive ({output}, {', '.join(inputs)});\n"
+
+        # Hold the statetable's node in a primitive, and drive the output from it where it is no plain copy
+        else:
+            table = module.STATETABLE
+            node = table["node"]
+            if tuple(table["inputs"].split()) != inputs:
+                raise logic.LogicError(f"statetable inputs {table['inputs']!r} are not the inputs {' '.join(inputs)}")
+            udp = primitive_name(name, node)
+            primitive = logic.primitive_text(udp, node, inputs, logic.state_rows(table), True)
+            if module.STATE_FUNCTION == node:
+                body = f"\t{udp} storage ({output}, {', '.join(inputs)});\n"
+            else:
+                pins = (*inputs, node)
+                evaluate = logic.function_of(module.STATE_FUNCTION, pins)
+                used = logic.primitive_inputs(module.STATE_FUNCTION, pins)
+                rows = logic.function_rows(evaluate, used)
+                drive = primitive_name(name, output)
+                primitive += "\n" + logic.primitive_text(drive, output, used, rows, False)
+                body = (f"\twire {node};\n\n\t{udp} storage ({node}, {', '.join(inputs)});\n"
+                        f"\t{drive} drive ({output}, {', '.join(used)});\n")
+    except logic.LogicError as error:
+        raise LibertyError(f"cell {name}: {error}") from None
+
+    # Take the delay paths and checks from the arcs and constraints
+    arc_pins = {arc["pin"] for arc in module.ARCS}
+    paths = tuple(pin for pin in inputs if pin in arc_pins)
+    checks = tuple(dict.fromkeys((item["pin"], item["related"]) for item in getattr(module, "CONSTRAINTS", ())))
+    return Model(module.TITLE, (output,), inputs, primitive, body,
+                 None if paths == inputs else paths, checks)
 
 
 # Specify paths
@@ -383,7 +303,7 @@ def model_text(cell_name, model, paths, lib_name, checks=(), widths=()):
         f"// {cell_name} {model.title}",
         *[f"// {line}" for line in note],
         "",
-        "`timescale 1ns/10ps",
+        "`timescale 1ns/1ps",
         "",
         model.primitive.rstrip("\n"),
         "",
@@ -421,26 +341,27 @@ def liberty_cells(lib_path):
 
 def build_models(lib_path, cells):
     """Every named cell's model text, read from one Liberty file."""
-    missing = [name for name in cells if name not in MODELS]
+    missing = [name for name in cells if name not in CELLS]
     if missing:
-        raise LibertyError(f"no Verilog model for {', '.join(missing)} in glint_celem.views.verilog")
+        raise LibertyError(f"no cell module for {', '.join(missing)} in glint_celem.cells")
+    models = {name: model(CELLS[name]) for name in cells}
     _report(f"reading {lib_path}")
     library = read_liberty(lib_path, cells)
     texts = {}
     for name in cells:
-        paths = specify_paths(library, name, MODELS[name], lib_path)
+        paths = specify_paths(library, name, models[name], lib_path)
         for path in paths:
             _report(f"{name}: {path.source} to {path.target} rise {path.rise_ns:.{DELAY_PLACES}f} ns, "
                     f"fall {path.fall_ns:.{DELAY_PLACES}f} ns")
-        checks = timing_checks(library, name, MODELS[name], lib_path)
+        checks = timing_checks(library, name, models[name], lib_path)
         for check in checks:
             _report(f"{name}: {check.pin} against {check.related} setup {check.setup_ns:.{DELAY_PLACES}f} ns, "
                     f"hold {check.hold_ns:.{DELAY_PLACES}f} ns")
-        widths = pulse_widths(library, name, MODELS[name], lib_path)
+        widths = pulse_widths(library, name, models[name], lib_path)
         for width in widths:
             _report(f"{name}: {width.pin} least high pulse {width.high_ns:.{DELAY_PLACES}f} ns, "
                     f"low pulse {width.low_ns:.{DELAY_PLACES}f} ns")
-        texts[name] = model_text(name, MODELS[name], paths, library_name(library), checks, widths)
+        texts[name] = model_text(name, models[name], paths, library_name(library), checks, widths)
     return texts
 
 
@@ -463,9 +384,11 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="folder for CELL.v")
     args = parser.parse_args(argv)
     try:
+        input_folder(Path(args.lib).parent)
+        output_folder(args.out)
         cells = args.cells or liberty_cells(args.lib)
         write_models(args.lib, args.out, cells)
-    except LibertyError as error:
+    except (FolderError, LibertyError) as error:
         print(f"verilog: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,6 @@
+* One subcircuit with two .ENDS lines
+.subckt INV A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends INV
+.ends INV

@@ -1,0 +1,239 @@
+"""User-defined primitives against each cell's statetable or function"""
+
+import re
+import shutil
+import subprocess
+from collections import deque
+from itertools import product
+
+import pytest
+
+from glint_celem import logic
+from glint_celem.cells import CELLS
+from glint_celem.views import verilog
+
+LEVELS = "01x"
+
+
+# Reference levels, reading every x both ways
+
+def readings(levels):
+    unknown = [pin for pin, level in levels.items() if level == "x"]
+    for choice in product((0, 1), repeat=len(unknown)):
+        yield {**{pin: int(level) for pin, level in levels.items() if level != "x"}, **dict(zip(unknown, choice))}
+
+
+def agreed(values):
+    values = set(values)
+    return str(values.pop()) if len(values) == 1 else "x"
+
+
+def function_reference(text, pins):
+    evaluate = logic.function_of(text, pins)
+    return lambda levels: agreed(evaluate(reading) for reading in readings(levels))
+
+
+def state_reference(statetable):
+    node = statetable["node"]
+
+    def following(levels, state):
+        values = []
+        for reading in readings({**levels, node: state}):
+            present = reading.pop(node)
+            values.append(logic.next_state(statetable, reading, present))
+        return agreed(values)
+    return following
+
+
+# Simulation
+
+def simulate(primitive, bench, folder):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} not found on PATH"
+    (folder / "primitive.v").write_text(primitive)
+    (folder / "bench.v").write_text(bench)
+    compiled = folder / "bench.vvp"
+    subprocess.run(["iverilog", "-o", str(compiled), str(folder / "primitive.v"), str(folder / "bench.v")],
+                   check=True, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True, timeout=120)
+    found = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"CASE (\d+) STEP (\d+) ([01xz])", line.strip())
+        if match:
+            found[(int(match.group(1)), int(match.group(2)))] = match.group(3)
+        elif line.strip():
+            raise AssertionError(f"unread simulator line {line!r}")
+    return found
+
+
+def bench_text(name, inputs, sequences):
+    """One primitive instance for each sequence of input vectors, printing its output after each."""
+    lines = ["`timescale 1ns/1ps", "module bench;"]
+    for number, vectors in enumerate(sequences):
+        regs = [f"{pin.lower()}_{number}" for pin in inputs]
+        lines.append(f"\treg {', '.join(regs)};")
+        lines.append(f"\twire out_{number};")
+        lines.append(f"\t{name} dut_{number} (out_{number}, {', '.join(regs)});")
+        lines.append("\tinitial begin")
+        for step, vector in enumerate(vectors):
+            assignments = " ".join(f"{reg} = 1'b{level};" for reg, level in zip(regs, vector))
+            lines.append(f"\t\t#1 {assignments}")
+            lines.append(f"\t\t#1 $display(\"CASE {number} STEP {step} %b\", out_{number});")
+        lines.append("\tend")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def compare_function(name, primitive, inputs, reference, folder):
+    """Mismatches of a combinational primitive over every combination of 0, 1 and x."""
+    combinations = list(product(LEVELS, repeat=len(inputs)))
+    found = simulate(primitive, bench_text(name, inputs, [[combination] for combination in combinations]), folder)
+    mismatches = []
+    for number, combination in enumerate(combinations):
+        wanted = reference(dict(zip(inputs, combination)))
+        got = found.get((number, 0))
+        if got != wanted:
+            mismatches.append(f"{' '.join(combination)}: primitive {got}, reference {wanted}")
+    print(f"{name}: {len(combinations)} combinations, {len(mismatches)} mismatches")
+    return mismatches
+
+
+def state_paths(inputs, following):
+    """For each present state and input combination, a path of one-input steps from power-up that
+    reaches the state with the combination one step away, and then takes that step."""
+    start = ("x", tuple("x" for _ in inputs))
+    parents = {start: None}
+    queue = deque([start])
+    while queue:
+        state, vector = queue.popleft()
+        for position, level in product(range(len(inputs)), LEVELS):
+            if vector[position] == level:
+                continue
+            moved = vector[:position] + (level,) + vector[position + 1:]
+            node = (following(dict(zip(inputs, moved)), state), moved)
+            if node not in parents:
+                parents[node] = (state, vector)
+                queue.append(node)
+    paths = {}
+    unreached = []
+    for state, target in product(LEVELS, product(LEVELS, repeat=len(inputs))):
+        before = [node for node in parents if node[0] == state
+                  and sum(a != b for a, b in zip(node[1], target)) == 1]
+        if not before:
+            unreached.append((state, target))
+            continue
+        node = min(before)
+        path = []
+        while node is not None and node != start:
+            path.append(node[1])
+            node = parents[node]
+        paths[(state, target)] = [*reversed(path), target]
+    return paths, unreached
+
+
+def compare_state(name, primitive, inputs, following, folder):
+    """Mismatches of a sequential primitive at every step of the paths to each state and combination."""
+    paths, unreached = state_paths(inputs, following)
+    keys = sorted(paths)
+    found = simulate(primitive, bench_text(name, inputs, [paths[key] for key in keys]), folder)
+    mismatches = []
+    for number, key in enumerate(keys):
+        state = "x"
+        for step, vector in enumerate(paths[key]):
+            state = following(dict(zip(inputs, vector)), state)
+            got = found.get((number, step))
+            if got != state:
+                mismatches.append(f"path to {key} step {step} {' '.join(vector)}: primitive {got}, reference {state}")
+    print(f"{name}: {len(keys)} states with a combination, {sum(map(len, paths.values()))} steps, "
+          f"{len(unreached)} unreached, {len(mismatches)} mismatches")
+    return mismatches, unreached
+
+
+def primitives(module):
+    """(primitive name, its text, its inputs, reference, sequential) of each primitive of a cell's model."""
+    model = verilog.model(module)
+    inputs = tuple(module.INPUTS)
+    found = []
+    if hasattr(module, "FUNCTION"):
+        found.append((verilog.primitive_name(module.NAME, module.OUTPUT), inputs,
+                      function_reference(module.FUNCTION, inputs), False))
+    else:
+        node = module.STATETABLE["node"]
+        found.append((verilog.primitive_name(module.NAME, node), inputs, state_reference(module.STATETABLE), True))
+        if module.STATE_FUNCTION != node:
+            pins = (*inputs, node)
+            used = logic.primitive_inputs(module.STATE_FUNCTION, pins)
+            found.append((verilog.primitive_name(module.NAME, module.OUTPUT), used,
+                          function_reference(module.STATE_FUNCTION, pins), False))
+    return model.primitive, found
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_primitives_follow_the_statetable_or_function(cell, tmp_path):
+    text, found = primitives(CELLS[cell])
+    for name, inputs, reference, sequential in found:
+        folder = tmp_path / name
+        folder.mkdir()
+        print(f"{cell}: simulating {name} ({' '.join(inputs)}) in iverilog")
+        if sequential:
+            # Leave out the pairs that no input sequence reaches, such as a stored 1 beside a
+            # combination one step from a reset
+            mismatches, unreached = compare_state(name, text, inputs, reference, folder)
+            for state, target in unreached:
+                print(f"{name}: no sequence leaves {state} stored one step from {' '.join(target)}")
+        else:
+            mismatches = compare_function(name, text, inputs, reference, folder)
+        assert mismatches == []
+
+
+def test_changed_state_row_is_found(tmp_path):
+    module = CELLS["C2_X1"]
+    text, found = primitives(module)
+    name, inputs, reference, _sequential = found[0]
+    changed = text.replace("\t\t0 0 : ? : 0;", "\t\t0 0 : ? : 1;")
+    assert changed != text
+    print("C2_X1 with the row 0 0 storing a 1")
+    mismatches, _ = compare_state(name, changed, inputs, reference, tmp_path)
+    assert mismatches
+
+
+def test_dropped_unknown_row_is_found(tmp_path):
+    module = CELLS["CKMUX2_X1"]
+    text, found = primitives(module)
+    name, inputs, reference, _sequential = found[0]
+    changed = text.replace("\t\t1 1 x : 1;\n", "")
+    assert changed != text
+    print("CKMUX2_X1 without the row that keeps X high while S is unknown")
+    mismatches = compare_function(name, changed, inputs, reference, tmp_path)
+    assert mismatches == ["1 1 x: primitive x, reference 1"]
+
+
+# Table rows
+
+def test_statetable_with_two_next_states_fails():
+    table = {"inputs": "A B", "node": "IQ", "rows": ("L - : - : L", "- L : - : H", "H H : - : N")}
+    with pytest.raises(logic.LogicError, match="2 next states"):
+        logic.next_state(table, {"A": 0, "B": 0}, 0)
+
+
+def test_statetable_without_a_row_fails():
+    table = {"inputs": "A B", "node": "IQ", "rows": ("L L : - : L",)}
+    with pytest.raises(logic.LogicError, match="0 next states"):
+        logic.state_rows(table)
+
+
+@pytest.mark.parametrize("row", ["L : - : L", "L L : - : Q", "L L : - - : L", "L L - L"])
+def test_garbled_statetable_row_fails(row):
+    table = {"inputs": "A B", "node": "IQ", "rows": (row,)}
+    with pytest.raises(logic.LogicError, match="statetable row"):
+        logic.statetable_rows(table)
+
+
+def test_function_naming_another_pin_fails():
+    with pytest.raises(logic.LogicError, match="names C"):
+        logic.function_of("A & C", ("A", "B"))
+
+
+def test_rows_merge_into_any_and_both_levels():
+    rows = [("0", "0", "1"), ("0", "1", "1"), ("0", "x", "1"), ("1", "0", "0"), ("1", "1", "0")]
+    assert logic.merge_rows(rows, 2) == [("0", "?", "1"), ("1", "b", "0")]

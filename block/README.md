@@ -36,31 +36,29 @@ You build the block from the project's root.
 make block
 ```
 
-The target first runs `make gds`, then the whole flow from scratch, and then checks the result. It needs `FLOW_HOME`, the committed `lef/` and `lib/` views and `build/gds/`. It uses every core of the machine and a fixed router seed. On 8 cores the flow took between 76 s and 94 s with C2_X1 alone, and 91 s with the four row cells of today, and the checks take a few seconds more. The flow keeps its work in `build/block/work` and runs with a home folder of its own in `build/block/home`, so it needs nothing from your home folder and writes nothing into the flow's installation.
+The target first runs `make gds`, then the whole flow from scratch, and then checks the result. It needs `FLOW_HOME`, the committed `lef/` and `lib/` views and `build/gds/`. It uses every core of the machine unless you give `BLOCK_CORES=N`, and a fixed router seed. On 8 cores the flow took between 76 s and 94 s with C2_X1 alone, and 91 s with the four row cells of today. On 2 cores it took 84 s. The checks take a few seconds more. The flow keeps its work in `build/block/work` and runs with a home folder of its own in `build/block/home`, so it needs nothing from your home folder and writes nothing into the flow's installation.
 
 | file | contents |
 |---|---|
 | `build/block/6_final.odb` | the routed database |
 | `build/block/6_final.gds` | the final layout, with the kit's cells and ours merged in |
 | `build/block/offsets.tsv` | each copy's row, site index, x and offset from the Metal2 tracks in the routed database |
-| `build/block/summary.md` | die and core size, cell counts and routing violations |
+| `build/block/summary.md` | die and core size and cell counts |
 | `build/block/flow.log` | the flow's whole output |
 
 The two final files are copied out of the flow's results only when every check passes.
 
 ## Checks
 
-`check_block.py` holds every rule that the block must meet. The placement hook calls it after the floorplan and `make block` calls it on the routed result, and any failure stops the build.
+`check_block.py` holds the rules of the block that sign-off does not judge. The placement hook calls it after the floorplan and `make block` calls it on the routed database, and any failure stops the build. The final layout, its cell counts and its routing are left to sign-off, as the end of the results describes.
 
 | check | when | rule |
 |---|---|---|
 | floorplan | after the floorplan | the core is at least 100 um on each side, and each die margin is at least the platform's CORE_MARGIN |
 | offsets | after the floorplan, and on the routed database | each row cell has seven copies on whole sites, one at each site index modulo 7 and each at a different Metal2 track offset |
 | core | on the routed database | the core is still at least 100 um on each side |
-| GDS | on the final layout | the layout has one top cell, seven instances of each row cell, and every row cell has shapes |
-| routing | after detailed routing | the flow's metric `detailedroute__route__drc_errors` is zero |
 
-An input that the checks cannot read, such as a missing file, a garbled table or a missing metric, fails as well.
+An input that the checks cannot read, such as a missing file, a garbled table or a copy outside every row, fails as well.
 
 ## Results
 
@@ -72,8 +70,6 @@ These figures come from `make block` on 8 cores, read from `build/block/summary.
 | core | 100.80 um by 102.06 um, 210 sites by 27 rows |
 | cells without fill | 168 |
 | fill cells | 752 |
-| C2_X1, C2R_X1, CKG_X1, CKMUX2_X1 in the GDS | 7 each |
-| detailed-routing violations | 0 |
 
 | cell | rows | site columns | offsets from the Metal2 tracks (um) |
 |---|---|---|---|
@@ -100,13 +96,13 @@ Fill uses the kit's sg13g2_fill cells only. The platform's default list also hol
 
 ## Synthesis
 
-The netlist is already mapped, so `config.mk` hands it to the flow through `SYNTH_NETLIST_FILES`. Yosys then copies it unchanged, and nothing of ours reaches ABC. Our LEF, Liberty and GDS enter the flow through `ADDITIONAL_LEFS`, `ADDITIONAL_TYP_LIBS` and `ADDITIONAL_GDS`. The flow reads only the typical corner, so the slow Liberty is not used here.
+The netlist is already mapped, so `config.mk` hands it to the flow through `SYNTH_NETLIST_FILES`. Yosys then copies it unchanged, and nothing of ours reaches ABC. `config.mk` takes our LEF, Liberty, GDS and dont-use list from `flow/glint_celem.mk`, the same line that a user's design includes. The top README describes that line in its section "Using the cells in your design". The block places every cell that the fragment lists.
 
 ## Adding a row cell
 
 When a new row cell is drawn, you make three changes.
 
-1. Add its name to `GLINT_ROW_CELLS` in `config.mk`. Its LEF and GDS are then taken from `lef/` and `build/gds/`, and its Liberty must be in `lib/glint_celem_tt.lib`.
+1. Add its name to `GLINT_CELEM_CELLS` in `flow/glint_celem.mk`, and to `GLINT_CELEM_DONT_USE` as well if synthesis must not pick it. Its LEF and GDS are then taken from `lef/` and `build/gds/`, and its Liberty must be in `lib/glint_celem_tt.lib`.
 2. Add seven copies to `glint_block.v`, each with a kit driver on every input and a kit load on every output that reaches a port. Use inverters or gates as drivers, never buffers.
 3. Run `make block` and update the results above from `build/block/summary.md` and `build/block/offsets.tsv`.
 
@@ -117,8 +113,8 @@ The placement hook places the copies of each cell in the list by itself, and the
 | file | contents |
 |---|---|
 | `glint_block.v` | the structural netlist |
-| `config.mk` | the flow's configuration |
+| `config.mk` | the flow's configuration, which includes `flow/glint_celem.mk` |
 | `constraint.sdc` | the virtual clock and port budgets |
 | `place_cells.tcl` | the placement hook |
-| `check_block.py` | the checks of the floorplan and the routed result |
+| `check_block.py` | the checks of the floorplan and the routed database |
 | `block.mk` | the `block` target, included from the top Makefile |

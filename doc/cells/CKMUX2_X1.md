@@ -47,7 +47,7 @@ The glitch bench switches S up and down once with straight ramps of 0.0186 ns (2
 | ss (mos_ss, 1.08 V, 125 C) | both high, dip | 0.0066 | 0.0049 |
 | ss (mos_ss, 1.08 V, 125 C) | both low, bump | 0.0040 | 0.0031 |
 
-`python3 -m glint_celem.benches.glitch` made these figures from the extracted netlist build/extracted/CKMUX2_X1.spice, which `signoff extract` writes. It reads the corners from signoff/glint_celem.limits.toml.
+`make glitch` made these figures on the cells of commit e1d89cc, from the extracted netlist build/extracted/CKMUX2_X1.spice that `signoff extract` writes, with the corners of signoff/glint_celem.limits.toml. CI runs the same bench after the tests and prints the figures of the commit under test in its log.
 
 Both cells keep X within 1% of VDD of its level. In CKMUX2_X1 the excursion that remains is the S edge itself, which couples into the first stage through the gate capacitance of the select devices. With A0 and A1 high at tt, the first stage peaks in the middle of the S ramp, before SB switches.
 
