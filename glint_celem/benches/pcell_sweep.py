@@ -29,7 +29,7 @@ class SweepError(RuntimeError):
     pass
 
 
-# Sweep of the architecture
+# Sweep points of the three primitives
 
 def sweep_points():
     points = []
