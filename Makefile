@@ -7,7 +7,7 @@ CONFIG := signoff/glint_celem.toml
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: all install gds lef extract lib verilog views kit-study kit-comparison glitch pcell-sweep test signoff pending clean
+.PHONY: all install gds lef extract lib verilog views kit-study kit-comparison glitch clock-switch pcell-sweep test signoff pending clean
 
 all: views signoff
 
@@ -39,6 +39,9 @@ kit-comparison: install
 
 glitch: extract
 	$(PYTHON) -m glint_celem.benches.glitch $(JOBS_FLAG)
+
+clock-switch: extract
+	$(PYTHON) -m glint_celem.benches.clock_switch $(JOBS_FLAG)
 
 # Each deck run needs an empty run folder
 pcell-sweep: install

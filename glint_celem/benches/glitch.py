@@ -73,7 +73,9 @@ def subjects(netlist=NETLIST, cell=CELL):
 
 
 def step(message):
-    print(f"{BENCH_NAME}: {message}", file=sys.stderr, flush=True)
+    """A progress line, written whole so that the lines of parallel runs do not run together."""
+    sys.stderr.write(f"{BENCH_NAME}: {message}\n")
+    sys.stderr.flush()
 
 
 # Deck

@@ -1,0 +1,358 @@
+"""Running-clock bench of the clock multiplexer"""
+
+import argparse
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from fractions import Fraction
+from pathlib import Path
+
+from glint_celem import step_rule, tech
+from glint_celem.benches.glitch import CELL, KIT_CELL, MODEL_LIBRARY, NETLIST, BenchError, instance, ramp_ns, subjects
+from glint_celem.corners import LIMITS, CornerError, read_corners, select
+from glint_celem.folders import FolderError, input_folder, output_folder
+from glint_celem.netlist import NetlistError, check_subcircuits
+from glint_celem.ngspice import COMMAND, Deck, NgspiceError, control_start, point_lines, run_deck
+
+BENCH_NAME = "clock_switch"
+NGSPICE_TIMEOUT = 300
+POINT = "waveform"
+MEASURES = ("samples",)
+WAVEFORM = "waveform.txt"
+WORK = Path("build/clock_switch")
+
+# A0 runs at 500 MHz and A1 at 333 MHz, rates that both cells pass with each half period several
+# times their delay at ss. The unequal periods give the S edges every pair of clock levels, and their
+# common period of 6 ns is short enough for the phases to cover it closely.
+A0_PERIOD_NS = 2.0
+A1_PERIOD_NS = 3.0
+
+# Clock and S edges are straight ramps at the input slew of the kit comparison, 20% to 80% of VDD,
+# and X carries that comparison's load
+SLEW_NS = 0.0966
+LOAD_PF = 0.0234
+
+# Each instance of the subject takes its own S, which rises one common period after the clocks
+# start and falls two common periods later. The S edges of the instances lie at the middle of
+# equal steps of the common period, so that none meets a clock edge head on.
+PHASES = 16
+CLOCK_START_NS = 1.0
+RISE_PERIODS = 1
+FALL_PERIODS = 3
+
+# A window reaches one period of the slower clock to each side of an S edge. It holds the pulse
+# that S cuts and a whole cycle of either clock on each side.
+WINDOW_NS = max(A0_PERIOD_NS, A1_PERIOD_NS)
+
+EDGES = ("rise", "fall")
+SWITCHES = {"rise": "A0 to A1", "fall": "A1 to A0"}
+HELD_LEVELS = {"A0": 0, "A1": 1}
+
+
+@dataclass(frozen=True)
+class Window:
+    """Narrowest high and low pulse at X around one S edge of one instance."""
+
+    edge: str
+    phase_ns: float
+    high_ns: float
+    low_ns: float
+
+
+@dataclass(frozen=True)
+class Narrowest:
+    """The narrowest pulse over every window, with the window that gave it."""
+
+    width_ns: float
+    level: str
+    window: Window
+
+
+def step(message):
+    """A progress line, written whole so that the lines of parallel runs do not run together."""
+    sys.stderr.write(f"{BENCH_NAME}: {message}\n")
+    sys.stderr.flush()
+
+
+# Timing
+
+def common_period_ns(first=A0_PERIOD_NS, second=A1_PERIOD_NS):
+    """Least common multiple of two periods given in ns."""
+    first, second = Fraction(str(first)), Fraction(str(second))
+    multiple = math.lcm(first.numerator * second.denominator, second.numerator * first.denominator)
+    return float(Fraction(multiple, first.denominator * second.denominator))
+
+
+def phases_ns(count=PHASES):
+    """Offset of each instance's S edges from the common rising edge of both clocks."""
+    period = common_period_ns()
+    return tuple((index + 0.5) * period / count for index in range(count))
+
+
+def edge_ns(edge, phase_ns):
+    """50% point of an S edge in the run."""
+    periods = RISE_PERIODS if edge == "rise" else FALL_PERIODS
+    return CLOCK_START_NS + periods * common_period_ns() + phase_ns
+
+
+def stop_ns():
+    return edge_ns("fall", max(phases_ns())) + WINDOW_NS + step_rule.MAX_STEP * 1e9
+
+
+# Deck
+
+def clock_source(name, net, period_ns, vdd, ramp):
+    """A clock of half period high and half low between its 50% points, rising first at CLOCK_START_NS."""
+    width = period_ns / 2 - ramp
+    return (f"V{name} {net} 0 PULSE(0 {vdd:g} {CLOCK_START_NS - ramp / 2:.6g}n {ramp:.6g}n {ramp:.6g}n "
+            f"{width:.6g}n {period_ns:g}n)")
+
+
+def select_source(index, phase_ns, vdd, ramp, held):
+    """S of one instance, switching at its phase or held at the level that selects clock held."""
+    if held is not None:
+        return f"Vs{index} s{index} 0 DC {HELD_LEVELS[held] * vdd:g}"
+    rise, fall = edge_ns("rise", phase_ns), edge_ns("fall", phase_ns)
+    return (f"Vs{index} s{index} 0 PWL(0 0 {rise - ramp / 2:.6g}n 0 {rise + ramp / 2:.6g}n {vdd:g} "
+            f"{fall - ramp / 2:.6g}n {vdd:g} {fall + ramp / 2:.6g}n 0)")
+
+
+def outputs(count=PHASES):
+    return tuple(f"x{index}" for index in range(count))
+
+
+def clock_switch_deck(corner, subject, slew_ns=SLEW_NS, load_pf=LOAD_PF, held=None):
+    """One run with an instance of the subject for each phase, on two running clocks. With held
+    A0 or A1, every S stays at the level that selects that clock."""
+    if held is not None and held not in HELD_LEVELS:
+        raise BenchError(f"S can hold A0 or A1, not {held!r}")
+    vdd = corner.vdd
+    ramp = ramp_ns(slew_ns)
+    names = outputs()
+    lines = [
+        f"* {BENCH_NAME}: {subject.cell} at {corner.name}, A0 every {A0_PERIOD_NS:g} ns and A1 every "
+        f"{A1_PERIOD_NS:g} ns with {slew_ns:g} ns edges, "
+        + (f"S held on {held}" if held else f"S switching at {PHASES} phases") + f", {load_pf:g} pF on X",
+        f".lib {MODEL_LIBRARY} {corner.models}",
+        f".include {Path(subject.netlist).resolve()}",
+        f".temp {corner.temp:g}",
+        f"Vsupply vdd 0 DC {vdd:g}",
+        clock_source("a0", "a0", A0_PERIOD_NS, vdd, ramp),
+        clock_source("a1", "a1", A1_PERIOD_NS, vdd, ramp),
+    ]
+    for index, phase in enumerate(phases_ns()):
+        nets = {"A0": "a0", "A1": "a1", "S": f"s{index}", "X": names[index], "VDD": "vdd", "VSS": "0"}
+        lines += [select_source(index, phase, vdd, ramp, held),
+                  instance(str(index), subject, nets),
+                  f"Cload{index} {names[index]} 0 {load_pf:g}p"]
+    lines += [
+        *control_start(),
+
+        # Keep every step within a tenth of the clock edge, since any clock edge of the run may cut a pulse
+        step_rule.tran(f"{stop_ns():.6g}e-9", step_rule.decision_step(slew_ns)),
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {WAVEFORM} {' '.join(f'v({name})' for name in names)}",
+        "let samples = length(time)",
+        *point_lines(POINT, MEASURES),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return Deck("\n".join(lines) + "\n", (POINT,), MEASURES, "tran")
+
+
+# Waveform
+
+def read_waveform(path, names, samples):
+    """Time and each named column of a wrdata file in ns and V; the file must hold samples rows
+    of numbers under a header of time and the names."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no waveform {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    header = ["time", *(f"v({name})" for name in names)]
+    if not lines or lines[0].split() != header:
+        raise BenchError(f"{path}: the header is not {' '.join(header)}")
+    if len(lines) - 1 != samples:
+        raise BenchError(f"{path}: {len(lines) - 1} rows, ngspice counted {samples:g} samples")
+
+    # Read each row and check that time goes forward
+    times = []
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(header):
+            raise BenchError(f"{path}:{number}: {len(words)} values, the header names {len(header)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: cannot read {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path}:{number}: a value is not finite: {line.strip()!r}")
+        if times and values[0] * 1e9 < times[-1]:
+            raise BenchError(f"{path}:{number}: time goes back to {words[0]}")
+        times.append(values[0] * 1e9)
+        for name, value in zip(names, values[1:]):
+            columns[name].append(value)
+    return times, columns
+
+
+def crossings(times, values, level):
+    """Times in ns where values pass level, each with its sense, rise or fall, by linear interpolation."""
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0) == (after < 0):
+            continue
+        start, end = times[index - 1], times[index]
+        found.append((start + (end - start) * before / (before - after), "rise" if after >= 0 else "fall"))
+    return found
+
+
+# Figures
+
+def check_crossings(found, where):
+    """Stop at crossings that are not numbers in time order with alternating senses."""
+    for index, item in enumerate(found):
+        if not isinstance(item, tuple) or len(item) != 2:
+            raise BenchError(f"{where}: crossing {index} is {item!r}, not a time and a sense")
+        moment, sense = item
+        if isinstance(moment, bool) or not isinstance(moment, (int, float)) or not math.isfinite(moment):
+            raise BenchError(f"{where}: crossing {index} has the time {moment!r}")
+        if sense not in ("rise", "fall"):
+            raise BenchError(f"{where}: crossing {index} has the sense {sense!r}")
+        if index:
+            previous, previous_sense = found[index - 1]
+            if moment <= previous:
+                raise BenchError(f"{where}: crossing {index} at {moment:g} ns does not follow {previous:g} ns")
+            if sense == previous_sense:
+                raise BenchError(f"{where}: crossings {index - 1} and {index} both {sense}")
+
+
+def window_pulses(found, start_ns, end_ns, where):
+    """Narrowest high and low pulse in ns between successive crossings that both lie in the window."""
+    check_crossings(found, where)
+    inside = [item for item in found if start_ns <= item[0] <= end_ns]
+    if not inside:
+        raise BenchError(f"{where}: X does not cross half of VDD from {start_ns:g} to {end_ns:g} ns")
+    high = [end - start for (start, sense), (end, _) in zip(inside, inside[1:]) if sense == "rise"]
+    low = [end - start for (start, sense), (end, _) in zip(inside, inside[1:]) if sense == "fall"]
+    if not high or not low:
+        raise BenchError(f"{where}: too few crossings from {start_ns:g} to {end_ns:g} ns for a high and a "
+                         f"low pulse ({len(inside)})")
+    return min(high), min(low)
+
+
+def narrowest(windows):
+    """The narrowest pulse over the windows, high before low and the first window on a tie."""
+    if not windows:
+        raise BenchError("no window to pick from")
+    best = None
+    for window in windows:
+        for level, width in (("high", window.high_ns), ("low", window.low_ns)):
+            if best is None or width < best.width_ns:
+                best = Narrowest(width, level, window)
+    return best
+
+
+def windows(times, columns, vdd, where):
+    """A window around each S edge of each instance, in phase order, rises before falls."""
+    found = []
+    for edge in EDGES:
+        for index, phase in enumerate(phases_ns()):
+            name = outputs()[index]
+            middle = edge_ns(edge, phase)
+            high, low = window_pulses(crossings(times, columns[name], vdd / 2), middle - WINDOW_NS,
+                                      middle + WINDOW_NS, f"{where}: {name} at S {edge}")
+            found.append(Window(edge, phase, high, low))
+    return found
+
+
+def measure(corner, subject, run_dir, slew_ns=SLEW_NS, load_pf=LOAD_PF, held=None, command=COMMAND):
+    """Windows of one subject at one corner, run in a fresh run folder."""
+    deck = clock_switch_deck(corner, subject, slew_ns, load_pf, held)
+    samples = run_deck(run_dir, deck, command=command, time_out=NGSPICE_TIMEOUT)[POINT]["samples"]
+    times, columns = read_waveform(Path(run_dir) / WAVEFORM, outputs(), samples)
+    return windows(times, columns, corner.vdd, f"{run_dir}: {subject.cell} at {corner.name}")
+
+
+# Run
+
+def describe(best):
+    return (f"{best.width_ns:.4f} ns, a {best.level} pulse at S {best.window.edge} "
+            f"({SWITCHES[best.window.edge]}) {best.window.phase_ns:g} ns into the common period")
+
+
+def run(corners, subject_list, work, slew_ns=SLEW_NS, load_pf=LOAD_PF, workers=None):
+    """Print the figures of every subject at every corner; returns them by figure name. The runs
+    go on workers threads, by default one a core, and print in a fixed order."""
+    cases = [(corner, subject) for corner in corners for subject in subject_list]
+
+    def one(case):
+        corner, subject = case
+        step(f"{subject.cell} at {corner.name} ({corner.models}, {corner.vdd:g} V, {corner.temp:g} C), "
+             f"A0 every {A0_PERIOD_NS:g} ns, A1 every {A1_PERIOD_NS:g} ns, {slew_ns:g} ns edges, "
+             f"{load_pf:g} pF on X")
+        start = time.monotonic()
+        result = measure(corner, subject, Path(work) / f"{subject.name}_{corner.name}", slew_ns, load_pf)
+        for edge in EDGES:
+            widths = " ".join(f"{min(window.high_ns, window.low_ns):.3f}"
+                              for window in result if window.edge == edge)
+            step(f"{subject.cell} at {corner.name}, S {edge}, narrowest pulse by phase: {widths}")
+        step(f"{subject.cell} at {corner.name}: narrowest {describe(narrowest(result))} "
+             f"({time.monotonic() - start:.1f} s)")
+        return result
+
+    with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
+        results = list(pool.map(one, cases))
+    figures = {}
+    for (corner, subject), result in zip(cases, results):
+        best = narrowest(result)
+        prefix = f"{subject.name}_{corner.name}"
+        for name, value in (("narrowest_high_ns", min(window.high_ns for window in result)),
+                            ("narrowest_low_ns", min(window.low_ns for window in result)),
+                            ("narrowest_pulse_ns", best.width_ns),
+                            ("narrowest_phase_ns", best.window.phase_ns)):
+            figures[f"{prefix}_{name}"] = value
+            print(f"{prefix}_{name} = {value:.4f}", flush=True)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog=f"python3 -m glint_celem.benches.{BENCH_NAME}",
+        description=f"Switch S of {CELL} and of the kit's {KIT_CELL} at {PHASES} phases while A0 and A1 "
+                    "run, and print the narrowest pulse at X.")
+    parser.add_argument("--netlist", type=Path, default=NETLIST, help=f"extracted netlist of {CELL}")
+    parser.add_argument("--cell", default=CELL, help="subcircuit in the netlist")
+    parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file with the [[corner]] entries")
+    parser.add_argument("--corner", action="append", help="corner to run, by default every corner")
+    parser.add_argument("--work", type=Path, default=WORK, help="folder for the ngspice runs")
+    parser.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs at once, by default the core count")
+    args = parser.parse_args(argv)
+    start = time.monotonic()
+    try:
+        if args.jobs is not None and args.jobs < 1:
+            raise BenchError(f"-j takes a count of one or more, not {args.jobs}")
+        corners = select(read_corners(args.limits), args.corner)
+
+        # Check the folders and both netlists before the first run
+        input_folder(args.netlist.parent)
+        output_folder(args.work)
+        subject_list = subjects(args.netlist, args.cell)
+        for subject in subject_list:
+            check_subcircuits(subject.netlist)
+        run(corners, subject_list, args.work, workers=args.jobs)
+    except (BenchError, CornerError, FolderError, NetlistError, NgspiceError, tech.KitError) as error:
+        print(f"{BENCH_NAME}: error: {error}", file=sys.stderr, flush=True)
+        return 1
+    step(f"finished in {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

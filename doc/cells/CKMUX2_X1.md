@@ -36,6 +36,21 @@ You can switch S while A0 and A1 are at the same level, both high or both low. X
 
 The cell does not sequence a switch between two running clocks. If you switch S while A0 and A1 differ, X moves from one clock to the other at once, and the part of a pulse that remains can be shorter than either clock's high or low phase. To change clocks without such a short pulse, stop both clocks at the same level while S switches, or use a sequenced clock switch.
 
+## Switching between running clocks
+
+The clock switch bench measures what a switch between running clocks leaves at X. A0 runs with a period of 2 ns and A1 with a period of 3 ns, both with a high phase of half the period and edges of 0.0966 ns (20% to 80% of VDD). X drives 0.0234 pF, the operating point of the kit comparison. Both clocks rise together at the start of their common period of 6 ns.
+
+The bench runs 16 copies of the cell on the same two clocks, each with its own S. The S edges of the copies lie 0.375 ns apart, starting 0.1875 ns into the common period, so that no S edge meets a clock edge head on. S rises once, which hands X from A0 to A1, and falls 12 ns later, which hands X back. In the 3 ns to each side of every S edge, the bench takes the narrowest high pulse and the narrowest low pulse at X, each between two successive crossings of half of VDD within that span. The table gives the narrowest pulse over all 32 S edges, with the S edge and its time into the common period. The kit's sg13g2_mux2_1 runs in the same bench.
+
+| corner | half period of A0 | half period of A1 | CKMUX2_X1 | made by | sg13g2_mux2_1 | made by |
+|---|---|---|---|---|---|---|
+| tt (mos_tt, 1.2 V, 25 C) | 1.0 ns | 1.5 ns | 0.171 ns, high | S rise at 1.3125 ns | 0.073 ns, high | S fall at 2.8125 ns |
+| ss (mos_ss, 1.08 V, 125 C) | 1.0 ns | 1.5 ns | 0.353 ns, low | S fall at 3.5625 ns | 0.104 ns, low | S fall at 4.6875 ns |
+
+`make clock-switch` made these figures on the cells of commit b02bd7d, from the extracted netlist build/extracted/CKMUX2_X1.spice, with the corners of signoff/glint_celem.limits.toml. CI runs the same bench after the glitch bench and prints the figures of the commit under test in its log.
+
+Neither cell waits for the clocks, so both pass on pulses shorter than either half period. At some phases the pulse that S cuts short turns back before it reaches half of VDD. The bench does not count such a runt, so a wide narrowest pulse does not mean that the switch was clean. The clocks must stop at one level while S switches. If they cannot stop, use a sequenced clock switch instead of CKMUX2_X1.
+
 ## Glitch figures
 
 The glitch bench switches S up and down once with straight ramps of 0.0186 ns (20% to 80% of VDD), the fastest slew of the characterisation grid, while X drives 1 fF, the lightest load of the grid. One copy of the cell has A0 and A1 both high, and the bench takes the deepest dip of X below VDD. Another copy has both low, and the bench takes the highest bump of X above VSS. Each figure is the larger one over the two S edges, as a share of VDD. The kit's sg13g2_mux2_1 runs in the same bench beside it.
