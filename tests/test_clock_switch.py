@@ -43,8 +43,17 @@ def measure(subject, tmp_path, held=None, command=clock_switch.COMMAND):
     return result
 
 
-def window(edge="rise", phase=0.1875, high=1.0, low=1.0):
-    return clock_switch.Window(edge, phase, high, low)
+def window(edge="rise", phase=0.1875, high=1.0, low=1.0, runt=0.0, level="low"):
+    return clock_switch.Window(edge, phase, high, low, runt, level)
+
+
+def runt_of(values, vdd=1.0, start=None, end=None):
+    """Runt of hand-written samples 1 ns apart, over all of them unless a window is given."""
+    times = [float(index) for index in range(len(values))]
+    start = times[0] if start is None else start
+    end = times[-1] if end is None else end
+    print(f"clock switch test: samples {values} at VDD {vdd}, window from {start} to {end} ns")
+    return clock_switch.window_runt(times, values, vdd, start, end, "case")
 
 
 # Timing
@@ -158,6 +167,129 @@ def test_narrowest_of_no_window_fails():
         clock_switch.narrowest([])
 
 
+# Runts of one window, from hand-written samples
+
+@pytest.mark.parametrize("values, runt, level", [
+    ([1.0, 0.4, 0.0, 0.0, 0.35, 0.1, 0.0, 0.0, 0.6, 1.0], 0.35, "low"),
+    ([0.0, 0.6, 1.0, 1.0, 0.7, 0.95, 1.0, 1.0, 0.4, 0.0], 0.3, "high"),
+    ([0.0, 1.2, 0.84, 1.2, 1.2, 0.0], 0.3, "high"),
+])
+def test_runt_below_half_of_vdd(values, runt, level):
+    assert runt_of(values, vdd=max(values)) == (pytest.approx(runt), level)
+
+
+@pytest.mark.parametrize("values, runt, level", [
+    ([0.0, 0.3, 0.0, 0.6, 1.0, 0.8, 1.0, 0.4, 0.0], 0.3, "low"),
+    ([1.0, 0.8, 1.0, 0.4, 0.0, 0.3, 0.0, 0.6, 1.0], 0.3, "low"),
+    ([0.0, 0.2, 0.0, 0.6, 1.0, 0.7, 1.0, 0.4, 0.0], 0.3, "high"),
+    ([1.0, 0.7, 1.0, 0.4, 0.0, 0.2, 0.0, 0.6, 1.0], 0.3, "high"),
+    ([0.0, 0.2, 0.0, 0.35, 0.0, 1.0], 0.35, "low"),
+    ([0.0, 0.35, 0.0, 0.2, 0.0, 1.0], 0.35, "low"),
+])
+def test_largest_of_unequal_runts_in_both_orders(values, runt, level):
+    assert runt_of(values) == (pytest.approx(runt), level)
+
+
+# A runt stands on two feet, and its height is taken from the higher one
+@pytest.mark.parametrize("values", [[0.0, 0.4, 0.15, 0.15, 1.0, 1.0], [1.0, 1.0, 0.15, 0.15, 0.4, 0.0, 0.0]])
+def test_runt_height_from_the_higher_foot(values):
+    assert runt_of(values) == (pytest.approx(0.25), "low")
+
+
+@pytest.mark.parametrize("values", [
+    [0.0, 0.0, 0.2, 0.7, 0.95, 1.0, 1.0, 0.97, 0.6, 0.08, 0.01, 0.0],
+    [1.0, 1.0, 0.0, 0.0, 1.0, 1.0, 0.0],
+])
+def test_clean_waveform_has_no_runt(values):
+    assert runt_of(values)[0] == 0.0
+
+
+@pytest.mark.parametrize("values", [
+    [1.0, 1.0, 0.5, -0.05, 0.0, 0.0, 0.6, 1.0],
+    [0.0, 0.0, -0.02, 0.3, 0.7, 1.0, 1.0, 0.4, 0.0],
+    [0.0, 0.0, 0.3, 0.3, 0.6, 1.0, 1.0, 1.08, 1.0],
+    [1.0, 1.0, 0.45, 0.12, 0.08, 0.04, 0.0, 0.0, 0.9],
+])
+def test_edge_is_no_runt(values):
+    assert runt_of(values)[0] == 0.0
+
+
+# Only samples inside the window count. Cut at 9 ns, the window ends on a rise that has not yet
+# crossed half of VDD; a sample later, X turns back from 0.45 and the rise becomes a runt.
+@pytest.mark.parametrize("end, runt", [(9.0, 0.0), (10.0, 0.45)])
+def test_runt_counts_only_inside_the_window(end, runt):
+    values = [0.0, 1.0, 0.45, 0.2, 0.0, 0.0, 0.9, 1.0, 0.0, 0.45, 0.0]
+    assert runt_of(values, start=2.0, end=end)[0] == pytest.approx(runt)
+
+
+# A runt has no least height, so one as high as the band of a settled rail counts in full
+@pytest.mark.parametrize("peak", [0.1, 0.1001])
+def test_runt_at_the_edge_of_the_settled_band(peak):
+    assert runt_of([0.0, 0.0, peak, 0.0, 0.0, 1.0, 1.0]) == (pytest.approx(peak), "low")
+
+
+# A swing that reaches half of VDD is a pulse, which the narrowest pulse counts
+@pytest.mark.parametrize("peak, runt", [(0.5, 0.0), (0.4999, 0.4999)])
+def test_runt_stops_short_of_half_of_vdd(peak, runt):
+    assert runt_of([0.0, 0.0, peak, 0.0, 0.0, 1.0, 1.0])[0] == pytest.approx(runt)
+
+
+@pytest.mark.parametrize("low, high", [(0.1, 0.9), (0.0, 0.9), (0.1, 1.0)])
+def test_rails_settled_at_the_edge_of_the_band(low, high):
+    assert runt_of([0.5, low, 0.5, high, 0.5])[0] == 0.0
+
+
+@pytest.mark.parametrize("values, rail", [
+    ([0.5, 0.1001, 0.5, 0.9, 0.5], "low"),
+    ([0.5, 0.1, 0.5, 0.8999, 0.5], "high"),
+    ([0.0, 0.0, 0.0, 0.0], "high"),
+    ([0.6, 0.6, 0.6, 0.6], "low"),
+])
+def test_window_that_does_not_settle_fails(values, rail):
+    with pytest.raises(clock_switch.BenchError, match=f"within 0.1 of VDD of the {rail} rail"):
+        runt_of(values)
+
+
+@pytest.mark.parametrize("times, values, vdd, message", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0], 1.0, "3 times and 2 values"),
+    ([0.0, 1.0, 2.0], [0.0, math.nan, 1.0], 1.0, "sample 1 holds nan"),
+    ([0.0, 1.0, 2.0], [0.0, None, 1.0], 1.0, "sample 1 holds None"),
+    ([0.0, 1.0, 2.0], [0.0, "0.5", 1.0], 1.0, "sample 1 holds '0.5'"),
+    ([0.0, 1.0, 2.0], [0.0, True, 1.0], 1.0, "sample 1 holds True"),
+    ([0.0, math.inf, 2.0], [0.0, 0.5, 1.0], 1.0, "sample 1 holds inf"),
+    ([0.0, 2.0, 1.0], [0.0, 0.5, 1.0], 1.0, "sample 2 at 1 ns goes back"),
+    ([0.0, 1.0, 2.0], [0.0, 0.5, 1.0], 0.0, "VDD of 0.0"),
+    ([0.0, 1.0, 2.0], [0.0, 0.5, 1.0], math.nan, "VDD of nan"),
+    ([0.0, 1.0, 2.0], [0.0, 0.5, 1.0], None, "VDD of None"),
+    ([3.0, 4.0, 5.0], [0.0, 0.5, 1.0], 1.0, "no sample of X from 0 to 2 ns"),
+    ([], [], 1.0, "no sample of X"),
+])
+def test_garbled_samples_fail(times, values, vdd, message):
+    print(f"clock switch test: times {times}, values {values}, VDD {vdd}")
+    with pytest.raises(clock_switch.BenchError, match=re.escape(message)):
+        clock_switch.window_runt(times, values, vdd, 0.0, 2.0, "case")
+
+
+# Largest runt over the windows
+
+@pytest.mark.parametrize("windows, index", [
+    ([window(runt=0.2), window(phase=0.5625, runt=0.3, level="high")], 1),
+    ([window(runt=0.3, level="high"), window(phase=0.5625, runt=0.2)], 0),
+    ([window(edge="fall", runt=0.05), window(runt=0.04)], 0),
+    ([window(runt=0.04), window(edge="fall", runt=0.05)], 1),
+    ([window(runt=0.3), window(edge="fall", runt=0.3, level="high")], 0),
+])
+def test_largest_runt_over_windows_in_both_orders(windows, index):
+    print(f"clock switch test: windows {windows}")
+    assert clock_switch.largest_runt(windows) == windows[index]
+
+
+def test_largest_runt_of_no_window_fails():
+    print("clock switch test: largest runt of no window")
+    with pytest.raises(clock_switch.BenchError, match="no window"):
+        clock_switch.largest_runt([])
+
+
 # Crossings of a sampled waveform
 
 def test_crossings_interpolate_between_samples():
@@ -245,6 +377,34 @@ def test_narrowest_pulse_of_made_up_multiplexers(cell, level, edge, phase, other
     assert min(getattr(window, f"{other}_ns") for window in result) == pytest.approx(0.0825, abs=STEP_NS)
 
 
+# RUNT_ON_A0 swings X up to 30% of VDD from the low rail, or down to 80% of VDD from the high rail,
+# at each S edge while X follows A0. Its runt is therefore 0.3 of VDD in a low stretch where A0 is low
+# at the S edge and 0.2 of VDD in a high stretch where A0 is high. A0 is high in the first half of
+# each 2 ns period, and every S edge lies a whole number of 2 ns periods plus its phase after the
+# clocks start, so A0 is low at the S edges of the phases below and high at the others. The run
+# takes 0.03 ns edges, which keep every clock edge 15 ps or more from the swing.
+A0_LOW_PHASES = (1.3125, 1.6875, 3.1875, 3.5625, 3.9375, 5.0625, 5.4375, 5.8125)
+RUNT_SLEW_NS = 0.03
+
+
+def test_runts_of_a_made_up_multiplexer(tmp_path):
+    subject = made_up("RUNT_ON_A0")
+    print(f"clock switch test: {subject.cell} at tt with {RUNT_SLEW_NS} ns edges")
+    result = clock_switch.measure(TT, subject, tmp_path / subject.cell, slew_ns=RUNT_SLEW_NS)
+    assert len(result) == 32
+    for item in result:
+        low = item.phase_ns in A0_LOW_PHASES
+        print(f"clock switch test: S {item.edge} at {item.phase_ns} ns, runt {item.runt_frac:.4f} in a "
+              f"{item.runt_level} stretch, A0 {'low' if low else 'high'}")
+        assert (item.runt_frac, item.runt_level) == ((pytest.approx(0.3, abs=1e-3), "low") if low else
+                                                     (pytest.approx(0.2, abs=1e-3), "high"))
+    largest = clock_switch.largest_runt(result)
+    print(f"clock switch test: largest runt {clock_switch.describe_runt(largest)}")
+    assert largest.runt_frac == pytest.approx(0.3, abs=1e-3)
+    assert largest.runt_level == "low"
+    assert largest.phase_ns in A0_LOW_PHASES
+
+
 def test_output_that_never_moves_fails(tmp_path):
     with pytest.raises(clock_switch.BenchError, match="x0 at S rise: X does not cross half of VDD"):
         measure(made_up("STUCK_LOW"), tmp_path)
@@ -295,14 +455,23 @@ def test_command_prints_both_cells(tmp_path, capsys):
     lines = {name: float(value) for name, value in figures}
     assert set(lines) == {f"{subject}_tt_{name}" for subject in ("ckmux2", "mux2_1")
                           for name in ("narrowest_high_ns", "narrowest_low_ns", "narrowest_pulse_ns",
-                                       "narrowest_phase_ns")}
+                                       "narrowest_phase_ns", "largest_runt_frac", "largest_runt_phase_ns")}
     assert lines["ckmux2_tt_narrowest_pulse_ns"] == pytest.approx(0.0425, abs=STEP_NS)
     assert lines["ckmux2_tt_narrowest_low_ns"] == pytest.approx(0.0425, abs=STEP_NS)
     assert lines["ckmux2_tt_narrowest_high_ns"] == pytest.approx(0.0825, abs=STEP_NS)
     assert lines["ckmux2_tt_narrowest_phase_ns"] == 3.9375
 
+    # Check the runt of SWITCH_LATE by hand. At the S rise 0.9375 ns into the common period, the
+    # late S reaches 49% of VDD 36.4 ps into the fall of A0, whose 0.161 ns ramp has then taken
+    # 0.226 of VDD off X, and X turns back to A1, which is high. The sharp bottom can fall between
+    # two samples, which read short by up to one step of the ramp, 0.06 of VDD.
+    assert lines["ckmux2_tt_largest_runt_phase_ns"] == 0.9375
+    assert 0.226 - 0.06 <= lines["ckmux2_tt_largest_runt_frac"] <= 0.2261
+
     # Check that the kit's cell, which does not sequence the switch, leaves a runt
     assert lines["mux2_1_tt_narrowest_pulse_ns"] < 0.5
+    assert lines["mux2_1_tt_largest_runt_frac"] > 0.1
+    assert lines["mux2_1_tt_largest_runt_phase_ns"] in clock_switch.phases_ns()
 
 
 @pytest.mark.parametrize("args, message", [

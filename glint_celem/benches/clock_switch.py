@@ -1,6 +1,7 @@
 """Running-clock bench of the clock multiplexer"""
 
 import argparse
+import itertools
 import math
 import os
 import sys
@@ -47,6 +48,10 @@ FALL_PERIODS = 3
 # that S cuts and a whole cycle of either clock on each side.
 WINDOW_NS = max(A0_PERIOD_NS, A1_PERIOD_NS)
 
+# X has settled on a rail once it comes within a tenth of VDD of it. Every window must settle on
+# both rails, so that a runt of 0 comes from a rail that X held and not from a stuck or missing X.
+SETTLED_SHARE = 0.1
+
 EDGES = ("rise", "fall")
 SWITCHES = {"rise": "A0 to A1", "fall": "A1 to A0"}
 HELD_LEVELS = {"A0": 0, "A1": 1}
@@ -54,12 +59,15 @@ HELD_LEVELS = {"A0": 0, "A1": 1}
 
 @dataclass(frozen=True)
 class Window:
-    """Narrowest high and low pulse at X around one S edge of one instance."""
+    """Narrowest high and low pulse at X around one S edge of one instance, and the largest runt
+    as a share of VDD with the level of the stretch that holds it."""
 
     edge: str
     phase_ns: float
     high_ns: float
     low_ns: float
+    runt_frac: float
+    runt_level: str
 
 
 @dataclass(frozen=True)
@@ -259,6 +267,75 @@ def narrowest(windows):
     return best
 
 
+def check_samples(times, values, vdd, where):
+    """Stop at samples that are not numbers, come in columns of unequal length or go back in time."""
+    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not math.isfinite(vdd) or vdd <= 0:
+        raise BenchError(f"{where}: VDD of {vdd!r}")
+    if len(times) != len(values):
+        raise BenchError(f"{where}: {len(times)} times and {len(values)} values")
+    for index, (moment, value) in enumerate(zip(times, values)):
+        for item in (moment, value):
+            if isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item):
+                raise BenchError(f"{where}: sample {index} holds {item!r}")
+        if index and moment < times[index - 1]:
+            raise BenchError(f"{where}: sample {index} at {moment:g} ns goes back from {times[index - 1]:g} ns")
+
+
+def stretches(values, level):
+    """Runs of successive values on one side of level, each with its side, low below level and
+    high at or above it, as crossings counts them."""
+    return [("low" if low else "high", list(run))
+            for low, run in itertools.groupby(values, key=lambda value: value < level)]
+
+
+def runt_height(values):
+    """Largest height by which a value stands above both the lowest value before it and the lowest after it."""
+    lowest_after = list(itertools.accumulate(reversed(values), min))[::-1]
+    lowest_before = math.inf
+    height = 0.0
+    for value, after in zip(values, lowest_after):
+        lowest_before = min(lowest_before, value)
+        height = max(height, value - max(lowest_before, after))
+    return height
+
+
+def window_runt(times, values, vdd, start_ns, end_ns, where):
+    """Largest runt of X from start_ns to end_ns as a share of VDD, with the level of its stretch,
+    the first stretch on a tie. A runt is a swing of X toward half of VDD that turns back inside a
+    stretch on one side of it, as high as its peak stands above the higher of the lowest points
+    before and after it within the stretch. An edge only moves one way inside a stretch, so it
+    gives no height."""
+    check_samples(times, values, vdd, where)
+    inside = [value for moment, value in zip(times, values) if start_ns <= moment <= end_ns]
+    if not inside:
+        raise BenchError(f"{where}: no sample of X from {start_ns:g} to {end_ns:g} ns")
+
+    # Check that X holds both rails
+    for level, distances in (("low", inside), ("high", [vdd - value for value in inside])):
+        if min(distances) > SETTLED_SHARE * vdd:
+            raise BenchError(f"{where}: X does not come within {SETTLED_SHARE:g} of VDD of the {level} rail "
+                             f"from {start_ns:g} to {end_ns:g} ns")
+
+    # Measure each stretch toward half of VDD
+    largest, largest_level = None, None
+    for level, stretch in stretches(inside, vdd / 2):
+        height = runt_height(stretch if level == "low" else [vdd - value for value in stretch])
+        if largest is None or height > largest:
+            largest, largest_level = height, level
+    return largest / vdd, largest_level
+
+
+def largest_runt(windows):
+    """The window with the largest runt, the first window on a tie."""
+    if not windows:
+        raise BenchError("no window to pick from")
+    best = None
+    for window in windows:
+        if best is None or window.runt_frac > best.runt_frac:
+            best = window
+    return best
+
+
 def windows(times, columns, vdd, where):
     """A window around each S edge of each instance, in phase order, rises before falls."""
     found = []
@@ -266,9 +343,11 @@ def windows(times, columns, vdd, where):
         for index, phase in enumerate(phases_ns()):
             name = outputs()[index]
             middle = edge_ns(edge, phase)
-            high, low = window_pulses(crossings(times, columns[name], vdd / 2), middle - WINDOW_NS,
-                                      middle + WINDOW_NS, f"{where}: {name} at S {edge}")
-            found.append(Window(edge, phase, high, low))
+            start, end = middle - WINDOW_NS, middle + WINDOW_NS
+            label = f"{where}: {name} at S {edge}"
+            high, low = window_pulses(crossings(times, columns[name], vdd / 2), start, end, label)
+            runt, level = window_runt(times, columns[name], vdd, start, end, label)
+            found.append(Window(edge, phase, high, low, runt, level))
     return found
 
 
@@ -287,6 +366,11 @@ def describe(best):
             f"({SWITCHES[best.window.edge]}) {best.window.phase_ns:g} ns into the common period")
 
 
+def describe_runt(window):
+    return (f"{window.runt_frac:.4f} of VDD, in a {window.runt_level} stretch at S {window.edge} "
+            f"({SWITCHES[window.edge]}) {window.phase_ns:g} ns into the common period")
+
+
 def run(corners, subject_list, work, slew_ns=SLEW_NS, load_pf=LOAD_PF, workers=None):
     """Print the figures of every subject at every corner; returns them by figure name. The runs
     go on workers threads, by default one a core, and print in a fixed order."""
@@ -303,8 +387,10 @@ def run(corners, subject_list, work, slew_ns=SLEW_NS, load_pf=LOAD_PF, workers=N
             widths = " ".join(f"{min(window.high_ns, window.low_ns):.3f}"
                               for window in result if window.edge == edge)
             step(f"{subject.cell} at {corner.name}, S {edge}, narrowest pulse by phase: {widths}")
-        step(f"{subject.cell} at {corner.name}: narrowest {describe(narrowest(result))} "
-             f"({time.monotonic() - start:.1f} s)")
+            runts = " ".join(f"{window.runt_frac:.3f}" for window in result if window.edge == edge)
+            step(f"{subject.cell} at {corner.name}, S {edge}, largest runt by phase: {runts}")
+        step(f"{subject.cell} at {corner.name}: narrowest {describe(narrowest(result))}, largest runt "
+             f"{describe_runt(largest_runt(result))} ({time.monotonic() - start:.1f} s)")
         return result
 
     with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
@@ -312,11 +398,14 @@ def run(corners, subject_list, work, slew_ns=SLEW_NS, load_pf=LOAD_PF, workers=N
     figures = {}
     for (corner, subject), result in zip(cases, results):
         best = narrowest(result)
+        runt = largest_runt(result)
         prefix = f"{subject.name}_{corner.name}"
         for name, value in (("narrowest_high_ns", min(window.high_ns for window in result)),
                             ("narrowest_low_ns", min(window.low_ns for window in result)),
                             ("narrowest_pulse_ns", best.width_ns),
-                            ("narrowest_phase_ns", best.window.phase_ns)):
+                            ("narrowest_phase_ns", best.window.phase_ns),
+                            ("largest_runt_frac", runt.runt_frac),
+                            ("largest_runt_phase_ns", runt.phase_ns)):
             figures[f"{prefix}_{name}"] = value
             print(f"{prefix}_{name} = {value:.4f}", flush=True)
     return figures
@@ -326,7 +415,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog=f"python3 -m glint_celem.benches.{BENCH_NAME}",
         description=f"Switch S of {CELL} and of the kit's {KIT_CELL} at {PHASES} phases while A0 and A1 "
-                    "run, and print the narrowest pulse at X.")
+                    "run, and print the narrowest pulse and the largest runt at X.")
     parser.add_argument("--netlist", type=Path, default=NETLIST, help=f"extracted netlist of {CELL}")
     parser.add_argument("--cell", default=CELL, help="subcircuit in the netlist")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file with the [[corner]] entries")

@@ -40,16 +40,22 @@ The cell does not sequence a switch between two running clocks. If you switch S 
 
 The clock switch bench measures what a switch between running clocks leaves at X. A0 runs with a period of 2 ns and A1 with a period of 3 ns, both with a high phase of half the period and edges of 0.0966 ns (20% to 80% of VDD). X drives 0.0234 pF, the operating point of the kit comparison. Both clocks rise together at the start of their common period of 6 ns.
 
-The bench runs 16 copies of the cell on the same two clocks, each with its own S. The S edges of the copies lie 0.375 ns apart, starting 0.1875 ns into the common period, so that no S edge meets a clock edge head on. S rises once, which hands X from A0 to A1, and falls 12 ns later, which hands X back. In the 3 ns to each side of every S edge, the bench takes the narrowest high pulse and the narrowest low pulse at X, each between two successive crossings of half of VDD within that span. The table gives the narrowest pulse over all 32 S edges, with the S edge and its time into the common period. The kit's sg13g2_mux2_1 runs in the same bench.
+The bench runs 16 copies of the cell on the same two clocks, each with its own S. The S edges of the copies lie 0.375 ns apart, starting 0.1875 ns into the common period, so that no S edge meets a clock edge head on. S rises once, which hands X from A0 to A1, and falls 12 ns later, which hands X back. In the 3 ns to each side of every S edge, the bench takes the narrowest high pulse and the narrowest low pulse at X, each between two successive crossings of half of VDD within that span.
 
-| corner | half period of A0 | half period of A1 | CKMUX2_X1 | made by | sg13g2_mux2_1 | made by |
-|---|---|---|---|---|---|---|
-| tt (mos_tt, 1.2 V, 25 C) | 1.0 ns | 1.5 ns | 0.171 ns, high | S rise at 1.3125 ns | 0.073 ns, high | S fall at 2.8125 ns |
-| ss (mos_ss, 1.08 V, 125 C) | 1.0 ns | 1.5 ns | 0.353 ns, low | S fall at 3.5625 ns | 0.104 ns, low | S fall at 4.6875 ns |
+In the same span the bench also takes the largest runt, a swing of X toward half of VDD that turns back before it gets there. Within each stretch where X stays on one side of half of VDD, the height of a runt is how far its peak stands above the higher of two levels, the lowest point of X before the peak and the lowest point after it in that stretch. A high stretch is measured the same way down from VDD, and the bench gives the height as a share of VDD. An ordinary edge only moves one way inside a stretch, so it adds nothing. A swing that reaches half of VDD ends the stretch and counts as a pulse instead. The bench stops with an error if X does not come within 10% of VDD of both rails in a span, so a runt of 0 always comes from a rail that X held.
 
-`make clock-switch` made these figures on the cells of commit b02bd7d, from the extracted netlist build/extracted/CKMUX2_X1.spice, with the corners of signoff/glint_celem.limits.toml. CI runs the same bench after the glitch bench and prints the figures of the commit under test in its log.
+The table gives the narrowest pulse and the largest runt over all 32 S edges, each with the level at X, the S edge and its time into the common period. The kit's sg13g2_mux2_1 runs in the same bench.
 
-Neither cell waits for the clocks, so both pass on pulses shorter than either half period. At some phases the pulse that S cuts short turns back before it reaches half of VDD. The bench does not count such a runt, so a wide narrowest pulse does not mean that the switch was clean. The clocks must stop at one level while S switches. If they cannot stop, use a sequenced clock switch instead of CKMUX2_X1.
+| corner | cell | narrowest pulse | made by | largest runt | made by |
+|---|---|---|---|---|---|
+| tt (mos_tt, 1.2 V, 25 C) | CKMUX2_X1 | 0.171 ns, high | S rise at 1.3125 ns | 0.218 of VDD, low | S fall at 2.8125 ns |
+| tt (mos_tt, 1.2 V, 25 C) | sg13g2_mux2_1 | 0.073 ns, high | S fall at 2.8125 ns | 0.319 of VDD, low | S rise at 2.0625 ns |
+| ss (mos_ss, 1.08 V, 125 C) | CKMUX2_X1 | 0.353 ns, low | S fall at 3.5625 ns | 0.376 of VDD, high | S fall at 4.6875 ns |
+| ss (mos_ss, 1.08 V, 125 C) | sg13g2_mux2_1 | 0.104 ns, low | S fall at 4.6875 ns | 0.435 of VDD, high | S rise at 3.1875 ns |
+
+`python3 -m glint_celem.benches.clock_switch -j 2` made these figures on the cells of commit 1c201d4, from the extracted netlist build/extracted/CKMUX2_X1.spice, with the corners of signoff/glint_celem.limits.toml. `make clock-switch` runs the same bench, and CI runs it after the glitch bench and prints the figures of the commit under test in its log.
+
+Neither cell waits for the clocks, so both pass on pulses shorter than either half period of 1.0 ns and 1.5 ns. At other phases the pulse that S cuts short turns back before it reaches half of VDD. At ss the largest runt of CKMUX2_X1 pulls X from the high rail down to about 0.67 V and back, and the S fall 3.1875 ns into the period lifts X from the low rail to about 0.38 V. A flip-flop downstream may or may not take such a runt for a clock edge. The clocks must stop at one level while S switches. If they cannot stop, use a sequenced clock switch instead of CKMUX2_X1.
 
 ## Glitch figures
 

@@ -4,7 +4,7 @@ Inputs of tests/test_clock_switch.py, the tests of glint_celem.benches.clock_swi
 
 | file | what it holds |
 |---|---|
-| ideal_mux.spice | made-up multiplexers that hand X from one clock to the other the moment S crosses half of VDD, with S or both clocks delayed by 20 ps, and one whose X sticks low |
+| ideal_mux.spice | made-up multiplexers that hand X from one clock to the other the moment S crosses half of VDD, with S or both clocks delayed by 20 ps, one that adds a runt of 30% of VDD from the low rail and 20% from the high rail at each S edge, and one whose X sticks low |
 | waveform.txt | a wrdata file of two outputs over four samples |
 | waveform_garbled.txt | the same with a value that is no number |
 | waveform_nan.txt | the same with a value of nan |
