@@ -1,10 +1,12 @@
 """CKMUX2_X1 hazard-free clock multiplexer"""
 
+import math
+
 from glint_celem import tech
 from glint_celem.cells import row
-from glint_celem.layout import rules
+from glint_celem.layout import GRID, rules
 from glint_celem.primitives.devices import (
-    contact, contact_column, gate, metal_pad, on_grid, plan_fingers, poly_contact, via1,
+    ceil_grid, contact, contact_column, gate, on_grid, plan_fingers, poly_contact, via1,
 )
 
 NAME = "CKMUX2_X1"
@@ -13,14 +15,16 @@ SUMMARY = "X = S ? A1 : A0"
 SITES = 11
 PINS = {"A0": "input", "A1": "input", "S": "input", "X": "output", "VDD": "inout", "VSS": "inout"}
 
-# Device widths in um, sized for equal rise and fall at X (see cdl/CKMUX2_X1.cdl).
-# The output NMOS is as wide as the row allows. Its Activ ends NW.d below the NWell.
+# Device widths in um (see cdl/CKMUX2_X1.cdl). The select, data and output devices take the
+# widest Activ that the row holds, and the consensus devices the narrowest that holds a contact.
+STAGE_N = 0.96
+STAGE_P = 1.24
+CONSENSUS_N = 0.30
+CONSENSUS_P = 0.30
+SELECT_N = 0.55
+SELECT_P = 0.84
 OUTPUT_N = 0.96
-OUTPUT_P = 1.12
-AOI_N = 0.57
-AOI_P = 1.00
-SELECT_N = 0.40
-SELECT_P = 0.60
+OUTPUT_P = 1.24
 LENGTH = 0.13
 PIN_WIDTH = 0.22
 OUTPUT_WIDTH = 0.22
@@ -84,183 +88,211 @@ KIT = {
 }
 
 
+def minimum_length(width):
+    """Length of a Metal1 box of the given width that meets the minimum area, one grid step over."""
+    return ceil_grid(tech.rule("M1_d") / width) + GRID
+
+
+def corner_reach(gap_y, space):
+    """Sideways distance that two boxes gap_y apart in y need for a space of M1.b at their corners."""
+    if gap_y >= space:
+        return 0.0
+    return ceil_grid(math.sqrt(space ** 2 - max(gap_y, 0.0) ** 2))
+
+
 def draw(canvas):
     r = rules()
     width = row.draw_row(canvas, SITES)
     half_contact = r.contact / 2
     half_gate = LENGTH / 2
+    half_wire = r.metal1_width / 2
     half_pin = PIN_WIDTH / 2
     pad = r.poly_pad
-    cap = r.metal1_endcap
-    row_pitch = r.contact + r.metal1_space
+    space = r.metal1_space
+    pitch = r.metal1_width + space
+    pad_reach = half_contact + r.metal1_endcap
+    landing_across = r.via1 / 2 + r.metal1_over_via1
+    landing_along = r.via1 / 2 + r.metal1_endcap_via1
     act_c = tech.rule("Act_c")
 
-    # Plan gate columns: the output inverter on Z, the AOI222 on A0 A1 A1 S A0 SB,
-    # then the select inverter on S. Every diffusion is contacted on the PMOS side.
-    # The diffusion between SB and the select inverter holds a gap in the NMOS row,
-    # between the Z drain of the AOI222 and the VSS source of the inverter.
-    gates = [LENGTH] * 8
-    contacted = [True] * 9
-    pitch = LENGTH + r.contacted_diffusion
-    split = LENGTH + 2 * r.end_diffusion + r.activ_space
-    extra = [0.0] * 9
-    extra[7] = split - pitch
-    span = plan_fingers(0.0, gates, contacted, dogbone=False, extra=extra)
+    # Plan the stage strip: the consensus column, SB, A1 over the PMOS only, A0, A1 over
+    # the NMOS only, S, then the select inverter. Every diffusion is a contact pitch long,
+    # so that each gate pad has a gap of its own.
+    stage_gates = [LENGTH] * 7
+    stage_contacted = [True] * 8
+    stage = plan_fingers(0.0, stage_gates, stage_contacted, dogbone=False)
+    output = plan_fingers(0.0, [LENGTH], [True, True], dogbone=False)
 
-    # Centre the strip, with Activ far enough from each side for Act.b and pSD.c at abutment
+    # Centre both strips, one Activ space apart and far enough from each side for
+    # Act.b and pSD.c at abutment
     margin = max(r.activ_space / 2, r.psd_over_activ - row.PSD_OVERHANG)
-    left = on_grid((width - span.right) / 2)
+    span = stage.right + r.activ_space + output.right
+    left = on_grid((width - span) / 2)
     if left < margin - 1e-9:
-        raise ValueError(f"CKMUX2_X1 needs {span.right + 2 * margin:.3f} um, more than {SITES} sites")
-    plan = plan_fingers(left, gates, contacted, dogbone=False, extra=extra)
-    d = plan.diffusion_centres
-    c = plan.gate_centres
-    z_drain = c[6] + half_gate + r.contact_to_gate + half_contact
-    select_source = c[7] - half_gate - r.contact_to_gate - half_contact
+        raise ValueError(f"CKMUX2_X1 needs {span + 2 * margin:.3f} um, more than {SITES} sites")
+    stage = plan_fingers(left, stage_gates, stage_contacted, dogbone=False)
+    output = plan_fingers(on_grid(stage.right + r.activ_space), [LENGTH], [True, True], dogbone=False)
+    c = stage.gate_centres
+    d = stage.diffusion_centres
+    zg = output.gate_centres[0]
+    rail_out, x_out = output.diffusion_centres
 
     # Place device rows
     n_bottom = row.nmos_bottom()
     p_top = row.pmos_top()
-    n_output_top = n_bottom + OUTPUT_N
-    n_aoi_top = n_bottom + AOI_N
-    n_select_top = n_bottom + SELECT_N
-    p_output_bottom = p_top - OUTPUT_P
-    p_aoi_bottom = p_top - AOI_P
-    p_select_bottom = p_top - SELECT_P
+    n_top = n_bottom + STAGE_N
+    p_bottom = p_top - STAGE_P
 
-    # Draw Activ: steps to the taller inverters, and the gap in the NMOS row
-    output_step = c[0] + half_gate + act_c
-    select_step = c[7] - half_gate - act_c
-    aoi_n_right = z_drain + half_contact + r.activ_over_contact
-    select_n_left = select_source - half_contact - r.activ_over_contact
-    canvas.box("Activ", plan.left, n_bottom, output_step, n_output_top)
-    canvas.box("Activ", output_step, n_bottom, aoi_n_right, n_aoi_top)
-    canvas.box("Activ", select_n_left, n_bottom, plan.right, n_select_top)
-    canvas.box("Activ", plan.left, p_output_bottom, output_step, p_top)
-    canvas.box("Activ", output_step, p_aoi_bottom, select_step, p_top)
-    canvas.box("Activ", select_step, p_select_bottom, plan.right, p_top)
+    # Draw Activ: the consensus column and the select inverter are shorter than the stage
+    consensus_step = c[1] - half_gate - act_c
+    select_step = c[5] + half_gate + act_c
+    canvas.box("Activ", stage.left, n_bottom, consensus_step, n_bottom + CONSENSUS_N)
+    canvas.box("Activ", consensus_step, n_bottom, select_step, n_top)
+    canvas.box("Activ", select_step, n_bottom, stage.right, n_bottom + SELECT_N)
+    canvas.box("Activ", stage.left, p_top - CONSENSUS_P, consensus_step, p_top)
+    canvas.box("Activ", consensus_step, p_bottom, select_step, p_top)
+    canvas.box("Activ", select_step, p_top - SELECT_P, stage.right, p_top)
+    canvas.box("Activ", output.left, n_bottom, output.right, n_bottom + OUTPUT_N)
+    canvas.box("Activ", output.left, p_top - OUTPUT_P, output.right, p_top)
 
-    # Draw gates
-    for centre in c:
+    # Fix the Metal1 rows from the rails inwards. Over the SB column they hold, one space
+    # apart, the n0 link, A1, the SB landing, A0 and the p1 link. The A1 and A0 pins are
+    # wider over the data columns, where the gate pads sit between them.
+    supply_n = n_bottom + r.activ_over_contact + half_contact
+    supply_p = p_top - r.activ_over_contact - half_contact
+    link_n = supply_n + pad_reach + space + half_wire
+    a1_y = link_n + pitch
+    sb_y = a1_y + half_wire + space + landing_across
+    a0_y = sb_y + landing_across + space + half_wire
+    link_p = a0_y + pitch
+    high_p = supply_p - pad_reach - space - half_wire
+    pad_y = a1_y + half_wire + space + half_contact
+    a1_bottom = a1_y + half_wire - PIN_WIDTH
+    z_top = a1_bottom - space
+    z_y = z_top - half_wire
+    s_y = a0_y - half_pin - space - half_pin
+    if pad_y - half_contact - n_top < r.poly_contact_to_activ - 1e-9:
+        raise ValueError("CKMUX2_X1 gate pads come too close to the NMOS row")
+    if p_bottom - max(pad_y, sb_y, s_y) - half_contact < r.poly_contact_to_activ - 1e-9:
+        raise ValueError("CKMUX2_X1 gate pads come too close to the PMOS row")
+    if link_p + half_wire + space > supply_p - half_wire + 1e-9:
+        raise ValueError("CKMUX2_X1 p1 link comes too close to the SB row by the rail")
+
+    # Draw full gates: SB, A0, S, the select inverter and the output inverter
+    for centre in (c[1], c[3], c[5], c[6], zg):
         gate(canvas, centre, LENGTH, n_bottom, p_top)
 
-    # Fix the PMOS contact rows: q2 along the top, q1 below it, Z lowest
-    supply_p = p_top - r.activ_over_contact - half_contact
-    q1_row = supply_p - row_pitch
-    z_row_p = q1_row - row_pitch
-    if z_row_p - half_contact - r.activ_over_contact < p_aoi_bottom - 1e-9:
-        raise ValueError("CKMUX2_X1 AOI222 PMOS is too narrow for three contact rows")
+    # Draw the consensus column: A1C rises from the NMOS and A0C comes down from the
+    # PMOS, each to a pad over the end of the strip
+    canvas.box("GatPoly", c[0] - half_gate, n_bottom - r.poly_endcap, c[0] + half_gate, a1_y)
+    a1c_x = poly_contact(canvas, c[0], a1_y, pad_left=c[0] + half_gate - pad)
+    canvas.box("GatPoly", c[0] - half_gate, a0_y, c[0] + half_gate, p_top + r.poly_endcap)
+    a0c_x = poly_contact(canvas, c[0], a0_y, pad_left=c[0] + half_gate - pad)
 
-    # Fix the NMOS contact rows and the Z strap. The VSS contacts take their end caps
-    # sideways, so that the strap can pass over them one space higher.
-    supply_n = n_bottom + r.activ_over_contact + half_contact
-    z_row_n = n_aoi_top - r.activ_over_contact - half_contact
-    strap_bottom = supply_n + half_contact + r.metal1_space
-    strap_top = strap_bottom + r.metal1_width
-    strap_y = (strap_bottom + strap_top) / 2
-    landing_across = r.via1 / 2 + r.metal1_over_via1
-    landing_along = r.via1 / 2 + r.metal1_endcap_via1
+    # Draw A1 over the PMOS and over the NMOS, each ending at its pad in the channel
+    canvas.box("GatPoly", c[2] - half_gate, pad_y, c[2] + half_gate, p_top + r.poly_endcap)
+    a1p_x = poly_contact(canvas, c[2], pad_y, pad_left=c[2] - half_gate)
+    canvas.box("GatPoly", c[4] - half_gate, n_bottom - r.poly_endcap, c[4] + half_gate, pad_y)
+    a1n_x = poly_contact(canvas, c[4], pad_y, pad_left=c[4] - half_gate)
 
-    # Fix the channel tracks: A0 and SB low, A1 and S high, the Z landing above them.
-    # Space the high row from the S pad on the select inverter, which takes its end
-    # caps above and below and so stands out of the S track.
-    low_y = max(strap_top, strap_y + landing_across) + r.metal1_space + half_pin
-    high_y = low_y + half_pin + r.metal1_space + max(half_pin, half_contact + cap)
-    z_landing_y = high_y + half_pin + r.metal1_space + landing_along
-    if low_y - half_contact - n_aoi_top < r.poly_contact_to_activ - 1e-9:
-        raise ValueError("CKMUX2_X1 low input pads come too close to the NMOS row")
-    if p_aoi_bottom - high_y - half_contact < r.poly_contact_to_activ - 1e-9:
-        raise ValueError("CKMUX2_X1 high input pads come too close to the PMOS row")
-    if z_landing_y + landing_along > z_row_p + half_contact + 1e-9:
-        raise ValueError("CKMUX2_X1 Z landing rises past the PMOS Z contact")
+    # Draw the SB and A0 pads, each in the gap to its right
+    sb_x = poly_contact(canvas, c[1], sb_y, pad_left=c[1] - half_gate)
+    a0_x = poly_contact(canvas, c[3], pad_y, pad_left=c[3] - half_gate)
+
+    # Join S to the select inverter with a pad across the supply gap between them
+    canvas.box("GatPoly", c[5] - half_gate, s_y - pad / 2, c[6] + half_gate, s_y + pad / 2)
+    contact(canvas, d[6], s_y)
 
     # Connect sources to the rails
-    for x in (d[1], d[5], select_source):
+    for x in (d[1], d[6], rail_out):
         contact(canvas, x, supply_n)
-        metal_pad(canvas, x, supply_n)
-        canvas.box("Metal1", x - half_contact, 0, x + half_contact, supply_n)
-    for x in (d[1], z_drain, select_source):
+        row.supply_contact(canvas, x, supply_n, to_top=False)
         contact(canvas, x, supply_p)
         row.supply_contact(canvas, x, supply_p, to_top=True)
 
-    # Strap q2 along the top row and q1 one row lower
-    for x in (d[3], d[5]):
-        contact(canvas, x, supply_p)
-    canvas.box("Metal1", d[3] - half_contact - cap, supply_p - half_contact,
-               d[5] + half_contact + cap, supply_p + half_contact)
-    for x in (d[2], d[6]):
-        contact(canvas, x, q1_row)
-    canvas.box("Metal1", d[2] - half_contact - cap, q1_row - half_contact,
-               d[6] + half_contact + cap, q1_row + half_contact)
+    # Link n0 and p1 to the drains of the consensus devices at the left end
+    contact(canvas, d[0], supply_n)
+    contact(canvas, d[2], link_n)
+    canvas.box("Metal1", d[0] - half_wire, supply_n - pad_reach, d[0] + half_wire, link_n + half_wire)
+    canvas.box("Metal1", d[0] - half_wire, link_n - half_wire, d[2] + pad_reach, link_n + half_wire)
+    contact(canvas, d[0], supply_p)
+    contact(canvas, d[2], link_p)
+    canvas.box("Metal1", d[0] - half_wire, link_p - half_wire, d[0] + half_wire, supply_p + pad_reach)
+    canvas.box("Metal1", d[0] - half_wire, link_p - half_wire, d[2] + pad_reach, link_p + half_wire)
 
-    # Strap the Z drains of the NMOS row from the output inverter's gate pad to the SB drain
-    zg_x = d[0] + OUTPUT_WIDTH / 2 + r.metal1_space + half_contact
-    zg_y = n_output_top + r.poly_contact_to_activ + half_contact
-    if zg_x + pad / 2 + r.poly_space > c[1] - half_gate + 1e-9:
-        raise ValueError("CKMUX2_X1 Z gate pad comes too close to the A0 column")
-    poly_contact(canvas, c[0], zg_y, pad_left=zg_x - pad / 2)
-    metal_pad(canvas, zg_x, zg_y, horizontal=False)
-    canvas.box("Metal1", zg_x - half_contact, strap_bottom, zg_x + half_contact, zg_y)
-    canvas.box("Metal1", zg_x - half_contact, strap_bottom, z_drain + half_contact + cap, strap_top)
-    for x in (d[3], z_drain):
-        contact(canvas, x, z_row_n)
-        canvas.box("Metal1", x - half_contact, z_row_n - half_contact - cap, x + half_contact, strap_top)
+    # Draw A1: from the A1C pad under the SB landing to both A1 pads, with the pin
+    # between them under the gate pads
+    canvas.box("Metal1", a1c_x - pad_reach, a1_y - half_wire, a1n_x + half_wire, a1_y + half_wire)
+    for x in (a1p_x, a1n_x):
+        canvas.box("Metal1", x - pad_reach, pad_y - half_contact, x + pad_reach, pad_y + half_contact)
+        canvas.box("Metal1", x - half_wire, a1_y - half_wire, x + half_wire, pad_y)
+    a1_box = (a1p_x, a1_bottom, a1n_x + half_wire, a1_y + half_wire)
+    if a1_box[0] - (d[2] + pad_reach) < corner_reach(a1_bottom - (link_n + half_wire), space) - 1e-9:
+        raise ValueError("CKMUX2_X1 A1 pin comes too close to the n0 link")
 
-    # Join the PMOS Z drain to the strap on Metal2, since the A0 and S tracks cross its column
-    contact(canvas, d[4], z_row_p)
-    metal_pad(canvas, d[4], z_row_p)
-    canvas.box("Metal1", d[4] - landing_across, z_landing_y, d[4] + landing_across, z_row_p)
-    low = via1(canvas, d[4], strap_y, across=True)
-    high = via1(canvas, d[4], z_landing_y)
-    canvas.box("Metal2", low[0], low[1], high[2], high[3])
+    # Draw A0: from the A0C pad over the SB landing to the A0 pad, with the pin over the
+    # gate pads from one corner space past the p1 contact
+    canvas.box("Metal1", a0c_x - pad_reach, a0_y - half_wire, a0_x + half_wire, a0_y + half_wire)
+    canvas.box("Metal1", a0_x - pad_reach, pad_y - half_contact, a0_x + pad_reach, pad_y + half_contact)
+    canvas.box("Metal1", a0_x - half_wire, pad_y, a0_x + half_wire, a0_y)
+    a0_left = d[2] + pad_reach + corner_reach(link_p - half_contact - (a0_y + half_pin), space)
+    a0_box = (a0_left, a0_y - half_pin, a1n_x + pad_reach, a0_y + half_pin)
 
-    # Draw A0: pads on both A0 columns, shifted away from their close neighbours
-    a0_left = poly_contact(canvas, c[1], low_y, pad_left=c[1] - half_gate)
-    a0_right = poly_contact(canvas, c[5], low_y, pad_left=c[5] + half_gate - pad)
-    a0_box = (a0_left - half_contact - cap, low_y - half_pin, a0_right + half_contact + cap, low_y + half_pin)
-    canvas.box("Metal1", *a0_box)
-
-    # Draw A1: one poly bridge joins the two adjacent A1 columns
-    canvas.box("GatPoly", c[2] - half_gate, high_y - pad / 2, c[3] + half_gate, high_y + pad / 2)
-    contact(canvas, d[3], high_y)
-
-    # Draw S: from the AOI222 column to the select inverter. The select pad ends
-    # without a side cap, one space from the SB column, so it takes its caps above and below.
-    s_left = poly_contact(canvas, c[4], high_y, pad_left=c[4] + half_gate - pad)
-    s_right = poly_contact(canvas, c[7], high_y, pad_left=c[7] + half_gate - pad)
-    s_box = (s_left - half_contact - cap, high_y - half_pin, s_right + half_contact, high_y + half_pin)
-    canvas.box("Metal1", *s_box)
-    canvas.box("Metal1", s_right - half_contact, high_y - half_contact - cap,
-               s_right + half_contact, high_y + half_contact + cap)
-
-    # Fit the A1 pin between the Z gate pad and the S track
-    a1_box = (zg_x + half_contact + r.metal1_space, high_y - half_pin,
-              s_box[0] - r.metal1_space, high_y + half_pin)
-    if a1_box[2] - a1_box[0] < PIN_LENGTH - 1e-9:
-        raise ValueError("CKMUX2_X1 A1 pin does not fit between the Z pad and the S track")
-    if not (a1_box[0] <= d[3] - half_contact - cap and d[3] + half_contact + cap <= a1_box[2]):
-        raise ValueError("CKMUX2_X1 A1 pin does not cover its contact")
-    canvas.box("Metal1", *a1_box)
-
-    # Draw SB: select inverter drains, then the low track to the SB column
-    sb_n = contact_column(canvas, d[8], n_bottom, n_select_top)
-    sb_p = contact_column(canvas, d[8], p_select_bottom, p_top)
-    canvas.box("Metal1", d[8] - half_contact, sb_n[0] - half_contact - cap,
-               d[8] + half_contact, sb_p[-1] + half_contact + cap)
-    if s_right + half_contact + r.metal1_space > d[8] - half_contact + 1e-9:
-        raise ValueError("CKMUX2_X1 S pad comes too close to the SB column")
-    sb_pad = poly_contact(canvas, c[6], low_y, pad_left=c[6] - half_gate)
-    canvas.box("Metal1", sb_pad - half_contact - cap, low_y - half_pin, d[8], low_y + half_pin)
-
-    # Draw output: inverter drain column at the left edge
-    output_n = contact_column(canvas, d[0], n_bottom, n_output_top)
-    output_p = contact_column(canvas, d[0], p_output_bottom, p_top)
+    # Draw the output inverter's drains and its gate pad one space from X
+    output_n = contact_column(canvas, x_out, n_bottom, n_bottom + OUTPUT_N)
+    output_p = contact_column(canvas, x_out, p_top - OUTPUT_P, p_top)
     x_half = OUTPUT_WIDTH / 2
-    x_box = (d[0] - x_half, output_n[0] - half_contact - cap, d[0] + x_half, output_p[-1] + half_contact + cap)
-    canvas.box("Metal1", *x_box)
+    x_box = (x_out - x_half, output_n[0] - pad_reach, x_out + x_half, output_p[-1] + pad_reach)
+    zg_x = x_box[0] - space - half_wire
+    poly_contact(canvas, zg, s_y, pad_left=zg_x - pad / 2)
+
+    # Draw Z: the NMOS drain runs under the A1 pin, rises clear of the rail contact at
+    # the select inverter, and reaches the output gate pad beside X. The PMOS drain joins
+    # it on Metal2, since A1 and A0 cross its column on Metal1.
+    contact(canvas, d[4], z_y)
+    z_via_y = z_top - landing_across
+    canvas.box("Metal1", d[3] - landing_along, z_y - half_wire, c[5], z_top)
+    canvas.box("Metal1", c[5] - r.metal1_width, z_y - half_wire, c[5], link_n + half_wire)
+    canvas.box("Metal1", c[5] - r.metal1_width, link_n - half_wire, zg_x + half_wire, link_n + half_wire)
+    canvas.box("Metal1", zg_x - half_wire, link_n - half_wire, zg_x + half_wire, s_y + pad_reach)
+    contact(canvas, d[3], high_p)
+    canvas.box("Metal1", d[3] - pad_reach, a0_y + half_pin + space, d[3] + pad_reach, high_p + landing_across)
+    z_low = via1(canvas, d[3], z_via_y, across=True)
+    z_high = via1(canvas, d[3], high_p, across=True)
+    canvas.box("Metal2", z_low[0], z_low[1], z_high[2], z_high[3])
+
+    # Draw SB: the select inverter's drains join on Metal2 across the Z track. The upper
+    # PMOS row carries SB back over the stage, and from the row next to the rail a
+    # Metal2 drop crosses A0 into a landing under the SB pad.
+    contact(canvas, d[7], supply_n)
+    contact(canvas, d[7], high_p)
+    sb_n = via1(canvas, d[7], supply_n, across=True)
+    sb_p = via1(canvas, d[7], high_p, across=True)
+    canvas.box("Metal2", sb_n[0], sb_n[1], sb_p[2], sb_p[3])
+    canvas.box("Metal1", d[7] - landing_along, supply_n + landing_across - minimum_length(2 * landing_along),
+               d[7] + landing_along, supply_n + landing_across)
+    top_x = d[1] + half_wire + space + landing_along
+    canvas.box("Metal1", d[5] - half_wire, high_p - half_wire, d[7] + landing_along, high_p + half_wire)
+    canvas.box("Metal1", d[5] - half_wire, high_p - half_wire, d[5] + half_wire, supply_p + half_wire)
+    canvas.box("Metal1", top_x - landing_along, supply_p - half_wire, d[5] + half_wire, supply_p + half_wire)
+    drop_high = via1(canvas, top_x, supply_p, across=True)
+    drop_low = via1(canvas, sb_x, sb_y, across=True)
+    canvas.box("Metal2", min(drop_low[0], drop_high[0]), drop_low[1],
+               max(drop_low[2], drop_high[2]), drop_high[3])
+    canvas.box("Metal1", sb_x + landing_along - minimum_length(2 * landing_across), sb_y - landing_across,
+               sb_x + landing_along, sb_y + landing_across)
+
+    # Draw S: the pin over the supply gap, from one space past the A1 pad to one space short of Z
+    s_box = (a1n_x + pad_reach + space, s_y - half_pin, zg_x - half_wire - space, s_y + half_pin)
+
+    # Check pin lengths
+    for name, box in (("A0", a0_box), ("A1", a1_box), ("S", s_box)):
+        if box[2] - box[0] < PIN_LENGTH - 1e-9:
+            raise ValueError(f"CKMUX2_X1 {name} pin is shorter than {PIN_LENGTH} um")
 
     # Mark pins
     for name, box in (("A0", a0_box), ("A1", a1_box), ("S", s_box), ("X", x_box)):
+        canvas.box("Metal1", *box)
         canvas.box("Metal1.pin", *box)
         canvas.label("Metal1.text", name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
     return width
