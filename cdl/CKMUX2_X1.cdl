@@ -25,8 +25,8 @@ MP3 p1 SB VDD VDD sg13_lv_pmos m=1 w=1.24u l=130.00n ng=1
 MP4 Z A1 p1 VDD sg13_lv_pmos m=1 w=1.24u l=130.00n ng=1
 MP5 p1 A0 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 * select inverter
-MN6 SB S VSS VSS sg13_lv_nmos m=1 w=550.00n l=130.00n ng=1
-MP6 SB S VDD VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
+MN6 SB S VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MP6 SB S VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
 * output inverter
 MN7 X Z VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 MP7 X Z VDD VDD sg13_lv_pmos m=1 w=1.24u l=130.00n ng=1

@@ -6,7 +6,7 @@ import pytest
 from glint_celem import tech
 from glint_celem.build import build_cell
 from glint_celem.cells import CELLS
-from glint_celem.cells import c2r, row
+from glint_celem.cells import c2r, ckmux2, row
 
 
 def labels(layout, cell):
@@ -76,3 +76,58 @@ def test_reset_nmos_width_limit(monkeypatch, width, fits):
     else:
         with pytest.raises(ValueError, match="RN pad comes too close"):
             build_cell(c2r.NAME)
+
+
+def test_mux_pins_offer_a_via_row():
+    layout = build_cell(ckmux2.NAME)
+    for name in ("A0", "A1", "S"):
+        box = pin_box(layout, layout.cell(ckmux2.NAME), name)
+        length = box.width() * layout.dbu
+        print(f"cells: CKMUX2_X1 {name} pin {length:.3f} um along its Via1 row")
+        assert length >= ckmux2.PIN_LENGTH - 1e-9
+
+
+@pytest.mark.parametrize("pin_length, fits", [(1.175, True), (1.18, False)])
+def test_mux_pin_length_limit(monkeypatch, pin_length, fits):
+    monkeypatch.setattr(ckmux2, "PIN_LENGTH", pin_length)
+    print(f"cells: CKMUX2_X1 asked for {pin_length} um input pins")
+    if fits:
+        build_cell(ckmux2.NAME)
+    else:
+        with pytest.raises(ValueError, match="A1 pin is shorter"):
+            build_cell(ckmux2.NAME)
+
+
+@pytest.mark.parametrize("sites, fits", [(11, True), (10, False)])
+def test_mux_cell_width_limit(monkeypatch, sites, fits):
+    monkeypatch.setattr(ckmux2, "SITES", sites)
+    print(f"cells: CKMUX2_X1 in {sites} sites")
+    if fits:
+        build_cell(ckmux2.NAME)
+    else:
+        with pytest.raises(ValueError, match="more than 10 sites"):
+            build_cell(ckmux2.NAME)
+
+
+@pytest.mark.parametrize("name, width, fits, message", [
+    ("STAGE_N", 0.96, True, None),
+    ("STAGE_N", 0.965, False, "NW.d"),
+    ("OUTPUT_N", 0.965, False, "NW.d"),
+    ("STAGE_P", 1.24, True, None),
+    ("STAGE_P", 1.245, False, "NW.c"),
+    ("SELECT_P", 1.245, False, "NW.c"),
+])
+def test_mux_row_width_limits(monkeypatch, name, width, fits, message):
+    monkeypatch.setattr(ckmux2, name, width)
+    print(f"cells: CKMUX2_X1 with {name} at {width} um against the NWell edge")
+    if fits:
+        build_cell(ckmux2.NAME)
+    else:
+        with pytest.raises(ValueError, match=message):
+            build_cell(ckmux2.NAME)
+
+
+@pytest.mark.parametrize("gap_y, reach", [(0.18, 0.0), (0.175, 0.045), (0.12, 0.135), (0.0, 0.18), (-0.05, 0.18)])
+def test_mux_corner_reach(gap_y, reach):
+    print(f"cells: sideways reach for M1.b past a corner {gap_y} um apart in y")
+    assert ckmux2.corner_reach(gap_y, 0.18) == pytest.approx(reach)

@@ -21,8 +21,8 @@ STAGE_N = 0.96
 STAGE_P = 1.24
 CONSENSUS_N = 0.30
 CONSENSUS_P = 0.30
-SELECT_N = 0.55
-SELECT_P = 0.84
+SELECT_N = 0.64
+SELECT_P = 1.00
 OUTPUT_N = 0.96
 OUTPUT_P = 1.24
 LENGTH = 0.13
@@ -137,11 +137,15 @@ def draw(canvas):
     zg = output.gate_centres[0]
     rail_out, x_out = output.diffusion_centres
 
-    # Place device rows
+    # Place device rows, each Activ NW.d below the NWell or NW.c inside it
     n_bottom = row.nmos_bottom()
     p_top = row.pmos_top()
     n_top = n_bottom + STAGE_N
     p_bottom = p_top - STAGE_P
+    if row.NWELL_BOTTOM - (n_bottom + max(STAGE_N, SELECT_N, OUTPUT_N)) < tech.rule("NW_d") - 1e-9:
+        raise ValueError("CKMUX2_X1 NMOS Activ comes closer than NW.d to the NWell")
+    if p_top - max(STAGE_P, SELECT_P, OUTPUT_P) - row.NWELL_BOTTOM < r.nwell_over_pactiv - 1e-9:
+        raise ValueError("CKMUX2_X1 PMOS Activ reaches closer than NW.c to the NWell edge")
 
     # Draw Activ: the consensus column and the select inverter are shorter than the stage
     consensus_step = c[1] - half_gate - act_c
@@ -171,12 +175,6 @@ def draw(canvas):
     z_top = a1_bottom - space
     z_y = z_top - half_wire
     s_y = a0_y - half_pin - space - half_pin
-    if pad_y - half_contact - n_top < r.poly_contact_to_activ - 1e-9:
-        raise ValueError("CKMUX2_X1 gate pads come too close to the NMOS row")
-    if p_bottom - max(pad_y, sb_y, s_y) - half_contact < r.poly_contact_to_activ - 1e-9:
-        raise ValueError("CKMUX2_X1 gate pads come too close to the PMOS row")
-    if link_p + half_wire + space > supply_p - half_wire + 1e-9:
-        raise ValueError("CKMUX2_X1 p1 link comes too close to the SB row by the rail")
 
     # Draw full gates: SB, A0, S, the select inverter and the output inverter
     for centre in (c[1], c[3], c[5], c[6], zg):
@@ -221,14 +219,13 @@ def draw(canvas):
     canvas.box("Metal1", d[0] - half_wire, link_p - half_wire, d[2] + pad_reach, link_p + half_wire)
 
     # Draw A1: from the A1C pad under the SB landing to both A1 pads, with the pin
-    # between them under the gate pads
+    # between them under the gate pads, one corner space past the n0 link
     canvas.box("Metal1", a1c_x - pad_reach, a1_y - half_wire, a1n_x + half_wire, a1_y + half_wire)
     for x in (a1p_x, a1n_x):
         canvas.box("Metal1", x - pad_reach, pad_y - half_contact, x + pad_reach, pad_y + half_contact)
         canvas.box("Metal1", x - half_wire, a1_y - half_wire, x + half_wire, pad_y)
-    a1_box = (a1p_x, a1_bottom, a1n_x + half_wire, a1_y + half_wire)
-    if a1_box[0] - (d[2] + pad_reach) < corner_reach(a1_bottom - (link_n + half_wire), space) - 1e-9:
-        raise ValueError("CKMUX2_X1 A1 pin comes too close to the n0 link")
+    a1_left = max(a1p_x - half_wire, d[2] + pad_reach + corner_reach(a1_bottom - (link_n + half_wire), space))
+    a1_box = (a1_left, a1_bottom, a1n_x + half_wire, a1_y + half_wire)
 
     # Draw A0: from the A0C pad over the SB landing to the A0 pad, with the pin over the
     # gate pads from one corner space past the p1 contact
@@ -261,9 +258,9 @@ def draw(canvas):
     z_high = via1(canvas, d[3], high_p, across=True)
     canvas.box("Metal2", z_low[0], z_low[1], z_high[2], z_high[3])
 
-    # Draw SB: the select inverter's drains join on Metal2 across the Z track. The upper
-    # PMOS row carries SB back over the stage, and from the row next to the rail a
-    # Metal2 drop crosses A0 into a landing under the SB pad.
+    # Draw SB: the select inverter's drains join on Metal2 across the Z track. SB runs back
+    # over the PMOS, next to the rail over the data columns, and a Metal2 drop crosses the
+    # p1 link and A0 into a landing under the SB pad.
     contact(canvas, d[7], supply_n)
     contact(canvas, d[7], high_p)
     sb_n = via1(canvas, d[7], supply_n, across=True)
