@@ -7,8 +7,9 @@
 * their Activ NW.d below and NW.c inside the NWell. A narrower select device slows every data
 * edge, since it conducts in series with the switching data device. The consensus devices only
 * hold Z, so they take 0.30 um, the narrowest Activ that holds a contact, which keeps the load
-* on n0 and p1 small. The output inverter takes the widest single fingers, 0.96 um and 1.24 um,
-* and the select inverter 0.55 um and 0.84 um for the two SB gates.
+* on n0 and p1 small. The output inverter takes the widest single fingers, 0.96 um and 1.24 um.
+* The select inverter drives the two SB gates and the SB route back over the stage. It takes
+* 0.64 um and 1.00 um, which keeps the edges from S faster than in sg13g2_mux2_1 at both corners.
 
 .SUBCKT CKMUX2_X1 A0 A1 S X VDD VSS
 *.PININFO A0:I A1:I S:I X:O VDD:B VSS:B

@@ -4,7 +4,8 @@ import math
 
 from glint_celem import tech
 from glint_celem.cells import row
-from glint_celem.layout import GRID, rules
+from glint_celem.cells.ckg import minimum_length
+from glint_celem.layout import rules
 from glint_celem.primitives.devices import (
     ceil_grid, contact, contact_column, gate, on_grid, plan_fingers, poly_contact, via1,
 )
@@ -15,8 +16,9 @@ SUMMARY = "X = S ? A1 : A0"
 SITES = 11
 PINS = {"A0": "input", "A1": "input", "S": "input", "X": "output", "VDD": "inout", "VSS": "inout"}
 
-# Device widths in um (see cdl/CKMUX2_X1.cdl). The select, data and output devices take the
-# widest Activ that the row holds, and the consensus devices the narrowest that holds a contact.
+# Device widths in um (see cdl/CKMUX2_X1.cdl). The select and data devices of the first stage
+# and the output inverter take the widest Activ that the row holds, the select inverter what
+# its two SB gates need, and the consensus devices the narrowest Activ that holds a contact.
 STAGE_N = 0.96
 STAGE_P = 1.24
 CONSENSUS_N = 0.30
@@ -86,11 +88,6 @@ KIT = {
     "arcs": (("A0", "A0=0 A1=0 S=0 X=0", "A0=1 A1=0 S=0 X=1"),
              ("S", "A0=0 A1=1 S=0 X=0", "A0=0 A1=1 S=1 X=1")),
 }
-
-
-def minimum_length(width):
-    """Length of a Metal1 box of the given width that meets the minimum area, one grid step over."""
-    return ceil_grid(tech.rule("M1_d") / width) + GRID
 
 
 def corner_reach(gap_y, space):

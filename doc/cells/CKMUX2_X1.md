@@ -2,7 +2,14 @@
 
 CKMUX2_X1 selects one of two clocks. X follows A0 while S is low and A1 while S is high.
 
-The first stage is an AOI222 on the pairs (S, A1), (SB, A0) and (A0, A1), where SB comes from an inverter on S. The output inverter turns its result into X = S ? A1 : A0. The pair (A0, A1) is the consensus term of the multiplexer. It adds nothing to the logic function, but it keeps the first stage driven while S changes with A0 and A1 at the same level, so X does not glitch then. The cell has 16 transistors: 12 in the AOI222 and 2 in each inverter.
+The first stage is a multiplexer with stacks of two devices, where SB comes from an inverter on S. In each stack the select device sits at the supply and the data device at the stage's output Z. The output inverter turns Z into X = S ? A1 : A0.
+
+| network | stacks | consensus device | consensus pair |
+|---|---|---|---|
+| pull-down (NMOS) | SB with A0, S with A1 | A1, beside SB | A1 with A0 |
+| pull-up (PMOS) | S with A0, SB with A1 | A0, beside SB | A0 with A1 |
+
+Each consensus device shares its stack with a data device, so the pair forms the consensus term A0·A1 of the multiplexer in both networks. It adds nothing to the logic function, but it keeps the first stage driven while S changes with A0 and A1 at the same level, so X does not glitch then. The cell has 14 transistors: 10 in the first stage and 2 in each inverter. Every edge from A0, A1 and S is at least as fast as in the kit's sg13g2_mux2_1 at both corners, and `doc/kit_comparison.md` gives the figures.
 
 ## Pins
 
@@ -32,7 +39,7 @@ The arc from S has a timing group for each level of A0 and A1 that lets S throug
 
 ## Switching the select
 
-You can switch S while A0 and A1 are at the same level, both high or both low. X then keeps that level through the whole S edge, because the consensus pair holds the first stage whichever of the other two pairs is turning off.
+You can switch S while A0 and A1 are at the same level, both high or both low. X then keeps that level through the whole S edge, because the consensus pair holds the first stage whichever select device is turning off.
 
 The cell does not sequence a switch between two running clocks. If you switch S while A0 and A1 differ, X moves from one clock to the other at once, and the part of a pulse that remains can be shorter than either clock's high or low phase. To change clocks without such a short pulse, stop both clocks at the same level while S switches, or use a sequenced clock switch.
 
@@ -55,4 +62,8 @@ The kit's cell stays as clean in this bench for another reason. In sg13g2_mux2_1
 
 ## Layout
 
-The cell is 11 sites wide (5.28 um by 3.78 um, 19.96 um2), one site more than the kit's sg13g2_mux2_1 (10 sites, 18.14 um2), which has no consensus term and 12 transistors. The output NMOS is wider than in the other cells, so that X falls nearly as fast as it rises even when A0 and A1 are both high. Its Activ ends the NW.d space below the NWell, which makes it the widest single finger that the row holds. The PMOS drain of the first stage reaches its NMOS drains through a short Metal2 strap, which the LEF lists as an obstruction. Each input pin offers at least 1.27 um of Metal1 along its Via1 row. The device sizes and the reason for each are in the schematic `cdl/CKMUX2_X1.cdl`.
+The cell is 11 sites wide (5.28 um by 3.78 um, 19.96 um2), one site more than the kit's sg13g2_mux2_1 (10 sites, 18.14 um2), which has no consensus term and 12 transistors.
+
+The first stage and the select inverter share one strip of seven gates, with the output inverter in a strip of its own at the right edge. SB and S stand at the ends of the stage, and the data devices between them. A0 is a full gate column. A1 is split into a PMOS gate between SB and A0 and an NMOS gate between A0 and S, so that the stacks of each network meet in one Z drain beside A0. The consensus devices share one short column at the left end, A1 over the NMOS and A0 over the PMOS, and Metal1 links join their drains to the inner node of each SB stack. Every diffusion of the strip is a contact pitch long, so each gate pad has a gap of its own in the channel. S reaches the select inverter through a poly pad across the supply gap between them.
+
+The stage, select and output devices take the widest Activ that the row holds. The NMOS Activ ends NW.d below the NWell and the PMOS Activ NW.c inside it. Two Metal2 straps join the NMOS and PMOS drains of Z and of SB, and a third carries SB across A0 into its gate pad. The LEF lists them as obstructions. Each input pin offers at least 1.17 um of Metal1 along its Via1 row. The device sizes and the reason for each are in the schematic `cdl/CKMUX2_X1.cdl`.
