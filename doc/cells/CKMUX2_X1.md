@@ -55,14 +55,14 @@ The table gives the narrowest pulse and the largest runt over all 32 S edges, ea
 
 | corner | cell | narrowest pulse | made by | largest runt | made by |
 |---|---|---|---|---|---|
-| tt (mos_tt, 1.2 V, 25 C) | CKMUX2_X1 | 0.171 ns, high | S rise at 1.3125 ns | 0.218 of VDD, low | S fall at 2.8125 ns |
+| tt (mos_tt, 1.2 V, 25 C) | CKMUX2_X1 | 0.086 ns, high | S fall at 2.8125 ns | 0.469 of VDD, low | S rise at 2.0625 ns |
 | tt (mos_tt, 1.2 V, 25 C) | sg13g2_mux2_1 | 0.073 ns, high | S fall at 2.8125 ns | 0.319 of VDD, low | S rise at 2.0625 ns |
-| ss (mos_ss, 1.08 V, 125 C) | CKMUX2_X1 | 0.353 ns, low | S fall at 3.5625 ns | 0.376 of VDD, high | S fall at 4.6875 ns |
+| ss (mos_ss, 1.08 V, 125 C) | CKMUX2_X1 | 0.092 ns, low | S rise at 3.1875 ns | 0.204 of VDD, low | S rise at 2.0625 ns |
 | ss (mos_ss, 1.08 V, 125 C) | sg13g2_mux2_1 | 0.104 ns, low | S fall at 4.6875 ns | 0.435 of VDD, high | S rise at 3.1875 ns |
 
-`python3 -m glint_celem.benches.clock_switch -j 2` made these figures on the cells of commit 1c201d4, from the extracted netlist build/extracted/CKMUX2_X1.spice, with the corners of signoff/glint_celem.limits.toml. `make clock-switch` runs the same bench, and CI runs it after the glitch bench and prints the figures of the commit under test in its log.
+`python3 -m glint_celem.benches.clock_switch -j 2` made these figures on the cells of commit a842ddf, from the extracted netlist build/extracted/CKMUX2_X1.spice, with the corners of signoff/glint_celem.limits.toml. `make clock-switch` runs the same bench, and CI runs it after the glitch bench and prints the figures of the commit under test in its log.
 
-Neither cell waits for the clocks, so both pass on pulses shorter than either half period of 1.0 ns and 1.5 ns. At other phases the pulse that S cuts short turns back before it reaches half of VDD. At ss the largest runt of CKMUX2_X1 pulls X from the high rail down to about 0.67 V and back, and the S fall 3.1875 ns into the period lifts X from the low rail to about 0.38 V. A flip-flop downstream may or may not take such a runt for a clock edge. The clocks must stop at one level while S switches. If they cannot stop, use a sequenced clock switch instead of CKMUX2_X1.
+Neither cell waits for the clocks, so both pass on pulses shorter than either half period of 1.0 ns and 1.5 ns. At other phases the pulse that S cuts short turns back before it reaches half of VDD. At tt the S rise 2.0625 ns into the period lifts X of CKMUX2_X1 from the low rail to almost half of VDD and back. A flip-flop downstream may or may not take such a runt for a clock edge. The clocks must stop at one level while S switches. If they cannot stop, use a sequenced clock switch instead of CKMUX2_X1.
 
 ## Glitch figures
 
@@ -70,14 +70,14 @@ The glitch bench switches S up and down once with straight ramps of 0.0186 ns (2
 
 | corner | A0 and A1 | CKMUX2_X1 | sg13g2_mux2_1 |
 |---|---|---|---|
-| tt (mos_tt, 1.2 V, 25 C) | both high, dip | 0.0057 | 0.0048 |
-| tt (mos_tt, 1.2 V, 25 C) | both low, bump | 0.0033 | 0.0030 |
-| ss (mos_ss, 1.08 V, 125 C) | both high, dip | 0.0066 | 0.0049 |
-| ss (mos_ss, 1.08 V, 125 C) | both low, bump | 0.0040 | 0.0031 |
+| tt (mos_tt, 1.2 V, 25 C) | both high, dip | 0.0058 | 0.0048 |
+| tt (mos_tt, 1.2 V, 25 C) | both low, bump | 0.0035 | 0.0030 |
+| ss (mos_ss, 1.08 V, 125 C) | both high, dip | 0.0063 | 0.0049 |
+| ss (mos_ss, 1.08 V, 125 C) | both low, bump | 0.0039 | 0.0031 |
 
-`make glitch` made these figures on the cells of commit e1d89cc, from the extracted netlist build/extracted/CKMUX2_X1.spice that `signoff extract` writes, with the corners of signoff/glint_celem.limits.toml. CI runs the same bench after the tests and prints the figures of the commit under test in its log.
+`make glitch` made these figures on the cells of commit a842ddf, from the extracted netlist build/extracted/CKMUX2_X1.spice that `signoff extract` writes, with the corners of signoff/glint_celem.limits.toml. CI runs the same bench after the tests and prints the figures of the commit under test in its log.
 
-Both cells keep X within 1% of VDD of its level. In CKMUX2_X1 the excursion that remains is the S edge itself, which couples into the first stage through the gate capacitance of the select devices. With A0 and A1 high at tt, the first stage peaks in the middle of the S ramp, before SB switches.
+Both cells keep X within 1% of VDD of its level. In CKMUX2_X1 the excursion that remains is the S edge itself, which couples into the first stage through the gate capacitance of the select devices.
 
 The kit's cell stays as clean in this bench for another reason. In sg13g2_mux2_1 every A0 and A1 device is in series with a select device in both networks, so with A0 and A1 at the same level nothing drives its first stage the wrong way. While S and its inverse are both low or both high during a select edge, nothing drives that stage at all, and it holds its level on its own capacitance. CKMUX2_X1 drives the stage through the whole edge.
 
