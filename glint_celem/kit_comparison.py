@@ -347,10 +347,10 @@ def cycle_energy(library, scale, path, name, output, cycle):
                for transition in cycle.transitions)
 
 
-def arc_figures(library, scale, path, name, output, arc):
-    """The largest delays and the whole-cell energy of the arc from pin to output at the operating point."""
+def arc_delays(library, scale, path, name, output, pin, slew_ns=SLEW_NS, load_pf=LOAD_PF):
+    """The largest cell_rise and cell_fall of the arc from pin to output at one grid point, by
+    default the operating point."""
     cell = cell_group(library, name, path)
-    pin = arc.pin
     where = f"cell {name}"
     pins = [group for group in cell.get_groups("pin") if text(group.args[0]) == output]
     if len(pins) != 1:
@@ -364,15 +364,20 @@ def arc_figures(library, scale, path, name, output, arc):
         for table_name, values in delays.items():
             for table in group.get_groups(table_name):
                 values.append(table_at(library, table, scale, path, f"{where} pin {output} timing from {pin}",
-                                       SLEW_NS, LOAD_PF))
+                                       slew_ns, load_pf))
 
     # Keep the slowest of each
-    picked = {table_name: _worst(values, f"{path}: {where} {table_name} from {pin} to {output}")
-              for table_name, values in delays.items()}
+    return tuple(_worst(values, f"{path}: {where} {table_name} from {pin} to {output}")
+                 for table_name, values in delays.items())
+
+
+def arc_figures(library, scale, path, name, output, arc):
+    """The largest delays and the whole-cell energy of the arc from pin to output at the operating point."""
+    rise, fall = arc_delays(library, scale, path, name, output, arc.pin)
     return ArcFigures(
-        pin=pin,
-        rise_ns=picked["cell_rise"],
-        fall_ns=picked["cell_fall"],
+        pin=arc.pin,
+        rise_ns=rise,
+        fall_ns=fall,
         energy_fj=arc_energy(library, scale, path, name, output, arc),
     )
 
