@@ -4,24 +4,33 @@ from glint_celem import tech
 from glint_celem.cells import row
 from glint_celem.layout import GRID, rules
 from glint_celem.primitives.devices import (
-    ceil_grid, contact, contact_column, gate, on_grid, plan_fingers, poly_contact, via1,
+    ceil_grid, contact, contact_column, gate, metal_pad, on_grid, poly_contact, via1,
 )
 
 NAME = "CKG_X1"
 TITLE = "latch-based clock gate"
 SUMMARY = "GCLK = CLK & latched GATE"
-SITES = 11
+SITES = 15
 PINS = {"CLK": "input", "GATE": "input", "GCLK": "output", "VDD": "inout", "VSS": "inout"}
 
-# Device widths in um. The output inverter is C2_X1's, and the other devices take 0.30 um,
-# the narrowest Activ that holds a contact (Cnt.a and Cnt.c) without a dogbone.
-SMALL_N = 0.30
-SMALL_P = 0.30
-OUTPUT_N = 0.74
-OUTPUT_P = 1.12
+# Device widths in um, sized against sg13g2_lgcp_1 (see cdl/CKG_X1.cdl)
+CLOCK_N = 0.60
+CLOCK_P = 0.60
+DELAY_N = 0.50
+DELAY_P = 0.30
+INPUT_N = 0.96
+INPUT_P = 1.24
+HOLD = 0.30
+FORWARD_N = 0.60
+FORWARD_P = 1.00
+NAND_N = 0.60
+NAND_CLOCK_P = 0.96
+NAND_LATCH_P = 0.30
+OUTPUT_N = 0.60
+OUTPUT_P = 0.96
 LENGTH = 0.13
-PIN_WIDTH = 0.26
-OUTPUT_WIDTH = 0.22
+PIN_WIDTH = 0.16
+OUTPUT_WIDTH = 0.26
 
 # Logic for the characteriser and Liberty. IQ follows GATE while CLK is low and
 # holds while CLK is high. The schematic's Q carries it and S its inverse.
@@ -94,6 +103,8 @@ KIT = {
     ),
 }
 
+
+
 def minimum_length(width):
     """Length of a Metal1 box of the given width that meets the minimum area, one grid step over."""
     return ceil_grid(tech.rule("M1_d") / width) + GRID
@@ -102,194 +113,248 @@ def minimum_length(width):
 def draw(canvas):
     r = rules()
     width = row.draw_row(canvas, SITES)
-    half_contact = r.contact / 2
+    act_c = tech.rule("Act_c")
     half_gate = LENGTH / 2
+    half_contact = r.contact / 2
     half_wire = r.metal1_width / 2
-    half_pin = PIN_WIDTH / 2
+    pad = r.poly_pad
     cap = r.metal1_endcap
-    via_reach = r.via1 / 2 + r.metal1_endcap_via1
+    space = r.metal1_space
+    end = r.end_diffusion
+    joint = r.contacted_diffusion
+    across = r.via1 / 2 + r.metal1_over_via1
+    along = r.via1 / 2 + r.metal1_endcap_via1
 
-    # Plan the latch strip: CLK inverter, GATE, two split clock columns, Q, S
-    latch_contacted = [True, True, False, True, False, True, True]
-    latch = plan_fingers(0.0, [LENGTH] * 6, latch_contacted, dogbone=False)
+    # Space the gate columns. The output stage and NAND2 come first, then after a diffusion
+    # break the forward inverter, the latch and the CLKB inverter. HOLD_P and HOLD_N are the
+    # feedback devices on Q that have no partner on the other row.
+    gaps = {
+        "output_b": joint,
+        "output_a": joint,
+        "nand_clock": joint,
+        "nand_latch": joint,
+        "forward": 2 * end + r.activ_space,
+        "hold_p": max(joint, ceil_grid(act_c + r.poly_contact_to_activ + half_contact - half_gate)),
+        "clkb": ceil_grid(pad / 2 - half_gate + r.poly_space),
+        "gate": end + r.poly_to_activ,
+        "clkbb": joint,
+    }
+    order = ["clock", *gaps]
+    lefts = {"clock": 0.0}
+    for previous, name in zip(order, order[1:]):
+        lefts[name] = on_grid(lefts[previous] + LENGTH + gaps[name])
 
-    # Plan the output strip: NAND2 on CLK and Q, then the output inverter
-    output_contacted = [True, True, True, True]
-    output = plan_fingers(0.0, [LENGTH] * 3, output_contacted, dogbone=False)
+    # Fit the CLKBB pad between the S riser and HOLD_N, and HOLD_N clear of the tall input PMOS
+    s_riser = lefts["gate"] + LENGTH + joint / 2
+    clkbb_pad_x = on_grid(max(lefts["clkbb"] + LENGTH / 2, s_riser + 2 * half_contact + space))
+    clkbb_pad_left = on_grid(min(lefts["clkbb"], clkbb_pad_x - pad / 2))
+    clkbb_pad_x = clkbb_pad_left + pad / 2
+    lefts["hold_n"] = on_grid(max(
+        clkbb_pad_left + pad + r.poly_space,
+        lefts["clkbb"] + LENGTH + act_c + r.poly_to_activ,
+        lefts["clkbb"] + LENGTH + act_c + r.poly_contact_to_activ + half_contact - pad / 2))
+    lefts["delay"] = on_grid(lefts["hold_n"] + LENGTH + joint)
+    span = lefts["delay"] + LENGTH + 2 * end
 
-    # Centre both strips in the cell, an Activ space apart
-    margin = r.activ_space / 2
-    needed = latch.right + r.activ_space + output.right + 2 * margin
-    if needed > width + 1e-9:
-        raise ValueError(f"CKG_X1 needs {needed:.3f} um, more than {SITES} sites")
-    left = on_grid((width - needed) / 2 + margin)
-    latch = plan_fingers(left, [LENGTH] * 6, latch_contacted, dogbone=False)
-    output = plan_fingers(on_grid(latch.right + r.activ_space), [LENGTH] * 3,
-                          output_contacted, dogbone=False)
-    d = latch.diffusion_centres
-    c = latch.gate_centres
-    e = output.diffusion_centres
-    g = output.gate_centres
+    # Centre the row of columns in the cell
+    margin = max(r.activ_space / 2, r.psd_over_activ - row.PSD_OVERHANG)
+    if span + 2 * margin > width + 1e-9:
+        raise ValueError(f"CKG_X1 needs {span + 2 * margin:.3f} um, more than {SITES} sites")
+    offset = on_grid((width - span) / 2 + end)
+    left = {name: on_grid(value + offset) for name, value in lefts.items()}
+    right = {name: on_grid(value + LENGTH) for name, value in left.items()}
+    centre = {name: value + half_gate for name, value in left.items()}
+    s_riser += offset
+    clkbb_pad_left += offset
+    clkbb_pad_x += offset
 
-    # Place device rows
+    # Diffusion centres
+    clkb_drain = left["clock"] - joint / 2
+    supply_a = right["clock"] + joint / 2
+    gclk_x = right["output_b"] + joint / 2
+    supply_b = right["output_a"] + joint / 2
+    gclkb_p = right["nand_clock"] + joint / 2
+    gclkb_n = right["nand_latch"] + joint / 2
+    q_drain = left["forward"] - joint / 2
+    supply_c = right["forward"] + joint / 2
+    s_p = left["gate"] - r.contact_to_gate - half_contact
+    supply_d = right["hold_n"] + joint / 2
+    clkbb_drain = right["delay"] + joint / 2
+
+    # Heights of each device, NMOS up from the row and PMOS down from it
     n_bottom = row.nmos_bottom()
     p_top = row.pmos_top()
-    n_top = n_bottom + SMALL_N
-    p_bottom = p_top - SMALL_P
-    n_output_top = n_bottom + OUTPUT_N
-    p_output_bottom = p_top - OUTPUT_P
-    step = g[2] - half_gate - tech.rule("Act_c")
+    n_height = {"clock": CLOCK_N, "output_b": OUTPUT_N, "output_a": OUTPUT_N, "nand_clock": NAND_N,
+                "nand_latch": NAND_N, "forward": FORWARD_N, "clkb": INPUT_N, "gate": INPUT_N,
+                "clkbb": HOLD, "hold_n": HOLD, "delay": DELAY_N}
+    p_height = {"clock": CLOCK_P, "output_b": OUTPUT_P, "output_a": OUTPUT_P, "nand_clock": NAND_CLOCK_P,
+                "nand_latch": NAND_LATCH_P, "forward": FORWARD_P, "hold_p": HOLD, "clkb": HOLD,
+                "gate": INPUT_P, "clkbb": INPUT_P, "delay": DELAY_P}
+    n_top = {name: n_bottom + value for name, value in n_height.items()}
+    p_bottom = {name: p_top - value for name, value in p_height.items()}
 
-    # Draw Activ with the step to the output inverter
-    canvas.box("Activ", latch.left, n_bottom, latch.right, n_top)
-    canvas.box("Activ", latch.left, p_bottom, latch.right, p_top)
-    canvas.box("Activ", output.left, n_bottom, step, n_top)
-    canvas.box("Activ", step, n_bottom, output.right, n_output_top)
-    canvas.box("Activ", output.left, p_bottom, step, p_top)
-    canvas.box("Activ", step, p_output_bottom, output.right, p_top)
+    # Draw Activ: each device with act_c beyond its gate, the strip ends with their contacts,
+    # and the long supply diffusions across the half columns
+    def device(name, bottom, top):
+        canvas.box("Activ", left[name] - act_c, bottom, right[name] + act_c, top)
 
-    # Fix contact rows and the supply straps' inner ends
-    n_row = n_bottom + r.activ_over_contact + half_contact
-    p_row = p_top - r.activ_over_contact - half_contact
-    n_strap_top = n_row + half_contact + cap
-    p_strap_bottom = p_row - half_contact - cap
-    poly_low = n_top + r.poly_contact_to_activ + half_contact
-    poly_high = p_bottom - r.poly_contact_to_activ - half_contact
+    for name, height in n_height.items():
+        device(name, n_bottom, n_bottom + height)
+    for name, height in p_height.items():
+        device(name, p_top - height, p_top)
+    for first, last in (("clock", "nand_latch"), ("forward", "delay")):
+        canvas.box("Activ", left[first] - end, n_bottom, left[first], n_top[first])
+        canvas.box("Activ", right[last], n_bottom, right[last] + end, n_top[last])
+        canvas.box("Activ", left[first] - end, p_bottom[first], left[first], p_top)
+        canvas.box("Activ", right[last], p_bottom[last], right[last] + end, p_top)
+    canvas.box("Activ", right["forward"], n_bottom, left["clkb"], n_top["forward"])
+    canvas.box("Activ", right["clkbb"], p_top - HOLD, left["delay"], p_top)
+    canvas.box("Activ", left["gate"] - end, p_bottom["gate"], left["gate"], p_top)
 
-    # Stack the channel tracks around the split clock columns, lowest first.
-    # CLKB reaches the lower left pad, the CLK poly jogs between the columns,
-    # CLKB takes the upper right pad, CLK the upper left one, S runs above.
-    poly_step = r.poly_pad / 2 + r.poly_space
-    clkb_low = on_grid(max(poly_low, n_row + via_reach + r.metal1_space + half_wire,
-                           n_strap_top + r.metal1_space + half_wire))
-    jog = clkb_low + poly_step + half_gate
-    clkb_high = jog + half_gate + poly_step
-    clk_y = clkb_high + r.poly_pad + r.poly_space
-    s_y = clk_y + half_pin + r.metal1_space + half_wire
-    if s_y > poly_high + 1e-9 or s_y + half_wire + r.metal1_space > p_strap_bottom + 1e-9:
-        raise ValueError("CKG_X1 channel tracks do not fit between the device rows")
-    gate_y = clkb_low + half_wire + r.metal1_space + half_pin
+    # Draw gates: full columns, then the half columns HOLD_P and HOLD_N
+    full = [name for name in left if name in n_height and name in p_height]
+    for name in full:
+        gate(canvas, centre[name], LENGTH, n_bottom, p_top)
+    hold_pad_y = p_top - HOLD - r.poly_contact_to_activ - half_contact
+    hold_pad_y = min(hold_pad_y, p_top - r.activ_over_contact - 2 * half_contact - cap - space - half_wire)
+    canvas.box("GatPoly", left["hold_p"], hold_pad_y - pad / 2, right["hold_p"], p_top + r.poly_endcap)
+    canvas.box("GatPoly", left["hold_n"], n_bottom - r.poly_endcap, right["hold_n"], hold_pad_y + pad / 2)
 
-    # Fix the output strip tracks: GCLKB below and above Q, its gate contact between
-    gclkb_low = on_grid(n_strap_top + r.metal1_space + half_wire)
-    q_y = gclkb_low + r.metal1_pitch
-    gclkb_high = q_y + r.metal1_pitch
-    gclkb_contact_y = n_output_top + r.poly_contact_to_activ + half_contact
-    if not gclkb_low <= gclkb_contact_y <= gclkb_high:
-        raise ValueError("CKG_X1 GCLKB gate contact misses its tracks")
-
-    # Draw full gate columns
-    for centre in (c[0], c[1], c[4], c[5], g[0], g[1], g[2]):
-        gate(canvas, centre, LENGTH, n_bottom, p_top)
-
-    # Draw the split columns: CLK in poly from the upper left to the lower right
-    poly_bottom = n_bottom - r.poly_endcap
-    poly_top = p_top + r.poly_endcap
-    canvas.box("GatPoly", c[2] - half_gate, poly_bottom, c[2] + half_gate, clkb_low)
-    canvas.box("GatPoly", c[2] - half_gate, jog - half_gate, c[2] + half_gate, poly_top)
-    canvas.box("GatPoly", c[2] - half_gate, jog - half_gate, c[3] + half_gate, jog + half_gate)
-    canvas.box("GatPoly", c[3] - half_gate, poly_bottom, c[3] + half_gate, jog + half_gate)
-    canvas.box("GatPoly", c[3] - half_gate, clkb_high, c[3] + half_gate, poly_top)
+    # Fix the contact rows and channel tracks. VSS and S sit low in the NMOS row, and the
+    # tracks above them carry S, then CLKB, then GATE. In the NAND2 and output part the
+    # tracks carry GCLKB, CLK and Q, and CLKB above them. Q crosses the latch over the PMOS.
+    low_row = n_bottom + r.activ_over_contact + half_contact
+    high_row = p_top - r.activ_over_contact - half_contact
+    track_s = on_grid(low_row + half_contact + cap + space + half_wire)
+    track_clkb = on_grid(track_s + half_contact + cap + space + half_wire)
+    track_gate = on_grid(max(track_clkb + half_contact + cap + space + half_wire,
+                             n_top["gate"] + r.poly_contact_to_activ + half_contact))
+    track_gclkb = on_grid(max(n_top["output_a"] + r.poly_contact_to_activ + half_contact,
+                              low_row + half_contact + cap + space + half_wire))
+    track_clk = on_grid(track_gclkb + across + space + half_wire)
+    track_high = on_grid(track_clk + half_contact + cap + space + half_wire)
+    track_q = on_grid(min(hold_pad_y, high_row - half_contact - cap - space - half_wire))
+    s_p_row = on_grid(track_q - half_wire - space - across)
+    if s_p_row - half_contact - r.activ_over_contact < p_bottom["gate"] - 1e-9:
+        raise ValueError("CKG_X1 S contact falls below the input PMOS")
+    if track_gate + half_contact > p_bottom["gate"] - r.poly_contact_to_activ + 1e-9:
+        raise ValueError("CKG_X1 GATE pad comes too close to the input PMOS")
+    for name in ("forward", "nand_clock", "output_a"):
+        if track_high + half_wire + space > p_bottom[name] + r.activ_over_contact - cap + 1e-9:
+            raise ValueError(f"CKG_X1 CLKB track comes too close to the {name} PMOS contacts")
 
     # Connect sources to the rails
-    for x in (d[1], d[5], e[2]):
-        contact(canvas, x, n_row)
-        row.supply_contact(canvas, x, n_row, to_top=False)
-    for x in (d[1], d[5], e[0], e[2]):
-        contact(canvas, x, p_row)
-        row.supply_contact(canvas, x, p_row, to_top=True)
+    for x in (supply_a, supply_b, supply_c, supply_d):
+        contact(canvas, x, low_row)
+        row.supply_contact(canvas, x, low_row, to_top=False)
+        contact(canvas, x, high_row)
+        row.supply_contact(canvas, x, high_row, to_top=True)
+    contact(canvas, gclkb_n, high_row)
+    row.supply_contact(canvas, gclkb_n, high_row, to_top=True)
 
-    # Draw gate contacts, each pad shifted away from its close neighbour
-    clk_inverter = poly_contact(canvas, c[0], clk_y, pad_left=c[0] - half_gate)
-    poly_contact(canvas, c[1], gate_y, pad_left=c[1] + half_gate - r.poly_pad)
-    poly_contact(canvas, c[2], clkb_low, pad_left=c[2] - half_gate)
-    poly_contact(canvas, c[2], clk_y, pad_left=c[2] - half_gate)
-    clkb_right = poly_contact(canvas, c[3], clkb_high, pad_left=c[3] + half_gate - r.poly_pad)
-    q_feedback = poly_contact(canvas, c[4], q_y, pad_left=c[4] - half_gate)
-    s_feedback = poly_contact(canvas, c[5], s_y)
-    clk_nand = poly_contact(canvas, g[0], clk_y, pad_left=g[0] + half_gate - r.poly_pad)
-    q_nand = poly_contact(canvas, g[1], q_y, pad_left=g[1] + half_gate - r.poly_pad)
-    gclkb_x = poly_contact(canvas, g[2], gclkb_contact_y, pad_left=g[1] + half_gate + r.poly_space)
+    # Draw CLKB: the CLK inverter drains at the left edge, one track over the output stage
+    # and the NAND2, down through the CLKB column pad to the CLKB inverter's pad
+    contact(canvas, clkb_drain, low_row)
+    contact(canvas, clkb_drain, high_row)
+    canvas.box("Metal1", clkb_drain - half_contact, low_row - half_contact - cap,
+               clkb_drain + half_contact, high_row + half_contact + cap)
+    clkb_x = on_grid(min(centre["clkb"], s_p - along - space - half_wire))
+    clkb_x = poly_contact(canvas, centre["clkb"], track_gate, pad_left=clkb_x - pad / 2)
+    canvas.box("Metal1", clkb_drain, track_high - half_wire, clkb_x + half_wire, track_high + half_wire)
+    canvas.box("Metal1", clkb_x - half_wire, track_clkb - half_wire, clkb_x + half_wire, track_high + half_wire)
+    delay_x = poly_contact(canvas, centre["delay"], track_clkb, pad_left=right["delay"] - pad)
+    metal_pad(canvas, delay_x, track_clkb, horizontal=False)
+    canvas.box("Metal1", clkb_x - half_wire, track_clkb - half_wire, delay_x, track_clkb + half_wire)
 
-    # Draw CLKB: both drains, the lower left pad, then up between the columns
-    contact(canvas, d[0], n_row)
-    contact(canvas, d[0], p_row)
-    canvas.box("Metal1", d[0] - half_wire, n_row - half_contact - cap,
-               d[0] + half_wire, p_row + half_contact + cap)
-    canvas.box("Metal1", d[0] - half_wire, clkb_low - half_wire,
-               d[3] + half_wire, clkb_low + half_wire)
-    canvas.box("Metal1", d[3] - half_wire, clkb_low - half_wire,
-               d[3] + half_wire, clkb_high + half_wire)
-    canvas.box("Metal1", d[3] - half_wire, clkb_high - half_wire,
-               clkb_right + half_contact + cap, clkb_high + half_wire)
+    # Draw CLKBB: the CLKB inverter drains at the right edge, then the low track to its column
+    contact(canvas, clkbb_drain, low_row)
+    contact(canvas, clkbb_drain, high_row)
+    canvas.box("Metal1", clkbb_drain - half_contact, low_row - half_contact - cap,
+               clkbb_drain + half_contact, high_row + half_contact + cap)
+    clkbb_x = poly_contact(canvas, centre["clkbb"], track_s, pad_left=clkbb_pad_left)
+    metal_pad(canvas, clkbb_x, track_s, horizontal=False)
+    canvas.box("Metal1", clkbb_x, track_s - half_wire, clkbb_drain, track_s + half_wire)
 
-    # Join the S drains on Metal2, since CLKB crosses between the split columns on Metal1,
-    # then take S to the feedback inverter gate
-    contact(canvas, d[3], n_row)
-    contact(canvas, d[3], p_row)
-    s_low = via1(canvas, d[3], n_row)
-    s_high = via1(canvas, d[3], p_row)
-    canvas.box("Metal2", s_low[0], s_low[1], s_high[2], s_high[3])
-    landing_half = r.via1 / 2 + r.metal1_over_via1
-    canvas.box("Metal1", d[3] - landing_half, s_y - half_wire, d[3] + landing_half, p_row)
-    canvas.box("Metal1", d[3] - landing_half, s_y - half_wire, s_feedback + half_contact + cap,
-               s_y + half_wire)
-
-    # Grow the lower S landing to the Metal1 minimum area
-    landing = r.poly_pad
-    canvas.box("Metal1", d[3] - landing / 2, n_row + via_reach - minimum_length(landing),
-               d[3] + landing / 2, n_row + via_reach)
-
-    # Join the Q drains on Metal2, since the CLK track passes between them to the NAND2,
-    # and run Q from the lower landing to both Q gates
-    contact(canvas, d[6], n_row)
-    contact(canvas, d[6], p_row)
-    q_low = via1(canvas, d[6], n_row)
-    q_high = via1(canvas, d[6], p_row)
-    canvas.box("Metal2", q_low[0], q_low[1], q_high[2], q_high[3])
-    canvas.box("Metal1", d[6] - landing_half, n_row, d[6] + landing_half, q_y + half_wire)
-    canvas.box("Metal1", q_feedback - half_contact - cap, q_y - half_wire,
-               q_nand + half_contact + cap, q_y + half_wire)
-
-    # Grow the upper Q landing to the Metal1 minimum area, away from the S pad
-    canvas.box("Metal1", d[6] - landing_half, p_row - via_reach,
-               d[6] - landing_half + minimum_length(2 * via_reach), p_row + via_reach)
-
-    # Draw CLK: one track from the inverter to the NAND2 over the split column
-    clk_box = (clk_inverter - half_contact, clk_y - half_pin, clk_nand + half_contact,
-               clk_y + half_pin)
+    # Draw CLK: one pin track from the CLK inverter to the NAND2
+    clock_x = poly_contact(canvas, centre["clock"], track_clk, pad_left=left["clock"])
+    metal_pad(canvas, clock_x, track_clk, horizontal=False)
+    nand_clock_x = poly_contact(canvas, centre["nand_clock"], track_clk)
+    clk_box = (clock_x - half_contact, track_clk - half_wire, nand_clock_x + half_contact + cap,
+               track_clk + half_wire)
     canvas.box("Metal1", *clk_box)
 
-    # Draw GATE: a pin between the CLKB line and the split column
-    gate_box = (d[0] + half_wire + r.metal1_space, gate_y - half_pin,
-                d[3] - half_wire - r.metal1_space, gate_y + half_pin)
+    # Draw GATE: a pin from its pad over the CLKBB and HOLD_N columns
+    gate_x = poly_contact(canvas, centre["gate"], track_gate)
+    gate_box = (gate_x - half_contact - cap, track_gate - half_wire,
+                clkbb_drain - half_contact - space, track_gate + half_wire)
     canvas.box("Metal1", *gate_box)
 
-    # Draw GCLKB: the NAND2 drains meet at a line over the output inverter gate contact
-    contact(canvas, e[0], n_row)
-    contact(canvas, e[1], p_row)
-    gclkb_left = gclkb_x - half_wire
-    gclkb_right = gclkb_x + half_wire
-    canvas.box("Metal1", e[0] - half_wire, n_row - half_contact - cap, e[0] + half_wire,
-               gclkb_low + half_wire)
-    canvas.box("Metal1", e[0] - half_wire, gclkb_low - half_wire, gclkb_right,
-               gclkb_low + half_wire)
-    canvas.box("Metal1", e[1] - half_wire, gclkb_high - half_wire, e[1] + half_wire,
-               p_row + half_contact + cap)
-    canvas.box("Metal1", e[1] - half_wire, gclkb_high - half_wire, gclkb_right,
-               gclkb_high + half_wire)
-    canvas.box("Metal1", gclkb_left, gclkb_low - half_wire, gclkb_right, gclkb_high + half_wire)
+    # Draw S: the NMOS drain rises to the low track, which runs to the forward inverter's pad.
+    # The PMOS drain joins it on Metal2, since CLKB and GATE cross between them.
+    contact(canvas, s_riser, low_row)
+    canvas.box("Metal1", s_riser - half_contact, low_row - half_contact - cap,
+               s_riser + half_contact, track_s + half_wire)
+    forward_x = on_grid(q_drain + along + space + half_contact)
+    forward_x = poly_contact(canvas, centre["forward"], track_clkb, pad_left=forward_x - pad / 2)
+    metal_pad(canvas, forward_x, track_clkb, horizontal=False)
+    canvas.box("Metal1", forward_x - half_contact, track_s - half_wire, forward_x + half_contact, track_clkb)
+    canvas.box("Metal1", forward_x - half_contact, track_s - half_wire, s_riser + half_contact,
+               track_s + half_wire)
+    contact(canvas, s_p, s_p_row)
+    s_high = via1(canvas, s_p, s_p_row, across=True)
+    canvas.box("Metal1", s_p - along, s_p_row - across, s_p - along + minimum_length(2 * across),
+               s_p_row + across)
+    s_low = via1(canvas, s_p, track_s, across=True)
+    canvas.box("Metal2", s_low[0], s_low[1], s_high[2], s_high[3])
 
-    # Draw the output: inverter drain column
-    output_n = contact_column(canvas, e[3], n_bottom, n_output_top)
-    output_p = contact_column(canvas, e[3], p_output_bottom, p_top)
-    y_half = OUTPUT_WIDTH / 2
-    gclk_box = (e[3] - y_half, output_n[0] - half_contact - cap, e[3] + y_half,
-                output_p[-1] + half_contact + cap)
-    canvas.box("Metal1", *gclk_box)
+    # Draw Q: the forward inverter drains join on Metal2. Q runs over the latch PMOS to both
+    # half columns, and along the CLK track to the NAND2.
+    q_n = contact_column(canvas, q_drain, n_bottom, n_top["forward"])
+    q_p = contact_column(canvas, q_drain, p_bottom["forward"], p_top)
+    canvas.box("Metal1", q_drain - across, q_n[0] - along, q_drain + across, track_clk + half_wire)
+    canvas.box("Metal1", q_drain - across, q_p[0] - half_contact - cap, q_drain + across, q_p[-1] + along)
+    q_low = via1(canvas, q_drain, q_n[0])
+    q_high = via1(canvas, q_drain, q_p[-1])
+    canvas.box("Metal2", q_low[0], q_low[1], q_high[2], q_high[3])
+    hold_p_x = poly_contact(canvas, centre["hold_p"], track_q)
+    hold_n_x = poly_contact(canvas, centre["hold_n"], track_q, pad_left=left["hold_n"])
+    canvas.box("Metal1", q_drain - half_contact, track_q - half_wire, hold_n_x + half_contact + cap,
+               track_q + half_wire)
+    nand_latch_x = poly_contact(canvas, centre["nand_latch"], track_clk)
+    canvas.box("Metal1", nand_latch_x - half_contact - cap, track_clk - half_wire, q_drain + half_contact,
+               track_clk + half_wire)
+
+    # Draw GCLKB: the NMOS drain rises to the low track, the PMOS drain joins it on Metal2,
+    # and the track ends on a poly bridge over the output drain that joins both fingers
+    gclkb_low = contact_column(canvas, gclkb_n, n_bottom, n_top["nand_latch"])
+    canvas.box("Metal1", gclkb_n - half_contact, gclkb_low[0] - half_contact - cap, gclkb_n + half_contact,
+               track_gclkb + half_wire)
+    contact(canvas, gclkb_p, high_row)
+    canvas.box("Metal1", gclkb_p - across, track_high + half_wire + space, gclkb_p + across, high_row + along)
+    g_high = via1(canvas, gclkb_p, high_row)
+    g_low = via1(canvas, gclkb_p, track_gclkb, across=True)
+    canvas.box("Metal2", g_low[0], g_low[1], g_high[2], g_high[3])
+    canvas.box("GatPoly", left["output_b"], track_gclkb - pad / 2, right["output_a"], track_gclkb + pad / 2)
+    contact(canvas, gclk_x, track_gclkb)
+    canvas.box("Metal1", gclk_x - half_contact - cap, track_gclkb - half_wire, gclkb_n + half_contact,
+               track_gclkb + half_wire)
+
+    # Draw the output: each drain column is a pin piece, joined on Metal2 under the tracks
+    out_n = contact_column(canvas, gclk_x, n_bottom, n_top["output_a"])
+    out_p = contact_column(canvas, gclk_x, p_bottom["output_a"], p_top)
+    half_out = OUTPUT_WIDTH / 2
+    rail_clear = row.RAIL_WIDTH / 2 + space
+    gclk_low = (gclk_x - half_out, rail_clear, gclk_x + half_out, track_gclkb - half_wire - space)
+    gclk_high = (gclk_x - half_out, track_high + half_wire + space, gclk_x + half_out,
+                 row.ROW_HEIGHT - rail_clear)
+    canvas.box("Metal1", *gclk_low)
+    canvas.box("Metal1", *gclk_high)
+    o_low = via1(canvas, gclk_x, out_n[0])
+    o_high = via1(canvas, gclk_x, out_p[-1])
+    canvas.box("Metal2", o_low[0], o_low[1], o_high[2], o_high[3])
 
     # Mark pins
-    for name, box in (("CLK", clk_box), ("GATE", gate_box), ("GCLK", gclk_box)):
+    for name, box in (("CLK", clk_box), ("GATE", gate_box), ("GCLK", gclk_low), ("GCLK", gclk_high)):
         canvas.box("Metal1.pin", *box)
         canvas.label("Metal1.text", name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
     return width
