@@ -27,17 +27,17 @@ MP5 S CLKB p2 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MP6 p2 Q VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 * forward inverter, S to the latch output Q, skewed for a fast rising Q
 MN7 Q S VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
-MP7 Q S VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP7 Q S VDD VDD sg13_lv_pmos m=1 w=960.00n l=130.00n ng=1
 * NAND2 of CLK and Q, Q next to the output so that a late Q reaches GCLKB at once. The
 * NMOS is no wider, so that GCLKB waits for Q in a slow CLK edge. The PMOS on Q only
 * holds GCLKB high while CLK is high and Q low, and stays narrow to keep Q light.
-MN8 GCLKB Q n3 VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
-MN9 n3 CLK VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MN8 GCLKB Q n3 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN9 n3 CLK VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP8 GCLKB CLK VDD VDD sg13_lv_pmos m=1 w=960.00n l=130.00n ng=1
 MP9 GCLKB Q VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 * output inverter, two fingers each way, 1.6 and 1.7 times the kit's single finger
-MN10 GCLK GCLKB VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
-MN11 GCLK GCLKB VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MN10 GCLK GCLKB VSS VSS sg13_lv_nmos m=1 w=680.00n l=130.00n ng=1
+MN11 GCLK GCLKB VSS VSS sg13_lv_nmos m=1 w=680.00n l=130.00n ng=1
 MP10 GCLK GCLKB VDD VDD sg13_lv_pmos m=1 w=960.00n l=130.00n ng=1
 MP11 GCLK GCLKB VDD VDD sg13_lv_pmos m=1 w=960.00n l=130.00n ng=1
 .ENDS

@@ -22,11 +22,11 @@ INPUT_N = 0.96
 INPUT_P = 1.24
 HOLD = 0.30
 FORWARD_N = 0.60
-FORWARD_P = 1.00
-NAND_N = 0.60
+FORWARD_P = 0.96
+NAND_N = 0.74
 NAND_CLOCK_P = 0.96
 NAND_LATCH_P = 0.30
-OUTPUT_N = 0.60
+OUTPUT_N = 0.68
 OUTPUT_P = 0.96
 LENGTH = 0.13
 PIN_WIDTH = 0.16
@@ -129,7 +129,8 @@ def draw(canvas):
     # break the forward inverter, the latch and the CLKB inverter. HOLD_P and HOLD_N are the
     # feedback devices on Q that have no partner on the other row.
     gaps = {
-        "output_b": joint,
+        "output_b": max(joint, ceil_grid(2 * half_contact + space + cap + pad / 2 + r.poly_space
+                                         - joint / 2 - LENGTH)),
         "output_a": joint,
         "nand_clock": joint,
         "nand_latch": joint,
@@ -232,16 +233,13 @@ def draw(canvas):
     track_gclkb = on_grid(max(n_top["output_a"] + r.poly_contact_to_activ + half_contact,
                               low_row + half_contact + cap + space + half_wire))
     track_clk = on_grid(track_gclkb + across + space + half_wire)
-    track_high = on_grid(track_clk + half_contact + cap + space + half_wire)
+    track_high = on_grid(track_clk + half_wire + space + half_wire)
     track_q = on_grid(min(hold_pad_y, high_row - half_contact - cap - space - half_wire))
     s_p_row = on_grid(track_q - half_wire - space - across)
     if s_p_row - half_contact - r.activ_over_contact < p_bottom["gate"] - 1e-9:
         raise ValueError("CKG_X1 S contact falls below the input PMOS")
     if track_gate + half_contact > p_bottom["gate"] - r.poly_contact_to_activ + 1e-9:
         raise ValueError("CKG_X1 GATE pad comes too close to the input PMOS")
-    for name in ("forward", "nand_clock", "output_a"):
-        if track_high + half_wire + space > p_bottom[name] + r.activ_over_contact - cap + 1e-9:
-            raise ValueError(f"CKG_X1 CLKB track comes too close to the {name} PMOS contacts")
 
     # Connect sources to the rails
     for x in (supply_a, supply_b, supply_c, supply_d):
@@ -276,10 +274,10 @@ def draw(canvas):
     canvas.box("Metal1", clkbb_x, track_s - half_wire, clkbb_drain, track_s + half_wire)
 
     # Draw CLK: one pin track from the CLK inverter to the NAND2
-    clock_x = poly_contact(canvas, centre["clock"], track_clk, pad_left=left["clock"])
-    metal_pad(canvas, clock_x, track_clk, horizontal=False)
+    clock_x = on_grid(clkb_drain + 2 * half_contact + space + cap)
+    clock_x = poly_contact(canvas, centre["clock"], track_clk, pad_left=clock_x - pad / 2)
     nand_clock_x = poly_contact(canvas, centre["nand_clock"], track_clk)
-    clk_box = (clock_x - half_contact, track_clk - half_wire, nand_clock_x + half_contact + cap,
+    clk_box = (clock_x - half_contact - cap, track_clk - half_wire, nand_clock_x + half_contact + cap,
                track_clk + half_wire)
     canvas.box("Metal1", *clk_box)
 
@@ -311,6 +309,8 @@ def draw(canvas):
     # half columns, and along the CLK track to the NAND2.
     q_n = contact_column(canvas, q_drain, n_bottom, n_top["forward"])
     q_p = contact_column(canvas, q_drain, p_bottom["forward"], p_top)
+    if track_high + half_wire + space > q_p[0] - half_contact - cap + 1e-9:
+        raise ValueError("CKG_X1 CLKB track comes too close to the Q drain of the forward PMOS")
     canvas.box("Metal1", q_drain - across, q_n[0] - along, q_drain + across, track_clk + half_wire)
     canvas.box("Metal1", q_drain - across, q_p[0] - half_contact - cap, q_drain + across, q_p[-1] + along)
     q_low = via1(canvas, q_drain, q_n[0])
