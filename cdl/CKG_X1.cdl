@@ -8,10 +8,10 @@
 *.PININFO CLK:I GATE:I GCLK:O VDD:B VSS:B
 * clock inverter, skewed low so that CLKB falls early in a slow CLK edge and hold stays short
 MN1 CLKB CLK VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
-MP1 CLKB CLK VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
+MP1 CLKB CLK VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 * CLKB inverter, skewed the other way so that CLKBB rises late and the pull-up closes last
 MN2 CLKBB CLKB VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MP2 CLKBB CLKB VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP2 CLKBB CLKB VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
 * clocked input inverter, on while CLK is low. GATE sits next to S in both stacks, so the
 * node between them is already at the rail when GATE moves. The NMOS is as wide as the
 * row allows, since the rising GATE sets the setup time. The PMOS sets the setup of a

@@ -15,9 +15,9 @@ PINS = {"CLK": "input", "GATE": "input", "GCLK": "output", "VDD": "inout", "VSS"
 
 # Device widths in um, sized against sg13g2_lgcp_1 (see cdl/CKG_X1.cdl)
 CLOCK_N = 0.60
-CLOCK_P = 0.60
+CLOCK_P = 0.30
 DELAY_N = 0.50
-DELAY_P = 0.30
+DELAY_P = 0.60
 INPUT_N = 0.96
 INPUT_P = 1.24
 HOLD = 0.30
@@ -154,7 +154,8 @@ def draw(canvas):
         clkbb_pad_left + pad + r.poly_space,
         lefts["clkbb"] + LENGTH + act_c + r.poly_to_activ,
         lefts["clkbb"] + LENGTH + act_c + r.poly_contact_to_activ + half_contact - pad / 2))
-    lefts["delay"] = on_grid(lefts["hold_n"] + LENGTH + joint)
+    lefts["delay"] = on_grid(lefts["hold_n"] + max(
+        LENGTH + joint, pad / 2 + half_contact + r.poly_contact_to_activ + act_c))
     span = lefts["delay"] + LENGTH + 2 * end
 
     # Centre the row of columns in the cell
@@ -210,6 +211,7 @@ def draw(canvas):
         canvas.box("Activ", right[last], p_bottom[last], right[last] + end, p_top)
     canvas.box("Activ", right["forward"], n_bottom, left["clkb"], n_top["forward"])
     canvas.box("Activ", right["clkbb"], p_top - HOLD, left["delay"], p_top)
+    canvas.box("Activ", right["hold_n"], n_bottom, left["delay"], n_bottom + HOLD)
     canvas.box("Activ", left["gate"] - end, p_bottom["gate"], left["gate"], p_top)
 
     # Draw gates: full columns, then the half columns HOLD_P and HOLD_N
