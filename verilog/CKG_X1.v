@@ -55,10 +55,10 @@ module CKG_X1 (GCLK, CLK, GATE);
 	glint_celem_ckg_x1_gclk drive (GCLK, CLK, IQ);
 
 	specify
-		(CLK +=> GCLK) = (0.195, 0.190);
-		$setuphold(posedge CLK, GATE, 0.151, -0.061);
-		$width(posedge CLK, 0.092);
-		$width(negedge CLK, 0.114);
+		(CLK +=> GCLK) = (0.144, 0.128);
+		$setuphold(posedge CLK, GATE, 0.058, 0.009);
+		$width(posedge CLK, 0.071);
+		$width(negedge CLK, 0.146);
 	endspecify
 
 endmodule

@@ -29,7 +29,6 @@ NAND_LATCH_P = 0.30
 OUTPUT_N = 0.68
 OUTPUT_P = 0.96
 LENGTH = 0.13
-PIN_WIDTH = 0.16
 OUTPUT_WIDTH = 0.26
 
 # Logic for the characteriser and Liberty. IQ follows GATE while CLK is low and
@@ -104,7 +103,6 @@ KIT = {
 }
 
 
-
 def minimum_length(width):
     """Length of a Metal1 box of the given width that meets the minimum area, one grid step over."""
     return ceil_grid(tech.rule("M1_d") / width) + GRID
@@ -125,9 +123,10 @@ def draw(canvas):
     across = r.via1 / 2 + r.metal1_over_via1
     along = r.via1 / 2 + r.metal1_endcap_via1
 
-    # Space the gate columns. The output stage and NAND2 come first, then after a diffusion
-    # break the forward inverter, the latch and the CLKB inverter. HOLD_P and HOLD_N are the
-    # feedback devices on Q that have no partner on the other row.
+    # Space the gate columns: CLK inverter, output fingers, NAND2, then past a diffusion break
+    # the forward inverter, the latch and the CLKB inverter. The feedback devices on Q sit in
+    # half columns, PMOS only left of the latch and NMOS only right of it, so that every other
+    # column carries one net in both rows and no clock crosses another.
     gaps = {
         "output_b": max(joint, ceil_grid(2 * half_contact + space + cap + pad / 2 + r.poly_space
                                          - joint / 2 - LENGTH)),
@@ -145,11 +144,9 @@ def draw(canvas):
     for previous, name in zip(order, order[1:]):
         lefts[name] = on_grid(lefts[previous] + LENGTH + gaps[name])
 
-    # Fit the CLKBB pad between the S riser and HOLD_N, and HOLD_N clear of the tall input PMOS
+    # Fit the CLKBB pad beside the S riser, and the NMOS half column clear of the input PMOS
     s_riser = lefts["gate"] + LENGTH + joint / 2
-    clkbb_pad_x = on_grid(max(lefts["clkbb"] + LENGTH / 2, s_riser + 2 * half_contact + space))
-    clkbb_pad_left = on_grid(min(lefts["clkbb"], clkbb_pad_x - pad / 2))
-    clkbb_pad_x = clkbb_pad_left + pad / 2
+    clkbb_pad_left = on_grid(min(lefts["clkbb"], s_riser + 2 * half_contact + space - pad / 2))
     lefts["hold_n"] = on_grid(max(
         clkbb_pad_left + pad + r.poly_space,
         lefts["clkbb"] + LENGTH + act_c + r.poly_to_activ,
@@ -158,7 +155,7 @@ def draw(canvas):
         LENGTH + joint, pad / 2 + half_contact + r.poly_contact_to_activ + act_c))
     span = lefts["delay"] + LENGTH + 2 * end
 
-    # Centre the row of columns in the cell
+    # Centre the columns in the cell
     margin = max(r.activ_space / 2, r.psd_over_activ - row.PSD_OVERHANG)
     if span + 2 * margin > width + 1e-9:
         raise ValueError(f"CKG_X1 needs {span + 2 * margin:.3f} um, more than {SITES} sites")
@@ -168,7 +165,6 @@ def draw(canvas):
     centre = {name: value + half_gate for name, value in left.items()}
     s_riser += offset
     clkbb_pad_left += offset
-    clkbb_pad_x += offset
 
     # Diffusion centres
     clkb_drain = left["clock"] - joint / 2
@@ -183,7 +179,7 @@ def draw(canvas):
     supply_d = right["hold_n"] + joint / 2
     clkbb_drain = right["delay"] + joint / 2
 
-    # Heights of each device, NMOS up from the row and PMOS down from it
+    # Set device heights
     n_bottom = row.nmos_bottom()
     p_top = row.pmos_top()
     n_height = {"clock": CLOCK_N, "output_b": OUTPUT_N, "output_a": OUTPUT_N, "nand_clock": NAND_N,
@@ -195,8 +191,8 @@ def draw(canvas):
     n_top = {name: n_bottom + value for name, value in n_height.items()}
     p_bottom = {name: p_top - value for name, value in p_height.items()}
 
-    # Draw Activ: each device with act_c beyond its gate, the strip ends with their contacts,
-    # and the long supply diffusions across the half columns
+    # Draw Activ: devices, strip ends, the supply diffusions under the half columns, and room
+    # for the S contact beside the input PMOS
     def device(name, bottom, top):
         canvas.box("Activ", left[name] - act_c, bottom, right[name] + act_c, top)
 
@@ -214,7 +210,7 @@ def draw(canvas):
     canvas.box("Activ", right["hold_n"], n_bottom, left["delay"], n_bottom + HOLD)
     canvas.box("Activ", left["gate"] - end, p_bottom["gate"], left["gate"], p_top)
 
-    # Draw gates: full columns, then the half columns HOLD_P and HOLD_N
+    # Draw gates and half columns
     full = [name for name in left if name in n_height and name in p_height]
     for name in full:
         gate(canvas, centre[name], LENGTH, n_bottom, p_top)
@@ -223,9 +219,8 @@ def draw(canvas):
     canvas.box("GatPoly", left["hold_p"], hold_pad_y - pad / 2, right["hold_p"], p_top + r.poly_endcap)
     canvas.box("GatPoly", left["hold_n"], n_bottom - r.poly_endcap, right["hold_n"], hold_pad_y + pad / 2)
 
-    # Fix the contact rows and channel tracks. VSS and S sit low in the NMOS row, and the
-    # tracks above them carry S, then CLKB, then GATE. In the NAND2 and output part the
-    # tracks carry GCLKB, CLK and Q, and CLKB above them. Q crosses the latch over the PMOS.
+    # Fix contact rows and tracks. Left of the break the tracks carry GCLKB, then CLK and Q,
+    # then CLKB. Over the latch they carry S, CLKB and GATE, and Q runs above the input PMOS.
     low_row = n_bottom + r.activ_over_contact + half_contact
     high_row = p_top - r.activ_over_contact - half_contact
     track_s = on_grid(low_row + half_contact + cap + space + half_wire)
@@ -252,8 +247,7 @@ def draw(canvas):
     contact(canvas, gclkb_n, high_row)
     row.supply_contact(canvas, gclkb_n, high_row, to_top=True)
 
-    # Draw CLKB: the CLK inverter drains at the left edge, one track over the output stage
-    # and the NAND2, down through the CLKB column pad to the CLKB inverter's pad
+    # Draw CLKB: the CLK inverter's drains, the high track, the latch pad and the CLKB inverter
     contact(canvas, clkb_drain, low_row)
     contact(canvas, clkb_drain, high_row)
     canvas.box("Metal1", clkb_drain - half_contact, low_row - half_contact - cap,
@@ -266,7 +260,7 @@ def draw(canvas):
     metal_pad(canvas, delay_x, track_clkb, horizontal=False)
     canvas.box("Metal1", clkb_x - half_wire, track_clkb - half_wire, delay_x, track_clkb + half_wire)
 
-    # Draw CLKBB: the CLKB inverter drains at the right edge, then the low track to its column
+    # Draw CLKBB
     contact(canvas, clkbb_drain, low_row)
     contact(canvas, clkbb_drain, high_row)
     canvas.box("Metal1", clkbb_drain - half_contact, low_row - half_contact - cap,
@@ -275,7 +269,7 @@ def draw(canvas):
     metal_pad(canvas, clkbb_x, track_s, horizontal=False)
     canvas.box("Metal1", clkbb_x, track_s - half_wire, clkbb_drain, track_s + half_wire)
 
-    # Draw CLK: one pin track from the CLK inverter to the NAND2
+    # Draw CLK
     clock_x = on_grid(clkb_drain + 2 * half_contact + space + cap)
     clock_x = poly_contact(canvas, centre["clock"], track_clk, pad_left=clock_x - pad / 2)
     nand_clock_x = poly_contact(canvas, centre["nand_clock"], track_clk)
@@ -283,14 +277,13 @@ def draw(canvas):
                track_clk + half_wire)
     canvas.box("Metal1", *clk_box)
 
-    # Draw GATE: a pin from its pad over the CLKBB and HOLD_N columns
+    # Draw GATE
     gate_x = poly_contact(canvas, centre["gate"], track_gate)
     gate_box = (gate_x - half_contact - cap, track_gate - half_wire,
                 clkbb_drain - half_contact - space, track_gate + half_wire)
     canvas.box("Metal1", *gate_box)
 
-    # Draw S: the NMOS drain rises to the low track, which runs to the forward inverter's pad.
-    # The PMOS drain joins it on Metal2, since CLKB and GATE cross between them.
+    # Draw S. The PMOS drain joins the low track on Metal2, since CLKB and GATE pass between them.
     contact(canvas, s_riser, low_row)
     canvas.box("Metal1", s_riser - half_contact, low_row - half_contact - cap,
                s_riser + half_contact, track_s + half_wire)
@@ -307,8 +300,7 @@ def draw(canvas):
     s_low = via1(canvas, s_p, track_s, across=True)
     canvas.box("Metal2", s_low[0], s_low[1], s_high[2], s_high[3])
 
-    # Draw Q: the forward inverter drains join on Metal2. Q runs over the latch PMOS to both
-    # half columns, and along the CLK track to the NAND2.
+    # Draw Q: drains joined on Metal2, the track over the latch PMOS, and the NAND2 pad
     q_n = contact_column(canvas, q_drain, n_bottom, n_top["forward"])
     q_p = contact_column(canvas, q_drain, p_bottom["forward"], p_top)
     if track_high + half_wire + space > q_p[0] - half_contact - cap + 1e-9:
@@ -318,7 +310,7 @@ def draw(canvas):
     q_low = via1(canvas, q_drain, q_n[0])
     q_high = via1(canvas, q_drain, q_p[-1])
     canvas.box("Metal2", q_low[0], q_low[1], q_high[2], q_high[3])
-    hold_p_x = poly_contact(canvas, centre["hold_p"], track_q)
+    poly_contact(canvas, centre["hold_p"], track_q)
     hold_n_x = poly_contact(canvas, centre["hold_n"], track_q, pad_left=left["hold_n"])
     canvas.box("Metal1", q_drain - half_contact, track_q - half_wire, hold_n_x + half_contact + cap,
                track_q + half_wire)
@@ -326,8 +318,7 @@ def draw(canvas):
     canvas.box("Metal1", nand_latch_x - half_contact - cap, track_clk - half_wire, q_drain + half_contact,
                track_clk + half_wire)
 
-    # Draw GCLKB: the NMOS drain rises to the low track, the PMOS drain joins it on Metal2,
-    # and the track ends on a poly bridge over the output drain that joins both fingers
+    # Draw GCLKB: both drains, and a poly bridge that joins the output fingers over their drain
     gclkb_low = contact_column(canvas, gclkb_n, n_bottom, n_top["nand_latch"])
     canvas.box("Metal1", gclkb_n - half_contact, gclkb_low[0] - half_contact - cap, gclkb_n + half_contact,
                track_gclkb + half_wire)
@@ -341,7 +332,7 @@ def draw(canvas):
     canvas.box("Metal1", gclk_x - half_contact - cap, track_gclkb - half_wire, gclkb_n + half_contact,
                track_gclkb + half_wire)
 
-    # Draw the output: each drain column is a pin piece, joined on Metal2 under the tracks
+    # Draw GCLK. Its two drain columns are both pin, joined on Metal2 under the three tracks.
     out_n = contact_column(canvas, gclk_x, n_bottom, n_top["output_a"])
     out_p = contact_column(canvas, gclk_x, p_bottom["output_a"], p_top)
     half_out = OUTPUT_WIDTH / 2
