@@ -128,7 +128,7 @@ MISS = ("listed miss: a trial's capture near the boundary changes with the step 
 @pytest.mark.parametrize("check, direction, pin_slew, related_slew", [
     pytest.param(0, "rise", 0.0186, 0.0186, marks=pytest.mark.xfail(strict=True, reason=MISS)),
     pytest.param(0, "rise", 2.5074, 2.5074, marks=pytest.mark.xfail(strict=True, reason=MISS)),
-    pytest.param(1, "fall", 0.0186, 0.0186, marks=pytest.mark.xfail(strict=True, reason=MISS)),
+    pytest.param(1, "fall", 0.0186, 0.0186),
     pytest.param(1, "fall", 2.5074, 2.5074),
 ])
 def test_constraint_within_its_resolution_of_one_picosecond(tmp_path, check, direction, pin_slew, related_slew):

@@ -123,18 +123,18 @@ Corner tt uses the models mos_tt at 1.2 V and 25 C.
 
 | figure | CKG_X1 | sg13g2_lgcp_1 | CKG_X1 / sg13g2_lgcp_1 |
 |---|---|---|---|
-| area (um2) | 19.9584 | 27.2160 | 0.73 |
-| CLK to GCLK rise delay (ns) | 0.1949 | 0.1746 | 1.12 |
-| CLK to GCLK fall delay (ns) | 0.1901 | 0.1544 | 1.23 |
-| CLK to GCLK whole-cell energy per output transition (fJ) | 7.45 | 14.86 | 0.50 |
-| whole-cell energy per CLK cycle with GATE high (fJ) | 14.91 | 29.73 | 0.50 |
-| whole-cell energy per CLK cycle with GATE low (fJ) | 3.96 | 15.46 | 0.26 |
-| leakage (pW) | 149.6 | 389.7 | 0.38 |
+| area (um2) | 27.2160 | 27.2160 | 1.00 |
+| CLK to GCLK rise delay (ns) | 0.1440 | 0.1746 | 0.82 |
+| CLK to GCLK fall delay (ns) | 0.1282 | 0.1544 | 0.83 |
+| CLK to GCLK whole-cell energy per output transition (fJ) | 17.52 | 14.86 | 1.18 |
+| whole-cell energy per CLK cycle with GATE high (fJ) | 35.03 | 29.73 | 1.18 |
+| whole-cell energy per CLK cycle with GATE low (fJ) | 15.80 | 15.46 | 1.02 |
+| leakage (pW) | 364.0 | 389.7 | 0.93 |
 
 | check | CKG_X1 | sg13g2_lgcp_1 | CKG_X1 less sg13g2_lgcp_1 |
 |---|---|---|---|
-| GATE setup before CLK rises (ns) | 0.1506 | 0.0745 | +0.0761 |
-| GATE hold after CLK rises (ns) | -0.0609 | -0.0197 | -0.0412 |
+| GATE setup before CLK rises (ns) | 0.0578 | 0.0745 | -0.0167 |
+| GATE hold after CLK rises (ns) | 0.0088 | -0.0197 | +0.0285 |
 
 ### Results at ss
 
@@ -142,18 +142,18 @@ Corner ss uses the models mos_ss at 1.08 V and 125 C.
 
 | figure | CKG_X1 | sg13g2_lgcp_1 | CKG_X1 / sg13g2_lgcp_1 |
 |---|---|---|---|
-| area (um2) | 19.9584 | 27.2160 | 0.73 |
-| CLK to GCLK rise delay (ns) | 0.2981 | 0.2559 | 1.17 |
-| CLK to GCLK fall delay (ns) | 0.2838 | 0.2243 | 1.27 |
-| CLK to GCLK whole-cell energy per output transition (fJ) | 6.06 | 11.93 | 0.51 |
-| whole-cell energy per CLK cycle with GATE high (fJ) | 12.12 | 23.85 | 0.51 |
-| whole-cell energy per CLK cycle with GATE low (fJ) | 3.26 | 12.01 | 0.27 |
-| leakage (pW) | 749.1 | 1819.5 | 0.41 |
+| area (um2) | 27.2160 | 27.2160 | 1.00 |
+| CLK to GCLK rise delay (ns) | 0.2145 | 0.2559 | 0.84 |
+| CLK to GCLK fall delay (ns) | 0.1824 | 0.2243 | 0.81 |
+| CLK to GCLK whole-cell energy per output transition (fJ) | 14.18 | 11.93 | 1.19 |
+| whole-cell energy per CLK cycle with GATE high (fJ) | 28.36 | 23.85 | 1.19 |
+| whole-cell energy per CLK cycle with GATE low (fJ) | 12.78 | 12.01 | 1.06 |
+| leakage (pW) | 1749.0 | 1819.5 | 0.96 |
 
 | check | CKG_X1 | sg13g2_lgcp_1 | CKG_X1 less sg13g2_lgcp_1 |
 |---|---|---|---|
-| GATE setup before CLK rises (ns) | 0.2531 | 0.1198 | +0.1332 |
-| GATE hold after CLK rises (ns) | -0.1037 | -0.0303 | -0.0734 |
+| GATE setup before CLK rises (ns) | 0.0954 | 0.1198 | -0.0244 |
+| GATE hold after CLK rises (ns) | 0.0148 | -0.0303 | +0.0451 |
 
 ## CKMUX2_X1 and sg13g2_mux2_1
 
