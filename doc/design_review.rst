@@ -101,9 +101,9 @@ Before the third group of cells was planned in detail, one reviewer read the rev
 |    |          | fails sign-off's arcs check, which re-simulates  | at each grid point. Side states of one edge that   | slower state with the states in both orders; the     |
 |    |          | a group in its slowest state and compares both   | differ by more than 10% in delay or transition at  | split rule just either side of 10% for delay and for |
 |    |          | tables there. CKG_X1's GCLK fall with GATE held  | any grid point get ``when`` groups of their own    | transition. ``signoff run --only liberty,arcs``      |
-|    |          | high is 16 to 38% slower in transition than the  | beside the default group. Sign-off re-simulates    | passes with the new groups, and CKG_X1's group with  |
-|    |          | table shows.                                     | the ``when`` groups, the pulse width and each      | ``when : "GATE"`` gives a 0.1566 ns fall transition  |
-|    |          |                                                  | pin's energy, so the project writes no check of    | at a 2.5074 ns CLK slew and 0.0234 pF at tt.         |
+|    |          | high is 16 to 38% slower in transition than the  | beside the default group. Sign-off re-simulates    | passes with the new groups. The redrawn CKG_X1's     |
+|    |          | table shows.                                     | the ``when`` groups, the pulse width and each      | two fall states lie within 2% of each other, so its  |
+|    |          |                                                  | pin's energy, so the project writes no check of    | CLK arc keeps the default group alone.               |
 |    |          |                                                  | its own for them.                                  |                                                      |
 +----+----------+--------------------------------------------------+----------------------------------------------------+------------------------------------------------------+
 | T5 | high     | Eleven cells at tt and ss need about 48 minutes  | One step rule for every deck: breakpoints a tenth  | ``tests/test_step_rule.py``: the rule against a 1 ps |

@@ -54,12 +54,12 @@ Where two side states of one edge differ by more than 10% of the smaller value i
 |---|---|---|
 | C2_X1 | A to Y and B to Y, rise and fall | none, each edge has one side state |
 | C2R_X1 | A to Y and B to Y with RN high; RN to Y as a clear arc (Y falls when RN falls from a stored high); RN to Y as `combinational_rise` (Y rises when RN is released while A and B are high) | the clear arc, by the levels of A and B |
-| CKG_X1 | CLK to GCLK, rise and fall, with the latched GATE high; setup and hold of GATE against the rising edge of CLK | CLK to GCLK, with GATE high and with GATE fallen behind the closed latch |
+| CKG_X1 | CLK to GCLK, rise and fall, with the latched GATE high; setup and hold of GATE against the rising edge of CLK | none, its two fall states lie within 2% of each other |
 | CKMUX2_X1 | A0 to X and A1 to X with S selecting the pin and the other data pin at either level; S to X as a `non_unate` arc | all three, by the levels of the other two pins; S gets a `positive_unate` group for A0 low and A1 high and a `negative_unate` one for A0 high and A1 low |
 
 The release of RN needs its own arc. Without it a timing tool would never see that Y can rise on the rising edge of RN.
 
-An enabled CKG_X1 falls with GATE still high, and that edge is slower than the default group shows at slow CLK edges. In `lib/glint_celem_tt.lib` its fall transition at a 2.5074 ns CLK slew and 0.0234 pF is 0.1566 ns, against 0.1131 ns in the default group. The group with `when : "GATE"` carries it.
+GCLK of CKG_X1 falls from two side states, with GATE still high and with GATE fallen behind the closed latch. The characteriser measures both. At every grid point of both corners they lie within 1.2% in delay and 1.7% in transition, so the arc has its default group alone.
 
 A combinational cell such as CKMUX2_X1 carries a Liberty `function`. The characteriser checks each described arc against that function before it runs anything. Every side state must let its edge through with the declared sense, and each level of the other inputs that lets the edge through must have its side state. The leakage states must cover every input state with the output that the function gives. Each side state holds the other inputs at static levels, and its run folder is named after those levels.
 
@@ -69,7 +69,7 @@ The characteriser finds the setup and hold of CKG_X1 for one edge of GATE over t
 
 The first point is bisected over its whole window, 12 halvings. Each later point starts a warm search from a guess. Along the first row the guess is the point before, or the line through the two before. In later rows it is the point above, moved by the change between the two rows in the column before, or the point above alone in the first column. The trial at the guess tells which side the boundary lies on. The search then steps away from the guess by 8 resolutions, doubling the step each time, until a trial on the other side brackets the boundary, and halves the bracket until it is no wider than the resolution. A boundary outside the window fails the run, as it does for the first point.
 
-Near its boundary a trial's capture need not change only once with the skew, because a latch that is nearly balanced resolves late and its outcome turns on small numerical differences. Where it changes more than once, a warm search and a bisection of the whole window can stop at different changes. At slow clock edges such a band reaches 30 ps: at tt, with 0.51636 ns on GATE and 2.5074 ns on CLK, a rising GATE is captured at a setup of 295 ps, missed at 300 ps and captured again at 305 ps.
+Near its boundary a trial's capture need not change only once with the skew, because a latch that is nearly balanced resolves late and its outcome turns on small numerical differences. Where it changes more than once, a warm search and a bisection of the whole window can stop at different changes. At slow clock edges such a band is about 15 ps wide. At tt, with 0.51636 ns on GATE and 2.5074 ns on CLK, a rising GATE is captured at a setup of 105 ps, missed at 110 ps and captured again at 115 ps.
 
 A trial counts as a capture of a high GATE when GCLK stays above 50% of VDD from 1.1 times its reference delay after the clock edge until the run closes. The reference delay is that of GCLK with GATE held high. A trial counts as a capture of a low GATE when GCLK stays below 50% of VDD from the clock edge on.
 
@@ -99,7 +99,7 @@ A low pulse is the only time that the latch is open, so the last two rows make i
 
 An arc's internal energy is the whole energy that the supply spends on a transition of the output, the switching input's share included. The kit splits the same total differently. It takes part of it off the arc and puts it in a group of the input pin that applies on every edge of that pin.
 
-Every input pin has `internal_power` groups of its own, with `rise_power` and `fall_power` by the pin's slew. Each group holds one state in which the pin moves and the output stays still, and its `when` names that state, so a tool that honours `when` never adds it to an edge that switches the output. The characteriser fails a run in which the output moves by more than 10% of VDD, or whose `when` does not hold. A pin's rising energy can be negative, where the rising gate pushes charge back into VDD through its overlap capacitance, and its rise and fall then add up to the energy of the cycle. With GATE low, CKG_X1's CLK pin takes 4.24 fJ over a CLK cycle at a 0.0186 ns slew in `lib/glint_celem_tt.lib`.
+Every input pin has `internal_power` groups of its own, with `rise_power` and `fall_power` by the pin's slew. Each group holds one state in which the pin moves and the output stays still, and its `when` names that state, so a tool that honours `when` never adds it to an edge that switches the output. The characteriser fails a run in which the output moves by more than 10% of VDD, or whose `when` does not hold. A pin's rising energy can be negative, where the rising gate pushes charge back into VDD through its overlap capacitance, and its rise and fall then add up to the energy of the cycle. With GATE low, CKG_X1's CLK pin takes 16.31 fJ over a CLK cycle at a 0.0186 ns slew in `lib/glint_celem_tt.lib`.
 
 The leakage includes the power that every input held high delivers. That is the gate tunnelling current of the devices that the input drives, and sign-off re-simulates it so. At tt it is a large share of the whole. The characteriser's leakage runs at tt find about 30 pW for each high input against a mean of 130 to 180 pW from VDD, so the cells' tt figures lie 8 to 24% above VDD's share alone. At ss the subthreshold current of 125 C swamps it, and the two agree within 1%. The operating point of a held state starts from `.nodeset` values on the storage nodes, so that ngspice settles in the state that the `when` condition names.
 
