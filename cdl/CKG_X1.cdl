@@ -9,7 +9,8 @@
 * clock inverter, skewed low so that CLKB falls early in a slow CLK edge and hold stays short
 MN1 CLKB CLK VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
 MP1 CLKB CLK VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-* CLKB inverter, skewed the other way so that CLKBB rises late and the pull-up closes last
+* CLKB inverter, PMOS wider than NMOS so that CLKBB rises soon after CLKB falls and the
+* pull-up half closes early, which keeps the hold of a falling GATE short
 MN2 CLKBB CLKB VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MP2 CLKBB CLKB VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
 * clocked input inverter, on while CLK is low. GATE sits next to S in both stacks, so the
@@ -20,7 +21,7 @@ MN3 n1 CLKB VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 MN4 S GATE n1 VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 MP3 p1 CLKBB VDD VDD sg13_lv_pmos m=1 w=1.24u l=130.00n ng=1
 MP4 S GATE p1 VDD sg13_lv_pmos m=1 w=1.24u l=130.00n ng=1
-* clocked feedback inverter, on while CLK is high; the narrowest devices, as it only holds S
+* clocked feedback inverter, on while CLK is high, at the narrowest width since it only holds S
 MN5 S CLKBB n2 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN6 n2 Q VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP5 S CLKB p2 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
@@ -29,13 +30,14 @@ MP6 p2 Q VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN7 Q S VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
 MP7 Q S VDD VDD sg13_lv_pmos m=1 w=960.00n l=130.00n ng=1
 * NAND2 of CLK and Q, Q next to the output so that a late Q reaches GCLKB at once. The
-* NMOS is no wider, so that GCLKB waits for Q in a slow CLK edge. The PMOS on Q only
-* holds GCLKB high while CLK is high and Q low, and stays narrow to keep Q light.
+* NMOS stack is fast enough for the rising GCLK and no wider, since a stronger stack pulls
+* GCLKB down ahead of a late falling Q in a slow CLK edge. The PMOS on Q only holds GCLKB
+* high while CLK is high and Q low, and stays narrow to keep Q light.
 MN8 GCLKB Q n3 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN9 n3 CLK VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP8 GCLKB CLK VDD VDD sg13_lv_pmos m=1 w=960.00n l=130.00n ng=1
 MP9 GCLKB Q VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-* output inverter, two fingers each way, 1.6 and 1.7 times the kit's single finger
+* output inverter, two fingers each way, 1.8 and 1.7 times the kit's single finger
 MN10 GCLK GCLKB VSS VSS sg13_lv_nmos m=1 w=680.00n l=130.00n ng=1
 MN11 GCLK GCLKB VSS VSS sg13_lv_nmos m=1 w=680.00n l=130.00n ng=1
 MP10 GCLK GCLKB VDD VDD sg13_lv_pmos m=1 w=960.00n l=130.00n ng=1

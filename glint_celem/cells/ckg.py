@@ -13,7 +13,9 @@ SUMMARY = "GCLK = CLK & latched GATE"
 SITES = 15
 PINS = {"CLK": "input", "GATE": "input", "GCLK": "output", "VDD": "inout", "VSS": "inout"}
 
-# Device widths in um, sized against sg13g2_lgcp_1 (see cdl/CKG_X1.cdl)
+# Device widths in um, sized against sg13g2_lgcp_1 (see cdl/CKG_X1.cdl). CLOCK is the CLK
+# inverter, DELAY the CLKB inverter that makes CLKBB, INPUT the clocked input inverter,
+# HOLD the clocked feedback inverter and FORWARD the inverter from S to Q.
 CLOCK_N = 0.60
 CLOCK_P = 0.30
 DELAY_N = 0.50
