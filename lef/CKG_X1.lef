@@ -15,7 +15,7 @@ MACRO CKG_X1
     ANTENNAGATEAREA 0.338000 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.545 1.665 2.220 1.825 ;
+        RECT 0.545 1.665 2.220 1.925 ;
     END
   END CLK
   PIN GATE
@@ -33,7 +33,7 @@ MACRO CKG_X1
     ANTENNADIFFAREA 0.623200 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.195 2.345 1.455 3.380 ;
+        RECT 1.195 2.445 1.455 3.380 ;
         RECT 1.195 0.400 1.455 1.120 ;
       LAYER Metal2 ;
         RECT 1.225 0.505 1.425 3.135 ;
@@ -68,22 +68,22 @@ MACRO CKG_X1
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.205 2.165 0.365 3.280 ;
-        RECT 2.240 2.345 2.450 3.295 ;
+        RECT 0.205 2.265 0.365 3.280 ;
+        RECT 2.240 2.445 2.450 3.295 ;
         RECT 3.260 2.840 3.470 3.135 ;
         RECT 3.260 2.680 6.275 2.840 ;
         RECT 3.260 2.520 3.470 2.680 ;
         RECT 4.670 2.290 5.105 2.500 ;
-        RECT 0.205 2.005 4.490 2.165 ;
-        RECT 0.205 0.500 0.365 2.005 ;
-        RECT 2.470 1.665 3.470 1.825 ;
+        RECT 0.205 2.105 4.490 2.265 ;
+        RECT 0.205 0.500 0.365 2.105 ;
+        RECT 2.470 1.715 3.470 1.875 ;
         RECT 2.200 1.460 2.490 1.485 ;
         RECT 1.195 1.300 2.935 1.460 ;
         RECT 2.200 1.275 2.490 1.300 ;
         RECT 2.775 0.550 2.935 1.300 ;
-        RECT 3.260 0.635 3.470 1.665 ;
+        RECT 3.260 0.635 3.470 1.715 ;
         RECT 3.690 1.100 3.850 1.540 ;
-        RECT 4.330 1.490 4.490 2.005 ;
+        RECT 4.330 1.490 4.490 2.105 ;
         RECT 6.495 1.490 6.655 1.540 ;
         RECT 4.330 1.330 6.655 1.490 ;
         RECT 6.495 1.280 6.655 1.330 ;

@@ -56,7 +56,7 @@ module CKG_X1 (GCLK, CLK, GATE);
 
 	specify
 		(CLK +=> GCLK) = (0.144, 0.128);
-		$setuphold(posedge CLK, GATE, 0.058, 0.009);
+		$setuphold(posedge CLK, GATE, 0.060, 0.009);
 		$width(posedge CLK, 0.071);
 		$width(negedge CLK, 0.146);
 	endspecify

@@ -33,6 +33,10 @@ OUTPUT_P = 0.96
 LENGTH = 0.13
 OUTPUT_WIDTH = 0.26
 
+# The CLK pin runs between two tracks. It takes a Via1 with its Metal1 enclosure without growing
+# toward them, so the router finds an access point on it.
+CLK_WIDTH = 0.26
+
 # Logic for the characteriser and Liberty. IQ follows GATE while CLK is low and
 # holds while CLK is high. The schematic's Q carries it and S its inverse.
 INPUTS = ("CLK", "GATE")
@@ -231,8 +235,9 @@ def draw(canvas):
                              n_top["gate"] + r.poly_contact_to_activ + half_contact))
     track_gclkb = on_grid(max(n_top["output_a"] + r.poly_contact_to_activ + half_contact,
                               low_row + half_contact + cap + space + half_wire))
-    track_clk = on_grid(track_gclkb + across + space + half_wire)
-    track_high = on_grid(track_clk + half_wire + space + half_wire)
+    half_clk = CLK_WIDTH / 2
+    track_clk = on_grid(track_gclkb + across + space + half_clk)
+    track_high = on_grid(track_clk + half_clk + space + half_wire)
     track_q = on_grid(min(hold_pad_y, high_row - half_contact - cap - space - half_wire))
     s_p_row = on_grid(track_q - half_wire - space - across)
     if s_p_row - half_contact - r.activ_over_contact < p_bottom["gate"] - 1e-9:
@@ -275,8 +280,8 @@ def draw(canvas):
     clock_x = on_grid(clkb_drain + 2 * half_contact + space + cap)
     clock_x = poly_contact(canvas, centre["clock"], track_clk, pad_left=clock_x - pad / 2)
     nand_clock_x = poly_contact(canvas, centre["nand_clock"], track_clk)
-    clk_box = (clock_x - half_contact - cap, track_clk - half_wire, nand_clock_x + half_contact + cap,
-               track_clk + half_wire)
+    clk_box = (clock_x - half_contact - cap, track_clk - half_clk, nand_clock_x + half_contact + cap,
+               track_clk + half_clk)
     canvas.box("Metal1", *clk_box)
 
     # Draw GATE

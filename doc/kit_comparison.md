@@ -124,16 +124,16 @@ Corner tt uses the models mos_tt at 1.2 V and 25 C.
 | figure | CKG_X1 | sg13g2_lgcp_1 | CKG_X1 / sg13g2_lgcp_1 |
 |---|---|---|---|
 | area (um2) | 27.2160 | 27.2160 | 1.00 |
-| CLK to GCLK rise delay (ns) | 0.1440 | 0.1746 | 0.82 |
-| CLK to GCLK fall delay (ns) | 0.1282 | 0.1544 | 0.83 |
-| CLK to GCLK whole-cell energy per output transition (fJ) | 17.52 | 14.86 | 1.18 |
-| whole-cell energy per CLK cycle with GATE high (fJ) | 35.03 | 29.73 | 1.18 |
-| whole-cell energy per CLK cycle with GATE low (fJ) | 15.80 | 15.46 | 1.02 |
+| CLK to GCLK rise delay (ns) | 0.1437 | 0.1746 | 0.82 |
+| CLK to GCLK fall delay (ns) | 0.1280 | 0.1544 | 0.83 |
+| CLK to GCLK whole-cell energy per output transition (fJ) | 17.49 | 14.86 | 1.18 |
+| whole-cell energy per CLK cycle with GATE high (fJ) | 34.98 | 29.73 | 1.18 |
+| whole-cell energy per CLK cycle with GATE low (fJ) | 15.81 | 15.46 | 1.02 |
 | leakage (pW) | 364.0 | 389.7 | 0.93 |
 
 | check | CKG_X1 | sg13g2_lgcp_1 | CKG_X1 less sg13g2_lgcp_1 |
 |---|---|---|---|
-| GATE setup before CLK rises (ns) | 0.0578 | 0.0745 | -0.0167 |
+| GATE setup before CLK rises (ns) | 0.0599 | 0.0745 | -0.0146 |
 | GATE hold after CLK rises (ns) | 0.0088 | -0.0197 | +0.0285 |
 
 ### Results at ss
@@ -143,17 +143,17 @@ Corner ss uses the models mos_ss at 1.08 V and 125 C.
 | figure | CKG_X1 | sg13g2_lgcp_1 | CKG_X1 / sg13g2_lgcp_1 |
 |---|---|---|---|
 | area (um2) | 27.2160 | 27.2160 | 1.00 |
-| CLK to GCLK rise delay (ns) | 0.2145 | 0.2559 | 0.84 |
-| CLK to GCLK fall delay (ns) | 0.1824 | 0.2243 | 0.81 |
-| CLK to GCLK whole-cell energy per output transition (fJ) | 14.18 | 11.93 | 1.19 |
-| whole-cell energy per CLK cycle with GATE high (fJ) | 28.36 | 23.85 | 1.19 |
+| CLK to GCLK rise delay (ns) | 0.2140 | 0.2559 | 0.84 |
+| CLK to GCLK fall delay (ns) | 0.1821 | 0.2243 | 0.81 |
+| CLK to GCLK whole-cell energy per output transition (fJ) | 14.16 | 11.93 | 1.19 |
+| whole-cell energy per CLK cycle with GATE high (fJ) | 28.32 | 23.85 | 1.19 |
 | whole-cell energy per CLK cycle with GATE low (fJ) | 12.78 | 12.01 | 1.06 |
 | leakage (pW) | 1749.0 | 1819.5 | 0.96 |
 
 | check | CKG_X1 | sg13g2_lgcp_1 | CKG_X1 less sg13g2_lgcp_1 |
 |---|---|---|---|
-| GATE setup before CLK rises (ns) | 0.0954 | 0.1198 | -0.0244 |
-| GATE hold after CLK rises (ns) | 0.0148 | -0.0303 | +0.0451 |
+| GATE setup before CLK rises (ns) | 0.0936 | 0.1198 | -0.0262 |
+| GATE hold after CLK rises (ns) | 0.0150 | -0.0303 | +0.0454 |
 
 ## CKMUX2_X1 and sg13g2_mux2_1
 
@@ -166,13 +166,13 @@ Corner tt uses the models mos_tt at 1.2 V and 25 C.
 | figure | CKMUX2_X1 | sg13g2_mux2_1 | CKMUX2_X1 / sg13g2_mux2_1 |
 |---|---|---|---|
 | area (um2) | 19.9584 | 18.1440 | 1.10 |
-| A0 to X rise delay (ns) | 0.2270 | 0.1826 | 1.24 |
-| A0 to X fall delay (ns) | 0.2828 | 0.2043 | 1.38 |
-| A0 to X whole-cell energy per output transition (fJ) | 11.53 | 8.80 | 1.31 |
-| S to X rise delay (ns) | 0.2481 | 0.2182 | 1.14 |
-| S to X fall delay (ns) | 0.2676 | 0.2380 | 1.12 |
-| S to X whole-cell energy per output transition (fJ) | 10.60 | 13.05 | 0.81 |
-| leakage (pW) | 223.0 | 246.3 | 0.91 |
+| A0 to X rise delay (ns) | 0.1590 | 0.1826 | 0.87 |
+| A0 to X fall delay (ns) | 0.1671 | 0.2043 | 0.82 |
+| A0 to X whole-cell energy per output transition (fJ) | 9.45 | 8.80 | 1.07 |
+| S to X rise delay (ns) | 0.2026 | 0.2182 | 0.93 |
+| S to X fall delay (ns) | 0.2164 | 0.2380 | 0.91 |
+| S to X whole-cell energy per output transition (fJ) | 13.73 | 13.05 | 1.05 |
+| leakage (pW) | 288.5 | 246.3 | 1.17 |
 
 ### Results at ss
 
@@ -181,13 +181,13 @@ Corner ss uses the models mos_ss at 1.08 V and 125 C.
 | figure | CKMUX2_X1 | sg13g2_mux2_1 | CKMUX2_X1 / sg13g2_mux2_1 |
 |---|---|---|---|
 | area (um2) | 19.9584 | 18.1440 | 1.10 |
-| A0 to X rise delay (ns) | 0.3513 | 0.2685 | 1.31 |
-| A0 to X fall delay (ns) | 0.4269 | 0.3023 | 1.41 |
-| A0 to X whole-cell energy per output transition (fJ) | 9.34 | 6.70 | 1.39 |
-| S to X rise delay (ns) | 0.3791 | 0.3275 | 1.16 |
-| S to X fall delay (ns) | 0.4093 | 0.3613 | 1.13 |
-| S to X whole-cell energy per output transition (fJ) | 8.59 | 10.47 | 0.82 |
-| leakage (pW) | 1033.3 | 1057.0 | 0.98 |
+| A0 to X rise delay (ns) | 0.2337 | 0.2685 | 0.87 |
+| A0 to X fall delay (ns) | 0.2475 | 0.3023 | 0.82 |
+| A0 to X whole-cell energy per output transition (fJ) | 7.70 | 6.70 | 1.15 |
+| S to X rise delay (ns) | 0.3039 | 0.3275 | 0.93 |
+| S to X fall delay (ns) | 0.3269 | 0.3613 | 0.90 |
+| S to X whole-cell energy per output transition (fJ) | 11.11 | 10.47 | 1.06 |
+| leakage (pW) | 1301.9 | 1057.0 | 1.23 |
 
 ## Where the clock cells' figures come from
 

@@ -30,10 +30,10 @@ The setup time is short because GATE keeps its whole drive up to the clock edge.
 
 | figure | corner | CKG_X1 | sg13g2_lgcp_1 |
 |---|---|---|---|
-| setup of a rising GATE (ns) | tt | 0.0578 | 0.0745 |
-| setup of a falling GATE (ns) | tt | 0.0117 | 0.0549 |
-| setup of a rising GATE (ns) | ss | 0.0954 | 0.1198 |
-| setup of a falling GATE (ns) | ss | 0.0174 | 0.0877 |
+| setup of a rising GATE (ns) | tt | 0.0599 | 0.0745 |
+| setup of a falling GATE (ns) | tt | 0.0119 | 0.0549 |
+| setup of a rising GATE (ns) | ss | 0.0936 | 0.1198 |
+| setup of a falling GATE (ns) | ss | 0.0176 | 0.0877 |
 
 The hold time grows with the CLK slew, because in a slow CLK edge the latch closes only when CLKB and CLKBB have switched. The CLK inverter and the CLKB inverter are skewed so that they switch early in such an edge. The table gives the larger hold of the two GATE edges at tt with a 0.0186 ns GATE slew. It lies 26 to 50 ps above the kit's.
 
@@ -46,10 +46,10 @@ The CLK to GCLK delays lie below the kit's at both corners. The table gives them
 
 | figure | corner | CKG_X1 | sg13g2_lgcp_1 |
 |---|---|---|---|
-| CLK to GCLK rise, fall (ps), 0.0966 ns, 0.0234 pF | tt | 144.0, 128.2 | 174.6, 154.4 |
-| CLK to GCLK rise, fall (ps), 0.3294 ns, 0.0648 pF | tt | 272.5, 250.8 | 345.4, 308.5 |
-| CLK to GCLK rise, fall (ps), 0.0966 ns, 0.0234 pF | ss | 214.5, 182.4 | 255.9, 224.3 |
-| CLK to GCLK rise, fall (ps), 0.3294 ns, 0.0648 pF | ss | 398.2, 360.7 | 514.2, 465.8 |
+| CLK to GCLK rise, fall (ps), 0.0966 ns, 0.0234 pF | tt | 143.7, 128.0 | 174.6, 154.4 |
+| CLK to GCLK rise, fall (ps), 0.3294 ns, 0.0648 pF | tt | 272.2, 250.5 | 345.4, 308.5 |
+| CLK to GCLK rise, fall (ps), 0.0966 ns, 0.0234 pF | ss | 214.0, 182.1 | 255.9, 224.3 |
+| CLK to GCLK rise, fall (ps), 0.3294 ns, 0.0648 pF | ss | 397.7, 360.3 | 514.2, 465.8 |
 
 GCLK falls alike with GATE held high and with GATE fallen behind the closed latch, within 2% over the whole grid, so the Liberty files give the CLK arc one timing group.
 
@@ -62,3 +62,5 @@ A stopped clock still switches the two clock inverters and the clocked devices o
 The cell is 15 sites wide (7.20 um by 3.78 um, 27.22 um2), as wide as the kit's sg13g2_lgcp_1. From the left it holds the CLK inverter, the two output fingers and the NAND2, then after a diffusion break the forward inverter, the latch and the CLKB inverter. The two feedback devices on Q sit in half columns, the PMOS left of the latch and the NMOS right of it. Every other column then carries one net in both rows, and neither clock of the latch crosses the other.
 
 Four Metal2 straps join drains that Metal1 tracks pass between. The straps of S, Q and GCLKB are obstructions in the LEF. GCLK has two Metal1 drain columns, one in each row, and both are pin. The LEF gives its strap with the pin.
+
+The CLK pin is a horizontal Metal1 bar 0.26 um tall between two tracks, wide enough that a Via1 lands on it with its enclosure and needs no Metal1 patch toward them. A 0.16 um bar there left the router of the block without an access point on CLK.
