@@ -12,31 +12,31 @@ MACRO C2_X1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.325000 ;
+    ANTENNAGATEAREA 0.426400 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.995 1.280 2.275 1.500 ;
+        RECT 0.995 1.540 2.275 1.760 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.325000 ;
+    ANTENNAGATEAREA 0.426400 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.570 2.040 2.755 2.260 ;
+        RECT 0.570 2.280 2.755 2.500 ;
     END
   END B
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.162500 ;
+    ANTENNAGATEAREA 0.213200 ;
     ANTENNADIFFAREA 0.632400 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.265 1.860 3.525 3.210 ;
-        RECT 1.505 1.700 3.525 1.860 ;
-        RECT 3.265 0.550 3.525 1.700 ;
+        RECT 3.265 2.100 3.525 3.210 ;
+        RECT 1.505 1.940 3.525 2.100 ;
+        RECT 3.265 0.550 3.525 1.940 ;
     END
   END Y
   PIN VDD
@@ -63,20 +63,16 @@ MACRO C2_X1
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 0.365 2.680 1.545 2.840 ;
-        RECT 0.365 2.570 0.525 2.680 ;
-        RECT 1.385 2.570 1.545 2.680 ;
-        RECT 1.845 2.440 2.105 2.845 ;
-        RECT 2.805 1.360 3.065 1.520 ;
-        RECT 2.855 1.100 3.015 1.360 ;
-        RECT 0.365 0.940 1.545 1.100 ;
-        RECT 1.895 0.975 3.015 1.100 ;
-        RECT 0.365 0.700 0.525 0.940 ;
-        RECT 1.385 0.700 1.545 0.940 ;
-        RECT 1.870 0.940 3.015 0.975 ;
-        RECT 1.870 0.685 2.080 0.940 ;
+        RECT 0.315 2.680 1.595 2.840 ;
+        RECT 1.845 2.680 2.105 3.030 ;
+        RECT 2.805 1.570 3.065 1.730 ;
+        RECT 1.870 1.100 2.080 1.165 ;
+        RECT 2.855 1.100 3.015 1.570 ;
+        RECT 0.315 0.940 1.595 1.100 ;
+        RECT 1.870 0.940 3.015 1.100 ;
+        RECT 1.870 0.875 2.080 0.940 ;
       LAYER Metal2 ;
-        RECT 1.875 0.685 2.075 2.845 ;
+        RECT 1.875 0.875 2.075 2.970 ;
   END
 END C2_X1
 END LIBRARY

@@ -4,7 +4,7 @@ from glint_celem import tech
 from glint_celem.cells import row
 from glint_celem.layout import rules
 from glint_celem.primitives.devices import (
-    contact, contact_column, gate, metal_pad, on_grid, plan_fingers, poly_contact, via1,
+    ceil_grid, contact, contact_column, gate, metal_pad, on_grid, plan_fingers, poly_contact, via1,
 )
 
 NAME = "C2_X1"
@@ -14,8 +14,8 @@ SITES = 8
 PINS = {"A": "input", "B": "input", "Y": "output", "VDD": "inout", "VSS": "inout"}
 
 # Device widths in um
-MAJORITY_N = 0.50
-MAJORITY_P = 0.75
+MAJORITY_N = 0.95
+MAJORITY_P = 0.69
 OUTPUT_N = 0.74
 OUTPUT_P = 1.12
 LENGTH = 0.13
@@ -120,25 +120,34 @@ def draw(canvas):
 
     # Fix horizontal tracks from the rules
     supply_n = n_bottom + r.activ_over_contact + half_contact
-    signal_n = n_major_top - r.activ_over_contact - half_contact
     supply_p = p_top - r.activ_over_contact - half_contact
-    signal_p = p_major_bottom + r.activ_over_contact + half_contact
     strap_n_bottom = supply_n + half_contact + cap + r.metal1_space
     strap_n_top = strap_n_bottom + r.metal1_width
     strap_p_top = supply_p - half_contact - cap - r.metal1_space
     strap_p_bottom = strap_p_top - r.metal1_width
-    a_bottom = strap_n_top + r.metal1_space
-    a_top = a_bottom + PIN_WIDTH
-    x_contact_y = n_output_top + r.poly_contact_to_activ + half_contact
+    signal_n = (strap_n_bottom + strap_n_top) / 2
+    signal_p = (strap_p_bottom + strap_p_top) / 2
+    if (signal_n + half_contact + r.activ_over_contact > n_major_top + 1e-9
+            or signal_p - half_contact - r.activ_over_contact < p_major_bottom - 1e-9):
+        raise ValueError("C2_X1 majority devices are too narrow for contacts on the straps")
+
+    # Stack the channel tracks above the NMOS majority gates' pad clearance
+    gate_pad_clearance = max(r.poly_to_activ + pad / 2, r.poly_contact_to_activ + half_contact)
+    via_landing = r.via1 / 2 + r.metal1_endcap_via1
+    a_y = max(strap_n_top + r.metal1_space + PIN_WIDTH / 2,
+              signal_n + via_landing + r.metal1_space + PIN_WIDTH / 2,
+              n_major_top + gate_pad_clearance)
+    a_bottom = a_y - PIN_WIDTH / 2
+    a_top = a_y + PIN_WIDTH / 2
+    x_contact_y = max(n_major_top, n_output_top) + r.poly_contact_to_activ + half_contact
     y_bottom = max(a_top, x_contact_y + half_contact) + r.metal1_space
     y_top = y_bottom + r.metal1_width
     b_bottom = y_top + r.metal1_space
     b_top = b_bottom + PIN_WIDTH
-    if b_top + r.metal1_space > strap_p_bottom + 1e-9:
-        raise ValueError("C2_X1 channel tracks do not fit between the straps")
-    a_y = (a_bottom + a_top) / 2
-    y_y = (y_bottom + y_top) / 2
     b_y = (b_bottom + b_top) / 2
+    y_y = (y_bottom + y_top) / 2
+    if b_top + r.metal1_space > strap_p_bottom + 1e-9 or b_y + gate_pad_clearance > p_major_bottom + 1e-9:
+        raise ValueError("C2_X1 channel tracks do not fit between the straps")
 
     # Connect sources to the rails
     for x in (d[1], d[5]):
@@ -147,24 +156,24 @@ def draw(canvas):
         contact(canvas, x, supply_p)
         row.supply_contact(canvas, x, supply_p, to_top=True)
 
-    # Strap n2 and p2 across the parallel pair
+    # Strap n2 and p2 across the parallel pair. The straps reach one end cap past the outer
+    # contacts, so that the contacts need no end caps above or below them.
     for x in (d[0], d[2]):
         contact(canvas, x, signal_n)
-        canvas.box("Metal1", x - half_contact, signal_n - half_contact - cap, x + half_contact, strap_n_top)
         contact(canvas, x, signal_p)
-        canvas.box("Metal1", x - half_contact, signal_p - half_contact - cap, x + half_contact, strap_p_top)
-    canvas.box("Metal1", d[0] - half_contact, strap_n_bottom, d[2] + half_contact, strap_n_top)
-    canvas.box("Metal1", d[0] - half_contact, strap_p_bottom, d[2] + half_contact, strap_p_top)
+    canvas.box("Metal1", d[0] - half_contact - cap, strap_n_bottom, d[2] + half_contact + cap, strap_n_top)
+    canvas.box("Metal1", d[0] - half_contact - cap, strap_p_bottom, d[2] + half_contact + cap, strap_p_top)
 
-    # Join X of both networks on Metal2, since Metal1 is full in the channel
+    # Join X of both networks on Metal2, since Metal1 is full in the channel. The upper
+    # landing sits above the B pin, and grows to the Metal1 minimum area.
+    landing_bottom = b_top + r.metal1_space
+    x_high = landing_bottom + via_landing
+    landing_top = max(x_high + via_landing, landing_bottom + ceil_grid(tech.rule("M1_d") / OUTPUT_WIDTH))
     contact(canvas, d[3], signal_n)
-    contact(canvas, d[3], signal_p)
+    contact(canvas, d[3], x_high)
     low = via1(canvas, d[3], signal_n)
-    high = via1(canvas, d[3], signal_p)
-
-    # Grow the upper X landing to the Metal1 minimum area
-    canvas.box("Metal1", d[3] - OUTPUT_WIDTH / 2, b_top + r.metal1_space, d[3] + OUTPUT_WIDTH / 2,
-               signal_p + r.via1 / 2 + r.metal1_endcap_via1)
+    high = via1(canvas, d[3], x_high)
+    canvas.box("Metal1", d[3] - OUTPUT_WIDTH / 2, landing_bottom, d[3] + OUTPUT_WIDTH / 2, landing_top)
     canvas.box("Metal2", low[0], low[1], high[2], high[3])
 
     # Take X to the output inverter gate through a poly stub
