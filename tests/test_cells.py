@@ -6,7 +6,7 @@ import pytest
 from glint_celem import tech
 from glint_celem.build import build_cell
 from glint_celem.cells import CELLS
-from glint_celem.cells import c2r, ckmux2, row
+from glint_celem.cells import c2, c2r, ckmux2, row
 
 
 def labels(layout, cell):
@@ -46,6 +46,25 @@ def pin_box(layout, cell, name):
     boxes = [shape.box for shape in cell.shapes(pin_layer).each() if shape.box.contains(spots[0])]
     assert len(boxes) == 1, f"{name} label sits on {len(boxes)} pin boxes"
     return boxes[0]
+
+
+@pytest.mark.parametrize("name, width, fits, message", [
+    ("MAJORITY_N", 0.95, True, None),
+    ("MAJORITY_N", 0.955, False, "do not fit between the straps"),
+    ("MAJORITY_N", 0.69, True, None),
+    ("MAJORITY_N", 0.685, False, "too narrow for contacts on the straps"),
+    ("MAJORITY_P", 0.69, True, None),
+    ("MAJORITY_P", 0.695, False, "B pads reach the PMOS majority row"),
+    ("MAJORITY_P", 0.685, False, "too narrow for contacts on the straps"),
+])
+def test_majority_width_limits(monkeypatch, name, width, fits, message):
+    monkeypatch.setattr(c2, name, width)
+    print(f"cells: C2_X1 with {name} at {width} um")
+    if fits:
+        build_cell(c2.NAME)
+    else:
+        with pytest.raises(ValueError, match=message):
+            build_cell(c2.NAME)
 
 
 def test_reset_pin_offers_a_via_row():

@@ -118,7 +118,7 @@ def draw(canvas):
     for centre in c:
         gate(canvas, centre, LENGTH, n_bottom, p_top)
 
-    # Fix horizontal tracks from the rules
+    # Fix the supply contacts and the straps from the rules
     supply_n = n_bottom + r.activ_over_contact + half_contact
     supply_p = p_top - r.activ_over_contact - half_contact
     strap_n_bottom = supply_n + half_contact + cap + r.metal1_space
@@ -131,7 +131,7 @@ def draw(canvas):
             or signal_p - half_contact - r.activ_over_contact < p_major_bottom - 1e-9):
         raise ValueError("C2_X1 majority devices are too narrow for contacts on the straps")
 
-    # Stack the channel tracks above the NMOS majority gates' pad clearance
+    # Stack the A, Y and B tracks from the top of the NMOS majority row
     gate_pad_clearance = max(r.poly_to_activ + pad / 2, r.poly_contact_to_activ + half_contact)
     via_landing = r.via1 / 2 + r.metal1_endcap_via1
     a_y = max(strap_n_top + r.metal1_space + PIN_WIDTH / 2,
@@ -146,8 +146,10 @@ def draw(canvas):
     b_top = b_bottom + PIN_WIDTH
     b_y = (b_bottom + b_top) / 2
     y_y = (y_bottom + y_top) / 2
-    if b_top + r.metal1_space > strap_p_bottom + 1e-9 or b_y + gate_pad_clearance > p_major_bottom + 1e-9:
+    if b_top + r.metal1_space > strap_p_bottom + 1e-9:
         raise ValueError("C2_X1 channel tracks do not fit between the straps")
+    if b_y + gate_pad_clearance > p_major_bottom + 1e-9:
+        raise ValueError("C2_X1 B pads reach the PMOS majority row")
 
     # Connect sources to the rails
     for x in (d[1], d[5]):
@@ -165,14 +167,14 @@ def draw(canvas):
     canvas.box("Metal1", d[0] - half_contact - cap, strap_p_bottom, d[2] + half_contact + cap, strap_p_top)
 
     # Join X of both networks on Metal2, since Metal1 is full in the channel. The upper
-    # landing sits above the B pin, and grows to the Metal1 minimum area.
+    # contact sits in the PMOS row above the B pin, and its landing grows to the Metal1 minimum area.
     landing_bottom = b_top + r.metal1_space
-    x_high = landing_bottom + via_landing
-    landing_top = max(x_high + via_landing, landing_bottom + ceil_grid(tech.rule("M1_d") / OUTPUT_WIDTH))
+    x_upper = max(landing_bottom + via_landing, p_major_bottom + r.activ_over_contact + half_contact)
+    landing_top = max(x_upper + via_landing, landing_bottom + ceil_grid(tech.rule("M1_d") / OUTPUT_WIDTH))
     contact(canvas, d[3], signal_n)
-    contact(canvas, d[3], x_high)
+    contact(canvas, d[3], x_upper)
     low = via1(canvas, d[3], signal_n)
-    high = via1(canvas, d[3], x_high)
+    high = via1(canvas, d[3], x_upper)
     canvas.box("Metal1", d[3] - OUTPUT_WIDTH / 2, landing_bottom, d[3] + OUTPUT_WIDTH / 2, landing_top)
     canvas.box("Metal2", low[0], low[1], high[2], high[3])
 

@@ -13,7 +13,7 @@ glint-celem is a Python package of KLayout PCells that draws the state-holding, 
 
 The cells still to come, and every figure that is not met yet, are listed in `signoff/pending`.
 
-C2_X1 is 8 sites wide (3.84 um, 14.515 um2), 0.62 of the kit-gate C-element built from nand2_1, o21ai_1 and nand2_1 (23.59 um2). Its inputs A and B are horizontal Metal1 pins 1.28 um and 2.185 um long, so the router reaches them from many Metal2 tracks. The cell joins the internal node X of its two networks with one short vertical Metal2 strap, which its LEF lists as an obstruction, because the channel between the networks holds no further Metal1 track.
+C2_X1 is 8 sites wide (3.84 um, 14.515 um2), 0.62 of the kit-gate C-element built from nand2_1, o21ai_1 and nand2_1 (23.59 um2). Its majority stage is sized for the rising edge of Y, which waits for the internal node X to fall through two NMOS in series. The majority NMOS are as wide as the row below the channel tracks allows, and the output inverter has the kit's X1 sizes. `cdl/C2_X1.cdl` gives each size with its reason, and `doc/kit_comparison.md` the delays against the kit loop. Its inputs A and B are horizontal Metal1 pins 1.28 um and 2.185 um long, so the router reaches them from many Metal2 tracks. The cell joins X of its two networks with one vertical Metal2 strap, which its LEF lists as an obstruction, because the channel between the networks holds no further Metal1 track.
 
 The Liberty files give each arc a default timing group and, where side states differ, groups with `when` conditions, as the kit does. Every input pin has its own energy in the states that keep the output still, CKG_X1's CLK has a minimum pulse width, and CKMUX2_X1 is marked `dont_use` so that synthesis leaves it to clock paths. `doc/characterisation.md` says how each figure is taken.
 
