@@ -8,15 +8,16 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from glint_celem import tech
+from glint_celem import loop_liberty, tech
 from glint_celem.benches import kit_loop
 from glint_celem.benches.kit_loop import BenchError
 from glint_celem.cells import CELLS as CELL_MODULES
 from glint_celem.corners import LIMITS, CornerError, read_corners, select
 from glint_celem.folders import FolderError, input_folder, output_folder
+from glint_celem.loop_liberty import LoopError
 from glint_celem.liberty import (
-    LibertyError, cell_group, constraint_at, leakage_pw, number, read_liberty, related_pins, table_at,
-    text, units, when_holds,
+    LibertyError, applying_group, cell_group, constraint_at, group_name, leakage_pw, number, read_liberty,
+    related_pins, table_at, text, units,
 )
 from glint_celem.netlist import NetlistError
 from glint_celem.ngspice import NgspiceError
@@ -33,6 +34,12 @@ DELAY_LIMIT = 0.10
 ENERGY_LIMIT = 0.01
 LEAKAGE_LIMIT = 0.01
 VOLTAGE_TOLERANCE = 1e-6
+
+# The kit's energy tables, and its leakage at typ, sit further from a simulation of its own
+# schematic than its delay tables do, so a loop's energy and leakage sums take a wider limit.
+# It still shows a factor of 2 either way.
+LOOP_ENERGY_LIMIT = 0.30
+LOOP_LEAKAGE_LIMIT = 0.30
 
 # Largest gap that sign-off found between the kit's own tables and a straight-ramp re-simulation
 METHOD_SPREAD = 0.078
@@ -75,14 +82,21 @@ class Transition:
 
 @dataclass(frozen=True)
 class Arc:
-    """An arc shown on the page, with the state before each edge of the output."""
+    """An arc shown on the page, with the state before each edge of the output. An arc with one
+    edge only, such as a reset, gives None for the other."""
 
     pin: str
     rise_before: str     # the output rises from these levels
     fall_before: str     # the output falls from these levels
 
+    @property
+    def edges(self):
+        return tuple(edge for edge, before in (("rise", self.rise_before), ("fall", self.fall_before))
+                     if before is not None)
+
     def transitions(self):
-        return (Transition(self.pin, self.rise_before), Transition(self.pin, self.fall_before))
+        return tuple(Transition(self.pin, before) for before in (self.rise_before, self.fall_before)
+                     if before is not None)
 
 
 @dataclass(frozen=True)
@@ -126,17 +140,45 @@ def pair_of(module):
                       for label, transitions in kit.get("cycles", ())))
 
 
-# Take the counterparts from the cell modules. The C-element whose KIT names a loop of kit
-# gates is measured against that loop in the kit_loop bench.
-LOOPED = [module for module in CELL_MODULES.values() if module.KIT and "loop" in module.KIT]
-if len(LOOPED) != 1:
-    raise ImportError(f"{len(LOOPED)} cell modules name a loop of kit gates, the kit_loop bench takes one")
-LOOP_MODULE = LOOPED[0]
-CELL = LOOP_MODULE.NAME
-OUTPUT = LOOP_MODULE.OUTPUT
-LOOP_CELLS = tuple(LOOP_MODULE.KIT["loop"])
-C2_ARC = Arc(*LOOP_MODULE.KIT["arcs"][0])
-INPUT = C2_ARC.pin
+# C-elements and their loops of kit gates
+
+@dataclass(frozen=True, eq=False)
+class Looped:
+    """One of our C-elements and the loop of kit gates that does its job, measured in the kit_loop bench."""
+
+    cell: str
+    title: str
+    output: str
+    loop: object             # kit_loop.Loop
+    arcs: tuple              # Arc of each input shown, in page order
+    statetable: dict
+    leakage: tuple           # the module's leakage states, (condition, levels)
+    checked = ()
+    cycles = ()
+
+    def transitions(self):
+        return tuple(transition for arc in self.arcs for transition in arc.transitions())
+
+    def bench_transitions(self):
+        """(pin, levels before) of each edge, as the bench plans it."""
+        return tuple((transition.pin, transition.levels()) for transition in self.transitions())
+
+
+def looped_of(module):
+    """The Looped of a cell module whose KIT names a loop of kit gates."""
+    kit = module.KIT
+    arcs = tuple(Arc(*arc) for arc in kit["arcs"])
+    if not arcs or any(not arc.edges for arc in arcs):
+        raise ComparisonError(f"{module.NAME}: every arc against the kit loop needs a rising or a falling edge")
+    try:
+        loop = kit_loop.loop_of(kit["loop"], module.INPUTS)
+    except BenchError as error:
+        raise ComparisonError(f"{module.NAME}: {error}") from None
+    return Looped(module.NAME, module.TITLE, module.OUTPUT, loop, arcs, module.STATETABLE, tuple(module.LEAKAGE))
+
+
+# Take the counterparts from the cell modules
+LOOPED = tuple(looped_of(module) for module in CELL_MODULES.values() if module.KIT and "loop" in module.KIT)
 PAIRS = tuple(pair_of(module) for module in CELL_MODULES.values() if module.KIT and "cell" in module.KIT)
 CELLS = tuple(name for name, module in CELL_MODULES.items() if module.KIT)
 
@@ -144,30 +186,10 @@ CELLS = tuple(name for name, module in CELL_MODULES.items() if module.KIT)
 # Figures
 
 @dataclass(frozen=True)
-class Figures:
-    """One side of the C2_X1 comparison at one corner."""
-
-    area_um2: float
-    rise_ns: float
-    fall_ns: float
-    energy_fj: float
-    leakage_pw: float
-
-
-ROWS = (
-    ("area_um2", "area (um2)", 4),
-    ("rise_ns", "A to Y rise delay (ns)", 4),
-    ("fall_ns", "A to Y fall delay (ns)", 4),
-    ("energy_fj", "A to Y whole-cell energy per output transition (fJ)", 2),
-    ("leakage_pw", "leakage (pW)", 1),
-)
-
-
-@dataclass(frozen=True)
 class ArcFigures:
     pin: str
-    rise_ns: float
-    fall_ns: float
+    rise_ns: float       # None for an arc without a rising edge
+    fall_ns: float       # None for an arc without a falling edge
     energy_fj: float     # whole-cell energy per output transition
 
 
@@ -188,7 +210,7 @@ class ConstraintFigures:
 
 @dataclass(frozen=True)
 class CellFigures:
-    """One side of a clock-cell pair at one corner."""
+    """One side of a pair or of a cell and its kit loop at one corner."""
 
     area_um2: float
     arcs: tuple          # ArcFigures, in the pair's input order
@@ -245,30 +267,6 @@ class EdgeEnergy:
         return self.output_fj + self.pin_fj
 
 
-def group_name(group):
-    if group is None:
-        return "no group"
-    return f"when {text(group['when'])!r}" if "when" in group else "the group without when"
-
-
-def applying_group(groups, levels, path, where):
-    """The one internal_power group of a family that applies at the levels, or None.
-
-    A group with when applies where its condition holds. A group without when applies only
-    where no conditional group of the same family holds."""
-    defaults = [group for group in groups if "when" not in group]
-    if len(defaults) > 1:
-        raise LibertyError(f"{path}: {where} has {len(defaults)} internal_power groups without when")
-    holding = [group for group in groups if "when" in group and when_holds(group, levels, path, where)]
-    if len(holding) > 1:
-        state = " ".join(f"{pin}={level}" for pin, level in levels.items())
-        raise LibertyError(f"{path}: {where}: the conditions "
-                           f"{', '.join(repr(text(group['when'])) for group in holding)} all hold at {state}")
-    if holding:
-        return holding[0]
-    return defaults[0] if defaults else None
-
-
 def edge_entry(library, scale, path, where, group, edge, load_pf):
     """The group's rise_power or fall_power entry in fJ at the operating point."""
     tables = group.get_groups(f"{edge}_power")
@@ -319,14 +317,17 @@ def transition_energy(library, scale, path, name, output, transition):
 
 
 def arc_energy(library, scale, path, name, output, arc):
-    """Whole-cell energy per output transition of an arc, the mean over the output's rise and fall."""
+    """Whole-cell energy per output transition of an arc, the mean over the output edges it has."""
     energies = []
-    for transition, level in zip(arc.transitions(), (0, 1)):
+    for transition, edge in zip(arc.transitions(), arc.edges):
+        level = 0 if edge == "rise" else 1
         if transition.levels().get(output) != level:
             raise ComparisonError(f"{name} arc from {arc.pin}: the state {transition.before!r} does not hold "
-                                  f"{output} at {level} before its {('rise', 'fall')[level]}")
+                                  f"{output} at {level} before its {edge}")
         energies.append(transition_energy(library, scale, path, name, output, transition).total_fj)
-    return sum(energies) / 2
+    if not energies:
+        raise ComparisonError(f"{name} arc from {arc.pin} has no edge")
+    return sum(energies) / len(energies)
 
 
 def cycle_energy(library, scale, path, name, output, cycle):
@@ -347,9 +348,10 @@ def cycle_energy(library, scale, path, name, output, cycle):
                for transition in cycle.transitions)
 
 
-def arc_delays(library, scale, path, name, output, pin, slew_ns=SLEW_NS, load_pf=LOAD_PF):
+def arc_delays(library, scale, path, name, output, pin, slew_ns=SLEW_NS, load_pf=LOAD_PF,
+               edges=("rise", "fall")):
     """The largest cell_rise and cell_fall of the arc from pin to output at one grid point, by
-    default the operating point."""
+    default the operating point. An edge left out of edges gives None."""
     cell = cell_group(library, name, path)
     where = f"cell {name}"
     pins = [group for group in cell.get_groups("pin") if text(group.args[0]) == output]
@@ -357,7 +359,7 @@ def arc_delays(library, scale, path, name, output, pin, slew_ns=SLEW_NS, load_pf
         raise LibertyError(f"{path}: {where} has no single pin {output}")
 
     # Gather every delay table of the arc
-    delays = {"cell_rise": [], "cell_fall": []}
+    delays = {f"cell_{edge}": [] for edge in edges}
     for group in pins[0].get_groups("timing"):
         if pin not in related_pins(group):
             continue
@@ -367,13 +369,13 @@ def arc_delays(library, scale, path, name, output, pin, slew_ns=SLEW_NS, load_pf
                                        slew_ns, load_pf))
 
     # Keep the slowest of each
-    return tuple(_worst(values, f"{path}: {where} {table_name} from {pin} to {output}")
-                 for table_name, values in delays.items())
+    return tuple(_worst(delays[f"cell_{edge}"], f"{path}: {where} cell_{edge} from {pin} to {output}")
+                 if edge in edges else None for edge in ("rise", "fall"))
 
 
 def arc_figures(library, scale, path, name, output, arc):
     """The largest delays and the whole-cell energy of the arc from pin to output at the operating point."""
-    rise, fall = arc_delays(library, scale, path, name, output, arc.pin)
+    rise, fall = arc_delays(library, scale, path, name, output, arc.pin, edges=arc.edges)
     return ArcFigures(
         pin=arc.pin,
         rise_ns=rise,
@@ -432,21 +434,6 @@ def pair_figures(path, corner, pair, kit=False):
     return cell_figures(library, scale, path, name, pair)
 
 
-def our_figures(path, corner):
-    """C2_X1's figures from our Liberty of one corner."""
-    library, scale = open_liberty(path, corner, [CELL])
-    cell = cell_group(library, CELL, path)
-    where = f"cell {CELL}"
-    arc = arc_figures(library, scale, path, CELL, OUTPUT, C2_ARC)
-    return Figures(
-        area_um2=number(cell, "area", path, where),
-        rise_ns=arc.rise_ns,
-        fall_ns=arc.fall_ns,
-        energy_fj=arc.energy_fj,
-        leakage_pw=leakage_pw(cell, scale, path, where),
-    )
-
-
 def check_operating_point(library, path, corner):
     """Fail unless the library's nominal voltage and temperature are the corner's."""
     voltage = number(library, "nom_voltage", path, "the library")
@@ -458,33 +445,19 @@ def check_operating_point(library, path, corner):
 
 
 @dataclass(frozen=True)
-class KitLiberty:
-    area_um2: float
-    nand2_rise_ns: float
-    nand2_fall_ns: float
+class Nand2Delays:
+    rise_ns: float
+    fall_ns: float
 
 
-def kit_liberty_figures(library, scale, path):
-    """The loop's area and nand2_1's A to Y delays from the kit's Liberty."""
-    area = sum(number(cell_group(library, name, path), "area", path, f"cell {name}")
-               for name in LOOP_CELLS)
-    nand2 = cell_group(library, kit_loop.NAND2, path)
-    delays = {"cell_rise": [], "cell_fall": []}
-    for pin in nand2.get_groups("pin"):
-        if text(pin.args[0]) != OUTPUT:
-            continue
-        for timing in pin.get_groups("timing"):
-            if INPUT in related_pins(timing):
-                for name in delays:
-                    for table in timing.get_groups(name):
-                        delays[name].append(table_at(library, table, scale, path,
-                                                     f"cell {kit_loop.NAND2} timing from {INPUT}",
-                                                     SLEW_NS, LOAD_PF))
-    return KitLiberty(
-        area_um2=area,
-        nand2_rise_ns=_worst(delays["cell_rise"], f"{path}: {kit_loop.NAND2} cell_rise from A"),
-        nand2_fall_ns=_worst(delays["cell_fall"], f"{path}: {kit_loop.NAND2} cell_fall from A"),
-    )
+def nand2_delays(library, scale, path):
+    """nand2_1's A to Y delays from the kit's Liberty, which the bench's delay check measures again."""
+    return Nand2Delays(*arc_delays(library, scale, path, kit_loop.NAND2, "Y", "A"))
+
+
+def loop_area(library, path, looped):
+    """The sum of the area of the loop's kit cells."""
+    return sum(number(cell_group(library, name, path), "area", path, f"cell {name}") for name in looped.loop.cells)
 
 
 def kit_liberty_path(corner):
@@ -514,6 +487,7 @@ class Check:
     limit: float
     places: int
     scale: float = None
+    cell: str = None
 
     @property
     def difference(self):
@@ -525,91 +499,253 @@ class Check:
         return abs(self.difference) <= self.limit
 
 
+def report(check):
+    state = "ok" if check.ok else "MISS"
+    cell = f"{check.cell} " if check.cell else ""
+    step(f"{check.corner}: {cell}{check.item}: bench {fixed(check.bench, check.places)} {check.unit}, "
+         f"{check.reference_source} {fixed(check.reference, check.places)} {check.unit}, "
+         f"{percent(check.difference)}% ({state}, limit {check.limit * 100:g}%)")
+
+
 @dataclass(frozen=True)
-class CornerResult:
+class KitModel:
+    """The kit's Liberty of one corner, with the logic and input capacitances of the loops' cells."""
+
+    library: object
+    scale: object
+    path: Path
+    cells: dict
+
+
+@dataclass(frozen=True, eq=False)
+class LoopRun:
+    """What the bench runs for one looped cell."""
+
+    looped: Looped
+    subject: object
+    plan: object         # the measured edges, from the start state back to it
+    function: object     # every held state, and each input switched from it
+    states: tuple        # HeldState of each leakage state
+
+
+def loop_nets(looped, levels):
+    """Levels by pin as levels by net of the loop."""
+    return {kit_loop.OUTPUT if pin == looped.output else pin.lower(): level for pin, level in levels.items()}
+
+
+def loop_run(looped, pins, model):
+    """The subject, plans and held states of a looped cell, after its logic is checked against its
+    statetable."""
+    loop_liberty.check_pins(looped.loop, model.cells, model.path)
+    count = loop_liberty.check_function(looped.loop, model.cells, looped.statetable)
+    step(f"{looped.cell}: the kit loop follows the statetable in all {count} states of the inputs and Y")
+    states = []
+    for state in kit_loop.held_states(looped.loop.inputs, looped.output, looped.leakage):
+        levels = loop_liberty.settle(looped.loop, model.cells, dict(state.levels), state.output)
+        inside = tuple((net, level) for net, level in levels.items()
+                       if net not in dict(state.levels) and net != kit_loop.OUTPUT)
+        states.append(kit_loop.HeldState(state.levels, state.output, inside))
+    return LoopRun(looped, kit_loop.loop_subject(looped.loop, pins),
+                   kit_loop.edge_plan(looped.statetable, looped.output, looped.bench_transitions()),
+                   kit_loop.function_plan(looped.statetable), tuple(states))
+
+
+def run_benches(corner, work, spice, pins, runs, workers=None):
+    """Every ngspice run of one corner, in parallel on workers threads, by default one a core, each
+    in its own folder."""
+    folder = Path(work) / corner.name
+    jobs = {}
+    for run in runs:
+        name = run.looped.cell
+        jobs[f"{name}_loop_function"] = (kit_loop.check_function, run.subject, run.function, SLEW_NS, LOAD_PF)
+        jobs[f"{name}_loop_edges"] = (kit_loop.measure_edges, run.subject, run.plan, SLEW_NS, LOAD_PF)
+        jobs[f"{name}_loop_leakage"] = (kit_loop.measure_leakage, run.subject, run.states)
+    jobs["nand2_edges"] = (kit_loop.measure_edges, kit_loop.nand2_subject(pins), kit_loop.gate_plan(True),
+                           SLEW_NS, LOAD_PF)
+    jobs["capacitor_edges"] = (kit_loop.measure_edges, kit_loop.capacitor_subject(corner.vdd),
+                               kit_loop.gate_plan(False), SLEW_NS, LOAD_PF)
+    jobs["resistor_leakage"] = (kit_loop.measure_leakage, kit_loop.resistor_subject(),
+                                (kit_loop.HeldState((("a", 0), ("b", 0)), 0),))
+    with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
+        futures = {}
+        for name, (function, *arguments) in jobs.items():
+            step(f"{corner.name}: ngspice run {name} in {folder / name}")
+            futures[name] = pool.submit(function, corner, *arguments, folder / name, spice)
+        return {name: future.result() for name, future in futures.items()}
+
+
+@dataclass(frozen=True)
+class BenchResult:
+    """The checks of the bench's own measurements at one corner."""
+
     corner: object
-    ours: Figures
-    kit: Figures
-    our_lib: Path
     kit_lib: Path
     checks: tuple
     swap_gap: float
 
 
-def run_benches(corner, work, spice, pins, workers=None):
-    """Every ngspice run of one corner, in parallel on workers threads, by default one a core, each
-    in its own folder."""
-    folder = Path(work) / corner.name
-    loop = kit_loop.loop_subject(pins)
-    edges = {"loop_edges": loop, "nand2_edges": kit_loop.nand2_subject(pins),
-             "capacitor_edges": kit_loop.capacitor_subject(corner.vdd)}
-    leakage = {"loop_leakage": (loop, kit_loop.HELD_STATES),
-               "resistor_leakage": (kit_loop.resistor_subject(), ((0, 0, 0),))}
-    with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
-        futures = {}
-        for name, subject in edges.items():
-            step(f"{corner.name}: ngspice run {name} in {folder / name}")
-            futures[name] = pool.submit(kit_loop.measure_edges, corner, subject, SLEW_NS, LOAD_PF,
-                                        folder / name, spice)
-        for name, (subject, states) in leakage.items():
-            step(f"{corner.name}: ngspice run {name} in {folder / name}")
-            futures[name] = pool.submit(kit_loop.measure_leakage, corner, subject, states, folder / name,
-                                        spice)
-        return {name: future.result() for name, future in futures.items()}
-
-
-def compare_corner(corner, our_lib, kit_lib, kit_table, work, spice, pins, workers=None):
-    """C2_X1 against the kit loop at one corner, with the kit's Liberty figures already read."""
-    step(f"{corner.name}: reading {CELL} from {our_lib}")
-    ours = our_figures(our_lib, corner)
-    results = run_benches(corner, work, spice, pins, workers)
-
-    # Kit loop figures
-    loop = results["loop_edges"]
-    load_energy = LOAD_PF * corner.vdd ** 2 * 1000.0
-    leakages = results["loop_leakage"]
-    kit = Figures(
-        area_um2=kit_table.area_um2,
-        rise_ns=loop.delay_rise_ns,
-        fall_ns=loop.delay_fall_ns,
-        energy_fj=(loop.supply_rise_fj - load_energy + loop.supply_fall_fj) / 2,
-        leakage_pw=sum(leakages) / len(leakages),
-    )
-
-    # Cross-checks of the bench
-    nand2 = results["nand2_edges"]
+def bench_checks(corner, results, nand2, kit_lib):
+    """Each kind of the bench's measurement against a table entry or a hand calculation."""
+    gate = results["nand2_edges"]
     capacitor = results["capacitor_edges"]
+    load_energy = LOAD_PF * corner.vdd ** 2 * 1000.0
     resistor_current = results["resistor_leakage"][0] / corner.vdd * 1e-6
     kit_name = kit_lib.name
     checks = (
-        Check(corner.name, "nand2_1 A to Y rise delay", nand2.delay_rise_ns, kit_table.nand2_rise_ns,
+        Check(corner.name, "nand2_1 A to Y rise delay", gate.find("a", "rise").delay_ns, nand2.rise_ns,
               f"cell_rise in {kit_name}", "ns", DELAY_LIMIT, 4),
-        Check(corner.name, "nand2_1 A to Y fall delay", nand2.delay_fall_ns, kit_table.nand2_fall_ns,
+        Check(corner.name, "nand2_1 A to Y fall delay", gate.find("a", "fall").delay_ns, nand2.fall_ns,
               f"cell_fall in {kit_name}", "ns", DELAY_LIMIT, 4),
-        Check(corner.name, f"supply energy charging {LOAD_PF * 1000:g} fF", capacitor.supply_rise_fj,
+        Check(corner.name, f"supply energy charging {LOAD_PF * 1000:g} fF", capacitor.find("a", "rise").supply_fj,
               load_energy, "CV²", "fJ", ENERGY_LIMIT, 3),
         Check(corner.name, f"supply energy discharging {LOAD_PF * 1000:g} fF, over CV²",
-              capacitor.supply_fall_fj, 0.0, "none drawn", "fJ", ENERGY_LIMIT, 3, scale=load_energy),
+              capacitor.find("a", "fall").supply_fj, 0.0, "none drawn", "fJ", ENERGY_LIMIT, 3, scale=load_energy),
         Check(corner.name, f"leakage current of {kit_loop.RESISTOR_OHMS / 1e6:g} Mohm",
               resistor_current, corner.vdd / kit_loop.RESISTOR_OHMS * 1e6, "V/R", "uA",
               LEAKAGE_LIMIT, 4),
     )
-    swap_gap = swapped_gap(nand2, kit_table)
+    swap_gap = swapped_gap(gate, nand2)
     if swap_gap <= DELAY_LIMIT:
         raise ComparisonError(f"{corner.name}: nand2_1's rise and fall are {swap_gap * 100:.1f}% apart, "
                               f"so the {DELAY_LIMIT * 100:g}% delay check would not see a swapped edge")
     for check in checks:
-        state = "ok" if check.ok else "MISS"
-        step(f"{corner.name}: {check.item}: bench {fixed(check.bench, check.places)} {check.unit}, "
-             f"{check.reference_source} {fixed(check.reference, check.places)} {check.unit}, "
-             f"{percent(check.difference)}% ({state}, limit {check.limit * 100:g}%)")
-    return CornerResult(corner, ours, kit, Path(our_lib), kit_lib, checks, swap_gap)
+        report(check)
+    return BenchResult(corner, kit_lib, checks, swap_gap)
 
 
-def swapped_gap(edges, kit_table):
+def swapped_gap(edges, nand2):
     """The smaller difference of each bench delay from the other edge's table entry."""
-    return min(abs(edges.delay_rise_ns - kit_table.nand2_fall_ns) / kit_table.nand2_fall_ns,
-               abs(edges.delay_fall_ns - kit_table.nand2_rise_ns) / kit_table.nand2_rise_ns)
+    rise, fall = edges.find("a", "rise").delay_ns, edges.find("a", "fall").delay_ns
+    return min(abs(rise - nand2.fall_ns) / nand2.fall_ns, abs(fall - nand2.rise_ns) / nand2.rise_ns)
+
+
+def measured_edges(looped, edges):
+    """The bench's edge of each transition of the looped cell, in order."""
+    transitions = looped.transitions()
+    if len(edges.edges) != len(transitions):
+        raise ComparisonError(f"{looped.cell}: the bench measured {len(edges.edges)} edges, "
+                              f"the arcs have {len(transitions)}")
+    for transition, edge in zip(transitions, edges.edges):
+        wanted = "rise" if transition.levels()[looped.output] == 0 else "fall"
+        if (edge.pin, edge.pin_edge, edge.output_edge) != (transition.pin.lower(), transition.edge, wanted):
+            raise ComparisonError(f"{looped.cell}: the bench measured {edge.pin} {edge.pin_edge} with Y "
+                                  f"{edge.output_edge}, the arc wants {transition.pin} {transition.edge} "
+                                  f"with {looped.output} {wanted}")
+    return tuple(zip(transitions, edges.edges))
+
+
+def kit_loop_figures(looped, corner, area, edges, leakages):
+    """The kit loop's figures from the bench, with the load's CV² taken off each rise of Y."""
+    load_energy = LOAD_PF * corner.vdd ** 2 * 1000.0
+    measured = iter(measured_edges(looped, edges))
+    arcs = []
+    for arc in looped.arcs:
+        found = {}
+        for edge in arc.edges:
+            _transition, found[edge] = next(measured)
+        energy = sum(found[edge].supply_fj - (load_energy if edge == "rise" else 0.0) for edge in arc.edges)
+        arcs.append(ArcFigures(arc.pin, found["rise"].delay_ns if "rise" in found else None,
+                               found["fall"].delay_ns if "fall" in found else None, energy / len(arc.edges)))
+    return CellFigures(area, tuple(arcs), sum(leakages) / len(leakages), ())
+
+
+def liberty_path(looped, model, corner, levels, pin):
+    return loop_liberty.propagate(looped.loop, model.cells, model.library, model.scale, model.path,
+                                  levels, pin.lower(), SLEW_NS, LOAD_PF, corner.vdd)
+
+
+def swap_margin(delay, own, opposite):
+    """How much nearer a bench delay lies to the sum of its own edge than to that of the opposite edge,
+    over the sum of its own edge. A swapped edge makes it negative."""
+    return (abs(delay - opposite) - abs(delay - own)) / own
+
+
+def liberty_checks(corner, run, model, edges, leakages):
+    """The loop's delays, whole-run energy and leakage against their sums over the kit's Liberty, and
+    the swap margin: how much nearer each bench delay lies to the sum of its own edge of Y than to
+    the sum of the opposite edge from the same pin, over the sum of its own edge, at the least."""
+    looped = run.looped
+    source = "sum over the kit's Liberty"
+    checks, sums, paths = [], {}, {}
+
+    # Delays
+    for transition, edge in measured_edges(looped, edges):
+        found = liberty_path(looped, model, corner, loop_nets(looped, transition.levels()), transition.pin)
+        switch = found.output()
+        if switch.edge != edge.output_edge:
+            raise ComparisonError(f"{looped.cell}: Y {switch.edge}s in the Liberty sum of {transition.pin} "
+                                  f"{transition.edge} from {transition.before}, not {edge.output_edge}")
+        sums[transition] = switch.time_ns
+        paths[transition] = found
+        checks.append(Check(corner.name, f"{transition.pin} to {looped.output} {edge.output_edge} delay",
+                            edge.delay_ns, switch.time_ns, source, "ns", DELAY_LIMIT, 4, cell=looped.cell))
+
+    # Margin from the opposite edge: the arc's other edge, or for an arc of one edge the pin switched back
+    margins = []
+    for transition, edge in measured_edges(looped, edges):
+        arc = next(arc for arc in looped.arcs if transition in arc.transitions())
+        others = [other for other in arc.transitions() if other != transition]
+        if others:
+            opposite = sums[others[0]]
+        else:
+            after = paths[transition].levels
+            back = {net: after[net] for net in (*looped.loop.nets, kit_loop.OUTPUT)}
+            opposite = liberty_path(looped, model, corner, back, transition.pin).output().time_ns
+        margins.append(swap_margin(edge.delay_ns, sums[transition], opposite))
+
+    # Whole run, less the load's CV² on each rise of Y
+    load_energy = LOAD_PF * corner.vdd ** 2 * 1000.0
+    levels = [run.plan.output, *(step_.output for step_ in run.plan.steps)]
+    rises = sum(1 for first, second in zip(levels, levels[1:]) if second > first)
+    summed = loop_liberty.plan_supply_fj(looped.loop, model.cells, model.library, model.scale, model.path,
+                                         run.plan, SLEW_NS, LOAD_PF, corner.vdd)
+    checks.append(Check(corner.name, "whole-cell energy of the whole run", edges.run_fj - rises * load_energy,
+                        summed - rises * load_energy, source, "fJ", LOOP_ENERGY_LIMIT, 2, cell=looped.cell))
+
+    # Leakage
+    held = [loop_liberty.leakage_pw(looped.loop, model.cells, model.scale, model.path, dict(state.levels),
+                                    state.output) for state in run.states]
+    checks.append(Check(corner.name, f"leakage, mean over the {count_word(len(held))} held states",
+                        sum(leakages) / len(leakages), sum(held) / len(held), source, "pW", LOOP_LEAKAGE_LIMIT, 1,
+                        cell=looped.cell))
+    return tuple(checks), min(margins)
+
+
+@dataclass(frozen=True)
+class LoopResult:
+    looped: Looped
+    corner: object
+    ours: CellFigures
+    kit: CellFigures
+    our_lib: Path
+    kit_lib: Path
+    checks: tuple        # Check of each figure against its sum over the kit's Liberty
+    swap_margin: float
+
+
+def compare_loops(corner, runs, our_lib, model, work, spice, pins, workers=None):
+    """Each looped cell against its kit loop at one corner, and the checks of the bench."""
+    names = [run.looped.cell for run in runs]
+    step(f"{corner.name}: reading {', '.join(names)} from {our_lib}")
+    our_library, our_scale = open_liberty(our_lib, corner, names)
+    ours = {name: cell_figures(our_library, our_scale, our_lib, name, run.looped) for name, run in zip(names, runs)}
+    results = run_benches(corner, work, spice, pins, runs, workers)
+    bench = bench_checks(corner, results, nand2_delays(model.library, model.scale, model.path), model.path)
+    loops = []
+    for run in runs:
+        name = run.looped.cell
+        step(f"{corner.name}: {name}: the kit loop held and switched as the statetable says in "
+             f"{results[f'{name}_loop_function']} steps")
+        edges, leakages = results[f"{name}_loop_edges"], results[f"{name}_loop_leakage"]
+        kit = kit_loop_figures(run.looped, corner, loop_area(model.library, model.path, run.looped), edges, leakages)
+        checks, margin = liberty_checks(corner, run, model, edges, leakages)
+        for check in checks:
+            report(check)
+        if margin <= 0:
+            raise ComparisonError(f"{corner.name}: {name}: a delay of the kit loop lies nearer the Liberty sum "
+                                  "of Y's opposite edge than that of its own, as a swapped edge would")
+        loops.append(LoopResult(run.looped, corner, ours[name], kit, Path(our_lib), model.path, checks, margin))
+    return loops, bench
 
 
 # Results
@@ -627,7 +763,8 @@ class PairResult:
 @dataclass(frozen=True)
 class Comparison:
     cells: tuple         # the cells compared, in the order of CELLS
-    loop: tuple          # CornerResult of C2_X1 against the kit loop, one a corner
+    loops: tuple         # LoopResult, one a looped cell and corner
+    bench: tuple         # BenchResult, one a corner where a loop was compared
     pairs: tuple         # PairResult, one a pair and corner
     spice_name: str = None
 
@@ -664,22 +801,17 @@ def ratio_row(label, mine, theirs, places):
     return (label, fixed(mine, places), fixed(theirs, places), fixed(ratio(mine, theirs, label), 2))
 
 
-def figure_rows(ours, kit):
-    """Table rows of one corner: figure, C2_X1, kit loop, C2_X1 over kit loop."""
-    return [ratio_row(label, getattr(ours, field), getattr(kit, field), places)
-            for field, label, places in ROWS]
-
-
 def pair_rows(pair, ours, kit):
-    """Table rows of one pair at one corner: figure, ours, the kit's, ours over the kit's."""
+    """Table rows of one pair, or one cell and its kit loop, at one corner: figure, ours, the kit's,
+    ours over the kit's. An arc with one edge only gets that edge's rows."""
     rows = [ratio_row("area (um2)", ours.area_um2, kit.area_um2, 4)]
-    for mine, theirs in zip(ours.arcs, kit.arcs, strict=True):
-        arc = f"{mine.pin} to {pair.output}"
-        rows += [
-            ratio_row(f"{arc} rise delay (ns)", mine.rise_ns, theirs.rise_ns, 4),
-            ratio_row(f"{arc} fall delay (ns)", mine.fall_ns, theirs.fall_ns, 4),
-            ratio_row(f"{arc} whole-cell energy per output transition (fJ)", mine.energy_fj, theirs.energy_fj, 2),
-        ]
+    for arc, mine, theirs in zip(pair.arcs, ours.arcs, kit.arcs, strict=True):
+        label = f"{mine.pin} to {pair.output}"
+        for edge in arc.edges:
+            rows.append(ratio_row(f"{label} {edge} delay (ns)", getattr(mine, f"{edge}_ns"),
+                                  getattr(theirs, f"{edge}_ns"), 4))
+        energy = "per output transition" if len(arc.edges) == 2 else f"of the output's {arc.edges[0]}"
+        rows.append(ratio_row(f"{label} whole-cell energy {energy} (fJ)", mine.energy_fj, theirs.energy_fj, 2))
     for mine, theirs in zip(ours.cycles, kit.cycles, strict=True):
         rows.append(ratio_row(f"whole-cell energy per {mine.pin} cycle with {mine.label} (fJ)",
                               mine.energy_fj, theirs.energy_fj, 2))
@@ -717,6 +849,21 @@ def code_list(paths):
     return written[0] if len(written) == 1 else ", ".join(written[:-1]) + " and " + written[-1]
 
 
+def word_list(words):
+    """Words joined as in a sentence, the last two with and."""
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+NUMBER_WORDS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten", "eleven",
+                "twelve", "thirteen", "fourteen", "fifteen", "sixteen", "seventeen", "eighteen", "nineteen",
+                "twenty")
+
+
+def count_word(count):
+    return NUMBER_WORDS[count] if count < len(NUMBER_WORDS) else str(count)
+
+
 def corner_line(corner):
     return f"Corner {corner.name} uses the models {corner.models} at {corner.vdd:g} V and {corner.temp:g} C."
 
@@ -744,25 +891,108 @@ PAIR_TEXT = {
 }
 
 
-def loop_section(results, spice_name):
-    """The C2_X1 comparison with the kit loop and the checks of its bench."""
-    lines = [
-        "## C2_X1 and the kit loop",
+# What each looped cell's section says of the cell and its loop, and the function of each gate
+LOOP_TEXT = {
+    "C2_X1": {
+        "about": (
+            "C2_X1 is the library's Muller C-element. Its output Y rises when A and B are both high, "
+            "falls when both are low, and holds while they differ.",
+            "You can build the same function from three of the kit's cells, with the output fed back "
+            "into the second gate. This page calls that circuit the kit loop.",
+        ),
+        "functions": {"nand_a": "n1 = !(A & B)", "o21ai": "n2 = !((A | B) & Y)", "nand_y": "Y = !(n1 & n2)"},
+        "arcs": "The delays and the energy are those of A switching, while B already sits at the level that "
+                "lets Y switch.",
+    },
+    "C2R_X1": {
+        "about": (
+            "C2R_X1 is the library's Muller C-element with active-low reset. While RN is high, its output Y "
+            "follows A and B as that of C2_X1 does. While RN is low, Y is low whatever A and B do.",
+            "You can build the same function from four of the kit's cells. The loop of C2_X1 takes "
+            "sg13g2_a21oi_1 in place of its output nand2_1, and sg13g2_inv_1 turns RN into reset on the "
+            "a21oi's B1, so that RN low pulls Y low whatever n1 and n2 hold. With RN high, reset is low and "
+            "the a21oi is the nand of n1 and n2. This page calls that circuit the kit loop of C2R_X1.",
+        ),
+        "functions": {"nand_a": "n1 = !(A & B)", "o21ai": "n2 = !((A | B) & Y)", "inv_rn": "reset = !RN",
+                      "a21oi": "Y = !((n1 & n2) | reset)"},
+        "arcs": "The A delays and energy are those of A switching with RN high, while B already sits at the "
+                "level that lets Y switch. The RN figures are those of RN falling while A and B are high, so "
+                "that Y falls from high. That arc has no rising edge, so its energy is that of the one edge.",
+    },
+    "C3_X1": {
+        "about": (
+            "C3_X1 is the library's three-input Muller C-element. Its output Y rises when A, B and C are all "
+            "high, falls when all three are low, and holds otherwise.",
+            "You can build the same function from four of the kit's cells. sg13g2_nand3_1 gives n1, which "
+            "goes low when all three inputs are high. sg13g2_or3_1 gives any, which stays high while any "
+            "input is high, and a sg13g2_nand2_1 of any and Y gives n2, which holds Y high until all three "
+            "inputs are low. This page calls that circuit the kit loop of C3_X1.",
+        ),
+        "functions": {"nand3": "n1 = !(A & B & C)", "or3": "any = A | B | C", "nand_any": "n2 = !(any & Y)",
+                      "nand_y": "Y = !(n1 & n2)"},
+        "arcs": "The delays and the energy are those of A switching, while B and C already sit at the level "
+                "that lets Y switch.",
+    },
+}
+
+
+def net_name(looped, net):
+    """A loop net as the page writes it: an input or the output by its pin, an inner net as it is."""
+    if net == kit_loop.OUTPUT:
+        return looped.output
+    return dict(zip(looped.loop.nets, looped.loop.inputs)).get(net, net)
+
+
+def instance_rows(looped):
+    functions = LOOP_TEXT[looped.cell]["functions"]
+    return [(gate.name, gate.cell, ", ".join(f"{pin} = {net_name(looped, net)}" for pin, net in gate.nets),
+             functions[gate.name]) for gate in looped.loop.gates]
+
+
+def side_text(transition, output):
+    """The levels of the pins other than the switching pin and the output, as in "B low and RN high"."""
+    groups = {}
+    for pin, level in transition.levels().items():
+        if pin not in (transition.pin, output):
+            groups.setdefault(level, []).append(pin)
+    return " and ".join(f"{word_list(pins)} {('low', 'high')[level]}" for level, pins in groups.items())
+
+
+def edge_text(transition, output):
+    wanted = "rise" if transition.levels()[output] == 0 else "fall"
+    edge = {"rise": "rising", "fall": "falling"}[transition.edge]
+    return f"the {wanted} of {output} on the {edge} edge of {transition.pin} with {side_text(transition, output)}"
+
+
+def clause_list(clauses):
+    """Clauses joined as in a sentence, with a comma before the last and, since each may hold an and."""
+    clauses = list(clauses)
+    return clauses[0] if len(clauses) == 1 else ", ".join(clauses[:-1]) + ", and " + clauses[-1]
+
+
+def delay_rows(looped):
+    rows = []
+    for arc in looped.arcs:
+        if len(arc.edges) == 2:
+            ours = f"`cell_rise` and `cell_fall` of the arc from {arc.pin} at the operating point"
+        else:
+            ours = f"the largest `cell_{arc.edges[0]}` of the timing groups from {arc.pin} at the operating point"
+        rows.append((f"{arc.pin} to {looped.output} delay", ours,
+                     f"ngspice transient, 50% of {arc.pin} to 50% of {looped.output}"))
+    return rows
+
+
+def loop_section(looped, results, bench, spice_name):
+    """One looped cell against its kit loop at every corner, and where the figures come from."""
+    cell, output = looped.cell, looped.output
+    text_of = LOOP_TEXT[cell]
+    lines = [f"## {cell} and the kit loop", ""]
+    for paragraph in text_of["about"]:
+        lines += [paragraph, ""]
+    lines += [
+        *table(("instance", "kit cell", "connections", "function"), instance_rows(looped)),
         "",
-        "C2_X1 is the library's Muller C-element. Its output Y rises when A and B are both high, "
-        "falls when both are low, and holds while they differ.",
-        "",
-        "You can build the same function from three of the kit's cells, with the output fed back "
-        "into the second gate. This page calls that circuit the kit loop.",
-        "",
-        *table(("instance", "kit cell", "connections", "function"), (
-            ("nand_a", "sg13g2_nand2_1", "A = A, B = B, Y = n1", "n1 = !(A & B)"),
-            ("o21ai", "sg13g2_o21ai_1", "A1 = A, A2 = B, B1 = Y, Y = n2", "n2 = !((A | B) & Y)"),
-            ("nand_y", "sg13g2_nand2_1", "A = n1, B = n2, Y = Y", "Y = !(n1 & n2)"),
-        )),
-        "",
-        "The delays and the energy are those of A switching, while B already sits at the level that "
-        "lets Y switch.",
+        text_of["arcs"],
         "",
     ]
 
@@ -773,66 +1003,118 @@ def loop_section(results, spice_name):
             "",
             corner_line(result.corner),
             "",
-            *table(("figure", "C2_X1", "kit loop", "C2_X1 / kit loop"), figure_rows(result.ours, result.kit)),
+            *table(("figure", cell, "kit loop", f"{cell} / kit loop"), pair_rows(looped, result.ours, result.kit)),
             "",
         ]
 
     # Sources
-    gains = [-check.difference for result in results for check in result.checks if check.unit == "ns"]
+    gains = [-check.difference for result in bench for check in result.checks if check.unit == "ns"]
     low, high = min(gains), max(gains)
+    pins = list(dict.fromkeys(arc.pin for arc in looped.arcs))
+    switching = f"{pins[0]}'s" if len(pins) == 1 else "the switching pin's"
+    one_edge = any(len(arc.edges) == 1 for arc in looped.arcs)
+    cells = word_list(name.removeprefix("sg13g2_") for name in looped.loop.cells)
+    states = count_word(len(looped.leakage))
     lines += [
         "### Where the figures come from",
         "",
-        f"C2_X1's figures are read from our Liberty files ({code_list(r.our_lib for r in results)}). The kit "
+        f"{cell}'s figures are read from our Liberty files ({code_list(r.our_lib for r in results)}). The kit "
         f"loop's area is read from the kit's Liberty files ({code_list(r.kit_lib.name for r in results)}). The "
         "kit has no Liberty cell for the loop, so its delays, energy and leakage come from ngspice runs "
-        f"of the bench `{BENCH}`, which instantiates the three cells from the kit's `{spice_name}`.",
+        f"of the bench `{BENCH}`, which instantiates the {count_word(len(looped.loop.gates))} cells from the "
+        f"kit's `{spice_name}`.",
         "",
-        *table(("figure", "C2_X1", "kit loop"), (
-            ("area", "`area` of C2_X1", "sum of the `area` of nand2_1, o21ai_1 and nand2_1"),
-            ("A to Y delay", "`cell_rise` and `cell_fall` of the arc from A at the operating point",
-             "ngspice transient, 50% of A to 50% of Y"),
+        *table(("figure", cell, "kit loop"), (
+            ("area", f"`area` of {cell}", f"sum of the `area` of {cells}"),
+            *delay_rows(looped),
             ("whole-cell energy per output transition",
-             "Y's and A's internal_power entries at the operating point, as the section on energy "
-             "describes",
+             f"{output}'s and {switching} internal_power entries at the operating point, as the section on "
+             "energy describes",
              "ngspice transient, the mean of the two edges' supply energy after the load's CV² "
-             "is taken off the rising edge"),
-            ("leakage", "`cell_leakage_power`, the mean over the six held states",
-             "ngspice operating point, the mean over the same six held states"),
+             "is taken off the rising edge" + (", or the supply energy of the one edge of an arc that has "
+                                               "no rising edge" if one_edge else "")),
+            ("leakage", f"`cell_leakage_power`, the mean over the {states} held states",
+             f"ngspice operating point, the mean over the same {states} held states"),
         )),
         "",
-        "The bench drives A with a straight ramp of the named slew over 20% to 80%, so the ramp runs "
-        "from 0 to 100% in the slew divided by 0.6. It measures the rise of Y on the rising edge of A "
-        "with B high, and the fall of Y on the falling edge of A with B low. It integrates the current "
-        "of the VDD source from each edge of A to the next edge of the sequence. Each run uses the "
-        "corner's models, the kit's `.spiceinit`, one ngspice thread and its own run folder.",
+        f"The bench drives {word_list(pins)} with a straight ramp of the named slew over 20% to 80%, so the "
+        "ramp runs from 0 to 100% in the slew divided by 0.6. It measures "
+        f"{clause_list(edge_text(transition, output) for transition in looped.transitions())}. It integrates "
+        f"the current of the VDD source from each edge of {word_list(pins)} to the next edge of the sequence. "
+        "Each run uses the corner's models, the kit's `.spiceinit`, one ngspice thread and its own run folder.",
         "",
         "The kit's SPICE netlist is a schematic without wiring, while our Liberty is characterised on "
         "the netlist extracted from the layout. " + schematic_note(low, high),
         "",
-        "### Checks of the bench",
+    ]
+    return lines
+
+
+def check_row(check, *columns):
+    return (check.corner, *columns, check.item, f"{fixed(check.bench, check.places)} {check.unit}",
+            f"{fixed(check.reference, check.places)} {check.unit}")
+
+
+def bench_section(bench, loops):
+    """The checks of the bench that measures every kit loop."""
+    lines = [
+        "## Checks of the kit-loop bench",
         "",
-        "Sign-off does not simulate the kit loop again, so each kind of measurement is compared once "
-        "with a second simulation or a hand calculation. The page is only written when every check "
-        "is within its limit.",
+        "Sign-off does not simulate the kit loops again, so the command checks the bench itself. The page "
+        "is only written when every check is within its limit.",
+        "",
+        "### Function of each loop",
+        "",
+        "Before any run, the command reads the `function` of each kit cell from the kit's Liberty, works "
+        "out the loop's Y from every state of the inputs and either stored level, and stops unless Y "
+        "follows our cell's statetable in every one. The bench then runs each loop through every state "
+        "that the statetable holds, switches each input from there in turn, and stops unless Y sits at "
+        "the statetable's level at the end of every step. A loop that does not hold, or switches when it "
+        "should hold, stops the command.",
+        "",
+        "### Measurements",
+        "",
+        "Each kind of measurement is compared once with a second simulation or a hand calculation.",
         "",
     ]
-    rows = []
-    for result in results:
-        for check in result.checks:
-            rows.append((check.corner, check.item, f"{fixed(check.bench, check.places)} {check.unit}",
-                         f"{fixed(check.reference, check.places)} {check.unit}",
-                         check.reference_source, f"{percent(check.difference)}%",
-                         f"{check.limit * 100:g}%"))
+    rows = [(*check_row(check), check.reference_source, f"{percent(check.difference)}%", f"{check.limit * 100:g}%")
+            for result in bench for check in result.checks]
     lines += [*table(("corner", "measurement", "bench", "reference", "reference from", "difference",
                       "limit"), rows), ""]
-    gap = min(result.swap_gap for result in results)
+    gap = min(result.swap_gap for result in bench)
     lines += [
         "The nand2_1 run is the delay measurement on one lone kit cell at the same slew and load. "
         f"Each of its delays is at least {gap * 100:.0f}% away from the other edge's table entry, "
         "more than the limit, so a swapped edge would show. The capacitor "
         "run replaces the subject with a bare load that a smooth conductance charges from VDD while "
         "A is high, and the resistor run puts a resistor across the supply in the leakage bench.",
+        "",
+        "### Loops against the kit's Liberty",
+        "",
+        "Each loop's figures are also summed from the kit's own tables, as a timing tool adds up a path. "
+        "The sum follows the edge from gate to gate. Each gate switches after the delay of its arc in "
+        "the timing group that applies, at the slew that the gate before it passes on and at the load of "
+        "the input pins on its output, with the load of the bench on Y. A value between two points of a "
+        "table takes the straight line between them.",
+        "",
+    ]
+    rows = [(*check_row(check, check.cell), f"{percent(check.difference)}%", f"{check.limit * 100:g}%")
+            for result in loops for check in result.checks]
+    lines += [*table(("corner", "cell", "measurement", "bench", "sum over the kit's Liberty", "difference",
+                      "limit"), rows), ""]
+    margin = min(result.swap_margin for result in loops)
+    lines += [
+        "Each delay of a loop lies nearer the sum for its own edge of Y than the sum for the opposite edge "
+        f"from the same pin, by at least {margin * 100:.0f}% of the sum, so a swapped edge would show. For an "
+        "arc with one edge only, the opposite edge is that of the pin switching back.",
+        "",
+        "The kit splits a gate's internal power between the rise and the fall of its output otherwise "
+        "than the supply current does, so the energy is summed over the whole run of the edge bench, "
+        "from the start state back to it, where every net rises as often as it falls. The load's CV² is "
+        "taken off each rise of Y on both sides. The leakage sum adds the `leakage_power` entry of each "
+        "gate for the state that it holds. The kit's energy tables, and its leakage at typ, sit further "
+        "from a simulation of its own schematic than its delay tables do, so these two checks take a "
+        f"limit of {LOOP_ENERGY_LIMIT * 100:g}%. That still shows a factor of 2 either way.",
         "",
     ]
     return lines
@@ -904,11 +1186,12 @@ def state_text(transition):
     return ", ".join(f"{pin}={level}" for pin, level in transition.levels().items())
 
 
-def state_rows(cells, pairs):
+def state_rows(loops, pairs):
     """Cells, figure, input edge, output, levels before the edge: one row for each edge summed."""
     shown = []
-    if CELL in cells:
-        shown.append(("C2_X1 and the kit loop", OUTPUT, [(f"{C2_ARC.pin} to {OUTPUT}", C2_ARC.transitions())]))
+    for looped in loops:
+        shown.append((f"{looped.cell} and the kit loop", looped.output,
+                      [(f"{arc.pin} to {looped.output}", arc.transitions()) for arc in looped.arcs]))
     for pair in pairs:
         figures = [(f"{arc.pin} to {pair.output}", arc.transitions()) for arc in pair.arcs]
         figures += [(f"{cycle.pin} cycle with {cycle.label}", cycle.transitions) for cycle in pair.cycles]
@@ -927,8 +1210,9 @@ def state_rows(cells, pairs):
     return rows
 
 
-def energy_section(cells, pairs):
+def energy_section(loops, pairs):
     """The rule that adds up each energy, and the states it is taken in."""
+    one_edge = any(len(arc.edges) == 1 for looped in loops for arc in looped.arcs)
     return [
         "## Energy",
         "",
@@ -945,22 +1229,23 @@ def energy_section(cells, pairs):
         "some cells' energy in groups of their input pins, while our characteriser puts the whole "
         "supply energy of an edge that switches the output in the output's group.",
         "",
+        *(["An arc with one edge only, such as a reset that only pulls the output low, gives the energy "
+           "of that one edge.", ""] if one_edge else []),
         "Both sides of a comparison are taken in the same states, which this table gives.",
         "",
         *table(("cells", "figure", "input edge", "output", "levels before the edge"),
-               state_rows(cells, pairs)),
+               state_rows(loops, pairs)),
         "",
     ]
 
 
 def build_page(comparison):
     cells = comparison.cells
+    loops = [looped for looped in LOOPED if looped.cell in cells]
     pairs = [pair for pair in PAIRS if pair.cell in cells]
-    counterparts = []
-    if CELL in cells:
-        counterparts.append((CELL, LOOP_MODULE.TITLE,
-                             "the kit loop, sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1 with the "
-                             "output fed back", "the kit's Liberty for the area, an ngspice bench for the rest"))
+    counterparts = [(looped.cell, looped.title, f"the kit loop, {word_list(looped.loop.cells)} with the output "
+                     "fed back", "the kit's Liberty for the area, an ngspice bench for the rest")
+                    for looped in loops]
     counterparts += [(pair.cell, pair.function, pair.kit_cell, "the kit's Liberty") for pair in pairs]
     lines = [
         "# Our cells against the kit's",
@@ -992,23 +1277,26 @@ def build_page(comparison):
     lines += [
         "A ratio under 1 means that our cell is smaller, faster or more frugal than the kit's.",
         "",
-        *energy_section(cells, pairs),
+        *energy_section(loops, pairs),
     ]
-    if comparison.loop:
-        lines += loop_section(comparison.loop, comparison.spice_name)
+    for looped in loops:
+        lines += loop_section(looped, [result for result in comparison.loops if result.looped is looped],
+                              comparison.bench, comparison.spice_name)
+    if loops:
+        lines += bench_section(comparison.bench, comparison.loops)
     for pair in pairs:
         lines += pair_section(pair, [result for result in comparison.pairs if result.pair == pair])
     if comparison.pairs:
         lines += pair_sources(comparison.pairs)
 
     # Command
-    needs = (f"ngspice and the kit under `$PDK_ROOT/{tech.KIT_NAME}`" if comparison.loop
+    needs = (f"ngspice and the kit under `$PDK_ROOT/{tech.KIT_NAME}`" if loops
              else f"the kit under `$PDK_ROOT/{tech.KIT_NAME}`")
     lines += [
         "## Running it again",
         "",
         f"You need {needs}. The command reads the corners from `{LIMITS}` and keeps every deck and log "
-        f"of the kit loop under `{WORK}/CORNER/RUN/`.",
+        f"of the kit {'loops' if len(loops) > 1 else 'loop'} under `{WORK}/CORNER/RUN/`.",
         "",
         "```",
         command_text(cells),
@@ -1060,18 +1348,25 @@ def compare(limits=LIMITS, work=WORK, names=None, libs=None, cells=None, workers
     cells = select_cells(cells)
     corners = select(read_corners(limits), names)
     libs = dict(libs or {})
+    loops = [looped for looped in LOOPED if looped.cell in cells]
     pairs = [pair for pair in PAIRS if pair.cell in cells]
+    untold = [looped.cell for looped in loops if looped.cell not in LOOP_TEXT]
+    if untold:
+        raise ComparisonError(f"the page has no text on the kit loop of {', '.join(untold)}")
+
+    # Read the pin order of every kit cell that a loop or a bench check instantiates
+    loop_cells = list(dict.fromkeys([*(name for looped in loops for name in looped.loop.cells),
+                                     kit_loop.NAND2])) if loops else []
     spice = pins = None
-    if CELL in cells:
+    if loops:
         spice = tech.stdcell_path("spice")
         step(f"reading {spice.name} through klayout.db.Netlist")
-        pins = kit_loop.kit_pins(spice)
-    loop, pair_results = [], []
+        pins = kit_loop.kit_pins(spice, loop_cells)
+    loop_results, bench, pair_results = [], [], []
     for corner in corners:
         our_lib = Path(libs.get(corner.name, corner.lib))
         kit_lib = kit_liberty_path(corner)
-        kit_cells = list(dict.fromkeys([*(LOOP_CELLS if CELL in cells else ()),
-                                        *(pair.kit_cell for pair in pairs)]))
+        kit_cells = list(dict.fromkeys([*loop_cells, *(pair.kit_cell for pair in pairs)]))
         step(f"{corner.name}: reading {', '.join(kit_cells)} from {kit_lib}")
         kit_library, kit_scale = open_liberty(kit_lib, corner, kit_cells)
 
@@ -1082,17 +1377,21 @@ def compare(limits=LIMITS, work=WORK, names=None, libs=None, cells=None, workers
             pair_results += compare_pairs(corner, pairs, our_lib, our_scale, our_library,
                                           kit_lib, kit_scale, kit_library)
 
-        # Run the kit loop's bench
-        if CELL in cells:
-            kit_table = kit_liberty_figures(kit_library, kit_scale, kit_lib)
-            loop.append(compare_corner(corner, our_lib, kit_lib, kit_table, work, spice, pins, workers))
+        # Check each loop's logic, then run the bench
+        if loops:
+            model = KitModel(kit_library, kit_scale, kit_lib,
+                             loop_liberty.kit_cells(kit_library, kit_scale, kit_lib, loop_cells))
+            runs = [loop_run(looped, pins, model) for looped in loops]
+            found, checked = compare_loops(corner, runs, our_lib, model, work, spice, pins, workers)
+            loop_results += found
+            bench.append(checked)
 
-    missed = [check for result in loop for check in result.checks if not check.ok]
+    missed = [check for result in (*bench, *loop_results) for check in result.checks if not check.ok]
     if missed:
         raise ComparisonError("bench checks out of limit: " + "; ".join(
-            f"{check.corner} {check.item} {percent(check.difference)}% (limit {check.limit * 100:g}%)"
-            for check in missed))
-    return Comparison(cells, tuple(loop), tuple(pair_results), spice.name if spice else None)
+            f"{check.corner} {check.cell + ' ' if check.cell else ''}{check.item} {percent(check.difference)}% "
+            f"(limit {check.limit * 100:g}%)" for check in missed))
+    return Comparison(cells, tuple(loop_results), tuple(bench), tuple(pair_results), spice.name if spice else None)
 
 
 def main(argv=None):
@@ -1118,8 +1417,8 @@ def main(argv=None):
         output_folder(args.work)
         comparison = compare(args.limits, args.work, args.corner, dict(args.lib), args.cell, args.jobs)
         page = build_page(comparison)
-    except (ComparisonError, FolderError, LibertyError, BenchError, CornerError, NetlistError, NgspiceError,
-            tech.KitError) as error:
+    except (ComparisonError, FolderError, LibertyError, BenchError, LoopError, CornerError, NetlistError,
+            NgspiceError, tech.KitError) as error:
         print(f"kit_comparison: error: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)

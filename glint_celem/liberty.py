@@ -191,9 +191,29 @@ def _variables(template):
     return [text(template[f"variable_{axis}"]) for axis in (1, 2) if f"variable_{axis}" in template]
 
 
-def _entry(table, template, path, where, axes):
-    """The entry at one point of each axis, axes giving (what, wanted value in the file's unit) in order."""
-    positions = []
+def _axis_weights(index, what, wanted, key, path, where, between):
+    """Positions on one axis and their weights: the point itself, or the two points around the value."""
+    hits = [place for place, value in enumerate(index) if math.isclose(value, wanted, rel_tol=GRID_TOLERANCE)]
+    if hits:
+        return ((hits[0], 1.0),)
+    points = ", ".join(f"{value:g}" for value in index)
+    if not between:
+        raise LibertyError(f"{path}: {where}: the {what} {wanted:g} is not a point of {key} ({points})")
+    if any(high <= low for low, high in zip(index, index[1:])):
+        raise LibertyError(f"{path}: {where} {key} does not rise from point to point ({points})")
+    for place in range(len(index) - 1):
+        low, high = index[place], index[place + 1]
+        if low < wanted < high:
+            share = (wanted - low) / (high - low)
+            return ((place, 1.0 - share), (place + 1, share))
+    raise LibertyError(f"{path}: {where}: the {what} {wanted:g} lies outside {key} ({points})")
+
+
+def _entry(table, template, path, where, axes, between=False):
+    """The entry at one point of each axis, axes giving (what, wanted value in the file's unit) in order.
+
+    With between, a value between two points of an axis takes the straight line between their entries."""
+    weights = []
     sizes = []
 
     # Find the named point on each axis
@@ -205,12 +225,7 @@ def _entry(table, template, path, where, axes):
         index = _numbers(source[key], path, f"{where} {key}")
         if len(index) != 1:
             raise LibertyError(f"{path}: {where} {key} is not one list")
-        hits = [place for place, value in enumerate(index[0])
-                if math.isclose(value, wanted, rel_tol=GRID_TOLERANCE)]
-        if not hits:
-            raise LibertyError(f"{path}: {where}: the {what} {wanted:g} is not a point of {key} "
-                               f"({', '.join(f'{value:g}' for value in index[0])})")
-        positions.append(hits[0])
+        weights.append(_axis_weights(index[0], what, wanted, key, path, where, between))
         sizes.append(len(index[0]))
 
     # Read the entry
@@ -220,16 +235,20 @@ def _entry(table, template, path, where, axes):
     shape = (sizes[0], sizes[1]) if len(sizes) == 2 else (1, sizes[0])
     if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
         raise LibertyError(f"{path}: {where}: values are not {shape[0]} rows of {shape[1]}")
-    value = rows[positions[0]][positions[1]] if len(sizes) == 2 else rows[0][positions[0]]
+    if len(sizes) == 2:
+        value = sum(first * second * rows[row][column] for row, first in weights[0] for column, second in weights[1])
+    else:
+        value = sum(share * rows[0][column] for column, share in weights[0])
     if not math.isfinite(value):
         raise LibertyError(f"{path}: {where}: the entry is {value}")
     return value
 
 
-def table_at(library, table, scale, path, where, slew_ns, load_pf):
+def table_at(library, table, scale, path, where, slew_ns, load_pf, between=False):
     """A delay, transition or power table's entry at the slew in ns and the load in pF, in ns or fJ.
 
-    Give load_pf as None for a table over the input slew alone, such as an input pin's power."""
+    Give load_pf as None for a table over the input slew alone, such as an input pin's power. With
+    between, a slew or load off the grid takes the straight line between the points around it."""
     where = f"{where} {table.group_name}"
     factor = _factor(table, scale, path, where)
     template = _template(library, table, ("lu_table_template", "power_lut_template"), path, where)
@@ -257,7 +276,7 @@ def table_at(library, table, scale, path, where, slew_ns, load_pf):
                                f"not an input slew or an output load")
     if len(axes) == 2 and axes[0][0] == axes[1][0]:
         raise LibertyError(f"{path}: {where} does not have one slew axis and one load axis")
-    return _entry(table, template, path, where, axes) * factor
+    return _entry(table, template, path, where, axes, between) * factor
 
 
 def constraint_at(library, table, scale, path, where, constrained_ns, related_ns):
@@ -331,3 +350,30 @@ def when_holds(group, levels, path, where):
         raise LibertyError(f"{path}: {where}: when {condition!r} names {' '.join(unknown)}, "
                            f"which the state {given} does not give")
     return bool(evaluate(levels))
+
+
+# Groups that apply in a state
+
+def group_name(group):
+    if group is None:
+        return "no group"
+    return f"when {text(group['when'])!r}" if "when" in group else "the group without when"
+
+
+def applying_group(groups, levels, path, where, kind="internal_power"):
+    """The one group of a family, such as the internal_power groups of one pin and related pin, that
+    applies at the levels, or None.
+
+    A group with when applies where its condition holds. A group without when applies only
+    where no conditional group of the same family holds."""
+    defaults = [group for group in groups if "when" not in group]
+    if len(defaults) > 1:
+        raise LibertyError(f"{path}: {where} has {len(defaults)} {kind} groups without when")
+    holding = [group for group in groups if "when" in group and when_holds(group, levels, path, where)]
+    if len(holding) > 1:
+        state = " ".join(f"{pin}={level}" for pin, level in levels.items())
+        raise LibertyError(f"{path}: {where}: the conditions "
+                           f"{', '.join(repr(text(group['when'])) for group in holding)} all hold at {state}")
+    if holding:
+        return holding[0]
+    return defaults[0] if defaults else None

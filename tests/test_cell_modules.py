@@ -46,9 +46,20 @@ def test_kit_comparison_takes_the_modules_counterparts():
         assert pair.kit_cell == CELLS[pair.cell].KIT["cell"]
 
 
-def test_loop_counterpart_is_the_bench_loop():
-    pins = {"sg13g2_nand2_1": ("A", "B", "Y", "VDD", "VSS"),
-            "sg13g2_o21ai_1": ("A1", "A2", "B1", "Y", "VDD", "VSS")}
-    masters = tuple(line.split()[-1] for line in kit_loop.loop_subject(pins).lines)
-    print(f"{kit_comparison.CELL}: KIT loop {kit_comparison.LOOP_CELLS}, bench {masters}")
-    assert kit_comparison.LOOP_CELLS == masters
+def test_loop_counterparts_are_the_bench_loops():
+    pins = {gate.cell: (*(pin for pin, _net in gate.nets), "VDD", "VSS")
+            for loop in kit_loop.LOOPS for gate in loop.gates}
+    looped = [name for name, module in CELLS.items() if module.KIT and "loop" in module.KIT]
+    print(f"cells against a kit loop {looped}")
+    assert [item.cell for item in kit_comparison.LOOPED] == looped
+    for item in kit_comparison.LOOPED:
+        masters = tuple(line.split()[-1] for line in kit_loop.loop_subject(item.loop, pins).lines)
+        print(f"{item.cell}: KIT loop {CELLS[item.cell].KIT['loop']}, bench {masters}, inputs {item.loop.inputs}")
+        assert tuple(CELLS[item.cell].KIT["loop"]) == masters
+        assert item.loop.inputs == CELLS[item.cell].INPUTS
+
+
+def test_every_bench_loop_is_distinct():
+    keys = [(loop.cells, loop.inputs) for loop in kit_loop.LOOPS]
+    print(f"bench loops {keys}")
+    assert len(set(keys)) == len(keys)

@@ -23,13 +23,15 @@ TT = Corner("tt", "tt", 1.2, 25.0, Path("lib/glint_celem_tt.lib"))
 SS = Corner("ss", "ss", 1.08, 125.0, Path("lib/glint_celem_ss.lib"))
 
 CKG, CKMUX2 = kc.PAIRS
+C2, C2R = kc.LOOPED
 
-STUCK = kit_loop.Subject("stuck output", ("Rtie y vss 1",), c_element=False, inverting=False)
+STUCK = kit_loop.Subject("stuck output", ("Rtie y vss 1",))
+LOOP_CELLS = sorted({gate.cell for loop in kit_loop.LOOPS for gate in loop.gates})
 
 
 @pytest.fixture(scope="module")
 def pins():
-    return kit_loop.kit_pins(tech.stdcell_path("spice"))
+    return kit_loop.kit_pins(tech.stdcell_path("spice"), LOOP_CELLS)
 
 
 @pytest.fixture(scope="module")
@@ -56,9 +58,11 @@ def run(args, capsys):
 # ---------------------------------------------------------------- ratios
 
 def test_ratio_columns_with_ours_smaller_and_larger():
-    ours = kc.Figures(area_um2=10.0, rise_ns=0.1, fall_ns=0.4, energy_fj=6.0, leakage_pw=100.0)
-    kit = kc.Figures(area_um2=20.0, rise_ns=0.2, fall_ns=0.2, energy_fj=3.0, leakage_pw=400.0)
-    rows = {row[0]: row[1:] for row in kc.figure_rows(ours, kit)}
+    ours = kc.CellFigures(10.0, (kc.ArcFigures("A", 0.1, 0.4, 6.0),), 100.0, ())
+    kit = kc.CellFigures(20.0, (kc.ArcFigures("A", 0.2, 0.2, 3.0),), 400.0, ())
+    rows = {row[0]: row[1:] for row in kc.pair_rows(C2, ours, kit)}
+    assert list(rows) == ["area (um2)", "A to Y rise delay (ns)", "A to Y fall delay (ns)",
+                          "A to Y whole-cell energy per output transition (fJ)", "leakage (pW)"]
     assert rows["area (um2)"] == ("10.0000", "20.0000", "0.50")
     assert rows["A to Y rise delay (ns)"] == ("0.1000", "0.2000", "0.50")
     assert rows["A to Y fall delay (ns)"] == ("0.4000", "0.2000", "2.00")
@@ -87,10 +91,16 @@ def test_check_over_a_scale():
     assert not kc.Check("tt", "discharge", -0.0101, 0.0, "none", "fJ", 0.01, 3, scale=1.0).ok
 
 
+def gate_edges(rise_ns, fall_ns):
+    """Bench edges of a lone inverting gate, Y falling on A's rise and rising on its fall."""
+    return kit_loop.Edges((kit_loop.Edge("a", "rise", "fall", fall_ns, 0.0),
+                           kit_loop.Edge("a", "fall", "rise", rise_ns, 0.0)), 0.0)
+
+
 def test_swapped_gap_takes_the_nearer_edge():
-    table = kc.KitLiberty(area_um2=1.0, nand2_rise_ns=0.10, nand2_fall_ns=0.20)
-    near_fall = kit_loop.Edges(delay_rise_ns=0.19, delay_fall_ns=0.20, supply_rise_fj=0, supply_fall_fj=0)
-    near_rise = kit_loop.Edges(delay_rise_ns=0.10, delay_fall_ns=0.105, supply_rise_fj=0, supply_fall_fj=0)
+    table = kc.Nand2Delays(rise_ns=0.10, fall_ns=0.20)
+    near_fall = gate_edges(0.19, 0.20)
+    near_rise = gate_edges(0.10, 0.105)
     assert kc.swapped_gap(near_fall, table) == pytest.approx(0.05)
     assert kc.swapped_gap(near_rise, table) == pytest.approx(0.05)
 
@@ -98,36 +108,36 @@ def test_swapped_gap_takes_the_nearer_edge():
 # ---------------------------------------------------------------- our Liberty
 
 def test_our_figures_from_a_case_liberty():
-    ours = kc.our_figures(CASES / "c2_tt.lib", TT)
-    assert ours == kc.Figures(area_um2=14.515, rise_ns=pytest.approx(0.1), fall_ns=pytest.approx(0.2),
-                              energy_fj=pytest.approx(5.0), leakage_pw=120.0)
+    ours = kc.pair_figures(CASES / "c2_tt.lib", TT, C2)
+    assert ours == kc.CellFigures(14.515, (kc.ArcFigures("A", pytest.approx(0.1), pytest.approx(0.2),
+                                                         pytest.approx(5.0)),), 120.0, ())
 
 
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(LibertyError, match="Liberty file not found"):
-        kc.our_figures(tmp_path / "none.lib", TT)
+        kc.pair_figures(tmp_path / "none.lib", TT, C2)
 
 
 def test_garbled_liberty_fails():
     with pytest.raises(LibertyError, match="truncated.lib: cannot parse Liberty"):
-        kc.our_figures(CASES / "truncated.lib", TT)
+        kc.pair_figures(CASES / "truncated.lib", TT, C2)
 
 
 def test_missing_cell_fails():
     with pytest.raises(LibertyError, match="other_cell.lib: no cell C2_X1"):
-        kc.our_figures(CASES / "other_cell.lib", TT)
+        kc.pair_figures(CASES / "other_cell.lib", TT, C2)
 
 
 def test_missing_power_table_fails():
     with pytest.raises(LibertyError, match="pin Y internal_power from A .the group without when. has 0 rise_power "
                                            "tables, not one"):
-        kc.our_figures(CASES / "no_rise_power.lib", TT)
+        kc.pair_figures(CASES / "no_rise_power.lib", TT, C2)
 
 
 def test_liberty_of_another_corner_fails():
     with pytest.raises(LibertyError, match="nominal 1.08 V and 125 C, corner tt is 1.2 V and 25 C"):
-        kc.our_figures(CASES / "c2_ss.lib", TT)
-    assert kc.our_figures(CASES / "c2_ss.lib", SS).area_um2 == 14.515
+        kc.pair_figures(CASES / "c2_ss.lib", TT, C2)
+    assert kc.pair_figures(CASES / "c2_ss.lib", SS, C2).area_um2 == 14.515
 
 
 def test_kit_liberty_names():
@@ -275,7 +285,7 @@ def test_table_keeps_a_bar_in_its_cell():
 
 
 def test_cells_in_page_order():
-    assert kc.select_cells(None) == ("C2_X1", "CKG_X1", "CKMUX2_X1")
+    assert kc.select_cells(None) == ("C2_X1", "C2R_X1", "CKG_X1", "CKMUX2_X1")
     assert kc.select_cells(["CKMUX2_X1", "C2_X1"]) == ("C2_X1", "CKMUX2_X1")
     with pytest.raises(kc.ComparisonError, match="no comparison of NOCELL_X1"):
         kc.select_cells(["NOCELL_X1"])
@@ -521,15 +531,29 @@ def test_command_with_split_groups_against_the_kit(tmp_path, capsys):
 # ---------------------------------------------------------------- bench
 
 def test_kit_pins_in_netlist_order(pins):
-    assert pins == {"sg13g2_nand2_1": ("Y", "A", "B", "VDD", "VSS"),
-                    "sg13g2_o21ai_1": ("Y", "A1", "A2", "B1", "VDD", "VSS")}
+    assert pins == {"sg13g2_a21oi_1": ("Y", "A1", "A2", "B1", "VDD", "VSS"),
+                    "sg13g2_inv_1": ("Y", "A", "VDD", "VSS"),
+                    "sg13g2_nand2_1": ("Y", "A", "B", "VDD", "VSS"),
+                    "sg13g2_nand3_1": ("Y", "A", "B", "C", "VDD", "VSS"),
+                    "sg13g2_o21ai_1": ("Y", "A1", "A2", "B1", "VDD", "VSS"),
+                    "sg13g2_or3_1": ("X", "A", "B", "C", "VDD", "VSS")}
 
 
 def test_loop_instances(pins):
-    lines = kit_loop.loop_subject(pins).lines
-    assert lines == ("Xnand_a n1 a b vdd vss sg13g2_nand2_1",
-                     "Xo21ai n2 a b y vdd vss sg13g2_o21ai_1",
-                     "Xnand_y y n1 n2 vdd vss sg13g2_nand2_1")
+    assert kit_loop.loop_subject(kit_loop.C2_LOOP, pins).lines == (
+        "Xnand_a n1 a b vdd vss sg13g2_nand2_1",
+        "Xo21ai n2 a b y vdd vss sg13g2_o21ai_1",
+        "Xnand_y y n1 n2 vdd vss sg13g2_nand2_1")
+    assert kit_loop.loop_subject(kit_loop.RESET_LOOP, pins).lines == (
+        "Xnand_a n1 a b vdd vss sg13g2_nand2_1",
+        "Xo21ai n2 a b y vdd vss sg13g2_o21ai_1",
+        "Xa21oi y n1 n2 reset vdd vss sg13g2_a21oi_1",
+        "Xinv_rn reset rn vdd vss sg13g2_inv_1")
+    assert kit_loop.loop_subject(kit_loop.C3_LOOP, pins).lines == (
+        "Xnand3 n1 a b c vdd vss sg13g2_nand3_1",
+        "Xor3 any a b c vdd vss sg13g2_or3_1",
+        "Xnand_any n2 any y vdd vss sg13g2_nand2_1",
+        "Xnand_y y n1 n2 vdd vss sg13g2_nand2_1")
 
 
 def test_ramp_of_the_named_slew():
@@ -538,28 +562,34 @@ def test_ramp_of_the_named_slew():
 
 def test_held_enable_stops_the_fall_and_fails(tmp_path, pins):
     # B held high: Y goes high with A, or starts there, and cannot fall, so a measure of an edge of Y fails
-    held = kit_loop.Subject("kit loop, B held", kit_loop.loop_subject(pins).lines,
-                            c_element=False, inverting=False)
-    with pytest.raises(NgspiceError, match=r"meas tran (delay_(rise|fall)|y_(first|second)_(low|high)) .* failed"):
-        kit_loop.measure_edges(TT, held, 0.0966, 0.0234, tmp_path / "run", tech.stdcell_path("spice"))
+    print("C2 loop with B held high, planned as a gate that follows A")
+    with pytest.raises(NgspiceError, match=r"meas tran (delay[13]|out[13]_(low|high)) .* failed"):
+        kit_loop.measure_edges(TT, kit_loop.loop_subject(kit_loop.C2_LOOP, pins), kit_loop.gate_plan(False),
+                               0.0966, 0.0234, tmp_path / "run", tech.stdcell_path("spice"))
 
 
 def test_leakage_state_that_does_not_hold_fails(tmp_path, pins):
-    with pytest.raises(kit_loop.BenchError, match=r"state A=1 B=1 settled at Y = .* not 0 V"):
-        kit_loop.measure_leakage(TT, kit_loop.loop_subject(pins), ((1, 1, 0),), tmp_path / "run",
+    state = kit_loop.HeldState((("a", 1), ("b", 1)), 0)
+    with pytest.raises(kit_loop.BenchError, match=r"state a=1 b=1 settled at Y = .* not 0 V"):
+        kit_loop.measure_leakage(TT, kit_loop.loop_subject(kit_loop.C2_LOOP, pins), (state,), tmp_path / "run",
                                  tech.stdcell_path("spice"))
 
 
 def test_run_folder_holds_deck_spiceinit_and_one_thread(tmp_path):
     capacitor = kit_loop.capacitor_subject(TT.vdd)
-    edges = kit_loop.measure_edges(TT, capacitor, 0.0966, 0.0234, tmp_path / "run")
+    edges = kit_loop.measure_edges(TT, capacitor, kit_loop.gate_plan(False), 0.0966, 0.0234, tmp_path / "run")
     folder = tmp_path / "run"
     assert sorted(path.name for path in folder.iterdir()) == \
         [ngspice.SPICEINIT, ngspice.DECK, ngspice.LOG, ngspice.RESULTS]
     deck = (folder / ngspice.DECK).read_text()
     assert "set num_threads=1" in deck and ".lib cornerMOSlv.lib mos_tt" in deck and ".temp 25" in deck
-    assert "PWL(0n 0 5n 0 5.161n 1.2 13n 1.2 13.161n 0)" in deck
-    assert edges.supply_rise_fj == pytest.approx(0.0234 * 1.2 ** 2 * 1000, rel=0.01)
+    assert "Va a 0 PWL(0n 0 5n 0 5.161n 1.2 13n 1.2 13.161n 0)" in deck and "Vb b 0 DC 1.2" in deck
+    load_energy = 0.0234 * 1.2 ** 2 * 1000
+    print(f"capacitor: rise {edges.find('a', 'rise').supply_fj:.3f} fJ, fall {edges.find('a', 'fall').supply_fj:.3f} "
+          f"fJ, run {edges.run_fj:.3f} fJ")
+    assert edges.find("a", "rise").supply_fj == pytest.approx(load_energy, rel=0.01)
+    assert edges.find("a", "fall").supply_fj == pytest.approx(0.0, abs=0.01 * load_energy)
+    assert edges.run_fj == pytest.approx(load_energy, rel=0.01)
 
 
 # ---------------------------------------------------------------- whole command
@@ -576,9 +606,11 @@ def test_command_on_a_case_liberty(tmp_path, capsys):
     assert "| C2_X1 and the kit loop | A to Y | A rises | Y rises | A=0, B=1, Y=0 |" in page
     assert "| C2_X1 and the kit loop | A to Y | A falls | Y falls | A=1, B=0, Y=1 |" in page
     assert "### Results at ss" not in page
-    assert "## CKG_X1" not in page and "--cell C2_X1`" in page
-    assert "kit_comparison: tt: ngspice run loop_edges" in err
-    for name in ("loop_edges", "loop_leakage", "nand2_edges", "capacitor_edges", "resistor_leakage"):
+    assert "## CKG_X1" not in page and "## C2R_X1" not in page and "--cell C2_X1`" in page
+    assert "| tt | C2_X1 | A to Y rise delay |" in page and "## Checks of the kit-loop bench" in page
+    assert "kit_comparison: tt: ngspice run C2_X1_loop_edges" in err
+    for name in ("C2_X1_loop_function", "C2_X1_loop_edges", "C2_X1_loop_leakage", "nand2_edges",
+                 "capacitor_edges", "resistor_leakage"):
         assert (tmp_path / "work" / "tt" / name / "ngspice.log").is_file()
 
 
@@ -591,14 +623,17 @@ def test_command_with_a_garbled_liberty_writes_nothing(tmp_path, capsys):
     assert not out.exists()
 
 
-def test_command_with_a_failed_measure_writes_nothing(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(kit_loop, "loop_subject", lambda pins: STUCK)
+def test_command_with_a_stuck_loop_writes_nothing(tmp_path, capsys, monkeypatch):
+    # The function run reports first; the edge run's measure fails in its own log
+    monkeypatch.setattr(kit_loop, "loop_subject", lambda loop, pins: STUCK)
     out = tmp_path / "page.md"
     code, err = run(["--out", str(out), "--work", str(tmp_path / "work"), "--corner", "tt", "--cell", "C2_X1",
                      "--lib", f"tt={CASES / 'c2_tt.lib'}"], capsys)
     assert code == 1
-    assert re.search(r"ngspice.log:\d+: meas tran (delay_rise|y_first_low) .* failed", err), err
-    assert "failed" in (tmp_path / "work" / "tt" / "loop_edges" / ngspice.LOG).read_text()
+    assert re.search(r"C2_X1_loop_function: Y of the stuck output is 0 V after step 6 of 29, at a=1 b=1, not 1.2 V",
+                     err), err
+    assert re.search(r"meas tran (delay1|out1_low) .* failed",
+                     (tmp_path / "work" / "tt" / "C2_X1_loop_edges" / ngspice.LOG).read_text())
     assert not out.exists()
 
 
@@ -610,19 +645,24 @@ def test_unknown_corner_fails(tmp_path, capsys):
 # ---------------------------------------------------------------- the library's page
 
 def test_bench_checks_within_limits(library_run):
-    results = library_run[0].loop
-    assert [result.corner.name for result in results] == ["tt", "ss"]
-    for result in results:
+    bench, loops = library_run[0].bench, library_run[0].loops
+    assert [result.corner.name for result in bench] == ["tt", "ss"]
+    assert [(result.looped.cell, result.corner.name) for result in loops] == \
+        [("C2_X1", "tt"), ("C2R_X1", "tt"), ("C2_X1", "ss"), ("C2R_X1", "ss")]
+    for result in (*bench, *loops):
         for check in result.checks:
-            print(f"{check.corner} {check.item}: {check.difference * 100:+.2f}%")
+            print(f"{check.corner} {check.cell} {check.item}: {check.difference * 100:+.2f}%")
             assert check.ok
-        assert result.swap_gap > kc.DELAY_LIMIT
+    assert all(result.swap_gap > kc.DELAY_LIMIT for result in bench)
+    assert all(result.swap_margin > 0 for result in loops)
 
 
 def test_kit_loop_area(library_run):
-    results = library_run[0].loop
-    for result in results:
-        assert result.kit.area_um2 == pytest.approx(23.5872)
+    # nand2_1 7.2576, o21ai_1 9.072, a21oi_1 9.072 and inv_1 5.4432 um2 in the kit's Liberty
+    for result in library_run[0].loops:
+        wanted = {"C2_X1": 7.2576 + 9.072 + 7.2576, "C2R_X1": 7.2576 + 9.072 + 9.072 + 5.4432}[result.looped.cell]
+        print(f"{result.corner.name} {result.looped.cell}: kit loop {result.kit.area_um2} um2")
+        assert result.kit.area_um2 == pytest.approx(wanted)
 
 
 def test_clock_cells_of_the_library(library_run):

@@ -285,6 +285,46 @@ def test_slew_off_the_grid_names_the_file_unit():
         table_at(library, table, scale, CASES / "units_ps.lib", "CLK", 0.097, None)
 
 
+# ---------------------------------------------------------------- entries between grid points
+
+@pytest.mark.parametrize("case", TWINS)
+@pytest.mark.parametrize("slew, load, wanted", [
+    (SLEW_NS, LOAD_PF, 0.19),                               # a grid point as it stands
+    (0.0576, 0.0122, (0.031 + 0.041 + 0.051 + 0.19) / 4),   # halfway on both axes
+    (SLEW_NS, 0.0122, (0.051 + 0.19) / 2),                  # halfway on the load
+    (0.0576, LOAD_PF, (0.041 + 0.19) / 2),                  # halfway on the slew
+    (0.0381, 0.001, 0.031 + 0.25 * (0.051 - 0.031)),        # a quarter on the slew
+])
+def test_entry_between_grid_points(case, slew, load, wanted):
+    library, scale, cell = open_case(CASES / case)
+    table = pin(cell, "GCLK").get_groups("timing")[0].get_groups("cell_rise")[0]
+    value = table_at(library, table, scale, CASES / case, "GCLK", slew, load, between=True)
+    print(f"{case} cell_rise at {slew} ns and {load} pF: {value:.6f} ns")
+    assert value == pytest.approx(wanted, rel=1e-9)
+
+
+@pytest.mark.parametrize("slew, load, message", [
+    (0.01, LOAD_PF, r"the slew 0.01 lies outside index_1 \(0.0186, 0.0966\)"),
+    (0.2, LOAD_PF, r"the slew 0.2 lies outside index_1"),
+    (SLEW_NS, 0.0005, r"the load 0.0005 lies outside index_2 \(0.001, 0.0234\)"),
+    (SLEW_NS, 0.05, r"the load 0.05 lies outside index_2"),
+])
+def test_entry_off_either_end_of_the_grid_fails(slew, load, message):
+    library, scale, cell = open_case(CASES / "units_ns.lib")
+    table = pin(cell, "GCLK").get_groups("timing")[0].get_groups("cell_rise")[0]
+    with pytest.raises(LibertyError, match=message):
+        table_at(library, table, scale, CASES / "units_ns.lib", "GCLK", slew, load, between=True)
+
+
+def test_entry_between_on_a_falling_index_fails(tmp_path):
+    path = copy_with(tmp_path, 'index_2 ("0.001, 0.0234");', 'index_2 ("0.0234, 0.001");', case="units_ns.lib")
+    library, scale, cell = open_case(path)
+    table = pin(cell, "GCLK").get_groups("timing")[0].get_groups("cell_rise")[0]
+    assert table_at(library, table, scale, path, "GCLK", SLEW_NS, 0.001) == pytest.approx(0.19)
+    with pytest.raises(LibertyError, match=r"index_2 does not rise from point to point \(0.0234, 0.001\)"):
+        table_at(library, table, scale, path, "GCLK", SLEW_NS, 0.0122, between=True)
+
+
 @pytest.mark.parametrize("old, new, message", [
     ('values ("8.8, 9, 9.3");', 'values ("8.8, 9");', "values are not 1 rows of 3"),
     ('values ("8.8, 9, 9.3");', 'values ("8.8, nine, 9.3");', "is not a list of numbers"),

@@ -91,8 +91,13 @@ LEAKAGE = (
     ("A&!B&RN&Y", {"A": 1, "B": 0, "RN": 1, "Y": 1}),
 )
 
-# The kit has no C-element with a reset, in cells or as a short loop of its gates
-KIT = None
+# Nearest kit counterpart, a C-element with reset built from kit gates, and the arcs shown
+# against it. The clear arc from RN has a falling edge only, so its rising state is None.
+KIT = {
+    "loop": ("sg13g2_nand2_1", "sg13g2_o21ai_1", "sg13g2_a21oi_1", "sg13g2_inv_1"),
+    "arcs": (("A", "A=0 B=1 RN=1 Y=0", "A=1 B=0 RN=1 Y=1"),
+             ("RN", None, "A=1 B=1 RN=1 Y=1")),
+}
 
 
 def draw(canvas):

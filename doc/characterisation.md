@@ -35,7 +35,8 @@ Every step is at most 10 ps, which keeps the energy of a long settling tail with
 |---|---|
 | arc | the input ramp; then, where the output edge is faster than 100 ps, a second run with a window from five output edges before its first crossing to one after its second, which takes in the inner stages |
 | pin capacitance | each ramp of the pin |
-| kit loop | each ramp of A; then, where an edge of Y is faster than 100 ps, a second run with a window over each edge of Y |
+| kit-loop edges | each measured input ramp; then, where an edge of Y is faster than 100 ps, a second run with a window over each measured edge of Y |
+| kit-loop function | none, since the run only reads Y at the end of each step |
 | glitch | each ramp of S and the seven slews after its start |
 
 A search trial, for setup, hold or pulse width, decides whether the cell captures, and that decision turns on how fast a latch resolves. Such a trial takes a tenth of the fastest edge that it knows over its whole run. For setup and hold that includes the output's edge in the grid point's reference run. An input energy deck measures inner nodes whose edges no window can be placed on, so it takes a tenth of the pin's slew throughout.

@@ -7,6 +7,7 @@ Each of our cells below does a job that you could also do with the kit's own cel
 | our cell | function | kit counterpart | kit figures from |
 |---|---|---|---|
 | C2_X1 | Muller C-element | the kit loop, sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1 with the output fed back | the kit's Liberty for the area, an ngspice bench for the rest |
+| C2R_X1 | Muller C-element with active-low reset | the kit loop, sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_a21oi_1 and sg13g2_inv_1 with the output fed back | the kit's Liberty for the area, an ngspice bench for the rest |
 | CKG_X1 | latch-based clock gate, GCLK = CLK & latched GATE | sg13g2_lgcp_1 | the kit's Liberty |
 | CKMUX2_X1 | hazard-free clock multiplexer, X = S ? A1 : A0 | sg13g2_mux2_1 | the kit's Liberty |
 
@@ -24,12 +25,17 @@ Each energy that the page reads from Liberty is that of the whole cell, as a pow
 
 The energy per output transition is the mean over the output's rise and fall, and the energy per cycle is the sum over the input's rise and fall. Neither includes the CV² that the supply spends on the output's load, which comes on top for both sides alike. The kit puts part of some cells' energy in groups of their input pins, while our characteriser puts the whole supply energy of an edge that switches the output in the output's group.
 
+An arc with one edge only, such as a reset that only pulls the output low, gives the energy of that one edge.
+
 Both sides of a comparison are taken in the same states, which this table gives.
 
 | cells | figure | input edge | output | levels before the edge |
 |---|---|---|---|---|
 | C2_X1 and the kit loop | A to Y | A rises | Y rises | A=0, B=1, Y=0 |
 | C2_X1 and the kit loop | A to Y | A falls | Y falls | A=1, B=0, Y=1 |
+| C2R_X1 and the kit loop | A to Y | A rises | Y rises | A=0, B=1, RN=1, Y=0 |
+| C2R_X1 and the kit loop | A to Y | A falls | Y falls | A=1, B=0, RN=1, Y=1 |
+| C2R_X1 and the kit loop | RN to Y | RN falls | Y falls | A=1, B=1, RN=1, Y=1 |
 | CKG_X1 and sg13g2_lgcp_1 | CLK to GCLK | CLK rises | GCLK rises | CLK=0, GATE=1, GCLK=0 |
 | CKG_X1 and sg13g2_lgcp_1 | CLK to GCLK | CLK falls | GCLK falls | CLK=1, GATE=1, GCLK=1 |
 | CKG_X1 and sg13g2_lgcp_1 | CLK cycle with GATE high | CLK rises | GCLK rises | CLK=0, GATE=1, GCLK=0 |
@@ -94,9 +100,76 @@ The bench drives A with a straight ramp of the named slew over 20% to 80%, so th
 
 The kit's SPICE netlist is a schematic without wiring, while our Liberty is characterised on the netlist extracted from the layout. The nand2_1 check below shows the schematic 5% to 8% faster than the kit's own tables, so expect the kit loop's delays to be optimistic by a similar share.
 
-### Checks of the bench
+## C2R_X1 and the kit loop
 
-Sign-off does not simulate the kit loop again, so each kind of measurement is compared once with a second simulation or a hand calculation. The page is only written when every check is within its limit.
+C2R_X1 is the library's Muller C-element with active-low reset. While RN is high, its output Y follows A and B as that of C2_X1 does. While RN is low, Y is low whatever A and B do.
+
+You can build the same function from four of the kit's cells. The loop of C2_X1 takes sg13g2_a21oi_1 in place of its output nand2_1, and sg13g2_inv_1 turns RN into reset on the a21oi's B1, so that RN low pulls Y low whatever n1 and n2 hold. With RN high, reset is low and the a21oi is the nand of n1 and n2. This page calls that circuit the kit loop of C2R_X1.
+
+| instance | kit cell | connections | function |
+|---|---|---|---|
+| nand_a | sg13g2_nand2_1 | A = A, B = B, Y = n1 | n1 = !(A & B) |
+| o21ai | sg13g2_o21ai_1 | A1 = A, A2 = B, B1 = Y, Y = n2 | n2 = !((A \| B) & Y) |
+| a21oi | sg13g2_a21oi_1 | A1 = n1, A2 = n2, B1 = reset, Y = Y | Y = !((n1 & n2) \| reset) |
+| inv_rn | sg13g2_inv_1 | A = RN, Y = reset | reset = !RN |
+
+The A delays and energy are those of A switching with RN high, while B already sits at the level that lets Y switch. The RN figures are those of RN falling while A and B are high, so that Y falls from high. That arc has no rising edge, so its energy is that of the one edge.
+
+### Results at tt
+
+Corner tt uses the models mos_tt at 1.2 V and 25 C.
+
+| figure | C2R_X1 | kit loop | C2R_X1 / kit loop |
+|---|---|---|---|
+| area (um2) | 16.3296 | 30.8448 | 0.53 |
+| A to Y rise delay (ns) | 0.2334 | 0.2708 | 0.86 |
+| A to Y fall delay (ns) | 0.2228 | 0.2970 | 0.75 |
+| A to Y whole-cell energy per output transition (fJ) | 10.90 | 17.43 | 0.63 |
+| RN to Y fall delay (ns) | 0.2789 | 0.1370 | 2.04 |
+| RN to Y whole-cell energy of the output's fall (fJ) | 14.76 | 15.98 | 0.92 |
+| leakage (pW) | 161.7 | 291.4 | 0.55 |
+
+### Results at ss
+
+Corner ss uses the models mos_ss at 1.08 V and 125 C.
+
+| figure | C2R_X1 | kit loop | C2R_X1 / kit loop |
+|---|---|---|---|
+| area (um2) | 16.3296 | 30.8448 | 0.53 |
+| A to Y rise delay (ns) | 0.3613 | 0.4084 | 0.88 |
+| A to Y fall delay (ns) | 0.3422 | 0.4586 | 0.75 |
+| A to Y whole-cell energy per output transition (fJ) | 8.84 | 13.86 | 0.64 |
+| RN to Y fall delay (ns) | 0.4273 | 0.2023 | 2.11 |
+| RN to Y whole-cell energy of the output's fall (fJ) | 11.64 | 12.50 | 0.93 |
+| leakage (pW) | 643.2 | 1526.5 | 0.42 |
+
+### Where the figures come from
+
+C2R_X1's figures are read from our Liberty files (`lib/glint_celem_tt.lib` and `lib/glint_celem_ss.lib`). The kit loop's area is read from the kit's Liberty files (`sg13g2_stdcell_typ_1p20V_25C.lib` and `sg13g2_stdcell_slow_1p08V_125C.lib`). The kit has no Liberty cell for the loop, so its delays, energy and leakage come from ngspice runs of the bench `glint_celem.benches.kit_loop`, which instantiates the four cells from the kit's `sg13g2_stdcell.spice`.
+
+| figure | C2R_X1 | kit loop |
+|---|---|---|
+| area | `area` of C2R_X1 | sum of the `area` of nand2_1, o21ai_1, a21oi_1 and inv_1 |
+| A to Y delay | `cell_rise` and `cell_fall` of the arc from A at the operating point | ngspice transient, 50% of A to 50% of Y |
+| RN to Y delay | the largest `cell_fall` of the timing groups from RN at the operating point | ngspice transient, 50% of RN to 50% of Y |
+| whole-cell energy per output transition | Y's and the switching pin's internal_power entries at the operating point, as the section on energy describes | ngspice transient, the mean of the two edges' supply energy after the load's CV² is taken off the rising edge, or the supply energy of the one edge of an arc that has no rising edge |
+| leakage | `cell_leakage_power`, the mean over the ten held states | ngspice operating point, the mean over the same ten held states |
+
+The bench drives A and RN with a straight ramp of the named slew over 20% to 80%, so the ramp runs from 0 to 100% in the slew divided by 0.6. It measures the rise of Y on the rising edge of A with B and RN high, the fall of Y on the falling edge of A with B low and RN high, and the fall of Y on the falling edge of RN with A and B high. It integrates the current of the VDD source from each edge of A and RN to the next edge of the sequence. Each run uses the corner's models, the kit's `.spiceinit`, one ngspice thread and its own run folder.
+
+The kit's SPICE netlist is a schematic without wiring, while our Liberty is characterised on the netlist extracted from the layout. The nand2_1 check below shows the schematic 5% to 8% faster than the kit's own tables, so expect the kit loop's delays to be optimistic by a similar share.
+
+## Checks of the kit-loop bench
+
+Sign-off does not simulate the kit loops again, so the command checks the bench itself. The page is only written when every check is within its limit.
+
+### Function of each loop
+
+Before any run, the command reads the `function` of each kit cell from the kit's Liberty, works out the loop's Y from every state of the inputs and either stored level, and stops unless Y follows our cell's statetable in every one. The bench then runs each loop through every state that the statetable holds, switches each input from there in turn, and stops unless Y sits at the statetable's level at the end of every step. A loop that does not hold, or switches when it should hold, stops the command.
+
+### Measurements
+
+Each kind of measurement is compared once with a second simulation or a hand calculation.
 
 | corner | measurement | bench | reference | reference from | difference | limit |
 |---|---|---|---|---|---|---|
@@ -112,6 +185,35 @@ Sign-off does not simulate the kit loop again, so each kind of measurement is co
 | ss | leakage current of 1 Mohm | 1.0800 uA | 1.0800 uA | V/R | +0.00% | 1% |
 
 The nand2_1 run is the delay measurement on one lone kit cell at the same slew and load. Each of its delays is at least 18% away from the other edge's table entry, more than the limit, so a swapped edge would show. The capacitor run replaces the subject with a bare load that a smooth conductance charges from VDD while A is high, and the resistor run puts a resistor across the supply in the leakage bench.
+
+### Loops against the kit's Liberty
+
+Each loop's figures are also summed from the kit's own tables, as a timing tool adds up a path. The sum follows the edge from gate to gate. Each gate switches after the delay of its arc in the timing group that applies, at the slew that the gate before it passes on and at the load of the input pins on its output, with the load of the bench on Y. A value between two points of a table takes the straight line between them.
+
+| corner | cell | measurement | bench | sum over the kit's Liberty | difference | limit |
+|---|---|---|---|---|---|---|
+| tt | C2_X1 | A to Y rise delay | 0.1706 ns | 0.1720 ns | -0.84% | 10% |
+| tt | C2_X1 | A to Y fall delay | 0.2855 ns | 0.2762 ns | +3.35% | 10% |
+| tt | C2_X1 | whole-cell energy of the whole run | 36.44 fJ | 30.53 fJ | +19.35% | 30% |
+| tt | C2_X1 | leakage, mean over the six held states | 240.5 pW | 308.6 pW | -22.06% | 30% |
+| tt | C2R_X1 | A to Y rise delay | 0.2708 ns | 0.2711 ns | -0.09% | 10% |
+| tt | C2R_X1 | A to Y fall delay | 0.2970 ns | 0.2875 ns | +3.30% | 10% |
+| tt | C2R_X1 | RN to Y fall delay | 0.1370 ns | 0.1387 ns | -1.22% | 10% |
+| tt | C2R_X1 | whole-cell energy of the whole run | 78.14 fJ | 70.94 fJ | +10.15% | 30% |
+| tt | C2R_X1 | leakage, mean over the ten held states | 291.4 pW | 377.9 pW | -22.89% | 30% |
+| ss | C2_X1 | A to Y rise delay | 0.2504 ns | 0.2538 ns | -1.36% | 10% |
+| ss | C2_X1 | A to Y fall delay | 0.4398 ns | 0.4181 ns | +5.19% | 10% |
+| ss | C2_X1 | whole-cell energy of the whole run | 29.31 fJ | 24.09 fJ | +21.65% | 30% |
+| ss | C2_X1 | leakage, mean over the six held states | 1307.7 pW | 1328.2 pW | -1.54% | 30% |
+| ss | C2R_X1 | A to Y rise delay | 0.4084 ns | 0.4096 ns | -0.30% | 10% |
+| ss | C2R_X1 | A to Y fall delay | 0.4586 ns | 0.4359 ns | +5.22% | 10% |
+| ss | C2R_X1 | RN to Y fall delay | 0.2023 ns | 0.2075 ns | -2.50% | 10% |
+| ss | C2R_X1 | whole-cell energy of the whole run | 62.71 fJ | 55.58 fJ | +12.82% | 30% |
+| ss | C2R_X1 | leakage, mean over the ten held states | 1526.5 pW | 1551.8 pW | -1.63% | 30% |
+
+Each delay of a loop lies nearer the sum for its own edge of Y than the sum for the opposite edge from the same pin, by at least 6% of the sum, so a swapped edge would show. For an arc with one edge only, the opposite edge is that of the pin switching back.
+
+The kit splits a gate's internal power between the rise and the fall of its output otherwise than the supply current does, so the energy is summed over the whole run of the edge bench, from the start state back to it, where every net rises as often as it falls. The load's CV² is taken off each rise of Y on both sides. The leakage sum adds the `leakage_power` entry of each gate for the state that it holds. The kit's energy tables, and its leakage at typ, sit further from a simulation of its own schematic than its delay tables do, so these two checks take a limit of 30%. That still shows a factor of 2 either way.
 
 ## CKG_X1 and sg13g2_lgcp_1
 
@@ -207,7 +309,7 @@ The kit's tables come from the kit's own characterisation. Ours for CKG_X1 and C
 
 ## Running it again
 
-You need ngspice and the kit under `$PDK_ROOT/ihp-sg13g2`. The command reads the corners from `signoff/glint_celem.limits.toml` and keeps every deck and log of the kit loop under `build/kit_comparison/CORNER/RUN/`.
+You need ngspice and the kit under `$PDK_ROOT/ihp-sg13g2`. The command reads the corners from `signoff/glint_celem.limits.toml` and keeps every deck and log of the kit loops under `build/kit_comparison/CORNER/RUN/`.
 
 ```
 python3 -m glint_celem.kit_comparison --out doc/kit_comparison.md

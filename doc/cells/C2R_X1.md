@@ -34,3 +34,7 @@ A reset that arrives while A and B are low, or while they differ, leaves Y low w
 ## Layout
 
 The cell is 9 sites wide (4.32 um by 3.78 um, 16.33 um2), one site more than C2_X1. The reset PMOS is a 0.30 um finger under the VDD diffusion, so the NWell steps down by 0.05 um inside the cell, while the cell's sides keep the row template. The device sizes and the reason for each are in the schematic `cdl/C2R_X1.cdl`.
+
+## Against the kit's cells
+
+`doc/kit_comparison.md` sets C2R_X1 beside a loop of four kit cells, sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_a21oi_1 and sg13g2_inv_1, which does the same job. C2R_X1 takes about half the loop's area. Its clear from RN is slower than the loop's, because RN pulls Y low through the whole first stage and the output inverter, while the loop's inverter on RN drives the a21oi's B1 next to Y.
