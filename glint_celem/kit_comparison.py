@@ -38,8 +38,7 @@ VOLTAGE_TOLERANCE = 1e-6
 # The kit's energy tables, and its leakage at typ, sit further from a simulation of its own
 # schematic than its delay tables do, so a loop's energy and leakage sums take a wider limit.
 # It still shows a factor of 2 either way.
-LOOP_ENERGY_LIMIT = 0.30
-LOOP_LEAKAGE_LIMIT = 0.30
+LOOP_POWER_LIMIT = 0.30
 
 # Largest gap that sign-off found between the kit's own tables and a straight-ramp re-simulation
 METHOD_SPREAD = 0.078
@@ -700,13 +699,13 @@ def liberty_checks(corner, run, model, edges, leakages):
     summed = loop_liberty.plan_supply_fj(looped.loop, model.cells, model.library, model.scale, model.path,
                                          run.plan, SLEW_NS, LOAD_PF, corner.vdd)
     checks.append(Check(corner.name, "whole-cell energy of the whole run", edges.run_fj - rises * load_energy,
-                        summed - rises * load_energy, source, "fJ", LOOP_ENERGY_LIMIT, 2, cell=looped.cell))
+                        summed - rises * load_energy, source, "fJ", LOOP_POWER_LIMIT, 2, cell=looped.cell))
 
     # Leakage
     held = [loop_liberty.leakage_pw(looped.loop, model.cells, model.scale, model.path, dict(state.levels),
                                     state.output) for state in run.states]
     checks.append(Check(corner.name, f"leakage, mean over the {count_word(len(held))} held states",
-                        sum(leakages) / len(leakages), sum(held) / len(held), source, "pW", LOOP_LEAKAGE_LIMIT, 1,
+                        sum(leakages) / len(leakages), sum(held) / len(held), source, "pW", LOOP_POWER_LIMIT, 1,
                         cell=looped.cell))
     return tuple(checks), min(margins)
 
@@ -891,6 +890,21 @@ PAIR_TEXT = {
 }
 
 
+# The reset loop, which C2R_X1 and C2R_X2 share
+RESET_LOOP_TEXT = (
+    "You can build the same function from four of the kit's cells. The loop of C2_X1 takes sg13g2_a21oi_1 in "
+    "place of its output nand2_1, and sg13g2_inv_1 turns RN into reset on the a21oi's B1, so that RN low "
+    "pulls Y low whatever n1 and n2 hold. With RN high, reset is low and the a21oi is the nand of n1 and n2. "
+    "In the sections of the C-elements with reset, the kit loop is that circuit."
+)
+RESET_FUNCTIONS = {"nand_a": "n1 = !(A & B)", "o21ai": "n2 = !((A | B) & Y)", "a21oi": "Y = !((n1 & n2) | reset)",
+                   "inv_rn": "reset = !RN"}
+RESET_ARCS_TEXT = (
+    "The A delays and energy are those of A switching with RN high, while B already sits at the level that "
+    "lets Y switch. The RN figures are those of RN falling while A and B are high, so that Y falls from "
+    "high. That arc has no rising edge, so its energy is that of the one edge."
+)
+
 # What each looped cell's section says of the cell and its loop, and the function of each gate
 LOOP_TEXT = {
     "C2_X1": {
@@ -908,16 +922,19 @@ LOOP_TEXT = {
         "about": (
             "C2R_X1 is the library's Muller C-element with active-low reset. While RN is high, its output Y "
             "follows A and B as that of C2_X1 does. While RN is low, Y is low whatever A and B do.",
-            "You can build the same function from four of the kit's cells. The loop of C2_X1 takes "
-            "sg13g2_a21oi_1 in place of its output nand2_1, and sg13g2_inv_1 turns RN into reset on the "
-            "a21oi's B1, so that RN low pulls Y low whatever n1 and n2 hold. With RN high, reset is low and "
-            "the a21oi is the nand of n1 and n2. This page calls that circuit the kit loop of C2R_X1.",
+            RESET_LOOP_TEXT,
         ),
-        "functions": {"nand_a": "n1 = !(A & B)", "o21ai": "n2 = !((A | B) & Y)", "inv_rn": "reset = !RN",
-                      "a21oi": "Y = !((n1 & n2) | reset)"},
-        "arcs": "The A delays and energy are those of A switching with RN high, while B already sits at the "
-                "level that lets Y switch. The RN figures are those of RN falling while A and B are high, so "
-                "that Y falls from high. That arc has no rising edge, so its energy is that of the one edge.",
+        "functions": RESET_FUNCTIONS,
+        "arcs": RESET_ARCS_TEXT,
+    },
+    "C2R_X2": {
+        "about": (
+            "C2R_X2 is C2R_X1 with an output inverter of twice the drive. While RN is high, its output Y "
+            "follows A and B as that of C2_X1 does. While RN is low, Y is low whatever A and B do.",
+            RESET_LOOP_TEXT,
+        ),
+        "functions": RESET_FUNCTIONS,
+        "arcs": RESET_ARCS_TEXT,
     },
     "C3_X1": {
         "about": (
@@ -926,7 +943,7 @@ LOOP_TEXT = {
             "You can build the same function from four of the kit's cells. sg13g2_nand3_1 gives n1, which "
             "goes low when all three inputs are high. sg13g2_or3_1 gives any, which stays high while any "
             "input is high, and a sg13g2_nand2_1 of any and Y gives n2, which holds Y high until all three "
-            "inputs are low. This page calls that circuit the kit loop of C3_X1.",
+            "inputs are low. In the section of C3_X1, the kit loop is that circuit.",
         ),
         "functions": {"nand3": "n1 = !(A & B & C)", "or3": "any = A | B | C", "nand_any": "n2 = !(any & Y)",
                       "nand_y": "Y = !(n1 & n2)"},
@@ -1108,13 +1125,13 @@ def bench_section(bench, loops):
         f"from the same pin, by at least {margin * 100:.0f}% of the sum, so a swapped edge would show. For an "
         "arc with one edge only, the opposite edge is that of the pin switching back.",
         "",
-        "The kit splits a gate's internal power between the rise and the fall of its output otherwise "
-        "than the supply current does, so the energy is summed over the whole run of the edge bench, "
+        "The kit books a gate's internal energy to the rise and the fall of its output in other shares "
+        "than the supply current shows, so the energy is summed over the whole run of the edge bench, "
         "from the start state back to it, where every net rises as often as it falls. The load's CV² is "
         "taken off each rise of Y on both sides. The leakage sum adds the `leakage_power` entry of each "
         "gate for the state that it holds. The kit's energy tables, and its leakage at typ, sit further "
         "from a simulation of its own schematic than its delay tables do, so these two checks take a "
-        f"limit of {LOOP_ENERGY_LIMIT * 100:g}%. That still shows a factor of 2 either way.",
+        f"limit of {LOOP_POWER_LIMIT * 100:g}%. That still shows a factor of 2 either way.",
         "",
     ]
     return lines

@@ -220,10 +220,13 @@ def test_kit_cell_without_a_function_fails():
         loop_liberty.kit_cells(library, scale, CASES / "gates_tt.lib", ["CASE_NO_FUNCTION"])
 
 
-@pytest.mark.parametrize("cell", ["C2_X1", "C2R_X1", "C3_X1"])
+@pytest.mark.parametrize("cell", sorted(kc.LOOP_TEXT))
 def test_page_functions_are_the_kit_cells(model, cell):
-    # Each function on the page, read as a Liberty expression, must give the kit cell's output
-    loop = kit_loop.C3_LOOP if cell == "C3_X1" else {item.cell: item.loop for item in kc.LOOPED}[cell]
+    # Each function on the page, read as a Liberty expression, must give the kit cell's output. The
+    # cells that are not in this library yet take the loop that their KIT will name.
+    loops = {"C3_X1": kit_loop.C3_LOOP, "C2R_X2": kit_loop.RESET_LOOP}
+    loops.update({item.cell: item.loop for item in kc.LOOPED})
+    loop = loops[cell]
     looped = types.SimpleNamespace(loop=loop, output="Y")
     for gate in loop.gates:
         written = kc.LOOP_TEXT[cell]["functions"][gate.name]

@@ -104,7 +104,7 @@ The kit's SPICE netlist is a schematic without wiring, while our Liberty is char
 
 C2R_X1 is the library's Muller C-element with active-low reset. While RN is high, its output Y follows A and B as that of C2_X1 does. While RN is low, Y is low whatever A and B do.
 
-You can build the same function from four of the kit's cells. The loop of C2_X1 takes sg13g2_a21oi_1 in place of its output nand2_1, and sg13g2_inv_1 turns RN into reset on the a21oi's B1, so that RN low pulls Y low whatever n1 and n2 hold. With RN high, reset is low and the a21oi is the nand of n1 and n2. This page calls that circuit the kit loop of C2R_X1.
+You can build the same function from four of the kit's cells. The loop of C2_X1 takes sg13g2_a21oi_1 in place of its output nand2_1, and sg13g2_inv_1 turns RN into reset on the a21oi's B1, so that RN low pulls Y low whatever n1 and n2 hold. With RN high, reset is low and the a21oi is the nand of n1 and n2. In the sections of the C-elements with reset, the kit loop is that circuit.
 
 | instance | kit cell | connections | function |
 |---|---|---|---|
@@ -213,7 +213,7 @@ Each loop's figures are also summed from the kit's own tables, as a timing tool 
 
 Each delay of a loop lies nearer the sum for its own edge of Y than the sum for the opposite edge from the same pin, by at least 6% of the sum, so a swapped edge would show. For an arc with one edge only, the opposite edge is that of the pin switching back.
 
-The kit splits a gate's internal power between the rise and the fall of its output otherwise than the supply current does, so the energy is summed over the whole run of the edge bench, from the start state back to it, where every net rises as often as it falls. The load's CV² is taken off each rise of Y on both sides. The leakage sum adds the `leakage_power` entry of each gate for the state that it holds. The kit's energy tables, and its leakage at typ, sit further from a simulation of its own schematic than its delay tables do, so these two checks take a limit of 30%. That still shows a factor of 2 either way.
+The kit books a gate's internal energy to the rise and the fall of its output in other shares than the supply current shows, so the energy is summed over the whole run of the edge bench, from the start state back to it, where every net rises as often as it falls. The load's CV² is taken off each rise of Y on both sides. The leakage sum adds the `leakage_power` entry of each gate for the state that it holds. The kit's energy tables, and its leakage at typ, sit further from a simulation of its own schematic than its delay tables do, so these two checks take a limit of 30%. That still shows a factor of 2 either way.
 
 ## CKG_X1 and sg13g2_lgcp_1
 
