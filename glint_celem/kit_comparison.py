@@ -126,12 +126,16 @@ def pair_of(module):
                       for label, transitions in kit.get("cycles", ())))
 
 
-# Take the counterparts from the cell modules. The C-element whose KIT names a loop of kit
-# gates is measured against that loop in the kit_loop bench.
+# Take the counterparts from the cell modules. The kit_loop bench builds one loop of kit gates,
+# and the C-element whose KIT names that loop is measured against it. A cell whose KIT names
+# another loop stays in the cell list, and comparing it fails until a bench builds its loop.
+BENCH_LOOP = (kit_loop.NAND2, kit_loop.O21AI, kit_loop.NAND2)
 LOOPED = [module for module in CELL_MODULES.values() if module.KIT and "loop" in module.KIT]
-if len(LOOPED) != 1:
-    raise ImportError(f"{len(LOOPED)} cell modules name a loop of kit gates, the kit_loop bench takes one")
-LOOP_MODULE = LOOPED[0]
+BENCHED = [module for module in LOOPED if tuple(module.KIT["loop"]) == BENCH_LOOP]
+if len(BENCHED) != 1:
+    raise ImportError(f"{len(BENCHED)} cell modules name the loop of the kit_loop bench, which takes one")
+LOOP_MODULE = BENCHED[0]
+UNBENCHED = tuple(module.NAME for module in LOOPED if module is not LOOP_MODULE)
 CELL = LOOP_MODULE.NAME
 OUTPUT = LOOP_MODULE.OUTPUT
 LOOP_CELLS = tuple(LOOP_MODULE.KIT["loop"])
@@ -1072,8 +1076,10 @@ def compare(limits=LIMITS, work=WORK, names=None, libs=None, cells=None, workers
         kit_lib = kit_liberty_path(corner)
         kit_cells = list(dict.fromkeys([*(LOOP_CELLS if CELL in cells else ()),
                                         *(pair.kit_cell for pair in pairs)]))
-        step(f"{corner.name}: reading {', '.join(kit_cells)} from {kit_lib}")
-        kit_library, kit_scale = open_liberty(kit_lib, corner, kit_cells)
+        kit_library = kit_scale = None
+        if kit_cells:
+            step(f"{corner.name}: reading {', '.join(kit_cells)} from {kit_lib}")
+            kit_library, kit_scale = open_liberty(kit_lib, corner, kit_cells)
 
         # Read both sides of the clock cells before any bench runs
         if pairs:
@@ -1081,6 +1087,11 @@ def compare(limits=LIMITS, work=WORK, names=None, libs=None, cells=None, workers
             our_library, our_scale = open_liberty(our_lib, corner, [pair.cell for pair in pairs])
             pair_results += compare_pairs(corner, pairs, our_lib, our_scale, our_library,
                                           kit_lib, kit_scale, kit_library)
+
+        # Refuse a loop that no bench builds before the first bench runs
+        unbenched = [name for name in cells if name in UNBENCHED]
+        if unbenched:
+            raise ComparisonError(f"no bench builds the kit loop of {', '.join(unbenched)}")
 
         # Run the kit loop's bench
         if CELL in cells:

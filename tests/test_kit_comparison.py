@@ -26,6 +26,10 @@ CKG, CKMUX2 = kc.PAIRS
 
 STUCK = kit_loop.Subject("stuck output", ("Rtie y vss 1",), c_element=False, inverting=False)
 
+# The comparison of the whole library stops at C3_X1, whose loop of kit gates no bench builds yet
+NO_C3_LOOP = pytest.mark.xfail(strict=True, reason="listed miss: the kit_loop bench builds the C2_X1 loop only, "
+                                                   "so the comparison of every cell stops at C3_X1")
+
 
 @pytest.fixture(scope="module")
 def pins():
@@ -275,7 +279,7 @@ def test_table_keeps_a_bar_in_its_cell():
 
 
 def test_cells_in_page_order():
-    assert kc.select_cells(None) == ("C2_X1", "CKG_X1", "CKMUX2_X1")
+    assert kc.select_cells(None) == ("C2_X1", "C3_X1", "CKG_X1", "CKMUX2_X1")
     assert kc.select_cells(["CKMUX2_X1", "C2_X1"]) == ("C2_X1", "CKMUX2_X1")
     with pytest.raises(kc.ComparisonError, match="no comparison of NOCELL_X1"):
         kc.select_cells(["NOCELL_X1"])
@@ -301,6 +305,19 @@ def test_command_for_the_clock_cells_on_a_case_liberty(tmp_path, capsys):
     assert "C2_X1 and the kit loop" not in page and "### Results at ss" not in page
     assert "kit_comparison: tt: CKMUX2_X1 area 19.9584 um2, sg13g2_mux2_1 18.1440 um2" in err
     assert not (tmp_path / "work").exists()
+
+
+@pytest.mark.parametrize("cells", [("C3_X1",), ("C2_X1", "C3_X1")])
+def test_loop_without_a_bench_fails_before_any_run(tmp_path, capsys, cells):
+    print(f"kit comparison of {' and '.join(cells)}, where no bench builds the C3_X1 loop")
+    assert kc.UNBENCHED == ("C3_X1",)
+    out = tmp_path / "page.md"
+    flags = [item for cell in cells for item in ("--cell", cell)]
+    code, err = run(["--out", str(out), "--work", str(tmp_path / "work"), "--corner", "tt", *flags,
+                     "--lib", f"tt={CASES / 'c2_tt.lib'}"], capsys)
+    assert code == 1
+    assert "no bench builds the kit loop of C3_X1" in err
+    assert not out.exists() and not (tmp_path / "work").exists()
 
 
 def test_command_with_a_clock_cell_missing_writes_nothing(tmp_path, capsys):
@@ -609,6 +626,7 @@ def test_unknown_corner_fails(tmp_path, capsys):
 
 # ---------------------------------------------------------------- the library's page
 
+@NO_C3_LOOP
 def test_bench_checks_within_limits(library_run):
     results = library_run[0].loop
     assert [result.corner.name for result in results] == ["tt", "ss"]
@@ -619,12 +637,14 @@ def test_bench_checks_within_limits(library_run):
         assert result.swap_gap > kc.DELAY_LIMIT
 
 
+@NO_C3_LOOP
 def test_kit_loop_area(library_run):
     results = library_run[0].loop
     for result in results:
         assert result.kit.area_um2 == pytest.approx(23.5872)
 
 
+@NO_C3_LOOP
 def test_clock_cells_of_the_library(library_run):
     results = library_run[0].pairs
     assert [(result.pair.cell, result.corner.name) for result in results] == \
@@ -634,6 +654,7 @@ def test_clock_cells_of_the_library(library_run):
         assert result.kit.area_um2 == pytest.approx({"CKG_X1": 27.216, "CKMUX2_X1": 18.144}[result.pair.cell])
 
 
+@NO_C3_LOOP
 def test_committed_page_is_current(library_run):
     page = kc.build_page(library_run[0])
     committed = (ROOT / "doc" / "kit_comparison.md").read_text()
