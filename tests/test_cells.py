@@ -6,7 +6,7 @@ import pytest
 from glint_celem import tech
 from glint_celem.build import build_cell
 from glint_celem.cells import CELLS
-from glint_celem.cells import c2r, ckmux2, row
+from glint_celem.cells import c2r, c3, ckmux2, row
 
 
 def labels(layout, cell):
@@ -76,6 +76,57 @@ def test_reset_nmos_width_limit(monkeypatch, width, fits):
     else:
         with pytest.raises(ValueError, match="RN pad comes too close"):
             build_cell(c2r.NAME)
+
+
+def test_three_input_pins_offer_a_via_row():
+    layout = build_cell(c3.NAME)
+    for name in ("A", "B", "C"):
+        box = pin_box(layout, layout.cell(c3.NAME), name)
+        length = box.width() * layout.dbu
+        print(f"cells: C3_X1 {name} pin {length:.3f} um along its Via1 row")
+        assert length >= c3.PIN_LENGTH - 1e-9
+
+
+@pytest.mark.parametrize("sites, fits", [(9, True), (8, False)])
+def test_three_input_cell_width_limit(monkeypatch, sites, fits):
+    monkeypatch.setattr(c3, "SITES", sites)
+    print(f"cells: C3_X1 in {sites} sites")
+    if fits:
+        build_cell(c3.NAME)
+    else:
+        with pytest.raises(ValueError, match="more than 8 sites"):
+            build_cell(c3.NAME)
+
+
+@pytest.mark.parametrize("name, width, fits, message", [
+    ("STACK_N", 0.78, True, None),
+    ("STACK_N", 0.785, False, "lower A bridge comes too close to the B pad"),
+    ("STACK_P", 0.98, True, None),
+    ("STACK_P", 0.985, False, "upper A bridge comes too close to the stack PMOS"),
+    ("HOLD_N", 0.69, True, None),
+    ("HOLD_N", 0.695, False, "A pad comes too close to the hold NMOS"),
+    ("HOLD_P", 0.765, True, None),
+    ("HOLD_P", 0.77, False, "Y pad comes too close to the hold PMOS"),
+])
+def test_three_input_device_width_limits(monkeypatch, name, width, fits, message):
+    monkeypatch.setattr(c3, name, width)
+    print(f"cells: C3_X1 with {name} at {width} um")
+    if fits:
+        build_cell(c3.NAME)
+    else:
+        with pytest.raises(ValueError, match=message):
+            build_cell(c3.NAME)
+
+
+@pytest.mark.parametrize("stack, fits", [(0.30, True), (0.295, False)])
+def test_three_input_hold_branch_not_wider_than_stack(monkeypatch, stack, fits):
+    monkeypatch.setattr(c3, "STACK_N", stack)
+    print(f"cells: C3_X1 with a {stack} um NMOS stack beside the {c3.HOLD_N} um hold branch")
+    if fits:
+        build_cell(c3.NAME)
+    else:
+        with pytest.raises(ValueError, match="NMOS hold branch is wider than its neighbours"):
+            build_cell(c3.NAME)
 
 
 def test_mux_pins_offer_a_via_row():

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from glint_celem import corners, ngspice
-from glint_celem.cells import c2, c2r, ckg, ckmux2
+from glint_celem.cells import c2, c2r, c3, ckg, ckmux2
 from glint_celem.characterise import CharacteriseError, cells, constraint, deck, liberty, measure, run
 from glint_celem.corners import CornerError
 from glint_celem.liberty import read_liberty
@@ -404,6 +404,39 @@ def test_held_states_leak_in_their_state(tmp_path):
         print(f"held leakage: {when} GCLK at {results[str(index)]['output']:.3f} V, {power.total:.1f} pW")
 
 
+# Three-input C-element: side states that move two inputs at once, and held states
+
+def test_three_input_side_states_move_both_other_inputs():
+    print("arc deck: C3_X1 A rising after B and C rise together")
+    cell = cells.from_module(c3, BUILD)
+    names = [edge.run_name(state) for edge in cell.edges() for state in edge.side_states]
+    print(f"arc deck: runs {' '.join(names)}")
+    assert names == ["A_rise_B1_C1", "A_fall_B0_C0", "B_rise_A1_C1", "B_fall_A0_C0",
+                     "C_rise_A1_B1", "C_fall_A0_B0"]
+    edge = cell.arcs[0].rise
+    state = edge.side_states[0]
+    assert state.steps == ((("B", 1), ("C", 1)),) and not state.moves_output
+    text = deck.arc_deck(cell, edge, state, tt(), (0.0186,), (0.3,)).text
+    for line in ("VA A 0 PWL(0 0 {edge} 0 {edge+ramp} 1.2)", "VB B 0 PWL(0 0 {preamble} 0 {preamble+ramp} 1.2)",
+                 "VC C 0 PWL(0 0 {preamble} 0 {preamble+ramp} 1.2)",
+                 "  meas tran out_mid when v(Y)=0.6 rise=1 td=$&edge"):
+        print(f"arc deck: {line.strip()}")
+        assert line + "\n" in text
+
+
+def test_three_input_held_states_keep_their_output(tmp_path):
+    print("held leakage: C3_X1 at tt, X started opposite Y in each of the 14 states")
+    cell = cells.from_module(c3, BUILD)
+    corner = tt()
+    source = deck.leakage_deck(cell, corner)
+    assert ".nodeset v(Xcell_1.X)=1.2" in source.text and ".nodeset v(Xcell_2.X)=0" in source.text
+    results = ngspice.run_deck(tmp_path / "leakage", source)
+    for index, (when, state) in enumerate(cell.leakage, 1):
+        output = results[str(index)]["output"]
+        print(f"held leakage: {when} Y at {output:.3f} V")
+        assert output == pytest.approx(dict(state)["Y"] * corner.vdd, abs=0.01)
+
+
 # Combinational cells: the multiplexer's function, side states and non_unate select
 
 def mux_data(**changes):
@@ -777,6 +810,21 @@ def test_liberty_writes_the_clear_arc_with_its_fall_alone():
     assert "cell_fall" in clear and "fall_transition" in clear
     assert "cell_rise" not in clear and "rise_transition" not in clear
     assert "CONSTRAINT_4x4" not in text
+
+
+def test_liberty_writes_the_three_input_statetable():
+    print("liberty: C3_X1 statetable on A B C, fourteen leakage states and three arcs")
+    text = liberty.library_text(tt(), [module_figures(c3)])
+    assert ('    statetable ("A B C", "IQ") {\n'
+            '      table : "L L L : - : L ,\\\n'
+            '               H H H : - : H ,\\\n'
+            '               L L H : - : N ,\\\n') in text
+    assert '      state_function : "IQ";\n' in text
+    assert text.count("      when : ") == 14
+    assert '      when : "A&!B&C&Y";\n' in text
+    for pin in ("A", "B", "C"):
+        assert f'        related_pin : "{pin}";\n' in text
+    assert text.count("timing () {") == 3 and text.count("internal_power () {") == 3
 
 
 def test_liberty_writes_the_clock_gate():

@@ -93,6 +93,31 @@ module bench;
 endmodule
 """
 
+JOIN_BENCH = """\
+`timescale 1ns/1ps
+module bench;
+	reg a, b, c;
+	wire y;
+	realtime start;
+	C3_X1 dut (.Y(y), .A(a), .B(b), .C(c));
+	initial begin
+		a = 0; b = 0; c = 0;
+		#5 a = 1; b = 1;
+		#5 $display("WAITING %b", y);
+		start = $realtime; c = 1;
+		@(posedge y) $display("RISE %0.3f", $realtime - start);
+		#5 a = 0; c = 0;
+		#5 $display("HOLDING %b", y);
+		a = 1'bx;
+		#5 $display("UNKNOWN %b", y);
+		a = 0;
+		#5 start = $realtime; b = 0;
+		@(negedge y) $display("FALL %0.3f", $realtime - start);
+		$finish;
+	end
+endmodule
+"""
+
 GATE_BENCH = """\
 `timescale 1ns/1ps
 module bench;
@@ -252,6 +277,20 @@ def test_simulator_clears_releases_and_holds(tmp_path):
     # The model's 10 ps time precision rounds 0.144 ns to 0.14 ns and 0.333 ns to 0.33 ns
     found = run_bench(generate_cell(CASES / "c2r.lib", tmp_path, "C2R_X1"), RESET_BENCH, tmp_path)
     assert found == {"CLEARED": "0", "RELEASE": "0.144", "CLEAR": "0.333", "HELD": "0"}
+
+
+def test_three_input_paths_take_each_pin(tmp_path):
+    print("verilog: C3_X1 from the case Liberty, one path from each of A, B and C")
+    text = generate_cell(CASES / "c3.lib", tmp_path, "C3_X1")
+    assert specify(text) == {("A", "Y"): (0.111, 0.222), ("B", "Y"): (0.131, 0.242), ("C", "Y"): (0.151, 0.262)}
+    assert polarities(text) == {("A", "Y"): "+", ("B", "Y"): "+", ("C", "Y"): "+"}
+    assert verilog.model(CELLS["C3_X1"]).primitive in text
+
+
+def test_simulator_joins_three_inputs_and_holds(tmp_path):
+    print("verilog: C3_X1 rises on the last rising input, holds while the inputs disagree")
+    found = run_bench(generate_cell(CASES / "c3.lib", tmp_path, "C3_X1"), JOIN_BENCH, tmp_path)
+    assert found == {"WAITING": "0", "RISE": "0.151", "HOLDING": "1", "UNKNOWN": "1", "FALL": "0.242"}
 
 
 def test_clock_gate_limits_take_the_larger_edge_each(tmp_path):
