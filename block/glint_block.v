@@ -1,6 +1,6 @@
 // Routed block of the glint_celem row cells
 
-module glint_block (a, b, y, rn, z, clk, gate, w, s, v);
+module glint_block (a, b, y, rn, z, clk, gate, w, s, v, join_a, join_b, join_c, joined);
 
 	input  [6:0] a;
 	input  [6:0] b;
@@ -12,6 +12,10 @@ module glint_block (a, b, y, rn, z, clk, gate, w, s, v);
 	output [6:0] w;
 	input  [6:0] s;
 	output [6:0] v;
+	input  [6:0] join_a;
+	input  [6:0] join_b;
+	input  [6:0] join_c;
+	output [6:0] joined;
 
 	wire [6:0] a_inv;
 	wire [6:0] b_inv;
@@ -23,6 +27,10 @@ module glint_block (a, b, y, rn, z, clk, gate, w, s, v);
 	wire [6:0] g;
 	wire [6:0] s_inv;
 	wire [6:0] m;
+	wire [6:0] join_a_inv;
+	wire [6:0] join_b_inv;
+	wire [6:0] join_c_inv;
+	wire [6:0] meet;
 
 	// Drivers
 	// Drive the row cells with inverters, since timing-driven placement removes buffers.
@@ -145,5 +153,48 @@ module glint_block (a, b, y, rn, z, clk, gate, w, s, v);
 	sg13g2_inv_1 load_m_4 (.A(m[4]), .Y(v[4]));
 	sg13g2_inv_1 load_m_5 (.A(m[5]), .Y(v[5]));
 	sg13g2_inv_1 load_m_6 (.A(m[6]), .Y(v[6]));
+
+	// Drivers of the three-input C-elements
+	sg13g2_inv_1 drive_join_a_0 (.A(join_a[0]), .Y(join_a_inv[0]));
+	sg13g2_inv_1 drive_join_a_1 (.A(join_a[1]), .Y(join_a_inv[1]));
+	sg13g2_inv_1 drive_join_a_2 (.A(join_a[2]), .Y(join_a_inv[2]));
+	sg13g2_inv_1 drive_join_a_3 (.A(join_a[3]), .Y(join_a_inv[3]));
+	sg13g2_inv_1 drive_join_a_4 (.A(join_a[4]), .Y(join_a_inv[4]));
+	sg13g2_inv_1 drive_join_a_5 (.A(join_a[5]), .Y(join_a_inv[5]));
+	sg13g2_inv_1 drive_join_a_6 (.A(join_a[6]), .Y(join_a_inv[6]));
+
+	sg13g2_inv_2 drive_join_b_0 (.A(join_b[0]), .Y(join_b_inv[0]));
+	sg13g2_inv_2 drive_join_b_1 (.A(join_b[1]), .Y(join_b_inv[1]));
+	sg13g2_inv_2 drive_join_b_2 (.A(join_b[2]), .Y(join_b_inv[2]));
+	sg13g2_inv_2 drive_join_b_3 (.A(join_b[3]), .Y(join_b_inv[3]));
+	sg13g2_inv_2 drive_join_b_4 (.A(join_b[4]), .Y(join_b_inv[4]));
+	sg13g2_inv_2 drive_join_b_5 (.A(join_b[5]), .Y(join_b_inv[5]));
+	sg13g2_inv_2 drive_join_b_6 (.A(join_b[6]), .Y(join_b_inv[6]));
+
+	sg13g2_inv_1 drive_join_c_0 (.A(join_c[0]), .Y(join_c_inv[0]));
+	sg13g2_inv_1 drive_join_c_1 (.A(join_c[1]), .Y(join_c_inv[1]));
+	sg13g2_inv_1 drive_join_c_2 (.A(join_c[2]), .Y(join_c_inv[2]));
+	sg13g2_inv_1 drive_join_c_3 (.A(join_c[3]), .Y(join_c_inv[3]));
+	sg13g2_inv_1 drive_join_c_4 (.A(join_c[4]), .Y(join_c_inv[4]));
+	sg13g2_inv_1 drive_join_c_5 (.A(join_c[5]), .Y(join_c_inv[5]));
+	sg13g2_inv_1 drive_join_c_6 (.A(join_c[6]), .Y(join_c_inv[6]));
+
+	// Three-input C-elements, one for each Metal2 track offset
+	C3_X1 c3_0 (.A(join_a_inv[0]), .B(join_b_inv[0]), .C(join_c_inv[0]), .Y(meet[0]));
+	C3_X1 c3_1 (.A(join_a_inv[1]), .B(join_b_inv[1]), .C(join_c_inv[1]), .Y(meet[1]));
+	C3_X1 c3_2 (.A(join_a_inv[2]), .B(join_b_inv[2]), .C(join_c_inv[2]), .Y(meet[2]));
+	C3_X1 c3_3 (.A(join_a_inv[3]), .B(join_b_inv[3]), .C(join_c_inv[3]), .Y(meet[3]));
+	C3_X1 c3_4 (.A(join_a_inv[4]), .B(join_b_inv[4]), .C(join_c_inv[4]), .Y(meet[4]));
+	C3_X1 c3_5 (.A(join_a_inv[5]), .B(join_b_inv[5]), .C(join_c_inv[5]), .Y(meet[5]));
+	C3_X1 c3_6 (.A(join_a_inv[6]), .B(join_b_inv[6]), .C(join_c_inv[6]), .Y(meet[6]));
+
+	// Loads of the three-input C-elements
+	sg13g2_inv_1 load_meet_0 (.A(meet[0]), .Y(joined[0]));
+	sg13g2_inv_1 load_meet_1 (.A(meet[1]), .Y(joined[1]));
+	sg13g2_inv_1 load_meet_2 (.A(meet[2]), .Y(joined[2]));
+	sg13g2_inv_1 load_meet_3 (.A(meet[3]), .Y(joined[3]));
+	sg13g2_inv_1 load_meet_4 (.A(meet[4]), .Y(joined[4]));
+	sg13g2_inv_1 load_meet_5 (.A(meet[5]), .Y(joined[5]));
+	sg13g2_inv_1 load_meet_6 (.A(meet[6]), .Y(joined[6]));
 
 endmodule
