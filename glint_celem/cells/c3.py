@@ -116,8 +116,10 @@ def draw(canvas):
     landing_across = r.via1 / 2 + r.metal1_over_via1
     landing_along = r.via1 / 2 + r.metal1_endcap_via1
     act_c = tech.rule("Act_c")
-    for stage, hold in (("NMOS", HOLD_N <= min(STACK_N, OUTPUT_N)), ("PMOS", HOLD_P <= min(STACK_P, OUTPUT_P))):
-        if not hold:
+
+    # Require the hold branch to be the narrowest Activ, since each step sits beside the taller gate
+    for stage, hold, others in (("NMOS", HOLD_N, (STACK_N, OUTPUT_N)), ("PMOS", HOLD_P, (STACK_P, OUTPUT_P))):
+        if hold > min(others) + 1e-9:
             raise ValueError(f"C3_X1 {stage} hold branch is wider than its neighbours, so the Activ steps turn round")
 
     # Plan gate columns: B A in parallel, the stack A B C, Y, C in parallel, then the output
