@@ -162,9 +162,13 @@ def draw(canvas):
     stack_left = c[2] - half_gate - act_c
     stack_right = c[4] + half_gate + act_c
     output_left = c[7] - half_gate - act_c
-    steps = (plan.left, stack_left, stack_right, output_left, plan.right)
-    for (x1, x2), n_top, p_bottom in zip(zip(steps, steps[1:]), (hold_n_top, stack_n_top, hold_n_top, output_n_top),
-                                         (hold_p_bottom, stack_p_bottom, hold_p_bottom, output_p_bottom)):
+    sections = (
+        (plan.left, stack_left, hold_n_top, hold_p_bottom),
+        (stack_left, stack_right, stack_n_top, stack_p_bottom),
+        (stack_right, output_left, hold_n_top, hold_p_bottom),
+        (output_left, plan.right, output_n_top, output_p_bottom),
+    )
+    for x1, x2, n_top, p_bottom in sections:
         canvas.box("Activ", x1, n_bottom, x2, n_top)
         canvas.box("Activ", x1, p_bottom, x2, p_top)
 
