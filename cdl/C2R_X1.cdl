@@ -1,29 +1,30 @@
 * C2R_X1 Muller C-element with active-low reset, Y = RN & (AB + Y(A+B))
 * C2_X1 with an NMOS on RN at the foot of the majority pull-down and a PMOS on RN
 * from VDD to X. RN low cuts the pull-down and pulls X high, so Y goes low.
-* Reset devices: MN7 is 0.69 um because every pull-down path runs through it, and
-* 0.69 um is the tallest Activ that keeps Cnt.e and Gat.d to the RN pad on the A
-* track. MP7 is 0.30 um, the narrowest Activ that holds a contact without a dogbone,
-* because it only charges X while MN7 is off and nothing pulls against it.
+* Reset devices: the reset PMOS alone charges X while the foot is off, so its speed
+* sets the clear arc. It is two 0.75 um fingers, MP7 and MP8, on either side of one
+* X drain. MN7, the foot, is 0.90 um and the majority PMOS are 0.80 um, wider than in
+* C2_X1, so that the A and B arcs stay as fast as before under the fingers' load on X.
 
 .SUBCKT C2R_X1 A B RN Y VDD VSS
 *.PININFO A:I B:I RN:I Y:O VDD:B VSS:B
 * majority pull-down onto the foot f: A-B series, parallel with Y over the pair A, B
-MN1 n2 B f VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MN2 n2 A f VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MN3 X Y n2 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MN4 X B n1 VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MN5 n1 A f VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MN1 n2 B f VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MN2 n2 A f VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MN3 X Y n2 VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MN4 X B n1 VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MN5 n1 A f VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
 * reset foot
-MN7 f RN VSS VSS sg13_lv_nmos m=1 w=690.00n l=130.00n ng=1
+MN7 f RN VSS VSS sg13_lv_nmos m=1 w=900.00n l=130.00n ng=1
 * majority pull-up, the mirror of the pull-down
-MP1 p2 B VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
-MP2 p2 A VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
-MP3 X Y p2 VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
-MP4 X B p1 VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
-MP5 p1 A VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
-* reset pull-up on X
-MP7 X RN VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP1 p2 B VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
+MP2 p2 A VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
+MP3 X Y p2 VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
+MP4 X B p1 VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
+MP5 p1 A VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
+* reset pull-up on X, two fingers
+MP7 X RN VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+MP8 X RN VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
 * output inverter
 MN6 Y X VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP6 Y X VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1

@@ -4,7 +4,7 @@
 GLINT_CELEM_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 
 # Row cells
-GLINT_CELEM_CELLS := C2_X1 C2R_X1 CKG_X1 CKMUX2_X1
+GLINT_CELEM_CELLS := C2_X1 C2R_X1 C2R_X2 CKG_X1 CKMUX2_X1
 
 # Cells that synthesis must not pick
 GLINT_CELEM_DONT_USE := CKMUX2_X1
