@@ -1,12 +1,13 @@
 // Routed block of the glint_celem row cells
 
-module glint_block (a, b, y, rn, z, clk, gate, w, s, v);
+module glint_block (a, b, y, rn, z, u, clk, gate, w, s, v);
 
 	input  [6:0] a;
 	input  [6:0] b;
 	output [6:0] y;
 	input  [6:0] rn;
 	output [6:0] z;
+	output [6:0] u;
 	input  [6:0] clk;
 	input  [6:0] gate;
 	output [6:0] w;
@@ -18,6 +19,7 @@ module glint_block (a, b, y, rn, z, clk, gate, w, s, v);
 	wire [6:0] c;
 	wire [6:0] rn_inv;
 	wire [6:0] r;
+	wire [6:0] q;
 	wire [6:0] clk_inv;
 	wire [6:0] gate_inv;
 	wire [6:0] g;
@@ -94,6 +96,15 @@ module glint_block (a, b, y, rn, z, clk, gate, w, s, v);
 	C2R_X1 c2r_5 (.A(a_inv[5]), .B(b_inv[1]), .RN(rn_inv[5]), .Y(r[5]));
 	C2R_X1 c2r_6 (.A(a_inv[6]), .B(b_inv[2]), .RN(rn_inv[6]), .Y(r[6]));
 
+	// C-elements with reset and a double-strength output, one for each Metal2 track offset
+	C2R_X2 c2r2_0 (.A(b_inv[0]), .B(a_inv[2]), .RN(rn_inv[1]), .Y(q[0]));
+	C2R_X2 c2r2_1 (.A(b_inv[1]), .B(a_inv[3]), .RN(rn_inv[2]), .Y(q[1]));
+	C2R_X2 c2r2_2 (.A(b_inv[2]), .B(a_inv[4]), .RN(rn_inv[3]), .Y(q[2]));
+	C2R_X2 c2r2_3 (.A(b_inv[3]), .B(a_inv[5]), .RN(rn_inv[4]), .Y(q[3]));
+	C2R_X2 c2r2_4 (.A(b_inv[4]), .B(a_inv[6]), .RN(rn_inv[5]), .Y(q[4]));
+	C2R_X2 c2r2_5 (.A(b_inv[5]), .B(a_inv[0]), .RN(rn_inv[6]), .Y(q[5]));
+	C2R_X2 c2r2_6 (.A(b_inv[6]), .B(a_inv[1]), .RN(rn_inv[0]), .Y(q[6]));
+
 	// Clock gates, one for each Metal2 track offset
 	CKG_X1 ckg_0 (.CLK(clk_inv[0]), .GATE(gate_inv[0]), .GCLK(g[0]));
 	CKG_X1 ckg_1 (.CLK(clk_inv[1]), .GATE(gate_inv[1]), .GCLK(g[1]));
@@ -111,6 +122,13 @@ module glint_block (a, b, y, rn, z, clk, gate, w, s, v);
 	sg13g2_nor2_1 load_r_4 (.A(r[4]), .B(c[4]), .Y(z[4]));
 	sg13g2_nor2_1 load_r_5 (.A(r[5]), .B(c[5]), .Y(z[5]));
 	sg13g2_nor2_1 load_r_6 (.A(r[6]), .B(c[6]), .Y(z[6]));
+	sg13g2_nand2_1 load_q_0 (.A(q[0]), .B(r[0]), .Y(u[0]));
+	sg13g2_nand2_1 load_q_1 (.A(q[1]), .B(r[1]), .Y(u[1]));
+	sg13g2_nand2_1 load_q_2 (.A(q[2]), .B(r[2]), .Y(u[2]));
+	sg13g2_nand2_1 load_q_3 (.A(q[3]), .B(r[3]), .Y(u[3]));
+	sg13g2_nand2_1 load_q_4 (.A(q[4]), .B(r[4]), .Y(u[4]));
+	sg13g2_nand2_1 load_q_5 (.A(q[5]), .B(r[5]), .Y(u[5]));
+	sg13g2_nand2_1 load_q_6 (.A(q[6]), .B(r[6]), .Y(u[6]));
 	sg13g2_inv_1 load_g_0 (.A(g[0]), .Y(w[0]));
 	sg13g2_inv_1 load_g_1 (.A(g[1]), .Y(w[1]));
 	sg13g2_inv_1 load_g_2 (.A(g[2]), .Y(w[2]));

@@ -6,7 +6,8 @@ import pytest
 from glint_celem import tech
 from glint_celem.build import build_cell
 from glint_celem.cells import CELLS
-from glint_celem.cells import c2r, ckmux2, row
+from glint_celem.cells import c2r, c2r2, ckmux2, row
+from glint_celem.layout import Canvas, new_layout
 
 
 def labels(layout, cell):
@@ -48,34 +49,98 @@ def pin_box(layout, cell, name):
     return boxes[0]
 
 
-def test_reset_pin_offers_a_via_row():
-    layout = build_cell(c2r.NAME)
-    box = pin_box(layout, layout.cell(c2r.NAME), "RN")
+@pytest.mark.parametrize("module", [c2r, c2r2], ids=["C2R_X1", "C2R_X2"])
+def test_reset_pin_offers_a_via_row(module):
+    layout = build_cell(module.NAME)
+    box = pin_box(layout, layout.cell(module.NAME), "RN")
     length = box.width() * layout.dbu
-    print(f"cells: C2R_X1 RN pin {length:.3f} um along its Via1 row")
+    print(f"cells: {module.NAME} RN pin {length:.3f} um along its Via1 row")
     assert length >= c2r.PIN_LENGTH - 1e-9
 
 
-@pytest.mark.parametrize("pin_length, fits", [(0.58, True), (0.59, False)])
-def test_reset_cell_width_limit(monkeypatch, pin_length, fits):
+@pytest.mark.parametrize("pin_length, fits", [(1.07, True), (1.075, False)])
+def test_reset_pin_length_limit(monkeypatch, pin_length, fits):
     monkeypatch.setattr(c2r, "PIN_LENGTH", pin_length)
-    print(f"cells: C2R_X1 with a {pin_length} um RN pin in {c2r.SITES} sites")
+    print(f"cells: C2R_X1 asked for a {pin_length} um RN pin")
     if fits:
         build_cell(c2r.NAME)
     else:
-        with pytest.raises(ValueError, match=f"more than {c2r.SITES} sites"):
+        with pytest.raises(ValueError, match="RN pin is shorter"):
             build_cell(c2r.NAME)
 
 
-@pytest.mark.parametrize("width, fits", [(0.69, True), (0.695, False)])
-def test_reset_nmos_width_limit(monkeypatch, width, fits):
-    monkeypatch.setattr(c2r, "RESET_N", width)
-    print(f"cells: C2R_X1 with a {width} um reset NMOS under the RN pad")
+@pytest.mark.parametrize("module, sites, fits", [
+    (c2r, 10, True), (c2r, 9, False), (c2r2, 11, True), (c2r2, 10, False),
+])
+def test_reset_cell_width_limit(monkeypatch, module, sites, fits):
+    monkeypatch.setattr(module, "SITES", sites)
+    print(f"cells: {module.NAME} in {sites} sites")
     if fits:
-        build_cell(c2r.NAME)
+        build_cell(module.NAME)
     else:
-        with pytest.raises(ValueError, match="RN pad comes too close"):
-            build_cell(c2r.NAME)
+        with pytest.raises(ValueError, match=f"more than {sites} sites"):
+            build_cell(module.NAME)
+
+
+@pytest.mark.parametrize("name, width, fits, message", [
+    ("RESET_N", 0.96, True, None),
+    ("RESET_N", 0.965, False, "foot comes too close to the NWell"),
+    ("MAJORITY_N", 0.69, True, None),
+    ("MAJORITY_N", 0.695, False, "majority NMOS comes too close to the A pads"),
+    ("MAJORITY_P", 0.93, True, None),
+    ("MAJORITY_P", 0.935, False, "PMOS row comes too close to the pads on the B track"),
+    ("RESET_P", 0.93, True, None),
+    ("RESET_P", 0.935, False, "PMOS row comes too close to the pads on the B track"),
+])
+def test_reset_device_width_limits(monkeypatch, name, width, fits, message):
+    monkeypatch.setattr(c2r, name, width)
+    print(f"cells: C2R_X1 and C2R_X2 with {name} at {width} um")
+    for module in (c2r, c2r2):
+        if fits:
+            build_cell(module.NAME)
+        else:
+            with pytest.raises(ValueError, match=message):
+                build_cell(module.NAME)
+
+
+@pytest.mark.parametrize("fingers", [0, 3])
+def test_reset_cell_refuses_other_output_fingers(monkeypatch, fingers):
+    monkeypatch.setattr(c2r2, "OUTPUT_FINGERS", fingers)
+    print(f"cells: C2R_X2 with {fingers} output fingers")
+    with pytest.raises(ValueError, match=f"not {fingers}"):
+        build_cell(c2r2.NAME)
+
+
+@pytest.mark.parametrize("heights", [(0.9, 0.6), (0.6, 0.9)])
+def test_reset_activ_steps_beside_the_taller_gate(heights):
+    print(f"cells: Activ under two gates of {heights[0]} and {heights[1]} um")
+    layout = new_layout()
+    cell = layout.create_cell("STEP")
+    canvas = Canvas(layout, cell)
+    c2r.row_activ(canvas, [1.0, 2.0], list(heights), 0.5, 2.5, 0.0, upward=True)
+    boxes = sorted((shape.box for shape in cell.shapes(canvas.layers["Activ"]).each()), key=lambda box: box.left)
+    reach = c2r.LENGTH / 2 + tech.rule("Act_c")
+    step = 1.0 + reach if heights[0] > heights[1] else 2.0 - reach
+    assert [round(box.height() * layout.dbu, 3) for box in boxes] == list(heights)
+    assert boxes[0].right * layout.dbu == pytest.approx(step)
+    assert boxes[1].left * layout.dbu == pytest.approx(step)
+
+
+def test_reset_activ_step_under_a_gate_fails():
+    print("cells: two gates of unequal height too close for a step between them")
+    layout = new_layout()
+    canvas = Canvas(layout, layout.create_cell("STEP"))
+    with pytest.raises(ValueError, match="lies under a gate"):
+        c2r.row_activ(canvas, [1.0, 1.3], [0.9, 0.6], 0.5, 2.0, 0.0, upward=True)
+
+
+def test_double_output_cell_describes_the_same_logic():
+    print("cells: C2R_X2 against C2R_X1, all but its name, sites and output fingers")
+    names = ("TITLE", "SUMMARY", "PINS", "INPUTS", "OUTPUT", "STATETABLE", "STATE_FUNCTION", "STATE_NETS",
+             "ARCS", "PIN_POWER", "LEAKAGE", "KIT")
+    for name in names:
+        assert getattr(c2r2, name) == getattr(c2r, name), name
+    assert (c2r.OUTPUT_FINGERS, c2r2.OUTPUT_FINGERS) == (1, 2)
 
 
 def test_mux_pins_offer_a_via_row():

@@ -41,9 +41,9 @@ module C2R_X1 (Y, A, B, RN);
 	glint_celem_c2r_x1_iq storage (Y, A, B, RN);
 
 	specify
-		(A +=> Y) = (0.233, 0.223);
-		(B +=> Y) = (0.235, 0.225);
-		(RN +=> Y) = (0.247, 0.279);
+		(A +=> Y) = (0.227, 0.220);
+		(B +=> Y) = (0.229, 0.222);
+		(RN +=> Y) = (0.241, 0.152);
 	endspecify
 
 endmodule

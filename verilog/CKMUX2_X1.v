@@ -32,9 +32,9 @@ module CKMUX2_X1 (X, A0, A1, S);
 	glint_celem_ckmux2_x1_x drive (X, A0, A1, S);
 
 	specify
-		(A0 +=> X) = (0.227, 0.283);
-		(A1 +=> X) = (0.189, 0.219);
-		(S => X) = (0.248, 0.268);
+		(A0 +=> X) = (0.159, 0.167);
+		(A1 +=> X) = (0.158, 0.177);
+		(S => X) = (0.203, 0.216);
 	endspecify
 
 endmodule

@@ -8,6 +8,7 @@ glint-celem is a Python package of KLayout PCells that draws the state-holding, 
 |---|---|---|
 | C2_X1 | Muller C-element, Y = AB + Y(A+B) | drawn, clean in DRC, LVS, abutment and LEF checks, characterised at tt and ss, routed in the block |
 | C2R_X1 | C2_X1 with active-low reset RN, see `doc/cells/C2R_X1.md` | the same |
+| C2R_X2 | C2R_X1 with a double-strength output inverter, see `doc/cells/C2R_X2.md` | the same |
 | CKG_X1 | latch-based clock gate, GCLK = CLK & latched GATE, see `doc/cells/CKG_X1.md` | the same |
 | CKMUX2_X1 | hazard-free clock multiplexer, X = S ? A1 : A0, see `doc/cells/CKMUX2_X1.md` | the same |
 

@@ -31,6 +31,27 @@ When you release RN while A and B are both high, Y rises. A C-element with both 
 
 A reset that arrives while A and B are low, or while they differ, leaves Y low when RN is released, because the majority stage then sees its own stored 0.
 
+## Timing
+
+While the foot is off, the reset PMOS alone charges X, so its width sets how fast RN clears Y. The clear arc has to stay within 1.2 times the RN to Y delay of the kit-gate C-element with reset, nand2_1 and o21ai_1 into a21oi_1 with inv_1 on RN, which the kit loop bench measures at 133 ps at tt. That bound is 160 ps at tt. The A and B arcs must not become slower than they were.
+
+The reset PMOS was one 0.30 um finger in 9 sites, and RN took 279 ps to clear Y. It is now two 0.75 um fingers on either side of one X drain, in 10 sites. The fingers add their drains and gate overlap to X, so the majority stage grew as well, its NMOS from 0.50 um to 0.60 um, its PMOS from 0.75 um to 0.90 um and the foot from 0.69 um to 0.90 um. The table gives the delays at an input slew of 0.0966 ns and a load of 0.0234 pF. The figures before the change are those of `lib/` at commit 072b936, and the figures after it come from `python3 -m glint_celem.characterise -j 2 --out lib` on this layout. Each is the slowest side state of its edge.
+
+| arc | tt before (ps) | tt now (ps) | ss before (ps) | ss now (ps) |
+|---|---|---|---|---|
+| RN fall to Y fall, the clear | 278.9 | 152.4 | 427.3 | 223.9 |
+| RN rise to Y rise, the release | 247.3 | 241.1 | 382.8 | 373.4 |
+| A to Y rise | 233.4 | 227.4 | 361.3 | 350.5 |
+| A to Y fall | 222.8 | 219.9 | 342.2 | 338.1 |
+| B to Y rise | 234.8 | 229.3 | 362.2 | 351.8 |
+| B to Y fall | 224.8 | 222.2 | 341.6 | 338.0 |
+
+RN also became a heavier input, because its pin now drives 2.40 um of gate instead of 0.99 um. The Liberty files give its capacitance.
+
 ## Layout
 
-The cell is 9 sites wide (4.32 um by 3.78 um, 16.33 um2), one site more than C2_X1. The reset PMOS is a 0.30 um finger under the VDD diffusion, so the NWell steps down by 0.05 um inside the cell, while the cell's sides keep the row template. The device sizes and the reason for each are in the schematic `cdl/C2R_X1.cdl`.
+The cell is 10 sites wide (4.80 um by 3.78 um, 18.14 um2), one site more than before and two more than C2_X1. The old finger hung below the VDD diffusion between the A and RN gates, and its width was the gap between them. In 9 sites that gap was already as wide as the strip allows, 4.31 um of Activ and margins in the 4.32 um cell, so the finger could not grow past about 0.32 um. The two fingers now sit on the RN gate and on a second RN gate that has no NMOS under it. The strip then needs 4.54 um with its margins, more than 9 sites hold.
+
+The RN pin lies on the B track, right of B, where a poly bar joins the two RN gates. This leaves the A track free above the foot, which rises past it. The NWell keeps the row template's edge across the whole cell. The device sizes and the reason for each are in the schematic `cdl/C2R_X1.cdl`.
+
+C2R_X2 is the same cell with an output inverter of twice the strength, see `doc/cells/C2R_X2.md`.
