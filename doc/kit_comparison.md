@@ -166,13 +166,13 @@ Corner tt uses the models mos_tt at 1.2 V and 25 C.
 | figure | CKMUX2_X1 | sg13g2_mux2_1 | CKMUX2_X1 / sg13g2_mux2_1 |
 |---|---|---|---|
 | area (um2) | 19.9584 | 18.1440 | 1.10 |
-| A0 to X rise delay (ns) | 0.2270 | 0.1826 | 1.24 |
-| A0 to X fall delay (ns) | 0.2828 | 0.2043 | 1.38 |
-| A0 to X whole-cell energy per output transition (fJ) | 11.53 | 8.80 | 1.31 |
-| S to X rise delay (ns) | 0.2481 | 0.2182 | 1.14 |
-| S to X fall delay (ns) | 0.2676 | 0.2380 | 1.12 |
-| S to X whole-cell energy per output transition (fJ) | 10.60 | 13.05 | 0.81 |
-| leakage (pW) | 223.0 | 246.3 | 0.91 |
+| A0 to X rise delay (ns) | 0.1590 | 0.1826 | 0.87 |
+| A0 to X fall delay (ns) | 0.1671 | 0.2043 | 0.82 |
+| A0 to X whole-cell energy per output transition (fJ) | 9.45 | 8.80 | 1.07 |
+| S to X rise delay (ns) | 0.2026 | 0.2182 | 0.93 |
+| S to X fall delay (ns) | 0.2164 | 0.2380 | 0.91 |
+| S to X whole-cell energy per output transition (fJ) | 13.73 | 13.05 | 1.05 |
+| leakage (pW) | 288.5 | 246.3 | 1.17 |
 
 ### Results at ss
 
@@ -181,13 +181,13 @@ Corner ss uses the models mos_ss at 1.08 V and 125 C.
 | figure | CKMUX2_X1 | sg13g2_mux2_1 | CKMUX2_X1 / sg13g2_mux2_1 |
 |---|---|---|---|
 | area (um2) | 19.9584 | 18.1440 | 1.10 |
-| A0 to X rise delay (ns) | 0.3513 | 0.2685 | 1.31 |
-| A0 to X fall delay (ns) | 0.4269 | 0.3023 | 1.41 |
-| A0 to X whole-cell energy per output transition (fJ) | 9.34 | 6.70 | 1.39 |
-| S to X rise delay (ns) | 0.3791 | 0.3275 | 1.16 |
-| S to X fall delay (ns) | 0.4093 | 0.3613 | 1.13 |
-| S to X whole-cell energy per output transition (fJ) | 8.59 | 10.47 | 0.82 |
-| leakage (pW) | 1033.3 | 1057.0 | 0.98 |
+| A0 to X rise delay (ns) | 0.2337 | 0.2685 | 0.87 |
+| A0 to X fall delay (ns) | 0.2475 | 0.3023 | 0.82 |
+| A0 to X whole-cell energy per output transition (fJ) | 7.70 | 6.70 | 1.15 |
+| S to X rise delay (ns) | 0.3039 | 0.3275 | 0.93 |
+| S to X fall delay (ns) | 0.3269 | 0.3613 | 0.90 |
+| S to X whole-cell energy per output transition (fJ) | 11.11 | 10.47 | 1.06 |
+| leakage (pW) | 1301.9 | 1057.0 | 1.23 |
 
 ## Where the clock cells' figures come from
 

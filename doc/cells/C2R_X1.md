@@ -35,7 +35,7 @@ A reset that arrives while A and B are low, or while they differ, leaves Y low w
 
 While the foot is off, the reset PMOS alone charges X, so its width sets how fast RN clears Y. The clear arc has to stay within 1.2 times the RN to Y delay of the kit-gate C-element with reset, nand2_1 and o21ai_1 into a21oi_1 with inv_1 on RN, which the kit loop bench measures at 133 ps at tt. That bound is 160 ps at tt. The A and B arcs must not become slower than they were.
 
-The reset PMOS was one 0.30 um finger in 9 sites, and RN took 279 ps to clear Y. It is now two 0.75 um fingers on either side of one X drain, in 10 sites. The fingers add their drains and gate overlap to X, so the majority stage grew as well, its NMOS from 0.50 um to 0.60 um, its PMOS from 0.75 um to 0.90 um and the foot from 0.69 um to 0.90 um. The table gives the delays at an input slew of 0.0966 ns and a load of 0.0234 pF. The figures before the change are those of `lib/` at commit 072b936, and the figures after it come from `python3 -m glint_celem.characterise -j 2 --out lib` on this layout. Each is the slowest side state of its edge.
+The reset PMOS was one 0.30 um finger in 9 sites. It is now two 0.75 um fingers on either side of one X drain, in 10 sites. The fingers add their drains and gate overlap to X, so the majority stage and the foot grew as well, to the widths that the schematic `cdl/C2R_X1.cdl` gives. The table gives the delays at an input slew of 0.0966 ns and a load of 0.0234 pF. The figures before the change are those of `lib/` at commit 072b936, and the figures after it come from `python3 -m glint_celem.characterise -j 2 --out lib` on this layout. Each is the slowest side state of its edge.
 
 | arc | tt before (ps) | tt now (ps) | ss before (ps) | ss now (ps) |
 |---|---|---|---|---|
@@ -46,7 +46,13 @@ The reset PMOS was one 0.30 um finger in 9 sites, and RN took 279 ps to clear Y.
 | B to Y rise | 234.8 | 229.3 | 362.2 | 351.8 |
 | B to Y fall | 224.8 | 222.2 | 341.6 | 338.0 |
 
-RN also became a heavier input, because its pin now drives 2.40 um of gate instead of 0.99 um. The Liberty files give its capacitance.
+The speed costs input load. RN now drives 2.40 um of gate instead of 0.99 um, and A and B drive the wider majority devices. The same two runs give these pin capacitances at tt.
+
+| pin | before (fF) | now (fF) |
+|---|---|---|
+| A | 4.17 | 4.64 |
+| B | 4.19 | 4.81 |
+| RN | 2.18 | 4.18 |
 
 ## Layout
 
