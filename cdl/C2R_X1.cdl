@@ -3,8 +3,9 @@
 * from VDD to X. RN low cuts the pull-down and pulls X high, so Y goes low.
 * Reset devices: the reset PMOS alone charges X while the foot is off, so its speed
 * sets the clear arc. It is two 0.75 um fingers, MP7 and MP8, on either side of one
-* X drain. MN7, the foot, is 0.90 um and the majority PMOS are 0.80 um, wider than in
-* C2_X1, so that the A and B arcs stay as fast as before under the fingers' load on X.
+* X drain. The foot MN7 is 0.90 um, and the majority stage is 0.60 um NMOS and 0.90 um
+* PMOS, wider than in C2_X1, so that the A and B arcs stay as fast as before under the
+* fingers' load on X.
 
 .SUBCKT C2R_X1 A B RN Y VDD VSS
 *.PININFO A:I B:I RN:I Y:O VDD:B VSS:B

@@ -14,8 +14,9 @@ SITES = 10
 PINS = {"A": "input", "B": "input", "RN": "input", "Y": "output", "VDD": "inout", "VSS": "inout"}
 
 # Device widths in um. The reset PMOS is two fingers of RESET_P on either side of one X
-# diffusion, since it alone charges X while the foot is off and sets the speed of the clear.
-# The foot NMOS and the majority PMOS are wider than in C2_X1 to pay for the fingers' load on X.
+# diffusion, because it alone charges X while the foot is off and so sets the speed of the
+# clear. The majority stage and the foot are wider than C2_X1's stage to carry the fingers'
+# load on X.
 MAJORITY_N = 0.60
 MAJORITY_P = 0.90
 OUTPUT_N = 0.74
@@ -155,8 +156,8 @@ def draw_cell(canvas, name, sites, output_fingers):
     act_c = tech.rule("Act_c")
 
     # Plan gate columns: B A Y B A, RN with the foot and the first reset finger, RN with the
-    # second finger alone, then the output inverter. The series pair puts B next to X, the
-    # mirror of C2_X1, so that the A pad sits at the right end of the A track.
+    # second finger alone, then the output inverter. The series pair puts B next to X and A
+    # next to RN, the mirror of C2_X1, so that the B track is free beyond B's last pad for RN.
     count = 7 + output_fingers
     gates = [LENGTH] * count
     contacted = [True, True, True, True, False] + [True] * (count - 4)
