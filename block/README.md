@@ -6,7 +6,7 @@ The routed block shows that every row cell of glint-celem places, routes and pas
 
 The flow's Metal2 tracks lie at x = 0.42 k um and the sites step by 0.48 um. As a cell moves along its row, each pin therefore meets seven different offsets from the Metal2 tracks before the pattern repeats after 3.36 um, which is seven sites. The block holds seven copies of each row cell, one at each of these offsets, so that the router has to find access to every pin at every offset.
 
-Each input of a copy has its own kit driver and each output a kit load, and every driver and load reaches a port. The drivers are inverters, because the flow's timing-driven placement removes buffers that it finds needless and would take a buffer driver out of the netlist. The block holds C2_X1, C2R_X1, C3_X1, CKG_X1 and CKMUX2_X1, seven copies each, and 98 kit cells around them. The flow adds a buffer at each of the 98 ports.
+Each input of a copy has its own kit driver and each output a kit load, and every driver and load reaches a port. The drivers are inverters, because the flow's timing-driven placement removes buffers that it finds needless and would take a buffer driver out of the netlist. The block holds C2_X1, C2R_X1, C2R_X2, C3_X1, CKG_X1 and CKMUX2_X1, seven copies each, and 98 kit cells around them. The flow adds a buffer at each of the 98 ports.
 
 | instance | cell | connection |
 |---|---|---|
@@ -16,11 +16,13 @@ Each input of a copy has its own kit driver and each output a kit load, and ever
 | `drive_join_b_k` | sg13g2_inv_2 | port `join_b[k]` to `c3_k` |
 | `c2_k` | C2_X1 | A from `drive_a_k`, B from `drive_b_k` |
 | `c2r_k` | C2R_X1 | A from `drive_a_k`, B from the B driver three copies on, RN from `drive_rn_k` |
+| `c2r2_k` | C2R_X2 | A from `drive_b_k`, B from the A driver two copies on, RN from the next copy's RN driver |
 | `c3_k` | C3_X1 | A, B and C from `drive_join_a_k`, `drive_join_b_k` and `drive_join_c_k` |
 | `ckg_k` | CKG_X1 | CLK from `drive_clk_k`, GATE from `drive_gate_k` |
 | `ckmux2_k` | CKMUX2_X1 | A0 from `drive_clk_k`, A1 from the next copy's clock driver, S from `drive_s_k` |
 | `load_k` | sg13g2_nand2_1 | Y of `c2_k` and of the next copy to port `y[k]` |
 | `load_r_k` | sg13g2_nor2_1 | Y of `c2r_k` and of `c2_k` to port `z[k]` |
+| `load_q_k` | sg13g2_nand2_1 | Y of `c2r2_k` and of `c2r_k` to port `u[k]` |
 | `load_g_k` | sg13g2_inv_1 | GCLK of `ckg_k` to port `w[k]` |
 | `load_m_k` | sg13g2_inv_1 | X of `ckmux2_k` to port `v[k]` |
 | `load_meet_k` | sg13g2_inv_1 | Y of `c3_k` to port `joined[k]` |
@@ -28,7 +30,7 @@ Each input of a copy has its own kit driver and each output a kit load, and ever
 | port | direction | width |
 |---|---|---|
 | `a`, `b`, `rn`, `clk`, `gate`, `s`, `join_a`, `join_b`, `join_c` | input | 7 each |
-| `y`, `z`, `w`, `v`, `joined` | output | 7 each |
+| `y`, `z`, `u`, `w`, `v`, `joined` | output | 7 each |
 
 The block has no clock. The flow still needs constraints, so `constraint.sdc` defines a virtual clock of 10 ns and budgets 2 ns at each port.
 
@@ -66,7 +68,7 @@ An input that the checks cannot read, such as a missing file, a garbled table or
 
 ## Results
 
-These figures come from `make block BLOCK_CORES=2` with the five row cells, read from `build/block/summary.md` and `build/block/offsets.tsv`.
+These figures come from `make block BLOCK_CORES=2` with the six row cells, read from `build/block/summary.md` and `build/block/offsets.tsv`.
 
 | figure | value |
 |---|---|
@@ -79,6 +81,7 @@ These figures come from `make block BLOCK_CORES=2` with the five row cells, read
 |---|---|---|---|
 | C2_X1 | 2 to 20 in steps of 3 | 7 to 181 in steps of 29 | 0.12, 0.18, 0.24, 0.30, 0.36, 0.00, 0.06 |
 | C2R_X1 | 3 to 21 in steps of 3 | 9 to 183 in steps of 29 | 0.24, 0.30, 0.36, 0.00, 0.06, 0.12, 0.18 |
+| C2R_X2 | 4 to 22 in steps of 3 | 11 to 185 in steps of 29 | 0.36, 0.00, 0.06, 0.12, 0.18, 0.24, 0.30 |
 | C3_X1 | 4 to 22 in steps of 3 | 11 to 185 in steps of 29 | 0.36, 0.00, 0.06, 0.12, 0.18, 0.24, 0.30 |
 | CKG_X1 | 5 to 23 in steps of 3 | 13 to 187 in steps of 29 | 0.06, 0.12, 0.18, 0.24, 0.30, 0.36, 0.00 |
 | CKMUX2_X1 | 6 to 24 in steps of 3 | 15 to 189 in steps of 29 | 0.18, 0.24, 0.30, 0.36, 0.00, 0.06, 0.12 |
