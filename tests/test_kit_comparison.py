@@ -23,7 +23,7 @@ TT = Corner("tt", "tt", 1.2, 25.0, Path("lib/glint_celem_tt.lib"))
 SS = Corner("ss", "ss", 1.08, 125.0, Path("lib/glint_celem_ss.lib"))
 
 CKG, CKMUX2 = kc.PAIRS
-C2, C2R = kc.LOOPED
+C2, C2R = (next(looped for looped in kc.LOOPED if looped.cell == name) for name in ("C2_X1", "C2R_X1"))
 
 STUCK = kit_loop.Subject("stuck output", ("Rtie y vss 1",))
 LOOP_CELLS = sorted({gate.cell for loop in kit_loop.LOOPS for gate in loop.gates})
@@ -285,7 +285,7 @@ def test_table_keeps_a_bar_in_its_cell():
 
 
 def test_cells_in_page_order():
-    assert kc.select_cells(None) == ("C2_X1", "C2R_X1", "CKG_X1", "CKMUX2_X1")
+    assert kc.select_cells(None) == ("C2_X1", "C2R_X1", "C2R_X2", "C3_X1", "CKG_X1", "CKMUX2_X1")
     assert kc.select_cells(["CKMUX2_X1", "C2_X1"]) == ("C2_X1", "CKMUX2_X1")
     with pytest.raises(kc.ComparisonError, match="no comparison of NOCELL_X1"):
         kc.select_cells(["NOCELL_X1"])
@@ -648,7 +648,7 @@ def test_bench_checks_within_limits(library_run):
     bench, loops = library_run[0].bench, library_run[0].loops
     assert [result.corner.name for result in bench] == ["tt", "ss"]
     assert [(result.looped.cell, result.corner.name) for result in loops] == \
-        [("C2_X1", "tt"), ("C2R_X1", "tt"), ("C2_X1", "ss"), ("C2R_X1", "ss")]
+        [(cell, corner) for corner in ("tt", "ss") for cell in ("C2_X1", "C2R_X1", "C2R_X2", "C3_X1")]
     for result in (*bench, *loops):
         for check in result.checks:
             print(f"{check.corner} {check.cell} {check.item}: {check.difference * 100:+.2f}%")
@@ -658,9 +658,12 @@ def test_bench_checks_within_limits(library_run):
 
 
 def test_kit_loop_area(library_run):
-    # nand2_1 7.2576, o21ai_1 9.072, a21oi_1 9.072 and inv_1 5.4432 um2 in the kit's Liberty
+    # nand2_1 7.2576, o21ai_1 9.072, a21oi_1 9.072, inv_1 5.4432, nand3_1 9.072 and or3_1 12.7008 um2
+    # in the kit's Liberty
     for result in library_run[0].loops:
-        wanted = {"C2_X1": 7.2576 + 9.072 + 7.2576, "C2R_X1": 7.2576 + 9.072 + 9.072 + 5.4432}[result.looped.cell]
+        reset = 7.2576 + 9.072 + 9.072 + 5.4432
+        wanted = {"C2_X1": 7.2576 + 9.072 + 7.2576, "C2R_X1": reset, "C2R_X2": reset,
+                  "C3_X1": 9.072 + 12.7008 + 7.2576 + 7.2576}[result.looped.cell]
         print(f"{result.corner.name} {result.looped.cell}: kit loop {result.kit.area_um2} um2")
         assert result.kit.area_um2 == pytest.approx(wanted)
 

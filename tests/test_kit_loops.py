@@ -376,10 +376,10 @@ def test_reset_comparison_on_stand_in_benches(monkeypatch, tmp_path):
     assert result.kit.area_um2 == pytest.approx(7.2576 + 9.072 + 9.072 + 5.4432)
     rn = result.kit.arcs[1]
     assert rn.rise_ns is None and rn.fall_ns == pytest.approx(result.checks[2].reference)
-    assert result.ours.arcs[1].rise_ns is None and result.ours.arcs[1].fall_ns == pytest.approx(0.278943)
+    assert result.ours.arcs[1].rise_ns is None and result.ours.arcs[1].fall_ns == pytest.approx(0.152362)
     assert all(check.ok and check.difference == pytest.approx(0.0, abs=1e-9) for check in result.checks)
     page = kc.build_page(comparison)
-    assert "| RN to Y fall delay (ns) | 0.2789 |" in page and "RN to Y rise delay" not in page
+    assert "| RN to Y fall delay (ns) | 0.1524 |" in page and "RN to Y rise delay" not in page
     assert "| C2R_X1 and the kit loop | RN to Y | RN falls | Y falls | A=1, B=1, RN=1, Y=1 |" in page
 
 
@@ -425,7 +425,7 @@ def test_one_edge_arc_energy_and_rows():
     with pytest.raises(kc.ComparisonError, match="does not hold Y at 1 before its fall"):
         kc.arc_energy(library, scale, ROOT / "lib" / "glint_celem_tt.lib", "C2R_X1", "Y",
                       kc.Arc("RN", None, "A=1 B=1 RN=1 Y=0"))
-    _c2, reset = kc.LOOPED
+    reset = next(looped for looped in kc.LOOPED if looped.cell == "C2R_X1")
     ours = kc.CellFigures(1.0, (kc.ArcFigures("A", 0.2, 0.2, 10.0), kc.ArcFigures("RN", None, 0.3, 12.0)), 1.0, ())
     kit = kc.CellFigures(2.0, (kc.ArcFigures("A", 0.2, 0.4, 20.0), kc.ArcFigures("RN", None, 0.1, 16.0)), 2.0, ())
     rows = {row[0]: row[1:] for row in kc.pair_rows(reset, ours, kit)}
@@ -436,7 +436,7 @@ def test_one_edge_arc_energy_and_rows():
 
 
 def test_kit_loop_energy_takes_the_load_off_rises_only():
-    _c2, reset = kc.LOOPED
+    reset = next(looped for looped in kc.LOOPED if looped.cell == "C2R_X1")
     edges = kit_loop.Edges((kit_loop.Edge("a", "rise", "rise", 0.27, 50.0),
                             kit_loop.Edge("a", "fall", "fall", 0.30, 20.0),
                             kit_loop.Edge("rn", "fall", "fall", 0.14, 16.0)), 0.0)
@@ -448,7 +448,7 @@ def test_kit_loop_energy_takes_the_load_off_rises_only():
 
 
 def test_bench_edges_out_of_order_fail():
-    _c2, reset = kc.LOOPED
+    reset = next(looped for looped in kc.LOOPED if looped.cell == "C2R_X1")
     edges = kit_loop.Edges((kit_loop.Edge("a", "fall", "fall", 0.30, 20.0),
                             kit_loop.Edge("a", "rise", "rise", 0.27, 50.0),
                             kit_loop.Edge("rn", "fall", "fall", 0.14, 16.0)), 0.0)

@@ -35,8 +35,8 @@ module C2_X1 (Y, A, B);
 	glint_celem_c2_x1_iq storage (Y, A, B);
 
 	specify
-		(A +=> Y) = (0.197, 0.210);
-		(B +=> Y) = (0.194, 0.205);
+		(A +=> Y) = (0.164, 0.244);
+		(B +=> Y) = (0.163, 0.237);
 	endspecify
 
 endmodule

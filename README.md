@@ -19,7 +19,7 @@ C2_X1 is 8 sites wide (3.84 um, 14.515 um2), 0.62 of the kit-gate C-element buil
 
 The Liberty files give each arc a default timing group and, where side states differ, groups with `when` conditions, as the kit does. Every input pin has its own energy in the states that keep the output still, CKG_X1's CLK has a minimum pulse width, and CKMUX2_X1 is marked `dont_use` so that synthesis leaves it to clock paths. `doc/characterisation.md` says how each figure is taken.
 
-`doc/kit_comparison.md`, written by `make kit-comparison`, compares each cell with its nearest kit cell for area, delay, whole-cell energy and leakage at both corners: C2_X1 and C2R_X1 each with a loop of kit gates, which an ngspice run of the kit's cells measures, CKG_X1 with sg13g2_lgcp_1 and CKMUX2_X1 with sg13g2_mux2_1, both read from the kit's Liberty.
+`doc/kit_comparison.md`, written by `make kit-comparison`, compares each cell with its nearest kit cell for area, delay, whole-cell energy and leakage at both corners: C2_X1, C2R_X1, C2R_X2 and C3_X1 each with a loop of kit gates, which an ngspice run of the kit's cells measures, CKG_X1 with sg13g2_lgcp_1 and CKMUX2_X1 with sg13g2_mux2_1, both read from the kit's Liberty.
 
 The package also registers the KLayout PCell library `glint_celem`. It holds every row cell, so that you can place C2_X1 from KLayout's library browser, and three primitives, `stack`, `dualrail_tree` and `keeper`. Call `glint_celem.library.register()` in KLayout's Python to use them. Each primitive draws its own tap by default, so that it is clean in the kit's DRC when you place it alone. In a script, place them with `glint_celem.library.create_cell(layout, name, parameters)`, which refuses an unknown parameter or a value out of range and names the parameter and the range it takes. The library browser and `Layout.create_cell` draw the clamped value instead, so a width of 3 um comes out at 2 um and a value that is not a number at its default. `Layout.create_cell` also ignores a parameter name it does not know.
 

@@ -6,7 +6,7 @@ The routed block shows that every row cell of glint-celem places, routes and pas
 
 The flow's Metal2 tracks lie at x = 0.42 k um and the sites step by 0.48 um. As a cell moves along its row, each pin therefore meets seven different offsets from the Metal2 tracks before the pattern repeats after 3.36 um, which is seven sites. The block holds seven copies of each row cell, one at each of these offsets, so that the router has to find access to every pin at every offset.
 
-Each input of a copy has its own kit driver and each output a kit load, and every driver and load reaches a port. The drivers are inverters, because the flow's timing-driven placement removes buffers that it finds needless and would take a buffer driver out of the netlist. The block holds C2_X1, C2R_X1, C2R_X2, C3_X1, CKG_X1 and CKMUX2_X1, seven copies each, and 98 kit cells around them. The flow adds a buffer at each of the 98 ports.
+Each input of a copy has its own kit driver and each output a kit load, and every driver and load reaches a port. The drivers are inverters, because the flow's timing-driven placement removes buffers that it finds needless and would take a buffer driver out of the netlist. The block holds C2_X1, C2R_X1, C2R_X2, C3_X1, CKG_X1 and CKMUX2_X1, seven copies each, and 105 kit cells around them. The flow adds a buffer at each of the 98 ports.
 
 | instance | cell | connection |
 |---|---|---|
@@ -42,7 +42,7 @@ You build the block from the project's root.
 make block
 ```
 
-The target first runs `make gds`, then the whole flow from scratch, and then checks the result. It needs `FLOW_HOME`, the committed `lef/` and `lib/` views and `build/gds/`. It uses every core of the machine unless you give `BLOCK_CORES=N`, and a fixed router seed. On 8 cores the flow took between 76 s and 94 s with C2_X1 alone, and 91 s with four row cells. On 2 cores it took 84 s with four row cells and 100 s with the five of today. The checks take a few seconds more. The flow keeps its work in `build/block/work` and runs with a home folder of its own in `build/block/home`, so it needs nothing from your home folder and writes nothing into the flow's installation.
+The target first runs `make gds`, then the whole flow from scratch, and then checks the result. It needs `FLOW_HOME`, the committed `lef/` and `lib/` views and `build/gds/`. It uses every core of the machine unless you give `BLOCK_CORES=N`, and a fixed router seed. On 8 cores the flow took between 76 s and 94 s with C2_X1 alone, and 91 s with four row cells. On 2 cores it took 84 s with four row cells, and on 4 cores 89 s with the six of today. The checks take a few seconds more. The flow keeps its work in `build/block/work` and runs with a home folder of its own in `build/block/home`, so it needs nothing from your home folder and writes nothing into the flow's installation.
 
 | file | contents |
 |---|---|
@@ -68,23 +68,23 @@ An input that the checks cannot read, such as a missing file, a garbled table or
 
 ## Results
 
-These figures come from `make block BLOCK_CORES=2` with the six row cells, read from `build/block/summary.md` and `build/block/offsets.tsv`.
+These figures come from `make block BLOCK_CORES=4` with the six row cells, read from `build/block/summary.md` and `build/block/offsets.tsv`.
 
 | figure | value |
 |---|---|
 | die | 136.32 um by 139.86 um |
 | core | 100.80 um by 102.06 um, 210 sites by 27 rows |
-| cells without fill | 231 |
-| fill cells | 736 |
+| cells without fill | 252 |
+| fill cells | 718 |
 
 | cell | rows | site columns | offsets from the Metal2 tracks (um) |
 |---|---|---|---|
 | C2_X1 | 2 to 20 in steps of 3 | 7 to 181 in steps of 29 | 0.12, 0.18, 0.24, 0.30, 0.36, 0.00, 0.06 |
 | C2R_X1 | 3 to 21 in steps of 3 | 9 to 183 in steps of 29 | 0.24, 0.30, 0.36, 0.00, 0.06, 0.12, 0.18 |
 | C2R_X2 | 4 to 22 in steps of 3 | 11 to 185 in steps of 29 | 0.36, 0.00, 0.06, 0.12, 0.18, 0.24, 0.30 |
-| C3_X1 | 4 to 22 in steps of 3 | 11 to 185 in steps of 29 | 0.36, 0.00, 0.06, 0.12, 0.18, 0.24, 0.30 |
-| CKG_X1 | 5 to 23 in steps of 3 | 13 to 187 in steps of 29 | 0.06, 0.12, 0.18, 0.24, 0.30, 0.36, 0.00 |
-| CKMUX2_X1 | 6 to 24 in steps of 3 | 15 to 189 in steps of 29 | 0.18, 0.24, 0.30, 0.36, 0.00, 0.06, 0.12 |
+| C3_X1 | 5 to 23 in steps of 3 | 13 to 187 in steps of 29 | 0.06, 0.12, 0.18, 0.24, 0.30, 0.36, 0.00 |
+| CKG_X1 | 6 to 24 in steps of 3 | 15 to 189 in steps of 29 | 0.18, 0.24, 0.30, 0.36, 0.00, 0.06, 0.12 |
+| CKMUX2_X1 | 7 to 25 in steps of 3 | 17 to 191 in steps of 29 | 0.30, 0.36, 0.00, 0.06, 0.12, 0.18, 0.24 |
 
 Sign-off judges the routed block with the kit's DRC and LVS through the `[routed]` table of `signoff/glint_celem.toml`.
 

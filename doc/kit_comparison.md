@@ -8,6 +8,8 @@ Each of our cells below does a job that you could also do with the kit's own cel
 |---|---|---|---|
 | C2_X1 | Muller C-element | the kit loop, sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1 with the output fed back | the kit's Liberty for the area, an ngspice bench for the rest |
 | C2R_X1 | Muller C-element with active-low reset | the kit loop, sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_a21oi_1 and sg13g2_inv_1 with the output fed back | the kit's Liberty for the area, an ngspice bench for the rest |
+| C2R_X2 | Muller C-element with active-low reset | the kit loop, sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_a21oi_1 and sg13g2_inv_1 with the output fed back | the kit's Liberty for the area, an ngspice bench for the rest |
+| C3_X1 | three-input Muller C-element | the kit loop, sg13g2_nand3_1, sg13g2_or3_1, sg13g2_nand2_1 and sg13g2_nand2_1 with the output fed back | the kit's Liberty for the area, an ngspice bench for the rest |
 | CKG_X1 | latch-based clock gate, GCLK = CLK & latched GATE | sg13g2_lgcp_1 | the kit's Liberty |
 | CKMUX2_X1 | hazard-free clock multiplexer, X = S ? A1 : A0 | sg13g2_mux2_1 | the kit's Liberty |
 
@@ -36,6 +38,11 @@ Both sides of a comparison are taken in the same states, which this table gives.
 | C2R_X1 and the kit loop | A to Y | A rises | Y rises | A=0, B=1, RN=1, Y=0 |
 | C2R_X1 and the kit loop | A to Y | A falls | Y falls | A=1, B=0, RN=1, Y=1 |
 | C2R_X1 and the kit loop | RN to Y | RN falls | Y falls | A=1, B=1, RN=1, Y=1 |
+| C2R_X2 and the kit loop | A to Y | A rises | Y rises | A=0, B=1, RN=1, Y=0 |
+| C2R_X2 and the kit loop | A to Y | A falls | Y falls | A=1, B=0, RN=1, Y=1 |
+| C2R_X2 and the kit loop | RN to Y | RN falls | Y falls | A=1, B=1, RN=1, Y=1 |
+| C3_X1 and the kit loop | A to Y | A rises | Y rises | A=0, B=1, C=1, Y=0 |
+| C3_X1 and the kit loop | A to Y | A falls | Y falls | A=1, B=0, C=0, Y=1 |
 | CKG_X1 and sg13g2_lgcp_1 | CLK to GCLK | CLK rises | GCLK rises | CLK=0, GATE=1, GCLK=0 |
 | CKG_X1 and sg13g2_lgcp_1 | CLK to GCLK | CLK falls | GCLK falls | CLK=1, GATE=1, GCLK=1 |
 | CKG_X1 and sg13g2_lgcp_1 | CLK cycle with GATE high | CLK rises | GCLK rises | CLK=0, GATE=1, GCLK=0 |
@@ -68,10 +75,10 @@ Corner tt uses the models mos_tt at 1.2 V and 25 C.
 | figure | C2_X1 | kit loop | C2_X1 / kit loop |
 |---|---|---|---|
 | area (um2) | 14.5152 | 23.5872 | 0.62 |
-| A to Y rise delay (ns) | 0.1968 | 0.1706 | 1.15 |
-| A to Y fall delay (ns) | 0.2099 | 0.2855 | 0.74 |
-| A to Y whole-cell energy per output transition (fJ) | 9.99 | 16.00 | 0.62 |
-| leakage (pW) | 156.4 | 240.5 | 0.65 |
+| A to Y rise delay (ns) | 0.1638 | 0.1706 | 0.96 |
+| A to Y fall delay (ns) | 0.2440 | 0.2855 | 0.85 |
+| A to Y whole-cell energy per output transition (fJ) | 11.39 | 16.00 | 0.71 |
+| leakage (pW) | 206.1 | 240.5 | 0.86 |
 
 ### Results at ss
 
@@ -80,10 +87,10 @@ Corner ss uses the models mos_ss at 1.08 V and 125 C.
 | figure | C2_X1 | kit loop | C2_X1 / kit loop |
 |---|---|---|---|
 | area (um2) | 14.5152 | 23.5872 | 0.62 |
-| A to Y rise delay (ns) | 0.2965 | 0.2504 | 1.18 |
-| A to Y fall delay (ns) | 0.3174 | 0.4398 | 0.72 |
-| A to Y whole-cell energy per output transition (fJ) | 8.12 | 12.74 | 0.64 |
-| leakage (pW) | 659.9 | 1307.7 | 0.50 |
+| A to Y rise delay (ns) | 0.2406 | 0.2504 | 0.96 |
+| A to Y fall delay (ns) | 0.3718 | 0.4398 | 0.85 |
+| A to Y whole-cell energy per output transition (fJ) | 9.27 | 12.74 | 0.73 |
+| leakage (pW) | 720.5 | 1307.7 | 0.55 |
 
 ### Where the figures come from
 
@@ -121,13 +128,13 @@ Corner tt uses the models mos_tt at 1.2 V and 25 C.
 
 | figure | C2R_X1 | kit loop | C2R_X1 / kit loop |
 |---|---|---|---|
-| area (um2) | 16.3296 | 30.8448 | 0.53 |
-| A to Y rise delay (ns) | 0.2334 | 0.2708 | 0.86 |
-| A to Y fall delay (ns) | 0.2228 | 0.2970 | 0.75 |
-| A to Y whole-cell energy per output transition (fJ) | 10.90 | 17.43 | 0.63 |
-| RN to Y fall delay (ns) | 0.2789 | 0.1370 | 2.04 |
-| RN to Y whole-cell energy of the output's fall (fJ) | 14.76 | 15.98 | 0.92 |
-| leakage (pW) | 161.7 | 291.4 | 0.55 |
+| area (um2) | 18.1440 | 30.8448 | 0.59 |
+| A to Y rise delay (ns) | 0.2274 | 0.2708 | 0.84 |
+| A to Y fall delay (ns) | 0.2199 | 0.2970 | 0.74 |
+| A to Y whole-cell energy per output transition (fJ) | 12.19 | 17.43 | 0.70 |
+| RN to Y fall delay (ns) | 0.1524 | 0.1370 | 1.11 |
+| RN to Y whole-cell energy of the output's fall (fJ) | 18.76 | 15.98 | 1.17 |
+| leakage (pW) | 211.9 | 291.4 | 0.73 |
 
 ### Results at ss
 
@@ -135,13 +142,13 @@ Corner ss uses the models mos_ss at 1.08 V and 125 C.
 
 | figure | C2R_X1 | kit loop | C2R_X1 / kit loop |
 |---|---|---|---|
-| area (um2) | 16.3296 | 30.8448 | 0.53 |
-| A to Y rise delay (ns) | 0.3613 | 0.4084 | 0.88 |
-| A to Y fall delay (ns) | 0.3422 | 0.4586 | 0.75 |
-| A to Y whole-cell energy per output transition (fJ) | 8.84 | 13.86 | 0.64 |
-| RN to Y fall delay (ns) | 0.4273 | 0.2023 | 2.11 |
-| RN to Y whole-cell energy of the output's fall (fJ) | 11.64 | 12.50 | 0.93 |
-| leakage (pW) | 643.2 | 1526.5 | 0.42 |
+| area (um2) | 18.1440 | 30.8448 | 0.59 |
+| A to Y rise delay (ns) | 0.3505 | 0.4084 | 0.86 |
+| A to Y fall delay (ns) | 0.3381 | 0.4586 | 0.74 |
+| A to Y whole-cell energy per output transition (fJ) | 9.89 | 13.86 | 0.71 |
+| RN to Y fall delay (ns) | 0.2239 | 0.2023 | 1.11 |
+| RN to Y whole-cell energy of the output's fall (fJ) | 14.79 | 12.50 | 1.18 |
+| leakage (pW) | 858.3 | 1526.5 | 0.56 |
 
 ### Where the figures come from
 
@@ -156,6 +163,119 @@ C2R_X1's figures are read from our Liberty files (`lib/glint_celem_tt.lib` and `
 | leakage | `cell_leakage_power`, the mean over the ten held states | ngspice operating point, the mean over the same ten held states |
 
 The bench drives A and RN with a straight ramp of the named slew over 20% to 80%, so the ramp runs from 0 to 100% in the slew divided by 0.6. It measures the rise of Y on the rising edge of A with B and RN high, the fall of Y on the falling edge of A with B low and RN high, and the fall of Y on the falling edge of RN with A and B high. It integrates the current of the VDD source from each edge of A and RN to the next edge of the sequence. Each run uses the corner's models, the kit's `.spiceinit`, one ngspice thread and its own run folder.
+
+The kit's SPICE netlist is a schematic without wiring, while our Liberty is characterised on the netlist extracted from the layout. The nand2_1 check below shows the schematic 5% to 8% faster than the kit's own tables, so expect the kit loop's delays to be optimistic by a similar share.
+
+## C2R_X2 and the kit loop
+
+C2R_X2 is C2R_X1 with an output inverter of twice the drive. While RN is high, its output Y follows A and B as that of C2_X1 does. While RN is low, Y is low whatever A and B do.
+
+You can build the same function from four of the kit's cells. The loop of C2_X1 takes sg13g2_a21oi_1 in place of its output nand2_1, and sg13g2_inv_1 turns RN into reset on the a21oi's B1, so that RN low pulls Y low whatever n1 and n2 hold. With RN high, reset is low and the a21oi is the nand of n1 and n2. In the sections of the C-elements with reset, the kit loop is that circuit.
+
+| instance | kit cell | connections | function |
+|---|---|---|---|
+| nand_a | sg13g2_nand2_1 | A = A, B = B, Y = n1 | n1 = !(A & B) |
+| o21ai | sg13g2_o21ai_1 | A1 = A, A2 = B, B1 = Y, Y = n2 | n2 = !((A \| B) & Y) |
+| a21oi | sg13g2_a21oi_1 | A1 = n1, A2 = n2, B1 = reset, Y = Y | Y = !((n1 & n2) \| reset) |
+| inv_rn | sg13g2_inv_1 | A = RN, Y = reset | reset = !RN |
+
+The A delays and energy are those of A switching with RN high, while B already sits at the level that lets Y switch. The RN figures are those of RN falling while A and B are high, so that Y falls from high. That arc has no rising edge, so its energy is that of the one edge.
+
+### Results at tt
+
+Corner tt uses the models mos_tt at 1.2 V and 25 C.
+
+| figure | C2R_X2 | kit loop | C2R_X2 / kit loop |
+|---|---|---|---|
+| area (um2) | 19.9584 | 30.8448 | 0.65 |
+| A to Y rise delay (ns) | 0.2098 | 0.2708 | 0.77 |
+| A to Y fall delay (ns) | 0.2110 | 0.2970 | 0.71 |
+| A to Y whole-cell energy per output transition (fJ) | 15.06 | 17.43 | 0.86 |
+| RN to Y fall delay (ns) | 0.1295 | 0.1370 | 0.95 |
+| RN to Y whole-cell energy of the output's fall (fJ) | 21.83 | 15.98 | 1.37 |
+| leakage (pW) | 278.1 | 291.4 | 0.95 |
+
+### Results at ss
+
+Corner ss uses the models mos_ss at 1.08 V and 125 C.
+
+| figure | C2R_X2 | kit loop | C2R_X2 / kit loop |
+|---|---|---|---|
+| area (um2) | 19.9584 | 30.8448 | 0.65 |
+| A to Y rise delay (ns) | 0.3241 | 0.4084 | 0.79 |
+| A to Y fall delay (ns) | 0.3207 | 0.4586 | 0.70 |
+| A to Y whole-cell energy per output transition (fJ) | 12.13 | 13.86 | 0.88 |
+| RN to Y fall delay (ns) | 0.1840 | 0.2023 | 0.91 |
+| RN to Y whole-cell energy of the output's fall (fJ) | 17.32 | 12.50 | 1.39 |
+| leakage (pW) | 1230.3 | 1526.5 | 0.81 |
+
+### Where the figures come from
+
+C2R_X2's figures are read from our Liberty files (`lib/glint_celem_tt.lib` and `lib/glint_celem_ss.lib`). The kit loop's area is read from the kit's Liberty files (`sg13g2_stdcell_typ_1p20V_25C.lib` and `sg13g2_stdcell_slow_1p08V_125C.lib`). The kit has no Liberty cell for the loop, so its delays, energy and leakage come from ngspice runs of the bench `glint_celem.benches.kit_loop`, which instantiates the four cells from the kit's `sg13g2_stdcell.spice`.
+
+| figure | C2R_X2 | kit loop |
+|---|---|---|
+| area | `area` of C2R_X2 | sum of the `area` of nand2_1, o21ai_1, a21oi_1 and inv_1 |
+| A to Y delay | `cell_rise` and `cell_fall` of the arc from A at the operating point | ngspice transient, 50% of A to 50% of Y |
+| RN to Y delay | the largest `cell_fall` of the timing groups from RN at the operating point | ngspice transient, 50% of RN to 50% of Y |
+| whole-cell energy per output transition | Y's and the switching pin's internal_power entries at the operating point, as the section on energy describes | ngspice transient, the mean of the two edges' supply energy after the load's CV² is taken off the rising edge, or the supply energy of the one edge of an arc that has no rising edge |
+| leakage | `cell_leakage_power`, the mean over the ten held states | ngspice operating point, the mean over the same ten held states |
+
+The bench drives A and RN with a straight ramp of the named slew over 20% to 80%, so the ramp runs from 0 to 100% in the slew divided by 0.6. It measures the rise of Y on the rising edge of A with B and RN high, the fall of Y on the falling edge of A with B low and RN high, and the fall of Y on the falling edge of RN with A and B high. It integrates the current of the VDD source from each edge of A and RN to the next edge of the sequence. Each run uses the corner's models, the kit's `.spiceinit`, one ngspice thread and its own run folder.
+
+The kit's SPICE netlist is a schematic without wiring, while our Liberty is characterised on the netlist extracted from the layout. The nand2_1 check below shows the schematic 5% to 8% faster than the kit's own tables, so expect the kit loop's delays to be optimistic by a similar share.
+
+## C3_X1 and the kit loop
+
+C3_X1 is the library's three-input Muller C-element. Its output Y rises when A, B and C are all high, falls when all three are low, and holds otherwise.
+
+You can build the same function from four of the kit's cells. sg13g2_nand3_1 gives n1, which goes low when all three inputs are high. sg13g2_or3_1 gives any, which stays high while any input is high, and a sg13g2_nand2_1 of any and Y gives n2, which holds Y high until all three inputs are low. In the section of C3_X1, the kit loop is that circuit.
+
+| instance | kit cell | connections | function |
+|---|---|---|---|
+| nand3 | sg13g2_nand3_1 | A = A, B = B, C = C, Y = n1 | n1 = !(A & B & C) |
+| or3 | sg13g2_or3_1 | A = A, B = B, C = C, X = any | any = A \| B \| C |
+| nand_any | sg13g2_nand2_1 | A = any, B = Y, Y = n2 | n2 = !(any & Y) |
+| nand_y | sg13g2_nand2_1 | A = n1, B = n2, Y = Y | Y = !(n1 & n2) |
+
+The delays and the energy are those of A switching, while B and C already sit at the level that lets Y switch.
+
+### Results at tt
+
+Corner tt uses the models mos_tt at 1.2 V and 25 C.
+
+| figure | C3_X1 | kit loop | C3_X1 / kit loop |
+|---|---|---|---|
+| area (um2) | 16.3296 | 36.2880 | 0.45 |
+| A to Y rise delay (ns) | 0.1872 | 0.1973 | 0.95 |
+| A to Y fall delay (ns) | 0.2258 | 0.3472 | 0.65 |
+| A to Y whole-cell energy per output transition (fJ) | 9.39 | 20.95 | 0.45 |
+| leakage (pW) | 160.1 | 337.5 | 0.47 |
+
+### Results at ss
+
+Corner ss uses the models mos_ss at 1.08 V and 125 C.
+
+| figure | C3_X1 | kit loop | C3_X1 / kit loop |
+|---|---|---|---|
+| area (um2) | 16.3296 | 36.2880 | 0.45 |
+| A to Y rise delay (ns) | 0.2853 | 0.2968 | 0.96 |
+| A to Y fall delay (ns) | 0.3486 | 0.5445 | 0.64 |
+| A to Y whole-cell energy per output transition (fJ) | 7.52 | 16.64 | 0.45 |
+| leakage (pW) | 646.3 | 1789.2 | 0.36 |
+
+### Where the figures come from
+
+C3_X1's figures are read from our Liberty files (`lib/glint_celem_tt.lib` and `lib/glint_celem_ss.lib`). The kit loop's area is read from the kit's Liberty files (`sg13g2_stdcell_typ_1p20V_25C.lib` and `sg13g2_stdcell_slow_1p08V_125C.lib`). The kit has no Liberty cell for the loop, so its delays, energy and leakage come from ngspice runs of the bench `glint_celem.benches.kit_loop`, which instantiates the four cells from the kit's `sg13g2_stdcell.spice`.
+
+| figure | C3_X1 | kit loop |
+|---|---|---|
+| area | `area` of C3_X1 | sum of the `area` of nand3_1, or3_1, nand2_1 and nand2_1 |
+| A to Y delay | `cell_rise` and `cell_fall` of the arc from A at the operating point | ngspice transient, 50% of A to 50% of Y |
+| whole-cell energy per output transition | Y's and A's internal_power entries at the operating point, as the section on energy describes | ngspice transient, the mean of the two edges' supply energy after the load's CV² is taken off the rising edge |
+| leakage | `cell_leakage_power`, the mean over the fourteen held states | ngspice operating point, the mean over the same fourteen held states |
+
+The bench drives A with a straight ramp of the named slew over 20% to 80%, so the ramp runs from 0 to 100% in the slew divided by 0.6. It measures the rise of Y on the rising edge of A with B and C high, and the fall of Y on the falling edge of A with B and C low. It integrates the current of the VDD source from each edge of A to the next edge of the sequence. Each run uses the corner's models, the kit's `.spiceinit`, one ngspice thread and its own run folder.
 
 The kit's SPICE netlist is a schematic without wiring, while our Liberty is characterised on the netlist extracted from the layout. The nand2_1 check below shows the schematic 5% to 8% faster than the kit's own tables, so expect the kit loop's delays to be optimistic by a similar share.
 
@@ -201,6 +321,15 @@ Each loop's figures are also summed from the kit's own tables, as a timing tool 
 | tt | C2R_X1 | RN to Y fall delay | 0.1370 ns | 0.1387 ns | -1.22% | 10% |
 | tt | C2R_X1 | whole-cell energy of the whole run | 78.14 fJ | 70.94 fJ | +10.15% | 30% |
 | tt | C2R_X1 | leakage, mean over the ten held states | 291.4 pW | 377.9 pW | -22.89% | 30% |
+| tt | C2R_X2 | A to Y rise delay | 0.2708 ns | 0.2711 ns | -0.09% | 10% |
+| tt | C2R_X2 | A to Y fall delay | 0.2970 ns | 0.2875 ns | +3.30% | 10% |
+| tt | C2R_X2 | RN to Y fall delay | 0.1370 ns | 0.1387 ns | -1.22% | 10% |
+| tt | C2R_X2 | whole-cell energy of the whole run | 78.14 fJ | 70.94 fJ | +10.15% | 30% |
+| tt | C2R_X2 | leakage, mean over the ten held states | 291.4 pW | 377.9 pW | -22.89% | 30% |
+| tt | C3_X1 | A to Y rise delay | 0.1973 ns | 0.2010 ns | -1.85% | 10% |
+| tt | C3_X1 | A to Y fall delay | 0.3472 ns | 0.3428 ns | +1.30% | 10% |
+| tt | C3_X1 | whole-cell energy of the whole run | 53.90 fJ | 50.53 fJ | +6.65% | 30% |
+| tt | C3_X1 | leakage, mean over the fourteen held states | 337.5 pW | 404.7 pW | -16.59% | 30% |
 | ss | C2_X1 | A to Y rise delay | 0.2504 ns | 0.2538 ns | -1.36% | 10% |
 | ss | C2_X1 | A to Y fall delay | 0.4398 ns | 0.4181 ns | +5.19% | 10% |
 | ss | C2_X1 | whole-cell energy of the whole run | 29.31 fJ | 24.09 fJ | +21.65% | 30% |
@@ -210,6 +339,15 @@ Each loop's figures are also summed from the kit's own tables, as a timing tool 
 | ss | C2R_X1 | RN to Y fall delay | 0.2023 ns | 0.2075 ns | -2.50% | 10% |
 | ss | C2R_X1 | whole-cell energy of the whole run | 62.71 fJ | 55.58 fJ | +12.82% | 30% |
 | ss | C2R_X1 | leakage, mean over the ten held states | 1526.5 pW | 1551.8 pW | -1.63% | 30% |
+| ss | C2R_X2 | A to Y rise delay | 0.4084 ns | 0.4096 ns | -0.30% | 10% |
+| ss | C2R_X2 | A to Y fall delay | 0.4586 ns | 0.4359 ns | +5.22% | 10% |
+| ss | C2R_X2 | RN to Y fall delay | 0.2023 ns | 0.2075 ns | -2.50% | 10% |
+| ss | C2R_X2 | whole-cell energy of the whole run | 62.71 fJ | 55.58 fJ | +12.82% | 30% |
+| ss | C2R_X2 | leakage, mean over the ten held states | 1526.5 pW | 1551.8 pW | -1.63% | 30% |
+| ss | C3_X1 | A to Y rise delay | 0.2968 ns | 0.2990 ns | -0.74% | 10% |
+| ss | C3_X1 | A to Y fall delay | 0.5445 ns | 0.5341 ns | +1.95% | 10% |
+| ss | C3_X1 | whole-cell energy of the whole run | 43.50 fJ | 39.95 fJ | +8.90% | 30% |
+| ss | C3_X1 | leakage, mean over the fourteen held states | 1789.2 pW | 1814.4 pW | -1.39% | 30% |
 
 Each delay of a loop lies nearer the sum for its own edge of Y than the sum for the opposite edge from the same pin, by at least 6% of the sum, so a swapped edge would show. For an arc with one edge only, the opposite edge is that of the pin switching back.
 

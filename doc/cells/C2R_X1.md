@@ -64,4 +64,4 @@ C2R_X2 is the same cell with an output inverter of twice the strength, see `doc/
 
 ## Against the kit's cells
 
-`doc/kit_comparison.md` sets C2R_X1 beside a loop of four kit cells, sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_a21oi_1 and sg13g2_inv_1, which does the same job. C2R_X1 takes about half the loop's area. Its clear from RN is slower than the loop's, because RN pulls Y low through the whole first stage and the output inverter, while the loop's inverter on RN drives the a21oi's B1 next to Y.
+`doc/kit_comparison.md` sets C2R_X1 beside a loop of four kit cells, sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_a21oi_1 and sg13g2_inv_1, which does the same job. C2R_X1 takes well under the loop's area. Its clear from RN is still a little slower than the loop's, because RN pulls Y low through the first stage and the output inverter, while the loop's inverter on RN drives the a21oi's B1 next to Y. The two reset PMOS fingers keep it within 1.2 times the loop's delay, and the page gives both at each corner.
