@@ -43,15 +43,16 @@ def next_state(statetable, levels, state):
     return found.pop()
 
 
-def function_of(text, pins):
-    """Evaluator of a Liberty function over the given pins, taking a dict of 0 or 1."""
+def function_of(text, pins, what="function"):
+    """Evaluator of a Liberty function, or another boolean expression named by what, over the
+    given pins, taking a dict of 0 or 1."""
     try:
         evaluate, names = boolean(text)
     except ValueError as error:
-        raise LogicError(f"cannot read the function {text!r}: {error}") from None
+        raise LogicError(f"cannot read the {what} {text!r}: {error}") from None
     unknown = sorted(name for name in names if name not in pins)
     if unknown:
-        raise LogicError(f"the function {text!r} names {' '.join(unknown)}, which is no pin here")
+        raise LogicError(f"the {what} {text!r} names {' '.join(unknown)}, which is no pin here")
     return evaluate
 
 

@@ -1,6 +1,5 @@
 """Running-clock bench of the clock multiplexer"""
 
-import argparse
 import itertools
 import math
 import os
@@ -11,12 +10,11 @@ from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
-from glint_celem import step_rule, tech
-from glint_celem.benches.glitch import CELL, KIT_CELL, MODEL_LIBRARY, NETLIST, BenchError, instance, ramp_ns, subjects
-from glint_celem.corners import LIMITS, CornerError, read_corners, select
-from glint_celem.folders import FolderError, input_folder, output_folder
-from glint_celem.netlist import NetlistError, check_subcircuits
-from glint_celem.ngspice import COMMAND, Deck, NgspiceError, control_start, point_lines, run_deck
+from glint_celem import step_rule
+from glint_celem.benches.glitch import (
+    CELL, KIT_CELL, MODEL_LIBRARY, BenchError, command, instance, ramp_ns,
+)
+from glint_celem.ngspice import COMMAND, Deck, control_start, point_lines, run_deck
 
 BENCH_NAME = "clock_switch"
 NGSPICE_TIMEOUT = 300
@@ -412,35 +410,9 @@ def run(corners, subject_list, work, slew_ns=SLEW_NS, load_pf=LOAD_PF, workers=N
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog=f"python3 -m glint_celem.benches.{BENCH_NAME}",
-        description=f"Switch S of {CELL} and of the kit's {KIT_CELL} at {PHASES} phases while A0 and A1 "
-                    "run, and print the narrowest pulse and the largest runt at X.")
-    parser.add_argument("--netlist", type=Path, default=NETLIST, help=f"extracted netlist of {CELL}")
-    parser.add_argument("--cell", default=CELL, help="subcircuit in the netlist")
-    parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file with the [[corner]] entries")
-    parser.add_argument("--corner", action="append", help="corner to run, by default every corner")
-    parser.add_argument("--work", type=Path, default=WORK, help="folder for the ngspice runs")
-    parser.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs at once, by default the core count")
-    args = parser.parse_args(argv)
-    start = time.monotonic()
-    try:
-        if args.jobs is not None and args.jobs < 1:
-            raise BenchError(f"-j takes a count of one or more, not {args.jobs}")
-        corners = select(read_corners(args.limits), args.corner)
-
-        # Check the folders and both netlists before the first run
-        input_folder(args.netlist.parent)
-        output_folder(args.work)
-        subject_list = subjects(args.netlist, args.cell)
-        for subject in subject_list:
-            check_subcircuits(subject.netlist)
-        run(corners, subject_list, args.work, workers=args.jobs)
-    except (BenchError, CornerError, FolderError, NetlistError, NgspiceError, tech.KitError) as error:
-        print(f"{BENCH_NAME}: error: {error}", file=sys.stderr, flush=True)
-        return 1
-    step(f"finished in {time.monotonic() - start:.1f} s")
-    return 0
+    return command(argv, BENCH_NAME,
+                   f"Switch S of {CELL} and of the kit's {KIT_CELL} at {PHASES} phases while A0 and A1 "
+                   "run, and print the narrowest pulse and the largest runt at X.", WORK, run, report=step)
 
 
 if __name__ == "__main__":

@@ -219,16 +219,15 @@ def run(corners, subject_list, work, slew_ns=SLEW_NS, load_pf=LOAD_PF, workers=N
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog=f"python3 -m glint_celem.benches.{BENCH_NAME}",
-        description=f"Switch S of {CELL} and of the kit's {KIT_CELL} while A0 and A1 are both high and "
-                    "both low, and print the largest dip and bump at X as a share of VDD.")
+def command(argv, bench_name, description, work, run_bench, report=None):
+    """Command line of a multiplexer bench: corners, netlist and folders checked before the first run."""
+    report = report or step
+    parser = argparse.ArgumentParser(prog=f"python3 -m glint_celem.benches.{bench_name}", description=description)
     parser.add_argument("--netlist", type=Path, default=NETLIST, help=f"extracted netlist of {CELL}")
     parser.add_argument("--cell", default=CELL, help="subcircuit in the netlist")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file with the [[corner]] entries")
     parser.add_argument("--corner", action="append", help="corner to run, by default every corner")
-    parser.add_argument("--work", type=Path, default=WORK, help="folder for the ngspice runs")
+    parser.add_argument("--work", type=Path, default=work, help="folder for the ngspice runs")
     parser.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs at once, by default the core count")
     args = parser.parse_args(argv)
     start = time.monotonic()
@@ -243,12 +242,18 @@ def main(argv=None):
         subject_list = subjects(args.netlist, args.cell)
         for subject in subject_list:
             check_subcircuits(subject.netlist)
-        run(corners, subject_list, args.work, workers=args.jobs)
+        run_bench(corners, subject_list, args.work, workers=args.jobs)
     except (BenchError, CornerError, FolderError, NetlistError, NgspiceError, tech.KitError) as error:
-        print(f"{BENCH_NAME}: error: {error}", file=sys.stderr, flush=True)
+        print(f"{bench_name}: error: {error}", file=sys.stderr, flush=True)
         return 1
-    step(f"finished in {time.monotonic() - start:.1f} s")
+    report(f"finished in {time.monotonic() - start:.1f} s")
     return 0
+
+
+def main(argv=None):
+    return command(argv, BENCH_NAME,
+                   f"Switch S of {CELL} and of the kit's {KIT_CELL} while A0 and A1 are both high and "
+                   "both low, and print the largest dip and bump at X as a share of VDD.", WORK, run)
 
 
 if __name__ == "__main__":

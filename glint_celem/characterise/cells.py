@@ -10,6 +10,7 @@ from glint_celem import tech
 from glint_celem.cells import CELLS
 from glint_celem.characterise import CharacteriseError
 from glint_celem.liberty import boolean
+from glint_celem.logic import LogicError, function_of
 from glint_celem.netlist import PinReader, read_netlist, read_pins, subcircuit
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -213,13 +214,9 @@ def has_net(path, name, net):
 def expression(name, text, known, what):
     """Evaluator of a Liberty boolean expression over the known pins, taking a dict of levels to 0 or 1."""
     try:
-        evaluate, names = boolean(text)
-    except ValueError as error:
-        raise CharacteriseError(f"{name}: cannot read the {what} {text!r}: {error}") from None
-    unknown = sorted(item for item in names if item not in known)
-    if unknown:
-        raise CharacteriseError(f"{name}: the {what} {text!r} names {' '.join(unknown)}, which is no pin here")
-    return evaluate
+        return function_of(text, known, what)
+    except LogicError as error:
+        raise CharacteriseError(f"{name}: {error}") from None
 
 
 def input_states(inputs):
