@@ -92,6 +92,9 @@ MACRO C2R_X1
         RECT 0.820 0.440 2.865 0.600 ;
       LAYER Metal2 ;
         RECT 1.820 0.740 2.020 2.730 ;
+      LAYER Via1 ;
+        RECT 1.825 0.790 2.015 0.980 ;
+        RECT 1.825 2.490 2.015 2.680 ;
   END
 END C2R_X1
 END LIBRARY

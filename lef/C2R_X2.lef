@@ -94,6 +94,9 @@ MACRO C2R_X2
         RECT 0.805 0.440 2.850 0.600 ;
       LAYER Metal2 ;
         RECT 1.805 0.740 2.005 2.730 ;
+      LAYER Via1 ;
+        RECT 1.810 0.790 2.000 0.980 ;
+        RECT 1.810 2.490 2.000 2.680 ;
   END
 END C2R_X2
 END LIBRARY

@@ -73,6 +73,9 @@ MACRO C2_X1
         RECT 1.870 0.875 2.080 0.940 ;
       LAYER Metal2 ;
         RECT 1.875 0.875 2.075 2.970 ;
+      LAYER Via1 ;
+        RECT 1.880 0.925 2.070 1.115 ;
+        RECT 1.880 2.730 2.070 2.920 ;
   END
 END C2_X1
 END LIBRARY

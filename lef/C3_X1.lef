@@ -87,6 +87,10 @@ MACRO C3_X1
         RECT 2.875 0.500 3.035 0.940 ;
       LAYER Metal2 ;
         RECT 2.345 0.485 2.545 3.295 ;
+      LAYER Via1 ;
+        RECT 2.350 0.535 2.540 0.725 ;
+        RECT 2.350 1.345 2.540 1.535 ;
+        RECT 2.350 3.055 2.540 3.245 ;
   END
 END C3_X1
 END LIBRARY

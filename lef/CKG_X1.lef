@@ -100,6 +100,15 @@ MACRO CKG_X1
         RECT 2.245 1.235 2.445 3.295 ;
         RECT 3.265 0.635 3.465 3.135 ;
         RECT 4.715 0.875 4.915 2.540 ;
+      LAYER Via1 ;
+        RECT 1.230 0.555 1.420 0.745 ;
+        RECT 1.230 2.895 1.420 3.085 ;
+        RECT 2.250 1.285 2.440 1.475 ;
+        RECT 2.250 3.055 2.440 3.245 ;
+        RECT 3.270 0.685 3.460 0.875 ;
+        RECT 3.270 2.895 3.460 3.085 ;
+        RECT 4.720 0.925 4.910 1.115 ;
+        RECT 4.720 2.300 4.910 2.490 ;
   END
 END CKG_X1
 END LIBRARY

@@ -104,6 +104,13 @@ MACRO CKMUX2_X1
         RECT 1.095 1.580 1.360 3.295 ;
         RECT 1.775 0.790 1.975 2.905 ;
         RECT 3.815 0.485 4.015 2.905 ;
+      LAYER Via1 ;
+        RECT 1.100 1.630 1.290 1.820 ;
+        RECT 1.165 3.055 1.355 3.245 ;
+        RECT 1.780 0.840 1.970 1.030 ;
+        RECT 1.780 2.665 1.970 2.855 ;
+        RECT 3.820 0.535 4.010 0.725 ;
+        RECT 3.820 2.665 4.010 2.855 ;
   END
 END CKMUX2_X1
 END LIBRARY

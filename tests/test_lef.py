@@ -217,3 +217,41 @@ def test_missing_kit_fails(small, tmp_path, monkeypatch, capsys):
     arguments = ["--gds", str(small["gds"]), "--cell", CELL, "--out", str(tmp_path / "x.lef")]
     assert lef.main(arguments + pin_arguments()) == 1
     assert "kit file not found" in capsys.readouterr().err
+
+
+# Via1 cuts as obstructions
+
+CUT_CASE = """MACRO CELL_X1
+  PIN A
+    PORT
+      LAYER Metal1 ;
+        RECT 0.100 0.100 0.400 0.300 ;
+    END
+  END A
+{obs}END CELL_X1
+END LIBRARY"""
+OBS = "  OBS\n      LAYER Metal1 ;\n        RECT 0.500 0.500 0.700 0.700 ;\n  END\n"
+
+
+def test_cuts_join_an_existing_obstruction():
+    text = lef.add_cut_obstructions(CUT_CASE.format(obs=OBS), "CELL_X1", [(0.2, 0.1, 0.39, 0.29)])
+    print(text)
+    assert "        RECT 0.500 0.500 0.700 0.700 ;\n      LAYER Via1 ;\n        RECT 0.200 0.100 0.390 0.290 ;\n  END\nEND CELL_X1" in text
+    assert text.count("  OBS") == 1
+
+
+def test_cuts_open_an_obstruction_where_there_is_none():
+    text = lef.add_cut_obstructions(CUT_CASE.format(obs=""), "CELL_X1", [(0.5, 0.5, 0.69, 0.69), (1.0, 0.5, 1.19, 0.69)])
+    print(text)
+    assert "  END A\n  OBS\n      LAYER Via1 ;\n        RECT 0.500 0.500 0.690 0.690 ;\n" \
+           "        RECT 1.000 0.500 1.190 0.690 ;\n  END\nEND CELL_X1" in text
+
+
+def test_no_cut_leaves_the_text():
+    text = CUT_CASE.format(obs=OBS)
+    assert lef.add_cut_obstructions(text, "CELL_X1", []) == text
+
+
+def test_cuts_without_the_macro_end_fail():
+    with pytest.raises(lef.LefError, match="has no line 'END CELL_X2'"):
+        lef.add_cut_obstructions(CUT_CASE.format(obs=OBS), "CELL_X2", [(0.2, 0.1, 0.39, 0.29)])

@@ -203,6 +203,43 @@ def finish_text(text, cell):
     return "\n".join([GENERATOR_LINE.format(cell=cell), *kept]) + "\n"
 
 
+# Via1 cuts
+
+def cut_boxes(gds_path, cell, layer="Via1"):
+    """Bounding boxes of the cell's cuts on one layer, in um, sorted."""
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    if not layout.has_cell(cell):
+        raise LefError(f"{gds_path} has no cell {cell}")
+    region = db.Region(layout.cell(cell).begin_shapes_rec(layout.layer(*tech.layer(layer))))
+    region.merge()
+    return sorted((box.left, box.bottom, box.right, box.top)
+                  for box in (polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()))
+
+
+def add_cut_obstructions(text, cell, boxes, layer="Via1"):
+    """The LEF text with the cuts added to its OBS, which it gains where it has none.
+
+    Magic writes the Metal1 and Metal2 of a cell but not its Via1 cuts. A router that lands a
+    via on a pin beside a cut it cannot see breaks the cut rules, so each cut becomes an
+    obstruction."""
+    if not boxes:
+        return text
+    rows = [f"      LAYER {layer} ;", *(f"        RECT {left:.3f} {bottom:.3f} {right:.3f} {top:.3f} ;"
+                                        for left, bottom, right, top in boxes)]
+    lines = text.split("\n")
+    end = f"END {cell}"
+    if end not in lines:
+        raise LefError(f"the LEF of {cell} has no line {end!r}")
+    close = lines.index(end)
+    if "  OBS" in lines[:close]:
+        obs_end = lines.index("  END", lines.index("  OBS"))
+        lines[obs_end:obs_end] = rows
+    else:
+        lines[close:close] = ["  OBS", *rows, "  END"]
+    return "\n".join(lines)
+
+
 def write_lef(gds_path, cell, out_path, directions, work_dir=None, magic="magic",
               power="VDD", ground="VSS", timeout=MAGIC_TIMEOUT, report=_report):
     """Write the LEF abstract of one row cell and return its path."""
@@ -231,8 +268,9 @@ def write_lef(gds_path, cell, out_path, directions, work_dir=None, magic="magic"
     if DONE_MARK not in output:
         raise LefError(f"Magic stopped before finishing {cell} (log in {work_dir / 'magic.log'})")
 
-    # Write the abstract
+    # Write the abstract with the cuts as obstructions
     text = finish_text(raw_path.read_text(), cell)
+    text = add_cut_obstructions(text, cell, cut_boxes(gds_path, cell))
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text)
     report(f"wrote {out_path}")
