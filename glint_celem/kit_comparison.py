@@ -1051,8 +1051,11 @@ def loop_section(looped, results, bench, spice_name):
              "is taken off the rising edge" + (", or the supply energy of the one edge of an arc that has "
                                                "no rising edge" if one_edge else "")),
             ("leakage", f"`cell_leakage_power`, the mean over the {states} held states",
-             f"ngspice operating point, the mean over the same {states} held states"),
+             f"ngspice operating point, the power from VDD alone, the mean over the same {states} held states"),
         )),
+        "",
+        "At tt our figure also holds the gate current of the inputs held high, which the kit loop's figure "
+        "leaves out, so the tt leakage ratio overstates our cell's leakage against the loop.",
         "",
         f"The bench drives {word_list(pins)} with a straight ramp of the named slew over 20% to 80%, so the "
         "ramp runs from 0 to 100% in the slew divided by 0.6. It measures "

@@ -101,7 +101,9 @@ C2_X1's figures are read from our Liberty files (`lib/glint_celem_tt.lib` and `l
 | area | `area` of C2_X1 | sum of the `area` of nand2_1, o21ai_1 and nand2_1 |
 | A to Y delay | `cell_rise` and `cell_fall` of the arc from A at the operating point | ngspice transient, 50% of A to 50% of Y |
 | whole-cell energy per output transition | Y's and A's internal_power entries at the operating point, as the section on energy describes | ngspice transient, the mean of the two edges' supply energy after the load's CV² is taken off the rising edge |
-| leakage | `cell_leakage_power`, the mean over the six held states | ngspice operating point, the mean over the same six held states |
+| leakage | `cell_leakage_power`, the mean over the six held states | ngspice operating point, the power from VDD alone, the mean over the same six held states |
+
+At tt our figure also holds the gate current of the inputs held high, which the kit loop's figure leaves out, so the tt leakage ratio overstates our cell's leakage against the loop.
 
 The bench drives A with a straight ramp of the named slew over 20% to 80%, so the ramp runs from 0 to 100% in the slew divided by 0.6. It measures the rise of Y on the rising edge of A with B high, and the fall of Y on the falling edge of A with B low. It integrates the current of the VDD source from each edge of A to the next edge of the sequence. Each run uses the corner's models, the kit's `.spiceinit`, one ngspice thread and its own run folder.
 
@@ -160,7 +162,9 @@ C2R_X1's figures are read from our Liberty files (`lib/glint_celem_tt.lib` and `
 | A to Y delay | `cell_rise` and `cell_fall` of the arc from A at the operating point | ngspice transient, 50% of A to 50% of Y |
 | RN to Y delay | the largest `cell_fall` of the timing groups from RN at the operating point | ngspice transient, 50% of RN to 50% of Y |
 | whole-cell energy per output transition | Y's and the switching pin's internal_power entries at the operating point, as the section on energy describes | ngspice transient, the mean of the two edges' supply energy after the load's CV² is taken off the rising edge, or the supply energy of the one edge of an arc that has no rising edge |
-| leakage | `cell_leakage_power`, the mean over the ten held states | ngspice operating point, the mean over the same ten held states |
+| leakage | `cell_leakage_power`, the mean over the ten held states | ngspice operating point, the power from VDD alone, the mean over the same ten held states |
+
+At tt our figure also holds the gate current of the inputs held high, which the kit loop's figure leaves out, so the tt leakage ratio overstates our cell's leakage against the loop.
 
 The bench drives A and RN with a straight ramp of the named slew over 20% to 80%, so the ramp runs from 0 to 100% in the slew divided by 0.6. It measures the rise of Y on the rising edge of A with B and RN high, the fall of Y on the falling edge of A with B low and RN high, and the fall of Y on the falling edge of RN with A and B high. It integrates the current of the VDD source from each edge of A and RN to the next edge of the sequence. Each run uses the corner's models, the kit's `.spiceinit`, one ngspice thread and its own run folder.
 
@@ -219,7 +223,9 @@ C2R_X2's figures are read from our Liberty files (`lib/glint_celem_tt.lib` and `
 | A to Y delay | `cell_rise` and `cell_fall` of the arc from A at the operating point | ngspice transient, 50% of A to 50% of Y |
 | RN to Y delay | the largest `cell_fall` of the timing groups from RN at the operating point | ngspice transient, 50% of RN to 50% of Y |
 | whole-cell energy per output transition | Y's and the switching pin's internal_power entries at the operating point, as the section on energy describes | ngspice transient, the mean of the two edges' supply energy after the load's CV² is taken off the rising edge, or the supply energy of the one edge of an arc that has no rising edge |
-| leakage | `cell_leakage_power`, the mean over the ten held states | ngspice operating point, the mean over the same ten held states |
+| leakage | `cell_leakage_power`, the mean over the ten held states | ngspice operating point, the power from VDD alone, the mean over the same ten held states |
+
+At tt our figure also holds the gate current of the inputs held high, which the kit loop's figure leaves out, so the tt leakage ratio overstates our cell's leakage against the loop.
 
 The bench drives A and RN with a straight ramp of the named slew over 20% to 80%, so the ramp runs from 0 to 100% in the slew divided by 0.6. It measures the rise of Y on the rising edge of A with B and RN high, the fall of Y on the falling edge of A with B low and RN high, and the fall of Y on the falling edge of RN with A and B high. It integrates the current of the VDD source from each edge of A and RN to the next edge of the sequence. Each run uses the corner's models, the kit's `.spiceinit`, one ngspice thread and its own run folder.
 
@@ -273,7 +279,9 @@ C3_X1's figures are read from our Liberty files (`lib/glint_celem_tt.lib` and `l
 | area | `area` of C3_X1 | sum of the `area` of nand3_1, or3_1, nand2_1 and nand2_1 |
 | A to Y delay | `cell_rise` and `cell_fall` of the arc from A at the operating point | ngspice transient, 50% of A to 50% of Y |
 | whole-cell energy per output transition | Y's and A's internal_power entries at the operating point, as the section on energy describes | ngspice transient, the mean of the two edges' supply energy after the load's CV² is taken off the rising edge |
-| leakage | `cell_leakage_power`, the mean over the fourteen held states | ngspice operating point, the mean over the same fourteen held states |
+| leakage | `cell_leakage_power`, the mean over the fourteen held states | ngspice operating point, the power from VDD alone, the mean over the same fourteen held states |
+
+At tt our figure also holds the gate current of the inputs held high, which the kit loop's figure leaves out, so the tt leakage ratio overstates our cell's leakage against the loop.
 
 The bench drives A with a straight ramp of the named slew over 20% to 80%, so the ramp runs from 0 to 100% in the slew divided by 0.6. It measures the rise of Y on the rising edge of A with B and C high, and the fall of Y on the falling edge of A with B and C low. It integrates the current of the VDD source from each edge of A to the next edge of the sequence. Each run uses the corner's models, the kit's `.spiceinit`, one ngspice thread and its own run folder.
 
