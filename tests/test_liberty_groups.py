@@ -1,6 +1,7 @@
 """State-dependent groups, input energy, pulse width and leakage of the characteriser"""
 
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -93,12 +94,43 @@ def test_default_group_keeps_the_slowest_state_by_delay_whole(order):
     assert all(item.sense == "positive_unate" for item in figures.conditions)
 
 
+def at_corners(cell, *arcs):
+    """Figures of one cell with one arc at each named corner, tt first."""
+    named = [corners.Corner(name, name, 1.2, 25.0, Path(f"{name}.lib")) for name in ("tt", "ss")]
+    return [run.CellFigures(cell, corner, (), (arc,), {}, (), ()) for corner, arc in zip(named, arcs)]
+
+
 def test_states_within_ten_percent_share_one_group():
     print("groups: the two CLK falls 5% apart keep the default group alone")
     cell, arc, states = clock_states(table(0.100, 0.100), table(0.105, 0.104))
     figures = run.arc_figures(cell, arc, states)
-    assert figures.conditions == ()
     assert figures.fall[0][0].delay == 0.105
+    assert not run.groups_differ(figures)
+    settled = run.settle_groups(at_corners(cell, figures, figures))
+    assert [item.arcs[0].conditions for item in settled] == [(), ()]
+
+
+@pytest.mark.parametrize("differing", ["tt", "ss"])
+def test_groups_that_differ_at_one_corner_stand_at_both(differing):
+    print(f"groups: the two CLK falls 20% apart at {differing} only, 5% apart at the other corner")
+    cell, arc, apart = clock_states(table(0.100, 0.100), table(0.120, 0.100))
+    close = run.arc_figures(cell, arc, clock_states(table(0.100, 0.100), table(0.105, 0.104))[2])
+    apart = run.arc_figures(cell, arc, apart)
+    order = (apart, close) if differing == "tt" else (close, apart)
+    settled = run.settle_groups(at_corners(cell, *order))
+    for item, figures in zip(settled, order):
+        print(f"  {item.corner.name}: {' '.join(group.when for group in item.arcs[0].conditions)}")
+        assert [group.when for group in item.arcs[0].conditions] == ["GATE", "!GATE"]
+        assert item.arcs[0].conditions == figures.conditions
+
+
+def test_corners_with_different_groups_stop():
+    print("groups: a corner whose arc lacks a group cannot be settled against the other")
+    cell, arc, states = clock_states(table(0.100, 0.100), table(0.120, 0.100))
+    whole = run.arc_figures(cell, arc, states)
+    cut = replace(whole, conditions=whole.conditions[:1])
+    with pytest.raises(CharacteriseError, match="different arcs or groups"):
+        run.settle_groups(at_corners(cell, whole, cut))
 
 
 def test_select_groups_take_the_sense_of_their_state():

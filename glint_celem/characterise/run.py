@@ -4,7 +4,7 @@ import os
 import threading
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from glint_celem.characterise import CharacteriseError
@@ -373,8 +373,8 @@ def slowest_table(tables):
 
 
 def arc_figures(cell, arc, states):
-    """Default tables of an arc, and a group for each level of the other inputs where two of them
-    differ by more than the split share in delay or transition at any grid point of one edge."""
+    """Default tables of an arc at one corner, and a group for each level of the other inputs.
+    settle_groups later keeps the groups only where they differ at some corner."""
     default = {edge.direction: slowest_table([points for _state, points in states[edge]]) for edge in arc.edges()}
 
     # Group the side states by the other inputs' levels just before the edge
@@ -386,26 +386,51 @@ def arc_figures(cell, arc, states):
             entry["tables"].setdefault(edge.direction, []).append(points)
             unate = edge.pin_direction_of(side_state) == edge.direction
             entry["senses"].add("positive_unate" if unate else "negative_unate")
-    tables = {when: {direction: slowest_table(found) for direction, found in entry["tables"].items()}
-              for when, entry in grouped.items()}
 
-    # Split where two levels of the others give one edge tables that differ
-    split = False
-    for edge in arc.edges():
-        found = [by_direction[edge.direction] for by_direction in tables.values() if edge.direction in by_direction]
+    # Take each group's slowest table and the sense of its states
+    items = []
+    for when, entry in grouped.items():
+        tables = {direction: slowest_table(found) for direction, found in entry["tables"].items()}
+        sense = arc.sense
+        if sense == "non_unate" and len(entry["senses"]) == 1:
+            sense = next(iter(entry["senses"]))
+        items.append(ConditionFigures(when, entry["sdf_cond"], sense, tables.get("rise"), tables.get("fall")))
+    return ArcFigures(arc.pin, arc.sense, default.get("rise"), default.get("fall"), arc.timing_type, tuple(items))
+
+
+def groups_differ(arc):
+    """Whether two groups of an arc give one edge tables that differ by more than the split share."""
+    for direction in ("rise", "fall"):
+        found = [getattr(item, direction) for item in arc.conditions if getattr(item, direction) is not None]
         if any(states_differ(first, second) for index, first in enumerate(found) for second in found[index + 1:]):
-            split = True
-    conditions = ()
-    if split:
-        items = []
-        for when, entry in grouped.items():
-            sense = arc.sense
-            if sense == "non_unate" and len(entry["senses"]) == 1:
-                sense = next(iter(entry["senses"]))
-            items.append(ConditionFigures(when, entry["sdf_cond"], sense, tables[when].get("rise"),
-                                          tables[when].get("fall")))
-        conditions = tuple(items)
-    return ArcFigures(arc.pin, arc.sense, default.get("rise"), default.get("fall"), arc.timing_type, conditions)
+            return True
+    return False
+
+
+def settle_groups(figures):
+    """Figures with each arc's groups kept at every corner where they differ at any corner, and
+    dropped at every corner otherwise, so that the libraries of all corners hold the same groups."""
+    by_cell = {}
+    for item in figures:
+        by_cell.setdefault(item.cell.name, []).append(item)
+
+    # Decide each arc of each cell over its corners
+    keep = {}
+    for name, found in by_cell.items():
+        layouts = {tuple((arc.pin, tuple(group.when for group in arc.conditions)) for arc in item.arcs)
+                   for item in found}
+        if len(layouts) != 1:
+            corners = " ".join(item.corner.name for item in found)
+            raise CharacteriseError(f"{name}: the corners {corners} give different arcs or groups to split")
+        keep[name] = [any(groups_differ(item.arcs[index]) for item in found) for index in range(len(found[0].arcs))]
+
+    # Keep or drop the groups alike at every corner
+    settled = []
+    for item in figures:
+        arcs = tuple(arc if kept else replace(arc, conditions=())
+                     for arc, kept in zip(item.arcs, keep[item.cell.name]))
+        settled.append(replace(item, arcs=arcs))
+    return settled
 
 
 def pin_power_figures(cell, corner, item, job, result, leakage, slews):
@@ -489,8 +514,8 @@ def characterise(cells, corners, build, workers=None, slews=SLEWS, loads=LOADS, 
                f"{cost.cpu_seconds:.1f} deck CPU-s, {cost.wall:.1f} s wall; slowest deck {cost.slowest} "
                f"{cost.slowest_seconds:.1f} CPU-s")
         costs.append(cost)
-    figures = [assemble(cell, corner, jobs, results, slews, loads, constraint_slews)
-               for corner in corners for cell in cells]
+    figures = settle_groups([assemble(cell, corner, jobs, results, slews, loads, constraint_slews)
+                             for corner in corners for cell in cells])
     operating_points = sum(job.deck.analysis == "op" for job in jobs)
     summary = Summary(count_transients(results), operating_points, time.monotonic() - start, workers, tuple(costs))
     return figures, summary

@@ -49,7 +49,7 @@ An arc is measured from the state that lets the output switch. For a C-element, 
 
 The default timing group of an arc takes, at each grid point, the delay, the transition and the energy of the side state that is slowest by delay there. The three figures always come from one state, because a timing tool reads the group as the worst case of its conditions and sign-off re-simulates the group in that state. A group that took its delay from one state and its transition from another would show neither state.
 
-Where two side states of one edge differ by more than 10% of the smaller value in delay or in transition at any grid point, each level of the other inputs also gets a timing group and an internal_power group of its own, with `when` and `sdf_cond`, beside the default group. Each such group holds the edges that its state has, with that state's tables, and the sense that its state gives. The kit writes sg13g2_mux2_1 the same way.
+Where two side states of one edge differ by more than 10% of the smaller value in delay or in transition at any grid point of either corner, each level of the other inputs also gets a timing group and an internal_power group of its own, with `when` and `sdf_cond`, beside the default group. Each such group holds the edges that its state has, with that state's tables, and the sense that its state gives. The kit writes sg13g2_mux2_1 the same way. The characteriser decides the split over all the corners of one run and writes the same groups into each corner's file, so that a timing tool that reads both files as corners of one analysis finds every group at both. Characterise the corners together for that reason.
 
 | cell | arcs | groups of their own |
 |---|---|---|
