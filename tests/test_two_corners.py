@@ -93,31 +93,22 @@ def test_netlist_holds_every_cell(tmp_path):
     assert sorted(re.findall(r"^  (\w+) u_", text, re.MULTILINE)) == sorted(CELLS)
 
 
-def cut_copy(tmp_path, name, old, new, count=1):
-    """A copy of a corner's committed library with one change."""
-    corner = next(item for item in CORNERS if item.name == name)
-    text = (ROOT / corner.lib).read_text()
-    assert text.count(old) >= count, f"{corner.lib} lacks {old!r}"
-    path = tmp_path / corner.lib.name
-    path.write_text(text.replace(old, new, count))
-    return path
-
-
 def with_ss(path):
     return [(corner.name, path if corner.name == "ss" else ROOT / corner.lib) for corner in CORNERS]
 
 
 @pytest.mark.parametrize("side", ["tt", "ss"])
 def test_group_missing_from_one_corner_warns(tmp_path, side):
-    print(f"two corners: the first when group of the {side} library renamed to a condition the other lacks")
+    print(f"two corners: the first when timing group of the {side} library renamed to a condition the other lacks")
     corner = next(item for item in CORNERS if item.name == side)
     text = (ROOT / corner.lib).read_text()
-    when = re.search(r'when : "([^"]+)";', text)
-    assert when, f"{corner.lib} has no when group"
-    path = cut_copy(tmp_path, side, when.group(0), 'when : "A&!A";')
+    group = re.search(r'timing \(\) \{\n(?:\s+\w+ : [^\n]+;\n)*?\s+when : ("[^"]+");', text)
+    assert group, f"{corner.lib} has no when timing group"
+    path = tmp_path / corner.lib.name
+    path.write_text(text[:group.start(1)] + '"A&!A"' + text[group.end(1):])
     libraries = [(item.name, path if item.name == side else ROOT / item.lib) for item in CORNERS]
     found = messages(libraries, tmp_path)
-    assert found and all(line.startswith("Warning") for line in found)
+    assert found and all(line.startswith("Warning 1111") for line in found)
 
 
 def test_garbled_library_is_an_error(tmp_path):

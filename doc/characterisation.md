@@ -54,8 +54,8 @@ Where two side states of one edge differ by more than 10% of the smaller value i
 | cell | arcs | groups of their own |
 |---|---|---|
 | C2_X1 | A to Y and B to Y, rise and fall | none, each edge has one side state |
-| C2R_X1 | A to Y and B to Y with RN high; RN to Y as a clear arc (Y falls when RN falls from a stored high); RN to Y as `combinational_rise` (Y rises when RN is released while A and B are high) | the clear arc, by the levels of A and B |
-| C2R_X2 | those of C2R_X1 | those of C2R_X1 |
+| C2R_X1 | A to Y and B to Y with RN high; RN to Y as a clear arc (Y falls when RN falls from a stored high); RN to Y as `combinational_rise` (Y rises when RN is released while A and B are high) | none |
+| C2R_X2 | those of C2R_X1 | the clear arc, by the levels of A and B |
 | CKG_X1 | CLK to GCLK, rise and fall, with the latched GATE high; setup and hold of GATE against the rising edge of CLK | none, its two fall states lie within 2% of each other |
 | CKMUX2_X1 | A0 to X and A1 to X with S selecting the pin and the other data pin at either level; S to X as a `non_unate` arc | all three, by the levels of the other two pins; S gets a `positive_unate` group for A0 low and A1 high and a `negative_unate` one for A0 high and A1 low |
 
