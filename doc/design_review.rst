@@ -115,3 +115,20 @@ Before the third group of cells was planned in detail, one reviewer read the rev
 |    |          |                                                  | characteriser and the benches take ``-j N``, and   | summed deck CPU time and the 2-core projection of    |
 |    |          |                                                  | ``.ci/run`` prints the cost of each corner.        | every landing.                                       |
 +----+----------+--------------------------------------------------+----------------------------------------------------+------------------------------------------------------+
+
+Faults found after landing
+--------------------------
+
+Each fault below was found in a landed part and mended at its cause.
+
++------+------------------------------------------+--------------------------------------+--------------------------------------+
+| id   | fault                                    | fix                                  | covering test or run                 |
++======+==========================================+======================================+======================================+
+| F1   | C2R_X2's clear arc had when groups at tt | The characteriser splits an arc over | tests/test_two_corners.py            |
+|      | only, so OpenSTA timed ss with tt        | both corners.                        |                                      |
+|      | tables.                                  |                                      |                                      |
++------+------------------------------------------+--------------------------------------+--------------------------------------+
+| F2   | The kit comparison's tt leakage ratios   | The page names each side's count.    | none, text only                      |
+|      | set our whole leakage against the kit    |                                      |                                      |
+|      | loops' VDD power alone.                  |                                      |                                      |
++------+------------------------------------------+--------------------------------------+--------------------------------------+
