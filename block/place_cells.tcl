@@ -21,10 +21,35 @@ set glint_track_origin [lindex $glint_tracks 0]
 set glint_track_pitch [expr { [lindex $glint_tracks 1] - $glint_track_origin }]
 
 # Place each copy on its own row and site column
-# Copy j of cell c goes to row 2 + 3j + c and site column 7 + 29j + 2c. The column
-# steps by 29 sites, one more than a multiple of 7, so the seven copies of a cell
-# meet the seven Metal2 track offsets. Keeping the copies apart gives each of them
-# other kit cells as neighbours.
+# The c-th row cell takes lane c mod 3, and copy j of it goes to row 2 + 3j + lane. Along
+# the row the copies step by 8 sites, one more than the seven sites of the track pattern, so
+# that the seven copies of a cell meet the seven Metal2 track offsets. Cells that share a lane
+# follow one another along its rows, each starting a gap past the staircase of the one before,
+# which leaves room for kit cells between the copies.
+set glint_lanes 3
+set glint_copy_step 8
+set glint_copy_count 7
+set glint_gap 8
+set glint_site_dbu [[[lindex $glint_rows 0] getSite] getWidth]
+set glint_starts {}
+set glint_widths {}
+set glint_lane_next [lrepeat $glint_lanes 7]
+set glint_index 0
+foreach glint_cell $::env(GLINT_ROW_CELLS) {
+  set glint_master [[ord::get_db] findMaster $glint_cell]
+  if { $glint_master eq "NULL" } {
+    utl::error FLW 9204 "No master for row cell $glint_cell"
+  }
+  set glint_width [expr { int(ceil(double([$glint_master getWidth]) / $glint_site_dbu)) }]
+  set glint_lane [expr { $glint_index % $glint_lanes }]
+  set glint_start [lindex $glint_lane_next $glint_lane]
+  lappend glint_starts $glint_start
+  lappend glint_widths $glint_width
+  lset glint_lane_next $glint_lane \
+    [expr { $glint_start + $glint_copy_step * ($glint_copy_count - 1) + $glint_width + $glint_gap }]
+  incr glint_index
+}
+
 set glint_table [file join $::env(REPORTS_DIR) glint_offsets_floorplan.tsv]
 set glint_out [open $glint_table w]
 puts $glint_out "# Written by block/place_cells.tcl"
@@ -43,13 +68,16 @@ foreach glint_cell $::env(GLINT_ROW_CELLS) {
 
   set glint_copy 0
   foreach glint_name $glint_copies {
-    set glint_row_index [expr { 2 + 3 * $glint_copy + $glint_cell_index }]
+    set glint_row_index [expr { 2 + $glint_lanes * $glint_copy + $glint_cell_index % $glint_lanes }]
     if { $glint_row_index >= $glint_row_count } {
       utl::error FLW 9201 "$glint_name needs row $glint_row_index of $glint_row_count"
     }
     set glint_row [lindex $glint_rows $glint_row_index]
     set glint_site_width [[$glint_row getSite] getWidth]
-    set glint_site [expr { 7 + 29 * $glint_copy + 2 * $glint_cell_index }]
+    set glint_site [expr { [lindex $glint_starts $glint_cell_index] + $glint_copy_step * $glint_copy }]
+    if { $glint_site + [lindex $glint_widths $glint_cell_index] > [$glint_row getSiteCount] } {
+      utl::error FLW 9205 "$glint_name needs sites $glint_site on, past the [$glint_row getSiteCount] of its row"
+    }
     lassign [$glint_row getOrigin] glint_row_x glint_row_y
     set glint_x [expr { $glint_row_x + $glint_site * $glint_site_width }]
     place_inst -name $glint_name \

@@ -75,16 +75,16 @@ These figures come from `make block BLOCK_CORES=6` with the six row cells, read 
 | die | 136.32 um by 139.86 um |
 | core | 100.80 um by 102.06 um, 210 sites by 27 rows |
 | cells without fill | 252 |
-| fill cells | 718 |
+| fill cells | 734 |
 
 | cell | rows | site columns | offsets from the Metal2 tracks (um) |
 |---|---|---|---|
-| C2_X1 | 2 to 20 in steps of 3 | 7 to 181 in steps of 29 | 0.12, 0.18, 0.24, 0.30, 0.36, 0.00, 0.06 |
-| C2R_X1 | 3 to 21 in steps of 3 | 9 to 183 in steps of 29 | 0.24, 0.30, 0.36, 0.00, 0.06, 0.12, 0.18 |
-| C2R_X2 | 4 to 22 in steps of 3 | 11 to 185 in steps of 29 | 0.36, 0.00, 0.06, 0.12, 0.18, 0.24, 0.30 |
-| C3_X1 | 5 to 23 in steps of 3 | 13 to 187 in steps of 29 | 0.06, 0.12, 0.18, 0.24, 0.30, 0.36, 0.00 |
-| CKG_X1 | 6 to 24 in steps of 3 | 15 to 189 in steps of 29 | 0.18, 0.24, 0.30, 0.36, 0.00, 0.06, 0.12 |
-| CKMUX2_X1 | 7 to 25 in steps of 3 | 17 to 191 in steps of 29 | 0.30, 0.36, 0.00, 0.06, 0.12, 0.18, 0.24 |
+| C2_X1 | 2 to 20 in steps of 3 | 7 to 55 in steps of 8 | 0.12, 0.18, 0.24, 0.30, 0.36, 0.00, 0.06 |
+| C2R_X1 | 3 to 21 in steps of 3 | 7 to 55 in steps of 8 | 0.12, 0.18, 0.24, 0.30, 0.36, 0.00, 0.06 |
+| C2R_X2 | 4 to 22 in steps of 3 | 7 to 55 in steps of 8 | 0.12, 0.18, 0.24, 0.30, 0.36, 0.00, 0.06 |
+| C3_X1 | 2 to 20 in steps of 3 | 71 to 119 in steps of 8 | 0.18, 0.24, 0.30, 0.36, 0.00, 0.06, 0.12 |
+| CKG_X1 | 3 to 21 in steps of 3 | 73 to 121 in steps of 8 | 0.30, 0.36, 0.00, 0.06, 0.12, 0.18, 0.24 |
+| CKMUX2_X1 | 4 to 22 in steps of 3 | 74 to 122 in steps of 8 | 0.36, 0.00, 0.06, 0.12, 0.18, 0.24, 0.30 |
 
 Sign-off judges the routed block with the kit's DRC and LVS through the `[routed]` table of `signoff/glint_celem.toml`.
 
@@ -94,7 +94,7 @@ signoff run signoff/glint_celem.toml --only routed
 
 ## Floorplan and placement
 
-`place_cells.tcl` runs after the floorplan. It puts copy j of the c-th row cell on row 2 + 3j + c at site column 7 + 29j + 2c, in the row's orientation, with the status FIRM, so that the placers leave it there. The column steps by 29 sites, one more than a multiple of seven, which sends each copy to the next track offset. The rows and columns keep the copies apart, so that each copy gets other kit cells as neighbours.
+`place_cells.tcl` runs after the floorplan. The c-th row cell takes lane c mod 3, and copy j of it goes on row 2 + 3j + lane, in the row's orientation, with the status FIRM, so that the placers leave it there. Along the row the copies step by 8 sites, one more than the seven sites of the track pattern, which sends each copy to the next track offset. The cells of one lane follow one another along its rows. Each starts 8 sites past the last copy of the cell before it, so kit cells find room between them and each copy gets kit cells as neighbours. The script stops the flow when a copy would reach past the end of its row.
 
 The core corners sit on whole sites and rows, because the flow snaps a core that does not and would leave it under 100 um. Each margin between die and core is the platform's CORE_MARGIN of 17.5 um rounded up to that grid. A narrower margin brings the ports too close to the power ring.
 
