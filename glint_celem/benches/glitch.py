@@ -219,35 +219,57 @@ def run(corners, subject_list, work, slew_ns=SLEW_NS, load_pf=LOAD_PF, workers=N
     return figures
 
 
-def command(argv, bench_name, description, work, run_bench, report=None):
-    """Command line of a multiplexer bench: corners, netlist and folders checked before the first run."""
+def command(argv, bench_name, description, work, run_bench, report=None, signoff=None):
+    """Command line of a multiplexer bench: corners, netlist and folders checked before the first run.
+    A bench that gives signoff, a function of no arguments, also takes --signoff, which runs it
+    instead and takes no other option."""
     report = report or step
     parser = argparse.ArgumentParser(prog=f"python3 -m glint_celem.benches.{bench_name}", description=description)
-    parser.add_argument("--netlist", type=Path, default=NETLIST, help=f"extracted netlist of {CELL}")
-    parser.add_argument("--cell", default=CELL, help="subcircuit in the netlist")
-    parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file with the [[corner]] entries")
+    parser.add_argument("--netlist", type=Path, help=f"extracted netlist of {CELL}, by default {NETLIST}")
+    parser.add_argument("--cell", help=f"subcircuit in the netlist, by default {CELL}")
+    parser.add_argument("--limits", type=Path, help=f"limits file with the [[corner]] entries, by default {LIMITS}")
     parser.add_argument("--corner", action="append", help="corner to run, by default every corner")
-    parser.add_argument("--work", type=Path, default=work, help="folder for the ngspice runs")
+    parser.add_argument("--work", type=Path, help=f"folder for the ngspice runs, by default {work}")
     parser.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs at once, by default the core count")
+    if signoff is not None:
+        parser.add_argument("--signoff", action="store_true",
+                            help=f"run {CELL} alone as a command bench of signoff, at the corner and on the "
+                            "netlist that its SIGNOFF_ variables give, and print the figures without a prefix")
     args = parser.parse_args(argv)
     start = time.monotonic()
     try:
-        if args.jobs is not None and args.jobs < 1:
-            raise BenchError(f"-j takes a count of one or more, not {args.jobs}")
-        corners = select(read_corners(args.limits), args.corner)
-
-        # Check the folders and both netlists before the first run
-        input_folder(args.netlist.parent)
-        output_folder(args.work)
-        subject_list = subjects(args.netlist, args.cell)
-        for subject in subject_list:
-            check_subcircuits(subject.netlist)
-        run_bench(corners, subject_list, args.work, workers=args.jobs)
+        if getattr(args, "signoff", False):
+            given = [option for option, value in (("--netlist", args.netlist), ("--cell", args.cell),
+                                                  ("--limits", args.limits), ("--corner", args.corner),
+                                                  ("--work", args.work), ("-j", args.jobs)) if value is not None]
+            if given:
+                raise BenchError(f"--signoff takes its corner, netlist and folder from signoff, not from "
+                                 f"{' '.join(given)}")
+            signoff()
+        else:
+            run_corners(args, work, run_bench)
     except (BenchError, CornerError, FolderError, NetlistError, NgspiceError, tech.KitError) as error:
         print(f"{bench_name}: error: {error}", file=sys.stderr, flush=True)
         return 1
     report(f"finished in {time.monotonic() - start:.1f} s")
     return 0
+
+
+def run_corners(args, work, run_bench):
+    """Run both subjects at the corners of the limits file, as the command line gives them."""
+    if args.jobs is not None and args.jobs < 1:
+        raise BenchError(f"-j takes a count of one or more, not {args.jobs}")
+    netlist = args.netlist or NETLIST
+    work = args.work or work
+    corners = select(read_corners(args.limits or LIMITS), args.corner)
+
+    # Check the folders and both netlists before the first run
+    input_folder(netlist.parent)
+    output_folder(work)
+    subject_list = subjects(netlist, args.cell or CELL)
+    for subject in subject_list:
+        check_subcircuits(subject.netlist)
+    run_bench(corners, subject_list, work, workers=args.jobs)
 
 
 def main(argv=None):

@@ -2,7 +2,8 @@
 * X is A0 while S is below half of VDD and A1 while S is above it, and moves from one to the
 * other while S passes from 49% to 51% of VDD, so X switches clocks the moment S crosses half
 * of VDD. A matched lossless line delays S by 20 ps in SWITCH_LATE and both clocks by 20 ps in
-* SWITCH_EARLY. RUNT_ON_A0 adds a runt to X at each S edge while X follows A0.
+* SWITCH_EARLY. RUNT_ON_A0 adds a runt to X at each S edge while X follows A0. NEVER_SWITCHES
+* keeps X on A0 and WRONG_CLOCK puts X on the clock that S does not select.
 
 .subckt IDEAL_MUX A0 A1 S X VDD VSS
 BX X VSS V = v(A0) + (v(A1) - v(A0)) * pwl(v(S) / v(VDD), -1, 0, 0.49, 0, 0.51, 1, 2, 1)
@@ -37,3 +38,13 @@ BX X VSS V = v(M) + pwl(v(S) / v(VDD), -1, 0, 0.05, 0, 0.1, 1, 0.3, 1, 0.35, 0, 
 .subckt STUCK_LOW A0 A1 S X VDD VSS
 RX X VSS 1
 .ends STUCK_LOW
+
+* X follows A0 whatever S does
+.subckt NEVER_SWITCHES A0 A1 S X VDD VSS
+XMUX A0 A1 VSS X VDD VSS IDEAL_MUX
+.ends NEVER_SWITCHES
+
+* X follows A1 while S is low and A0 while S is high
+.subckt WRONG_CLOCK A0 A1 S X VDD VSS
+XMUX A1 A0 S X VDD VSS IDEAL_MUX
+.ends WRONG_CLOCK

@@ -49,7 +49,7 @@ You can also build single views.
 | `make kit-comparison` | `doc/kit_comparison.md` |
 | `make kit-study` | `doc/kit_study.rst`, the row template of `glint_celem/cells/row.py` checked against the kit |
 | `make glitch` | the glitch figures of CKMUX2_X1 and the kit's sg13g2_mux2_1 when S switches under steady clocks |
-| `make clock-switch` | the narrowest pulse and the largest runt at X of CKMUX2_X1 and the kit's sg13g2_mux2_1 when S switches between two running clocks |
+| `make clock-switch` | the narrowest pulse and the largest runt at X of CKMUX2_X1 and the kit's sg13g2_mux2_1 when S switches between two running clocks, once X follows the selected clock at the end of each window. Sign-off runs the same bench on CKMUX2_X1 alone as its `clock_switch` bench |
 | `make pcell-sweep` | the 80-point primitive sweep in `build/pcell_sweep`, one run of the kit's DRC deck, ending with `first_pass_clean_pct` |
 
 The characteriser and the benches run as many ngspice processes at once as the machine has cores. Give `JOBS=N` to `make`, or `-j N` to the commands, to run fewer.

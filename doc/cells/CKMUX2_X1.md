@@ -47,9 +47,13 @@ The cell does not sequence a switch between two running clocks. If you switch S 
 
 The clock switch bench measures what a switch between running clocks leaves at X. A0 runs with a period of 2 ns and A1 with a period of 3 ns, both with a high phase of half the period and edges of 0.0966 ns (20% to 80% of VDD). X drives 0.0234 pF, the operating point of the kit comparison. Both clocks rise together at the start of their common period of 6 ns.
 
-The bench runs 16 copies of the cell on the same two clocks, each with its own S. The S edges of the copies lie 0.375 ns apart, starting 0.1875 ns into the common period, so that no S edge meets a clock edge head on. S rises once, which hands X from A0 to A1, and falls 12 ns later, which hands X back. In the 3 ns to each side of every S edge, the bench takes the narrowest high pulse and the narrowest low pulse at X, each between two successive crossings of half of VDD within that span.
+The bench runs 16 copies of the cell on the same two clocks, each with its own S. The S edges of the copies lie 0.375 ns apart, starting 0.1875 ns into the common period, so that no S edge meets a clock edge head on. S rises two common periods after the clocks start, which hands X from A0 to A1, and falls three common periods later, which hands X back. By the first S edge each clock has run two cycles, in which a multiplexer without reset settles from power-up.
 
-In the same span the bench also takes the largest runt, a swing of X toward half of VDD that turns back before it gets there. Within each stretch where X stays on one side of half of VDD, the height of a runt is how far its peak stands above the higher of two levels, the lowest point of X before the peak and the lowest point after it in that stretch. A high stretch is measured the same way down from VDD, and the bench gives the height as a share of VDD. An ordinary edge only moves one way inside a stretch, so it adds nothing. A swing that reaches half of VDD ends the stretch and counts as a pulse instead. The bench stops with an error if X does not come within 10% of VDD of both rails in a span, so a runt of 0 always comes from a rail that X held.
+Each S edge has a window that opens 3 ns before it, one period of the slower clock, and closes 12.5 ns after it. A multiplexer that sequences the switch ends the old clock's phase at a falling edge of the old clock and starts the new clock after a falling edge of the new one, so X may wait up to a period of the old clock, a period of the new clock and the new clock's low phase before it carries the new clock. That is 6.5 ns from A0 to A1 and 6 ns back. The window holds this wait, one more period of the new clock and a margin of one period of the slower clock for the enables and the delay of X. Within the window the bench takes the narrowest high pulse and the narrowest low pulse at X, each between two successive crossings of half of VDD.
+
+At the end of each window X must follow the clock that S selects. Its last two rising edges in the window must lie one period of that clock apart, and each must lie within 0.5 ns of a rising edge of that clock. A following X lags its clock by the clock-to-X delay, about 0.3 ns at most at ss, while X on the other clock or on an inverted clock is off by 1 ns or more in period or in place. If X sticks, stays on the old clock or takes the wrong one, the bench stops with an error, so such a cell cannot show clean pulses.
+
+In the same window the bench also takes the largest runt, a swing of X toward half of VDD that turns back before it gets there. Within each stretch where X stays on one side of half of VDD, the height of a runt is how far its peak stands above the higher of two levels, the lowest point of X before the peak and the lowest point after it in that stretch. A high stretch is measured the same way down from VDD, and the bench gives the height as a share of VDD. An ordinary edge only moves one way inside a stretch, so it adds nothing. A swing that reaches half of VDD ends the stretch and counts as a pulse instead. The bench stops with an error if X does not come within 10% of VDD of both rails in a span, so a runt of 0 always comes from a rail that X held.
 
 The table gives the narrowest pulse and the largest runt over all 32 S edges, each with the level at X, the S edge and its time into the common period. The kit's sg13g2_mux2_1 runs in the same bench.
 
@@ -61,6 +65,8 @@ The table gives the narrowest pulse and the largest runt over all 32 S edges, ea
 | ss (mos_ss, 1.08 V, 125 C) | sg13g2_mux2_1 | 0.104 ns, low | S fall at 4.6875 ns | 0.435 of VDD, high | S rise at 3.1875 ns |
 
 `python3 -m glint_celem.benches.clock_switch -j 2` made these figures on the cells of commit a842ddf, from the extracted netlist build/extracted/CKMUX2_X1.spice, with the corners of signoff/glint_celem.limits.toml. `make clock-switch` runs the same bench, and CI runs it after the glitch bench and prints the figures of the commit under test in its log.
+
+Sign-off runs the bench on CKMUX2_X1 alone, as the bench `clock_switch` of `signoff/glint_celem.toml`, through `python3 -m glint_celem.benches.clock_switch --signoff`. For each corner, signoff gives the models, the temperature and the netlist from `signoff extract` in its SIGNOFF_ variables, and the bench prints its figures without a prefix. The rows ckmux2_narrowest_pulse and ckmux2_largest_runt judge `narrowest_pulse_ns` and `largest_runt_frac`. The bench also prints the narrowest high and low pulse, the phases of the two worst S edges and `largest_lag_ns`, the largest lag of X behind the selected clock at the end of a window. It stops with an error when a variable is missing or empty, when the netlist lacks the cell and when a simulation fails.
 
 Neither cell waits for the clocks, so both pass on pulses shorter than either half period of 1.0 ns and 1.5 ns. At other phases the pulse that S cuts short turns back before it reaches half of VDD. At tt the S rise 2.0625 ns into the period lifts X of CKMUX2_X1 from the low rail to almost half of VDD and back. A flip-flop downstream may or may not take such a runt for a clock edge. The clocks must stop at one level while S switches. If they cannot stop, use a sequenced clock switch instead of CKMUX2_X1.
 
