@@ -68,7 +68,7 @@ An input that the checks cannot read, such as a missing file, a garbled table or
 
 ## Results
 
-These figures come from `make block BLOCK_CORES=6` with the six row cells, read from `build/block/summary.md` and `build/block/offsets.tsv`.
+These figures come from `make block BLOCK_CORES=2` with the six row cells of commit 26b7825, read from `build/block/summary.md` and `build/block/offsets.tsv`.
 
 | figure | value |
 |---|---|
