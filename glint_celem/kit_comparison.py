@@ -5,7 +5,7 @@ import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from glint_celem import loop_liberty, tech
@@ -14,6 +14,7 @@ from glint_celem.benches.kit_loop import BenchError
 from glint_celem.cells import CELLS as CELL_MODULES
 from glint_celem.corners import LIMITS, CornerError, read_corners, select
 from glint_celem.folders import FolderError, input_folder, output_folder
+from glint_celem.logic import state_nodes
 from glint_celem.loop_liberty import LoopError
 from glint_celem.liberty import (
     LibertyError, applying_group, cell_group, constraint_at, group_name, leakage_pw, number, read_liberty,
@@ -123,20 +124,36 @@ class Pair:
     arcs: tuple              # Arc of each input whose arc to the output is shown, in page order
     checked: tuple = ()      # (pin, related pin) of each setup and hold shown
     cycles: tuple = ()       # Cycle of each whole-cycle energy shown
+    nodes: tuple = ()        # internal nodes of our cell, whose levels a state may give
 
     @property
     def inputs(self):
         return tuple(arc.pin for arc in self.arcs)
 
+    def kit_side(self):
+        """The pair with our cell's nodes taken out of every state, for the kit's cell, which has none."""
+        def bare(before):
+            if before is None:
+                return None
+            return " ".join(item for item in before.split() if item.partition("=")[0] not in self.nodes)
+
+        return replace(self, arcs=tuple(Arc(arc.pin, bare(arc.rise_before), bare(arc.fall_before))
+                                        for arc in self.arcs),
+                       cycles=tuple(Cycle(cycle.label, tuple(replace(item, before=bare(item.before))
+                                                             for item in cycle.transitions)) for cycle in self.cycles),
+                       nodes=())
+
 
 def pair_of(module):
     """The Pair of a cell module whose KIT names one kit cell."""
     kit = module.KIT
+    nodes = state_nodes(module.STATETABLE) if hasattr(module, "STATETABLE") else ()
     return Pair(module.NAME, kit["cell"], f"{module.TITLE}, {module.SUMMARY}", module.OUTPUT,
                 tuple(Arc(*arc) for arc in kit["arcs"]),
                 tuple(kit.get("checked", ())),
                 tuple(Cycle(label, tuple(Transition(*transition) for transition in transitions))
-                      for label, transitions in kit.get("cycles", ())))
+                      for label, transitions in kit.get("cycles", ())),
+                nodes)
 
 
 # C-elements and their loops of kit gates
@@ -281,9 +298,11 @@ def transition_energy(library, scale, path, name, output, transition):
     where no group applies adds nothing. An output that follows must have a group that applies."""
     cell = cell_group(library, name, path)
     pins = pin_groups(cell, name, path)
+    internal = {text(group.args[0]) for group in cell.get_groups("pin")
+                if "direction" in group and text(group["direction"]) == "internal"}
     levels = transition.levels()
     state = " ".join(f"{pin}={level}" for pin, level in levels.items())
-    if set(levels) != set(pins):
+    if set(levels) - internal != set(pins):
         raise ComparisonError(f"{path}: cell {name} has pins {', '.join(sorted(pins))}, "
                               f"the state {state} gives {', '.join(sorted(levels))}")
     pin = transition.pin
@@ -430,7 +449,7 @@ def pair_figures(path, corner, pair, kit=False):
     """One side of a pair from one Liberty file, the kit's cell when kit is set."""
     name = pair.kit_cell if kit else pair.cell
     library, scale = open_liberty(path, corner, [name])
-    return cell_figures(library, scale, path, name, pair)
+    return cell_figures(library, scale, path, name, pair.kit_side() if kit else pair)
 
 
 def check_operating_point(library, path, corner):
@@ -882,10 +901,12 @@ PAIR_TEXT = {
         "state with GATE still high."
     ),
     "CKMUX2_X1": (
-        "CKMUX2_X1 and sg13g2_mux2_1 both give X = S ? A1 : A0 on the same pins. CKMUX2_X1 adds the "
-        "consensus term A0·A1 to its first stage, so that X holds its level while S switches with A0 "
-        "and A1 at the same level. The page shows the arc from A0, the clock path while S is low, and "
-        "the arc from S, the select path. The arc from A1, the clock path while S is high, is left off."
+        "CKMUX2_X1 and sg13g2_mux2_1 have the same pins, and both pass A0 to X while S is low. "
+        "sg13g2_mux2_1 is a plain multiplexer, so X follows S at once. CKMUX2_X1 keeps an enable "
+        "flip-flop for each clock, EN0 and EN1, that moves only on the falling edge of its own clock, "
+        "so X changes from one clock to the other while both are low. The page shows the arc from A0 "
+        "with EN0 set, the clock path while S is low. The arc from A1 is its mirror and is left off, "
+        "and S has no arc to X in CKMUX2_X1, since it reaches X only through a falling clock edge."
     ),
 }
 
@@ -1353,7 +1374,7 @@ def compare_pairs(corner, pairs, our_lib, our_scale, our_library, kit_lib, kit_s
     for pair in pairs:
         result = PairResult(pair, corner,
                             cell_figures(our_library, our_scale, our_lib, pair.cell, pair),
-                            cell_figures(kit_library, kit_scale, kit_lib, pair.kit_cell, pair),
+                            cell_figures(kit_library, kit_scale, kit_lib, pair.kit_cell, pair.kit_side()),
                             our_lib, kit_lib)
         step(f"{corner.name}: {pair.cell} area {fixed(result.ours.area_um2, 4)} um2, "
              f"{pair.kit_cell} {fixed(result.kit.area_um2, 4)} um2")

@@ -8,6 +8,7 @@ import pytest
 from glint_celem import kit_comparison
 from glint_celem.benches import kit_loop
 from glint_celem.cells import CELLS
+from glint_celem.logic import function_of
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "glint_celem.toml"
@@ -63,3 +64,20 @@ def test_every_bench_loop_is_distinct():
     keys = [(loop.cells, loop.inputs) for loop in kit_loop.LOOPS]
     print(f"bench loops {keys}")
     assert len(set(keys)) == len(keys)
+
+
+@pytest.mark.parametrize("name", [name for name, module in CELLS.items() if hasattr(module, "POWER_UP")])
+def test_signoff_start_nets_are_the_power_up_state(name):
+    """Each start net of the cell's sign-off entry at the level that its state net gives at power-up,
+    with every input low as sign-off starts them."""
+    module = CELLS[name]
+    entries = [entry for entry in tomllib.loads(CONFIG.read_text()).get("cell", []) if entry.get("name") == name]
+    assert len(entries) == 1, f"{CONFIG} has {len(entries)} [[cell]] entries for {name}"
+    start = entries[0]["start"]
+    levels = {**{pin: 0 for pin in module.INPUTS}, **module.POWER_UP}
+    wanted = {}
+    for net, carried in module.STATE_NETS.items():
+        level = function_of(carried, tuple(levels))(levels)
+        wanted[net] = "vdd" if level else "0"
+    print(f"{name}: start {start}, power-up {module.POWER_UP}, state nets give {wanted}")
+    assert start == wanted

@@ -2,11 +2,14 @@
 
 import os
 import re
+import shutil
 import stat
+import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import plain_mux
 import pytest
 
 from glint_celem import corners, ngspice
@@ -437,12 +440,10 @@ def test_three_input_held_states_keep_their_output(tmp_path):
         assert output == pytest.approx(dict(state)["Y"] * corner.vdd, abs=0.01)
 
 
-# Combinational cells: the multiplexer's function, side states and non_unate select
+# Combinational cells: a plain multiplexer's function, side states and non_unate select
 
 def mux_data(**changes):
-    data = {key: getattr(ckmux2, key) for key in cells.DESCRIPTION_KEYS if hasattr(ckmux2, key)}
-    data.update(changes)
-    return data
+    return {**plain_mux.DESCRIPTION, **changes}
 
 
 def mux_view(**changes):
@@ -451,7 +452,7 @@ def mux_view(**changes):
 
 def with_arc(pin, **edges):
     """The multiplexer's arcs with one arc's fields replaced."""
-    return tuple(dict(arc, **edges) if arc["pin"] == pin else arc for arc in ckmux2.ARCS)
+    return tuple(dict(arc, **edges) if arc["pin"] == pin else arc for arc in plain_mux.ARCS)
 
 
 def test_multiplexer_side_states_are_named_by_their_levels():
@@ -461,7 +462,7 @@ def test_multiplexer_side_states_are_named_by_their_levels():
     assert names == ["A0_rise_A10_S0", "A0_rise_A11_S0", "A0_fall_A10_S0", "A0_fall_A11_S0",
                      "A1_rise_A00_S1", "A1_rise_A01_S1", "A1_fall_A00_S1", "A1_fall_A01_S1",
                      "S_rise_A00_A11", "S_fall_A01_A10", "S_rise_A01_A10", "S_fall_A00_A11"]
-    assert [when for when, _state in cell.leakage] == [when for when, _state in ckmux2.LEAKAGE]
+    assert [when for when, _state in cell.leakage] == [when for when, _state in plain_mux.LEAKAGE]
 
 
 def test_non_unate_edge_takes_the_pin_edge_of_each_side_state():
@@ -488,7 +489,7 @@ def test_non_unate_deck_follows_the_falling_select():
 
 @pytest.mark.parametrize("changes, message", [
     ({"FUNCTION": "(S&A0) | (!S&A1)"}, "A0 rise from A0=0 A1=0 S=0 takes X from 0 to 0 by the function, not a rise"),
-    ({"FUNCTION": "S&A1", "ARCS": ckmux2.ARCS[:1]},
+    ({"FUNCTION": "S&A1", "ARCS": plain_mux.ARCS[:1]},
      "X does not depend on A0 by its function, but the description has an arc from A0"),
     ({"FUNCTION": "(S&A1) | (!S&A0"}, "cannot read the function '(S&A1) | (!S&A0'"),
     ({"FUNCTION": "(S&A2) | (!S&A0)"}, "names A2, which is no pin here"),
@@ -515,7 +516,7 @@ def test_multiplexer_description_fits_its_function():
 
 
 def replaced_leakage(index, entry):
-    listed = list(ckmux2.LEAKAGE)
+    listed = list(plain_mux.LEAKAGE)
     if entry is None:
         del listed[index]
     else:
@@ -606,22 +607,171 @@ def test_non_unate_arc_keeps_the_slower_select_edge_in_both_orders(tmp_path, fir
     assert figures.capacitance["S"] == pytest.approx((rising, falling))
 
 
-def test_multiplexer_runs_at_the_fastest_grid_point(tmp_path):
-    print("multiplexer: every edge and side state at tt, slew 18.6 ps and 1 fF")
-    cell = cells.from_module(ckmux2, BUILD)
+# Clock multiplexer: enables set by falling clock edges
+
+def clock_mux_view(**changes):
+    data = {key: getattr(ckmux2, key) for key in cells.DESCRIPTION_KEYS if hasattr(ckmux2, key)}
+    data.update(changes)
+    return cells.describe("CKMUX2_X1", ROOT / "cdl" / "CKMUX2_X1.cdl", 20.0, data)
+
+
+def test_clock_multiplexer_side_states_set_the_enable_first():
+    cell = clock_mux_view()
+    names = [edge.run_name(state) for edge in cell.edges() for state in edge.side_states]
+    print(f"clock multiplexer runs: {' '.join(names)}")
+    assert names[:4] == ["A0_rise_A10_A00", "A0_rise_A10_A00_A11", "A0_rise_A10_A00_S1", "A0_rise_A10_A00_A11_S1"]
+    assert len(names) == 16 and len(set(names)) == 16
+    assert cell.nodes == ("EN0", "EN1") and cell.key_nodes == ("EN0", "EN1")
+    assert cell.power_up == (("EN0", 0), ("EN1", 0))
+    rise = cell.arcs[0].rise.side_states[3]
+    assert cell.node_levels(rise) == {"EN0": 1, "EN1": 0}
+    fall = cell.arcs[0].fall.side_states[2]
+    assert cell.node_levels(fall, ((("A0", 0),),)) == {"EN0": 0, "EN1": 0}
+    assert len(cell.leakage) == 24 and len(cell.state_nets) == 8
+
+
+def test_clock_multiplexer_arc_deck_steps_before_the_edge():
+    print("arc deck: CKMUX2_X1 A0 rising after A1 and A0 fall with S low")
+    cell = clock_mux_view()
+    edge = cell.arcs[0].rise
+    text = deck.arc_deck(cell, edge, edge.side_states[0], tt(), (0.0186,), (0.001,)).text
+    for line in ("VA0 A0 0 PWL(0 1.2 {preamble+1*gap} 1.2 {preamble+1*gap+ramp} 0 {edge} 0 {edge+ramp} 1.2)",
+                 "VA1 A1 0 PWL(0 1.2 {preamble} 1.2 {preamble+ramp} 0)", "VS S 0 0",
+                 "  let edge = 1e-10 + 2 * gap"):
+        print(f"arc deck: {line.strip()}")
+        assert line + "\n" in text
+
+
+def test_clock_multiplexer_leakage_starts_every_flip_flop_net():
+    cell = clock_mux_view()
+    text = deck.leakage_deck(cell, tt()).text
+    index = [when for when, _state in cell.leakage].index("!A0&A1&!S&!EN0&EN1") + 1
+    lines = [line for line in text.splitlines() if line.startswith(f".nodeset v(Xcell_{index}.")]
+    print(f"leakage: state {index} starts {lines}")
+    # A1 is high, so the master M1 holds the next value, S & !EN0, and the slave keeps EN1
+    assert lines == [f".nodeset v(Xcell_{index}.{net})={level}" for net, level in (
+        ("M0", "0"), ("MB0", "1.2"), ("SL0", "1.2"), ("EN0", "0"),
+        ("M1", "0"), ("MB1", "1.2"), ("SL1", "0"), ("EN1", "1.2"))]
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"ARCS": ({"pin": "A0", "sense": "positive_unate", "rise": ({"start": {"A0": 0, "A1": 0, "S": 0}},),
+                "fall": ckmux2.ARCS[0]["fall"]},)},
+     "A0 rise from A0=0 A1=0 S=0 takes X from 0 to x by the statetable, not a rise"),
+    ({"ARCS": ({"pin": "A0", "sense": "positive_unate", "rise": ckmux2.ARCS[0]["rise"],
+                "fall": ({"start": {"A0": 1, "A1": 1, "S": 1}, "steps": ({"A0": 0}, {"A1": 0}, {"A0": 1})},)},)},
+     "A0 fall from A0=1 A1=1 S=1 then A0=0, A1=0, A0=1 takes X from 0 to 0 by the statetable, not a fall"),
+    ({"CONSTRAINTS": (dict(ckmux2.CONSTRAINTS[0], captures={0: 0, 1: 1}),)},
+     "S captured at 0 shows X at 1 by the statetable, not 0"),
+    ({"CONSTRAINTS": (dict(ckmux2.CONSTRAINTS[0], steps=({"A1": 0}, {"A0": 0})),)},
+     "its side state leaves A0 at 0, not at the level that its fall leaves"),
+    ({"CONSTRAINTS": (dict(ckmux2.CONSTRAINTS[0], levels={"A1": 0}),)}, "gives both levels and a start"),
+    ({"CONSTRAINTS": (dict(ckmux2.CONSTRAINTS[0], edge="fall"),)}, "has unknown keys edge"),
+    ({"CONSTRAINTS": ({k: v for k, v in ckmux2.CONSTRAINTS[0].items() if k != "start"},)}, "has steps but no start"),
+    ({"PULSE_WIDTHS": (dict(ckmux2.PULSE_WIDTHS[0], after=0),)},
+     "holds X at 0 during the pulse and 1 after it by the statetable, not 0 and 0"),
+    ({"PULSE_WIDTHS": (dict(ckmux2.PULSE_WIDTHS[0], then=({},)),)}, "a move after the pulse that moves nothing"),
+    ({"PIN_POWER": (dict(ckmux2.PIN_POWER[0], when="EN0&!EN1&!S"), *ckmux2.PIN_POWER[1:])},
+     "pin power of A0 when EN0&!EN1&!S does not hold in its own state"),
+    ({"PIN_POWER": ({"pin": "A0", "when": "EN0&!EN1", **ckmux2.SET_EN0}, *ckmux2.PIN_POWER[1:])},
+     "pin power of A0 when EN0&!EN1 takes X through 0 1 0 by the statetable"),
+    ({"LEAKAGE": ckmux2.LEAKAGE[1:]}, "no leakage state for the reached state A0=0 A1=0 S=0 EN0=0 EN1=0"),
+    ({"LEAKAGE": (*ckmux2.LEAKAGE, ("A0&A1&S&EN0&EN1", {"A0": 1, "A1": 1, "S": 1, "EN0": 1, "EN1": 1, "X": 1}))},
+     "leakage state A0=1 A1=1 S=1 EN0=1 EN1=1 is never reached from power-up"),
+    ({"LEAKAGE": (("!A0&!A1&!S&!EN0&!EN1", {"A0": 0, "A1": 0, "S": 0, "EN0": 0, "EN1": 0, "X": 1}),
+                  *ckmux2.LEAKAGE[1:])}, "holds X at 1, but the state function gives 0"),
+    ({"LEAKAGE": (("!A0&!A1&!S", {"A0": 0, "A1": 0, "S": 0, "X": 0}), *ckmux2.LEAKAGE[1:])},
+     "does not give every input and A0, A1, S, X and EN0 EN1"),
+    ({"POWER_UP": {"EN0": 0}}, "power-up levels must give every node, EN0 EN1"),
+    ({"POWER_UP": {"EN0": 0, "EN1": 2}}, "gives EN1 the level 2, not 0 or 1"),
+    ({"POWER_UP": None}, "an edge-sensitive statetable needs POWER_UP levels of its nodes"),
+    ({"STATE_NETS": {"SL0": "!EN0 &"}}, "cannot read the level of state net SL0"),
+    ({"STATE_NETS": {"SB": "!S"}}, "state net SB carries '!S', which reads no state node"),
+    ({"STATE_NETS": {"Q0": "EN0"}}, "has no net Q0, a state net"),
+])
+def test_clock_multiplexer_descriptions_that_do_not_fit_stop(changes, message):
+    print(f"clock multiplexer description: {message}")
+    if changes.get("POWER_UP", 0) is None:
+        data = {key: getattr(ckmux2, key) for key in cells.DESCRIPTION_KEYS
+                if hasattr(ckmux2, key) and key != "POWER_UP"}
+        with pytest.raises(CharacteriseError, match=re.escape(message)):
+            cells.describe("CKMUX2_X1", ROOT / "cdl" / "CKMUX2_X1.cdl", 20.0, data)
+        return
+    with pytest.raises(CharacteriseError, match=re.escape(message)):
+        clock_mux_view(**changes)
+
+
+def test_run_names_and_folders_stay_apart(tmp_path):
+    cell = clock_mux_view()
+    jobs = run.plan([cell], [tt()], tmp_path, slews=(0.0186,), loads=(0.001,), constraint_slews=(0.0186,))
+    names = sorted(job.name for job in jobs if job.kind == "constraint")
+    print(f"constraint runs: {names}")
+    assert names[:2] == ["S_hold_falling_A0_fall", "S_hold_falling_A0_rise"] and len(names) == 8
+    twin = cells.CellView(**{**cell.__dict__, "constraints": cell.constraints[:1] * 2})
+    with pytest.raises(CharacteriseError, match="runs share the folder .*S_setup_falling_A0_rise"):
+        run.plan([twin], [tt()], tmp_path, slews=(0.0186,), loads=(0.001,), constraint_slews=(0.0186,))
+
+
+def test_constraint_against_a_falling_clock_shows_on_its_next_rise():
+    print("constraint deck: CKMUX2_X1 setup of a falling S against the falling A0")
+    cell = clock_mux_view()
+    item = cell.constraints[0]
+    assert (item.timing_type, item.related, item.related_direction) == ("setup_falling", "A0", "fall")
+    text = constraint.constraint_deck(cell, item, "fall", tt(), (0.0186,), (0.0186,)).text
+    for line in (".param related_mid=1.8175e-09 skew=0 before=1.2 after=0",
+                 ".param preamble=1e-10 gap=8.51e-10 step_ramp=3.1e-11",
+                 "VA0 A0 0 PWL(0 1.2 {related_mid-related_ramp/2} {vdd} {related_mid+related_ramp/2} 0 "
+                 "{show_mid-related_ramp/2} 0 {show_mid+related_ramp/2} {vdd})",
+                 "VA1 A1 0 PWL(0 1.2 {preamble} 1.2 {preamble+step_ramp} 0)",
+                 "VS S 0 PWL(0 0 {preamble+1*gap} 0 {preamble+1*gap+step_ramp} {before} {related_mid-skew-ramp/2} "
+                 "{before} {related_mid-skew+ramp/2} {after})",
+                 "let show_mid = related_mid + 1.031e-09",
+                 "meas tran out_mid when v(X)=0.6 rise=1 td=$&show_start",
+                 "let reference = out_mid - show_mid",
+                 "let show_mid = related_mid + lag + 1e-09 + 1.55e-11",
+                 "let window = show_mid + 1.1 * reference"):
+        print(f"constraint deck: {line}")
+        assert line + "\n" in text
+
+    # Keep X low from the next rise on when S rises in time and clears EN0
+    text = constraint.constraint_deck(cell, item, "rise", tt(), (0.0186,), (0.0186,)).text
+    assert "let window = show_mid - 1.55e-11\n" in text and "meas tran extreme max v(X)" in text
+
+
+def test_pulse_deck_moves_the_clock_again_after_a_high_pulse():
+    print("pulse deck: CKMUX2_X1 high pulse of A0 that sets EN0, shown once A0 rises again")
+    cell = clock_mux_view()
+    item = cell.pulse_widths[0]
+    assert item.pulse == "high" and item.then == ((("A0", 1),),)
+    text = constraint.pulse_deck(cell, item, tt(), (0.0186,)).text
+    for line in ("VA0 A0 0 PWL(0 1.2 {preamble+2*gap} 1.2 {preamble+2*gap+ramp} 0 {pulse_start} 0 {pulse_turn} "
+                 "{pulse_top} {pulse_back} {pulse_top} {pulse_end} 0 {pulse_end+1*gap} 0 {pulse_end+1*gap+ramp} 1.2)",
+                 "let reach_end = ending + 8.51e-10", "let close = ending + 1.882e-09",
+                 "meas tran swing min v(X) from=3.504e-09 to=$&reach_end"):
+        print(f"pulse deck: {line}")
+        assert line + "\n" in text
+
+
+def test_clock_multiplexer_runs_at_the_fastest_grid_point(tmp_path):
+    print("clock multiplexer: every arc, input energy and leakage state at tt, slew 18.6 ps and 1 fF")
+    cell = cells.CellView(**{**cells.from_module(ckmux2, BUILD).__dict__, "constraints": (), "pulse_widths": ()})
     figures, summary = run.characterise([cell], [tt()], tmp_path, slews=(0.0186,), loads=(0.001,), report=print)
     result = figures[0]
-    assert summary.transients >= 12 and summary.operating_points == 1
+    assert summary.transients >= 16 and summary.operating_points == 1
     for arc in result.arcs:
         for direction, rows in (("rise", arc.rise), ("fall", arc.fall)):
             point = rows[0][0]
-            print(f"multiplexer: {arc.pin} to X {direction} {point.delay * 1e3:.1f} ps, slew {point.slew * 1e3:.1f} ps, "
-                  f"{point.energy * 1e3:.2f} fJ")
+            print(f"clock multiplexer: {arc.pin} to X {direction} {point.delay * 1e3:.1f} ps, "
+                  f"slew {point.slew * 1e3:.1f} ps, {point.energy * 1e3:.2f} fJ")
             assert point.delay > 0 and point.slew > 0 and point.energy > 0
     for pin, (rise, fall) in result.capacitance.items():
-        print(f"multiplexer: {pin} {rise * 1e3:.3f} fF rising, {fall * 1e3:.3f} fF falling")
+        print(f"clock multiplexer: {pin} {rise * 1e3:.3f} fF rising, {fall * 1e3:.3f} fF falling")
         assert 0.001 < rise < 0.02 and 0.001 < fall < 0.02
-    assert len(result.leakage) == 8 and all(power > 0 for _when, power in result.leakage)
+    for item in result.pin_powers:
+        print(f"clock multiplexer: {item.pin} when {item.when} rise {item.rise[0] * 1e3:.2f} fJ, "
+              f"fall {item.fall[0] * 1e3:.2f} fJ")
+        assert item.rise[0] + item.fall[0] > 0
+    assert len(result.leakage) == 24 and all(power > 0 for _when, power in result.leakage)
 
 
 # Constraint search: the bisection on a made-up boundary
@@ -695,13 +845,12 @@ def test_missing_or_garbled_search_result_fails(tmp_path):
         ngspice.read_results(garbled, ("search",), constraint.SEARCH_NAMES)
 
 
-# Constraint search on CKG_X1 at tt, checked by fresh trials on either side
+# Constraint search on CKG_X1 and CKMUX2_X1 at tt, checked by fresh trials on either side
 
-@pytest.fixture(scope="module")
-def ckg_searches(tmp_path_factory):
-    """Found setup and hold of each GATE edge at the fastest grid point, and trials around each."""
-    folder = tmp_path_factory.mktemp("ckg")
-    cell = cells.from_module(ckg, BUILD)
+def searched_constraints(folder, module, workers):
+    """Found constraint of each edge of each constrained pin at the fastest grid point, and whether
+    trials one search step beyond and inside it capture, by timing type, related pin and edge."""
+    cell = cells.from_module(module, BUILD)
     corner = tt()
     slew = constraint.CONSTRAINT_SLEWS[0]
     timeline = constraint.Timeline.at(slew, slew)
@@ -709,7 +858,7 @@ def ckg_searches(tmp_path_factory):
 
     def search(case):
         item, direction = case
-        name = f"{item.timing_type}_{direction}"
+        name = f"{item.timing_type}_{item.related}_{direction}"
         source = constraint.constraint_deck(cell, item, direction, corner, (slew,), (slew,))
         values = ngspice.run_deck(folder / name, source)[source.points[0]]
         found, step = constraint.constraint_point(values, timeline, name)
@@ -718,25 +867,63 @@ def ckg_searches(tmp_path_factory):
                                             skews=((found + offset) * 1e-9, (found - offset) * 1e-9))
         checked = ngspice.run_deck(folder / f"{name}_trials", trials)
         outside, inside = (checked[point]["passes"] for point in trials.points)
-        print(f"ckg {name}: found {found * 1e3:.2f} ps, step {step * 1e3:.3f} ps; "
+        print(f"{cell.name} {name}: found {found * 1e3:.2f} ps, step {step * 1e3:.3f} ps; "
               f"{offset * 1e3:.2f} ps beyond {'captures' if outside else 'fails'}, "
               f"{offset * 1e3:.2f} ps inside {'captures' if inside else 'fails'}")
-        return (item.timing_type, direction), (found, outside, inside)
+        return (item.timing_type, item.related, direction), (found, outside, inside)
 
     start = time.monotonic()
-    with ThreadPoolExecutor(len(cases)) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         found = dict(pool.map(search, cases))
-    print(f"ckg searches: {len(cases)} searches and their trials in {time.monotonic() - start:.1f} s")
+    print(f"{cell.name} searches: {len(cases)} searches and their trials in {time.monotonic() - start:.1f} s")
     return found
+
+
+@pytest.fixture(scope="module")
+def ckg_searches(tmp_path_factory):
+    return searched_constraints(tmp_path_factory.mktemp("ckg"), ckg, 4)
+
+
+@pytest.fixture(scope="module")
+def mux_searches(tmp_path_factory):
+    return searched_constraints(tmp_path_factory.mktemp("ckmux2"), ckmux2, 3)
 
 
 @pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
 @pytest.mark.parametrize("direction", ["rise", "fall"])
 def test_found_constraint_captures_just_beyond_and_not_just_inside(ckg_searches, timing_type, direction):
-    found, outside, inside = ckg_searches[(timing_type, direction)]
+    found, outside, inside = ckg_searches[(timing_type, "CLK", direction)]
     print(f"{timing_type} {direction}: {found * 1e3:.2f} ps")
     assert outside == 1, "GATE one step beyond the found value must be captured"
     assert inside == 0, "GATE one step inside the found value must not be captured"
+
+
+@pytest.mark.parametrize("timing_type", ["setup_falling", "hold_falling"])
+@pytest.mark.parametrize("related", ["A0", "A1"])
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_select_captures_just_beyond_and_not_just_inside(mux_searches, timing_type, related, direction):
+    found, outside, inside = mux_searches[(timing_type, related, direction)]
+    print(f"{timing_type} of S {direction} against {related}: {found * 1e3:.2f} ps")
+    assert outside == 1, "S one step beyond the found value must be captured"
+    assert inside == 0, "S one step inside the found value must not be captured"
+
+
+@pytest.mark.parametrize("index", [0, 3])
+def test_clock_pulse_moves_the_enable_just_beyond_and_not_just_inside(tmp_path, index):
+    cell = cells.from_module(ckmux2, BUILD)
+    item = cell.pulse_widths[index]
+    slew = constraint.CONSTRAINT_SLEWS[0]
+    print(f"pulse width: {item.run_name} at tt, {slew} ns")
+    source = constraint.pulse_deck(cell, item, tt(), (slew,))
+    width, resolution = constraint.pulse_point(ngspice.run_deck(tmp_path / "search", source)[source.points[0]],
+                                               slew, item.run_name)
+    offset = max(resolution, 0.001)
+    trials = constraint.pulse_deck(cell, item, tt(), (slew,), widths=((width + offset) * 1e-9, (width - offset) * 1e-9))
+    results = ngspice.run_deck(tmp_path / "trials", trials)
+    passes = [results[point]["passes"] for point in trials.points]
+    print(f"pulse width: {width * 1e3:.2f} ps, step {resolution * 1e3:.3f} ps; {offset * 1e3:.2f} ps wider and "
+          f"narrower pass {passes}")
+    assert passes == [1, 0]
 
 
 # Liberty text
@@ -845,8 +1032,8 @@ def test_liberty_writes_the_clock_gate():
 
 
 def test_liberty_writes_the_multiplexer_function_and_non_unate_select():
-    print("liberty: CKMUX2_X1 function, eight leakage states and the non_unate arc from S")
-    text = liberty.library_text(tt(), [module_figures(ckmux2)])
+    print("liberty: a plain multiplexer's function, eight leakage states and the non_unate arc from S")
+    text = liberty.library_text(tt(), [module_figures(plain_mux)])
     assert '      function : "(S&A1) | (!S&A0)";\n' in text
     assert "statetable" not in text and "state_function" not in text and "internal_node" not in text
     assert text.count("      when : ") == 8
@@ -856,6 +1043,60 @@ def test_liberty_writes_the_multiplexer_function_and_non_unate_select():
     for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         assert f"{table} (TIMING_DELAY_7x7ds1)" in select
     assert text.count("internal_power () {") == 3
+
+
+def clock_mux_library(corner):
+    """Liberty text of CKMUX2_X1 at a corner with made-up tables, its input energy and pulse widths."""
+    figures = module_figures(ckmux2)
+    pin_powers = tuple(run.PinPowerFigures(item.pin, item.when, (0.001,) * 7, (0.002,) * 7)
+                       for item in figures.cell.pin_powers)
+    pulses = tuple(run.PulseWidthFigures(pin, (0.22, 0.4, 0.8, 1.5), (0.09, 0.3, 0.7, 1.4)) for pin in ("A0", "A1"))
+    figures = run.CellFigures(figures.cell, corner, figures.leakage, figures.arcs, figures.capacitance,
+                              figures.slews, figures.loads, figures.constraints, pin_powers, pulses)
+    return liberty.library_text(corner, [figures])
+
+
+def test_liberty_writes_the_clock_multiplexer_with_two_nodes_and_falling_checks():
+    print("liberty: CKMUX2_X1 statetable on A0 A1 S with EN0 and EN1, and S checked against both falling clocks")
+    text = clock_mux_library(tt())
+    assert ('    statetable ("A0 A1 S", "EN0 EN1") {\n'
+            '      table : "F ~F L : - L : H N ,\\\n'
+            '               F ~F L : - H : L N ,\\\n') in text
+    assert '               ~F ~F - : - - : N N ";\n' in text
+    for node in ("EN0", "EN1"):
+        assert f'    pin ({node}) {{\n      direction : "internal";\n      internal_node : "{node}";\n    }}\n' in text
+    assert '      state_function : "(A0&EN0)|(A1&EN1)";\n' in text
+    assert text.count("      when : ") == 24 + 10 and '      when : "!A0&A1&S&!EN0&EN1";\n' in text
+    for pin in ("A0", "A1"):
+        block = text[text.index(f"    pin ({pin}) {{"):]
+        block = block[:block.index("\n    }\n")]
+        assert "      clock : true;\n" in block and "timing_type : min_pulse_width;" in block
+    select = text[text.index("    pin (S) {"):]
+    assert "clock : true" not in select
+    for related in ("A0", "A1"):
+        for kind in ("setup_falling", "hold_falling"):
+            assert f'        related_pin : "{related}";\n        timing_type : {kind};\n' in select
+    assert select.count("      timing () {") == 4
+    assert '        when : "EN0&!EN1";\n' in text and "    dont_use : true;\n" in text
+    assert "timing_sense : non_unate" not in text and 'related_pin : "S";' not in text[:text.index("    pin (A0) {")]
+
+
+def test_static_timing_reads_the_clock_multiplexer_without_a_warning(tmp_path):
+    assert shutil.which("sta"), "sta not found on PATH"
+    paths = {}
+    for corner in corners.read_corners(ROOT / corners.LIMITS):
+        paths[corner.name] = tmp_path / corner.lib.name
+        paths[corner.name].write_text(clock_mux_library(corner))
+    script = tmp_path / "read.tcl"
+    script.write_text("define_corners " + " ".join(paths) + "\n"
+                      + "".join(f"read_liberty -corner {name} {path}\n" for name, path in paths.items())
+                      + "report_lib_cell glint_celem_tt/CKMUX2_X1\nexit\n")
+    print(f"sta: reading {' '.join(str(path) for path in paths.values())}")
+    result = subprocess.run(["sta", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    print(result.stdout[-2000:], result.stderr[-2000:])
+    assert result.returncode == 0
+    assert "Warning" not in result.stdout + result.stderr and "Error" not in result.stdout + result.stderr
+    assert "A0 -> X" in result.stdout and "setup" in result.stdout and "width" in result.stdout
 
 
 def test_committed_libraries_hold_every_described_cell():

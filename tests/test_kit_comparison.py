@@ -23,6 +23,11 @@ TT = Corner("tt", "tt", 1.2, 25.0, Path("lib/glint_celem_tt.lib"))
 SS = Corner("ss", "ss", 1.08, 125.0, Path("lib/glint_celem_ss.lib"))
 
 CKG, CKMUX2 = kc.PAIRS
+
+# The case libraries hold a plain multiplexer beside CKMUX2_X1, whose arc from S exercises the groups
+# that split by side state
+PLAIN_MUX = dataclasses.replace(CKMUX2, cell="MUX2_CASE", nodes=(), arcs=(
+    kc.Arc("A0", "A0=0 A1=0 S=0 X=0", "A0=1 A1=0 S=0 X=1"), kc.Arc("S", "A0=0 A1=1 S=0 X=0", "A0=0 A1=1 S=1 X=1")))
 C2, C2R = (next(looped for looped in kc.LOOPED if looped.cell == name) for name in ("C2_X1", "C2R_X1"))
 
 STUCK = kit_loop.Subject("stuck output", ("Rtie y vss 1",))
@@ -153,14 +158,17 @@ def test_kit_liberty_names():
 
 def test_pairs_name_our_cells_and_the_kits():
     assert [(pair.cell, pair.kit_cell, pair.inputs) for pair in kc.PAIRS] == \
-        [("CKG_X1", "sg13g2_lgcp_1", ("CLK",)), ("CKMUX2_X1", "sg13g2_mux2_1", ("A0", "S"))]
+        [("CKG_X1", "sg13g2_lgcp_1", ("CLK",)), ("CKMUX2_X1", "sg13g2_mux2_1", ("A0",))]
     assert CKG.checked == (("GATE", "CLK"),) and CKMUX2.checked == ()
+    assert CKG.nodes == ("IQ",) and CKMUX2.nodes == ("EN0", "EN1")
+    assert CKMUX2.kit_side().arcs == (kc.Arc("A0", "A0=0 A1=0 S=0 X=0", "A0=1 A1=0 S=0 X=1"),)
     assert [cycle.label for cycle in CKG.cycles] == ["GATE high", "GATE low"] and CKMUX2.cycles == ()
 
 
 def test_our_clock_cells_from_a_case_liberty():
-    # The S arc's larger rise sits in its first group and its larger fall in the second. Its
-    # energy comes from the !A0&A1 group alone, which applies in both of the arc's states.
+    # CKMUX2_X1's arc from A0 is read with EN0 set. The plain multiplexer's S arc has its larger
+    # rise in its first group and its larger fall in the second, and its energy comes from the
+    # !A0&A1 group alone, which applies in both of the arc's states.
     gate = kc.pair_figures(CASES / "clock_tt.lib", TT, CKG)
     assert gate == kc.CellFigures(
         area_um2=19.9584,
@@ -169,12 +177,24 @@ def test_our_clock_cells_from_a_case_liberty():
         constraints=(kc.ConstraintFigures("GATE", "CLK", pytest.approx(0.15), pytest.approx(-0.03)),),
         cycles=(kc.CycleFigures("CLK", "GATE high", pytest.approx(20.0)),
                 kc.CycleFigures("CLK", "GATE low", 0.0)))
-    mux = kc.pair_figures(CASES / "clock_tt.lib", TT, CKMUX2)
+    clock_mux = kc.pair_figures(CASES / "clock_tt.lib", TT, CKMUX2)
+    assert clock_mux == kc.CellFigures(
+        area_um2=19.9584,
+        arcs=(kc.ArcFigures("A0", pytest.approx(0.15), pytest.approx(0.16), pytest.approx(21.0)),),
+        leakage_pw=600.0, constraints=())
+    mux = kc.pair_figures(CASES / "clock_tt.lib", TT, PLAIN_MUX)
     assert mux == kc.CellFigures(
         area_um2=19.9584,
         arcs=(kc.ArcFigures("A0", pytest.approx(0.18), pytest.approx(0.2), pytest.approx(5.0)),
               kc.ArcFigures("S", pytest.approx(0.3), pytest.approx(0.35), pytest.approx(6.0))),
         leakage_pw=200.0, constraints=())
+
+
+def test_our_cell_without_the_nodes_that_a_state_gives_fails():
+    pair = dataclasses.replace(CKMUX2, cell="MUX2_CASE")
+    with pytest.raises(kc.ComparisonError, match="cell MUX2_CASE has pins A0, A1, S, X, the state A0=0 A1=0 S=0 "
+                                                 "EN0=1 EN1=0 X=0 gives A0, A1, EN0, EN1, S, X"):
+        kc.pair_figures(CASES / "clock_tt.lib", TT, pair)
 
 
 def test_kit_clock_cells_from_a_case_liberty():
@@ -187,11 +207,12 @@ def test_kit_clock_cells_from_a_case_liberty():
                                        pytest.approx((9 + 7 + 5 + 8.5) / 2)),)
     assert gate.cycles == (kc.CycleFigures("CLK", "GATE high", pytest.approx(9 + 7 + 5 + 8.5)),
                            kc.CycleFigures("CLK", "GATE low", pytest.approx(7 + 8.5)))
-    mux = kc.pair_figures(CASES / "kit_clock_tt.lib", TT, CKMUX2, kit=True)
+    mux = kc.pair_figures(CASES / "kit_clock_tt.lib", TT, PLAIN_MUX, kit=True)
     assert mux.area_um2 == 18.144 and mux.leakage_pw == 246.0
     assert mux.arcs == (kc.ArcFigures("A0", pytest.approx(0.2), pytest.approx(0.24), pytest.approx(8.5)),
                         kc.ArcFigures("S", pytest.approx(0.26), pytest.approx(0.27),
                                       pytest.approx((10 + 2 + 8 + 3) / 2)))
+    assert kc.pair_figures(CASES / "kit_clock_tt.lib", TT, CKMUX2, kit=True).arcs == mux.arcs[:1]
 
 
 @pytest.mark.parametrize("case, kit, setup, hold", [
@@ -248,7 +269,7 @@ def test_clock_liberty_of_another_corner_fails():
 def test_pair_ratio_columns_with_ours_smaller_and_larger():
     ours = kc.CellFigures(10.0, (kc.ArcFigures("A0", 0.1, 0.4, 6.0), kc.ArcFigures("S", 0.3, 0.1, 2.0)), 100.0, ())
     kit = kc.CellFigures(20.0, (kc.ArcFigures("A0", 0.2, 0.2, 3.0), kc.ArcFigures("S", 0.1, 0.4, 8.0)), 50.0, ())
-    rows = {row[0]: row[1:] for row in kc.pair_rows(CKMUX2, ours, kit)}
+    rows = {row[0]: row[1:] for row in kc.pair_rows(PLAIN_MUX, ours, kit)}
     assert list(rows) == ["area (um2)", "A0 to X rise delay (ns)", "A0 to X fall delay (ns)",
                           "A0 to X whole-cell energy per output transition (fJ)", "S to X rise delay (ns)",
                           "S to X fall delay (ns)", "S to X whole-cell energy per output transition (fJ)",
@@ -305,7 +326,7 @@ def test_command_for_the_clock_cells_on_a_case_liberty(tmp_path, capsys):
     assert "| area (um2) | 19.9584 | 27.2160 | 0.73 |" in page
     assert "| area (um2) | 19.9584 | 18.1440 | 1.10 |" in page
     assert "| CLK to GCLK rise delay (ns) | 0.1900 |" in page
-    assert "| S to X fall delay (ns) | 0.3500 |" in page
+    assert "| A0 to X fall delay (ns) | 0.1600 |" in page and "S to X" not in page
     assert "| GATE setup before CLK rises (ns) | 0.1500 |" in page
     assert "up to 7.8% off" in page
     assert "C2_X1 and the kit loop" not in page and "### Results at ss" not in page
@@ -352,7 +373,7 @@ def condition(group):
 ])
 @pytest.mark.parametrize("order", ["as written", "reversed"])
 def test_conditional_group_applies_where_it_holds_and_the_default_elsewhere(case, positive, order):
-    cell_name = "CKMUX2_X1" if case.startswith("clock") else "sg13g2_mux2_1"
+    cell_name = "MUX2_CASE" if case.startswith("clock") else "sg13g2_mux2_1"
     groups = groups_of(case, cell_name, "X", "S")
     if order == "reversed":
         groups = groups[::-1]
@@ -371,7 +392,7 @@ def test_no_group_applies_where_the_only_condition_fails():
 
 
 def test_when_naming_a_pin_the_state_does_not_give_fails():
-    groups = groups_of("clock_groups_tt.lib", "CKMUX2_X1", "X", "S")
+    groups = groups_of("clock_groups_tt.lib", "MUX2_CASE", "X", "S")
     with pytest.raises(LibertyError, match="when '!A0&A1' names A1, which the state A0=0 S=0 X=0 does not give"):
         kc.applying_group(groups, {"A0": 0, "S": 0, "X": 0}, "case", "X from S")
 
@@ -385,7 +406,7 @@ def test_when_naming_an_unknown_pin_in_the_library_fails(tmp_path):
 
 
 def test_two_groups_without_when_fail():
-    groups = groups_of("clock_groups_tt.lib", "CKMUX2_X1", "X", "S")
+    groups = groups_of("clock_groups_tt.lib", "MUX2_CASE", "X", "S")
     default = [group for group in groups if "when" not in group][0]
     with pytest.raises(LibertyError, match="has 2 internal_power groups without when"):
         kc.applying_group([default, default], {"A0": 0, "A1": 1, "S": 0, "X": 0}, "case", "X from S")
@@ -395,7 +416,7 @@ def test_two_conditions_that_hold_at_once_fail(tmp_path):
     path = case_copy(tmp_path, 'when : "A0&!A1";\n        rise_power (POWER_2x2)',
                      'when : "A1";\n        rise_power (POWER_2x2)')
     with pytest.raises(LibertyError, match="the conditions '!A0&A1', 'A1' all hold at A0=0 A1=1 S=0 X=0"):
-        kc.pair_figures(path, TT, CKMUX2)
+        kc.pair_figures(path, TT, PLAIN_MUX)
 
 
 def test_missing_pin_table_fails(tmp_path):
@@ -478,14 +499,25 @@ def test_our_split_groups_from_a_case_liberty():
     assert gate.arcs == (kc.ArcFigures("CLK", pytest.approx(0.19), pytest.approx(0.21), pytest.approx(5.0)),)
     assert gate.cycles == (kc.CycleFigures("CLK", "GATE high", pytest.approx(10.0)),
                            kc.CycleFigures("CLK", "GATE low", pytest.approx(16.5)))
-    mux = kc.pair_figures(CASES / "clock_groups_tt.lib", TT, CKMUX2)
+    mux = kc.pair_figures(CASES / "clock_groups_tt.lib", TT, PLAIN_MUX)
     assert mux.arcs == (kc.ArcFigures("A0", pytest.approx(0.18), pytest.approx(0.2), pytest.approx(4.0)),
                         kc.ArcFigures("S", pytest.approx(0.3), pytest.approx(0.35), pytest.approx(13.0)))
+
+    # CKMUX2_X1's A0 pin groups name the enables and hold only with EN0 low, so A0 adds nothing with EN0 set
+    clock_mux = kc.pair_figures(CASES / "clock_groups_tt.lib", TT, CKMUX2)
+    assert clock_mux.arcs == (kc.ArcFigures("A0", pytest.approx(0.15), pytest.approx(0.16), pytest.approx(21.0)),)
+
+
+def test_pin_group_naming_a_node_that_the_state_does_not_give_fails():
+    pair = dataclasses.replace(CKMUX2, arcs=(kc.Arc("A0", "A0=0 A1=0 S=0 EN1=0 X=0", None),))
+    with pytest.raises(LibertyError, match="when '!EN0&!EN1&!S' names EN0, which the state A0=0 A1=0 S=0 EN1=0 X=0 "
+                                           "does not give"):
+        kc.pair_figures(CASES / "clock_groups_tt.lib", TT, pair)
 
 
 def test_whole_cell_rows_with_ours_smaller_and_larger():
     rows = {}
-    for pair in kc.PAIRS:
+    for pair in (*kc.PAIRS, PLAIN_MUX):
         ours = kc.pair_figures(CASES / "clock_groups_tt.lib", TT, pair)
         kit = kc.pair_figures(CASES / "kit_clock_tt.lib", TT, pair, kit=True)
         rows.update({row[0]: row[1:] for row in kc.pair_rows(pair, ours, kit)})
@@ -496,6 +528,9 @@ def test_whole_cell_rows_with_ours_smaller_and_larger():
     assert rows["whole-cell energy per CLK cycle with GATE low (fJ)"] == ("16.50", "15.50", "1.06")
     assert rows["A0 to X whole-cell energy per output transition (fJ)"] == ("4.00", "8.50", "0.47")
     assert rows["S to X whole-cell energy per output transition (fJ)"] == ("13.00", "11.50", "1.13")
+    clock_mux = kc.pair_rows(CKMUX2, kc.pair_figures(CASES / "clock_groups_tt.lib", TT, CKMUX2),
+                             kc.pair_figures(CASES / "kit_clock_tt.lib", TT, CKMUX2, kit=True))
+    assert ("A0 to X whole-cell energy per output transition (fJ)", "21.00", "8.50", "2.47") in clock_mux
 
 
 def test_cycle_rows_sit_before_the_leakage():
@@ -519,7 +554,8 @@ def test_command_with_split_groups_against_the_kit(tmp_path, capsys):
     assert "## Energy\n" in page and "and a group without `when` only where no conditional group" in page
     assert "| CKG_X1 and sg13g2_lgcp_1 | CLK cycle with GATE low | CLK rises | GCLK holds | CLK=0, GATE=0, GCLK=0 |" \
         in page
-    assert "| CKMUX2_X1 and sg13g2_mux2_1 | S to X | S falls | X falls | A0=0, A1=1, S=1, X=1 |" in page
+    assert "| CKMUX2_X1 and sg13g2_mux2_1 | A0 to X | A0 falls | X falls | A0=1, A1=0, S=0, EN0=1, EN1=0, X=1 |" \
+        in page
     assert "| CLK to GCLK whole-cell energy per output transition (fJ) | 5.00 |" in page
     assert "| whole-cell energy per CLK cycle with GATE high (fJ) | 10.00 |" in page
     # The kit's CLK pin group without when is all that sg13g2_lgcp_1 spends with GATE low

@@ -3,6 +3,7 @@
 import re
 from pathlib import Path
 
+import plain_mux
 import pytest
 
 from glint_celem import corners, ngspice, tech
@@ -102,8 +103,8 @@ def test_states_within_ten_percent_share_one_group():
 
 
 def test_select_groups_take_the_sense_of_their_state():
-    print("groups: CKMUX2_X1 S with A0 low and A1 high rising, with A0 high and A1 low falling")
-    cell = module_view(ckmux2)
+    print("groups: a plain multiplexer's S with A0 low and A1 high rising, with A0 high and A1 low falling")
+    cell = module_view(plain_mux)
     arc = next(item for item in cell.arcs if item.pin == "S")
     states = {}
     for edge in arc.edges():
@@ -133,24 +134,24 @@ def test_select_groups_take_the_sense_of_their_state():
 ])
 def test_garbled_pin_power_stops(entry, message):
     print(f"descriptions: pin power {entry}")
-    others = tuple(item for item in ckmux2.PIN_POWER if item["pin"] != "A0")
+    others = tuple(item for item in plain_mux.PIN_POWER if item["pin"] != "A0")
     with pytest.raises(CharacteriseError, match=re.escape(message)):
-        module_view(ckmux2, PIN_POWER=(entry, *others))
+        module_view(plain_mux, PIN_POWER=(entry, *others))
 
 
 def test_overlapping_pin_power_conditions_stop():
     print("descriptions: A0 energy when S and when A1&S")
     entries = ({"pin": "A0", "when": "S", "start": {"A0": 0, "A1": 0, "S": 1}},
                {"pin": "A0", "when": "A1&S", "start": {"A0": 0, "A1": 1, "S": 1}})
-    others = tuple(item for item in ckmux2.PIN_POWER if item["pin"] != "A0")
+    others = tuple(item for item in plain_mux.PIN_POWER if item["pin"] != "A0")
     with pytest.raises(CharacteriseError, match="both hold at"):
-        module_view(ckmux2, PIN_POWER=(*entries, *others))
+        module_view(plain_mux, PIN_POWER=(*entries, *others))
 
 
 def test_pin_without_energy_stops():
     print("descriptions: S without an energy state")
     with pytest.raises(CharacteriseError, match="no pin power state for S"):
-        module_view(ckmux2, PIN_POWER=tuple(item for item in ckmux2.PIN_POWER if item["pin"] != "S"))
+        module_view(plain_mux, PIN_POWER=tuple(item for item in plain_mux.PIN_POWER if item["pin"] != "S"))
 
 
 @pytest.mark.parametrize("entry, message", [
@@ -270,6 +271,18 @@ def test_input_energy_where_the_output_moves_stops(tmp_path):
     cell = cells.describe("SWITCH_PROBE", CASES / "switch_probe.spice", 1.0, data)
     with pytest.raises(CharacteriseError, match="does not keep it still"):
         run.characterise([cell], [tt()], tmp_path, slews=(0.0186,), loads=(0.001,), report=print)
+
+
+def test_input_energy_takes_the_leakage_of_the_state_that_the_second_edge_leaves():
+    print("input energy: 1 uW before the first edge, 2 uW between the edges, 3 uW after a second edge that "
+          "moves a node, each over 1 ns")
+    values = {"edge": 1e-9, "first_mid": 1.5e-9, "second": 2e-9, "second_mid": 2.5e-9, "stop": 3e-9,
+              "first_charge": -1e-14, "second_charge": -2e-14}
+    first, second = measure.pin_power_point(values, 1.2, 1e6, 2e6, "hand", 3e6)
+    assert first == pytest.approx(0.012 - 0.0005 - 0.001)
+    assert second == pytest.approx(0.024 - 0.001 - 0.0015)
+    assert measure.pin_power_point(values, 1.2, 1e6, 2e6, "hand") == \
+        pytest.approx((first, 0.024 - 0.001 - 0.0005))
 
 
 def test_output_that_moves_is_not_still():

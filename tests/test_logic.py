@@ -45,6 +45,32 @@ def state_reference(statetable):
     return following
 
 
+def edge_reference(statetable, node, reads):
+    """Next level of one node of an edge-sensitive statetable, from the primitive's input vector
+    before and after a step and its present level. An input of the statetable that moves reads
+    each way at either end where it is x; one that stands at x reads the same both times. Another
+    node is read at its new level, and every input and node that the primitive does not read is
+    read both ways."""
+    inputs = statetable["inputs"].split()
+    nodes = logic.state_nodes(statetable)
+
+    def following(before, vector, state):
+        given = dict(zip(reads, vector))
+        earlier = dict(zip(reads, before))
+        unknown = {f"now {pin}": given.get(pin, "x") for pin in inputs}
+        unknown.update({f"before {pin}": earlier[pin] for pin in inputs if pin in given and earlier[pin] != given[pin]})
+        unknown.update({f"node {name}": given.get(name, "x") for name in nodes if name != node})
+        unknown[f"node {node}"] = state
+        values = []
+        for reading in readings(unknown):
+            now = {pin: reading[f"now {pin}"] for pin in inputs}
+            then = {pin: reading.get(f"before {pin}", now[pin]) for pin in inputs}
+            present = {name: reading[f"node {name}"] for name in nodes}
+            values.append(logic.next_states(statetable, now, present, then)[node])
+        return agreed(values)
+    return following
+
+
 # Simulation
 
 def simulate(primitive, bench, folder):
@@ -149,33 +175,92 @@ def compare_state(name, primitive, inputs, following, folder):
     return mismatches, unreached
 
 
+def edge_paths(inputs, following, initial):
+    """Every step that one-input moves reach from power-up, where the inputs are x and the node
+    holds its initial level, each as the path of input vectors that ends with that step."""
+    start = (initial, tuple("x" for _ in inputs))
+    parents = {start: None}
+    queue = deque([start])
+    steps = []
+    while queue:
+        state, vector = queue.popleft()
+        for position, level in product(range(len(inputs)), LEVELS):
+            if vector[position] == level:
+                continue
+            moved = vector[:position] + (level,) + vector[position + 1:]
+            node = (following(vector, moved, state), moved)
+            steps.append(((state, vector), moved))
+            if node not in parents:
+                parents[node] = (state, vector)
+                queue.append(node)
+    paths = []
+    for node, moved in steps:
+        path = []
+        while node is not None and node != start:
+            path.append(node[1])
+            node = parents[node]
+        paths.append([*reversed(path), moved])
+    return paths
+
+
+def compare_edge_state(name, primitive, inputs, following, initial, folder):
+    """Mismatches of an edge-sensitive primitive at every step of the paths to each reached step."""
+    paths = edge_paths(inputs, following, initial)
+    found = simulate(primitive, bench_text(name, inputs, paths), folder)
+    mismatches = []
+    for number, path in enumerate(paths):
+        state, vector = initial, tuple("x" for _ in inputs)
+        for step, moved in enumerate(path):
+            state, vector = following(vector, moved, state), moved
+            got = found.get((number, step))
+            if got != state:
+                mismatches.append(f"path {number} step {step} {' '.join(moved)}: primitive {got}, reference {state}")
+    print(f"{name}: {len(paths)} steps reached from power-up at {initial}, {sum(map(len, paths))} steps run, "
+          f"{len(mismatches)} mismatches")
+    return mismatches
+
+
 def primitives(module):
-    """(primitive name, its text, its inputs, reference, sequential) of each primitive of a cell's model."""
+    """The model's primitive text, and (primitive name, its inputs, reference, kind, initial level) of
+    each of its primitives, kind being function, level or edge."""
     model = verilog.model(module)
     inputs = tuple(module.INPUTS)
     found = []
     if hasattr(module, "FUNCTION"):
         found.append((verilog.primitive_name(module.NAME, module.OUTPUT), inputs,
-                      function_reference(module.FUNCTION, inputs), False))
+                      function_reference(module.FUNCTION, inputs), "function", None))
+    elif logic.edge_sensitive(module.STATETABLE):
+        nodes = logic.state_nodes(module.STATETABLE)
+        for node in nodes:
+            reads = logic.node_reads(module.STATETABLE, node)
+            found.append((verilog.primitive_name(module.NAME, node), reads,
+                          edge_reference(module.STATETABLE, node, reads), "edge", str(module.POWER_UP[node])))
+        pins = (*inputs, *nodes)
+        used = logic.primitive_inputs(module.STATE_FUNCTION, pins)
+        found.append((verilog.primitive_name(module.NAME, module.OUTPUT), used,
+                      function_reference(module.STATE_FUNCTION, pins), "function", None))
     else:
         node = module.STATETABLE["node"]
-        found.append((verilog.primitive_name(module.NAME, node), inputs, state_reference(module.STATETABLE), True))
+        found.append((verilog.primitive_name(module.NAME, node), inputs, state_reference(module.STATETABLE),
+                      "level", None))
         if module.STATE_FUNCTION != node:
             pins = (*inputs, node)
             used = logic.primitive_inputs(module.STATE_FUNCTION, pins)
             found.append((verilog.primitive_name(module.NAME, module.OUTPUT), used,
-                          function_reference(module.STATE_FUNCTION, pins), False))
+                          function_reference(module.STATE_FUNCTION, pins), "function", None))
     return model.primitive, found
 
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_primitives_follow_the_statetable_or_function(cell, tmp_path):
     text, found = primitives(CELLS[cell])
-    for name, inputs, reference, sequential in found:
+    for name, inputs, reference, kind, initial in found:
         folder = tmp_path / name
         folder.mkdir()
         print(f"{cell}: simulating {name} ({' '.join(inputs)}) in iverilog")
-        if sequential:
+        if kind == "edge":
+            mismatches = compare_edge_state(name, text, inputs, reference, initial, folder)
+        elif kind == "level":
             # Leave out the pairs that no input sequence reaches, such as a stored 1 beside a
             # combination one step from a reset
             mismatches, unreached = compare_state(name, text, inputs, reference, folder)
@@ -189,7 +274,7 @@ def test_primitives_follow_the_statetable_or_function(cell, tmp_path):
 def test_changed_state_row_is_found(tmp_path):
     module = CELLS["C2_X1"]
     text, found = primitives(module)
-    name, inputs, reference, _sequential = found[0]
+    name, inputs, reference, _kind, _initial = found[0]
     changed = text.replace("\t\t0 0 : ? : 0;", "\t\t0 0 : ? : 1;")
     assert changed != text
     print("C2_X1 with the row 0 0 storing a 1")
@@ -200,12 +285,57 @@ def test_changed_state_row_is_found(tmp_path):
 def test_dropped_unknown_row_is_found(tmp_path):
     module = CELLS["CKMUX2_X1"]
     text, found = primitives(module)
-    name, inputs, reference, _sequential = found[0]
-    changed = text.replace("\t\t1 1 x : 1;\n", "")
+    name, inputs, reference, _kind, _initial = found[-1]
+    changed = text.replace("\t\t1 ? 1 x : 1;\n", "")
     assert changed != text
-    print("CKMUX2_X1 without the row that keeps X high while S is unknown")
+    print("CKMUX2_X1 without the row that keeps X high while A0 and EN0 are high and EN1 is unknown")
     mismatches = compare_function(name, changed, inputs, reference, tmp_path)
-    assert mismatches == ["1 1 x: primitive x, reference 1"]
+    assert mismatches == ["1 0 1 x: primitive x, reference 1", "1 1 1 x: primitive x, reference 1",
+                          "1 x 1 x: primitive x, reference 1"]
+
+
+def test_changed_edge_row_is_found(tmp_path):
+    module = CELLS["CKMUX2_X1"]
+    text, found = primitives(module)
+    name, inputs, reference, kind, initial = found[0]
+    assert (name, inputs, kind) == ("glint_celem_ckmux2_x1_en0", ("A0", "S", "EN1"), "edge")
+    changed = text.replace("\t\t(10) 0 0 : ? : 1;", "\t\t(10) 0 0 : ? : 0;", 1)
+    assert changed != text
+    print("CKMUX2_X1 with EN0 cleared, not set, when A0 falls with S and EN1 low")
+    mismatches = compare_edge_state(name, changed, inputs, reference, initial, tmp_path)
+    assert mismatches
+
+
+def test_edge_primitives_read_their_clock_select_and_other_enable():
+    module = CELLS["CKMUX2_X1"]
+    reads = {node: logic.node_reads(module.STATETABLE, node) for node in ("EN0", "EN1")}
+    print(f"CKMUX2_X1 primitives read {reads}")
+    assert reads == {"EN0": ("A0", "S", "EN1"), "EN1": ("A1", "S", "EN0")}
+    assert "\tinitial EN0 = 1'b0;\n" in primitives(module)[0]
+
+
+@pytest.mark.parametrize("levels, before, states, wanted", [
+    ({"A0": 0, "A1": 0, "S": 0}, {"A0": 1, "A1": 0, "S": 0}, {"EN0": 0, "EN1": 0}, {"EN0": 1, "EN1": 0}),
+    ({"A0": 0, "A1": 0, "S": 0}, {"A0": 1, "A1": 0, "S": 0}, {"EN0": 0, "EN1": 1}, {"EN0": 0, "EN1": 1}),
+    ({"A0": 0, "A1": 0, "S": 1}, {"A0": 1, "A1": 1, "S": 1}, {"EN0": 1, "EN1": 0}, {"EN0": 0, "EN1": 0}),
+    ({"A0": 0, "A1": 0, "S": 1}, {"A0": 1, "A1": 1, "S": 1}, {"EN0": 0, "EN1": 0}, {"EN0": 0, "EN1": 1}),
+    ({"A0": 1, "A1": 1, "S": 1}, {"A0": 0, "A1": 1, "S": 1}, {"EN0": 1, "EN1": 0}, {"EN0": 1, "EN1": 0}),
+    ({"A0": 1, "A1": 0, "S": 1}, None, {"EN0": 1, "EN1": 0}, {"EN0": 1, "EN1": 0}),
+])
+def test_falling_clocks_move_the_enables(levels, before, states, wanted):
+    module = CELLS["CKMUX2_X1"]
+    print(f"CKMUX2_X1 inputs {before} to {levels} with {states}: wanted {wanted}")
+    assert logic.next_states(module.STATETABLE, levels, states, before) == wanted
+
+
+def test_unknown_falling_edge_gives_an_unknown_enable():
+    module = CELLS["CKMUX2_X1"]
+    levels = {"A0": 0, "A1": 0, "S": 0}
+    found = logic.event_outcome(module.STATETABLE, levels, {"EN0": "0", "EN1": "0"}, {**levels, "A0": "x"})
+    print(f"CKMUX2_X1 A0 from x to 0 with S and EN1 low: {found}")
+    assert found == {"EN0": "x", "EN1": "0"}
+    assert logic.event_outcome(module.STATETABLE, {**levels, "S": 1}, {"EN0": "0", "EN1": "0"},
+                               {**levels, "S": 1, "A0": "x"}) == {"EN0": "0", "EN1": "0"}
 
 
 # Table rows
@@ -222,11 +352,24 @@ def test_statetable_without_a_row_fails():
         logic.state_rows(table)
 
 
-@pytest.mark.parametrize("row", ["L : - : L", "L L : - : Q", "L L : - - : L", "L L - L"])
+@pytest.mark.parametrize("row", ["L : - : L", "L L : - : Q", "L L : - - : L", "L L - L", "L ~H : - : L",
+                                 "L L : F : L", "L L : - : R"])
 def test_garbled_statetable_row_fails(row):
     table = {"inputs": "A B", "node": "IQ", "rows": (row,)}
     with pytest.raises(logic.LogicError, match="statetable row"):
         logic.statetable_rows(table)
+
+
+def test_edge_statetable_with_a_missing_row_fails():
+    table = dict(CELLS["CKMUX2_X1"].STATETABLE)
+    table["rows"] = tuple(row for row in table["rows"] if row != "F F H : H - : L L")
+    with pytest.raises(logic.LogicError, match=r"0 next states for A0=1>0 A1=1>0 S=1 with EN0=1 EN1=0"):
+        logic.next_states(table, {"A0": 0, "A1": 0, "S": 1}, {"EN0": 1, "EN1": 0}, {"A0": 1, "A1": 1, "S": 1})
+
+
+def test_one_node_reader_refuses_two_nodes():
+    with pytest.raises(logic.LogicError, match="holds 2 nodes, EN0 EN1, not one"):
+        logic.next_state(CELLS["CKMUX2_X1"].STATETABLE, {"A0": 0, "A1": 0, "S": 0}, 0)
 
 
 def test_function_naming_another_pin_fails():

@@ -154,17 +154,26 @@ module bench;
 	CKMUX2_X1 dut (.X(x), .A0(a0), .A1(a1), .S(s));
 	initial begin
 		a0 = 0; a1 = 0; s = 0;
+		#5 a1 = 1;
+		#5 a1 = 0;
+		#5 a0 = 1;
+		#5 $display("UNKNOWN %b", x);
+		a0 = 0;
 		#5 start = $realtime; a0 = 1;
 		@(posedge x) $display("RISE %0.3f", $realtime - start);
-		#5 start = $realtime; s = 1;
-		@(negedge x) $display("SELECT %0.3f", $realtime - start);
+		#5 start = $realtime; a0 = 0;
+		@(negedge x) $display("FALL %0.3f", $realtime - start);
+		#5 s = 1;
+		#5 a0 = 1;
+		#5 $display("KEPT %b", x);
+		a0 = 0;
 		#5 a1 = 1;
-		#5 s = 1'bx;
-		#5 $display("HIGH %b", x);
-		a0 = 0; a1 = 0;
-		#5 $display("LOW %b", x);
-		a0 = 1;
-		#5 $display("SPLIT %b", x);
+		#5 $display("WAITING %b", x);
+		a1 = 0;
+		#5 start = $realtime; a1 = 1;
+		@(posedge x) $display("SWITCHED %0.3f", $realtime - start);
+		#5 a0 = 1;
+		#5 $display("HELD %b", x);
 		$finish;
 	end
 endmodule
@@ -453,39 +462,49 @@ def test_simulator_reports_a_too_narrow_pulse(tmp_path):
 
 # ---------------------------------------------------------------- clock multiplexer
 
-def test_multiplexer_select_path_is_non_unate(tmp_path):
+def test_clock_multiplexer_paths_checks_and_widths(tmp_path):
     text = generate_cell(CASES / "ckmux2.lib", tmp_path, "CKMUX2_X1")
     print(f"specify paths: {specify(text)}")
-    assert specify(text) == {("A0", "X"): (0.211, 0.242), ("A1", "X"): (0.191, 0.222), ("S", "X"): (0.231, 0.252)}
-    assert polarities(text) == {("A0", "X"): "+", ("A1", "X"): "+", ("S", "X"): ""}
+    assert specify(text) == {("A0", "X"): (0.151, 0.162), ("A1", "X"): (0.153, 0.164)}
+    assert polarities(text) == {("A0", "X"): "+", ("A1", "X"): "+"}
     assert verilog.model(CELLS["CKMUX2_X1"]).primitive in text
-    assert "module CKMUX2_X1 (X, A0, A1, S);\n\n\toutput X;\n\tinput A0, A1, S;\n\n" \
-           "\tglint_celem_ckmux2_x1_x drive (X, A0, A1, S);\n" in text
+    assert ("module CKMUX2_X1 (X, A0, A1, S);\n\n\toutput X;\n\tinput A0, A1, S;\n\n\twire EN0, EN1;\n\n"
+            "\tglint_celem_ckmux2_x1_en0 storage_en0 (EN0, A0, S, EN1);\n"
+            "\tglint_celem_ckmux2_x1_en1 storage_en1 (EN1, A1, S, EN0);\n"
+            "\tglint_celem_ckmux2_x1_x drive (X, A0, A1, EN0, EN1);\n") in text
+
+    # The larger setup comes from the fall against A0 and the rise against A1, the larger hold the other way
+    assert ("\t\t$setuphold(negedge A0, S, 0.213, -0.062);\n\t\t$setuphold(negedge A1, S, 0.203, -0.112);\n"
+            "\t\t$width(posedge A0, 0.222);\n\t\t$width(negedge A0, 0.084);\n"
+            "\t\t$width(posedge A1, 0.223);\n\t\t$width(negedge A1, 0.085);\n\tendspecify\n") in text
 
 
-def test_multiplexer_takes_the_worst_of_two_select_groups_each_way(tmp_path):
-    # The first group has the larger rise and the second the larger fall
-    text = generate_cell(CASES / "ckmux2_when.lib", tmp_path, "CKMUX2_X1")
-    print(f"S to X: {specify(text)[('S', 'X')]}")
-    assert specify(text)[("S", "X")] == (0.231, 0.252)
-    assert polarities(text)[("S", "X")] == ""
-
-
-def test_simulator_selects_and_holds_the_common_level(tmp_path):
-    # The model's 10 ps time precision rounds 0.211 ns to 0.21 ns and 0.252 ns to 0.25 ns
+def test_simulator_hands_the_clock_over_on_falling_edges(tmp_path):
+    # EN0 is unknown until A0 has fallen with S and EN1 known, since A0 may have fallen at time zero
     found = run_bench(generate_cell(CASES / "ckmux2.lib", tmp_path, "CKMUX2_X1"), MUX_BENCH, tmp_path)
-    assert found == {"RISE": "0.211", "SELECT": "0.252", "HIGH": "1", "LOW": "0", "SPLIT": "x"}
+    assert found == {"UNKNOWN": "x", "RISE": "0.151", "FALL": "0.162", "KEPT": "1", "WAITING": "0",
+                     "SWITCHED": "0.153", "HELD": "1"}
 
 
-def test_multiplexer_without_its_select_arc_fails(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    ('related_pin : "A1";\n        timing_type : hold_falling;',
+     'related_pin : "A1";\n        timing_type : setup_falling;', "pin S has no hold against A1"),
+    ('related_pin : "A0";\n        timing_type : setup_falling;',
+     'related_pin : "A0";\n        timing_type : setup_rising;',
+     "setup_rising checks the posedge of A0, which its Verilog model does not check"),
+    ('related_pin : "A0";\n        timing_type : setup_falling;',
+     'related_pin : "X";\n        timing_type : setup_falling;', "setup_falling is not against A0 or A1"),
+    ('related_pin : "A1";\n        timing_type : hold_falling;',
+     'related_pin : "A1";\n        timing_type : removal_falling;',
+     "timing_type removal_falling has no specify form here"),
+])
+def test_incomplete_clock_multiplexer_liberty_fails(tmp_path, old, new, message):
     text = (CASES / "ckmux2.lib").read_text()
-    # Drop the last timing group of X, the one from S
-    start = text.index('      timing () {\n        related_pin : "S";')
-    end = text.index("    }\n  }\n}\n")
+    assert old in text
     lib = tmp_path / "ckmux2.lib"
-    lib.write_text(text[:start] + text[end:])
-    print("generating CKMUX2_X1 without the timing group from S")
-    with pytest.raises(LibertyError, match="no timing arc from S to X"):
+    lib.write_text(text.replace(old, new, 1))
+    print(f"generating CKMUX2_X1 with {old!r} replaced")
+    with pytest.raises(LibertyError, match=message):
         generate_cell(lib, tmp_path, "CKMUX2_X1")
 
 
@@ -537,8 +556,14 @@ def test_cell_without_a_model_fails(tmp_path, capsys):
 
 # ---------------------------------------------------------------- the library's own model
 
+STALE_VIEWS = pytest.mark.xfail(strict=True, reason="listed miss: the committed lib/ and verilog/ still hold the "
+                                "combinational CKMUX2_X1 with its arc from S, until the integrator rebuilds them "
+                                "on the final layout")
+
+
 @pytest.mark.parametrize("cell, output, paths", [
-    (name, module.OUTPUT, {arc["pin"] for arc in module.ARCS}) for name, module in CELLS.items()
+    pytest.param(name, module.OUTPUT, {arc["pin"] for arc in module.ARCS},
+                 marks=STALE_VIEWS if name == "CKMUX2_X1" else ()) for name, module in CELLS.items()
 ])
 def test_committed_delays_are_the_named_table_entries(cell, output, paths):
     """Each committed delay against the typical Liberty, looked up without the generator.

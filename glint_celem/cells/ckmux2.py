@@ -1,4 +1,4 @@
-"""CKMUX2_X1 hazard-free clock multiplexer"""
+"""CKMUX2_X1 glitch-free clock multiplexer"""
 
 import math
 
@@ -11,8 +11,8 @@ from glint_celem.primitives.devices import (
 )
 
 NAME = "CKMUX2_X1"
-TITLE = "hazard-free clock multiplexer"
-SUMMARY = "X = S ? A1 : A0"
+TITLE = "glitch-free clock multiplexer"
+SUMMARY = "X = the clock that S chose, switched while both are low"
 SITES = 11
 PINS = {"A0": "input", "A1": "input", "S": "input", "X": "output", "VDD": "inout", "VSS": "inout"}
 
@@ -35,58 +35,127 @@ OUTPUT_WIDTH = 0.22
 # Via1 fits at all seven Metal2 track offsets when the pin's left edge is placed for it
 PIN_LENGTH = 0.57
 
-# Logic for the characteriser and Liberty: X = S ? A1 : A0, with no state
+# Logic for the characteriser and Liberty. Each enable is a flip-flop that samples on the
+# falling edge of its own clock, EN0 taking !S & !EN1 and EN1 taking S & !EN0, so that an
+# enable moves only while its clock is low and only once the other enable is off.
 INPUTS = ("A0", "A1", "S")
 OUTPUT = "X"
-FUNCTION = "(S&A1) | (!S&A0)"
+STATETABLE = {
+    "inputs": "A0 A1 S",
+    "node": "EN0 EN1",
+    "rows": (
+        "F ~F L : - L : H N", "F ~F L : - H : L N", "F ~F H : - - : L N",
+        "~F F H : L - : N H", "~F F H : H - : N L", "~F F L : - - : N L",
+        "F F L : - L : H L", "F F L : - H : L L", "F F H : L - : L H", "F F H : H - : L L",
+        "~F ~F - : - - : N N",
+    ),
+}
+STATE_FUNCTION = "(A0&EN0)|(A1&EN1)"
 
-# Timing arcs by output edge, each side state given by the input levels just before the edge.
-# A data arc has S at the level that selects the pin and the other data pin at either level.
-# S is non_unate. X rises on S rising with A1 high and A0 low, or on S falling with A0 high
-# and A1 low, and falls on the other two. The default group keeps each edge's slowest side
-# state, and side states that differ get groups of their own.
+# Levels of each flip-flop's nets in a held state, which the leakage runs start from. The slave's
+# SL and EN carry the enable. The master's M carries it while the clock is low and takes the
+# next value while the clock is high.
+STATE_NETS = {
+    "M0": "(A0&!S&!EN1)|(!A0&EN0)", "MB0": "!((A0&!S&!EN1)|(!A0&EN0))", "SL0": "!EN0", "EN0": "EN0",
+    "M1": "(A1&S&!EN0)|(!A1&EN1)", "MB1": "!((A1&S&!EN0)|(!A1&EN1))", "SL1": "!EN1", "EN1": "EN1",
+}
+
+# Both enables low at power-up, as the start nets of sign-off and the primitives' initial value.
+# The cell has no reset, so the silicon settles within two cycles of each clock instead.
+POWER_UP = {"EN0": 0, "EN1": 0}
+
+# Steps that set one enable from any state. S low and a falling A1 clear EN1 before a falling A0
+# sets EN0. S high and a falling A0 clear EN0 before a falling A1 sets EN1.
+SET_EN0 = {"start": {"A0": 1, "A1": 1, "S": 0}, "steps": ({"A1": 0}, {"A0": 0})}
+SET_EN1 = {"start": {"A0": 1, "A1": 1, "S": 1}, "steps": ({"A0": 0}, {"A1": 0})}
+
+# Moves that give the other clock and S each pair of levels once an enable is set
+A0_SIDES = ((), ({"A1": 1},), ({"S": 1},), ({"A1": 1}, {"S": 1}))
+A1_SIDES = ((), ({"A0": 1},), ({"S": 0},), ({"A0": 1}, {"S": 0}))
+
+# Timing arcs by output edge. A clock reaches X through its NAND while its enable is set, whatever
+# the other clock and S do, and S reaches X only through a falling clock edge, so it has no arc.
 ARCS = (
     {"pin": "A0", "sense": "positive_unate",
-     "rise": ({"start": {"A0": 0, "A1": 0, "S": 0}}, {"start": {"A0": 0, "A1": 1, "S": 0}}),
-     "fall": ({"start": {"A0": 1, "A1": 0, "S": 0}}, {"start": {"A0": 1, "A1": 1, "S": 0}})},
+     "rise": tuple({**SET_EN0, "steps": SET_EN0["steps"] + sides} for sides in A0_SIDES),
+     "fall": tuple({**SET_EN0, "steps": SET_EN0["steps"] + ({"A0": 1},) + sides} for sides in A0_SIDES)},
     {"pin": "A1", "sense": "positive_unate",
-     "rise": ({"start": {"A0": 0, "A1": 0, "S": 1}}, {"start": {"A0": 1, "A1": 0, "S": 1}}),
-     "fall": ({"start": {"A0": 0, "A1": 1, "S": 1}}, {"start": {"A0": 1, "A1": 1, "S": 1}})},
-    {"pin": "S", "sense": "non_unate",
-     "rise": ({"start": {"A0": 0, "A1": 1, "S": 0}}, {"start": {"A0": 1, "A1": 0, "S": 1}}),
-     "fall": ({"start": {"A0": 1, "A1": 0, "S": 0}}, {"start": {"A0": 0, "A1": 1, "S": 1}})},
+     "rise": tuple({**SET_EN1, "steps": SET_EN1["steps"] + sides} for sides in A1_SIDES),
+     "fall": tuple({**SET_EN1, "steps": SET_EN1["steps"] + ({"A1": 1},) + sides} for sides in A1_SIDES)},
 )
 
-# Input energy with X still: a data pin while the other is selected, S while A0 and A1 agree
+# Setup and hold of S against the falling edge of each clock, with the other enable cleared and
+# its clock held low. X shows the captured enable in the clock's next high phase: S low lets A0
+# through and S high keeps it out, and the other way round for A1.
+CONSTRAINTS = (
+    {"pin": "S", "related": "A0", "timing_type": "setup_falling", "captures": {0: 1, 1: 0},
+     "start": {"A0": 1, "A1": 1, "S": 0}, "steps": ({"A1": 0},)},
+    {"pin": "S", "related": "A0", "timing_type": "hold_falling", "captures": {0: 1, 1: 0},
+     "start": {"A0": 1, "A1": 1, "S": 0}, "steps": ({"A1": 0},)},
+    {"pin": "S", "related": "A1", "timing_type": "setup_falling", "captures": {0: 0, 1: 1},
+     "start": {"A0": 1, "A1": 1, "S": 1}, "steps": ({"A0": 0},)},
+    {"pin": "S", "related": "A1", "timing_type": "hold_falling", "captures": {0: 0, 1: 1},
+     "start": {"A0": 1, "A1": 1, "S": 1}, "steps": ({"A0": 0},)},
+)
+
+# S has no arc, so its capacitance is taken with both clocks low and both masters holding
+PIN_STATES = {"S": {"A0": 0, "A1": 0}}
+
+# Input energy with X still. A clock moves while its enable is off and its falling edge leaves
+# it off, or sets it behind the low clock. With the other enable set, the other clock is high, so
+# that each state has a run of its own. S moves in each pair of clock levels with EN0 set.
+CLEAR_BOTH = {"start": {"A0": 1, "A1": 1, "S": 0}, "steps": ({"A1": 0}, {"S": 1}, {"A0": 0})}
 PIN_POWER = (
-    {"pin": "A0", "when": "!A1&S", "start": {"A0": 0, "A1": 0, "S": 1}},
-    {"pin": "A0", "when": "A1&S", "start": {"A0": 0, "A1": 1, "S": 1}},
-    {"pin": "A1", "when": "!A0&!S", "start": {"A0": 0, "A1": 0, "S": 0}},
-    {"pin": "A1", "when": "A0&!S", "start": {"A0": 1, "A1": 0, "S": 0}},
-    {"pin": "S", "when": "!A0&!A1", "start": {"A0": 0, "A1": 0, "S": 0}},
-    {"pin": "S", "when": "A0&A1", "start": {"A0": 1, "A1": 1, "S": 0}},
+    {"pin": "A0", "when": "!EN0&!EN1&!S", "start": CLEAR_BOTH["start"], "steps": CLEAR_BOTH["steps"] + ({"S": 0},)},
+    {"pin": "A0", "when": "!EN0&!EN1&S", **CLEAR_BOTH},
+    {"pin": "A0", "when": "!EN0&EN1", "start": SET_EN1["start"], "steps": SET_EN1["steps"] + ({"A1": 1},)},
+    {"pin": "A1", "when": "!EN0&!EN1&!S", "start": CLEAR_BOTH["start"], "steps": CLEAR_BOTH["steps"] + ({"S": 0},)},
+    {"pin": "A1", "when": "!EN0&!EN1&S", **CLEAR_BOTH},
+    {"pin": "A1", "when": "EN0&!EN1", "start": SET_EN0["start"], "steps": SET_EN0["steps"] + ({"A0": 1},)},
+    {"pin": "S", "when": "!A0&!A1", **SET_EN0},
+    {"pin": "S", "when": "A0&!A1", "start": SET_EN0["start"], "steps": SET_EN0["steps"] + ({"A0": 1},)},
+    {"pin": "S", "when": "!A0&A1", "start": SET_EN0["start"], "steps": SET_EN0["steps"] + ({"A1": 1},)},
+    {"pin": "S", "when": "A0&A1", "start": SET_EN0["start"], "steps": SET_EN0["steps"] + ({"A0": 1, "A1": 1},)},
 )
 
-# A synthesis tool would take the cell for data multiplexers, so it reaches a netlist by instantiation only
+# Narrowest pulses of each clock that still move its enable, each the widest of its states, with
+# X during the pulse and after it. A high pulse loads the master and shows at X only once the clock
+# rises again after it. A low pulse passes the master to the slave and shows as the clock returns.
+PULSE_WIDTHS = (
+    {"pin": "A0", "start": {"A0": 1, "A1": 1, "S": 0}, "steps": ({"A1": 0}, {"S": 1}, {"A0": 0}, {"S": 0}),
+     "then": ({"A0": 1},), "during": 0, "after": 1},
+    {"pin": "A0", "start": {"A0": 1, "A1": 1, "S": 0}, "steps": ({"A1": 0}, {"A0": 0}, {"S": 1}),
+     "then": ({"A0": 1},), "during": 1, "after": 0},
+    {"pin": "A0", "start": {"A0": 1, "A1": 1, "S": 0}, "steps": ({"A1": 0}, {"S": 1}, {"A0": 0}, {"S": 0}, {"A0": 1}),
+     "during": 0, "after": 1},
+    {"pin": "A0", "start": {"A0": 1, "A1": 1, "S": 0}, "steps": ({"A1": 0}, {"A0": 0}, {"S": 1}, {"A0": 1}),
+     "during": 0, "after": 0},
+    {"pin": "A1", "start": {"A0": 1, "A1": 1, "S": 0}, "steps": ({"A1": 0}, {"S": 1}, {"A0": 0}),
+     "then": ({"A1": 1},), "during": 0, "after": 1},
+    {"pin": "A1", "start": {"A0": 1, "A1": 1, "S": 1}, "steps": ({"A0": 0}, {"A1": 0}, {"S": 0}),
+     "then": ({"A1": 1},), "during": 1, "after": 0},
+    {"pin": "A1", "start": {"A0": 1, "A1": 1, "S": 0}, "steps": ({"A1": 0}, {"S": 1}, {"A0": 0}, {"A1": 1}),
+     "during": 0, "after": 1},
+    {"pin": "A1", "start": {"A0": 1, "A1": 1, "S": 1}, "steps": ({"A0": 0}, {"A1": 0}, {"S": 0}, {"A1": 1}),
+     "during": 0, "after": 0},
+)
+
+# The cell switches only on falling clock edges, so it belongs in clock paths, placed by hand
 DONT_USE = True
 
-# Leakage states, every input state
-LEAKAGE = (
-    ("!A0&!A1&!S", {"A0": 0, "A1": 0, "S": 0, "X": 0}),
-    ("!A0&!A1&S", {"A0": 0, "A1": 0, "S": 1, "X": 0}),
-    ("!A0&A1&!S", {"A0": 0, "A1": 1, "S": 0, "X": 0}),
-    ("!A0&A1&S", {"A0": 0, "A1": 1, "S": 1, "X": 1}),
-    ("A0&!A1&!S", {"A0": 1, "A1": 0, "S": 0, "X": 1}),
-    ("A0&!A1&S", {"A0": 1, "A1": 0, "S": 1, "X": 0}),
-    ("A0&A1&!S", {"A0": 1, "A1": 1, "S": 0, "X": 1}),
-    ("A0&A1&S", {"A0": 1, "A1": 1, "S": 1, "X": 1}),
+# Leakage states: every input state with each pair of enables that the cell reaches, never both set
+ENABLES = ((0, 0), (1, 0), (0, 1))
+LEAKAGE = tuple(
+    ("&".join(name if level else f"!{name}" for name, level in zip(("A0", "A1", "S", "EN0", "EN1"),
+                                                                    (a0, a1, s, en0, en1))),
+     {"A0": a0, "A1": a1, "S": s, "EN0": en0, "EN1": en1, "X": (a0 & en0) | (a1 & en1)})
+    for a0 in (0, 1) for a1 in (0, 1) for s in (0, 1) for en0, en1 in ENABLES
 )
 
-# Kit counterpart with the arcs shown against it
+# Kit counterpart with the arc from A0 shown against it, with EN0 set
 KIT = {
     "cell": "sg13g2_mux2_1",
-    "arcs": (("A0", "A0=0 A1=0 S=0 X=0", "A0=1 A1=0 S=0 X=1"),
-             ("S", "A0=0 A1=1 S=0 X=0", "A0=0 A1=1 S=1 X=1")),
+    "arcs": (("A0", "A0=0 A1=0 S=0 EN0=1 EN1=0 X=0", "A0=1 A1=0 S=0 EN0=1 EN1=0 X=1"),),
 }
 
 

@@ -10,7 +10,9 @@ from glint_celem import tech
 from glint_celem.cells import CELLS
 from glint_celem.characterise import CharacteriseError
 from glint_celem.liberty import boolean
-from glint_celem.logic import LogicError, function_of
+from glint_celem.logic import (
+    LogicError, apply_event, edge_sensitive, function_of, function_outcome, state_nodes, walk,
+)
 from glint_celem.netlist import PinReader, read_netlist, read_pins, subcircuit
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -26,12 +28,13 @@ ARC_TYPES = {
 }
 
 # Constraint checks, each against one edge of its related pin
-CHECKS = {"setup_rising": ("setup", "rise"), "hold_rising": ("hold", "rise")}
+CHECKS = {"setup_rising": ("setup", "rise"), "hold_rising": ("hold", "rise"),
+          "setup_falling": ("setup", "fall"), "hold_falling": ("hold", "fall")}
 
 # Module attributes that describe a cell's logic
 DESCRIPTION_KEYS = ("INPUTS", "OUTPUT", "ARCS", "LEAKAGE", "STATETABLE", "STATE_FUNCTION", "FUNCTION",
-                    "STATE_NETS", "CONSTRAINTS", "CLOCK_GATING", "PIN_STATES", "PIN_POWER", "PULSE_WIDTHS",
-                    "DONT_USE")
+                    "STATE_NETS", "POWER_UP", "CONSTRAINTS", "CLOCK_GATING", "PIN_STATES", "PIN_POWER",
+                    "PULSE_WIDTHS", "DONT_USE")
 
 
 @dataclass(frozen=True)
@@ -46,6 +49,12 @@ class SideState:
         if not moves and pin is not None:
             moves = [item for item in self.start if item[0] != pin]
         return "".join(f"_{name}{level}" for name, level in moves)
+
+    def shown(self):
+        """The start and the steps in words, for messages."""
+        start = " ".join(f"{name}={level}" for name, level in self.start)
+        steps = ", ".join(" ".join(f"{name}={level}" for name, level in step) for step in self.steps)
+        return f"from {start}" + (f" then {steps}" if steps else "")
 
     def levels(self):
         """Level of every input just before the edge."""
@@ -103,6 +112,7 @@ class Constraint:
     timing_type: str
     captures: tuple    # (pin level, output level while the related pin is active)
     levels: tuple      # (pin, level) of the other inputs
+    side_state: object = None   # SideState that the inputs take before the search, where the cell needs one
 
     @property
     def check(self):
@@ -111,6 +121,19 @@ class Constraint:
     @property
     def related_direction(self):
         return CHECKS[self.timing_type][1]
+
+    def moves(self, level):
+        """Start and moves of the inputs, as dicts, that capture the pin at level and show it: the
+        side state, the pin to level, the related edge, and for a falling edge the next rise."""
+        start = dict(self.side_state.start) if self.side_state else {
+            **dict(self.levels), self.pin: level, self.related: 0 if self.related_direction == "rise" else 1}
+        moves = [dict(step) for step in self.side_state.steps] if self.side_state else []
+        moves.append({self.pin: level})
+        if self.related_direction == "rise":
+            moves.append({self.related: 1})
+        else:
+            moves += [{self.related: 0}, {self.related: 1}]
+        return start, moves
 
 
 @dataclass(frozen=True)
@@ -138,6 +161,7 @@ class PulseWidth:
     side_state: SideState
     during: int
     after: int
+    then: tuple = ()   # moves after the pulse, each a tuple of (pin, level), before the output shows it
 
     @property
     def pulse(self):
@@ -148,7 +172,7 @@ class PulseWidth:
     def run_name(self):
         return f"{self.pin}_{self.pulse}_pulse" + "".join(
             f"_{name}{level}" for name, level in sorted(self.side_state.levels().items()) if name != self.pin) + \
-            self.side_state.label()
+            self.side_state.label() + "".join(f"_then_{name}{level}" for step in self.then for name, level in step)
 
 
 @dataclass(frozen=True)
@@ -164,21 +188,40 @@ class CellView:
     statetable: dict = None
     state_function: str = None
     function: str = None
-    state_nets: tuple = ()   # (net, polarity) of schematic nets that carry the state node, 1 for true
+    state_nets: tuple = ()   # (net, level) of schematic nets in a held state, level a function of a state's dict
     constraints: tuple = ()
     clock_gating: dict = None
     pin_states: tuple = ()   # (pin, levels of the other inputs) for pins without an arc
     pin_powers: tuple = ()   # PinPower
     pulse_widths: tuple = ()  # PulseWidth
     dont_use: bool = False
+    power_up: tuple = ()   # (node, level) at power-up
 
     def edges(self):
         for arc in self.arcs:
             yield from arc.edges()
 
     @property
-    def node(self):
-        return self.statetable["node"] if self.statetable else None
+    def nodes(self):
+        return state_nodes(self.statetable) if self.statetable else ()
+
+    @property
+    def key_nodes(self):
+        """Nodes that a state names beside the pins. One node is told by the output, or by the
+        pins and output together, so it stays out; more nodes need their own levels."""
+        return self.nodes if len(self.nodes) > 1 else ()
+
+    def node_levels(self, side_state, moves=()):
+        """Level of each key node after a side state and further moves, each a tuple of (pin, level)."""
+        if not self.key_nodes:
+            return {}
+        _levels, states = walk(self.statetable, dict(side_state.start),
+                               [dict(step) for step in (*side_state.steps, *moves)])
+        unknown = [node for node in self.key_nodes if states[node] == "x"]
+        if unknown:
+            raise CharacteriseError(f"{self.name}: the side state{side_state.label()} leaves {' '.join(unknown)} "
+                                    f"unknown")
+        return {node: int(states[node]) for node in self.key_nodes}
 
 
 # Layout facts
@@ -284,16 +327,183 @@ def check_leakage_against_function(name, function, inputs, output, leakage):
         raise CharacteriseError(f"{name}: no leakage state for the input state {shown}")
 
 
-def check_leakage_conditions(name, inputs, output, leakage):
+def check_leakage_conditions(name, inputs, output, leakage, nodes=()):
     """Require each leakage condition to hold in its own state and in no other listed one."""
     for index, (when, state) in enumerate(leakage):
-        condition = expression(name, when, (*inputs, output), "leakage condition")
+        condition = expression(name, when, (*inputs, output, *nodes), "leakage condition")
         for other_index, (other_when, other) in enumerate(leakage):
             holds = condition(dict(other))
             if other_index == index and not holds:
                 raise CharacteriseError(f"{name}: leakage condition {when!r} does not hold in its own state")
             if other_index != index and holds:
                 raise CharacteriseError(f"{name}: leakage condition {when!r} also holds in state {other_when}")
+
+
+# Logic of a cell with state
+
+class StateLogic:
+    """The statetable and the output's state_function, followed from unknown nodes."""
+
+    def __init__(self, name, statetable, state_function, inputs, output):
+        self.name = name
+        self.statetable = statetable
+        self.output = output
+        try:
+            if tuple(statetable["inputs"].split()) != tuple(inputs):
+                raise LogicError(f"statetable inputs {statetable['inputs']!r} are not the inputs {' '.join(inputs)}")
+            self.nodes = state_nodes(statetable)
+            self.edges = edge_sensitive(statetable)
+        except (KeyError, LogicError) as error:
+            raise CharacteriseError(f"{name}: cannot read the statetable: {error}") from None
+        self.value = expression(name, state_function, (*inputs, *self.nodes), "state function")
+        self.copied = state_function.strip() if state_function.strip() in self.nodes else None
+
+    def output_level(self, levels, states):
+        """The output, 0, 1 or x, where every reading of the unknown nodes agrees."""
+        return function_outcome(self.value, {**levels, **states})
+
+    def trace(self, start, moves):
+        """Output after the inputs stand at start and after each move in turn, and the last node levels."""
+        try:
+            levels = dict(start)
+            states = apply_event(self.statetable, levels, levels, {node: "x" for node in self.nodes})
+            outputs = [self.output_level(levels, states)]
+            for move in moves:
+                following = {**levels, **dict(move)}
+                states = apply_event(self.statetable, levels, following, states)
+                levels = following
+                outputs.append(self.output_level(levels, states))
+        except LogicError as error:
+            raise CharacteriseError(f"{self.name}: {error}") from None
+        return outputs, states
+
+
+def check_arcs_against_statetable(logic, arcs):
+    """Require each side state to hold the output at the opposite level before its edge and to
+    switch it with the pin."""
+    for arc in arcs:
+        for edge in arc.edges():
+            wanted = ("0", "1") if edge.direction == "rise" else ("1", "0")
+            for state in edge.side_states:
+                flipped = {edge.pin: 1 - state.levels()[edge.pin]}
+                outputs, _states = logic.trace(dict(state.start), (*state.steps, flipped))
+                if tuple(outputs[-2:]) != wanted:
+                    raise CharacteriseError(f"{logic.name}: {edge.pin} {edge.pin_direction_of(state)} {state.shown()} "
+                                            f"takes {logic.output} from {outputs[-2]} to {outputs[-1]} by the "
+                                            f"statetable, not a {edge.direction}")
+
+
+def check_constraints_against_statetable(logic, constraints):
+    """Require the output to show the level that each constraint says the pin's capture gives."""
+    for item in constraints:
+        for level, shown in item.captures:
+            start, moves = item.moves(level)
+            outputs, _states = logic.trace(start, moves)
+            if outputs[-1] != str(shown):
+                raise CharacteriseError(f"{logic.name}: {item.timing_type} of {item.pin} against {item.related}: "
+                                        f"{item.pin} captured at {level} shows {logic.output} at {outputs[-1]} "
+                                        f"by the statetable, not {shown}")
+
+
+def check_pulse_widths_against_statetable(logic, pulse_widths):
+    """Require the output levels during and after each pulse that the description gives."""
+    for item in pulse_widths:
+        level = item.side_state.levels()[item.pin]
+        steps = item.side_state.steps
+        outputs, _states = logic.trace(dict(item.side_state.start),
+                                       (*steps, {item.pin: 1 - level}, {item.pin: level}, *item.then))
+        found = (outputs[len(steps) + 1], outputs[-1])
+        if found != (str(item.during), str(item.after)):
+            raise CharacteriseError(f"{logic.name}: {item.run_name} holds {logic.output} at {found[0]} during the "
+                                    f"pulse and {found[1]} after it by the statetable, not {item.during} and "
+                                    f"{item.after}")
+
+
+def check_pin_powers_against_statetable(logic, pin_powers, nodes):
+    """Require each input energy state to keep the output still through both edges of its pin, and
+    its condition, which may name the given nodes, to hold there."""
+    for item in pin_powers:
+        level = item.side_state.levels()[item.pin]
+        steps = item.side_state.steps
+        outputs, states = logic.trace(dict(item.side_state.start), steps)
+        condition = expression(logic.name, item.when, (*logic.statetable["inputs"].split(), logic.output, *nodes),
+                               "pin power condition")
+        levels = {**item.side_state.levels(), logic.output: outputs[-1],
+                  **{node: states[node] for node in nodes}}
+        if function_outcome(condition, levels) != "1":
+            raise CharacteriseError(f"{logic.name}: pin power of {item.pin} when {item.when} does not hold in its "
+                                    f"own state")
+        moved, _states = logic.trace(dict(item.side_state.start), (*steps, {item.pin: 1 - level}, {item.pin: level}))
+        still = moved[len(steps):]
+        if "x" in still or len(set(still)) != 1:
+            raise CharacteriseError(f"{logic.name}: pin power of {item.pin} when {item.when} takes "
+                                    f"{logic.output} through {' '.join(still)} by the statetable")
+
+
+def reachable_states(logic, power_up):
+    """Every state that single input moves reach from the nodes' power-up levels under any input
+    levels, keyed by the input levels and the node levels, each a tuple in table order."""
+    inputs = logic.statetable["inputs"].split()
+    found = {}
+    queue = []
+    for combination in input_states(inputs):
+        _outputs, states = logic.trace(combination, ())
+        start = {node: dict(power_up)[node] for node in logic.nodes}
+        if any(states[node] not in ("x", str(level)) for node, level in start.items()):
+            continue
+        queue.append((combination, start))
+    while queue:
+        levels, states = queue.pop()
+        key = (tuple(levels[pin] for pin in inputs), tuple(int(states[node]) for node in logic.nodes))
+        if key in found:
+            continue
+        found[key] = (levels, states)
+        for pin in inputs:
+            following = {**levels, pin: 1 - levels[pin]}
+            try:
+                moved = apply_event(logic.statetable, levels, following, states)
+            except LogicError as error:
+                raise CharacteriseError(f"{logic.name}: {error}") from None
+            if "x" in moved.values():
+                raise CharacteriseError(f"{logic.name}: the statetable leaves a node unknown after {pin} moves")
+            queue.append((following, {node: int(level) for node, level in moved.items()}))
+    return found
+
+
+def check_leakage_against_statetable(logic, leakage, power_up):
+    """Require each leakage state to hold its nodes with the output that the state function gives,
+    and, from the power-up levels, to list every state that the cell reaches and no other."""
+    inputs = logic.statetable["inputs"].split()
+    listed = set()
+    for when, state in leakage:
+        levels = dict(state)
+        if logic.copied and logic.copied not in levels:
+            levels[logic.copied] = levels[logic.output]
+        if not set(logic.nodes) <= set(levels):
+            continue
+        states = {node: levels[node] for node in logic.nodes}
+        held = apply_event(logic.statetable, {pin: levels[pin] for pin in inputs},
+                           {pin: levels[pin] for pin in inputs}, states)
+        if held != {node: str(level) for node, level in states.items()}:
+            raise CharacteriseError(f"{logic.name}: leakage state {when} does not hold its nodes by the statetable")
+        found = logic.output_level(levels, states)
+        if found != str(levels[logic.output]):
+            raise CharacteriseError(f"{logic.name}: leakage state {when} holds {logic.output} at "
+                                    f"{levels[logic.output]}, but the state function gives {found}")
+        listed.add((tuple(levels[pin] for pin in inputs), tuple(levels[node] for node in logic.nodes)))
+    if not power_up:
+        return
+    reached = reachable_states(logic, power_up)
+
+    def shown(key):
+        return " ".join(f"{name}={level}" for name, level in zip((*inputs, *logic.nodes), (*key[0], *key[1])))
+
+    missing = sorted(set(reached) - listed)
+    if missing:
+        raise CharacteriseError(f"{logic.name}: no leakage state for the reached state {shown(missing[0])}")
+    unreached = sorted(listed - set(reached))
+    if unreached:
+        raise CharacteriseError(f"{logic.name}: leakage state {shown(unreached[0])} is never reached from power-up")
 
 
 # Description from plain data
@@ -382,14 +592,34 @@ def constraint_from_data(name, data, inputs, output):
     captures = data["captures"]
     if set(captures) != {0, 1} or set(captures.values()) != {0, 1}:
         raise CharacteriseError(f"{what}: captures must map levels 0 and 1 of {pin} to both levels of {output}")
-    others = levels(data.get("levels", {}), inputs, what)
-    if {name for name, _level in others} != set(inputs) - {pin, related}:
-        raise CharacteriseError(f"{what}: levels must give every input but {pin} and {related}")
-    return Constraint(pin, related, timing_type, tuple(sorted(captures.items())), others)
+    unknown = sorted(set(data) - {"pin", "related", "timing_type", "captures", "levels", "start", "steps"})
+    if unknown:
+        raise CharacteriseError(f"{what} has unknown keys {' '.join(unknown)}")
+
+    # Hold the other inputs at levels, or take them through a side state, after which the
+    # related pin must stand at the level that its edge leaves
+    if "start" not in data:
+        if "steps" in data:
+            raise CharacteriseError(f"{what} has steps but no start")
+        others = levels(data.get("levels", {}), inputs, what)
+        if {name for name, _level in others} != set(inputs) - {pin, related}:
+            raise CharacteriseError(f"{what}: levels must give every input but {pin} and {related}")
+        return Constraint(pin, related, timing_type, tuple(sorted(captures.items())), others)
+    if "levels" in data:
+        raise CharacteriseError(f"{what} gives both levels and a start")
+    state = side_state_from_data({key: data[key] for key in ("start", "steps") if key in data}, pin, None,
+                                 inputs, what)
+    before = 0 if CHECKS[timing_type][1] == "rise" else 1
+    if state.levels()[related] != before:
+        raise CharacteriseError(f"{what}: its side state leaves {related} at {1 - before}, "
+                                f"not at the level that its {CHECKS[timing_type][1]} leaves")
+    others = tuple(item for item in sorted(state.levels().items()) if item[0] not in (pin, related))
+    return Constraint(pin, related, timing_type, tuple(sorted(captures.items())), others, state)
 
 
-def pin_power_from_data(name, entry, inputs, output):
-    """PinPower from a pin, its when condition and a start with optional steps."""
+def pin_power_from_data(name, entry, inputs, output, nodes=()):
+    """PinPower from a pin, its when condition and a start with optional steps. The condition may
+    name the given nodes, and then the state logic checks that it holds."""
     pin = entry.get("pin")
     when = entry.get("when")
     if pin not in inputs:
@@ -404,24 +634,25 @@ def pin_power_from_data(name, entry, inputs, output):
     state = side_state_from_data(data, pin, None, inputs, what)
 
     # The condition reads the other inputs and the output, never the pin that moves
-    condition = expression(name, when, (*inputs, output), "pin power condition")
+    condition = expression(name, when, (*inputs, output, *nodes), "pin power condition")
     if pin in boolean(when)[1]:
         raise CharacteriseError(f"{what} names {pin} itself, which moves")
     levels = state.levels()
-    if not any(condition({**levels, output: level}) for level in (0, 1)):
+    if not nodes and not any(condition({**levels, output: level}) for level in (0, 1)):
         raise CharacteriseError(f"{what} does not hold in its own state")
     return PinPower(pin, when, state)
 
 
-def check_pin_power_conditions(name, inputs, output, pin_powers):
+def check_pin_power_conditions(name, inputs, output, pin_powers, nodes=()):
     """Require the conditions of one pin to exclude each other, so that a tool applies one at a time."""
+    names = (*inputs, output, *nodes)
     for index, first in enumerate(pin_powers):
         for second in pin_powers[index + 1:]:
             if first.pin != second.pin:
                 continue
-            one = expression(name, first.when, (*inputs, output), "pin power condition")
-            other = expression(name, second.when, (*inputs, output), "pin power condition")
-            both = [state for state in input_states((*inputs, output)) if one(state) and other(state)]
+            one = expression(name, first.when, names, "pin power condition")
+            other = expression(name, second.when, names, "pin power condition")
+            both = [state for state in input_states(names) if one(state) and other(state)]
             if both:
                 shown = " ".join(f"{item}={level}" for item, level in both[0].items())
                 raise CharacteriseError(f"{name}: pin power conditions {first.when!r} and {second.when!r} of "
@@ -434,7 +665,7 @@ def pulse_width_from_data(name, entry, inputs):
     if pin not in inputs:
         raise CharacteriseError(f"{name}: pulse width of {pin}, which is no input")
     what = f"{name}: pulse width of {pin}"
-    unknown = sorted(set(entry) - {"pin", "start", "steps", "during", "after"})
+    unknown = sorted(set(entry) - {"pin", "start", "steps", "then", "during", "after"})
     if unknown:
         raise CharacteriseError(f"{what} has unknown keys {' '.join(unknown)}")
     for key in ("during", "after"):
@@ -442,7 +673,10 @@ def pulse_width_from_data(name, entry, inputs):
             raise CharacteriseError(f"{what} gives the output {key} the pulse as {entry.get(key)!r}, not 0 or 1")
     data = {key: value for key, value in entry.items() if key in ("start", "steps")}
     state = side_state_from_data(data, pin, None, inputs, what)
-    return PulseWidth(pin, state, entry["during"], entry["after"])
+    then = tuple(levels(move, inputs, what) for move in entry.get("then", ()))
+    if any(not move for move in then):
+        raise CharacteriseError(f"{what} has a move after the pulse that moves nothing")
+    return PulseWidth(pin, state, entry["during"], entry["after"], then)
 
 
 def condition(pin, levels, inputs):
@@ -478,43 +712,69 @@ def describe(name, netlist, area, data):
         raise CharacteriseError(f"{name}: side states share the run name {' '.join(repeated)}, "
                                 f"so their runs would share a folder")
 
-    # Hold the arcs of a combinational cell against its function
+    # Hold the arcs of a combinational cell against its function, and those of a cell with state
+    # against its statetable
     function = None
     if "FUNCTION" in data:
         function = expression(name, data["FUNCTION"], inputs, "function")
         check_arcs_against_function(name, function, inputs, output, arcs)
-
-    # Collect leakage states. A held state may give the statetable's node, and else takes the
-    # output's level where the output is the node. STATE_NETS name the nets that carry it.
     statetable = data.get("STATETABLE")
-    node = statetable["node"] if statetable else None
+    logic = None
+    if statetable is not None:
+        if "STATE_FUNCTION" not in data:
+            raise CharacteriseError(f"{name}: a statetable needs a STATE_FUNCTION")
+        logic = StateLogic(name, statetable, data["STATE_FUNCTION"], inputs, output)
+        check_arcs_against_statetable(logic, arcs)
+        check_constraints_against_statetable(logic, constraints)
+    nodes = logic.nodes if logic else ()
+    key_nodes = nodes if len(nodes) > 1 else ()
+
+    # Power-up levels of the nodes, which an edge-sensitive statetable needs, since it has no reset
+    power_up = data.get("POWER_UP")
+    if power_up is not None:
+        power_up = levels(power_up, nodes, f"{name}: power-up")
+        if {node for node, _level in power_up} != set(nodes):
+            raise CharacteriseError(f"{name}: power-up levels must give every node, {' '.join(nodes)}")
+    elif logic and logic.edges:
+        raise CharacteriseError(f"{name}: an edge-sensitive statetable needs POWER_UP levels of its nodes")
+
+    # Collect leakage states. A held state may give the statetable's nodes, and else takes the
+    # output's level where the output is the one node. STATE_NETS give the level of nets inside
+    # the cell as functions of the inputs and the nodes.
     state_nets = []
-    for net, polarity in data.get("STATE_NETS", {}).items():
-        if node is None or polarity not in (node, f"!{node}"):
-            raise CharacteriseError(f"{name}: state net {net} carries {polarity!r}, not the state node or its inverse")
+    for net, carried in data.get("STATE_NETS", {}).items():
+        if not nodes:
+            raise CharacteriseError(f"{name}: state net {net} needs a statetable")
+        level = expression(name, carried, (*inputs, *nodes), f"level of state net {net}")
+        if not set(boolean(carried)[1]) & set(nodes):
+            raise CharacteriseError(f"{name}: state net {net} carries {carried!r}, which reads no state node")
         if not has_net(netlist, name, net):
             raise CharacteriseError(f"{netlist}: subcircuit {name} has no net {net}, a state net")
-        state_nets.append((net, 0 if polarity.startswith("!") else 1))
+        state_nets.append((net, level))
     leakage = []
     for when, state in leakage_data:
-        known = (*inputs, output, node) if node else (*inputs, output)
-        state_levels = levels(state, known, f"{name}: leakage state {when}")
+        state_levels = levels(state, (*inputs, output, *nodes), f"{name}: leakage state {when}")
         given = {pin for pin, _level in state_levels}
-        if not {*inputs, output} <= given:
-            raise CharacteriseError(f"{name}: leakage state {when} does not give every input and {output}")
-        if state_nets and node not in given:
+        if not {*inputs, output, *key_nodes} <= given:
+            shown = " and ".join(item for item in (", ".join((*inputs, output)), " ".join(key_nodes)) if item)
+            raise CharacteriseError(f"{name}: leakage state {when} does not give every input and {shown}")
+        read = {node for carried in data.get("STATE_NETS", {}).values() for node in boolean(carried)[1]}
+        for node in sorted((read & set(nodes)) - given):
             if data.get("STATE_FUNCTION") != node:
                 raise CharacteriseError(f"{name}: leakage state {when} gives no level of {node} for its state nets")
             state_levels = tuple(sorted((*state_levels, (node, dict(state_levels)[output]))))
         leakage.append((when, state_levels))
     if not leakage:
         raise CharacteriseError(f"{name}: no leakage state")
-    pin_keys = [tuple(item for item in state if item[0] != node) for _when, state in leakage]
+    pin_keys = [tuple(item for item in state if item[0] not in nodes or item[0] in key_nodes)
+                for _when, state in leakage]
     if len(set(pin_keys)) != len(pin_keys):
         raise CharacteriseError(f"{name}: a leakage state repeats")
-    check_leakage_conditions(name, inputs, output, leakage)
+    check_leakage_conditions(name, inputs, output, leakage, key_nodes)
     if function is not None:
         check_leakage_against_function(name, function, inputs, output, leakage)
+    if logic is not None:
+        check_leakage_against_statetable(logic, leakage, power_up)
 
     # Pins without an arc take their capacitance in a state of the other inputs
     pin_states = []
@@ -533,8 +793,11 @@ def describe(name, netlist, area, data):
             raise CharacteriseError(f"{name}: clock gating needs a clock and an enable input and the output")
 
     # Input energy in states that keep the output still, one run name each
-    pin_powers = tuple(pin_power_from_data(name, entry, inputs, output) for entry in data.get("PIN_POWER", ()))
-    check_pin_power_conditions(name, inputs, output, pin_powers)
+    pin_powers = tuple(pin_power_from_data(name, entry, inputs, output, key_nodes)
+                       for entry in data.get("PIN_POWER", ()))
+    check_pin_power_conditions(name, inputs, output, pin_powers, key_nodes)
+    if logic is not None:
+        check_pin_powers_against_statetable(logic, pin_powers, key_nodes)
     if function is not None:
         for item in pin_powers:
             levels_before = item.side_state.levels()
@@ -552,12 +815,14 @@ def describe(name, netlist, area, data):
 
     # Pulse widths, and the flag that keeps synthesis from picking the cell
     pulse_widths = tuple(pulse_width_from_data(name, entry, inputs) for entry in data.get("PULSE_WIDTHS", ()))
+    if logic is not None:
+        check_pulse_widths_against_statetable(logic, pulse_widths)
     dont_use = data.get("DONT_USE", False)
     if not isinstance(dont_use, bool):
         raise CharacteriseError(f"{name}: DONT_USE is {dont_use!r}, not true or false")
     return CellView(name, Path(netlist), ports, area, inputs, output, arcs, tuple(leakage),
                     statetable, data.get("STATE_FUNCTION"), data.get("FUNCTION"), tuple(state_nets), constraints,
-                    clock_gating, tuple(pin_states), pin_powers, pulse_widths, dont_use)
+                    clock_gating, tuple(pin_states), pin_powers, pulse_widths, dont_use, power_up or ())
 
 
 def from_module(module, build):

@@ -32,6 +32,16 @@ OBSERVE = 1e-9
 # levels, so the run needs no settling time before it.
 ORIGIN = PREAMBLE_START
 
+# A constraint with a side state first takes its inputs through the steps, one every STEP_GAP
+# with ramps of the fastest slew, and then moves the pin to its level before the search, so that
+# the search starts one gap after that. Against a falling edge, the related pin rises again
+# SHOW_GAP after the later of the two searched edges ends, and the output shows the capture in
+# that high phase.
+STEP_SLEW = 0.0186   # ns
+STEP_RAMP = STEP_SLEW * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+STEP_GAP = STEP_RAMP + PREAMBLE_SETTLE + TAIL + TAIL_PER_PF * 0.001
+SHOW_GAP = 1e-9
+
 SEARCH_NAMES = ("runs", "step", "reference", "good", "bad", "good_passes", "bad_passes", "steps")
 
 # A warm search starts from its neighbour's result and steps out by this many resolutions first.
@@ -261,11 +271,11 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
     skews the deck runs one trial at each, at a single grid point, for a check of a search. A setup
     skew is the time from the pin's mid crossing to the related pin's, and a hold skew the time from
     the related pin's mid crossing to the pin's. A step in seconds replaces the rule's step, for a
-    check of the rule.
+    check of the rule. Against a falling edge the output shows the capture once the related pin
+    has risen again.
     """
     check_ports(cell)
-    if constraint.related_direction != "rise":
-        raise CharacteriseError(f"{cell.name}: {constraint.timing_type} needs a rising related edge")
+    falling = constraint.related_direction == "fall"
     pin_slews, related_slews = tuple(pin_slews), tuple(related_slews)
     if not pin_slews or not related_slews:
         raise CharacteriseError(f"{cell.name}: a constraint deck needs a pin slew and a related slew")
@@ -285,9 +295,14 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
     output_level = captured_level(constraint, captured)
     raising = [level for level, output in constraint.captures if output == 1][0]
 
-    # Sources: the related pin rises once, the pin makes one edge, the others stay. The first
-    # point's timeline with no skew gives the parameters, so that every ramp starts after time zero.
-    origin = ORIGIN
+    # Take the inputs through the side state and the pin to its level before the search
+    state = constraint.side_state
+    count = len(state.steps) + 1 if state else 0
+    origin = ORIGIN + count * STEP_GAP
+
+    # Sources: the related pin makes its edge, and rises again after a falling one, the pin makes
+    # one edge, the others stay. The first point's timeline with no skew gives the parameters, so
+    # that every ramp starts after time zero.
     lead = max(first.related_ramp, first.pin_ramp) / 2
     lines = header(f"{cell.name} {constraint.timing_type} of {constraint.pin} {direction} against "
                    f"{constraint.related} {constraint.related_direction}, pin slews "
@@ -297,16 +312,25 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
     lines += [
         f".param vdd={number(vdd)} ramp={number(first.pin_ramp)} related_ramp={number(first.related_ramp)}",
         f".param related_mid={number(origin + lead)} skew=0 before={number(before * vdd)} after={number(after * vdd)}",
-        "Vvdd VDD 0 {vdd}",
-        "Vvss VSS 0 0",
-        f"V{constraint.related} {constraint.related} 0 PWL(0 0 {{related_mid-related_ramp/2}} 0 "
-        f"{{related_mid+related_ramp/2}} {{vdd}})",
-        f"V{constraint.pin} {constraint.pin} 0 PWL(0 {{before}} {{{pin_mid}-ramp/2}} {{before}} "
-        f"{{{pin_mid}+ramp/2}} {{after}})",
     ]
-    for pin in cell.inputs:
-        if pin not in (constraint.pin, constraint.related):
-            lines.append(f"V{pin} {pin} 0 {number(others[pin] * vdd)}")
+    if falling:
+        lines.append(f".param show_mid={number(origin + lead + first.related_ramp + SHOW_GAP)}")
+    if state:
+        lines.append(f".param preamble={number(PREAMBLE_START)} gap={number(STEP_GAP)} "
+                     f"step_ramp={number(STEP_RAMP)}")
+    lines += ["Vvdd VDD 0 {vdd}", "Vvss VSS 0 0"]
+    if state:
+        lines += side_state_sources(cell, constraint, state, vdd, pin_mid, falling)
+    else:
+        lines += [
+            f"V{constraint.related} {constraint.related} 0 PWL(0 0 {{related_mid-related_ramp/2}} 0 "
+            f"{{related_mid+related_ramp/2}} {{vdd}})",
+            f"V{constraint.pin} {constraint.pin} 0 PWL(0 {{before}} {{{pin_mid}-ramp/2}} {{before}} "
+            f"{{{pin_mid}+ramp/2}} {{after}})",
+        ]
+        for pin in cell.inputs:
+            if pin not in (constraint.pin, constraint.related):
+                lines.append(f"V{pin} {pin} 0 {number(others[pin] * vdd)}")
     lines += [
         f"Cload {cell.output} 0 {number(CONSTRAINT_LOAD * 1e-12)}",
         f"Xcell {' '.join(cell.ports)} {cell.name}",
@@ -318,9 +342,9 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
         for column, related_slew in enumerate(related_slews):
             timeline = Timeline.at(pin_slew, related_slew)
             lines.append("let runs = 0")
-            lines += reference_lines(cell, timeline, raising, vdd, step)
+            lines += reference_lines(cell, timeline, raising, vdd, step, origin, falling)
             trial = trial_lines(cell, timeline, offset, output_level, before, after, vdd,
-                                "$&step" if step is None else step)
+                                "$&step" if step is None else step, origin, falling)
 
             # Bisect the first window whole, and start each later one from the results before it
             half = timeline.half_width
@@ -339,6 +363,39 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
     return Deck("\n".join(lines) + "\n", tuple(points), SEARCH_NAMES, "tran")
 
 
+def side_state_sources(cell, constraint, state, vdd, pin_mid, falling):
+    """Sources of a constraint with a side state: every input through its steps, one each gap with
+    ramps of step_ramp, the pin then to its level before the search, and the searched edges."""
+    count = len(state.steps)
+    start = dict(state.start)
+    tails = {
+        constraint.pin: f" {{{pin_mid}-ramp/2}} {{before}} {{{pin_mid}+ramp/2}} {{after}}",
+        constraint.related: (" {related_mid-related_ramp/2} {vdd} {related_mid+related_ramp/2} 0 "
+                             "{show_mid-related_ramp/2} 0 {show_mid+related_ramp/2} {vdd}") if falling else
+                            " {related_mid-related_ramp/2} 0 {related_mid+related_ramp/2} {vdd}",
+    }
+    lines = []
+    for pin in cell.inputs:
+        level = start[pin]
+        points = [f"0 {number(level * vdd)}"]
+        for index, moves in enumerate(state.steps):
+            moved = dict(moves).get(pin, level)
+            if moved != level:
+                time = "preamble" if index == 0 else f"preamble+{index}*gap"
+                points.append(f"{{{time}}} {number(level * vdd)} {{{time}+step_ramp}} {number(moved * vdd)}")
+                level = moved
+        if pin == constraint.pin:
+            time = f"preamble+{count}*gap"
+            points.append(f"{{{time}}} {number(level * vdd)} {{{time}+step_ramp}} {{before}}")
+        if pin in tails:
+            lines.append(f"V{pin} {pin} 0 PWL({' '.join(points)}{tails[pin]})")
+        elif len(points) == 1:
+            lines.append(f"V{pin} {pin} 0 {number(level * vdd)}")
+        else:
+            lines.append(f"V{pin} {pin} 0 PWL({' '.join(points)})")
+    return lines
+
+
 def warm_guess(related_slews, row, column):
     """Control expression of a warm search's start at one grid point, from the results before it."""
     if row > 0:
@@ -352,20 +409,22 @@ def warm_guess(related_slews, row, column):
     return f"found_0_{column - 1} + (found_0_{column - 1} - found_0_{column - 2}) * {exact(share)}"
 
 
-def reference_lines(cell, timeline, raising, vdd, step=None):
+def reference_lines(cell, timeline, raising, vdd, step=None, origin=ORIGIN, falling=False):
     """Control lines of one grid point's reference run, with the pin held at the level that raises
-    the output. They leave the output's delay from the related edge on the constant plot, and the
-    step of the trials: a tenth of the fastest of the two input edges and the output's edge, at
-    most the rule's, or the given step."""
+    the output. They leave the output's delay from the related edge that shows the capture on the
+    constant plot, and the step of the trials: a tenth of the fastest of the two input edges and
+    the output's edge, at most the rule's, or the given step. Against a falling edge the related
+    pin's next rise shows the capture."""
     out = f"v({cell.output})"
     mid = number(DELAY_THRESHOLD * vdd)
     related_half = number(timeline.related_ramp / 2)
-    origin = number(ORIGIN)
+    shown = "show_mid" if falling else "related_mid"
+    since = "td=$&show_start" if falling else f"td={number(origin)}"
     edge_lines, kept, faster = [], ("reference",), []
     if step is None:
         edge_lines = [
-            f"meas tran out_low when {out}={number(SLEW_LOW * vdd)} rise=1 td={origin}",
-            f"meas tran out_high when {out}={number(SLEW_HIGH * vdd)} rise=1 td={origin}",
+            f"meas tran out_low when {out}={number(SLEW_LOW * vdd)} rise=1 {since}",
+            f"meas tran out_high when {out}={number(SLEW_HIGH * vdd)} rise=1 {since}",
             "let output_edge = abs(out_high - out_low)",
         ]
         kept = ("reference", "output_edge")
@@ -374,11 +433,19 @@ def reference_lines(cell, timeline, raising, vdd, step=None):
             f" let step = output_edge * {number(STEP_SHARE)}",
             "end",
         ]
+    close = [f"let close = related_mid + {related_half} + {number(OBSERVE)}"]
+    if falling:
+        close = [
+            f"let show_mid = related_mid + {number(timeline.related_ramp + SHOW_GAP)}",
+            f"let show_start = show_mid - {related_half}",
+            f"let close = show_mid + {related_half} + {number(OBSERVE)}",
+            "alterparam show_mid = $&show_mid",
+        ]
     return [
         f"let step = {number(timeline.step if step is None else step)}",
         "let runs = runs + 1",
-        f"let related_mid = {origin} + {number(max(timeline.related_ramp, timeline.pin_ramp) / 2)}",
-        f"let close = related_mid + {related_half} + {number(OBSERVE)}",
+        f"let related_mid = {number(origin)} + {number(max(timeline.related_ramp, timeline.pin_ramp) / 2)}",
+        *close,
         f"alterparam ramp = {number(timeline.pin_ramp)}",
         f"alterparam related_ramp = {number(timeline.related_ramp)}",
         f"alterparam before = {number(raising * vdd)}",
@@ -387,30 +454,38 @@ def reference_lines(cell, timeline, raising, vdd, step=None):
         "alterparam skew = 0",
         "reset",
         step_rule.tran("$&close", timeline.step if step is None else step),
-        f"meas tran out_mid when {out}={mid} rise=1 td={origin}",
+        f"meas tran out_mid when {out}={mid} rise=1 {since}",
         *edge_lines,
-        "let reference = out_mid - related_mid",
+        f"let reference = out_mid - {shown}",
         *keep(kept),
         *faster,
         "destroy all",
     ]
 
 
-def trial_lines(cell, timeline, offset, output_level, before, after, vdd, step):
+def trial_lines(cell, timeline, offset, output_level, before, after, vdd, step, origin=ORIGIN, falling=False):
     """Control lines of one trial at mid, ending on the constant plot with passed set. The
     earliest edge starts at the origin, and the run closes OBSERVE after the last edge, so that no
-    trial simulates idle time."""
+    trial simulates idle time. Against a falling edge the last edge is the related pin's next rise,
+    SHOW_GAP after the later searched edge, and the output is judged from there."""
     out = f"v({cell.output})"
     mid = number(DELAY_THRESHOLD * vdd)
     pin_half = number(timeline.pin_ramp / 2)
     related_half = number(timeline.related_ramp / 2)
-    origin = number(ORIGIN)
+    shown = "show_mid" if falling else "related_mid"
     if output_level == 1:
-        window = f"related_mid + {number(1 + PUSH_OUT)} * reference"
+        window = f"{shown} + {number(1 + PUSH_OUT)} * reference"
         judge = ["meas tran extreme min " + out + " from=$&window to=$&close", f"let pass = extreme gt {mid}"]
     else:
-        window = f"related_mid - {related_half}"
+        window = f"{shown} - {related_half}"
         judge = ["meas tran extreme max " + out + " from=$&window to=$&close", f"let pass = extreme lt {mid}"]
+    show = []
+    if falling:
+        show = [
+            f"let show_mid = related_mid + lag + {number(SHOW_GAP)} + {related_half}",
+            f"let close = show_mid + {related_half} + {number(OBSERVE)}",
+            "alterparam show_mid = $&show_mid",
+        ]
     return [
         f"let offset = {offset}",
         f"let lead = {related_half}",
@@ -421,8 +496,9 @@ def trial_lines(cell, timeline, offset, output_level, before, after, vdd, step):
         f"if offset + {pin_half} > lag",
         f" let lag = offset + {pin_half}",
         "end",
-        f"let related_mid = {origin} + lead",
+        f"let related_mid = {number(origin)} + lead",
         f"let close = related_mid + lag + {number(OBSERVE)}",
+        *show,
         f"let window = {window}",
         f"alterparam before = {number(before * vdd)}",
         f"alterparam after = {number(after * vdd)}",
@@ -561,14 +637,24 @@ def pulse_deck(cell, pulse_width, corner, slews, steps=SEARCH_STEPS, widths=None
         "Vvss VSS 0 0",
     ]
 
-    # Drive every input through the steps, and the pin through its steps and the pulse
+    # Drive every input through the steps, the pin through its steps and the pulse, and the moves
+    # after the pulse one gap apart
+    then = [(f"pulse_end+{index}*gap", dict(move)) for index, move in enumerate(pulse_width.then, 1)]
     for name in cell.inputs:
+        after = [(time, move[name]) for time, move in then if name in move]
+        if name != pin:
+            lines.append(waveform(name, step_events(state, name) + after, dict(state.start)[name], vdd))
+            continue
         text = waveform(name, step_events(state, name), dict(state.start)[name], vdd)
-        if name == pin:
-            text = text[:-1] if text.endswith(")") else f"V{pin} {pin} 0 PWL(0 {number(base)}"
-            text += (f" {{pulse_start}} {number(base)} {{pulse_turn}} {{pulse_top}} {{pulse_back}} {{pulse_top}} "
-                     f"{{pulse_end}} {number(base)})")
-        lines.append(text)
+        text = text[:-1] if text.endswith(")") else f"V{pin} {pin} 0 PWL(0 {number(base)}"
+        text += (f" {{pulse_start}} {number(base)} {{pulse_turn}} {{pulse_top}} {{pulse_back}} {{pulse_top}} "
+                 f"{{pulse_end}} {number(base)}")
+        moved = level
+        for time, new in after:
+            if new != moved:
+                text += f" {{{time}}} {number(moved * vdd)} {{{time}+ramp}} {number(new * vdd)}"
+                moved = new
+        lines.append(text + ")")
     lines += [
         f"Cload {cell.output} 0 {number(CONSTRAINT_LOAD * 1e-12)}",
         f"Xcell {' '.join(cell.ports)} {cell.name}",
@@ -584,12 +670,19 @@ def pulse_deck(cell, pulse_width, corner, slews, steps=SEARCH_STEPS, widths=None
         ramp, gap, start = timeline(slew)
         widest, narrowest, step = pulse_window(slew)
         flat = ramp * PULSE_FLAT
+
+        # Judge the swing until the first move after the pulse, where there is one
+        until = "$&reach_end" if then else "$&close"
         if pulse_width.during:
-            reach = [f"meas tran swing max {out} from={number(start)} to=$&close",
+            reach = [f"meas tran swing max {out} from={number(start)} to={until}",
                      f"let reached = swing gt {number((1 - SWING_LIMIT) * vdd)}"]
         else:
-            reach = [f"meas tran swing min {out} from={number(start)} to=$&close",
+            reach = [f"meas tran swing min {out} from={number(start)} to={until}",
                      f"let reached = swing lt {number(SWING_LIMIT * vdd)}"]
+        closing = [f"let close = {number(start)} + mid + {number(ramp)} + {number(OBSERVE)}"]
+        if then:
+            closing = [f"let reach_end = ending + {number(gap)}",
+                       f"let close = ending + {number(len(then) * gap + ramp + OBSERVE)}"]
         if pulse_width.after:
             settled = f"let settled = after gt {number((1 - SWING_LIMIT) * vdd)}"
         else:
@@ -605,7 +698,7 @@ def pulse_deck(cell, pulse_width, corner, slews, steps=SEARCH_STEPS, widths=None
             "end",
             f"let top = {number(base)} {sign} share * {number(vdd)}",
             f"let ending = {number(start + ramp)} + mid",
-            f"let close = {number(start)} + mid + {number(ramp)} + {number(OBSERVE)}",
+            *closing,
             f"let finish = close + {number(step)}",
             "alterparam pulse_turn = $&turn",
             "alterparam pulse_back = $&back",

@@ -327,8 +327,8 @@ def leakage_deck(cell, corner):
         lines.append(f".nodeset v({nets[cell.output]})={number(state[cell.output] * vdd)}")
 
         # Start the nets that hold the state on their side, since the output alone may not set them
-        for net, polarity in cell.state_nets:
-            level = state[cell.node] if polarity else 1 - state[cell.node]
+        for net, level in cell.state_nets:
+            level = level(state)
             lines.append(f".nodeset v(Xcell_{index}.{net})={number(level * vdd)}")
     lines += control_start()
     lines.append("op")

@@ -164,14 +164,14 @@ def cell_lines(figures):
     for when, power in figures.leakage:
         lines += ["    leakage_power () {", f"      value : {number(power)};", f"      when : \"{when}\";", "    }"]
 
-    # State and the internal node that holds it
+    # State and the internal nodes that hold it
     if cell.state_function is not None:
         if not cell.statetable:
             raise CharacteriseError(f"{cell.name}: a state_function needs a statetable")
         statetable(lines, cell.statetable)
-        node = cell.statetable["node"]
-        lines += [f"    pin ({node}) {{", "      direction : \"internal\";", f"      internal_node : \"{node}\";",
-                  "    }"]
+        for node in cell.nodes:
+            lines += [f"    pin ({node}) {{", "      direction : \"internal\";", f"      internal_node : \"{node}\";",
+                      "    }"]
 
     # Output with its arcs and internal power, where a clear or preset arc has one edge
     lines += [f"    pin ({cell.output}) {{"]
@@ -223,12 +223,16 @@ def cell_lines(figures):
         lines.append("      }")
     lines.append("    }")
 
-    # Inputs, with the clock gate's roles and each constraint against the related pin
+    # Inputs, with the clock gate's roles and each constraint against the related pin. A pin that
+    # clocks a constraint or has a pulse width is a clock.
+    clocks = {item.related for item in figures.constraints} | {item.pin for item in figures.pulse_widths}
     for pin in cell.inputs:
         rise, fall = figures.capacitance[pin]
         lines += [f"    pin ({pin}) {{"]
+        if gating.get("clock") == pin or pin in clocks:
+            lines.append("      clock : true;")
         if gating.get("clock") == pin:
-            lines += ["      clock : true;", "      clock_gate_clock_pin : true;"]
+            lines.append("      clock_gate_clock_pin : true;")
         if gating.get("enable") == pin:
             lines.append("      clock_gate_enable_pin : true;")
         lines += ["      direction : \"input\";",

@@ -128,9 +128,10 @@ def still_level(values, vdd, what):
     return level
 
 
-def pin_power_point(values, vdd, leakage_before, leakage_after, what):
+def pin_power_point(values, vdd, leakage_before, leakage_after, what, leakage_back=None):
     """Internal energy in pJ of an input's first and second edge; leakage in pW of the state
-    before the first edge and of the state between the edges, each split at the pin's mid crossing."""
+    before the first edge, of the state between the edges and of the state after the second edge,
+    by default the first, each split at the pin's mid crossing."""
     for name in ("edge", "second", "stop", "first_mid", "second_mid"):
         if name not in values:
             raise CharacteriseError(f"{what}: the results have no {name}")
@@ -138,8 +139,9 @@ def pin_power_point(values, vdd, leakage_before, leakage_after, what):
         raise CharacteriseError(f"{what}: the pin's crossings are out of order")
     first_leak = (leakage_before * (values["first_mid"] - values["edge"])
                   + leakage_after * (values["second"] - values["first_mid"]))
+    leakage_back = leakage_before if leakage_back is None else leakage_back
     second_leak = (leakage_after * (values["second_mid"] - values["second"])
-                   + leakage_before * (values["stop"] - values["second_mid"]))
+                   + leakage_back * (values["stop"] - values["second_mid"]))
     first = -values["first_charge"] * vdd * PJ - first_leak / PW * PJ
     second = -values["second_charge"] * vdd * PJ - second_leak / PW * PJ
     return first, second

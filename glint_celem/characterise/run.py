@@ -167,7 +167,7 @@ def plan(cells, corners, build, slews=SLEWS, loads=LOADS, step=None, constraint_
                     jobs.append(Job(corner, cell, name, folder / name, deck, edge, side_state))
             for constraint in cell.constraints:
                 for direction in ("rise", "fall"):
-                    name = f"{constraint.pin}_{constraint.timing_type}_{direction}"
+                    name = f"{constraint.pin}_{constraint.timing_type}_{constraint.related}_{direction}"
                     deck = constraint_deck(cell, constraint, direction, corner, constraint_slews, constraint_slews)
                     jobs.append(Job(corner, cell, name, folder / name, deck, constraint=constraint,
                                     direction=direction, point=tuple(constraint_slews)))
@@ -183,6 +183,12 @@ def plan(cells, corners, build, slews=SLEWS, loads=LOADS, step=None, constraint_
                 jobs.append(Job(corner, cell, item.run_name, folder / item.run_name, deck, pulse_width=item,
                                 pulse=item.pulse, point=tuple(constraint_slews)))
             jobs.append(Job(corner, cell, "leakage", folder / "leakage", leakage_deck(cell, corner)))
+
+    # Require a folder of its own for each run, since a run empties its folder first
+    folders = [job.folder for job in jobs]
+    repeated = sorted({str(item) for item in folders if folders.count(item) > 1})
+    if repeated:
+        raise CharacteriseError(f"runs share the folder {' '.join(repeated)}")
     return jobs
 
 
@@ -247,8 +253,8 @@ def run_jobs(jobs, workers, report=print):
 # Assemble
 
 def pin_levels(cell, state):
-    """Levels of the inputs and the output in a leakage state, without the state node."""
-    return tuple(item for item in state if item[0] != cell.node)
+    """Levels of the inputs, the output and the key nodes in a leakage state."""
+    return tuple(item for item in state if item[0] not in cell.nodes or item[0] in cell.key_nodes)
 
 
 def assemble(cell, corner, jobs, results, slews, loads, constraint_slews=CONSTRAINT_SLEWS):
@@ -262,7 +268,8 @@ def assemble(cell, corner, jobs, results, slews, loads, constraint_slews=CONSTRA
         if job.kind == "leakage":
             for index, (when, state) in enumerate(cell.leakage, 1):
                 levels = pin_levels(cell, state)
-                power = leakage_power(result[str(index)], dict(levels), cell.output, corner.vdd,
+                pins = {pin: level for pin, level in state if pin in (*cell.inputs, cell.output)}
+                power = leakage_power(result[str(index)], pins, cell.output, corner.vdd,
                                       f"{cell.name} {corner.name} leakage state {when}")
                 leakage[levels] = power.supply
                 listed.append((when, power.total))
@@ -415,13 +422,17 @@ def pin_power_figures(cell, corner, item, job, result, leakage, slews):
         values = result[slew_literal(slew)]
         what = f"{cell.name} {corner.name} {job.name} at {slew} ns"
         level = still_level(values, corner.vdd, what)
-        before = {**item.side_state.levels(), cell.output: level}
-        after = {**before, item.pin: 1 - before[item.pin]}
-        if not expression(cell.name, item.when, (*cell.inputs, cell.output), "pin power condition")(before):
+        before = {**item.side_state.levels(), cell.output: level, **cell.node_levels(item.side_state)}
+        flipped = ((item.pin, 1 - before[item.pin]),)
+        after = {**before, item.pin: 1 - before[item.pin], **cell.node_levels(item.side_state, (flipped,))}
+        back = {**before, **cell.node_levels(item.side_state, (flipped, ((item.pin, before[item.pin]),)))}
+        condition = expression(cell.name, item.when, (*cell.inputs, cell.output, *cell.key_nodes),
+                               "pin power condition")
+        if not condition(before):
             shown = " ".join(f"{pin}={value}" for pin, value in sorted(before.items()))
             raise CharacteriseError(f"{what}: the condition {item.when} does not hold in the state run, {shown}")
-        powers = state_leakage(cell, job, leakage, (before, after))
-        first, second = pin_power_point(values, corner.vdd, powers[0], powers[1], what)
+        powers = state_leakage(cell, job, leakage, (before, after, back))
+        first, second = pin_power_point(values, corner.vdd, powers[0], powers[1], what, powers[2])
         firsts.append(first)
         seconds.append(second)
     if item.first_direction == "rise":
@@ -447,6 +458,8 @@ def side_state_points(cell, corner, edge, job, result, leakage, slews, loads):
     after[edge.pin] = 1 - before[edge.pin]
     before[cell.output] = 0 if edge.direction == "rise" else 1
     after[cell.output] = 1 - before[cell.output]
+    before.update(cell.node_levels(job.side_state))
+    after.update(cell.node_levels(job.side_state, (((edge.pin, after[edge.pin]),),)))
     powers = state_leakage(cell, job, leakage, (before, after))
     rows = []
     for slew in slews:

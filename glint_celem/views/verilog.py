@@ -26,7 +26,8 @@ CONSTRAINT_SLEW_NS = 0.0186
 CONSTRAINT_TEXT = f"a constrained and a related slew of {CONSTRAINT_SLEW_NS} ns"
 
 WRITTEN_TIMING_TYPES = ("combinational", "combinational_rise", "combinational_fall", "clear", "preset")
-CHECK_TYPES = {"setup_rising": "setup", "hold_rising": "hold"}
+CHECK_TYPES = {"setup_rising": ("setup", "posedge"), "hold_rising": ("hold", "posedge"),
+               "setup_falling": ("setup", "negedge"), "hold_falling": ("hold", "negedge")}
 WIDTH_TYPE = "min_pulse_width"
 DELAY_PLACES = 3
 
@@ -45,7 +46,7 @@ class Model:
     primitive: str
     body: str
     paths: tuple = None      # inputs with a delay path to every output, by default every input
-    checks: tuple = ()       # (pin, related) with setup and hold against the related pin's rise
+    checks: tuple = ()       # (pin, related, edge) with setup and hold against the related pin's posedge or negedge
 
     def ports(self):
         return self.outputs + self.inputs
@@ -71,10 +72,18 @@ def model(module):
             primitive = logic.primitive_text(udp, output, inputs, logic.function_rows(evaluate, inputs), False)
             body = f"\t{udp} drive ({output}, {', '.join(inputs)});\n"
 
+        # Hold each node of an edge-sensitive statetable in a primitive of its own
+        elif logic.edge_sensitive(module.STATETABLE):
+            primitive, body = edge_model(module)
+
         # Hold the statetable's node in a primitive, and drive the output from it where it is no plain copy
         else:
             table = module.STATETABLE
-            node = table["node"]
+            nodes = logic.state_nodes(table)
+            if len(nodes) != 1:
+                raise logic.LogicError(f"a level-sensitive statetable holds {len(nodes)} nodes, and a model here "
+                                       f"holds one")
+            node = nodes[0]
             if tuple(table["inputs"].split()) != inputs:
                 raise logic.LogicError(f"statetable inputs {table['inputs']!r} are not the inputs {' '.join(inputs)}")
             udp = primitive_name(name, node)
@@ -96,9 +105,45 @@ def model(module):
     # Take the delay paths and checks from the arcs and constraints
     arc_pins = {arc["pin"] for arc in module.ARCS}
     paths = tuple(pin for pin in inputs if pin in arc_pins)
-    checks = tuple(dict.fromkeys((item["pin"], item["related"]) for item in getattr(module, "CONSTRAINTS", ())))
+    checks = []
+    for item in getattr(module, "CONSTRAINTS", ()):
+        if item["timing_type"] not in CHECK_TYPES:
+            raise LibertyError(f"cell {name}: constraint {item['timing_type']} has no specify form here")
+        checks.append((item["pin"], item["related"], CHECK_TYPES[item["timing_type"]][1]))
     return Model(module.TITLE, (output,), inputs, primitive, body,
-                 None if paths == inputs else paths, checks)
+                 None if paths == inputs else paths, tuple(dict.fromkeys(checks)))
+
+
+def edge_model(module):
+    """Primitives and body of a cell whose statetable reads edges: one sequential primitive for
+    each node, from the inputs and other nodes that it reads and starting at its power-up level,
+    and a combinational one that drives the output from the inputs and nodes."""
+    name = module.NAME
+    inputs = tuple(module.INPUTS)
+    table = module.STATETABLE
+    nodes = logic.state_nodes(table)
+    if tuple(table["inputs"].split()) != inputs:
+        raise logic.LogicError(f"statetable inputs {table['inputs']!r} are not the inputs {' '.join(inputs)}")
+    power_up = getattr(module, "POWER_UP", None)
+    if power_up is None or set(power_up) != set(nodes) or any(level not in (0, 1) for level in power_up.values()):
+        raise logic.LogicError(f"an edge-sensitive statetable needs a power-up level of 0 or 1 for each node, "
+                               f"{' '.join(nodes)}")
+
+    # Store each node, then drive the output
+    texts = []
+    lines = [f"\twire {', '.join(nodes)};", ""]
+    for node in nodes:
+        reads = logic.node_reads(table, node)
+        udp = primitive_name(name, node)
+        texts.append(logic.primitive_text(udp, node, reads, logic.edge_rows(table, node), True, power_up[node]))
+        lines.append(f"\t{udp} storage_{node.lower()} ({node}, {', '.join(reads)});")
+    pins = (*inputs, *nodes)
+    evaluate = logic.function_of(module.STATE_FUNCTION, pins)
+    used = logic.primitive_inputs(module.STATE_FUNCTION, pins)
+    drive = primitive_name(name, module.OUTPUT)
+    texts.append(logic.primitive_text(drive, module.OUTPUT, used, logic.function_rows(evaluate, used), False))
+    lines.append(f"\t{drive} drive ({module.OUTPUT}, {', '.join(used)});")
+    return "\n".join(texts), "\n".join(lines) + "\n"
 
 
 # Specify paths
@@ -190,24 +235,27 @@ def specify_paths(library, cell_name, model, path):
 class TimingCheck:
     pin: str
     related: str
+    edge: str      # posedge or negedge of the related pin
     setup_ns: float
     hold_ns: float
 
     def line(self):
-        return (f"\t\t$setuphold(posedge {self.related}, {self.pin}, {self.setup_ns:.{DELAY_PLACES}f}, "
+        return (f"\t\t$setuphold({self.edge} {self.related}, {self.pin}, {self.setup_ns:.{DELAY_PLACES}f}, "
                 f"{self.hold_ns:.{DELAY_PLACES}f});")
 
 
 def timing_checks(library, cell_name, model, path):
-    """Setup and hold of each checked pin: the larger of its rise and fall constraints at the named point."""
+    """Setup and hold of each checked pin against each related pin and edge: the larger of its rise
+    and fall constraints at the named point."""
     cell = cell_group(library, cell_name, path)
     scale = units(library, path)
     checks = []
-    for pin_name, related in model.checks:
+    for pin_name in dict.fromkeys(pin for pin, _related, _edge in model.checks):
         pins = [group for group in cell.get_groups("pin") if text(group.args[0]) == pin_name]
         if len(pins) != 1:
             raise LibertyError(f"{path}: cell {cell_name} has no pin {pin_name}")
-        limits = {"setup": None, "hold": None}
+        wanted = [(related, edge) for pin, related, edge in model.checks if pin == pin_name]
+        limits = {key: {"setup": None, "hold": None} for key in wanted}
         for timing in pins[0].get_groups("timing"):
             kind = text(timing["timing_type"]) if "timing_type" in timing else "combinational"
             if kind == WIDTH_TYPE:
@@ -215,21 +263,29 @@ def timing_checks(library, cell_name, model, path):
             if kind not in CHECK_TYPES:
                 raise LibertyError(f"{path}: cell {cell_name} pin {pin_name}: timing_type {kind} has no "
                                    f"specify form here")
-            if related_pins(timing) != [related]:
-                raise LibertyError(f"{path}: cell {cell_name} pin {pin_name}: {kind} is not against {related}")
+            check, edge = CHECK_TYPES[kind]
+            related = related_pins(timing)
+            if len(related) != 1 or related[0] not in {item for item, _edge in wanted}:
+                raise LibertyError(f"{path}: cell {cell_name} pin {pin_name}: {kind} is not against "
+                                   f"{' or '.join(dict.fromkeys(item for item, _edge in wanted))}")
+            if (related[0], edge) not in limits:
+                raise LibertyError(f"{path}: cell {cell_name} pin {pin_name}: {kind} checks the {edge} of "
+                                   f"{related[0]}, which its Verilog model does not check")
             for table_name in ("rise_constraint", "fall_constraint"):
                 tables = timing.get_groups(table_name)
                 if len(tables) != 1:
                     raise LibertyError(f"{path}: cell {cell_name} pin {pin_name} {kind} has no {table_name}")
                 value = constraint_at(library, tables[0], scale, path, f"cell {cell_name} pin {pin_name} {kind}",
                                       CONSTRAINT_SLEW_NS, CONSTRAINT_SLEW_NS)
-                check = CHECK_TYPES[kind]
-                if limits[check] is None or value > limits[check]:
-                    limits[check] = value
-        for check, value in limits.items():
-            if value is None:
-                raise LibertyError(f"{path}: cell {cell_name} pin {pin_name} has no {check} against {related}")
-        checks.append(TimingCheck(pin_name, related, limits["setup"], limits["hold"]))
+                found = limits[(related[0], edge)]
+                if found[check] is None or value > found[check]:
+                    found[check] = value
+        for (related, edge), found in limits.items():
+            for check, value in found.items():
+                if value is None:
+                    raise LibertyError(f"{path}: cell {cell_name} pin {pin_name} has no {check} against "
+                                       f"{related}")
+            checks.append(TimingCheck(pin_name, related, edge, found["setup"], found["hold"]))
     return checks
 
 
@@ -253,7 +309,7 @@ def pulse_widths(library, cell_name, model, path):
     than one such group, each limit is the largest of the groups' entries."""
     cell = cell_group(library, cell_name, path)
     scale = units(library, path)
-    checked = {pin for pin, _related in model.checks}
+    checked = {pin for pin, _related, _edge in model.checks}
     widths = []
     for pin_name in model.inputs:
         pins = [group for group in cell.get_groups("pin") if text(group.args[0]) == pin_name]
@@ -355,8 +411,8 @@ def build_models(lib_path, cells):
                     f"fall {path.fall_ns:.{DELAY_PLACES}f} ns")
         checks = timing_checks(library, name, models[name], lib_path)
         for check in checks:
-            _report(f"{name}: {check.pin} against {check.related} setup {check.setup_ns:.{DELAY_PLACES}f} ns, "
-                    f"hold {check.hold_ns:.{DELAY_PLACES}f} ns")
+            _report(f"{name}: {check.pin} against {check.edge} {check.related} setup "
+                    f"{check.setup_ns:.{DELAY_PLACES}f} ns, hold {check.hold_ns:.{DELAY_PLACES}f} ns")
         widths = pulse_widths(library, name, models[name], lib_path)
         for width in widths:
             _report(f"{name}: {width.pin} least high pulse {width.high_ns:.{DELAY_PLACES}f} ns, "

@@ -1,16 +1,20 @@
-/* Small Liberty of CKG_X1 and CKMUX2_X1 at tt in the shape that the characteriser
-   writes with split side states: a default group beside groups with when, and
-   input pin groups with when on states where the output holds. At slew 0.0966 ns
-   and load 0.0234 pF:
+/* Small Liberty of CKG_X1, CKMUX2_X1 and MUX2_CASE at tt in the shape that the
+   characteriser writes with split side states: a default group beside groups with
+   when, and input pin groups with when on states where the output holds. At slew
+   0.0966 ns and load 0.0234 pF:
    CKG_X1 GCLK from CLK has cell_rise 0.19 ns in the default and GATE groups and
    cell_fall 0.21 ns in the default and !GATE groups, 0.18 ns with GATE. Its power
    groups give rise 0.004 pJ and fall 0.016 pJ by default, rise 0.004 pJ and fall
    0.006 pJ with GATE, and fall 0.016 pJ with !GATE. The CLK pin group with !GATE
    gives rise 0.009 pJ and fall 0.0075 pJ. GATE setup and hold are those of
    clock_tt.lib.
-   CKMUX2_X1 X from A0 has cell_rise 0.18 ns and cell_fall 0.2 ns in its default
-   group. Its power groups give rise 0.0065 pJ and fall 0.0045 pJ by default,
-   0.005 pJ and 0.003 pJ with !A1&!S, and 0.006 pJ and 0.004 pJ with A1&!S.
+   CKMUX2_X1 is the clock multiplexer with enables EN0 and EN1. X from A0 has
+   cell_rise 0.15 ns, cell_fall 0.16 ns, rise_power 0.012 pJ and fall_power 0.03 pJ.
+   The A0 pin groups name the enables and hold only with EN0 low.
+   MUX2_CASE is a plain multiplexer with an arc from S. X from A0 has cell_rise
+   0.18 ns and cell_fall 0.2 ns in its default group. Its power groups give rise
+   0.0065 pJ and fall 0.0045 pJ by default, 0.005 pJ and 0.003 pJ with !A1&!S, and
+   0.006 pJ and 0.004 pJ with A1&!S.
    X from S has cell_rise 0.3 ns (!A0&A1) and cell_fall 0.35 ns (A0&!A1) at most.
    Its power groups give rise 0.015 pJ and fall 0.013 pJ by default, 0.014 pJ and
    0.012 pJ with !A0&A1, and 0.006 pJ and 0.009 pJ with A0&!A1. The input pin
@@ -228,7 +232,7 @@ library (glint_celem_case_tt) {
       }
     }
   }
-  cell (CKMUX2_X1) {
+  cell (MUX2_CASE) {
     area : 19.9584;
     cell_leakage_power : 200;
     pin (X) {
@@ -426,6 +430,108 @@ library (glint_celem_case_tt) {
           values ("0.0007, 0.0008, 0.0009, 0.0011, 0.0014, 0.002, 0.0032");
         }
       }
+    }
+  }
+  cell (CKMUX2_X1) {
+    area : 19.9584;
+    dont_use : true;
+    cell_leakage_power : 610;
+    statetable ("A0 A1 S", "EN0 EN1") {
+      table : "F ~F L : - L : H N ,\
+               F ~F L : - H : L N ,\
+               F ~F H : - - : L N ,\
+               ~F F H : L - : N H ,\
+               ~F F H : H - : N L ,\
+               ~F F L : - - : N L ,\
+               F F L : - L : H L ,\
+               F F L : - H : L L ,\
+               F F H : L - : L H ,\
+               F F H : H - : L L ,\
+               ~F ~F - : - - : N N ";
+    }
+    pin (EN0) {
+      direction : "internal";
+      internal_node : "EN0";
+    }
+    pin (EN1) {
+      direction : "internal";
+      internal_node : "EN1";
+    }
+    pin (X) {
+      direction : "output";
+      state_function : "(A0&EN0)|(A1&EN1)";
+      timing () {
+        related_pin : "A0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (DELAY_2x2) {
+          values ("0.031, 0.041", "0.051, 0.15");
+        }
+        cell_fall (DELAY_2x2) {
+          values ("0.032, 0.042", "0.052, 0.16");
+        }
+      }
+      timing () {
+        related_pin : "A1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (DELAY_2x2) {
+          values ("0.031, 0.041", "0.051, 0.9");
+        }
+        cell_fall (DELAY_2x2) {
+          values ("0.032, 0.042", "0.052, 0.9");
+        }
+      }
+      internal_power () {
+        related_pin : "A0";
+        rise_power (POWER_2x2) {
+          values ("0.001, 0.002", "0.003, 0.012");
+        }
+        fall_power (POWER_2x2) {
+          values ("0.001, 0.002", "0.003, 0.03");
+        }
+      }
+      internal_power () {
+        related_pin : "A1";
+        rise_power (POWER_2x2) {
+          values ("0.001, 0.002", "0.003, 0.09");
+        }
+        fall_power (POWER_2x2) {
+          values ("0.001, 0.002", "0.003, 0.09");
+        }
+      }
+    }
+    pin (A0) {
+      clock : true;
+      direction : "input";
+      capacitance : 0.0075;
+      internal_power () {
+        when : "!EN0&!EN1&!S";
+        rise_power (PIN_POWER_7x1) {
+          values ("0.0026, 0.0026, 0.0026, 0.0026, 0.0026, 0.0026, 0.0026");
+        }
+        fall_power (PIN_POWER_7x1) {
+          values ("0.014, 0.014, 0.014, 0.014, 0.014, 0.014, 0.014");
+        }
+      }
+      internal_power () {
+        when : "!EN0&EN1";
+        rise_power (PIN_POWER_7x1) {
+          values ("-0.0011, -0.0011, -0.0011, -0.0011, -0.0011, -0.0011, -0.0011");
+        }
+        fall_power (PIN_POWER_7x1) {
+          values ("0.006, 0.006, 0.006, 0.006, 0.006, 0.006, 0.006");
+        }
+      }
+    }
+    pin (A1) {
+      clock : true;
+      direction : "input";
+      capacitance : 0.007;
+    }
+    pin (S) {
+      direction : "input";
+      capacitance : 0.002;
     }
   }
 }

@@ -57,23 +57,54 @@ Where two side states of one edge differ by more than 10% of the smaller value i
 | C2R_X1 | A to Y and B to Y with RN high; RN to Y as a clear arc (Y falls when RN falls from a stored high); RN to Y as `combinational_rise` (Y rises when RN is released while A and B are high) | the clear arc, by the levels of A and B |
 | C2R_X2 | those of C2R_X1 | those of C2R_X1 |
 | CKG_X1 | CLK to GCLK, rise and fall, with the latched GATE high; setup and hold of GATE against the rising edge of CLK | none, its two fall states lie within 2% of each other |
-| CKMUX2_X1 | A0 to X and A1 to X with S selecting the pin and the other data pin at either level; S to X as a `non_unate` arc | all three, by the levels of the other two pins; S gets a `positive_unate` group for A0 low and A1 high and a `negative_unate` one for A0 high and A1 low |
+| CKMUX2_X1 | A0 to X and A1 to X, rise and fall, with the clock's enable set and the other clock and S at each pair of levels | none where the four states lie within 10%, else one for each level of the other clock and S |
 
 The release of RN needs its own arc. Without it a timing tool would never see that Y can rise on the rising edge of RN.
 
 GCLK of CKG_X1 falls from two side states, with GATE still high and with GATE fallen behind the closed latch. The characteriser measures both. At every grid point of both corners they lie within 1.2% in delay and 1.7% in transition, so the arc has its default group alone.
 
-A combinational cell such as CKMUX2_X1 carries a Liberty `function`. The characteriser checks each described arc against that function before it runs anything. Every side state must let its edge through with the declared sense, and each level of the other inputs that lets the edge through must have its side state. The leakage states must cover every input state with the output that the function gives. Each side state holds the other inputs at static levels, and its run folder is named after those levels.
+A combinational cell carries a Liberty `function`. The characteriser checks each described arc against that function before it runs anything. Every side state must let its edge through with the declared sense, and each level of the other inputs that lets the edge through must have its side state. The leakage states must cover every input state with the output that the function gives. Each side state holds the other inputs at static levels, and its run folder is named after those levels.
+
+A cell with state carries a statetable and a `state_function`. Before it runs anything, the characteriser follows every side state through the statetable from unknown nodes. The output must be known and at the opposite level just before the edge, and the edge must switch it. The same walk holds the captured levels of each setup and hold, the output levels during and after each pulse, and the still output of each input energy state to the description. Each leakage state must hold its nodes, with the output that the `state_function` gives.
+
+## Clock multiplexer
+
+CKMUX2_X1 passes the clock that S chose. Its two enables, EN0 and EN1, are master-slave flip-flops that sample on the falling edge of their own clock, so its statetable has two nodes and falling-edge entries. EN0 takes `!S & !EN1` when A0 falls, EN1 takes `S & !EN0` when A1 falls, and `X = (A0&EN0)|(A1&EN1)`.
+
+The cell has no reset. Its module gives the nodes' levels at power-up, both enables low, and the characteriser fails a cell whose statetable reads edges without them. Sign-off's `start` nets of the cell, in `signoff/glint_celem.toml`, put the schematic's flip-flop nets at those levels, Liberty takes them as state 0, and the Verilog primitives start from them. A test holds the three to each other.
+
+No state of the cell follows from input levels alone, so every side state starts from levels that any power-up state leaves and then steps the clocks. S low and a falling A1 clear EN1, and then a falling A0 sets EN0. S high and a falling A0 clear EN0, and then a falling A1 sets EN1. A step that may move the output waits as long as the tail before the next one.
+
+| figure | state |
+|---|---|
+| A0 to X | EN0 set, then A1 and S at each pair of levels |
+| A1 to X | EN1 set, then A0 and S at each pair of levels |
+| setup and hold of S against the falling A0 | EN1 cleared by A1, which then stays low |
+| setup and hold of S against the falling A1 | EN0 cleared by A0, which then stays low |
+| leakage | every input state with both enables low, EN0 set or EN1 set, the 24 states that the cell reaches from power-up |
+
+The characteriser lists every state that single input moves reach from the power-up levels and fails unless the leakage states are exactly those. Each leakage condition and each input energy condition of CKMUX2_X1 names EN0 and EN1 where it needs them, since X alone does not tell them. OpenSTA reads a `when` that names an internal pin.
 
 ## Setup and hold
 
-The characteriser finds the setup and hold of CKG_X1 for one edge of GATE over the whole 4 by 4 grid in one ngspice deck, point after point along rows of GATE slew. The search window reaches 0.5 ns plus half of both ramps on either side of the clock edge, and its resolution is the window halved 12 times. GCLK drives 1 fF during the search.
+The characteriser finds the setup and hold of CKG_X1 for one edge of GATE over the whole 4 by 4 grid in one ngspice deck, point after point along rows of GATE slew. It finds those of S against each falling clock of CKMUX2_X1 the same way. The search window reaches 0.5 ns plus half of both ramps on either side of the clock edge, and its resolution is the window halved 12 times. GCLK drives 1 fF during the search.
 
 The first point is bisected over its whole window, 12 halvings. Each later point starts a warm search from a guess. Along the first row the guess is the point before, or the line through the two before. In later rows it is the point above, moved by the change between the two rows in the column before, or the point above alone in the first column. The trial at the guess tells which side the boundary lies on. The search then steps away from the guess by 8 resolutions, doubling the step each time, until a trial on the other side brackets the boundary, and halves the bracket until it is no wider than the resolution. A boundary outside the window fails the run, as it does for the first point.
 
 Near its boundary a trial's capture need not change only once with the skew, because a latch that is nearly balanced resolves late and its outcome turns on small numerical differences. Where it changes more than once, a warm search and a bisection of the whole window can stop at different changes. At slow clock edges such a band is about 15 ps wide. At tt, with 0.51636 ns on GATE and 2.5074 ns on CLK, a rising GATE is captured at a setup of 105 ps, missed at 110 ps and captured again at 115 ps.
 
 A trial counts as a capture of a high GATE when GCLK stays above 50% of VDD from 1.1 times its reference delay after the clock edge until the run closes. The reference delay is that of GCLK with GATE held high. A trial counts as a capture of a low GATE when GCLK stays below 50% of VDD from the clock edge on.
+
+A check against a falling clock needs the clock to rise again before X shows what the enable took. The clock rises again 1 ns after the later of the two searched edges ends, and the run closes 1 ns after that rise. X is judged from that rise as GCLK is judged from the rising CLK, and its reference delay is that of X after the second rise with S held at the level that lets the clock through.
+
+| check | S captured | X in the clock's next high phase |
+|---|---|---|
+| against the falling A0 | low | follows A0 |
+| against the falling A0 | high | low |
+| against the falling A1 | low | low |
+| against the falling A1 | high | follows A1 |
+
+Where a check has a side state, every trial first takes the inputs through its steps, one each 0.85 ns with ramps of the fastest slew, 0.0186 ns, and then moves S to its level before the search in one more step. The search starts 0.85 ns after that.
 
 ## Pulse width
 
@@ -90,6 +121,15 @@ Both edges of a pulse are straight ramps of the slew. A pulse narrower than its 
 
 A low pulse is the only time that the latch is open, so the last two rows make it long enough for the latch to take a new GATE.
 
+A0 and A1 of CKMUX2_X1 each have a `min_pulse_width` group with the narrowest pulses that still move the clock's enable. A high pulse loads the master and a low pulse passes it to the slave. X shows a new enable only while the clock is high, so after a high pulse the clock rises again one step later, and the level after the pulse is judged 1 ns after that rise. The swing during the pulse is judged until that rise. The rows of A1 are those of A0 with S the other way round.
+
+| A0 pulse | state before it | X during | X after |
+|---|---|---|---|
+| high | A0 low, both enables low, S low | low | high, once A0 rises again |
+| high | A0 low, EN0 set, S high | high | low, once A0 rises again |
+| low | A0 high, both enables low, the master loaded with S low | low | high |
+| low | A0 high, EN0 set, the master loaded with S high | low | low |
+
 ## Capacitance, energy and leakage
 
 | figure | how it is taken |
@@ -103,11 +143,17 @@ An arc's internal energy is the whole energy that the supply spends on a transit
 
 Every input pin has `internal_power` groups of its own, with `rise_power` and `fall_power` by the pin's slew. Each group holds one state in which the pin moves and the output stays still, and its `when` names that state, so a tool that honours `when` never adds it to an edge that switches the output. The characteriser fails a run in which the output moves by more than 10% of VDD, or whose `when` does not hold. A pin's rising energy can be negative, where the rising gate pushes charge back into VDD through its overlap capacitance, and its rise and fall then add up to the energy of the cycle. With GATE low, CKG_X1's CLK pin takes 16.31 fJ over a CLK cycle at a 0.0186 ns slew in `lib/glint_celem_tt.lib`.
 
-The leakage includes the power that every input held high delivers. That is the gate tunnelling current of the devices that the input drives, and sign-off re-simulates it so. At tt it is a large share of the whole. The characteriser's leakage runs at tt find about 30 pW for each high input against a mean of 130 to 180 pW from VDD, so the cells' tt figures lie 8 to 24% above VDD's share alone. At ss the subthreshold current of 125 C swamps it, and the two agree within 1%. The operating point of a held state starts from `.nodeset` values on the storage nodes, so that ngspice settles in the state that the `when` condition names.
+An input energy run whose second edge moves a node, such as A0 of CKMUX2_X1 falling with S and both enables low, takes off the leakage of the state that the edge leaves from there on.
+
+The leakage includes the power that every input held high delivers. That is the gate tunnelling current of the devices that the input drives, and sign-off re-simulates it so. At tt it is a large share of the whole. The characteriser's leakage runs at tt find about 30 pW for each high input against a mean of 130 to 180 pW from VDD, so the cells' tt figures lie 8 to 24% above VDD's share alone. At ss the subthreshold current of 125 C swamps it, and the two agree within 1%. The operating point of a held state starts from `.nodeset` values on the storage nodes, so that ngspice settles in the state that the `when` condition names. Each such net's level is a function of the inputs and the nodes. The master of a CKMUX2_X1 flip-flop holds the enable while its clock is low and the enable's next value while the clock is high. The operating point of all 24 states solves without gmin stepping only when the master nets start at that level, and with gmin stepping the slaves settle at the master's level instead of the nodeset.
 
 ## Cells for instantiation only
 
-CKMUX2_X1's function is a plain multiplexer, so a synthesis tool would map data multiplexers onto it. Its Liberty cell carries `dont_use : true`, and it reaches a netlist by instantiation only.
+CKMUX2_X1 switches only on falling clock edges and belongs in clock paths. Its Liberty cell carries `dont_use : true`, and it reaches a netlist by instantiation only. A0 and A1 carry `clock : true`, as every input that clocks a check or has a pulse width does.
+
+## Verilog of a cell with edges
+
+The Verilog model holds each node of a statetable with edges in a sequential primitive of its own, with a row for every edge of every input that the node reads. EN0 reads A0, S and EN1, and EN1 reads A1, S and EN0. An edge to or from x is read both ways, so a clock that moves from x to 0 may have fallen, and the enable becomes unknown unless both readings agree. A simulation that drives A0 low at time zero therefore finds EN0 unknown until A0 falls with S and EN1 known, although the primitives start at the power-up levels. The model has `$setuphold` of S against `negedge A0` and `negedge A1`.
 
 ## Cost
 
