@@ -27,16 +27,16 @@ MP2 A0B A0 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 * The PMOS on EN0 only holds N0 high while A0 is high and EN0 low, and stays narrow.
 MN3 N0 A0 nd0 VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 MN4 nd0 EN0 VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
-MP3 N0 A0 VDD VDD sg13_lv_pmos m=1 w=960.00n l=130.00n ng=1
+MP3 N0 A0 VDD VDD sg13_lv_pmos m=1 w=860.00n l=130.00n ng=1
 MP4 N0 EN0 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 * master input, NOR(S, EN1) onto M0 while A0 is high, clock devices next to M0
 MN5 M0 A0 ns0 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN6 ns0 S VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN7 M0 A0 ne0 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN8 ne0 EN1 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MP5 M0 A0B pc0 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MP6 pc0 EN1 pe0 VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
-MP7 pe0 S VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP5 M0 A0B pc0 VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MP6 pc0 EN1 pe0 VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MP7 pe0 S VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 * master inverter
 MN9 MB0 M0 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP8 MB0 M0 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
@@ -63,16 +63,16 @@ MP15 A1B A1 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 * N1 = NAND(A1, EN1)
 MN17 N1 A1 nd1 VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 MN18 nd1 EN1 VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
-MP16 N1 A1 VDD VDD sg13_lv_pmos m=1 w=960.00n l=130.00n ng=1
+MP16 N1 A1 VDD VDD sg13_lv_pmos m=1 w=860.00n l=130.00n ng=1
 MP17 N1 EN1 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 * master input, NOR(SB, EN0) onto M1 while A1 is high
 MN19 M1 A1 ns1 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN20 ns1 SB VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN21 M1 A1 ne1 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN22 ne1 EN0 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MP18 M1 A1B pc1 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MP19 pc1 EN0 pe1 VDD sg13_lv_pmos m=1 w=150.00n l=130.00n ng=1
-MP20 pe1 SB VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP18 M1 A1B pc1 VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MP19 pc1 EN0 pe1 VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MP20 pe1 SB VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 * master inverter
 MN23 MB1 M1 VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP21 MB1 M1 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
@@ -98,8 +98,8 @@ MN30 X N0 xs0 VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 MN31 xs0 N1 VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 MN32 X N1 xs1 VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 MN33 xs1 N0 VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
-MP28 X N0 VDD VDD sg13_lv_pmos m=1 w=960.00n l=130.00n ng=1
-MP29 X N0 VDD VDD sg13_lv_pmos m=1 w=960.00n l=130.00n ng=1
-MP30 X N1 VDD VDD sg13_lv_pmos m=1 w=960.00n l=130.00n ng=1
-MP31 X N1 VDD VDD sg13_lv_pmos m=1 w=960.00n l=130.00n ng=1
+MP28 X N0 VDD VDD sg13_lv_pmos m=1 w=860.00n l=130.00n ng=1
+MP29 X N0 VDD VDD sg13_lv_pmos m=1 w=860.00n l=130.00n ng=1
+MP30 X N1 VDD VDD sg13_lv_pmos m=1 w=860.00n l=130.00n ng=1
+MP31 X N1 VDD VDD sg13_lv_pmos m=1 w=860.00n l=130.00n ng=1
 .ENDS

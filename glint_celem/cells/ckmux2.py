@@ -1,35 +1,33 @@
 """CKMUX2_X1 hazard-free clock multiplexer"""
 
-import math
+from dataclasses import dataclass
 
 from glint_celem import tech
 from glint_celem.cells import row
-from glint_celem.cells.ckg import minimum_length
 from glint_celem.layout import rules
-from glint_celem.primitives.devices import (
-    ceil_grid, contact, contact_column, gate, on_grid, plan_fingers, poly_contact, via1,
-)
+from glint_celem.primitives.devices import ceil_grid, contact, on_grid, poly_contact, via1
 
 NAME = "CKMUX2_X1"
 TITLE = "hazard-free clock multiplexer"
 SUMMARY = "X = S ? A1 : A0"
-SITES = 11
+SITES = 47
 PINS = {"A0": "input", "A1": "input", "S": "input", "X": "output", "VDD": "inout", "VSS": "inout"}
 
-# Device widths in um (see cdl/CKMUX2_X1.cdl). The select and data devices of the first stage
-# and the output inverter take the widest Activ that the row holds, the select inverter what
-# its two SB gates need, and the consensus devices the narrowest Activ that holds a contact.
-STAGE_N = 0.96
-STAGE_P = 1.24
-CONSENSUS_N = 0.30
-CONSENSUS_P = 0.30
-SELECT_N = 0.64
-SELECT_P = 1.00
+# Device widths in um (see cdl/CKMUX2_X1.cdl). The flip-flops take the narrowest Activ that
+# holds a contact, except the three PMOS in series of each clocked NOR. The NAND into N0 or N1
+# and the NAND into X carry the clock, so they are as wide as the channel tracks allow.
+FLOP_N = 0.30
+FLOP_P = 0.30
+NOR_P = 0.50
+NAND_N = 0.96
+NAND_CLOCK_P = 0.86
+NAND_ENABLE_P = 0.30
 OUTPUT_N = 0.96
-OUTPUT_P = 1.24
+OUTPUT_P = 0.86
+SELECT_N = 0.30
+SELECT_P = 0.30
 LENGTH = 0.13
 PIN_WIDTH = 0.22
-OUTPUT_WIDTH = 0.22
 
 # Metal1 that an input pin offers along its Via1 row, the least length at which an on-track
 # Via1 fits at all seven Metal2 track offsets when the pin's left edge is placed for it
@@ -90,202 +88,449 @@ KIT = {
 }
 
 
-def corner_reach(gap_y, space):
-    """Sideways distance that two boxes gap_y apart in y need for a space of M1.b at their corners."""
-    if gap_y >= space:
-        return 0.0
-    return ceil_grid(math.sqrt(space ** 2 - max(gap_y, 0.0) ** 2))
+
+# Layout: two enable halves, each a flip-flop strip and a strip with the clock inverter and the
+# NAND into N0 or N1, drawn for A0 and mirrored for A1 about the NAND into X and the select
+# inverter between them. Every gate sits a contacted pitch from the next, so that each gate pad
+# has room beside its neighbours, and the TG and master feedback devices that take the inverse
+# clock on the NMOS stand in half columns.
+HALF_GATES = ("nor_clock_n", "nor_select", "nor_enable", "nor_clock", "master_hold_n", "master_hold_p",
+              "master_hold", "master", "pass_n", "pass_p", "slave_hold_clock", "slave_hold", "slave")
+CLOCK_GATES = ("clock", "nand_enable", "nand_clock")
+OUTPUT_GATES = ("n1_far", "n0_near", "n1_near", "n0_far")
+
+
+@dataclass
+class Tracks:
+    """Metal1 rows in y: the contact rows over each device row and five channel tracks."""
+
+    low: float
+    high: float
+    channel: tuple
+    low_line: float
+    high_line: float
+
+
+class Mirror:
+    """A canvas seen in a mirror, so that the A1 half is drawn by the A0 half's code."""
+
+    def __init__(self, canvas, width):
+        self.canvas = canvas
+        self.width = width
+
+    def box(self, name, x1, y1, x2, y2):
+        return self.canvas.box(name, self.width - x2, y1, self.width - x1, y2)
+
+    def label(self, name, text, x, y):
+        self.canvas.label(name, text, self.width - x, y)
+
+
+class Pen:
+    """Drawing steps on one canvas, in the rule values of the kit."""
+
+    def __init__(self, canvas):
+        r = rules()
+        self.canvas = canvas
+        self.half_contact = r.contact / 2
+        self.half_wire = r.metal1_width / 2
+        self.pad_reach = r.contact / 2 + r.metal1_endcap
+        self.across = r.via1 / 2 + r.metal1_over_via1
+        self.along = r.via1 / 2 + r.metal1_endcap_via1
+        self.metal2_half = max(r.via1 / 2 + r.metal2_over_via1, r.metal2_width / 2)
+        self.metal2_cap = r.via1 / 2 + r.metal2_endcap_via1
+        self.rail_clear = row.RAIL_WIDTH / 2 + r.metal1_space
+        self.poly_pad = r.poly_pad
+        self.endcap = r.poly_endcap
+
+    def wire(self, y, x1, x2, height=None):
+        half = self.half_wire if height is None else height / 2
+        self.canvas.box("Metal1", min(x1, x2), y - half, max(x1, x2), y + half)
+
+    def pad(self, x, y, shift=0.0):
+        """Poly contact on a gate with its Metal1 reaching along the track; returns the contact x."""
+        centre = poly_contact(self.canvas, x, y, pad_left=on_grid(x + shift - self.poly_pad / 2))
+        self.wire(y, centre - self.pad_reach, centre + self.pad_reach)
+        return centre
+
+    def via(self, x, y):
+        via1(self.canvas, x, y, across=True)
+
+    def metal2(self, x, y1, y2):
+        self.canvas.box("Metal2", x - self.metal2_half, min(y1, y2) - self.metal2_cap,
+                        x + self.metal2_half, max(y1, y2) + self.metal2_cap)
+
+    def drop(self, x, y1, y2, *stops):
+        """Via1 at both ends and at each stop, joined on Metal2."""
+        for y in (y1, y2, *stops):
+            self.via(x, y)
+        self.metal2(x, y1, y2)
+
+    def drain(self, x, y, low):
+        """Drain contact with a Via1, its Metal1 run out toward the rail for the minimum area."""
+        contact(self.canvas, x, y)
+        self.via(x, y)
+        if low:
+            self.canvas.box("Metal1", x - self.along, self.rail_clear, x + self.along, y + self.across)
+        else:
+            self.canvas.box("Metal1", x - self.along, y - self.across, x + self.along,
+                            row.ROW_HEIGHT - self.rail_clear)
+
+    def supply(self, x, y, low):
+        """Source contact tied to its rail, with the Metal1 end caps to the sides."""
+        contact(self.canvas, x, y)
+        if low:
+            self.canvas.box("Metal1", x - self.pad_reach, 0, x + self.pad_reach, y + self.half_contact)
+        else:
+            self.canvas.box("Metal1", x - self.pad_reach, y - self.half_contact, x + self.pad_reach,
+                            row.ROW_HEIGHT)
+
+
+def tracks():
+    """Rows that keep Via1 landings on neighbouring rows one space apart, and the Metal2 lines
+    that carry the enables along the rails, one space from the landings over the contact rows."""
+    r = rules()
+    landing = r.via1 + 2 * r.metal1_over_via1
+    low = row.nmos_bottom() + r.activ_over_contact + r.contact / 2
+    high = row.pmos_top() - r.activ_over_contact - r.contact / 2
+    pitch = landing + r.metal1_space
+    channel = tuple(on_grid(low + (index + 1) * pitch) for index in range(5))
+    if channel[-1] + landing / 2 + r.metal1_space > high - landing / 2 + 1e-9:
+        raise ValueError("CKMUX2_X1 channel tracks do not fit between the contact rows")
+    cap = r.via1 / 2 + r.metal2_endcap_via1
+    reach = cap + tech.rule("Mn_b") + r.metal2_width / 2
+    return Tracks(on_grid(low), on_grid(high), channel, on_grid(low - reach), on_grid(high + reach))
+
+
+def check_rows(t):
+    """Keep every device row off the NWell edge and clear of the pads on its nearest track."""
+    r = rules()
+    n_bottom = row.nmos_bottom()
+    p_top = row.pmos_top()
+    for name, width in (("FLOP_N", FLOP_N), ("NAND_N", NAND_N), ("OUTPUT_N", OUTPUT_N), ("SELECT_N", SELECT_N)):
+        if row.NWELL_BOTTOM - (n_bottom + width) < tech.rule("NW_d") - 1e-9:
+            raise ValueError(f"CKMUX2_X1 {name} Activ comes closer than NW.d to the NWell")
+    for name, width in (("FLOP_P", FLOP_P), ("NOR_P", NOR_P), ("NAND_CLOCK_P", NAND_CLOCK_P),
+                        ("NAND_ENABLE_P", NAND_ENABLE_P), ("OUTPUT_P", OUTPUT_P), ("SELECT_P", SELECT_P)):
+        if p_top - width - row.NWELL_BOTTOM < r.nwell_over_pactiv - 1e-9:
+            raise ValueError(f"CKMUX2_X1 {name} Activ reaches closer than NW.c to the NWell edge")
+    clear = r.contact / 2 + r.poly_contact_to_activ
+    contact_width = r.contact + 2 * r.activ_over_contact
+    rows = (("flip-flop NMOS", n_bottom + max(FLOP_N, SELECT_N), t.channel[0], 1),
+            ("flip-flop PMOS", p_top - max(FLOP_P, NOR_P), t.channel[4], -1),
+            ("NAND NMOS", n_bottom + max(NAND_N, OUTPUT_N), t.channel[2], 1),
+            ("NAND PMOS", p_top - max(NAND_CLOCK_P, OUTPUT_P, NAND_ENABLE_P), t.channel[3], -1))
+    for name, edge, track, sense in rows:
+        if sense * (track - edge) < clear - 1e-9:
+            raise ValueError(f"CKMUX2_X1 {name} Activ comes within Cnt.e of the pads on its track")
+    for name, width in (("FLOP_N", FLOP_N), ("FLOP_P", FLOP_P), ("SELECT_N", SELECT_N), ("SELECT_P", SELECT_P)):
+        if width < contact_width - 1e-9:
+            raise ValueError(f"CKMUX2_X1 {name} is too narrow for a contact")
+
+
+def activ(canvas, centres, widths, n_row):
+    """One device row of a strip: a base as high as a contact needs from end to end, and each
+    device at its own width, Act.c past its gate or out to the end of the row."""
+    r = rules()
+    half = LENGTH / 2
+    placed = [(x, width) for x, width in zip(centres, widths) if width is not None]
+    base = r.contact + 2 * r.activ_over_contact
+    start = placed[0][0] - half - r.end_diffusion
+    stop = placed[-1][0] + half + r.end_diffusion
+
+    def rectangle(left, right, height):
+        if n_row:
+            canvas.box("Activ", left, row.nmos_bottom(), right, row.nmos_bottom() + height)
+        else:
+            canvas.box("Activ", left, row.pmos_top() - height, right, row.pmos_top())
+
+    rectangle(start, stop, base)
+    reach = tech.rule("Act_c")
+    for index, (x, width) in enumerate(placed):
+        left = start if index == 0 else x - half - reach
+        right = stop if index == len(placed) - 1 else x + half + reach
+        rectangle(left, right, width)
+
+
+def gate_column(canvas, x, n_pad=None, p_pad=None, n_device=True, p_device=True):
+    """Poly of one column: whole, or split into an NMOS part up to its pad and a PMOS part down
+    to its pad, either of which may be left out."""
+    r = rules()
+    half = LENGTH / 2
+    bottom = row.nmos_bottom() - r.poly_endcap
+    top = row.pmos_top() + r.poly_endcap
+    if n_pad is None and p_pad is None:
+        canvas.box("GatPoly", x - half, bottom, x + half, top)
+        return
+    if n_device:
+        canvas.box("GatPoly", x - half, bottom, x + half, n_pad)
+    if p_device:
+        canvas.box("GatPoly", x - half, p_pad, x + half, top)
+
+
+def strip_centres(first, count):
+    pitch = on_grid(LENGTH + rules().contacted_diffusion)
+    return [on_grid(first + index * pitch) for index in range(count)]
+
+
+def half_span():
+    """Width of one half from its outer Activ edge to the inner edge of its clock strip."""
+    r = rules()
+    pitch = LENGTH + r.contacted_diffusion
+    end = LENGTH / 2 + r.end_diffusion
+    return (len(HALF_GATES) - 1) * pitch + 2 * end + r.activ_space + (len(CLOCK_GATES) - 1) * pitch + 2 * end
+
+
+def draw_half(canvas, start, t, clock_pin, own_line, other_line):
+    """One enable half from its outer Activ edge at start; returns the x of its enable drain,
+    the pad that takes the other enable, the output drain and its inner Activ edge."""
+    r = rules()
+    pen = Pen(canvas)
+    half = LENGTH / 2
+    n_bottom = row.nmos_bottom()
+    p_top = row.pmos_top()
+    end = half + r.end_diffusion
+    t1, t2, t3, t4, t5 = t.channel
+
+    # Place the flip-flop strip and the clock strip one Activ space apart
+    flop = dict(zip(HALF_GATES, strip_centres(on_grid(start + end), len(HALF_GATES))))
+    flop_end = flop["slave"] + end
+    gates = dict(zip(CLOCK_GATES, strip_centres(on_grid(flop_end + r.activ_space + end), len(CLOCK_GATES))))
+    stop = gates["nand_clock"] + end
+    step = on_grid((LENGTH + r.contacted_diffusion) / 2)
+
+    def after(name):
+        return on_grid({**flop, **gates}[name] + step)
+
+    def before(name):
+        return on_grid({**flop, **gates}[name] - step)
+
+    # Draw Activ. The NOR's first clock device has no PMOS, and the hold and pass devices on the
+    # inverse clock stand apart from their PMOS partners.
+    n_widths = {name: FLOP_N for name in HALF_GATES}
+    p_widths = {name: FLOP_P for name in HALF_GATES}
+    for name in ("nor_select", "nor_enable", "nor_clock"):
+        p_widths[name] = NOR_P
+    for name in ("nor_clock_n", "master_hold_n", "pass_n"):
+        p_widths[name] = None
+    for name in ("master_hold_p", "pass_p"):
+        n_widths[name] = None
+    xs = [flop[name] for name in HALF_GATES]
+    activ(canvas, xs, [n_widths[name] for name in HALF_GATES], True)
+    activ(canvas, xs, [p_widths[name] for name in HALF_GATES], False)
+    xs = [gates[name] for name in CLOCK_GATES]
+    activ(canvas, xs, [FLOP_N, NAND_N, NAND_N], True)
+    activ(canvas, xs, [FLOP_P, NAND_ENABLE_P, NAND_CLOCK_P], False)
+
+    # Draw the poly. Split columns put the clock pad on the lowest track and its inverse on the
+    # highest; half columns run to the far track over the opposite row.
+    for name in ("nor_select", "nor_enable", "master_hold", "master", "slave_hold", "slave"):
+        gate_column(canvas, flop[name])
+    for name in ("nor_clock", "slave_hold_clock"):
+        gate_column(canvas, flop[name], n_pad=t1, p_pad=t5)
+    gate_column(canvas, flop["nor_clock_n"], n_pad=t1, p_device=False)
+    for name in ("master_hold_n", "pass_n"):
+        gate_column(canvas, flop[name], n_pad=t5, p_device=False)
+    for name in ("master_hold_p", "pass_p"):
+        gate_column(canvas, flop[name], p_pad=t1, n_device=False)
+    for name in CLOCK_GATES:
+        gate_column(canvas, gates[name])
+
+    # Tie sources to the rails
+    for x in (after("nor_select"), after("master_hold"), after("slave_hold")):
+        pen.supply(x, t.low, low=True)
+    for x in (before("nor_select"), after("master_hold"), after("slave_hold")):
+        pen.supply(x, t.high, low=False)
+    pen.supply(after("clock"), t.low, low=True)
+    pen.supply(after("clock"), t.high, low=False)
+    pen.supply(after("nand_clock"), t.high, low=False)
+
+    # Draw the clock: the lowest track from the NOR to the clock strip, where Metal2 lifts it to
+    # the NAND's pad over the Activ of the wide devices
+    clock_x = after("clock")
+    for name in ("nor_clock_n", "nor_clock", "master_hold_p", "pass_p", "slave_hold_clock"):
+        pen.pad(flop[name], t1)
+    pen.pad(gates["clock"], t1, shift=-(r.poly_pad / 2 - half))
+    pen.wire(t1, flop["nor_clock_n"] - pen.pad_reach, clock_x)
+    pen.drop(clock_x, t1, t4)
+    pen.pad(gates["nand_clock"], t4)
+    pen.wire(t4, clock_x, gates["nand_clock"])
+
+    # Mark the clock pin over the slave, clear of the landings on the contact row below
+    pin = (flop["slave_hold_clock"], t1 - PIN_WIDTH / 2, flop["slave"], t1 + PIN_WIDTH / 2)
+    if pin[2] - pin[0] < PIN_LENGTH - 1e-9:
+        raise ValueError(f"CKMUX2_X1 {clock_pin} pin is shorter than {PIN_LENGTH} um")
+    canvas.box("Metal1", *pin)
+    canvas.box("Metal1.pin", *pin)
+    canvas.label("Metal1.text", clock_pin, (pin[0] + pin[2]) / 2, (pin[1] + pin[3]) / 2)
+
+    # Draw the inverse clock from its inverter's drains along the highest track
+    inverse_x = before("clock")
+    pen.drain(inverse_x, t.low, low=True)
+    pen.drain(inverse_x, t.high, low=False)
+    pen.drop(inverse_x, t.low, t.high, t5)
+    for name in ("nor_clock", "master_hold_n", "pass_n", "slave_hold_clock"):
+        pen.pad(flop[name], t5)
+    pen.wire(t5, flop["nor_clock"] - pen.pad_reach, inverse_x)
+
+    # Draw M: both NOR drains and the hold drain to the master inverter's pad
+    m_far = before("nor_clock_n")
+    m_near = after("nor_clock")
+    pen.drain(m_far, t.low, low=True)
+    pen.drop(m_far, t.low, t4)
+    pen.drain(m_near, t.low, low=True)
+    pen.drain(m_near, t.high, low=False)
+    pen.drop(m_near, t.low, t.high, t4)
+    pen.pad(flop["master"], t4)
+    pen.wire(t4, m_far, flop["master"])
+
+    # Draw MB: the master inverter's drains to the hold pad
+    mb_x = after("master")
+    pen.drain(mb_x, t.low, low=True)
+    pen.drain(mb_x, t.high, low=False)
+    pen.drop(mb_x, t.low, t.high, t3)
+    pen.pad(flop["master_hold"], t3)
+    pen.wire(t3, flop["master_hold"], mb_x)
+
+    # Draw SL: the pass drains to the slave inverter's pad
+    sl_x = after("pass_p")
+    pen.drain(sl_x, t.low, low=True)
+    pen.drain(sl_x, t.high, low=False)
+    pen.drop(sl_x, t.low, t.high, t4)
+    pen.pad(flop["slave"], t4)
+    pen.wire(t4, sl_x, flop["slave"])
+
+    # Draw the own enable: the slave inverter's drains, the hold pad and the NAND pad, and
+    # Metal2 out to its line along a rail
+    enable_x = after("slave")
+    pen.drain(enable_x, t.low, low=True)
+    pen.drain(enable_x, t.high, low=False)
+    pen.drop(enable_x, t.low, t.high, t3)
+    pen.metal2(enable_x, t.low, own_line)
+    pen.metal2(enable_x, t.high, own_line)
+    pen.pad(flop["slave_hold"], t3)
+    pen.pad(gates["nand_enable"], t3)
+    pen.wire(t3, flop["slave_hold"], gates["nand_enable"])
+
+    # Draw the other enable from its line to the NOR pad, on a stub long enough for M1.d
+    other_x = flop["nor_enable"]
+    pen.pad(other_x, t3)
+    pen.via(other_x, t3)
+    pen.metal2(other_x, t3, other_line)
+    stub = ceil_grid(tech.rule("M1_d") / r.metal1_width / 2)
+    pen.wire(t3, other_x - stub, other_x + stub)
+
+    # Draw the select input's pad, whose track runs in to the middle of the cell
+    pen.pad(flop["nor_select"], t2)
+    pen.wire(t2, flop["nor_select"], stop)
+
+    # Draw N: the NAND's PMOS drain between its gates and its NMOS drain at the inner end,
+    # joined on the highest track, then out along the third
+    n_p = after("nand_enable")
+    n_x = after("nand_clock")
+    pen.drain(n_p, t.high, low=False)
+    pen.drop(n_p, t.high, t5)
+    pen.drain(n_x, t.low, low=True)
+    pen.drop(n_x, t.low, t5, t3)
+    pen.wire(t5, n_p, n_x)
+    return {"enable": enable_x, "other": other_x, "output": n_x, "stop": stop}
 
 
 def draw(canvas):
     r = rules()
     width = row.draw_row(canvas, SITES)
-    half_contact = r.contact / 2
-    half_gate = LENGTH / 2
-    half_wire = r.metal1_width / 2
-    half_pin = PIN_WIDTH / 2
-    pad = r.poly_pad
-    space = r.metal1_space
-    pitch = r.metal1_width + space
-    pad_reach = half_contact + r.metal1_endcap
-    landing_across = r.via1 / 2 + r.metal1_over_via1
-    landing_along = r.via1 / 2 + r.metal1_endcap_via1
-    act_c = tech.rule("Act_c")
+    t = tracks()
+    check_rows(t)
+    pen = Pen(canvas)
+    half = LENGTH / 2
+    end = half + r.end_diffusion
+    step = on_grid((LENGTH + r.contacted_diffusion) / 2)
+    t1, t2, t3, t4, t5 = t.channel
 
-    # Plan the stage strip: the consensus column, SB, A1 over the PMOS only, A0, A1 over
-    # the NMOS only, S, then the select inverter. Every diffusion is a contact pitch long,
-    # so that each gate pad has a gap of its own.
-    stage_gates = [LENGTH] * 7
-    stage_contacted = [True] * 8
-    stage = plan_fingers(0.0, stage_gates, stage_contacted, dogbone=False)
-    output = plan_fingers(0.0, [LENGTH], [True, True], dogbone=False)
-
-    # Centre both strips, one Activ space apart and far enough from each side for
-    # Act.b and pSD.c at abutment
+    # Size the middle: the NAND into X, a space that holds N1's step between tracks, and the
+    # select inverter, whose SB drain keeps its landing clear of the S pad
+    select_reach = max(step, ceil_grid(pen.pad_reach + r.metal1_space + pen.along))
+    output_span = (len(OUTPUT_GATES) - 1) * 2 * step + 2 * end
+    select_span = r.end_diffusion + LENGTH + select_reach + r.contact / 2 + r.activ_over_contact
+    middle = output_span + r.activ_space + select_span
+    span = 2 * half_span() + 2 * r.activ_space + middle
     margin = max(r.activ_space / 2, r.psd_over_activ - row.PSD_OVERHANG)
-    span = stage.right + r.activ_space + output.right
-    left = on_grid((width - span) / 2)
-    if left < margin - 1e-9:
+    if span + 2 * margin > width + 1e-9:
         raise ValueError(f"CKMUX2_X1 needs {span + 2 * margin:.3f} um, more than {SITES} sites")
-    stage = plan_fingers(left, stage_gates, stage_contacted, dogbone=False)
-    output = plan_fingers(on_grid(stage.right + r.activ_space), [LENGTH], [True, True], dogbone=False)
-    c = stage.gate_centres
-    d = stage.diffusion_centres
-    zg = output.gate_centres[0]
-    rail_out, x_out = output.diffusion_centres
+    left = on_grid((width - span) / 2)
+    right = on_grid(width - left - span)
 
-    # Place device rows, each Activ NW.d below the NWell or NW.c inside it
-    n_bottom = row.nmos_bottom()
-    p_top = row.pmos_top()
-    n_top = n_bottom + STAGE_N
-    p_bottom = p_top - STAGE_P
-    if row.NWELL_BOTTOM - (n_bottom + max(STAGE_N, SELECT_N, OUTPUT_N)) < tech.rule("NW_d") - 1e-9:
-        raise ValueError("CKMUX2_X1 NMOS Activ comes closer than NW.d to the NWell")
-    if p_top - max(STAGE_P, SELECT_P, OUTPUT_P) - row.NWELL_BOTTOM < r.nwell_over_pactiv - 1e-9:
-        raise ValueError("CKMUX2_X1 PMOS Activ reaches closer than NW.c to the NWell edge")
+    # Draw both halves, A1's through a mirror from the right edge
+    first = draw_half(canvas, left, t, "A0", t.high_line, t.low_line)
+    second = draw_half(Mirror(canvas, width), right, t, "A1", t.low_line, t.high_line)
+    second = {key: on_grid(width - value) for key, value in second.items()}
 
-    # Draw Activ: the consensus column and the select inverter are shorter than the stage
-    consensus_step = c[1] - half_gate - act_c
-    select_step = c[5] + half_gate + act_c
-    canvas.box("Activ", stage.left, n_bottom, consensus_step, n_bottom + CONSENSUS_N)
-    canvas.box("Activ", consensus_step, n_bottom, select_step, n_top)
-    canvas.box("Activ", select_step, n_bottom, stage.right, n_bottom + SELECT_N)
-    canvas.box("Activ", stage.left, p_top - CONSENSUS_P, consensus_step, p_top)
-    canvas.box("Activ", consensus_step, p_bottom, select_step, p_top)
-    canvas.box("Activ", select_step, p_top - SELECT_P, stage.right, p_top)
-    canvas.box("Activ", output.left, n_bottom, output.right, n_bottom + OUTPUT_N)
-    canvas.box("Activ", output.left, p_top - OUTPUT_P, output.right, p_top)
+    # Join the enables along the rails
+    for a, b, y in ((first["enable"], second["other"], t.high_line), (second["enable"], first["other"], t.low_line)):
+        canvas.box("Metal2", min(a, b) - pen.metal2_half, y - pen.metal2_half,
+                   max(a, b) + pen.metal2_half, y + pen.metal2_half)
 
-    # Fix the Metal1 rows from the rails inwards. Over the SB column they hold, one space
-    # apart, the n0 link, A1, the SB landing, A0 and the p1 link. The A1 and A0 pins are
-    # wider over the data columns, where the gate pads sit between them.
-    supply_n = n_bottom + r.activ_over_contact + half_contact
-    supply_p = p_top - r.activ_over_contact - half_contact
-    link_n = supply_n + pad_reach + space + half_wire
-    a1_y = link_n + pitch
-    sb_y = a1_y + half_wire + space + landing_across
-    a0_y = sb_y + landing_across + space + half_wire
-    link_p = a0_y + pitch
-    high_p = supply_p - pad_reach - space - half_wire
-    pad_y = a1_y + half_wire + space + half_contact
-    a1_bottom = a1_y + half_wire - PIN_WIDTH
-    z_top = a1_bottom - space
-    z_y = z_top - half_wire
-    s_y = a0_y - half_pin - space - half_pin
+    # Place the NAND into X. Each N pulls X down through one stack next to X and one next to VSS.
+    output = dict(zip(OUTPUT_GATES, strip_centres(on_grid(first["stop"] + r.activ_space + end), 4)))
+    xs = [output[name] for name in OUTPUT_GATES]
+    activ(canvas, xs, [OUTPUT_N] * 4, True)
+    activ(canvas, xs, [OUTPUT_P] * 4, False)
+    for x in xs:
+        gate_column(canvas, x)
+    vss_left, vss_right = on_grid(xs[0] - step), on_grid(xs[-1] + step)
+    x_p = (on_grid(xs[0] + step), on_grid(xs[2] + step))
+    x_n = on_grid(xs[1] + step)
+    for x in (vss_left, vss_right):
+        pen.supply(x, t.low, low=True)
+    for x in (vss_left, x_n, vss_right):
+        pen.supply(x, t.high, low=False)
 
-    # Draw full gates: SB, A0, S, the select inverter and the output inverter
-    for centre in (c[1], c[3], c[5], c[6], zg):
-        gate(canvas, centre, LENGTH, n_bottom, p_top)
+    # Draw X: the NMOS drain under a pin along the contact row, the PMOS drains dropped onto it
+    x_box = (vss_left + pen.pad_reach + r.metal1_space, t.low - PIN_WIDTH / 2,
+             vss_right - pen.pad_reach - r.metal1_space, t.low + PIN_WIDTH / 2)
+    contact(canvas, x_n, t.low)
+    for x in x_p:
+        pen.drain(x, t.high, low=False)
+        pen.drop(x, t.high, t.low)
 
-    # Draw the consensus column: A1C rises from the NMOS and A0C comes down from the
-    # PMOS, each to a pad over the end of the strip
-    canvas.box("GatPoly", c[0] - half_gate, n_bottom - r.poly_endcap, c[0] + half_gate, a1_y)
-    a1c_x = poly_contact(canvas, c[0], a1_y, pad_left=c[0] + half_gate - pad)
-    canvas.box("GatPoly", c[0] - half_gate, a0_y, c[0] + half_gate, p_top + r.poly_endcap)
-    a0c_x = poly_contact(canvas, c[0], a0_y, pad_left=c[0] + half_gate - pad)
+    # Draw N0 on the third track and N1 on the fourth. N1 steps up in the space past the NAND,
+    # with its two Via1 apart in x as well, since one track pitch holds no V1.b space.
+    step_x = on_grid(xs[-1] + end + r.activ_space / 2)
+    offset = ceil_grid((r.via1 + tech.rule("V1_b")) / 2 + pen.metal2_half - r.metal2_width / 2)
+    for name in ("n0_near", "n0_far"):
+        pen.pad(output[name], t3)
+    for name in ("n1_near", "n1_far"):
+        pen.pad(output[name], t4)
+    pen.wire(t3, first["output"], output["n0_far"])
+    pen.wire(t4, output["n1_far"], step_x - offset)
+    pen.wire(t3, step_x + offset, second["output"])
+    pen.via(step_x - offset, t4)
+    pen.via(step_x + offset, t3)
+    canvas.box("Metal2", step_x - offset - pen.metal2_half, t3 - pen.metal2_cap,
+               step_x + offset + pen.metal2_half, t4 + pen.metal2_cap)
 
-    # Draw A1 over the PMOS and over the NMOS, each ending at its pad in the channel
-    canvas.box("GatPoly", c[2] - half_gate, pad_y, c[2] + half_gate, p_top + r.poly_endcap)
-    a1p_x = poly_contact(canvas, c[2], pad_y, pad_left=c[2] - half_gate)
-    canvas.box("GatPoly", c[4] - half_gate, n_bottom - r.poly_endcap, c[4] + half_gate, pad_y)
-    a1n_x = poly_contact(canvas, c[4], pad_y, pad_left=c[4] - half_gate)
-
-    # Draw the SB and A0 pads, each in the gap to its right
-    sb_x = poly_contact(canvas, c[1], sb_y, pad_left=c[1] - half_gate)
-    a0_x = poly_contact(canvas, c[3], pad_y, pad_left=c[3] - half_gate)
-
-    # Join S to the select inverter with a pad across the supply gap between them
-    canvas.box("GatPoly", c[5] - half_gate, s_y - pad / 2, c[6] + half_gate, s_y + pad / 2)
-    contact(canvas, d[6], s_y)
-
-    # Connect sources to the rails
-    for x in (d[1], d[6], rail_out):
-        contact(canvas, x, supply_n)
-        row.supply_contact(canvas, x, supply_n, to_top=False)
-        contact(canvas, x, supply_p)
-        row.supply_contact(canvas, x, supply_p, to_top=True)
-
-    # Link n0 and p1 to the drains of the consensus devices at the left end
-    contact(canvas, d[0], supply_n)
-    contact(canvas, d[2], link_n)
-    canvas.box("Metal1", d[0] - half_wire, supply_n - pad_reach, d[0] + half_wire, link_n + half_wire)
-    canvas.box("Metal1", d[0] - half_wire, link_n - half_wire, d[2] + pad_reach, link_n + half_wire)
-    contact(canvas, d[0], supply_p)
-    contact(canvas, d[2], link_p)
-    canvas.box("Metal1", d[0] - half_wire, link_p - half_wire, d[0] + half_wire, supply_p + pad_reach)
-    canvas.box("Metal1", d[0] - half_wire, link_p - half_wire, d[2] + pad_reach, link_p + half_wire)
-
-    # Draw A1: from the A1C pad under the SB landing to both A1 pads, with the pin
-    # between them under the gate pads, one corner space past the n0 link
-    canvas.box("Metal1", a1c_x - pad_reach, a1_y - half_wire, a1n_x + half_wire, a1_y + half_wire)
-    for x in (a1p_x, a1n_x):
-        canvas.box("Metal1", x - pad_reach, pad_y - half_contact, x + pad_reach, pad_y + half_contact)
-        canvas.box("Metal1", x - half_wire, a1_y - half_wire, x + half_wire, pad_y)
-    a1_left = max(a1p_x - half_wire, d[2] + pad_reach + corner_reach(a1_bottom - (link_n + half_wire), space))
-    a1_box = (a1_left, a1_bottom, a1n_x + half_wire, a1_y + half_wire)
-
-    # Draw A0: from the A0C pad over the SB landing to the A0 pad, with the pin over the
-    # gate pads from one corner space past the p1 contact
-    canvas.box("Metal1", a0c_x - pad_reach, a0_y - half_wire, a0_x + half_wire, a0_y + half_wire)
-    canvas.box("Metal1", a0_x - pad_reach, pad_y - half_contact, a0_x + pad_reach, pad_y + half_contact)
-    canvas.box("Metal1", a0_x - half_wire, pad_y, a0_x + half_wire, a0_y)
-    a0_left = d[2] + pad_reach + corner_reach(link_p - half_contact - (a0_y + half_pin), space)
-    a0_box = (a0_left, a0_y - half_pin, a1n_x + pad_reach, a0_y + half_pin)
-
-    # Draw the output inverter's drains and its gate pad one space from X
-    output_n = contact_column(canvas, x_out, n_bottom, n_bottom + OUTPUT_N)
-    output_p = contact_column(canvas, x_out, p_top - OUTPUT_P, p_top)
-    x_half = OUTPUT_WIDTH / 2
-    x_box = (x_out - x_half, output_n[0] - pad_reach, x_out + x_half, output_p[-1] + pad_reach)
-    zg_x = x_box[0] - space - half_wire
-    poly_contact(canvas, zg, s_y, pad_left=zg_x - pad / 2)
-
-    # Draw Z: the NMOS drain runs under the A1 pin, rises clear of the rail contact at
-    # the select inverter, and reaches the output gate pad beside X. The PMOS drain joins
-    # it on Metal2, since A1 and A0 cross its column on Metal1.
-    contact(canvas, d[4], z_y)
-    z_via_y = z_top - landing_across
-    canvas.box("Metal1", d[3] - landing_along, z_y - half_wire, c[5], z_top)
-    canvas.box("Metal1", c[5] - r.metal1_width, z_y - half_wire, c[5], link_n + half_wire)
-    canvas.box("Metal1", c[5] - r.metal1_width, link_n - half_wire, zg_x + half_wire, link_n + half_wire)
-    canvas.box("Metal1", zg_x - half_wire, link_n - half_wire, zg_x + half_wire, s_y + pad_reach)
-    contact(canvas, d[3], high_p)
-    canvas.box("Metal1", d[3] - pad_reach, a0_y + half_pin + space, d[3] + pad_reach, high_p + landing_across)
-    z_low = via1(canvas, d[3], z_via_y, across=True)
-    z_high = via1(canvas, d[3], high_p, across=True)
-    canvas.box("Metal2", z_low[0], z_low[1], z_high[2], z_high[3])
-
-    # Draw SB: the select inverter's drains join on Metal2 across the Z track. SB runs back
-    # over the PMOS, next to the rail over the data columns, and a Metal2 drop crosses the
-    # p1 link and A0 into a landing under the SB pad.
-    contact(canvas, d[7], supply_n)
-    contact(canvas, d[7], high_p)
-    sb_n = via1(canvas, d[7], supply_n, across=True)
-    sb_p = via1(canvas, d[7], high_p, across=True)
-    canvas.box("Metal2", sb_n[0], sb_n[1], sb_p[2], sb_p[3])
-    canvas.box("Metal1", d[7] - landing_along, supply_n + landing_across - minimum_length(2 * landing_along),
-               d[7] + landing_along, supply_n + landing_across)
-    top_x = d[1] + half_wire + space + landing_along
-    canvas.box("Metal1", d[5] - half_wire, high_p - half_wire, d[7] + landing_along, high_p + half_wire)
-    canvas.box("Metal1", d[5] - half_wire, high_p - half_wire, d[5] + half_wire, supply_p + half_wire)
-    canvas.box("Metal1", top_x - landing_along, supply_p - half_wire, d[5] + half_wire, supply_p + half_wire)
-    drop_high = via1(canvas, top_x, supply_p, across=True)
-    drop_low = via1(canvas, sb_x, sb_y, across=True)
-    canvas.box("Metal2", min(drop_low[0], drop_high[0]), drop_low[1],
-               max(drop_low[2], drop_high[2]), drop_high[3])
-    canvas.box("Metal1", sb_x + landing_along - minimum_length(2 * landing_across), sb_y - landing_across,
-               sb_x + landing_along, sb_y + landing_across)
-
-    # Draw S: the pin over the supply gap, from one space past the A1 pad to one space short of Z
-    s_box = (a1n_x + pad_reach + space, s_y - half_pin, zg_x - half_wire - space, s_y + half_pin)
-
-    # Check pin lengths
-    for name, box in (("A0", a0_box), ("A1", a1_box), ("S", s_box)):
-        if box[2] - box[0] < PIN_LENGTH - 1e-9:
-            raise ValueError(f"CKMUX2_X1 {name} pin is shorter than {PIN_LENGTH} um")
+    # Draw the select inverter and S, with the S pin over the NAND into X
+    select = on_grid(step_x + r.activ_space / 2 + end)
+    sb_x = on_grid(select + select_reach)
+    supply_x = on_grid(select - step)
+    for n_row, width_n in ((True, SELECT_N), (False, SELECT_P)):
+        bottom = row.nmos_bottom() if n_row else row.pmos_top() - width_n
+        top = row.nmos_bottom() + width_n if n_row else row.pmos_top()
+        canvas.box("Activ", select - half - r.end_diffusion, bottom, sb_x + r.contact / 2 + r.activ_over_contact, top)
+    gate_column(canvas, select)
+    pen.supply(supply_x, t.low, low=True)
+    pen.supply(supply_x, t.high, low=False)
+    pen.pad(select, t2)
+    pen.wire(t2, first["stop"], select)
+    pen.drain(sb_x, t.low, low=True)
+    pen.drain(sb_x, t.high, low=False)
+    pen.drop(sb_x, t.low, t.high, t2)
+    pen.wire(t2, sb_x, second["stop"])
+    s_box = (vss_left, t2 - PIN_WIDTH / 2, vss_right, t2 + PIN_WIDTH / 2)
 
     # Mark pins
-    for name, box in (("A0", a0_box), ("A1", a1_box), ("S", s_box), ("X", x_box)):
+    for name, box in (("S", s_box), ("X", x_box)):
+        if name == "S" and box[2] - box[0] < PIN_LENGTH - 1e-9:
+            raise ValueError(f"CKMUX2_X1 S pin is shorter than {PIN_LENGTH} um")
         canvas.box("Metal1", *box)
         canvas.box("Metal1.pin", *box)
         canvas.label("Metal1.text", name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
