@@ -8,11 +8,12 @@
 * inverter from MB while the clock is low. The slave is a transmission gate from MB to SL while
 * the clock is low, the inverter from SL to EN and a clocked feedback inverter from EN while the
 * clock is high.
-* Sizes: the flip-flop devices take 0.30 um, the narrowest Activ that holds a contact, and the
-* middle PMOS of the NOR, which has no contact on either side, takes the kit's narrowest 0.15 um.
-* That keeps the clock and select loads small. The clock path, the NAND into N0 or N1 and the
-* NAND into X, takes the widest NMOS that the row holds and wide PMOS, so that A0 and A1 reach
-* X faster than A0 does in sg13g2_mux2_1.
+* Sizes: the flip-flop devices take 0.30 um, the narrowest Activ that holds a contact, which
+* keeps the clock and select loads small. The three PMOS in series of each clocked NOR take
+* 0.50 um. At 0.30 um, or with the middle one at the kit's narrowest 0.15 um, the master at ss
+* needs a clock pulse of 0.33 to 0.38 ns to take a rising D, against 0.23 ns at 0.50 um.
+* The clock path, the NAND into N0 or N1 and the NAND into X, takes the widest NMOS that the
+* row holds and 0.89 um PMOS, the widest whose gate pads still fit on the channel tracks.
 
 .SUBCKT CKMUX2_X1 A0 A1 S X VDD VSS
 *.PININFO A0:I A1:I S:I X:O VDD:B VSS:B
@@ -27,7 +28,7 @@ MP2 A0B A0 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 * The PMOS on EN0 only holds N0 high while A0 is high and EN0 low, and stays narrow.
 MN3 N0 A0 nd0 VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 MN4 nd0 EN0 VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
-MP3 N0 A0 VDD VDD sg13_lv_pmos m=1 w=860.00n l=130.00n ng=1
+MP3 N0 A0 VDD VDD sg13_lv_pmos m=1 w=890.00n l=130.00n ng=1
 MP4 N0 EN0 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 * master input, NOR(S, EN1) onto M0 while A0 is high, clock devices next to M0
 MN5 M0 A0 ns0 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
@@ -63,7 +64,7 @@ MP15 A1B A1 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 * N1 = NAND(A1, EN1)
 MN17 N1 A1 nd1 VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 MN18 nd1 EN1 VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
-MP16 N1 A1 VDD VDD sg13_lv_pmos m=1 w=860.00n l=130.00n ng=1
+MP16 N1 A1 VDD VDD sg13_lv_pmos m=1 w=890.00n l=130.00n ng=1
 MP17 N1 EN1 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 * master input, NOR(SB, EN0) onto M1 while A1 is high
 MN19 M1 A1 ns1 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
@@ -98,8 +99,8 @@ MN30 X N0 xs0 VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 MN31 xs0 N1 VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 MN32 X N1 xs1 VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
 MN33 xs1 N0 VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
-MP28 X N0 VDD VDD sg13_lv_pmos m=1 w=860.00n l=130.00n ng=1
-MP29 X N0 VDD VDD sg13_lv_pmos m=1 w=860.00n l=130.00n ng=1
-MP30 X N1 VDD VDD sg13_lv_pmos m=1 w=860.00n l=130.00n ng=1
-MP31 X N1 VDD VDD sg13_lv_pmos m=1 w=860.00n l=130.00n ng=1
+MP28 X N0 VDD VDD sg13_lv_pmos m=1 w=890.00n l=130.00n ng=1
+MP29 X N0 VDD VDD sg13_lv_pmos m=1 w=890.00n l=130.00n ng=1
+MP30 X N1 VDD VDD sg13_lv_pmos m=1 w=890.00n l=130.00n ng=1
+MP31 X N1 VDD VDD sg13_lv_pmos m=1 w=890.00n l=130.00n ng=1
 .ENDS

@@ -12,37 +12,37 @@ MACRO CKMUX2_X1
   PIN A0
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.509600 ;
+    ANTENNAGATEAREA 0.513500 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.940 2.270 8.230 2.295 ;
-        RECT 7.940 2.110 8.980 2.270 ;
-        RECT 7.940 2.085 8.230 2.110 ;
-        RECT 5.790 1.100 6.810 1.130 ;
-        RECT 7.940 1.100 8.230 1.125 ;
-        RECT 0.560 0.940 8.230 1.100 ;
-        RECT 5.790 0.910 6.810 0.940 ;
-        RECT 7.940 0.915 8.230 0.940 ;
+        RECT 7.975 2.270 8.265 2.295 ;
+        RECT 7.975 2.110 9.015 2.270 ;
+        RECT 7.975 2.085 8.265 2.110 ;
+        RECT 5.825 1.100 6.845 1.130 ;
+        RECT 7.975 1.100 8.265 1.125 ;
+        RECT 0.595 0.940 8.265 1.100 ;
+        RECT 5.825 0.910 6.845 0.940 ;
+        RECT 7.975 0.915 8.265 0.940 ;
       LAYER Metal2 ;
-        RECT 7.985 0.875 8.185 2.335 ;
+        RECT 8.020 0.875 8.220 2.335 ;
     END
   END A0
   PIN A1
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.509600 ;
+    ANTENNAGATEAREA 0.513500 ;
     PORT
       LAYER Metal1 ;
-        RECT 14.325 2.270 14.615 2.295 ;
-        RECT 13.575 2.110 14.615 2.270 ;
-        RECT 14.325 2.085 14.615 2.110 ;
-        RECT 14.325 1.100 14.615 1.125 ;
-        RECT 15.745 1.100 16.765 1.130 ;
-        RECT 14.325 0.940 21.995 1.100 ;
-        RECT 14.325 0.915 14.615 0.940 ;
-        RECT 15.745 0.910 16.765 0.940 ;
+        RECT 14.295 2.270 14.585 2.295 ;
+        RECT 13.545 2.110 14.585 2.270 ;
+        RECT 14.295 2.085 14.585 2.110 ;
+        RECT 14.295 1.100 14.585 1.125 ;
+        RECT 15.715 1.100 16.735 1.130 ;
+        RECT 14.295 0.940 21.965 1.100 ;
+        RECT 14.295 0.915 14.585 0.940 ;
+        RECT 15.715 0.910 16.735 0.940 ;
       LAYER Metal2 ;
-        RECT 14.370 0.875 14.570 2.335 ;
+        RECT 14.340 0.875 14.540 2.335 ;
     END
   END A1
   PIN S
@@ -51,23 +51,27 @@ MACRO CKMUX2_X1
     ANTENNAGATEAREA 0.182000 ;
     PORT
       LAYER Metal1 ;
-        RECT 9.615 1.490 11.655 1.520 ;
-        RECT 1.070 1.330 12.550 1.490 ;
-        RECT 9.615 1.300 11.655 1.330 ;
+        RECT 9.650 1.490 11.690 1.520 ;
+        RECT 1.105 1.330 12.585 1.490 ;
+        RECT 9.650 1.300 11.690 1.330 ;
     END
   END S
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.018400 ;
+    ANTENNADIFFAREA 1.041200 ;
     PORT
       LAYER Metal1 ;
-        RECT 9.980 3.045 10.270 3.380 ;
-        RECT 11.000 3.045 11.290 3.380 ;
-        RECT 9.925 0.520 11.345 0.740 ;
+        RECT 10.015 3.045 10.305 3.380 ;
+        RECT 11.035 3.045 11.325 3.380 ;
+        RECT 9.960 0.520 11.380 0.740 ;
       LAYER Metal2 ;
-        RECT 10.025 0.485 10.225 3.295 ;
-        RECT 11.045 0.485 11.245 3.295 ;
+        RECT 10.015 3.050 10.305 3.250 ;
+        RECT 11.035 3.050 11.325 3.250 ;
+        RECT 10.060 0.730 10.260 3.050 ;
+        RECT 11.080 0.730 11.280 3.050 ;
+        RECT 10.015 0.530 10.305 0.730 ;
+        RECT 11.035 0.530 11.325 0.730 ;
     END
   END X
   PIN VDD
@@ -77,20 +81,20 @@ MACRO CKMUX2_X1
     PORT
       LAYER Metal1 ;
         RECT 0.000 3.560 22.560 4.000 ;
-        RECT 0.815 3.070 1.075 3.560 ;
-        RECT 3.875 3.070 4.135 3.560 ;
-        RECT 6.425 3.070 6.685 3.560 ;
-        RECT 7.955 3.070 8.215 3.560 ;
-        RECT 8.975 3.070 9.235 3.560 ;
-        RECT 9.485 3.070 9.745 3.560 ;
-        RECT 10.505 3.070 10.765 3.560 ;
-        RECT 11.525 3.070 11.785 3.560 ;
-        RECT 12.035 3.070 12.295 3.560 ;
-        RECT 13.320 3.070 13.580 3.560 ;
-        RECT 14.340 3.070 14.600 3.560 ;
-        RECT 15.870 3.070 16.130 3.560 ;
-        RECT 18.420 3.070 18.680 3.560 ;
-        RECT 21.480 3.070 21.740 3.560 ;
+        RECT 0.850 3.070 1.110 3.560 ;
+        RECT 3.910 3.070 4.170 3.560 ;
+        RECT 6.460 3.070 6.720 3.560 ;
+        RECT 7.990 3.070 8.250 3.560 ;
+        RECT 9.010 3.070 9.270 3.560 ;
+        RECT 9.520 3.070 9.780 3.560 ;
+        RECT 10.540 3.070 10.800 3.560 ;
+        RECT 11.560 3.070 11.820 3.560 ;
+        RECT 12.070 3.070 12.330 3.560 ;
+        RECT 13.290 3.070 13.550 3.560 ;
+        RECT 14.310 3.070 14.570 3.560 ;
+        RECT 15.840 3.070 16.100 3.560 ;
+        RECT 18.390 3.070 18.650 3.560 ;
+        RECT 21.450 3.070 21.710 3.560 ;
     END
   END VDD
   PIN VSS
@@ -99,201 +103,227 @@ MACRO CKMUX2_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.325 0.220 1.585 0.710 ;
-        RECT 3.875 0.220 4.135 0.710 ;
-        RECT 6.425 0.220 6.685 0.710 ;
-        RECT 7.955 0.220 8.215 0.710 ;
-        RECT 9.485 0.220 9.745 0.710 ;
-        RECT 11.525 0.220 11.785 0.710 ;
-        RECT 12.035 0.220 12.295 0.710 ;
-        RECT 14.340 0.220 14.600 0.710 ;
-        RECT 15.870 0.220 16.130 0.710 ;
-        RECT 18.420 0.220 18.680 0.710 ;
-        RECT 20.970 0.220 21.230 0.710 ;
+        RECT 1.360 0.220 1.620 0.710 ;
+        RECT 3.910 0.220 4.170 0.710 ;
+        RECT 6.460 0.220 6.720 0.710 ;
+        RECT 7.990 0.220 8.250 0.710 ;
+        RECT 9.520 0.220 9.780 0.710 ;
+        RECT 11.560 0.220 11.820 0.710 ;
+        RECT 12.070 0.220 12.330 0.710 ;
+        RECT 14.310 0.220 14.570 0.710 ;
+        RECT 15.840 0.220 16.100 0.710 ;
+        RECT 18.390 0.220 18.650 0.710 ;
+        RECT 20.940 0.220 21.200 0.710 ;
         RECT 0.000 -0.220 22.560 0.220 ;
     END
   END VSS
   OBS
       LAYER Metal1 ;
-        RECT 2.330 3.045 2.620 3.380 ;
-        RECT 4.370 3.045 4.660 3.380 ;
-        RECT 5.390 3.045 5.680 3.380 ;
-        RECT 6.920 3.045 7.210 3.380 ;
-        RECT 7.430 3.045 7.720 3.380 ;
-        RECT 8.450 3.045 8.740 3.380 ;
-        RECT 12.730 3.045 13.020 3.380 ;
-        RECT 13.815 3.045 14.105 3.380 ;
-        RECT 14.835 3.045 15.125 3.380 ;
-        RECT 15.345 3.045 15.635 3.380 ;
-        RECT 16.875 3.045 17.165 3.380 ;
-        RECT 17.895 3.045 18.185 3.380 ;
-        RECT 19.935 3.045 20.225 3.380 ;
-        RECT 7.430 2.660 7.720 2.685 ;
-        RECT 2.090 2.500 7.720 2.660 ;
-        RECT 7.430 2.475 7.720 2.500 ;
-        RECT 8.450 2.660 8.740 2.685 ;
-        RECT 8.960 2.660 9.250 2.685 ;
-        RECT 8.450 2.500 9.250 2.660 ;
-        RECT 8.450 2.475 8.740 2.500 ;
-        RECT 8.960 2.475 9.250 2.500 ;
-        RECT 13.305 2.660 13.595 2.685 ;
-        RECT 13.815 2.660 14.105 2.685 ;
-        RECT 13.305 2.500 14.105 2.660 ;
-        RECT 13.305 2.475 13.595 2.500 ;
-        RECT 13.815 2.475 14.105 2.500 ;
-        RECT 14.835 2.660 15.125 2.685 ;
-        RECT 14.835 2.500 20.465 2.660 ;
-        RECT 14.835 2.475 15.125 2.500 ;
-        RECT 0.290 2.270 0.580 2.295 ;
-        RECT 2.330 2.270 2.620 2.295 ;
-        RECT 5.390 2.270 5.680 2.295 ;
-        RECT 11.560 2.270 11.850 2.295 ;
-        RECT 16.875 2.270 17.165 2.295 ;
-        RECT 19.935 2.270 20.225 2.295 ;
-        RECT 21.975 2.270 22.265 2.295 ;
-        RECT 0.290 2.110 4.390 2.270 ;
-        RECT 5.390 2.110 6.940 2.270 ;
-        RECT 9.740 2.110 11.850 2.270 ;
-        RECT 15.615 2.110 17.165 2.270 ;
-        RECT 18.165 2.110 22.265 2.270 ;
-        RECT 0.290 2.085 0.580 2.110 ;
-        RECT 2.330 2.085 2.620 2.110 ;
-        RECT 5.390 2.085 5.680 2.110 ;
-        RECT 11.560 2.085 11.850 2.110 ;
-        RECT 16.875 2.085 17.165 2.110 ;
-        RECT 19.935 2.085 20.225 2.110 ;
-        RECT 21.975 2.085 22.265 2.110 ;
-        RECT 1.565 1.880 1.855 1.905 ;
-        RECT 4.370 1.880 4.660 1.905 ;
-        RECT 6.920 1.880 7.210 1.905 ;
-        RECT 8.960 1.880 9.250 1.905 ;
-        RECT 11.970 1.880 12.260 1.905 ;
-        RECT 13.305 1.880 13.595 1.905 ;
-        RECT 15.345 1.880 15.635 1.905 ;
-        RECT 17.895 1.880 18.185 1.905 ;
-        RECT 20.700 1.880 20.990 1.905 ;
-        RECT 1.425 1.720 1.995 1.880 ;
-        RECT 3.620 1.720 4.660 1.880 ;
-        RECT 6.170 1.720 8.470 1.880 ;
-        RECT 8.960 1.720 11.530 1.880 ;
-        RECT 11.970 1.720 13.595 1.880 ;
-        RECT 14.085 1.720 16.385 1.880 ;
-        RECT 17.895 1.720 18.935 1.880 ;
-        RECT 20.560 1.720 21.130 1.880 ;
-        RECT 1.565 1.695 1.855 1.720 ;
-        RECT 4.370 1.695 4.660 1.720 ;
-        RECT 6.920 1.695 7.210 1.720 ;
-        RECT 8.960 1.695 9.250 1.720 ;
-        RECT 11.970 1.695 12.260 1.720 ;
-        RECT 13.305 1.695 13.595 1.720 ;
-        RECT 15.345 1.695 15.635 1.720 ;
-        RECT 17.895 1.695 18.185 1.720 ;
-        RECT 20.700 1.695 20.990 1.720 ;
-        RECT 12.730 1.490 13.020 1.515 ;
-        RECT 12.730 1.330 21.485 1.490 ;
-        RECT 12.730 1.305 13.020 1.330 ;
-        RECT 0.290 0.400 0.580 0.735 ;
-        RECT 2.330 0.400 2.620 0.735 ;
-        RECT 4.370 0.400 4.660 0.735 ;
-        RECT 5.390 0.400 5.680 0.735 ;
-        RECT 6.920 0.400 7.210 0.735 ;
-        RECT 7.430 0.400 7.720 0.735 ;
-        RECT 8.960 0.400 9.250 0.735 ;
-        RECT 12.730 0.400 13.020 0.735 ;
-        RECT 13.305 0.400 13.595 0.735 ;
-        RECT 14.835 0.400 15.125 0.735 ;
-        RECT 15.345 0.400 15.635 0.735 ;
-        RECT 16.875 0.400 17.165 0.735 ;
-        RECT 17.895 0.400 18.185 0.735 ;
-        RECT 19.935 0.400 20.225 0.735 ;
-        RECT 21.975 0.400 22.265 0.735 ;
+        RECT 2.365 3.045 2.655 3.380 ;
+        RECT 4.405 3.045 4.695 3.380 ;
+        RECT 5.425 3.045 5.715 3.380 ;
+        RECT 6.955 3.045 7.245 3.380 ;
+        RECT 7.465 3.045 7.755 3.380 ;
+        RECT 8.485 3.045 8.775 3.380 ;
+        RECT 12.765 3.045 13.055 3.380 ;
+        RECT 13.785 3.045 14.075 3.380 ;
+        RECT 14.805 3.045 15.095 3.380 ;
+        RECT 15.315 3.045 15.605 3.380 ;
+        RECT 16.845 3.045 17.135 3.380 ;
+        RECT 17.865 3.045 18.155 3.380 ;
+        RECT 19.905 3.045 20.195 3.380 ;
+        RECT 7.465 2.660 7.755 2.685 ;
+        RECT 2.125 2.500 7.755 2.660 ;
+        RECT 7.465 2.475 7.755 2.500 ;
+        RECT 8.485 2.660 8.775 2.685 ;
+        RECT 8.995 2.660 9.285 2.685 ;
+        RECT 8.485 2.500 9.285 2.660 ;
+        RECT 8.485 2.475 8.775 2.500 ;
+        RECT 8.995 2.475 9.285 2.500 ;
+        RECT 13.275 2.660 13.565 2.685 ;
+        RECT 13.785 2.660 14.075 2.685 ;
+        RECT 13.275 2.500 14.075 2.660 ;
+        RECT 13.275 2.475 13.565 2.500 ;
+        RECT 13.785 2.475 14.075 2.500 ;
+        RECT 14.805 2.660 15.095 2.685 ;
+        RECT 14.805 2.500 20.435 2.660 ;
+        RECT 14.805 2.475 15.095 2.500 ;
+        RECT 0.325 2.270 0.615 2.295 ;
+        RECT 2.365 2.270 2.655 2.295 ;
+        RECT 5.425 2.270 5.715 2.295 ;
+        RECT 11.595 2.270 11.885 2.295 ;
+        RECT 16.845 2.270 17.135 2.295 ;
+        RECT 19.905 2.270 20.195 2.295 ;
+        RECT 21.945 2.270 22.235 2.295 ;
+        RECT 0.325 2.110 4.425 2.270 ;
+        RECT 5.425 2.110 6.975 2.270 ;
+        RECT 9.775 2.110 11.885 2.270 ;
+        RECT 15.585 2.110 17.135 2.270 ;
+        RECT 18.135 2.110 22.235 2.270 ;
+        RECT 0.325 2.085 0.615 2.110 ;
+        RECT 2.365 2.085 2.655 2.110 ;
+        RECT 5.425 2.085 5.715 2.110 ;
+        RECT 11.595 2.085 11.885 2.110 ;
+        RECT 16.845 2.085 17.135 2.110 ;
+        RECT 19.905 2.085 20.195 2.110 ;
+        RECT 21.945 2.085 22.235 2.110 ;
+        RECT 1.600 1.880 1.890 1.905 ;
+        RECT 4.405 1.880 4.695 1.905 ;
+        RECT 6.955 1.880 7.245 1.905 ;
+        RECT 8.995 1.880 9.285 1.905 ;
+        RECT 12.005 1.880 12.295 1.905 ;
+        RECT 13.275 1.880 13.565 1.905 ;
+        RECT 15.315 1.880 15.605 1.905 ;
+        RECT 17.865 1.880 18.155 1.905 ;
+        RECT 20.670 1.880 20.960 1.905 ;
+        RECT 1.460 1.720 2.030 1.880 ;
+        RECT 3.655 1.720 4.695 1.880 ;
+        RECT 6.205 1.720 8.505 1.880 ;
+        RECT 8.995 1.720 11.565 1.880 ;
+        RECT 12.005 1.720 13.565 1.880 ;
+        RECT 14.055 1.720 16.355 1.880 ;
+        RECT 17.865 1.720 18.905 1.880 ;
+        RECT 20.530 1.720 21.100 1.880 ;
+        RECT 1.600 1.695 1.890 1.720 ;
+        RECT 4.405 1.695 4.695 1.720 ;
+        RECT 6.955 1.695 7.245 1.720 ;
+        RECT 8.995 1.695 9.285 1.720 ;
+        RECT 12.005 1.695 12.295 1.720 ;
+        RECT 13.275 1.695 13.565 1.720 ;
+        RECT 15.315 1.695 15.605 1.720 ;
+        RECT 17.865 1.695 18.155 1.720 ;
+        RECT 20.670 1.695 20.960 1.720 ;
+        RECT 12.765 1.490 13.055 1.515 ;
+        RECT 12.765 1.330 21.455 1.490 ;
+        RECT 12.765 1.305 13.055 1.330 ;
+        RECT 0.325 0.400 0.615 0.735 ;
+        RECT 2.365 0.400 2.655 0.735 ;
+        RECT 4.405 0.400 4.695 0.735 ;
+        RECT 5.425 0.400 5.715 0.735 ;
+        RECT 6.955 0.400 7.245 0.735 ;
+        RECT 7.465 0.400 7.755 0.735 ;
+        RECT 8.995 0.400 9.285 0.735 ;
+        RECT 12.765 0.400 13.055 0.735 ;
+        RECT 13.275 0.400 13.565 0.735 ;
+        RECT 14.805 0.400 15.095 0.735 ;
+        RECT 15.315 0.400 15.605 0.735 ;
+        RECT 16.845 0.400 17.135 0.735 ;
+        RECT 17.865 0.400 18.155 0.735 ;
+        RECT 19.905 0.400 20.195 0.735 ;
+        RECT 21.945 0.400 22.235 0.735 ;
       LAYER Metal2 ;
-        RECT 6.965 3.705 7.165 3.750 ;
-        RECT 20.745 3.705 20.945 3.750 ;
-        RECT 6.965 3.505 20.945 3.705 ;
-        RECT 0.335 0.485 0.535 2.335 ;
-        RECT 1.610 0.275 1.810 1.945 ;
-        RECT 2.375 0.485 2.575 3.295 ;
-        RECT 4.415 0.485 4.615 3.295 ;
-        RECT 5.435 0.485 5.635 3.295 ;
-        RECT 6.965 0.485 7.165 3.505 ;
-        RECT 7.475 0.485 7.675 3.295 ;
-        RECT 8.495 2.435 8.695 3.295 ;
-        RECT 9.005 0.485 9.205 2.725 ;
-        RECT 11.605 1.655 12.215 2.335 ;
-        RECT 12.775 0.485 12.975 3.295 ;
-        RECT 13.350 0.485 13.550 2.725 ;
-        RECT 13.860 2.435 14.060 3.295 ;
-        RECT 14.880 0.485 15.080 3.295 ;
-        RECT 15.390 0.275 15.590 3.295 ;
-        RECT 16.920 0.485 17.120 3.295 ;
-        RECT 17.940 0.485 18.140 3.295 ;
-        RECT 19.980 0.485 20.180 3.295 ;
-        RECT 20.745 1.655 20.945 3.505 ;
-        RECT 22.020 0.485 22.220 2.335 ;
-        RECT 1.610 0.075 15.590 0.275 ;
-        RECT 1.610 0.030 1.810 0.075 ;
-        RECT 15.390 0.030 15.590 0.075 ;
+        RECT 7.000 3.460 20.915 3.660 ;
+        RECT 7.000 3.250 7.200 3.460 ;
+        RECT 2.365 3.050 2.655 3.250 ;
+        RECT 4.405 3.050 4.695 3.250 ;
+        RECT 5.425 3.050 5.715 3.250 ;
+        RECT 6.955 3.050 7.245 3.250 ;
+        RECT 7.465 3.050 7.755 3.250 ;
+        RECT 8.485 3.050 8.775 3.250 ;
+        RECT 12.765 3.050 13.055 3.250 ;
+        RECT 13.785 3.050 14.075 3.250 ;
+        RECT 14.805 3.050 15.095 3.250 ;
+        RECT 15.315 3.050 15.605 3.250 ;
+        RECT 16.845 3.050 17.135 3.250 ;
+        RECT 17.865 3.050 18.155 3.250 ;
+        RECT 19.905 3.050 20.195 3.250 ;
+        RECT 0.370 0.730 0.570 2.335 ;
+        RECT 0.325 0.530 0.615 0.730 ;
+        RECT 1.645 0.320 1.845 1.945 ;
+        RECT 2.410 0.730 2.610 3.050 ;
+        RECT 4.450 0.730 4.650 3.050 ;
+        RECT 5.470 0.730 5.670 3.050 ;
+        RECT 7.000 0.730 7.200 3.050 ;
+        RECT 7.510 0.730 7.710 3.050 ;
+        RECT 8.530 2.435 8.730 3.050 ;
+        RECT 9.040 0.730 9.240 2.725 ;
+        RECT 11.640 1.655 12.250 2.335 ;
+        RECT 12.810 0.730 13.010 3.050 ;
+        RECT 13.320 0.730 13.520 2.725 ;
+        RECT 13.830 2.435 14.030 3.050 ;
+        RECT 14.850 0.730 15.050 3.050 ;
+        RECT 15.360 0.730 15.560 3.050 ;
+        RECT 16.890 0.730 17.090 3.050 ;
+        RECT 17.910 0.730 18.110 3.050 ;
+        RECT 19.950 0.730 20.150 3.050 ;
+        RECT 20.715 1.655 20.915 3.460 ;
+        RECT 21.990 0.730 22.190 2.335 ;
+        RECT 2.365 0.530 2.655 0.730 ;
+        RECT 4.405 0.530 4.695 0.730 ;
+        RECT 5.425 0.530 5.715 0.730 ;
+        RECT 6.955 0.530 7.245 0.730 ;
+        RECT 7.465 0.530 7.755 0.730 ;
+        RECT 8.995 0.530 9.285 0.730 ;
+        RECT 12.765 0.530 13.055 0.730 ;
+        RECT 13.275 0.530 13.565 0.730 ;
+        RECT 14.805 0.530 15.095 0.730 ;
+        RECT 15.315 0.530 15.605 0.730 ;
+        RECT 16.845 0.530 17.135 0.730 ;
+        RECT 17.865 0.530 18.155 0.730 ;
+        RECT 19.905 0.530 20.195 0.730 ;
+        RECT 21.945 0.530 22.235 0.730 ;
+        RECT 15.360 0.320 15.560 0.530 ;
+        RECT 1.645 0.120 15.560 0.320 ;
       LAYER Via1 ;
-        RECT 0.340 0.535 0.530 0.725 ;
-        RECT 0.340 2.095 0.530 2.285 ;
-        RECT 1.615 1.705 1.805 1.895 ;
-        RECT 2.380 0.535 2.570 0.725 ;
-        RECT 2.380 2.095 2.570 2.285 ;
-        RECT 2.380 3.055 2.570 3.245 ;
-        RECT 4.420 0.535 4.610 0.725 ;
-        RECT 4.420 1.705 4.610 1.895 ;
-        RECT 4.420 3.055 4.610 3.245 ;
-        RECT 5.440 0.535 5.630 0.725 ;
-        RECT 5.440 2.095 5.630 2.285 ;
-        RECT 5.440 3.055 5.630 3.245 ;
-        RECT 6.970 0.535 7.160 0.725 ;
-        RECT 6.970 1.705 7.160 1.895 ;
-        RECT 6.970 3.055 7.160 3.245 ;
-        RECT 7.480 0.535 7.670 0.725 ;
-        RECT 7.480 2.485 7.670 2.675 ;
-        RECT 7.480 3.055 7.670 3.245 ;
-        RECT 7.990 0.925 8.180 1.115 ;
-        RECT 7.990 2.095 8.180 2.285 ;
-        RECT 8.500 2.485 8.690 2.675 ;
-        RECT 8.500 3.055 8.690 3.245 ;
-        RECT 9.010 0.535 9.200 0.725 ;
-        RECT 9.010 1.705 9.200 1.895 ;
-        RECT 9.010 2.485 9.200 2.675 ;
-        RECT 10.030 0.535 10.220 0.725 ;
-        RECT 10.030 3.055 10.220 3.245 ;
-        RECT 11.050 0.535 11.240 0.725 ;
-        RECT 11.050 3.055 11.240 3.245 ;
-        RECT 11.610 2.095 11.800 2.285 ;
-        RECT 12.020 1.705 12.210 1.895 ;
-        RECT 12.780 0.535 12.970 0.725 ;
-        RECT 12.780 1.315 12.970 1.505 ;
-        RECT 12.780 3.055 12.970 3.245 ;
-        RECT 13.355 0.535 13.545 0.725 ;
-        RECT 13.355 1.705 13.545 1.895 ;
-        RECT 13.355 2.485 13.545 2.675 ;
-        RECT 13.865 2.485 14.055 2.675 ;
-        RECT 13.865 3.055 14.055 3.245 ;
-        RECT 14.375 0.925 14.565 1.115 ;
-        RECT 14.375 2.095 14.565 2.285 ;
-        RECT 14.885 0.535 15.075 0.725 ;
-        RECT 14.885 2.485 15.075 2.675 ;
-        RECT 14.885 3.055 15.075 3.245 ;
-        RECT 15.395 0.535 15.585 0.725 ;
-        RECT 15.395 1.705 15.585 1.895 ;
-        RECT 15.395 3.055 15.585 3.245 ;
-        RECT 16.925 0.535 17.115 0.725 ;
-        RECT 16.925 2.095 17.115 2.285 ;
-        RECT 16.925 3.055 17.115 3.245 ;
-        RECT 17.945 0.535 18.135 0.725 ;
-        RECT 17.945 1.705 18.135 1.895 ;
-        RECT 17.945 3.055 18.135 3.245 ;
-        RECT 19.985 0.535 20.175 0.725 ;
-        RECT 19.985 2.095 20.175 2.285 ;
-        RECT 19.985 3.055 20.175 3.245 ;
-        RECT 20.750 1.705 20.940 1.895 ;
-        RECT 22.025 0.535 22.215 0.725 ;
-        RECT 22.025 2.095 22.215 2.285 ;
+        RECT 0.375 0.535 0.565 0.725 ;
+        RECT 0.375 2.095 0.565 2.285 ;
+        RECT 1.650 1.705 1.840 1.895 ;
+        RECT 2.415 0.535 2.605 0.725 ;
+        RECT 2.415 2.095 2.605 2.285 ;
+        RECT 2.415 3.055 2.605 3.245 ;
+        RECT 4.455 0.535 4.645 0.725 ;
+        RECT 4.455 1.705 4.645 1.895 ;
+        RECT 4.455 3.055 4.645 3.245 ;
+        RECT 5.475 0.535 5.665 0.725 ;
+        RECT 5.475 2.095 5.665 2.285 ;
+        RECT 5.475 3.055 5.665 3.245 ;
+        RECT 7.005 0.535 7.195 0.725 ;
+        RECT 7.005 1.705 7.195 1.895 ;
+        RECT 7.005 3.055 7.195 3.245 ;
+        RECT 7.515 0.535 7.705 0.725 ;
+        RECT 7.515 2.485 7.705 2.675 ;
+        RECT 7.515 3.055 7.705 3.245 ;
+        RECT 8.025 0.925 8.215 1.115 ;
+        RECT 8.025 2.095 8.215 2.285 ;
+        RECT 8.535 2.485 8.725 2.675 ;
+        RECT 8.535 3.055 8.725 3.245 ;
+        RECT 9.045 0.535 9.235 0.725 ;
+        RECT 9.045 1.705 9.235 1.895 ;
+        RECT 9.045 2.485 9.235 2.675 ;
+        RECT 10.065 0.535 10.255 0.725 ;
+        RECT 10.065 3.055 10.255 3.245 ;
+        RECT 11.085 0.535 11.275 0.725 ;
+        RECT 11.085 3.055 11.275 3.245 ;
+        RECT 11.645 2.095 11.835 2.285 ;
+        RECT 12.055 1.705 12.245 1.895 ;
+        RECT 12.815 0.535 13.005 0.725 ;
+        RECT 12.815 1.315 13.005 1.505 ;
+        RECT 12.815 3.055 13.005 3.245 ;
+        RECT 13.325 0.535 13.515 0.725 ;
+        RECT 13.325 1.705 13.515 1.895 ;
+        RECT 13.325 2.485 13.515 2.675 ;
+        RECT 13.835 2.485 14.025 2.675 ;
+        RECT 13.835 3.055 14.025 3.245 ;
+        RECT 14.345 0.925 14.535 1.115 ;
+        RECT 14.345 2.095 14.535 2.285 ;
+        RECT 14.855 0.535 15.045 0.725 ;
+        RECT 14.855 2.485 15.045 2.675 ;
+        RECT 14.855 3.055 15.045 3.245 ;
+        RECT 15.365 0.535 15.555 0.725 ;
+        RECT 15.365 1.705 15.555 1.895 ;
+        RECT 15.365 3.055 15.555 3.245 ;
+        RECT 16.895 0.535 17.085 0.725 ;
+        RECT 16.895 2.095 17.085 2.285 ;
+        RECT 16.895 3.055 17.085 3.245 ;
+        RECT 17.915 0.535 18.105 0.725 ;
+        RECT 17.915 1.705 18.105 1.895 ;
+        RECT 17.915 3.055 18.105 3.245 ;
+        RECT 19.955 0.535 20.145 0.725 ;
+        RECT 19.955 2.095 20.145 2.285 ;
+        RECT 19.955 3.055 20.145 3.245 ;
+        RECT 20.720 1.705 20.910 1.895 ;
+        RECT 21.995 0.535 22.185 0.725 ;
+        RECT 21.995 2.095 22.185 2.285 ;
   END
 END CKMUX2_X1
 END LIBRARY

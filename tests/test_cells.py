@@ -222,39 +222,49 @@ def test_mux_pins_offer_a_via_row():
         assert length >= ckmux2.PIN_LENGTH - 1e-9
 
 
-@pytest.mark.parametrize("pin_length, fits", [(1.175, True), (1.18, False)])
+@pytest.mark.parametrize("pin_length, fits", [(1.02, True), (1.025, False)])
 def test_mux_pin_length_limit(monkeypatch, pin_length, fits):
     monkeypatch.setattr(ckmux2, "PIN_LENGTH", pin_length)
     print(f"cells: CKMUX2_X1 asked for {pin_length} um input pins")
     if fits:
         build_cell(ckmux2.NAME)
     else:
-        with pytest.raises(ValueError, match="A1 pin is shorter"):
+        with pytest.raises(ValueError, match="A0 pin is shorter"):
             build_cell(ckmux2.NAME)
 
 
-@pytest.mark.parametrize("sites, fits", [(11, True), (10, False)])
+@pytest.mark.parametrize("sites, fits", [(47, True), (46, False)])
 def test_mux_cell_width_limit(monkeypatch, sites, fits):
     monkeypatch.setattr(ckmux2, "SITES", sites)
     print(f"cells: CKMUX2_X1 in {sites} sites")
     if fits:
         build_cell(ckmux2.NAME)
     else:
-        with pytest.raises(ValueError, match="more than 10 sites"):
+        with pytest.raises(ValueError, match="more than 46 sites"):
             build_cell(ckmux2.NAME)
 
 
 @pytest.mark.parametrize("name, width, fits, message", [
-    ("STAGE_N", 0.96, True, None),
-    ("STAGE_N", 0.965, False, "NW.d"),
+    ("NAND_N", 0.96, True, None),
+    ("NAND_N", 0.965, False, "NW.d"),
     ("OUTPUT_N", 0.965, False, "NW.d"),
-    ("STAGE_P", 1.24, True, None),
-    ("STAGE_P", 1.245, False, "NW.c"),
-    ("SELECT_P", 1.245, False, "NW.c"),
+    ("FLOP_N", 0.32, True, None),
+    ("FLOP_N", 0.325, False, "flip-flop NMOS Activ comes within Cnt.e"),
+    ("SELECT_N", 0.71, True, None),
+    ("SELECT_N", 0.715, False, "select NMOS Activ comes within Cnt.e"),
+    ("FLOP_N", 0.295, False, "FLOP_N is too narrow for a contact"),
+    ("NOR_P", 0.50, True, None),
+    ("NOR_P", 0.505, False, "flip-flop PMOS Activ comes within Cnt.e"),
+    ("FLOP_P", 0.505, False, "flip-flop PMOS Activ comes within Cnt.e"),
+    ("FLOP_P", 0.295, False, "FLOP_P is too narrow for a contact"),
+    ("NAND_CLOCK_P", 0.89, True, None),
+    ("NAND_CLOCK_P", 0.895, False, "NAND PMOS Activ comes within Cnt.e"),
+    ("OUTPUT_P", 0.895, False, "NAND PMOS Activ comes within Cnt.e"),
+    ("OUTPUT_P", 1.245, False, "NW.c"),
 ])
 def test_mux_row_width_limits(monkeypatch, name, width, fits, message):
     monkeypatch.setattr(ckmux2, name, width)
-    print(f"cells: CKMUX2_X1 with {name} at {width} um against the NWell edge")
+    print(f"cells: CKMUX2_X1 with {name} at {width} um")
     if fits:
         build_cell(ckmux2.NAME)
     else:
@@ -262,7 +272,21 @@ def test_mux_row_width_limits(monkeypatch, name, width, fits, message):
             build_cell(ckmux2.NAME)
 
 
-@pytest.mark.parametrize("gap_y, reach", [(0.18, 0.0), (0.175, 0.045), (0.12, 0.135), (0.0, 0.18), (-0.05, 0.18)])
-def test_mux_corner_reach(gap_y, reach):
-    print(f"cells: sideways reach for M1.b past a corner {gap_y} um apart in y")
-    assert ckmux2.corner_reach(gap_y, 0.18) == pytest.approx(reach)
+@pytest.mark.parametrize("line, shift, fits", [("low", -0.015, True), ("low", -0.02, False),
+                                               ("high", 0.015, True), ("high", 0.02, False)])
+def test_mux_enable_lines_stay_inside(monkeypatch, line, shift, fits):
+    real = ckmux2.tracks
+    print(f"cells: CKMUX2_X1 with its {line} enable line moved {shift} um toward the cell edge")
+
+    def moved():
+        found = real()
+        lines = {"low_line": found.low_line, "high_line": found.high_line}
+        lines[f"{line}_line"] = round(lines[f"{line}_line"] + shift, 6)
+        return ckmux2.Tracks(found.low, found.high, found.channel, **lines)
+
+    monkeypatch.setattr(ckmux2, "tracks", moved)
+    if fits:
+        build_cell(ckmux2.NAME)
+    else:
+        with pytest.raises(ValueError, match="enable lines come closer than half of M2.b"):
+            build_cell(ckmux2.NAME)

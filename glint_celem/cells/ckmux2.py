@@ -20,10 +20,10 @@ FLOP_N = 0.30
 FLOP_P = 0.30
 NOR_P = 0.50
 NAND_N = 0.96
-NAND_CLOCK_P = 0.86
+NAND_CLOCK_P = 0.89
 NAND_ENABLE_P = 0.30
 OUTPUT_N = 0.96
-OUTPUT_P = 0.86
+OUTPUT_P = 0.89
 SELECT_N = 0.30
 SELECT_P = 0.30
 LENGTH = 0.13
@@ -89,11 +89,10 @@ KIT = {
 
 
 
-# Layout: two enable halves, each a flip-flop strip and a strip with the clock inverter and the
-# NAND into N0 or N1, drawn for A0 and mirrored for A1 about the NAND into X and the select
-# inverter between them. Every gate sits a contacted pitch from the next, so that each gate pad
-# has room beside its neighbours, and the TG and master feedback devices that take the inverse
-# clock on the NMOS stand in half columns.
+# Gate columns of one enable half, in its flip-flop strip from the outer edge and in its clock
+# strip, and of the NAND into X. Every gate sits a contacted pitch from the next, so that each
+# gate pad has room beside its neighbours. The master hold and the pass gate take the inverse
+# clock on their NMOS, so each stands in two half columns, and the clock keeps the lowest track.
 HALF_GATES = ("nor_clock_n", "nor_select", "nor_enable", "nor_clock", "master_hold_n", "master_hold_p",
               "master_hold", "master", "pass_n", "pass_p", "slave_hold_clock", "slave_hold", "slave")
 CLOCK_GATES = ("clock", "nand_enable", "nand_clock")
@@ -128,9 +127,10 @@ class Mirror:
 class Pen:
     """Drawing steps on one canvas, in the rule values of the kit."""
 
-    def __init__(self, canvas):
+    def __init__(self, canvas, rows):
         r = rules()
         self.canvas = canvas
+        self.rows = rows
         self.half_contact = r.contact / 2
         self.half_wire = r.metal1_width / 2
         self.pad_reach = r.contact / 2 + r.metal1_endcap
@@ -140,11 +140,9 @@ class Pen:
         self.metal2_cap = r.via1 / 2 + r.metal2_endcap_via1
         self.rail_clear = row.RAIL_WIDTH / 2 + r.metal1_space
         self.poly_pad = r.poly_pad
-        self.endcap = r.poly_endcap
 
-    def wire(self, y, x1, x2, height=None):
-        half = self.half_wire if height is None else height / 2
-        self.canvas.box("Metal1", min(x1, x2), y - half, max(x1, x2), y + half)
+    def wire(self, y, x1, x2):
+        self.canvas.box("Metal1", min(x1, x2), y - self.half_wire, max(x1, x2), y + self.half_wire)
 
     def pad(self, x, y, shift=0.0):
         """Poly contact on a gate with its Metal1 reaching along the track; returns the contact x."""
@@ -156,8 +154,21 @@ class Pen:
         via1(self.canvas, x, y, across=True)
 
     def metal2(self, x, y1, y2):
-        self.canvas.box("Metal2", x - self.metal2_half, min(y1, y2) - self.metal2_cap,
-                        x + self.metal2_half, max(y1, y2) + self.metal2_cap)
+        """Metal2 between two Via1. Over a contact row its end caps turn to the sides, which keeps
+        it far enough from the enable lines along the rails."""
+        low, high = min(y1, y2), max(y1, y2)
+        reach = [self.metal2_half if y in self.rows else self.metal2_cap for y in (low, high)]
+        self.canvas.box("Metal2", x - self.metal2_half, low - reach[0], x + self.metal2_half, high + reach[1])
+        for y in {low, high} & set(self.rows):
+            self.canvas.box("Metal2", x - self.metal2_cap, y - self.metal2_half, x + self.metal2_cap,
+                            y + self.metal2_half)
+
+    def line(self, x, y1, line):
+        """Metal2 from a Via1 at y1 to the edge of an enable line."""
+        if line < y1:
+            self.canvas.box("Metal2", x - self.metal2_half, line, x + self.metal2_half, y1 + self.metal2_cap)
+        else:
+            self.canvas.box("Metal2", x - self.metal2_half, y1 - self.metal2_cap, x + self.metal2_half, line)
 
     def drop(self, x, y1, y2, *stops):
         """Via1 at both ends and at each stop, joined on Metal2."""
@@ -196,14 +207,20 @@ def tracks():
     channel = tuple(on_grid(low + (index + 1) * pitch) for index in range(5))
     if channel[-1] + landing / 2 + r.metal1_space > high - landing / 2 + 1e-9:
         raise ValueError("CKMUX2_X1 channel tracks do not fit between the contact rows")
-    cap = r.via1 / 2 + r.metal2_endcap_via1
-    reach = cap + tech.rule("Mn_b") + r.metal2_width / 2
+
+    half_line = r.metal2_width / 2
+    reach = max(r.via1 / 2 + r.metal2_over_via1, half_line) + tech.rule("Mn_b") + half_line
     return Tracks(on_grid(low), on_grid(high), channel, on_grid(low - reach), on_grid(high + reach))
 
 
 def check_rows(t):
-    """Keep every device row off the NWell edge and clear of the pads on its nearest track."""
+    """Keep every device row off the NWell edge and clear of the pads on its nearest track, and
+    the enable lines half a Metal2 space inside the cell, clear of a flipped neighbour's lines."""
     r = rules()
+    space = tech.rule("Mn_b")
+    half_line = r.metal2_width / 2
+    if t.low_line - half_line < space / 2 - 1e-9 or t.high_line + half_line > row.ROW_HEIGHT - space / 2 + 1e-9:
+        raise ValueError("CKMUX2_X1 enable lines come closer than half of M2.b to the cell edge")
     n_bottom = row.nmos_bottom()
     p_top = row.pmos_top()
     for name, width in (("FLOP_N", FLOP_N), ("NAND_N", NAND_N), ("OUTPUT_N", OUTPUT_N), ("SELECT_N", SELECT_N)):
@@ -215,7 +232,8 @@ def check_rows(t):
             raise ValueError(f"CKMUX2_X1 {name} Activ reaches closer than NW.c to the NWell edge")
     clear = r.contact / 2 + r.poly_contact_to_activ
     contact_width = r.contact + 2 * r.activ_over_contact
-    rows = (("flip-flop NMOS", n_bottom + max(FLOP_N, SELECT_N), t.channel[0], 1),
+    rows = (("flip-flop NMOS", n_bottom + FLOP_N, t.channel[0], 1),
+            ("select NMOS", n_bottom + SELECT_N, t.channel[1], 1),
             ("flip-flop PMOS", p_top - max(FLOP_P, NOR_P), t.channel[4], -1),
             ("NAND NMOS", n_bottom + max(NAND_N, OUTPUT_N), t.channel[2], 1),
             ("NAND PMOS", p_top - max(NAND_CLOCK_P, OUTPUT_P, NAND_ENABLE_P), t.channel[3], -1))
@@ -284,14 +302,12 @@ def draw_half(canvas, start, t, clock_pin, own_line, other_line):
     """One enable half from its outer Activ edge at start; returns the x of its enable drain,
     the pad that takes the other enable, the output drain and its inner Activ edge."""
     r = rules()
-    pen = Pen(canvas)
+    pen = Pen(canvas, (t.low, t.high))
     half = LENGTH / 2
-    n_bottom = row.nmos_bottom()
-    p_top = row.pmos_top()
     end = half + r.end_diffusion
     t1, t2, t3, t4, t5 = t.channel
 
-    # Place the flip-flop strip and the clock strip one Activ space apart
+    # Place both strips
     flop = dict(zip(HALF_GATES, strip_centres(on_grid(start + end), len(HALF_GATES))))
     flop_end = flop["slave"] + end
     gates = dict(zip(CLOCK_GATES, strip_centres(on_grid(flop_end + r.activ_space + end), len(CLOCK_GATES))))
@@ -304,8 +320,7 @@ def draw_half(canvas, start, t, clock_pin, own_line, other_line):
     def before(name):
         return on_grid({**flop, **gates}[name] - step)
 
-    # Draw Activ. The NOR's first clock device has no PMOS, and the hold and pass devices on the
-    # inverse clock stand apart from their PMOS partners.
+    # Draw Activ
     n_widths = {name: FLOP_N for name in HALF_GATES}
     p_widths = {name: FLOP_P for name in HALF_GATES}
     for name in ("nor_select", "nor_enable", "nor_clock"):
@@ -321,8 +336,8 @@ def draw_half(canvas, start, t, clock_pin, own_line, other_line):
     activ(canvas, xs, [FLOP_N, NAND_N, NAND_N], True)
     activ(canvas, xs, [FLOP_P, NAND_ENABLE_P, NAND_CLOCK_P], False)
 
-    # Draw the poly. Split columns put the clock pad on the lowest track and its inverse on the
-    # highest; half columns run to the far track over the opposite row.
+    # Draw poly. Split columns put the clock pad on the lowest track and its inverse on the
+    # highest, and a half column reaches the far track over the opposite row.
     for name in ("nor_select", "nor_enable", "master_hold", "master", "slave_hold", "slave"):
         gate_column(canvas, flop[name])
     for name in ("nor_clock", "slave_hold_clock"):
@@ -335,7 +350,7 @@ def draw_half(canvas, start, t, clock_pin, own_line, other_line):
     for name in CLOCK_GATES:
         gate_column(canvas, gates[name])
 
-    # Tie sources to the rails
+    # Tie sources
     for x in (after("nor_select"), after("master_hold"), after("slave_hold")):
         pen.supply(x, t.low, low=True)
     for x in (before("nor_select"), after("master_hold"), after("slave_hold")):
@@ -344,8 +359,8 @@ def draw_half(canvas, start, t, clock_pin, own_line, other_line):
     pen.supply(after("clock"), t.high, low=False)
     pen.supply(after("nand_clock"), t.high, low=False)
 
-    # Draw the clock: the lowest track from the NOR to the clock strip, where Metal2 lifts it to
-    # the NAND's pad over the Activ of the wide devices
+    # Draw the clock. Metal2 lifts it to the NAND's pad, since the wide NAND devices leave no room
+    # for a pad on the lowest track. The inverter's pad leans away from the NAND's NMOS for Cnt.e.
     clock_x = after("clock")
     for name in ("nor_clock_n", "nor_clock", "master_hold_p", "pass_p", "slave_hold_clock"):
         pen.pad(flop[name], t1)
@@ -355,7 +370,7 @@ def draw_half(canvas, start, t, clock_pin, own_line, other_line):
     pen.pad(gates["nand_clock"], t4)
     pen.wire(t4, clock_x, gates["nand_clock"])
 
-    # Mark the clock pin over the slave, clear of the landings on the contact row below
+    # Mark the clock pin between landings on the contact row
     pin = (flop["slave_hold_clock"], t1 - PIN_WIDTH / 2, flop["slave"], t1 + PIN_WIDTH / 2)
     if pin[2] - pin[0] < PIN_LENGTH - 1e-9:
         raise ValueError(f"CKMUX2_X1 {clock_pin} pin is shorter than {PIN_LENGTH} um")
@@ -363,7 +378,7 @@ def draw_half(canvas, start, t, clock_pin, own_line, other_line):
     canvas.box("Metal1.pin", *pin)
     canvas.label("Metal1.text", clock_pin, (pin[0] + pin[2]) / 2, (pin[1] + pin[3]) / 2)
 
-    # Draw the inverse clock from its inverter's drains along the highest track
+    # Draw the inverse clock
     inverse_x = before("clock")
     pen.drain(inverse_x, t.low, low=True)
     pen.drain(inverse_x, t.high, low=False)
@@ -372,7 +387,7 @@ def draw_half(canvas, start, t, clock_pin, own_line, other_line):
         pen.pad(flop[name], t5)
     pen.wire(t5, flop["nor_clock"] - pen.pad_reach, inverse_x)
 
-    # Draw M: both NOR drains and the hold drain to the master inverter's pad
+    # Draw M
     m_far = before("nor_clock_n")
     m_near = after("nor_clock")
     pen.drain(m_far, t.low, low=True)
@@ -383,7 +398,7 @@ def draw_half(canvas, start, t, clock_pin, own_line, other_line):
     pen.pad(flop["master"], t4)
     pen.wire(t4, m_far, flop["master"])
 
-    # Draw MB: the master inverter's drains to the hold pad
+    # Draw MB
     mb_x = after("master")
     pen.drain(mb_x, t.low, low=True)
     pen.drain(mb_x, t.high, low=False)
@@ -391,7 +406,7 @@ def draw_half(canvas, start, t, clock_pin, own_line, other_line):
     pen.pad(flop["master_hold"], t3)
     pen.wire(t3, flop["master_hold"], mb_x)
 
-    # Draw SL: the pass drains to the slave inverter's pad
+    # Draw SL
     sl_x = after("pass_p")
     pen.drain(sl_x, t.low, low=True)
     pen.drain(sl_x, t.high, low=False)
@@ -399,32 +414,29 @@ def draw_half(canvas, start, t, clock_pin, own_line, other_line):
     pen.pad(flop["slave"], t4)
     pen.wire(t4, sl_x, flop["slave"])
 
-    # Draw the own enable: the slave inverter's drains, the hold pad and the NAND pad, and
-    # Metal2 out to its line along a rail
+    # Draw the own enable and its drop to the line
     enable_x = after("slave")
     pen.drain(enable_x, t.low, low=True)
     pen.drain(enable_x, t.high, low=False)
     pen.drop(enable_x, t.low, t.high, t3)
-    pen.metal2(enable_x, t.low, own_line)
-    pen.metal2(enable_x, t.high, own_line)
+    pen.line(enable_x, t.low if own_line < t.low else t.high, own_line)
     pen.pad(flop["slave_hold"], t3)
     pen.pad(gates["nand_enable"], t3)
     pen.wire(t3, flop["slave_hold"], gates["nand_enable"])
 
-    # Draw the other enable from its line to the NOR pad, on a stub long enough for M1.d
+    # Draw the other enable, on a stub long enough for M1.d
     other_x = flop["nor_enable"]
     pen.pad(other_x, t3)
     pen.via(other_x, t3)
-    pen.metal2(other_x, t3, other_line)
+    pen.line(other_x, t3, other_line)
     stub = ceil_grid(tech.rule("M1_d") / r.metal1_width / 2)
     pen.wire(t3, other_x - stub, other_x + stub)
 
-    # Draw the select input's pad, whose track runs in to the middle of the cell
+    # Draw the select input
     pen.pad(flop["nor_select"], t2)
     pen.wire(t2, flop["nor_select"], stop)
 
-    # Draw N: the NAND's PMOS drain between its gates and its NMOS drain at the inner end,
-    # joined on the highest track, then out along the third
+    # Draw N, out along the third track
     n_p = after("nand_enable")
     n_x = after("nand_clock")
     pen.drain(n_p, t.high, low=False)
@@ -440,17 +452,16 @@ def draw(canvas):
     width = row.draw_row(canvas, SITES)
     t = tracks()
     check_rows(t)
-    pen = Pen(canvas)
+    pen = Pen(canvas, (t.low, t.high))
     half = LENGTH / 2
     end = half + r.end_diffusion
     step = on_grid((LENGTH + r.contacted_diffusion) / 2)
     t1, t2, t3, t4, t5 = t.channel
 
-    # Size the middle: the NAND into X, a space that holds N1's step between tracks, and the
-    # select inverter, whose SB drain keeps its landing clear of the S pad
+    # Size the middle. The SB drain sits far enough from the S pad for its landing on the same track.
     select_reach = max(step, ceil_grid(pen.pad_reach + r.metal1_space + pen.along))
     output_span = (len(OUTPUT_GATES) - 1) * 2 * step + 2 * end
-    select_span = r.end_diffusion + LENGTH + select_reach + r.contact / 2 + r.activ_over_contact
+    select_span = r.end_diffusion + half + select_reach + r.contact / 2 + r.activ_over_contact
     middle = output_span + r.activ_space + select_span
     span = 2 * half_span() + 2 * r.activ_space + middle
     margin = max(r.activ_space / 2, r.psd_over_activ - row.PSD_OVERHANG)
@@ -459,17 +470,17 @@ def draw(canvas):
     left = on_grid((width - span) / 2)
     right = on_grid(width - left - span)
 
-    # Draw both halves, A1's through a mirror from the right edge
+    # Draw both halves, A1's in a mirror
     first = draw_half(canvas, left, t, "A0", t.high_line, t.low_line)
     second = draw_half(Mirror(canvas, width), right, t, "A1", t.low_line, t.high_line)
     second = {key: on_grid(width - value) for key, value in second.items()}
 
-    # Join the enables along the rails
+    # Join the enables
     for a, b, y in ((first["enable"], second["other"], t.high_line), (second["enable"], first["other"], t.low_line)):
         canvas.box("Metal2", min(a, b) - pen.metal2_half, y - pen.metal2_half,
                    max(a, b) + pen.metal2_half, y + pen.metal2_half)
 
-    # Place the NAND into X. Each N pulls X down through one stack next to X and one next to VSS.
+    # Draw the NAND into X. Each N has one device next to X and one next to VSS.
     output = dict(zip(OUTPUT_GATES, strip_centres(on_grid(first["stop"] + r.activ_space + end), 4)))
     xs = [output[name] for name in OUTPUT_GATES]
     activ(canvas, xs, [OUTPUT_N] * 4, True)
@@ -484,7 +495,7 @@ def draw(canvas):
     for x in (vss_left, x_n, vss_right):
         pen.supply(x, t.high, low=False)
 
-    # Draw X: the NMOS drain under a pin along the contact row, the PMOS drains dropped onto it
+    # Draw X, with the pin along the contact row
     x_box = (vss_left + pen.pad_reach + r.metal1_space, t.low - PIN_WIDTH / 2,
              vss_right - pen.pad_reach - r.metal1_space, t.low + PIN_WIDTH / 2)
     contact(canvas, x_n, t.low)
@@ -492,8 +503,8 @@ def draw(canvas):
         pen.drain(x, t.high, low=False)
         pen.drop(x, t.high, t.low)
 
-    # Draw N0 on the third track and N1 on the fourth. N1 steps up in the space past the NAND,
-    # with its two Via1 apart in x as well, since one track pitch holds no V1.b space.
+    # Draw N0 and N1. N1 steps up to the fourth track past the NAND with its two Via1 apart in x
+    # as well, since one track pitch leaves less than V1.b between them.
     step_x = on_grid(xs[-1] + end + r.activ_space / 2)
     offset = ceil_grid((r.via1 + tech.rule("V1_b")) / 2 + pen.metal2_half - r.metal2_width / 2)
     for name in ("n0_near", "n0_far"):
@@ -508,14 +519,13 @@ def draw(canvas):
     canvas.box("Metal2", step_x - offset - pen.metal2_half, t3 - pen.metal2_cap,
                step_x + offset + pen.metal2_half, t4 + pen.metal2_cap)
 
-    # Draw the select inverter and S, with the S pin over the NAND into X
+    # Draw the select inverter
     select = on_grid(step_x + r.activ_space / 2 + end)
     sb_x = on_grid(select + select_reach)
     supply_x = on_grid(select - step)
-    for n_row, width_n in ((True, SELECT_N), (False, SELECT_P)):
-        bottom = row.nmos_bottom() if n_row else row.pmos_top() - width_n
-        top = row.nmos_bottom() + width_n if n_row else row.pmos_top()
-        canvas.box("Activ", select - half - r.end_diffusion, bottom, sb_x + r.contact / 2 + r.activ_over_contact, top)
+    select_end = sb_x + r.contact / 2 + r.activ_over_contact
+    canvas.box("Activ", select - end, row.nmos_bottom(), select_end, row.nmos_bottom() + SELECT_N)
+    canvas.box("Activ", select - end, row.pmos_top() - SELECT_P, select_end, row.pmos_top())
     gate_column(canvas, select)
     pen.supply(supply_x, t.low, low=True)
     pen.supply(supply_x, t.high, low=False)
@@ -525,12 +535,12 @@ def draw(canvas):
     pen.drain(sb_x, t.high, low=False)
     pen.drop(sb_x, t.low, t.high, t2)
     pen.wire(t2, sb_x, second["stop"])
-    s_box = (vss_left, t2 - PIN_WIDTH / 2, vss_right, t2 + PIN_WIDTH / 2)
 
-    # Mark pins
+    # Mark pins, S over the NAND into X
+    s_box = (vss_left, t2 - PIN_WIDTH / 2, vss_right, t2 + PIN_WIDTH / 2)
+    if s_box[2] - s_box[0] < PIN_LENGTH - 1e-9:
+        raise ValueError(f"CKMUX2_X1 S pin is shorter than {PIN_LENGTH} um")
     for name, box in (("S", s_box), ("X", x_box)):
-        if name == "S" and box[2] - box[0] < PIN_LENGTH - 1e-9:
-            raise ValueError(f"CKMUX2_X1 S pin is shorter than {PIN_LENGTH} um")
         canvas.box("Metal1", *box)
         canvas.box("Metal1.pin", *box)
         canvas.label("Metal1.text", name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
