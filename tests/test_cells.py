@@ -260,6 +260,7 @@ def test_mux_cell_width_limit(monkeypatch, sites, fits):
     ("NAND_CLOCK_P", 0.89, True, None),
     ("NAND_CLOCK_P", 0.895, False, "NAND PMOS Activ comes within Cnt.e"),
     ("OUTPUT_P", 0.895, False, "NAND PMOS Activ comes within Cnt.e"),
+    ("NAND_ENABLE_P", 0.895, False, "NAND PMOS Activ comes within Cnt.e"),
     ("OUTPUT_P", 1.245, False, "NW.c"),
 ])
 def test_mux_row_width_limits(monkeypatch, name, width, fits, message):

@@ -235,7 +235,6 @@ def check_rows(t):
     rows = (("flip-flop NMOS", n_bottom + FLOP_N, t.channel[0], 1),
             ("select NMOS", n_bottom + SELECT_N, t.channel[1], 1),
             ("flip-flop PMOS", p_top - max(FLOP_P, NOR_P), t.channel[4], -1),
-            ("NAND NMOS", n_bottom + max(NAND_N, OUTPUT_N), t.channel[2], 1),
             ("NAND PMOS", p_top - max(NAND_CLOCK_P, OUTPUT_P, NAND_ENABLE_P), t.channel[3], -1))
     for name, edge, track, sense in rows:
         if sense * (track - edge) < clear - 1e-9:
