@@ -455,7 +455,7 @@ def draw(canvas):
     half = LENGTH / 2
     end = half + r.end_diffusion
     step = on_grid((LENGTH + r.contacted_diffusion) / 2)
-    t1, t2, t3, t4, t5 = t.channel
+    t2, t3, t4 = t.channel[1:4]
 
     # Size the middle. The SB drain sits far enough from the S pad for its landing on the same track.
     select_reach = max(step, ceil_grid(pen.pad_reach + r.metal1_space + pen.along))
@@ -505,7 +505,7 @@ def draw(canvas):
     # Draw N0 and N1. N1 steps up to the fourth track past the NAND with its two Via1 apart in x
     # as well, since one track pitch leaves less than V1.b between them.
     step_x = on_grid(xs[-1] + end + r.activ_space / 2)
-    offset = ceil_grid((r.via1 + tech.rule("V1_b")) / 2 + pen.metal2_half - r.metal2_width / 2)
+    offset = ceil_grid((r.via1 + tech.rule("V1_b")) / 2)
     for name in ("n0_near", "n0_far"):
         pen.pad(output[name], t3)
     for name in ("n1_near", "n1_far"):
