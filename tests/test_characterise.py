@@ -367,7 +367,7 @@ def test_description_mistakes_stop():
      "needs two different inputs"),
     ({"CONSTRAINTS": ({"pin": "A", "related": "B", "timing_type": "recovery_rising", "captures": {0: 0, 1: 1}},)},
      "timing type is none of"),
-    ({"STATE_NETS": {"D": "IQ"}}, "not the state node or its inverse"),
+    ({"STATE_NETS": {"D": "IQ"}}, "state net D needs a statetable"),
     ({"PIN_STATES": {"C": {"A": 0}}}, "pin state for C, which is no input"),
 ])
 def test_description_mistakes_of_the_new_fields_stop(change, message):
@@ -386,11 +386,15 @@ def test_steps_that_move_the_output_wait_the_tail():
     edge = cell.arcs[0].fall
     state = edge.side_states[1]
     print(f"arc deck: side state {state.label()}, steps {state.steps}")
-    assert state.label() == "_CLK1_GATE0" and state.moves_output
+    assert state.label() == "_CLK1_GATE0"
     text = deck.arc_deck(cell, edge, state, tt(), (0.0186,), (0.3,)).text
-    assert "VCLK CLK 0 PWL(0 0 {preamble} 0 {preamble+ramp} 1.2 {edge} 1.2 {edge+ramp} 0)" in text
-    assert "VGATE GATE 0 PWL(0 1.2 {preamble+1*gap} 1.2 {preamble+1*gap+ramp} 0)" in text
-    assert "  let edge = 1e-10 + 2 * gap" in text
+
+    # Give the CLK rise, which moves GCLK, the load's tail before GATE falls, and GATE none
+    assert ("VCLK CLK 0 PWL(0 0 {preamble+0*step_gap+0*load_tail} 0 {preamble+0*step_gap+0*load_tail+step_ramp} "
+            "1.2 {edge} 1.2 {edge+ramp} 0)") in text
+    assert ("VGATE GATE 0 PWL(0 1.2 {preamble+1*step_gap+1*load_tail} 1.2 "
+            "{preamble+1*step_gap+1*load_tail+step_ramp} 0)") in text
+    assert f"  let edge = {deck.number(deck.PREAMBLE_START + 2 * deck.STEP_GAP)} + 1 * load_tail" in text
 
 
 def test_held_states_leak_in_their_state(tmp_path):
@@ -418,10 +422,11 @@ def test_three_input_side_states_move_both_other_inputs():
                      "C_rise_A1_B1", "C_fall_A0_B0"]
     edge = cell.arcs[0].rise
     state = edge.side_states[0]
-    assert state.steps == ((("B", 1), ("C", 1)),) and not state.moves_output
+    assert state.steps == ((("B", 1), ("C", 1)),)
     text = deck.arc_deck(cell, edge, state, tt(), (0.0186,), (0.3,)).text
-    for line in ("VA A 0 PWL(0 0 {edge} 0 {edge+ramp} 1.2)", "VB B 0 PWL(0 0 {preamble} 0 {preamble+ramp} 1.2)",
-                 "VC C 0 PWL(0 0 {preamble} 0 {preamble+ramp} 1.2)",
+    for line in ("VA A 0 PWL(0 0 {edge} 0 {edge+ramp} 1.2)",
+                 "VB B 0 PWL(0 0 {preamble+0*step_gap+0*load_tail} 0 {preamble+0*step_gap+0*load_tail+step_ramp} 1.2)",
+                 "VC C 0 PWL(0 0 {preamble+0*step_gap+0*load_tail} 0 {preamble+0*step_gap+0*load_tail+step_ramp} 1.2)",
                  "  meas tran out_mid when v(Y)=0.6 rise=1 td=$&edge"):
         print(f"arc deck: {line.strip()}")
         assert line + "\n" in text
@@ -635,9 +640,12 @@ def test_clock_multiplexer_arc_deck_steps_before_the_edge():
     cell = clock_mux_view()
     edge = cell.arcs[0].rise
     text = deck.arc_deck(cell, edge, edge.side_states[0], tt(), (0.0186,), (0.001,)).text
-    for line in ("VA0 A0 0 PWL(0 1.2 {preamble+1*gap} 1.2 {preamble+1*gap+ramp} 0 {edge} 0 {edge+ramp} 1.2)",
-                 "VA1 A1 0 PWL(0 1.2 {preamble} 1.2 {preamble+ramp} 0)", "VS S 0 0",
-                 "  let edge = 1e-10 + 2 * gap"):
+    # The enables are unknown at the start, so both falling clocks may move X and wait the load's tail
+    for line in ("VA0 A0 0 PWL(0 1.2 {preamble+1*step_gap+1*load_tail} 1.2 {preamble+1*step_gap+1*load_tail+step_ramp} "
+                 "0 {edge} 0 {edge+ramp} 1.2)",
+                 "VA1 A1 0 PWL(0 1.2 {preamble+0*step_gap+0*load_tail} 1.2 {preamble+0*step_gap+0*load_tail+step_ramp} 0)",
+                 "VS S 0 0",
+                 f"  let edge = {deck.number(deck.PREAMBLE_START + 2 * deck.STEP_GAP)} + 2 * load_tail"):
         print(f"arc deck: {line.strip()}")
         assert line + "\n" in text
 
@@ -681,7 +689,7 @@ def test_clock_multiplexer_leakage_starts_every_flip_flop_net():
     ({"LEAKAGE": (("!A0&!A1&!S&!EN0&!EN1", {"A0": 0, "A1": 0, "S": 0, "EN0": 0, "EN1": 0, "X": 1}),
                   *ckmux2.LEAKAGE[1:])}, "holds X at 1, but the state function gives 0"),
     ({"LEAKAGE": (("!A0&!A1&!S", {"A0": 0, "A1": 0, "S": 0, "X": 0}), *ckmux2.LEAKAGE[1:])},
-     "does not give every input and A0, A1, S, X and EN0 EN1"),
+     "does not give every input and X and EN0 EN1"),
     ({"POWER_UP": {"EN0": 0}}, "power-up levels must give every node, EN0 EN1"),
     ({"POWER_UP": {"EN0": 0, "EN1": 2}}, "gives EN1 the level 2, not 0 or 1"),
     ({"POWER_UP": None}, "an edge-sensitive statetable needs POWER_UP levels of its nodes"),

@@ -41,7 +41,6 @@ DESCRIPTION_KEYS = ("INPUTS", "OUTPUT", "ARCS", "LEAKAGE", "STATETABLE", "STATE_
 class SideState:
     start: tuple   # (pin, level) of every input at time zero
     steps: tuple   # moves before the edge, each a tuple of (pin, level)
-    moves_output: bool = False   # whether a step may move the output, which then needs time to settle
 
     def label(self, pin=None):
         """Run name suffix from the moves, or from the other inputs' levels where nothing moves."""
@@ -378,6 +377,26 @@ class StateLogic:
         return outputs, states
 
 
+def output_moves(cell, side_state):
+    """For each step of a side state, whether the output may move in it by the cell's logic."""
+    if not side_state.steps:
+        return ()
+    if not cell.statetable and not cell.function:
+        raise CharacteriseError(f"{cell.name}: steps{side_state.label()} need a function or a statetable, "
+                                f"which tells whether they move {cell.output}")
+    if cell.statetable:
+        outputs, _states = StateLogic(cell.name, cell.statetable, cell.state_function, cell.inputs,
+                                      cell.output).trace(dict(side_state.start), side_state.steps)
+    else:
+        value = expression(cell.name, cell.function, cell.inputs, "function")
+        levels = dict(side_state.start)
+        outputs = [str(value(levels))]
+        for step in side_state.steps:
+            levels.update(step)
+            outputs.append(str(value(levels)))
+    return tuple(after != before or "x" in (before, after) for before, after in zip(outputs, outputs[1:]))
+
+
 def check_arcs_against_statetable(logic, arcs):
     """Require each side state to hold the output at the opposite level before its edge and to
     switch it with the pin."""
@@ -530,7 +549,7 @@ def side_state_from_data(entry, pin, start_level, inputs, what):
         raise CharacteriseError(f"{what} has a step that moves nothing")
     if {name for name, _level in start} != set(inputs):
         raise CharacteriseError(f"{what} does not start every input")
-    state = SideState(start, steps, "steps" in entry)
+    state = SideState(start, steps)
 
     # The pin may move in a step, but it must stand at its starting level at the edge,
     # which a non_unate arc leaves to each side state
@@ -756,7 +775,7 @@ def describe(name, netlist, area, data):
         state_levels = levels(state, (*inputs, output, *nodes), f"{name}: leakage state {when}")
         given = {pin for pin, _level in state_levels}
         if not {*inputs, output, *key_nodes} <= given:
-            shown = " and ".join(item for item in (", ".join((*inputs, output)), " ".join(key_nodes)) if item)
+            shown = f"{output} and {' '.join(key_nodes)}" if key_nodes else output
             raise CharacteriseError(f"{name}: leakage state {when} does not give every input and {shown}")
         read = {node for carried in data.get("STATE_NETS", {}).values() for node in boolean(carried)[1]}
         for node in sorted((read & set(nodes)) - given):

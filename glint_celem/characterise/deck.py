@@ -2,7 +2,7 @@
 
 from glint_celem import step_rule
 from glint_celem.characterise import CharacteriseError
-from glint_celem.characterise.cells import SUPPLIES
+from glint_celem.characterise.cells import SUPPLIES, output_moves
 from glint_celem.ngspice import Deck, control_start, point_lines
 from glint_celem.step_rule import MAX_STEP, STEP_SHARE
 
@@ -24,6 +24,13 @@ PREAMBLE_START = 0.1e-9
 PREAMBLE_SETTLE = 0.3e-9
 TAIL = 0.5e-9
 TAIL_PER_PF = 20e-9
+
+# Steps before a measured edge ramp at the fastest slew of the grid and wait the settling time
+# and the fixed tail. A step that may move the output also waits the load's part of the tail,
+# so that the output settles before the next step and before the edge.
+STEP_SLEW = SLEWS[0]
+STEP_RAMP = STEP_SLEW * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+STEP_GAP = STEP_RAMP + PREAMBLE_SETTLE + TAIL
 
 ARC_NAMES = ("runs", "step", "edge", "stop", "pin_mid", "out_mid", "out_low", "out_high",
              "out_start", "out_end", "supply_charge", "pin_charge")
@@ -67,59 +74,78 @@ def check_ports(cell):
 # Arc deck
 
 def waveform(pin, events, start_level, vdd):
-    """PWL source of one input from its level at time zero and its moves as (time expression, level)."""
+    """PWL source of one input from its level at time zero and its moves as (time expression, level),
+    each ramping over the parameter ramp, or as (time expression, level, ramp parameter)."""
     level = start_level
     points = [f"0 {number(level * vdd)}"]
-    for time, new in events:
+    for time, new, *ramp in events:
         if new == level:
             continue
-        points.append(f"{{{time}}} {number(level * vdd)} {{{time}+ramp}} {number(new * vdd)}")
+        points.append(f"{{{time}}} {number(level * vdd)} {{{time}+{ramp[0] if ramp else 'ramp'}}} {number(new * vdd)}")
         level = new
     if len(points) == 1:
         return f"V{pin} {pin} 0 {number(level * vdd)}"
     return f"V{pin} {pin} 0 PWL({' '.join(points)})"
 
 
-def step_events(side_state, pin):
-    """Moves of one input in a side state's steps, as (time expression, level)."""
+def step_events(side_state, pin, times=None):
+    """Moves of one input in a side state's steps, as (time expression, level), one each gap from the
+    preamble; or with a time expression for each step, as (time expression, level, "step_ramp")."""
     events = []
     for index, step_levels in enumerate(side_state.steps):
         if pin in dict(step_levels):
-            time = "preamble" if index == 0 else f"preamble+{index}*gap"
-            events.append((time, dict(step_levels)[pin]))
+            if times is not None:
+                events.append((times[index], dict(step_levels)[pin], "step_ramp"))
+            else:
+                time = "preamble" if index == 0 else f"preamble+{index}*gap"
+                events.append((time, dict(step_levels)[pin]))
     return events
 
 
-def arc_timeline(slew, load, count):
-    """Ramp, gap between steps, edge and stop of one grid point in seconds; slew in ns, load in pF,
-    count the steps that each wait the long gap, or none."""
+def step_times(moves):
+    """Time expression of each step, and of the edge after them, from the flags of the steps that
+    may move the output. Each step waits step_gap, and one that moves the output also load_tail."""
+    times = []
+    waited = 0
+    for index, moving in enumerate((*moves, False)):
+        times.append(f"preamble+{index}*step_gap+{waited}*load_tail")
+        waited += moving
+    return times[:-1], times[-1]
+
+
+def arc_timeline(slew, load, moves):
+    """Ramp, edge and stop of one grid point in seconds; slew in ns, load in pF, and moves the flags
+    of the side state's steps that may move the output."""
     ramp = slew * 1e-9 / (SLEW_HIGH - SLEW_LOW)
     tail = TAIL + TAIL_PER_PF * load
-    gap = ramp + PREAMBLE_SETTLE + tail
-    edge = PREAMBLE_START + count * gap if count else PREAMBLE_START + ramp + PREAMBLE_SETTLE
-    return ramp, gap, edge, edge + ramp + tail
+    if moves:
+        edge = PREAMBLE_START + len(moves) * STEP_GAP + sum(moves) * TAIL_PER_PF * load
+    else:
+        edge = PREAMBLE_START + ramp + PREAMBLE_SETTLE
+    return ramp, edge, edge + ramp + tail
 
 
 def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None):
     """Deck that sweeps one edge and side state over the grid; step in seconds overrides the rule.
 
-    The steps of the side state ramp one after another from the preamble's start. A step that
-    may move the output waits as long as the tail before the next one, and a side move that
-    keeps the output waits the preamble's settling time.
+    The steps of the side state ramp one after another from the preamble's start at the fastest
+    slew, each a step gap apart, and a step that may move the output by the cell's logic also
+    waits the load's part of the tail, so that the output has settled before the edge.
     """
     check_ports(cell)
     vdd = corner.vdd
     start = dict(side_state.start)
     count = len(side_state.steps)
-    long_gap = side_state.moves_output and count > 0
+    moves = output_moves(cell, side_state)
+    times, _edge = step_times(moves)
     pin_direction = edge.pin_direction_of(side_state)
     lines = header(f"{cell.name} {edge.pin} {pin_direction} to {edge.output} {edge.direction}"
                    f"{side_state.label(edge.pin)}, corner {corner.name}", cell, corner)
-    ramp, gap, edge_time, _stop = arc_timeline(slews[0], loads[0], count if long_gap else 0)
+    ramp, edge_time, _stop = arc_timeline(slews[0], loads[0], moves)
     lines += [
-        f".param vdd={number(vdd)} ramp={number(ramp)} edge={number(edge_time)} load={load_literal(loads[0])}"
-        + (f" gap={number(gap)}" if long_gap else ""),
-        f".param preamble={number(PREAMBLE_START)}",
+        f".param vdd={number(vdd)} ramp={number(ramp)} edge={number(edge_time)} load={load_literal(loads[0])}",
+        f".param preamble={number(PREAMBLE_START)} step_ramp={number(STEP_RAMP)} step_gap={number(STEP_GAP)} "
+        f"load_tail={number(TAIL_PER_PF * loads[0])}",
         step_rule.grid_parameters(("input_grid", "output_grid")),
         "Vvdd VDD 0 {vdd}",
         "Vvss VSS 0 0",
@@ -129,7 +155,7 @@ def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None
 
     # Drive every input through the steps, and the pin through its edge
     for pin in cell.inputs:
-        events = step_events(side_state, pin)
+        events = step_events(side_state, pin, times)
         if pin == edge.pin:
             events.append(("edge", 1 - side_state.levels()[pin]))
         lines.append(waveform(pin, events, start[pin], vdd))
@@ -153,11 +179,9 @@ def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None
     lines.append(f"foreach slew {' '.join(slew_literal(slew) for slew in slews)}")
     lines.append(f" foreach load {' '.join(load_literal(load) for load in loads)}")
     lines.append(f"  let ramp = $slew / {number(SLEW_HIGH - SLEW_LOW)}")
-    if long_gap:
-        lines += [
-            f"  let gap = ramp + {number(PREAMBLE_SETTLE)} + {number(TAIL)} + {number(TAIL_PER_PF)} * $load / 1e-12",
-            f"  let edge = {number(PREAMBLE_START)} + {count} * gap",
-        ]
+    lines.append(f"  let load_tail = {number(TAIL_PER_PF)} * $load / 1e-12")
+    if count:
+        lines.append(f"  let edge = {number(PREAMBLE_START + count * STEP_GAP)} + {sum(moves)} * load_tail")
     else:
         lines.append(f"  let edge = {number(PREAMBLE_START)} + ramp + {number(PREAMBLE_SETTLE)}")
     lines.append(f"  let stop = edge + ramp + {number(TAIL)} + {number(TAIL_PER_PF)} * $load / 1e-12")
@@ -172,7 +196,7 @@ def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None
         "  let runs = 1",
         "  alterparam ramp = $&ramp",
         "  alterparam edge = $&edge",
-        *(["  alterparam gap = $&gap"] if long_gap else []),
+        "  alterparam load_tail = $&load_tail",
         "  alterparam load = $load",
         "  reset",
         step_rule.tran("$&finish", step, 2),
@@ -233,25 +257,27 @@ def pin_power_deck(cell, pin_power, corner, slews=SLEWS, step=None):
     side_state = pin_power.side_state
     start = dict(side_state.start)
     count = len(side_state.steps)
-    long_gap = side_state.moves_output and count > 0
+    moves = output_moves(cell, side_state)
+    times, _edge = step_times(moves)
     pin = pin_power.pin
     first = pin_power.first_direction
     second = "fall" if first == "rise" else "rise"
     level = side_state.levels()[pin]
     settle = TAIL + TAIL_PER_PF * STILL_LOAD
-    ramp, gap, edge_time, _stop = arc_timeline(slews[0], STILL_LOAD, count if long_gap else 0)
+    ramp, edge_time, _stop = arc_timeline(slews[0], STILL_LOAD, moves)
     lines = header(f"{cell.name} {pin} energy when {pin_power.when}, corner {corner.name}", cell, corner)
     lines += [
         f".param vdd={number(vdd)} ramp={number(ramp)} edge={number(edge_time)} "
-        f"second={number(edge_time + ramp + settle)}" + (f" gap={number(gap)}" if long_gap else ""),
-        f".param preamble={number(PREAMBLE_START)}",
+        f"second={number(edge_time + ramp + settle)}",
+        f".param preamble={number(PREAMBLE_START)} step_ramp={number(STEP_RAMP)} step_gap={number(STEP_GAP)} "
+        f"load_tail={number(TAIL_PER_PF * STILL_LOAD)}",
         "Vvdd VDD 0 {vdd}",
         "Vvss VSS 0 0",
     ]
 
     # Drive every input through the steps, and the pin away and back
     for name in cell.inputs:
-        events = step_events(side_state, name)
+        events = step_events(side_state, name, times)
         if name == pin:
             events += [("edge", 1 - level), ("second", level)]
         lines.append(waveform(name, events, start[name], vdd))
@@ -267,11 +293,8 @@ def pin_power_deck(cell, pin_power, corner, slews=SLEWS, step=None):
     lines += control_start()
     lines.append(f"foreach slew {' '.join(slew_literal(slew) for slew in slews)}")
     lines.append(f" let ramp = $slew / {number(SLEW_HIGH - SLEW_LOW)}")
-    if long_gap:
-        lines += [
-            f" let gap = ramp + {number(PREAMBLE_SETTLE)} + {number(settle)}",
-            f" let edge = {number(PREAMBLE_START)} + {count} * gap",
-        ]
+    if count:
+        lines.append(f" let edge = {number(edge_time)}")
     else:
         lines.append(f" let edge = {number(PREAMBLE_START)} + ramp + {number(PREAMBLE_SETTLE)}")
     lines += [
@@ -285,7 +308,6 @@ def pin_power_deck(cell, pin_power, corner, slews=SLEWS, step=None):
         " alterparam ramp = $&ramp",
         " alterparam edge = $&edge",
         " alterparam second = $&second",
-        *([" alterparam gap = $&gap"] if long_gap else []),
         " reset",
         step_rule.tran("$&finish", "$&step", 1),
         f" meas tran first_mid when v({pin})={mid} {first}=1 td=$&edge",

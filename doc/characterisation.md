@@ -73,7 +73,7 @@ CKMUX2_X1 passes the clock that S chose. Its two enables, EN0 and EN1, are maste
 
 The cell has no reset. Its module gives the nodes' levels at power-up, both enables low, and the characteriser fails a cell whose statetable reads edges without them. Sign-off's `start` nets of the cell, in `signoff/glint_celem.toml`, put the schematic's flip-flop nets at those levels, Liberty takes them as state 0, and the Verilog primitives start from them. A test holds the three to each other.
 
-No state of the cell follows from input levels alone, so every side state starts from levels that any power-up state leaves and then steps the clocks. S low and a falling A1 clear EN1, and then a falling A0 sets EN0. S high and a falling A0 clear EN0, and then a falling A1 sets EN1. A step that may move the output waits as long as the tail before the next one.
+No state of the cell follows from input levels alone, so every side state starts from levels that any power-up state leaves and then steps the clocks. S low and a falling A1 clear EN1, and then a falling A0 sets EN0. S high and a falling A0 clear EN0, and then a falling A1 sets EN1. The steps of an arc or input energy run ramp at the fastest slew of the grid, 0.0186 ns, one each 0.83 ns, and a step that may move the output by the statetable, which is any step while the enables are still unknown, also waits the load's share of the tail, 20 ns for each pF, before the next step or the edge.
 
 | figure | state |
 |---|---|
