@@ -1,15 +1,19 @@
-# CKMUX2_X1, hazard-free clock multiplexer
+# CKMUX2_X1, glitch-free clock multiplexer
 
-CKMUX2_X1 selects one of two clocks. X follows A0 while S is low and A1 while S is high.
+CKMUX2_X1 passes one of two clocks to X. S selects A0 while it is low and A1 while it is high. You can move S at any time while both clocks run, and the cell hands X from one clock to the other without a runt and without a pulse shorter than the shorter phase of the two clocks.
 
-The first stage is a multiplexer with stacks of two devices, where SB comes from an inverter on S. In each stack the select device sits at the supply and the data device at the stage's output Z. The output inverter turns Z into X = S ? A1 : A0.
+Each clock has an enable flip-flop that samples on the clock's own falling edge, so an enable changes only while its clock is low. EN0 takes `!S & !EN1` when A0 falls and EN1 takes `S & !EN0` when A1 falls, so one enable is given only once the other is off. A NAND of each clock with its enable and a NAND of the two results make X.
 
-| network | stacks | consensus device | consensus pair |
-|---|---|---|---|
-| pull-down (NMOS) | SB with A0, S with A1 | A1, beside SB | A1 with A0 |
-| pull-up (PMOS) | S with A0, SB with A1 | A0, beside SB | A0 with A1 |
+| stage | devices | job |
+|---|---|---|
+| select inverter | 2 | SB for the A1 half |
+| clock inverter, one per clock | 2 | the inverted clock for the flip-flop |
+| clocked NOR, one per clock | 7 | the next enable, `!S & !EN1` or `S & !EN0`, onto the master while the clock is high |
+| master and slave latches, one pair per clock | 14 | hold the enable, which moves just after the clock falls |
+| NAND of the clock and its enable | 4 each | N0 and N1, which carry the clock |
+| output NAND | 8 | X from N0 and N1, two stacks in opposite order so that A0 and A1 see the same path |
 
-Each consensus device shares its stack with a data device, so the pair forms the consensus term A0·A1 of the multiplexer in both networks. It adds nothing to the logic function, but it keeps the first stage driven while S changes with A0 and A1 at the same level, so X does not glitch then. The cell has 14 transistors: 10 in the first stage and 2 in each inverter. Every edge from A0, A1 and S is at least as fast as in the kit's sg13g2_mux2_1 at both corners, and `doc/kit_comparison.md` gives the figures.
+The cell has 64 transistors. The flip-flops are static, so the enables hold with the clocks stopped at either level.
 
 ## Pins
 
@@ -17,31 +21,43 @@ Each consensus device shares its stack with a data device, so the pair forms the
 |---|---|---|
 | A0 | input, clock | clock selected while S is low |
 | A1 | input, clock | clock selected while S is high |
-| S | input | select |
+| S | input | select, sampled on the falling edges of A0 and A1 |
 | X | output, clock | selected clock |
 | VDD | supply | 1.2 V |
 | VSS | ground | 0 V |
 
 ## Function
 
-| S | A0 | A1 | X |
-|---|---|---|---|
-| 0 | 0 | any | 0 |
-| 0 | 1 | any | 1 |
-| 1 | any | 0 | 0 |
-| 1 | any | 1 | 1 |
+| event | EN0 | EN1 |
+|---|---|---|
+| A0 falls | `!S & !EN1` | holds |
+| A1 falls | holds | `S & !EN0` |
+| A0 and A1 fall together | `!S & !EN1` | `S & !EN0` |
+| no clock falls | holds | holds |
+
+X is `(A0 & EN0) | (A1 & EN1)`. Once the cell has run, at most one enable is set, so X is A0, A1 or low.
+
+## Switching between clocks
+
+When S rises while X follows A0, the cell switches in three steps.
+
+1. At the next falling edge of A0, EN0 clears. The high phase that A0 was in when S rose reaches X whole, and X stays low from that edge on.
+2. At the first falling edge of A1 after EN0 has cleared, EN1 sets. A1 is low then, so X stays low.
+3. X follows A1 from its next rising edge, with a whole high phase.
+
+X is low between the two clocks for at least the low phase of A1, and the switch takes at most a period of A0, a period of A1 and the low phase of A1. A falling S hands X back to A0 the same way.
+
+Both clocks must run for a switch to finish. If the old clock has stopped, its enable never clears, and X stays at that clock's last level. If the new clock has stopped, X stays low after the old clock's last falling edge and follows the new clock once it runs.
+
+S is sampled on the falling edge of each clock and must meet the setup and hold of the Liberty against both edges. An S edge inside that window is taken at that falling edge or at the next, and the flip-flop that takes it has the clock's low phase to settle before its enable can reach X.
+
+## Power-up
+
+The cell has no reset, so the enables power up at any level. Within two falling edges of each clock the cell reaches a legal state and then follows the selected clock. Until then X may carry either clock, or both ORed together. Keep the logic that X clocks in reset for the first two cycles of each clock. The Liberty statetable and the Verilog model start with both enables low, and sign-off starts the transistor netlist there through the `start` nets of `signoff/glint_celem.toml`.
 
 ## Synthesis
 
-The function of CKMUX2_X1 is a plain multiplexer, so a synthesis tool would map data multiplexers onto it. Its Liberty cell carries `dont_use : true`. Place it by instantiation in clock paths.
-
-The arc from S has a timing group for each level of A0 and A1 that lets S through, beside the default `non_unate` group. With A0 low and A1 high X follows S, and with A0 high and A1 low X follows its inverse. The two states differ in delay, so hold and early-clock analysis read the faster one from its own group.
-
-## Switching the select
-
-You can switch S while A0 and A1 are at the same level, both high or both low. X then keeps that level through the whole S edge, because the consensus pair holds the first stage whichever select device is turning off.
-
-The cell does not sequence a switch between two running clocks. If you switch S while A0 and A1 differ, X moves from one clock to the other at once, and the part of a pulse that remains can be shorter than either clock's high or low phase. To change clocks without such a short pulse, stop both clocks at the same level while S switches, or use a sequenced clock switch.
+CKMUX2_X1 switches only on falling clock edges and belongs in clock paths. Its Liberty cell carries `dont_use : true`. Place it by instantiation.
 
 ## Switching between running clocks
 
@@ -89,8 +105,6 @@ The kit's cell stays as clean in this bench for another reason. In sg13g2_mux2_1
 
 ## Layout
 
-The cell is 11 sites wide (5.28 um by 3.78 um, 19.96 um2), one site more than the kit's sg13g2_mux2_1 (10 sites, 18.14 um2), which has no consensus term and 12 transistors.
+The cell is 47 sites wide (22.56 um by 3.78 um, 85.28 um2), 4.7 times the kit's sg13g2_mux2_1 (10 sites, 18.14 um2), which has no enables and 12 transistors. The row height, and not the device widths, sets the width, since the 64 devices stand on 37 gate columns, each a contacted pitch from the next so that every gate pad has room beside its neighbours.
 
-The first stage and the select inverter share one strip of seven gates, with the output inverter in a strip of its own at the right edge. SB and S stand at the ends of the stage, and the data devices between them. A0 is a full gate column. A1 is split into a PMOS gate between SB and A0 and an NMOS gate between A0 and S, so that the stacks of each network meet in one Z drain beside A0. The consensus devices share one short column at the left end, A1 over the NMOS and A0 over the PMOS, and Metal1 links join their drains to the inner node of each SB stack. Every diffusion of the strip is a contact pitch long, so each gate pad has a gap of its own in the channel. S reaches the select inverter through a poly pad across the supply gap between them.
-
-The stage, select and output devices take the widest Activ that the row holds. The NMOS Activ ends NW.d below the NWell and the PMOS Activ NW.c inside it. Two Metal2 straps join the NMOS and PMOS drains of Z and of SB, and a third carries SB across A0 into its gate pad. The LEF lists them as obstructions. Each input pin offers at least 1.17 um of Metal1 along its Via1 row. The device sizes and the reason for each are in the schematic `cdl/CKMUX2_X1.cdl`.
+One enable half, with the clock inverter, the clocked NOR, the master, the slave and the NAND of the clock and its enable, is drawn once and mirrored for A1. The output NAND and the select inverter sit between the halves. EN0 and EN1 cross the cell on Metal2 lines along the two rails, and the LEF lists every Metal2 shape as an obstruction. A0 and A1 are 1.02 um of Metal1 and S is 2.04 um. The device sizes and the reason for each are in the schematic `cdl/CKMUX2_X1.cdl`.
