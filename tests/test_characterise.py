@@ -367,7 +367,7 @@ def test_description_mistakes_stop():
      "needs two different inputs"),
     ({"CONSTRAINTS": ({"pin": "A", "related": "B", "timing_type": "recovery_rising", "captures": {0: 0, 1: 1}},)},
      "timing type is none of"),
-    ({"STATE_NETS": {"D": "IQ"}}, "not the state node or its inverse"),
+    ({"STATE_NETS": {"D": "IQ"}}, "state net D needs a statetable"),
     ({"PIN_STATES": {"C": {"A": 0}}}, "pin state for C, which is no input"),
 ])
 def test_description_mistakes_of_the_new_fields_stop(change, message):
@@ -681,7 +681,7 @@ def test_clock_multiplexer_leakage_starts_every_flip_flop_net():
     ({"LEAKAGE": (("!A0&!A1&!S&!EN0&!EN1", {"A0": 0, "A1": 0, "S": 0, "EN0": 0, "EN1": 0, "X": 1}),
                   *ckmux2.LEAKAGE[1:])}, "holds X at 1, but the state function gives 0"),
     ({"LEAKAGE": (("!A0&!A1&!S", {"A0": 0, "A1": 0, "S": 0, "X": 0}), *ckmux2.LEAKAGE[1:])},
-     "does not give every input and A0, A1, S, X and EN0 EN1"),
+     "does not give every input and X and EN0 EN1"),
     ({"POWER_UP": {"EN0": 0}}, "power-up levels must give every node, EN0 EN1"),
     ({"POWER_UP": {"EN0": 0, "EN1": 2}}, "gives EN1 the level 2, not 0 or 1"),
     ({"POWER_UP": None}, "an edge-sensitive statetable needs POWER_UP levels of its nodes"),

@@ -756,7 +756,7 @@ def describe(name, netlist, area, data):
         state_levels = levels(state, (*inputs, output, *nodes), f"{name}: leakage state {when}")
         given = {pin for pin, _level in state_levels}
         if not {*inputs, output, *key_nodes} <= given:
-            shown = " and ".join(item for item in (", ".join((*inputs, output)), " ".join(key_nodes)) if item)
+            shown = f"{output} and {' '.join(key_nodes)}" if key_nodes else output
             raise CharacteriseError(f"{name}: leakage state {when} does not give every input and {shown}")
         read = {node for carried in data.get("STATE_NETS", {}).values() for node in boolean(carried)[1]}
         for node in sorted((read & set(nodes)) - given):

@@ -57,11 +57,13 @@ Where two side states of one edge differ by more than 10% of the smaller value i
 | C2R_X1 | A to Y and B to Y with RN high; RN to Y as a clear arc (Y falls when RN falls from a stored high); RN to Y as `combinational_rise` (Y rises when RN is released while A and B are high) | the clear arc, by the levels of A and B |
 | C2R_X2 | those of C2R_X1 | those of C2R_X1 |
 | CKG_X1 | CLK to GCLK, rise and fall, with the latched GATE high; setup and hold of GATE against the rising edge of CLK | none, its two fall states lie within 2% of each other |
-| CKMUX2_X1 | A0 to X and A1 to X, rise and fall, with the clock's enable set and the other clock and S at each pair of levels | none where the four states lie within 10%, else one for each level of the other clock and S |
+| CKMUX2_X1 | A0 to X and A1 to X, rise and fall, with the clock's enable set and the other clock and S at each pair of levels | none, its four states of each edge lie within 10% |
 
 The release of RN needs its own arc. Without it a timing tool would never see that Y can rise on the rising edge of RN.
 
 GCLK of CKG_X1 falls from two side states, with GATE still high and with GATE fallen behind the closed latch. The characteriser measures both. At every grid point of both corners they lie within 1.2% in delay and 1.7% in transition, so the arc has its default group alone.
+
+A0 and A1 of CKMUX2_X1 each reach X from four side states, one for each pair of levels of the other clock and S. On the schematic they lie within 3.3% in delay and 8.1% in transition at every grid point of both corners, so each arc has its default group alone. Their energies differ by up to 49%, so the default group's energy table moves between states whose delays differ by less than 1% from one grid point to the next.
 
 A combinational cell carries a Liberty `function`. The characteriser checks each described arc against that function before it runs anything. Every side state must let its edge through with the declared sense, and each level of the other inputs that lets the edge through must have its side state. The leakage states must cover every input state with the output that the function gives. Each side state holds the other inputs at static levels, and its run folder is named after those levels.
 
@@ -87,7 +89,7 @@ The characteriser lists every state that single input moves reach from the power
 
 ## Setup and hold
 
-The characteriser finds the setup and hold of CKG_X1 for one edge of GATE over the whole 4 by 4 grid in one ngspice deck, point after point along rows of GATE slew. It finds those of S against each falling clock of CKMUX2_X1 the same way. The search window reaches 0.5 ns plus half of both ramps on either side of the clock edge, and its resolution is the window halved 12 times. GCLK drives 1 fF during the search.
+The characteriser finds the setup and hold of CKG_X1 for one edge of GATE over the whole 4 by 4 grid in one ngspice deck, point after point along rows of GATE slew. It finds those of S against each falling clock of CKMUX2_X1 the same way. The search window reaches 0.5 ns plus half of both ramps on either side of the clock edge, and its resolution is the window halved 12 times. The output drives 1 fF during the search.
 
 The first point is bisected over its whole window, 12 halvings. Each later point starts a warm search from a guess. Along the first row the guess is the point before, or the line through the two before. In later rows it is the point above, moved by the change between the two rows in the column before, or the point above alone in the first column. The trial at the guess tells which side the boundary lies on. The search then steps away from the guess by 8 resolutions, doubling the step each time, until a trial on the other side brackets the boundary, and halves the bracket until it is no wider than the resolution. A boundary outside the window fails the run, as it does for the first point.
 
@@ -145,7 +147,7 @@ Every input pin has `internal_power` groups of its own, with `rise_power` and `f
 
 An input energy run whose second edge moves a node, such as A0 of CKMUX2_X1 falling with S and both enables low, takes off the leakage of the state that the edge leaves from there on.
 
-The leakage includes the power that every input held high delivers. That is the gate tunnelling current of the devices that the input drives, and sign-off re-simulates it so. At tt it is a large share of the whole. The characteriser's leakage runs at tt find about 30 pW for each high input against a mean of 130 to 180 pW from VDD, so the cells' tt figures lie 8 to 24% above VDD's share alone. At ss the subthreshold current of 125 C swamps it, and the two agree within 1%. The operating point of a held state starts from `.nodeset` values on the storage nodes, so that ngspice settles in the state that the `when` condition names. Each such net's level is a function of the inputs and the nodes. The master of a CKMUX2_X1 flip-flop holds the enable while its clock is low and the enable's next value while the clock is high. The operating point of all 24 states solves without gmin stepping only when the master nets start at that level, and with gmin stepping the slaves settle at the master's level instead of the nodeset.
+The leakage includes the power that every input held high delivers. That is the gate tunnelling current of the devices that the input drives, and sign-off re-simulates it so. At tt it is a large share of the whole. The characteriser's leakage runs at tt find about 30 pW for each high input against a mean of 130 to 180 pW from VDD, so the cells' tt figures lie 8 to 24% above VDD's share alone. CKMUX2_X1, with its two flip-flops, draws a mean of about 560 pW from VDD at tt on its schematic. At ss the subthreshold current of 125 C swamps it, and the two agree within 1%. The operating point of a held state starts from `.nodeset` values on the storage nodes, so that ngspice settles in the state that the `when` condition names. Each such net's level is a function of the inputs and the nodes. The master of a CKMUX2_X1 flip-flop holds the enable while its clock is low and the enable's next value while the clock is high. The operating point of all 24 states solves without gmin stepping only when the master nets start at that level, and with gmin stepping the slaves settle at the master's level instead of the nodeset.
 
 ## Cells for instantiation only
 
