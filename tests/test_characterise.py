@@ -7,6 +7,7 @@ import stat
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import plain_mux
@@ -635,19 +636,57 @@ def test_clock_multiplexer_side_states_set_the_enable_first():
     assert len(cell.leakage) == 24 and len(cell.state_nets) == 8
 
 
-def test_clock_multiplexer_arc_deck_steps_before_the_edge():
-    print("arc deck: CKMUX2_X1 A0 rising after A1 and A0 fall with S low")
+def test_clock_multiplexer_arc_deck_starts_held():
+    print("arc deck: CKMUX2_X1 A0 rising with EN0 set, started held instead of stepped there")
     cell = clock_mux_view()
     edge = cell.arcs[0].rise
     text = deck.arc_deck(cell, edge, edge.side_states[0], tt(), (0.0186,), (0.001,)).text
-    # The enables are unknown at the start, so both falling clocks may move X and wait the load's tail
-    for line in ("VA0 A0 0 PWL(0 1.2 {preamble+1*step_gap+1*load_tail} 1.2 {preamble+1*step_gap+1*load_tail+step_ramp} "
-                 "0 {edge} 0 {edge+ramp} 1.2)",
-                 "VA1 A1 0 PWL(0 1.2 {preamble+0*step_gap+0*load_tail} 1.2 {preamble+0*step_gap+0*load_tail+step_ramp} 0)",
+    for line in ("* CKMUX2_X1 A0 rise to X rise_A10_A00, corner tt",
+                 "VA0 A0 0 PWL(0 0 {edge} 0 {edge+ramp} 1.2)",
+                 "VA1 A1 0 0",
                  "VS S 0 0",
-                 f"  let edge = {deck.number(deck.PREAMBLE_START + 2 * deck.STEP_GAP)} + 2 * load_tail"):
+                 ".ic v(Xcell.M0)=1.2",
+                 ".ic v(Xcell.EN0)=1.2",
+                 ".ic v(Xcell.EN1)=0",
+                 f"  let edge = {deck.number(deck.PREAMBLE_START)} + ramp + {deck.number(deck.PREAMBLE_SETTLE)}",
+                 "  meas tran held_en0 find v(Xcell.EN0) at=0",
+                 "  if abs(held_en0 - 1.2) > 0.12",
+                 "  meas tran held_en1 find v(Xcell.EN1) at=0"):
         print(f"arc deck: {line.strip()}")
         assert line + "\n" in text
+    assert "step_gap+" not in text
+
+
+def test_held_start_needs_state_nets_and_power_up():
+    cell = clock_mux_view()
+    state = cell.arcs[0].rise.side_states[0]
+    for changes in ({"state_nets": ()}, {"power_up": ()}):
+        print(f"held start: a two-node cell without {' '.join(changes)}")
+        with pytest.raises(CharacteriseError, match="needs state nets and power-up levels"):
+            deck.held_start(replace(cell, **changes), state, 1.2)
+
+
+def test_held_start_leaves_other_cells_stepping():
+    view = cells.from_module(c2r, BUILD)
+    edge = next(view.edges())
+    state = edge.side_states[0]
+    print(f"held start: {view.name} keeps its steps{state.label()}")
+    assert deck.held_start(view, state, 1.2) == (state, [], {})
+
+
+def test_wrong_held_guess_stops_the_deck(tmp_path):
+    print("held start: every state net guessed at the other level, so EN0 settles clear where it should be set")
+    cell = cells.from_module(ckmux2, BUILD)
+    wrong = replace(cell, state_nets=tuple((net, lambda state, level=level: 1 - level(state))
+                                           for net, level in cell.state_nets))
+    edge = wrong.arcs[0].rise
+    source = deck.arc_deck(wrong, edge, edge.side_states[0], tt(), (0.0186,), (0.001,))
+    with pytest.raises(NgspiceError) as caught:
+        ngspice.run_deck(tmp_path / "wrong", source)
+    print(f"held start: {str(caught.value).splitlines()[0]}")
+
+    # X stays low, so its measure fails first, and the log also holds the start check
+    assert "error: EN0 did not start at 1" in (tmp_path / "wrong" / ngspice.LOG).read_text()
 
 
 def test_clock_multiplexer_leakage_starts_every_flip_flop_net():
@@ -675,6 +714,10 @@ def test_clock_multiplexer_leakage_starts_every_flip_flop_net():
      "its side state leaves A0 at 0, not at the level that its fall leaves"),
     ({"CONSTRAINTS": (dict(ckmux2.CONSTRAINTS[0], levels={"A1": 0}),)}, "gives both levels and a start"),
     ({"CONSTRAINTS": (dict(ckmux2.CONSTRAINTS[0], edge="fall"),)}, "has unknown keys edge"),
+    ({"CONSTRAINTS": (dict(ckmux2.CONSTRAINTS[0], shows="X"),)}, "shows X, which is no node of the statetable"),
+    ({"CONSTRAINTS": (dict(ckmux2.CONSTRAINTS[0], shows="EN1"),)},
+     "S captured at 0 leaves EN1 at 0 at the related edge by the statetable, not 1"),
+    ({"CONSTRAINTS": (dict(ckmux2.CONSTRAINTS[0], shows=["EN0"]),)}, "shows must name one state node"),
     ({"CONSTRAINTS": ({k: v for k, v in ckmux2.CONSTRAINTS[0].items() if k != "start"},)}, "has steps but no start"),
     ({"PULSE_WIDTHS": (dict(ckmux2.PULSE_WIDTHS[0], after=0),)},
      "holds X at 0 during the pulse and 1 after it by the statetable, not 0 and 0"),
@@ -720,30 +763,51 @@ def test_run_names_and_folders_stay_apart(tmp_path):
         run.plan([twin], [tt()], tmp_path, slews=(0.0186,), loads=(0.001,), constraint_slews=(0.0186,))
 
 
-def test_constraint_against_a_falling_clock_shows_on_its_next_rise():
-    print("constraint deck: CKMUX2_X1 setup of a falling S against the falling A0")
+def test_constraint_shown_by_the_enable_at_the_clock_edge():
+    print("constraint deck: CKMUX2_X1 setup of a falling S against the falling A0, judged on EN0")
     cell = clock_mux_view()
     item = cell.constraints[0]
-    assert (item.timing_type, item.related, item.related_direction) == ("setup_falling", "A0", "fall")
+    assert (item.timing_type, item.related, item.related_direction, item.shows) == ("setup_falling", "A0", "fall", "EN0")
     text = constraint.constraint_deck(cell, item, "fall", tt(), (0.0186,), (0.0186,)).text
-    for line in (".param related_mid=1.8175e-09 skew=0 before=1.2 after=0",
-                 ".param preamble=1e-10 gap=8.51e-10 step_ramp=3.1e-11",
-                 "VA0 A0 0 PWL(0 1.2 {related_mid-related_ramp/2} {vdd} {related_mid+related_ramp/2} 0 "
+    for line in (".param related_mid=1.155e-10 skew=0 before=1.2 after=0",
+                 "VA0 A0 0 PWL(0 {vdd} {related_mid-related_ramp/2} {vdd} {related_mid+related_ramp/2} 0)",
+                 "VA1 A1 0 0",
+                 "VS S 0 PWL(0 {before} {related_mid-skew-ramp/2} {before} {related_mid-skew+ramp/2} {after})",
+                 ".ic v(Xcell.EN0)=0",
+                 ".ic v(Xcell.EN1)=0",
+                 "meas tran held_en0 find v(Xcell.EN0) at=0",
+                 "meas tran out_mid when v(Xcell.EN0)=0.6 rise=1 td=1e-10",
+                 "let reference = out_mid - related_mid",
+                 "let window = related_mid + 1.1 * reference",
+                 "meas tran extreme min v(Xcell.EN0) from=$&window to=$&close"):
+        print(f"constraint deck: {line}")
+        assert line + "\n" in text
+    assert "show_mid" not in text and "preamble" not in text
+
+    # Keep EN0 low from the edge on when S rises in time
+    text = constraint.constraint_deck(cell, item, "rise", tt(), (0.0186,), (0.0186,)).text
+    assert "let window = related_mid - 1.55e-11\n" in text and "meas tran extreme max v(Xcell.EN0)" in text
+
+
+def test_constraint_shown_by_the_output_waits_for_the_next_rise():
+    print("constraint deck: the same setup judged on X, which shows EN0 once A0 rises again")
+    cell = clock_mux_view(CONSTRAINTS=(dict(ckmux2.CONSTRAINTS[0], shows=None),))
+    text = constraint.constraint_deck(cell, cell.constraints[0], "fall", tt(), (0.0186,), (0.0186,)).text
+    for line in ("VA0 A0 0 PWL(0 {vdd} {related_mid-related_ramp/2} {vdd} {related_mid+related_ramp/2} 0 "
                  "{show_mid-related_ramp/2} 0 {show_mid+related_ramp/2} {vdd})",
-                 "VA1 A1 0 PWL(0 1.2 {preamble} 1.2 {preamble+step_ramp} 0)",
-                 "VS S 0 PWL(0 0 {preamble+1*gap} 0 {preamble+1*gap+step_ramp} {before} {related_mid-skew-ramp/2} "
-                 "{before} {related_mid-skew+ramp/2} {after})",
                  "let show_mid = related_mid + 1.031e-09",
                  "meas tran out_mid when v(X)=0.6 rise=1 td=$&show_start",
                  "let reference = out_mid - show_mid",
-                 "let show_mid = related_mid + lag + 1e-09 + 1.55e-11",
                  "let window = show_mid + 1.1 * reference"):
         print(f"constraint deck: {line}")
         assert line + "\n" in text
 
-    # Keep X low from the next rise on when S rises in time and clears EN0
-    text = constraint.constraint_deck(cell, item, "rise", tt(), (0.0186,), (0.0186,)).text
-    assert "let window = show_mid - 1.55e-11\n" in text and "meas tran extreme max v(X)" in text
+
+def test_enable_that_starts_set_cannot_show_a_capture():
+    print("constraint deck: EN0 set at power-up, so a setup that sets it would show nothing")
+    cell = replace(clock_mux_view(), power_up=(("EN0", 1), ("EN1", 0)))
+    with pytest.raises(CharacteriseError, match="starts EN0 at 1, not low"):
+        constraint.constraint_deck(cell, cell.constraints[0], "rise", tt(), (0.0186,), (0.0186,))
 
 
 def test_pulse_deck_moves_the_clock_again_after_a_high_pulse():
@@ -752,10 +816,11 @@ def test_pulse_deck_moves_the_clock_again_after_a_high_pulse():
     item = cell.pulse_widths[0]
     assert item.pulse == "high" and item.then == ((("A0", 1),),)
     text = constraint.pulse_deck(cell, item, tt(), (0.0186,)).text
-    for line in ("VA0 A0 0 PWL(0 1.2 {preamble+2*gap} 1.2 {preamble+2*gap+ramp} 0 {pulse_start} 0 {pulse_turn} "
+    for line in ("VA0 A0 0 PWL(0 0 {pulse_start} 0 {pulse_turn} "
                  "{pulse_top} {pulse_back} {pulse_top} {pulse_end} 0 {pulse_end+1*gap} 0 {pulse_end+1*gap+ramp} 1.2)",
+                 ".param pulse_start=4e-10 pulse_turn=4.31e-10 pulse_back=1.431e-09 pulse_end=1.462e-09 pulse_top=1.2",
                  "let reach_end = ending + 8.51e-10", "let close = ending + 1.882e-09",
-                 "meas tran swing min v(X) from=3.504e-09 to=$&reach_end"):
+                 "meas tran swing min v(X) from=4e-10 to=$&reach_end"):
         print(f"pulse deck: {line}")
         assert line + "\n" in text
 

@@ -83,16 +83,16 @@ ARCS = (
 )
 
 # Setup and hold of S against the falling edge of each clock, with the other enable cleared and
-# its clock held low. X shows the captured enable in the clock's next high phase: S low lets A0
-# through and S high keeps it out, and the other way round for A1.
+# its clock held low. The enable that the clock loads shows the capture at the clock's edge: S low
+# sets EN0 and S high keeps it clear, and the other way round for EN1.
 CONSTRAINTS = (
-    {"pin": "S", "related": "A0", "timing_type": "setup_falling", "captures": {0: 1, 1: 0},
+    {"pin": "S", "related": "A0", "timing_type": "setup_falling", "captures": {0: 1, 1: 0}, "shows": "EN0",
      "start": {"A0": 1, "A1": 1, "S": 0}, "steps": ({"A1": 0},)},
-    {"pin": "S", "related": "A0", "timing_type": "hold_falling", "captures": {0: 1, 1: 0},
+    {"pin": "S", "related": "A0", "timing_type": "hold_falling", "captures": {0: 1, 1: 0}, "shows": "EN0",
      "start": {"A0": 1, "A1": 1, "S": 0}, "steps": ({"A1": 0},)},
-    {"pin": "S", "related": "A1", "timing_type": "setup_falling", "captures": {0: 0, 1: 1},
+    {"pin": "S", "related": "A1", "timing_type": "setup_falling", "captures": {0: 0, 1: 1}, "shows": "EN1",
      "start": {"A0": 1, "A1": 1, "S": 1}, "steps": ({"A0": 0},)},
-    {"pin": "S", "related": "A1", "timing_type": "hold_falling", "captures": {0: 0, 1: 1},
+    {"pin": "S", "related": "A1", "timing_type": "hold_falling", "captures": {0: 0, 1: 1}, "shows": "EN1",
      "start": {"A0": 1, "A1": 1, "S": 1}, "steps": ({"A0": 0},)},
 )
 

@@ -112,6 +112,7 @@ class Constraint:
     captures: tuple    # (pin level, output level while the related pin is active)
     levels: tuple      # (pin, level) of the other inputs
     side_state: object = None   # SideState that the inputs take before the search, where the cell needs one
+    shows: str = None   # state node judged in place of the output, which shows the capture at the related edge
 
     @property
     def check(self):
@@ -413,15 +414,25 @@ def check_arcs_against_statetable(logic, arcs):
 
 
 def check_constraints_against_statetable(logic, constraints):
-    """Require the output to show the level that each constraint says the pin's capture gives."""
+    """Require the output to show the level that each constraint says the pin's capture gives, and
+    a node that shows the capture to take that level at the related edge."""
     for item in constraints:
+        what = f"{logic.name}: {item.timing_type} of {item.pin} against {item.related}"
+        if item.shows is not None and item.shows not in logic.nodes:
+            raise CharacteriseError(f"{what} shows {item.shows}, which is no node of the statetable")
         for level, shown in item.captures:
             start, moves = item.moves(level)
             outputs, _states = logic.trace(start, moves)
             if outputs[-1] != str(shown):
-                raise CharacteriseError(f"{logic.name}: {item.timing_type} of {item.pin} against {item.related}: "
-                                        f"{item.pin} captured at {level} shows {logic.output} at {outputs[-1]} "
-                                        f"by the statetable, not {shown}")
+                raise CharacteriseError(f"{what}: {item.pin} captured at {level} shows {logic.output} at "
+                                        f"{outputs[-1]} by the statetable, not {shown}")
+            if item.shows is None:
+                continue
+            edge = 2 if item.related_direction == "fall" else 1
+            _outputs, states = logic.trace(start, moves[:len(moves) - edge + 1])
+            if states[item.shows] != str(shown):
+                raise CharacteriseError(f"{what}: {item.pin} captured at {level} leaves {item.shows} at "
+                                        f"{states[item.shows]} at the related edge by the statetable, not {shown}")
 
 
 def check_pulse_widths_against_statetable(logic, pulse_widths):
@@ -611,7 +622,7 @@ def constraint_from_data(name, data, inputs, output):
     captures = data["captures"]
     if set(captures) != {0, 1} or set(captures.values()) != {0, 1}:
         raise CharacteriseError(f"{what}: captures must map levels 0 and 1 of {pin} to both levels of {output}")
-    unknown = sorted(set(data) - {"pin", "related", "timing_type", "captures", "levels", "start", "steps"})
+    unknown = sorted(set(data) - {"pin", "related", "timing_type", "captures", "levels", "start", "steps", "shows"})
     if unknown:
         raise CharacteriseError(f"{what} has unknown keys {' '.join(unknown)}")
 
@@ -626,6 +637,9 @@ def constraint_from_data(name, data, inputs, output):
         return Constraint(pin, related, timing_type, tuple(sorted(captures.items())), others)
     if "levels" in data:
         raise CharacteriseError(f"{what} gives both levels and a start")
+    shows = data.get("shows")
+    if shows is not None and not isinstance(shows, str):
+        raise CharacteriseError(f"{what}: shows must name one state node, not {shows!r}")
     state = side_state_from_data({key: data[key] for key in ("start", "steps") if key in data}, pin, None,
                                  inputs, what)
     before = 0 if CHECKS[timing_type][1] == "rise" else 1
@@ -633,7 +647,7 @@ def constraint_from_data(name, data, inputs, output):
         raise CharacteriseError(f"{what}: its side state leaves {related} at {1 - before}, "
                                 f"not at the level that its {CHECKS[timing_type][1]} leaves")
     others = tuple(item for item in sorted(state.levels().items()) if item[0] not in (pin, related))
-    return Constraint(pin, related, timing_type, tuple(sorted(captures.items())), others, state)
+    return Constraint(pin, related, timing_type, tuple(sorted(captures.items())), others, state, shows)
 
 
 def pin_power_from_data(name, entry, inputs, output, nodes=()):
@@ -747,6 +761,10 @@ def describe(name, netlist, area, data):
         check_constraints_against_statetable(logic, constraints)
     nodes = logic.nodes if logic else ()
     key_nodes = nodes if len(nodes) > 1 else ()
+    shown = sorted({item.shows for item in constraints if item.shows is not None} - set(key_nodes))
+    if shown:
+        raise CharacteriseError(f"{name}: a constraint shows {' '.join(shown)}, which only a statetable's key "
+                                f"node can do")
 
     # Power-up levels of the nodes, which an edge-sensitive statetable needs, since it has no reset
     power_up = data.get("POWER_UP")

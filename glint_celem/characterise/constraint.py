@@ -6,7 +6,7 @@ from glint_celem import step_rule
 from glint_celem.characterise import CharacteriseError
 from glint_celem.characterise.deck import (
     DELAY_THRESHOLD, MAX_STEP, PREAMBLE_SETTLE, PREAMBLE_START, SLEW_HIGH, SLEW_LOW, STEP_SHARE, TAIL, TAIL_PER_PF,
-    check_ports, header, number, slew_literal, step_events, waveform,
+    check_ports, header, held_check, held_start, number, slew_literal, step_events, waveform,
 )
 from glint_celem.ngspice import Deck, control_start, point_lines
 
@@ -295,10 +295,20 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
     output_level = captured_level(constraint, captured)
     raising = [level for level, output in constraint.captures if output == 1][0]
 
-    # Take the inputs through the side state and the pin to its level before the search
-    state = constraint.side_state
-    count = len(state.steps) + 1 if state else 0
+    # Take the inputs through the side state and the pin to its level before the search, or start
+    # them there where the cell starts held
+    state, nodesets, held = held_start(cell, constraint.side_state, vdd, constraint.pin)
+    count = len(state.steps) + 1 if state and not held else 0
     origin = ORIGIN + count * STEP_GAP
+
+    # Against a falling edge the output shows the capture in the related pin's next high phase,
+    # unless a node shows it at the edge. That node starts low, as the output does before it shows.
+    later = falling and constraint.shows is None
+    probe = f"v(Xcell.{constraint.shows})" if constraint.shows else f"v({cell.output})"
+    if constraint.shows is not None and held.get(constraint.shows) != 0:
+        raise CharacteriseError(f"{cell.name}: {constraint.timing_type} of {constraint.pin} against "
+                                f"{constraint.related} starts {constraint.shows} at {held.get(constraint.shows)}, "
+                                f"not low, so a capture that leaves it would not show")
 
     # Sources: the related pin makes its edge, and rises again after a falling one, the pin makes
     # one edge, the others stay. The first point's timeline with no skew gives the parameters, so
@@ -313,18 +323,17 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
         f".param vdd={number(vdd)} ramp={number(first.pin_ramp)} related_ramp={number(first.related_ramp)}",
         f".param related_mid={number(origin + lead)} skew=0 before={number(before * vdd)} after={number(after * vdd)}",
     ]
-    if falling:
+    if later:
         lines.append(f".param show_mid={number(origin + lead + first.related_ramp + SHOW_GAP)}")
-    if state:
+    if count:
         lines.append(f".param preamble={number(PREAMBLE_START)} gap={number(STEP_GAP)} "
                      f"step_ramp={number(STEP_RAMP)}")
     lines += ["Vvdd VDD 0 {vdd}", "Vvss VSS 0 0"]
-    if state:
-        lines += side_state_sources(cell, constraint, state, vdd, pin_mid, falling)
+    if count:
+        lines += side_state_sources(cell, constraint, state, vdd, pin_mid, later)
     else:
         lines += [
-            f"V{constraint.related} {constraint.related} 0 PWL(0 0 {{related_mid-related_ramp/2}} 0 "
-            f"{{related_mid+related_ramp/2}} {{vdd}})",
+            f"V{constraint.related} {constraint.related} 0 PWL({related_tail(falling, later, True)})",
             f"V{constraint.pin} {constraint.pin} 0 PWL(0 {{before}} {{{pin_mid}-ramp/2}} {{before}} "
             f"{{{pin_mid}+ramp/2}} {{after}})",
         ]
@@ -334,7 +343,9 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
     lines += [
         f"Cload {cell.output} 0 {number(CONSTRAINT_LOAD * 1e-12)}",
         f"Xcell {' '.join(cell.ports)} {cell.name}",
+        *nodesets,
     ]
+    checks = held_check(held, vdd)
     lines += control_start()
     lines.append("let runs = 0")
     points = []
@@ -342,9 +353,9 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
         for column, related_slew in enumerate(related_slews):
             timeline = Timeline.at(pin_slew, related_slew)
             lines.append("let runs = 0")
-            lines += reference_lines(cell, timeline, raising, vdd, step, origin, falling)
-            trial = trial_lines(cell, timeline, offset, output_level, before, after, vdd,
-                                "$&step" if step is None else step, origin, falling)
+            lines += reference_lines(probe, timeline, raising, vdd, step, origin, later, checks)
+            trial = trial_lines(probe, timeline, offset, output_level, before, after, vdd,
+                                "$&step" if step is None else step, origin, later, checks)
 
             # Bisect the first window whole, and start each later one from the results before it
             half = timeline.half_width
@@ -363,16 +374,25 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
     return Deck("\n".join(lines) + "\n", tuple(points), SEARCH_NAMES, "tran")
 
 
+def related_tail(falling, later, start=False):
+    """PWL points of the related pin's searched edge, and of its next rise where that shows the
+    capture, from its level at time zero where start is set."""
+    level, other = ("{vdd}", "0") if falling else ("0", "{vdd}")
+    points = f"{{related_mid-related_ramp/2}} {level} {{related_mid+related_ramp/2}} {other}"
+    if later:
+        points += " {show_mid-related_ramp/2} 0 {show_mid+related_ramp/2} {vdd}"
+    return f"0 {level} {points}" if start else points
+
+
 def side_state_sources(cell, constraint, state, vdd, pin_mid, falling):
     """Sources of a constraint with a side state: every input through its steps, one each gap with
-    ramps of step_ramp, the pin then to its level before the search, and the searched edges."""
+    ramps of step_ramp, the pin then to its level before the search, and the searched edges, with
+    the related pin's next rise where falling is set."""
     count = len(state.steps)
     start = dict(state.start)
     tails = {
         constraint.pin: f" {{{pin_mid}-ramp/2}} {{before}} {{{pin_mid}+ramp/2}} {{after}}",
-        constraint.related: (" {related_mid-related_ramp/2} {vdd} {related_mid+related_ramp/2} 0 "
-                             "{show_mid-related_ramp/2} 0 {show_mid+related_ramp/2} {vdd}") if falling else
-                            " {related_mid-related_ramp/2} 0 {related_mid+related_ramp/2} {vdd}",
+        constraint.related: f" {related_tail(constraint.related_direction == 'fall', falling)}",
     }
     lines = []
     for pin in cell.inputs:
@@ -409,13 +429,12 @@ def warm_guess(related_slews, row, column):
     return f"found_0_{column - 1} + (found_0_{column - 1} - found_0_{column - 2}) * {exact(share)}"
 
 
-def reference_lines(cell, timeline, raising, vdd, step=None, origin=ORIGIN, falling=False):
+def reference_lines(out, timeline, raising, vdd, step=None, origin=ORIGIN, falling=False, checks=()):
     """Control lines of one grid point's reference run, with the pin held at the level that raises
-    the output. They leave the output's delay from the related edge that shows the capture on the
-    constant plot, and the step of the trials: a tenth of the fastest of the two input edges and
-    the output's edge, at most the rule's, or the given step. Against a falling edge the related
-    pin's next rise shows the capture."""
-    out = f"v({cell.output})"
+    the output, which out probes. They leave the output's delay from the related edge that shows
+    the capture on the constant plot, and the step of the trials: a tenth of the fastest of the two
+    input edges and the output's edge, at most the rule's, or the given step. Where falling is set
+    the related pin's next rise shows the capture. The checks follow the run."""
     mid = number(DELAY_THRESHOLD * vdd)
     related_half = number(timeline.related_ramp / 2)
     shown = "show_mid" if falling else "related_mid"
@@ -454,6 +473,7 @@ def reference_lines(cell, timeline, raising, vdd, step=None, origin=ORIGIN, fall
         "alterparam skew = 0",
         "reset",
         step_rule.tran("$&close", timeline.step if step is None else step),
+        *checks,
         f"meas tran out_mid when {out}={mid} rise=1 {since}",
         *edge_lines,
         f"let reference = out_mid - {shown}",
@@ -463,12 +483,13 @@ def reference_lines(cell, timeline, raising, vdd, step=None, origin=ORIGIN, fall
     ]
 
 
-def trial_lines(cell, timeline, offset, output_level, before, after, vdd, step, origin=ORIGIN, falling=False):
-    """Control lines of one trial at mid, ending on the constant plot with passed set. The
-    earliest edge starts at the origin, and the run closes OBSERVE after the last edge, so that no
-    trial simulates idle time. Against a falling edge the last edge is the related pin's next rise,
-    SHOW_GAP after the later searched edge, and the output is judged from there."""
-    out = f"v({cell.output})"
+def trial_lines(out, timeline, offset, output_level, before, after, vdd, step, origin=ORIGIN, falling=False,
+                checks=()):
+    """Control lines of one trial at mid, ending on the constant plot with passed set; out probes
+    the output. The earliest edge starts at the origin, and the run closes OBSERVE after the last
+    edge, so that no trial simulates idle time. Where falling is set the last edge is the related
+    pin's next rise, SHOW_GAP after the later searched edge, and the output is judged from there.
+    The checks follow the run."""
     mid = number(DELAY_THRESHOLD * vdd)
     pin_half = number(timeline.pin_ramp / 2)
     related_half = number(timeline.related_ramp / 2)
@@ -506,6 +527,7 @@ def trial_lines(cell, timeline, offset, output_level, before, after, vdd, step, 
         "alterparam skew = $&mid",
         "reset",
         step_rule.tran("$&close", step),
+        *checks,
         *judge,
         "set passed = \"$&pass\"",
         "setplot const",
@@ -614,7 +636,8 @@ def pulse_deck(cell, pulse_width, corner, slews, steps=SEARCH_STEPS, widths=None
         raise CharacteriseError(f"{cell.name}: a pulse deck takes slews, or one slew with widths")
     vdd = corner.vdd
     pin = pulse_width.pin
-    state = pulse_width.side_state
+    label = pulse_width.side_state.label()
+    state, nodesets, held = held_start(cell, pulse_width.side_state, vdd)
     count = len(state.steps)
     level = state.levels()[pin]
     base = level * vdd
@@ -627,7 +650,7 @@ def pulse_deck(cell, pulse_width, corner, slews, steps=SEARCH_STEPS, widths=None
 
     ramp, gap, start = timeline(slews[0])
     widest = pulse_window(slews[0])[0]
-    lines = header(f"{cell.name} {pin} {pulse_width.pulse} pulse width{state.label()} at "
+    lines = header(f"{cell.name} {pin} {pulse_width.pulse} pulse width{label} at "
                    f"{' '.join(f'{slew} ns' for slew in slews)}, corner {corner.name}", cell, corner)
     lines += [
         f".param vdd={number(vdd)} ramp={number(ramp)} gap={number(gap)} preamble={number(PREAMBLE_START)}",
@@ -658,6 +681,7 @@ def pulse_deck(cell, pulse_width, corner, slews, steps=SEARCH_STEPS, widths=None
     lines += [
         f"Cload {cell.output} 0 {number(CONSTRAINT_LOAD * 1e-12)}",
         f"Xcell {' '.join(cell.ports)} {cell.name}",
+        *nodesets,
     ]
     lines += control_start()
     lines.append("let runs = 0")
@@ -706,6 +730,7 @@ def pulse_deck(cell, pulse_width, corner, slews, steps=SEARCH_STEPS, widths=None
             "alterparam pulse_top = $&top",
             "reset",
             step_rule.tran("$&finish", step),
+            *held_check(held, vdd),
             *reach,
             f"meas tran after find {out} at=$&close",
             settled,

@@ -2,7 +2,8 @@
 
 from glint_celem import step_rule
 from glint_celem.characterise import CharacteriseError
-from glint_celem.characterise.cells import SUPPLIES, output_moves
+from glint_celem.characterise.cells import SUPPLIES, SideState, output_moves
+from glint_celem.logic import LogicError, walk
 from glint_celem.ngspice import Deck, control_start, point_lines
 from glint_celem.step_rule import MAX_STEP, STEP_SHARE
 
@@ -71,6 +72,67 @@ def check_ports(cell):
         raise CharacteriseError(f"{cell.name}: port {' '.join(unknown)} is no input, output or supply")
 
 
+# Held start
+
+# A node that starts a held run further than this share of VDD from its rail stops the deck
+HELD_LIMIT = 0.1
+
+
+def held_start(cell, side_state, vdd, pin=None):
+    """The side state that a run of the cell starts from, its .ic lines, and the levels of the key
+    nodes there.
+
+    A cell whose output does not tell its nodes apart starts at the inputs' levels after the side
+    state's steps, with its state nets set by .ic at the levels that the steps leave from power-up,
+    instead of taking the steps. The operating point holds the nets there and the run lets them go,
+    so every level must be the one that the circuit keeps. A .nodeset guess is not enough, since
+    gmin stepping may settle a loop in the other state. Where pin is given, that input starts at
+    the parameter before, and each net's level follows it. Other cells take their steps.
+    """
+    if not side_state or not cell.key_nodes:
+        return side_state, [], {}
+    if not cell.state_nets or not cell.power_up:
+        raise CharacteriseError(f"{cell.name}: a cell with nodes {' '.join(cell.key_nodes)} needs state nets and "
+                                f"power-up levels to start a run in a held state")
+    power_up = {node: str(level) for node, level in cell.power_up}
+    try:
+        levels, states = walk(cell.statetable, dict(side_state.start), [dict(step) for step in side_state.steps],
+                              power_up)
+    except LogicError as error:
+        raise CharacteriseError(f"{cell.name}: {error}") from None
+    unknown = [node for node in cell.key_nodes if states[node] not in ("0", "1")]
+    if unknown:
+        raise CharacteriseError(f"{cell.name}: the side state{side_state.label()} leaves {' '.join(unknown)} "
+                                f"unknown from power-up")
+    nodes = {node: int(states[node]) for node in cell.key_nodes}
+
+    # Set each net at its level, or where the pin starts at before, at the level of either pin level
+    lines = []
+    for net, level in cell.state_nets:
+        if pin is None:
+            lines.append(f".ic v(Xcell.{net})={number(level({**levels, **nodes}) * vdd)}")
+            continue
+        low, high = (level({**levels, pin: value, **nodes}) for value in (0, 1))
+        shown = number(low * vdd) if low == high else ("{before}" if high else "{vdd-before}")
+        lines.append(f".ic v(Xcell.{net})={shown}")
+    held = SideState(tuple((name, levels[name]) for name in cell.inputs), ())
+    return held, lines, nodes
+
+
+def held_check(nodes, vdd, indent=0):
+    """Control lines that stop the deck where a key node did not start at its held level."""
+    pad = " " * indent
+    lines = []
+    for node, level in nodes.items():
+        lines += [
+            f"{pad}meas tran held_{node.lower()} find v(Xcell.{node}) at=0",
+            f"{pad}if abs(held_{node.lower()} - {number(level * vdd)}) > {number(HELD_LIMIT * vdd)}",
+            f"{pad} echo \"error: {node} did not start at {level}\"",
+            f"{pad}end",
+        ]
+    return lines
+
+
 # Arc deck
 
 def waveform(pin, events, start_level, vdd):
@@ -134,13 +196,15 @@ def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None
     """
     check_ports(cell)
     vdd = corner.vdd
+    title = f"{side_state.label(edge.pin)}"
+    side_state, nodesets, held = held_start(cell, side_state, vdd)
     start = dict(side_state.start)
     count = len(side_state.steps)
     moves = output_moves(cell, side_state)
     times, _edge = step_times(moves)
     pin_direction = edge.pin_direction_of(side_state)
     lines = header(f"{cell.name} {edge.pin} {pin_direction} to {edge.output} {edge.direction}"
-                   f"{side_state.label(edge.pin)}, corner {corner.name}", cell, corner)
+                   f"{title}, corner {corner.name}", cell, corner)
     ramp, edge_time, _stop = arc_timeline(slews[0], loads[0], moves)
     lines += [
         f".param vdd={number(vdd)} ramp={number(ramp)} edge={number(edge_time)} load={load_literal(loads[0])}",
@@ -162,6 +226,7 @@ def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None
     lines += [
         f"Cload {cell.output} 0 {{load}}",
         f"Xcell {' '.join(cell.ports)} {cell.name}",
+        *nodesets,
     ]
 
     # Sweep the grid with the timeline and step of each point
@@ -223,6 +288,7 @@ def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None
         ]
 
     # Measure the last run
+    lines += held_check(held, vdd, 2)
     lines += [
         f"  meas tran pin_mid when v({edge.pin})={mid} {pin_way} td=$&edge",
         f"  meas tran out_mid when {out}={mid} {out_way} td=$&edge",
@@ -254,7 +320,7 @@ def pin_power_deck(cell, pin_power, corner, slews=SLEWS, step=None):
     """
     check_ports(cell)
     vdd = corner.vdd
-    side_state = pin_power.side_state
+    side_state, nodesets, held = held_start(cell, pin_power.side_state, vdd)
     start = dict(side_state.start)
     count = len(side_state.steps)
     moves = output_moves(cell, side_state)
@@ -284,6 +350,7 @@ def pin_power_deck(cell, pin_power, corner, slews=SLEWS, step=None):
     lines += [
         f"Cload {cell.output} 0 {load_literal(STILL_LOAD)}",
         f"Xcell {' '.join(cell.ports)} {cell.name}",
+        *nodesets,
     ]
 
     # Sweep the slews, each with its own timeline. The energy of the inner nodes has no edge to
@@ -310,6 +377,7 @@ def pin_power_deck(cell, pin_power, corner, slews=SLEWS, step=None):
         " alterparam second = $&second",
         " reset",
         step_rule.tran("$&finish", "$&step", 1),
+        *held_check(held, vdd, 1),
         f" meas tran first_mid when v({pin})={mid} {first}=1 td=$&edge",
         f" meas tran second_mid when v({pin})={mid} {second}=1 td=$&second",
         f" meas tran out_start find {out} at=$&edge",

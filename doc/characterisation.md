@@ -75,7 +75,7 @@ CKMUX2_X1 passes the clock that S chose. Its two enables, EN0 and EN1, are maste
 
 The cell has no reset. Its module gives the nodes' levels at power-up, both enables low, and the characteriser fails a cell whose statetable reads edges without them. Sign-off's `start` nets of the cell, in `signoff/glint_celem.toml`, put the schematic's flip-flop nets at those levels, Liberty takes them as state 0, and the Verilog primitives start from them. A test holds the three to each other.
 
-No state of the cell follows from input levels alone, so every side state starts from levels that any power-up state leaves and then steps the clocks. S low and a falling A1 clear EN1, and then a falling A0 sets EN0. S high and a falling A0 clear EN0, and then a falling A1 sets EN1. The steps of an arc or input energy run ramp at the fastest slew of the grid, 0.0186 ns, one each 0.83 ns, and a step that may move the output by the statetable, which is any step while the enables are still unknown, also waits the load's share of the tail, 20 ns for each pF, before the next step or the edge.
+No state of the cell follows from input levels alone, so each side state is written as the clock steps that reach it from any power-up state. S low and a falling A1 clear EN1, and then a falling A0 sets EN0. S high and a falling A0 clear EN0, and then a falling A1 sets EN1. The characteriser walks these steps through the statetable from the power-up levels and starts every run of the cell where they end, instead of simulating them. The inputs start at their levels there, and an `.ic` line puts each flip-flop net of the module's `STATE_NETS` at its level, so that the operating point holds that state and the run lets it go. Every run reads EN0 and EN1 at time zero and stops the deck with an error where either stands more than 10% of VDD from its level. A `.nodeset` guess is not enough here, since ngspice falls back to gmin stepping on some states and then settles a slave in the other state. Cells whose output tells their one node still step their inputs, as below.
 
 | figure | state |
 |---|---|
@@ -97,16 +97,18 @@ Near its boundary a trial's capture need not change only once with the skew, bec
 
 A trial counts as a capture of a high GATE when GCLK stays above 50% of VDD from 1.1 times its reference delay after the clock edge until the run closes. The reference delay is that of GCLK with GATE held high. A trial counts as a capture of a low GATE when GCLK stays below 50% of VDD from the clock edge on.
 
-A check against a falling clock needs the clock to rise again before X shows what the enable took. The clock rises again 1 ns after the later of the two searched edges ends, and the run closes 1 ns after that rise. X is judged from that rise as GCLK is judged from the rising CLK, and its reference delay is that of X after the second rise with S held at the level that lets the clock through.
+X of CKMUX2_X1 would show what an enable took only in the clock's next high phase, while the enable itself moves just after the falling edge. A check of S is therefore judged on the enable that the clock loads, which the module names with `shows`, in place of X. The enable starts low, as GCLK does before a rising CLK, and is judged as GCLK is. Its reference delay is that of the enable after the falling edge with S held at the level that sets it, and the run closes 1 ns after the later of the two searched edges.
 
-| check | S captured | X in the clock's next high phase |
+| check | S captured | enable after the clock falls |
 |---|---|---|
-| against the falling A0 | low | follows A0 |
-| against the falling A0 | high | low |
-| against the falling A1 | low | low |
-| against the falling A1 | high | follows A1 |
+| against the falling A0 | low | EN0 set |
+| against the falling A0 | high | EN0 clear |
+| against the falling A1 | low | EN1 clear |
+| against the falling A1 | high | EN1 set |
 
-Where a check has a side state, every trial first takes the inputs through its steps, one each 0.85 ns with ramps of the fastest slew, 0.0186 ns, and then moves S to its level before the search in one more step. The search starts 0.85 ns after that.
+Where a check has a side state on a cell that steps, every trial first takes the inputs through its steps, one each 0.85 ns with ramps of the fastest slew, 0.0186 ns, and then moves S to its level before the search in one more step. The search starts 0.85 ns after that. CKMUX2_X1 starts held instead, with S at its level before the search, and its flip-flop nets at the levels that go with that S.
+
+Sign-off's arcs check does not simulate the setups, holds and pulse widths of CKMUX2_X1, because no input sequence that it allows shows them. `tests/test_ckmux2_timing.py` checks them at the first grid point at tt with a second simulation that shares no code with the characteriser. Its bench starts at A0 and A1 high, clears the other enable with a falling clock, moves S and the clock as the check says, and reads X in the clock's next high phase. S moved 10 ps beyond each setup or hold of the typical Liberty must be stored, and S moved 10 ps short of it must not. An A0 high pulse 10 ps wider than its Liberty width must set EN0, and one of half that width must not.
 
 ## Pulse width
 
@@ -123,7 +125,7 @@ Both edges of a pulse are straight ramps of the slew. A pulse narrower than its 
 
 A low pulse is the only time that the latch is open, so the last two rows make it long enough for the latch to take a new GATE.
 
-A0 and A1 of CKMUX2_X1 each have a `min_pulse_width` group with the narrowest pulses that still move the clock's enable. A high pulse loads the master and a low pulse passes it to the slave. X shows a new enable only while the clock is high, so after a high pulse the clock rises again one step later, and the level after the pulse is judged 1 ns after that rise. The swing during the pulse is judged until that rise. The rows of A1 are those of A0 with S the other way round.
+A0 and A1 of CKMUX2_X1 each have a `min_pulse_width` group with the narrowest pulses that still move the clock's enable. A high pulse loads the master and a low pulse passes it to the slave. Each run starts held at the state before the pulse. X shows a new enable only while the clock is high, so after a high pulse the clock rises again one step later, and the level after the pulse is judged 1 ns after that rise. The swing during the pulse is judged until that rise. The rows of A1 are those of A0 with S the other way round.
 
 | A0 pulse | state before it | X during | X after |
 |---|---|---|---|
