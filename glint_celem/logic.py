@@ -284,8 +284,17 @@ def merge_edges(rows, width):
 def edge_rows(statetable, node):
     """Rows (reads..., state, next) of one node's edge-sensitive primitive, one for each edge of
     each input that node_reads names, wherever the next level is known. An edge of another node
-    is a change of its level while the inputs stand still."""
+    is a change of its level while the inputs stand still.
+
+    An input that moves from x, as (x0) or (x1), reads as having stood at its new level, with no
+    edge. Liberty starts a statetable so, from the power-up levels, and the node keeps its
+    initial level while the inputs take their first levels at time zero. Later in a run this is
+    optimistic only where the x hides a whole pulse: a move into x that may be the active edge
+    has already made the node x, but a falling-edge clock that goes 0, x, 0 (or a rising-edge
+    one that goes 1, x, 1) holds the node."""
     inputs, nodes, _rows = statetable_rows(statetable)
+    if node not in nodes:
+        raise LogicError(f"statetable holds the nodes {' '.join(nodes)}, not {node}")
     reads = node_reads(statetable, node)
     rows = []
     for name in reads:
@@ -298,8 +307,9 @@ def edge_rows(statetable, node):
                 before = dict(levels)
                 states = {other: fixed.get(other, "x") for other in nodes}
                 states[node] = present
+                # Read a move from x as no edge at the new level
                 if name in inputs:
-                    before[name], levels[name] = edge[0], edge[1]
+                    before[name], levels[name] = edge[1] if edge[0] == "x" else edge[0], edge[1]
                 else:
                     states[name] = edge[1]
                 return event_outcome(statetable, levels, states, before)[node]

@@ -47,10 +47,10 @@ def state_reference(statetable):
 
 def edge_reference(statetable, node, reads):
     """Next level of one node of an edge-sensitive statetable, from the primitive's input vector
-    before and after a step and its present level. An input of the statetable that moves reads
-    each way at either end where it is x; one that stands at x reads the same both times. Another
-    node is read at its new level, and every input and node that the primitive does not read is
-    read both ways."""
+    before and after a step and its present level. An input of the statetable that moves to x
+    reads each way at its new level; one that moves from x has stood at its new level, with no
+    edge, as Liberty starts; one that stands at x reads the same both times. Another node is read
+    at its new level, and every input and node that the primitive does not read is read both ways."""
     inputs = statetable["inputs"].split()
     nodes = logic.state_nodes(statetable)
 
@@ -58,7 +58,8 @@ def edge_reference(statetable, node, reads):
         given = dict(zip(reads, vector))
         earlier = dict(zip(reads, before))
         unknown = {f"now {pin}": given.get(pin, "x") for pin in inputs}
-        unknown.update({f"before {pin}": earlier[pin] for pin in inputs if pin in given and earlier[pin] != given[pin]})
+        unknown.update({f"before {pin}": earlier[pin] for pin in inputs
+                        if pin in given and earlier[pin] not in (given[pin], "x")})
         unknown.update({f"node {name}": given.get(name, "x") for name in nodes if name != node})
         unknown[f"node {node}"] = state
         values = []
@@ -220,6 +221,44 @@ def compare_edge_state(name, primitive, inputs, following, initial, folder):
     return mismatches
 
 
+def model_steps(module, vectors, folder):
+    """Levels of the output and of each node of a cell's model, without its specify block, after
+    each input vector in turn, the inputs being x until the first."""
+    model = verilog.model(module)
+    nodes = logic.state_nodes(module.STATETABLE)
+    watched = (*model.outputs, *nodes)
+    regs = [pin.lower() for pin in model.inputs]
+    lines = ["`timescale 1ns/1ps", model.primitive.rstrip("\n"), "",
+             f"module {module.NAME} ({', '.join(model.ports())});",
+             f"\toutput {', '.join(model.outputs)};", f"\tinput {', '.join(model.inputs)};",
+             model.body.rstrip("\n"), "endmodule", "", "module bench;",
+             f"\treg {', '.join(regs)};", f"\twire {', '.join(name.lower() for name in model.outputs)};",
+             f"\t{module.NAME} dut ({', '.join(f'.{pin}({pin.lower()})' for pin in model.ports())});",
+             "\tinitial begin"]
+    levels = " ".join("%b" for _ in watched)
+    probes = ", ".join(f"dut.{name}" for name in watched)
+    for step, vector in enumerate(vectors):
+        lines.append("\t\t#1 " + " ".join(f"{pin.lower()} = 1'b{vector[pin]};" for pin in model.inputs))
+        lines.append(f'\t\t#1 $display("STEP {step} {levels}", {probes});')
+    lines += ["\tend", "endmodule"]
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} not found on PATH"
+    (folder / "model.v").write_text("\n".join(lines) + "\n")
+    compiled = folder / "model.vvp"
+    subprocess.run(["iverilog", "-o", str(compiled), str(folder / "model.v")],
+                   check=True, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True, text=True, timeout=120)
+    found = []
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if len(fields) != 2 + len(watched) or fields[:2] != ["STEP", str(len(found))]:
+            raise AssertionError(f"unread simulator line {line!r}")
+        found.append(dict(zip(watched, fields[2:])))
+        print(f"{module.NAME} step {len(found) - 1} {vectors[len(found) - 1]}: {found[-1]}")
+    assert len(found) == len(vectors), result.stdout
+    return found
+
+
 def primitives(module):
     """The model's primitive text, and (primitive name, its inputs, reference, kind, initial level) of
     each of its primitives, kind being function, level or edge."""
@@ -328,6 +367,49 @@ def test_falling_clocks_move_the_enables(levels, before, states, wanted):
     assert logic.next_states(module.STATETABLE, levels, states, before) == wanted
 
 
+# Start from unknown inputs
+
+def test_edge_rows_hold_on_a_move_from_unknown():
+    table = CELLS["CKMUX2_X1"].STATETABLE
+    rows = logic.edge_rows(table, "EN0")
+    print("CKMUX2_X1 EN0 rows:", *rows, sep="\n  ")
+    assert rows == [
+        ("(10)", "0", "0", "?", "1"), ("(10)", "1", "0", "?", "0"), ("(10)", "?", "1", "?", "0"),
+        ("(1x)", "0", "0", "1", "-"), ("(1x)", "1", "0", "0", "-"), ("(1x)", "?", "1", "0", "-"),
+        ("(x0)", "?", "?", "?", "-"),
+        ("?", "*", "?", "?", "-"), ("?", "?", "*", "?", "-"), ("p", "?", "?", "?", "-"),
+        ("(10)", "1", "x", "?", "0"), ("(1x)", "1", "x", "0", "-"),
+    ]
+    assert ("(x0)", "?", "?", "?", "-") in logic.edge_rows(table, "EN1")
+
+
+def test_start_from_unknown_inputs_keeps_the_power_up_enables(tmp_path):
+    # The steps after which sign-off found X unknown where Liberty's function gives a level
+    module = CELLS["CKMUX2_X1"]
+    found = model_steps(module, [{"A0": 0, "A1": 0, "S": 0}, {"A0": 1, "A1": 0, "S": 0}], tmp_path)
+    assert found == [{"X": "0", "EN0": "0", "EN1": "0"}] * 2
+
+
+def test_real_falling_edge_after_the_start_still_captures(tmp_path):
+    # Rise A0 from x, which holds EN0 low, then fall and rise it once with S and EN1 low
+    module = CELLS["CKMUX2_X1"]
+    found = model_steps(module, [{"A0": 1, "A1": 0, "S": 0}, {"A0": 0, "A1": 0, "S": 0},
+                                 {"A0": 1, "A1": 0, "S": 0}], tmp_path)
+    assert found == [{"X": "0", "EN0": "0", "EN1": "0"}, {"X": "0", "EN0": "1", "EN1": "0"},
+                     {"X": "1", "EN0": "1", "EN1": "0"}]
+
+
+def test_held_real_falling_edge_is_found(tmp_path):
+    module = CELLS["CKMUX2_X1"]
+    text, found = primitives(module)
+    name, inputs, reference, _kind, initial = found[0]
+    changed = text.replace("\t\t(10) 0 0 : ? : 1;", "\t\t(10) 0 0 : ? : -;", 1)
+    assert changed != text
+    print("CKMUX2_X1 with EN0 held, as on a move from x, when A0 falls from 1 with S and EN1 low")
+    mismatches = compare_edge_state(name, changed, inputs, reference, initial, tmp_path)
+    assert mismatches
+
+
 def test_unknown_falling_edge_gives_an_unknown_enable():
     module = CELLS["CKMUX2_X1"]
     levels = {"A0": 0, "A1": 0, "S": 0}
@@ -365,6 +447,18 @@ def test_edge_statetable_with_a_missing_row_fails():
     table["rows"] = tuple(row for row in table["rows"] if row != "F F H : H - : L L")
     with pytest.raises(logic.LogicError, match=r"0 next states for A0=1>0 A1=1>0 S=1 with EN0=1 EN1=0"):
         logic.next_states(table, {"A0": 0, "A1": 0, "S": 1}, {"EN0": 1, "EN1": 0}, {"A0": 1, "A1": 1, "S": 1})
+
+
+def test_edge_statetable_without_a_row_for_no_edge_fails():
+    table = dict(CELLS["CKMUX2_X1"].STATETABLE)
+    table["rows"] = tuple(row for row in table["rows"] if row != "~F ~F - : - - : N N")
+    with pytest.raises(logic.LogicError, match="0 next states"):
+        logic.edge_rows(table, "EN0")
+
+
+def test_edge_rows_of_an_unknown_node_fail():
+    with pytest.raises(logic.LogicError, match="holds the nodes EN0 EN1, not EN2"):
+        logic.edge_rows(CELLS["CKMUX2_X1"].STATETABLE, "EN2")
 
 
 def test_one_node_reader_refuses_two_nodes():

@@ -157,7 +157,7 @@ module bench;
 		#5 a1 = 1;
 		#5 a1 = 0;
 		#5 a0 = 1;
-		#5 $display("UNKNOWN %b", x);
+		#5 $display("CLOSED %b", x);
 		a0 = 0;
 		#5 start = $realtime; a0 = 1;
 		@(posedge x) $display("RISE %0.3f", $realtime - start);
@@ -480,9 +480,10 @@ def test_clock_multiplexer_paths_checks_and_widths(tmp_path):
 
 
 def test_simulator_hands_the_clock_over_on_falling_edges(tmp_path):
-    # EN0 is unknown until A0 has fallen with S and EN1 known, since A0 may have fallen at time zero
+    # EN0 keeps its power-up low through the first levels at time zero, so X stays low while A0 is
+    # high until A0 has fallen once with S and EN1 low
     found = run_bench(generate_cell(CASES / "ckmux2.lib", tmp_path, "CKMUX2_X1"), MUX_BENCH, tmp_path)
-    assert found == {"UNKNOWN": "x", "RISE": "0.151", "FALL": "0.162", "KEPT": "1", "WAITING": "0",
+    assert found == {"CLOSED": "0", "RISE": "0.151", "FALL": "0.162", "KEPT": "1", "WAITING": "0",
                      "SWITCHED": "0.153", "HELD": "1"}
 
 
