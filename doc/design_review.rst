@@ -132,3 +132,7 @@ Each fault below was found in a landed part and mended at its cause.
 |      | set our whole leakage against the kit    |                                      |                                      |
 |      | loops' VDD power alone.                  |                                      |                                      |
 +------+------------------------------------------+--------------------------------------+--------------------------------------+
+| F3   | CKMUX2_X1 had no enable sequencing, so   | Each clock has an enable flip-flop   | clock_switch bench in sign-off       |
+|      | an S edge between running clocks left    | that moves only while that clock is  |                                      |
+|      | 0.09 ns pulses and runts at X.           | low.                                 |                                      |
++------+------------------------------------------+--------------------------------------+--------------------------------------+

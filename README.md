@@ -11,7 +11,7 @@ glint-celem is a Python package of KLayout PCells that draws the state-holding, 
 | C2R_X2 | C2R_X1 with a double-strength output inverter, see `doc/cells/C2R_X2.md` | the same |
 | C3_X1 | three-input Muller C-element, Y = ABC + Y(A+B+C), see `doc/cells/C3_X1.md` | the same |
 | CKG_X1 | latch-based clock gate, GCLK = CLK & latched GATE, see `doc/cells/CKG_X1.md` | the same |
-| CKMUX2_X1 | hazard-free clock multiplexer, X = S ? A1 : A0, see `doc/cells/CKMUX2_X1.md` | the same |
+| CKMUX2_X1 | glitch-free clock multiplexer, X follows A0 while S is low and A1 while S is high, handed over on the clocks' falling edges, see `doc/cells/CKMUX2_X1.md` | the same |
 
 The cells still to come, and every figure that is not met yet, are listed in `signoff/pending`.
 

@@ -157,7 +157,7 @@ CKMUX2_X1 switches only on falling clock edges and belongs in clock paths. Its L
 
 ## Verilog of a cell with edges
 
-The Verilog model holds each node of a statetable with edges in a sequential primitive of its own, with a row for every edge of every input that the node reads. EN0 reads A0, S and EN1, and EN1 reads A1, S and EN0. An edge to or from x is read both ways, so a clock that moves from x to 0 may have fallen, and the enable becomes unknown unless both readings agree. A simulation that drives A0 low at time zero therefore finds EN0 unknown until A0 falls with S and EN1 known, although the primitives start at the power-up levels. The model has `$setuphold` of S against `negedge A0` and `negedge A1`.
+The Verilog model holds each node of a statetable with edges in a sequential primitive of its own, with a row for every edge of every input that the node reads. EN0 reads A0, S and EN1, and EN1 reads A1, S and EN0. An edge from a level to x is read both ways, so a clock that moves from 1 to x may have fallen, and the enable becomes unknown unless both readings agree. A move from x to a level reads as no edge, since Liberty starts the statetable with the inputs at their first levels and no edge. The enables so keep their power-up levels while the inputs take their first levels at time zero. Later in a run, a clock that goes from 0 to x and back to 0 also leaves its enable as it was, although the x could hide a pulse. The model has `$setuphold` of S against `negedge A0` and `negedge A1`.
 
 ## Cost
 
