@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from glint_celem import tech
-from glint_celem.cells import CELLS
+from glint_celem.cells import CELLS, row
 from glint_celem.folders import FolderError, input_folder, output_folder
 from glint_celem.layout import Canvas, new_layout
 from glint_celem.views.lef import LefError, write_lef
@@ -17,6 +17,7 @@ def build_cell(name):
     canvas = Canvas(layout, cell)
     CELLS[name].draw(canvas)
     canvas.merge()
+    row.check_rail_clearance(layout, cell)
     return layout
 
 

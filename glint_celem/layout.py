@@ -8,7 +8,7 @@ GRID = 0.005
 
 LAYER_NAMES = (
     "Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1", "Metal1.pin",
-    "Metal1.text", "Via1", "Metal2", "prBoundary.boundary",
+    "Metal1.text", "Via1", "Metal2", "Via2", "Metal3", "prBoundary.boundary",
 )
 
 
@@ -39,7 +39,7 @@ class Canvas:
 
     def merge(self):
         """Merge each drawing layer into plain polygons."""
-        for name in ("Activ", "GatPoly", "pSD", "NWell", "Metal1", "Metal2"):
+        for name in ("Activ", "GatPoly", "pSD", "NWell", "Metal1", "Metal2", "Metal3"):
             index = self.layers[name]
             region = db.Region(self.cell.shapes(index)).merged()
             self.cell.shapes(index).clear()
@@ -82,6 +82,13 @@ class Rules:
         self.metal2_width = read("Mn_a")
         self.metal2_over_via1 = read("Mn_c")
         self.metal2_endcap_via1 = read("Mn_c1")
+        self.via2 = read("Vn_a")
+        self.metal2_over_via2 = read("Vn_c")
+        self.metal2_endcap_via2 = read("Vn_c1")
+        self.metal3_width = read("Mn_a")
+        self.metal3_space = read("Mn_b")
+        self.metal3_over_via2 = read("Mn_c")
+        self.metal3_endcap_via2 = read("Mn_c1")
         self.psd_over_pgate = read("pSD_i")
         self.psd_to_ngate = read("pSD_j")
         self.psd_to_nwell_tap = read("pSD_d1")

@@ -212,8 +212,6 @@ MACRO CKMUX2_X1
         RECT 19.905 0.400 20.195 0.735 ;
         RECT 21.945 0.400 22.235 0.735 ;
       LAYER Metal2 ;
-        RECT 7.000 3.460 20.915 3.660 ;
-        RECT 7.000 3.250 7.200 3.460 ;
         RECT 2.365 3.050 2.655 3.250 ;
         RECT 4.405 3.050 4.695 3.250 ;
         RECT 5.425 3.050 5.715 3.250 ;
@@ -228,8 +226,7 @@ MACRO CKMUX2_X1
         RECT 17.865 3.050 18.155 3.250 ;
         RECT 19.905 3.050 20.195 3.250 ;
         RECT 0.370 0.730 0.570 2.335 ;
-        RECT 0.325 0.530 0.615 0.730 ;
-        RECT 1.645 0.320 1.845 1.945 ;
+        RECT 1.645 1.225 1.845 1.945 ;
         RECT 2.410 0.730 2.610 3.050 ;
         RECT 4.450 0.730 4.650 3.050 ;
         RECT 5.470 0.730 5.670 3.050 ;
@@ -246,8 +243,9 @@ MACRO CKMUX2_X1
         RECT 16.890 0.730 17.090 3.050 ;
         RECT 17.910 0.730 18.110 3.050 ;
         RECT 19.950 0.730 20.150 3.050 ;
-        RECT 20.715 1.655 20.915 3.460 ;
+        RECT 20.715 1.655 20.915 2.375 ;
         RECT 21.990 0.730 22.190 2.335 ;
+        RECT 0.325 0.530 0.615 0.730 ;
         RECT 2.365 0.530 2.655 0.730 ;
         RECT 4.405 0.530 4.695 0.730 ;
         RECT 5.425 0.530 5.715 0.730 ;
@@ -262,8 +260,9 @@ MACRO CKMUX2_X1
         RECT 17.865 0.530 18.155 0.730 ;
         RECT 19.905 0.530 20.195 0.730 ;
         RECT 21.945 0.530 22.235 0.730 ;
-        RECT 15.360 0.320 15.560 0.530 ;
-        RECT 1.645 0.120 15.560 0.320 ;
+      LAYER Metal3 ;
+        RECT 6.955 2.090 20.960 2.290 ;
+        RECT 1.600 1.310 15.605 1.510 ;
       LAYER Via1 ;
         RECT 0.375 0.535 0.565 0.725 ;
         RECT 0.375 2.095 0.565 2.285 ;
@@ -324,6 +323,11 @@ MACRO CKMUX2_X1
         RECT 20.720 1.705 20.910 1.895 ;
         RECT 21.995 0.535 22.185 0.725 ;
         RECT 21.995 2.095 22.185 2.285 ;
+      LAYER Via2 ;
+        RECT 1.650 1.315 1.840 1.505 ;
+        RECT 7.005 2.095 7.195 2.285 ;
+        RECT 15.365 1.315 15.555 1.505 ;
+        RECT 20.720 2.095 20.910 2.285 ;
   END
 END CKMUX2_X1
 END LIBRARY

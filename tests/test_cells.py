@@ -273,11 +273,17 @@ def test_mux_row_width_limits(monkeypatch, name, width, fits, message):
             build_cell(ckmux2.NAME)
 
 
-@pytest.mark.parametrize("line, shift, fits", [("low", -0.015, True), ("low", -0.02, False),
-                                               ("high", 0.015, True), ("high", 0.02, False)])
-def test_mux_enable_lines_stay_inside(monkeypatch, line, shift, fits):
+@pytest.mark.parametrize("line, shift, fits, message", [
+    ("low", -0.635, True, None),
+    ("low", -0.64, False, "leave the span between the contact rows"),
+    ("high", 0.815, True, None),
+    ("high", 0.82, False, "leave the span between the contact rows"),
+    ("high", -0.37, True, None),
+    ("high", -0.375, False, "closer than M3.b to each other"),
+])
+def test_mux_enable_lines_stay_between_the_contact_rows(monkeypatch, line, shift, fits, message):
     real = ckmux2.tracks
-    print(f"cells: CKMUX2_X1 with its {line} enable line moved {shift} um toward the cell edge")
+    print(f"cells: CKMUX2_X1 with its {line} enable line moved {shift} um")
 
     def moved():
         found = real()
@@ -289,5 +295,88 @@ def test_mux_enable_lines_stay_inside(monkeypatch, line, shift, fits):
     if fits:
         build_cell(ckmux2.NAME)
     else:
-        with pytest.raises(ValueError, match="enable lines come closer than half of M2.b"):
+        with pytest.raises(ValueError, match=message):
             build_cell(ckmux2.NAME)
+
+
+# Upper metal clear of the strap vias
+
+def row_cell(shapes=(), sites=4, boundary=True):
+    """A bare row of the given sites with extra boxes, each a layer name and four edges in um."""
+    layout = new_layout()
+    cell = layout.create_cell("RAILS_X1")
+    canvas = Canvas(layout, cell)
+    row.draw_row(canvas, sites)
+    if not boundary:
+        cell.shapes(canvas.layers["prBoundary.boundary"]).clear()
+    for name, *edges in shapes:
+        canvas.box(name, *edges)
+    canvas.merge()
+    return layout, cell
+
+
+def test_strap_via_span():
+    low, high = row.upper_metal_span()
+    print(f"cells: upper metal may run from y {low:.3f} to {high:.3f} um")
+    assert low == pytest.approx(0.355)
+    assert high == pytest.approx(row.ROW_HEIGHT - 0.355)
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_cell_keeps_upper_metal_off_the_strap_vias(name):
+    print(f"cells: {name} upper metal against the strap vias")
+    layout = build_cell(name)
+    row.check_rail_clearance(layout, layout.cell(name))
+
+
+@pytest.mark.parametrize("layer, bottom, top, rail", [
+    ("Metal2", 0.355, 0.555, None),
+    ("Metal2", 0.35, 0.55, "VSS"),
+    ("Metal2", 3.225, 3.425, None),
+    ("Metal2", 3.23, 3.43, "VDD"),
+    ("Metal3", 0.35, 0.55, "VSS"),
+    ("Metal3", 3.23, 3.43, "VDD"),
+    ("Metal2", 3.46, 3.66, "VDD"),
+])
+def test_upper_metal_limits(layer, bottom, top, rail):
+    print(f"cells: {layer} from y {bottom} to {top} um in a bare row")
+    layout, cell = row_cell([(layer, 0.48, bottom, 1.44, top)])
+    if rail is None:
+        row.check_rail_clearance(layout, cell)
+    else:
+        with pytest.raises(ValueError, match=f"{layer} at x 0.480 to 1.440, .* reaches the strap vias on {rail}"):
+            row.check_rail_clearance(layout, cell)
+
+
+def test_upper_metal_check_without_boundary_fails():
+    print("cells: a row cell without its boundary")
+    layout, cell = row_cell(boundary=False)
+    with pytest.raises(ValueError, match="has no boundary"):
+        row.check_rail_clearance(layout, cell)
+
+
+def test_upper_metal_check_on_a_short_boundary_fails():
+    print("cells: a row cell whose boundary is not one row high")
+    layout, cell = row_cell([("prBoundary.boundary", 0, 0, 1.92, 3.0)], boundary=False)
+    with pytest.raises(ValueError, match="not over one row"):
+        row.check_rail_clearance(layout, cell)
+
+
+def test_upper_metal_check_without_cell_fails():
+    print("cells: no cell to check")
+    with pytest.raises(ValueError, match="no cell"):
+        row.check_rail_clearance(new_layout(), None)
+
+
+def test_build_refuses_upper_metal_on_the_rails(monkeypatch):
+    print("cells: CKMUX2_X1 with a Metal2 line under its VDD rail")
+    real = ckmux2.draw
+
+    def planted(canvas):
+        width = real(canvas)
+        canvas.box("Metal2", 7.0, 3.46, 20.915, 3.66)
+        return width
+
+    monkeypatch.setattr(ckmux2, "draw", planted)
+    with pytest.raises(ValueError, match="Metal2 at x 7.000 to 20.915, y 3.460 to 3.660 um reaches the strap vias on VDD"):
+        build_cell(ckmux2.NAME)

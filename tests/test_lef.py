@@ -255,3 +255,12 @@ def test_no_cut_leaves_the_text():
 def test_cuts_without_the_macro_end_fail():
     with pytest.raises(lef.LefError, match="has no line 'END CELL_X2'"):
         lef.add_cut_obstructions(CUT_CASE.format(obs=OBS), "CELL_X2", [(0.2, 0.1, 0.39, 0.29)])
+
+
+def test_second_cut_layer_follows_the_first():
+    text = lef.add_cut_obstructions(CUT_CASE.format(obs=""), "CELL_X1", [(0.5, 0.5, 0.69, 0.69)])
+    text = lef.add_cut_obstructions(text, "CELL_X1", [(1.0, 1.2, 1.19, 1.39)], "Via2")
+    print(text)
+    assert "      LAYER Via1 ;\n        RECT 0.500 0.500 0.690 0.690 ;\n" \
+           "      LAYER Via2 ;\n        RECT 1.000 1.200 1.190 1.390 ;\n  END\nEND CELL_X1" in text
+    assert text.count("  OBS") == 1

@@ -170,7 +170,8 @@ OUTPUT_GATES = ("n1_far", "n0_near", "n1_near", "n0_far")
 
 @dataclass
 class Tracks:
-    """Metal1 rows in y: the contact rows over each device row and five channel tracks."""
+    """Rows in y: the contact rows over each device row, five channel tracks and the two Metal3
+    enable lines."""
 
     low: float
     high: float
@@ -207,6 +208,11 @@ class Pen:
         self.along = r.via1 / 2 + r.metal1_endcap_via1
         self.metal2_half = max(r.via1 / 2 + r.metal2_over_via1, r.metal2_width / 2)
         self.metal2_cap = r.via1 / 2 + r.metal2_endcap_via1
+        self.metal3_half = max(r.via2 / 2 + r.metal3_over_via2, r.metal3_width / 2)
+        self.metal3_cap = r.via2 / 2 + r.metal3_endcap_via2
+        self.line_cap = r.via2 / 2 + r.metal2_endcap_via2
+        self.line_length = ceil_grid(tech.rule("Mn_d") / (2 * self.metal2_half))
+        self.half_via2 = r.via2 / 2
         self.rail_clear = row.RAIL_WIDTH / 2 + r.metal1_space
         self.poly_pad = r.poly_pad
 
@@ -223,8 +229,7 @@ class Pen:
         via1(self.canvas, x, y, across=True)
 
     def metal2(self, x, y1, y2):
-        """Metal2 between two Via1. Over a contact row its end caps turn to the sides, which keeps
-        it far enough from the enable lines along the rails."""
+        """Metal2 between two Via1, with the end caps over a contact row turned to the sides."""
         low, high = min(y1, y2), max(y1, y2)
         reach = [self.metal2_half if y in self.rows else self.metal2_cap for y in (low, high)]
         self.canvas.box("Metal2", x - self.metal2_half, low - reach[0], x + self.metal2_half, high + reach[1])
@@ -233,11 +238,13 @@ class Pen:
                             y + self.metal2_half)
 
     def line(self, x, y1, line):
-        """Metal2 from a Via1 at y1 to the edge of an enable line."""
-        if line < y1:
-            self.canvas.box("Metal2", x - self.metal2_half, line, x + self.metal2_half, y1 + self.metal2_cap)
-        else:
-            self.canvas.box("Metal2", x - self.metal2_half, y1 - self.metal2_cap, x + self.metal2_half, line)
+        """Metal2 from a Via1 at y1 to a Via2 on an enable line, run on past the Via2 for M2.d."""
+        sense = 1 if line > y1 else -1
+        reach = max(self.line_cap, self.line_length - abs(line - y1) - self.metal2_cap)
+        self.canvas.box("Metal2", x - self.metal2_half, y1 - sense * self.metal2_cap, x + self.metal2_half,
+                        line + sense * reach)
+        self.canvas.box("Via2", x - self.half_via2, line - self.half_via2, x + self.half_via2,
+                        line + self.half_via2)
 
     def drop(self, x, y1, y2, *stops):
         """Via1 at both ends and at each stop, joined on Metal2."""
@@ -266,8 +273,8 @@ class Pen:
 
 
 def tracks():
-    """Rows that keep Via1 landings on neighbouring rows one space apart, and the Metal2 lines
-    that carry the enables along the rails, one space from the landings over the contact rows."""
+    """Rows that keep Via1 landings on neighbouring rows one space apart, and the Metal3 lines
+    that carry the enables across the cell over the second and fourth tracks."""
     r = rules()
     landing = r.via1 + 2 * r.metal1_over_via1
     low = row.nmos_bottom() + r.activ_over_contact + r.contact / 2
@@ -276,20 +283,19 @@ def tracks():
     channel = tuple(on_grid(low + (index + 1) * pitch) for index in range(5))
     if channel[-1] + landing / 2 + r.metal1_space > high - landing / 2 + 1e-9:
         raise ValueError("CKMUX2_X1 channel tracks do not fit between the contact rows")
-
-    half_line = r.metal2_width / 2
-    reach = max(r.via1 / 2 + r.metal2_over_via1, half_line) + tech.rule("Mn_b") + half_line
-    return Tracks(on_grid(low), on_grid(high), channel, on_grid(low - reach), on_grid(high + reach))
+    return Tracks(on_grid(low), on_grid(high), channel, channel[1], channel[3])
 
 
 def check_rows(t):
     """Keep every device row off the NWell edge and clear of the pads on its nearest track, and
-    the enable lines half a Metal2 space inside the cell, clear of a flipped neighbour's lines."""
+    each enable line's Via2 on its enable's Metal2 between the contact rows, one Metal3 space
+    from the other line."""
     r = rules()
-    space = tech.rule("Mn_b")
-    half_line = r.metal2_width / 2
-    if t.low_line - half_line < space / 2 - 1e-9 or t.high_line + half_line > row.ROW_HEIGHT - space / 2 + 1e-9:
-        raise ValueError("CKMUX2_X1 enable lines come closer than half of M2.b to the cell edge")
+    reach = r.via2 / 2 + r.metal2_endcap_via2
+    if t.low_line - reach < t.low - 1e-9 or t.high_line + reach > t.high + 1e-9:
+        raise ValueError("CKMUX2_X1 enable lines leave the span between the contact rows")
+    if t.high_line - t.low_line < r.metal3_width + r.metal3_space - 1e-9:
+        raise ValueError("CKMUX2_X1 enable lines come closer than M3.b to each other")
     n_bottom = row.nmos_bottom()
     p_top = row.pmos_top()
     for name, width in (("FLOP_N", FLOP_N), ("NAND_N", NAND_N), ("OUTPUT_N", OUTPUT_N), ("SELECT_N", SELECT_N)):
@@ -487,7 +493,7 @@ def draw_half(canvas, start, t, clock_pin, own_line, other_line):
     pen.drain(enable_x, t.low, low=True)
     pen.drain(enable_x, t.high, low=False)
     pen.drop(enable_x, t.low, t.high, t3)
-    pen.line(enable_x, t.low if own_line < t.low else t.high, own_line)
+    pen.line(enable_x, t3, own_line)
     pen.pad(flop["slave_hold"], t3)
     pen.pad(gates["nand_enable"], t3)
     pen.wire(t3, flop["slave_hold"], gates["nand_enable"])
@@ -543,10 +549,10 @@ def draw(canvas):
     second = draw_half(Mirror(canvas, width), right, t, "A1", t.low_line, t.high_line)
     second = {key: on_grid(width - value) for key, value in second.items()}
 
-    # Join the enables
+    # Join the enables on Metal3, clear of the strap vias that land on the rails
     for a, b, y in ((first["enable"], second["other"], t.high_line), (second["enable"], first["other"], t.low_line)):
-        canvas.box("Metal2", min(a, b) - pen.metal2_half, y - pen.metal2_half,
-                   max(a, b) + pen.metal2_half, y + pen.metal2_half)
+        canvas.box("Metal3", min(a, b) - pen.metal3_cap, y - pen.metal3_half,
+                   max(a, b) + pen.metal3_cap, y + pen.metal3_half)
 
     # Draw the NAND into X. Each N has one device next to X and one next to VSS.
     output = dict(zip(OUTPUT_GATES, strip_centres(on_grid(first["stop"] + r.activ_space + end), 4)))

@@ -1,5 +1,8 @@
 """Row template shared by every cell"""
 
+import klayout.db as db
+
+from glint_celem import tech
 from glint_celem.layout import rules
 from glint_celem.primitives.devices import contact, contact_height
 
@@ -18,6 +21,11 @@ NWELL_OVERHANG = 0.24
 NWELL_TOP_OVERHANG = 0.39
 PSD_OVERHANG = 0.07
 PSD_PMOS_BOTTOM = 1.76
+
+# The kit's flow stacks Via1 to Via4 on the rails wherever a power strap crosses them, at any x
+# along the row and whatever cell lies there. Metal2 and above in a row cell therefore keep Mn.b
+# from the pads of that stack, or the strap shorts them to the rail.
+UPPER_METALS = ("Metal2", "Metal3", "Metal4")
 
 
 def tap_half_height():
@@ -90,3 +98,47 @@ def supply_contact(canvas, x, y, to_top):
         canvas.box("Metal1", x - half, y - half - r.metal1_endcap, x + half, ROW_HEIGHT)
     else:
         canvas.box("Metal1", x - half, 0, x + half, y + half + r.metal1_endcap)
+
+
+def strap_via_reach():
+    """Distance from a rail's centre line to the edge of the strap vias' Metal2 to Metal4 pads."""
+    return tech.rule("V1_a") / 2 + tech.rule("Mn_c1")
+
+
+def upper_metal_span():
+    """Lowest and highest y that Metal2 and above may reach in a row cell."""
+    clear = strap_via_reach() + tech.rule("Mn_b")
+    return VSS_CENTRE + clear, VDD_CENTRE - clear
+
+
+def check_rail_clearance(layout, cell):
+    """Refuse a row cell whose Metal2 or higher metal reaches the strap vias on its rails."""
+    if cell is None:
+        raise ValueError("no cell to check against the strap vias")
+
+    # Find the row from the boundary
+    boundary = layout.find_layer(*tech.layer("prBoundary.boundary"))
+    box = db.Region(cell.begin_shapes_rec(boundary)).bbox() if boundary is not None else db.Box()
+    if box.empty():
+        raise ValueError(f"{cell.name} has no boundary, so its rails are unknown")
+    if box.bottom != 0 or box.top != tech.to_dbu(ROW_HEIGHT):
+        raise ValueError(f"{cell.name} boundary runs from y {box.bottom * layout.dbu:.3f} to "
+                         f"{box.top * layout.dbu:.3f} um, not over one row of {ROW_HEIGHT} um")
+
+    # Compare every upper metal shape with the span between the vias
+    low, high = (tech.to_dbu(value) for value in upper_metal_span())
+    problems = []
+    for name in UPPER_METALS:
+        index = layout.find_layer(*tech.layer(name))
+        if index is None:
+            continue
+        for polygon in db.Region(cell.begin_shapes_rec(index)).merged().each():
+            shape = polygon.bbox()
+            for rail, reached in (("VSS", shape.bottom < low), ("VDD", shape.top > high)):
+                if reached:
+                    problems.append(f"{name} at x {shape.left * layout.dbu:.3f} to {shape.right * layout.dbu:.3f}, "
+                                    f"y {shape.bottom * layout.dbu:.3f} to {shape.top * layout.dbu:.3f} um "
+                                    f"reaches the strap vias on {rail}")
+    if problems:
+        span = f"{low * layout.dbu:.3f} to {high * layout.dbu:.3f} um"
+        raise ValueError(f"{cell.name} upper metal leaves y {span}:\n  " + "\n  ".join(problems))

@@ -203,7 +203,9 @@ def finish_text(text, cell):
     return "\n".join([GENERATOR_LINE.format(cell=cell), *kept]) + "\n"
 
 
-# Via1 cuts
+# Via cuts
+
+CUT_LAYERS = ("Via1", "Via2")
 
 def cut_boxes(gds_path, cell, layer="Via1"):
     """Bounding boxes of the cell's cuts on one layer, in um, sorted."""
@@ -220,9 +222,8 @@ def cut_boxes(gds_path, cell, layer="Via1"):
 def add_cut_obstructions(text, cell, boxes, layer="Via1"):
     """The LEF text with the cuts added to its OBS, which it gains where it has none.
 
-    Magic writes the Metal1 and Metal2 of a cell but not its Via1 cuts. A router that lands a
-    via on a pin beside a cut it cannot see breaks the cut rules, so each cut becomes an
-    obstruction."""
+    Magic writes the metal of a cell but not its via cuts. A router that lands a via on a pin
+    beside a cut it cannot see breaks the cut rules, so each cut becomes an obstruction."""
     if not boxes:
         return text
     rows = [f"      LAYER {layer} ;", *(f"        RECT {left:.3f} {bottom:.3f} {right:.3f} {top:.3f} ;"
@@ -270,7 +271,8 @@ def write_lef(gds_path, cell, out_path, directions, work_dir=None, magic="magic"
 
     # Write the abstract with the cuts as obstructions
     text = finish_text(raw_path.read_text(), cell)
-    text = add_cut_obstructions(text, cell, cut_boxes(gds_path, cell))
+    for layer in CUT_LAYERS:
+        text = add_cut_obstructions(text, cell, cut_boxes(gds_path, cell, layer), layer)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text)
     report(f"wrote {out_path}")

@@ -116,6 +116,8 @@ When a new row cell is drawn, you make three changes.
 
 The placement hook places the copies of each cell in the list by itself, and the checks count them.
 
+The platform's power grid lands a Via1 to Via4 stack on the rails wherever a TopMetal1 strap crosses them, whatever cell lies below. A row cell therefore keeps its Metal2 and higher metal at least 0.355 um from each rail's centre line. `make gds` stops on a cell that does not and names the shape.
+
 ## Files
 
 | file | contents |

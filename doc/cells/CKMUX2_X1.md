@@ -107,4 +107,4 @@ The kit's cell stays as clean in this bench for another reason. In sg13g2_mux2_1
 
 The cell is 47 sites wide (22.56 um by 3.78 um, 85.28 um2), 4.7 times the kit's sg13g2_mux2_1 (10 sites, 18.14 um2), which has no enables and 12 transistors. The row height, and not the device widths, sets the width, since the 64 devices stand on 37 gate columns, each a contacted pitch from the next so that every gate pad has room beside its neighbours.
 
-One enable half, with the clock inverter, the clocked NOR, the master, the slave and the NAND of the clock and its enable, is drawn once and mirrored for A1. The output NAND and the select inverter sit between the halves. EN0 and EN1 cross the cell on Metal2 lines along the two rails, and the LEF lists every Metal2 shape as an obstruction. A0 and A1 are 1.02 um of Metal1 and S is 2.04 um. The device sizes and the reason for each are in the schematic `cdl/CKMUX2_X1.cdl`.
+One enable half, with the clock inverter, the clocked NOR, the master, the slave and the NAND of the clock and its enable, is drawn once and mirrored for A1. The output NAND and the select inverter sit between the halves. EN0 and EN1 cross the cell on two Metal3 lines over the second and fourth channel tracks, each reached through a Via2 on a Metal2 strap of its flip-flop and of the other half's clocked NOR. The lines stay off the rails because the flow lands a Via1 to Via4 stack on a rail wherever a power strap crosses it, whatever cell lies below. A Metal2 line along a rail would meet that stack's pad and short its enable to VDD or VSS. `make gds` refuses any row cell whose Metal2 or higher metal comes within 0.355 um of a rail's centre line, the pad's 0.145 um and one Metal2 space. The LEF lists every Metal2 and Metal3 shape and every Via1 and Via2 cut as an obstruction. A0 and A1 are 1.02 um of Metal1 and S is 2.04 um. The device sizes and the reason for each are in the schematic `cdl/CKMUX2_X1.cdl`.
