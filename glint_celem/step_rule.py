@@ -83,6 +83,20 @@ def tran(stop, step=None, indent=0):
     return f"{pad}tran {first} {stop} 0 {largest}"
 
 
+def reached(least, indent=0):
+    """Control lines that stop the deck where ngspice ended the last run before least, a control
+    expression a step or more short of the run's stop, since ngspice may end a hair short of it.
+    An aborted transient keeps the points it made, and a measure over a window past them need not
+    fail."""
+    pad = " " * indent
+    return [
+        f"{pad}let reached = time[length(time) - 1]",
+        f"{pad}if reached < {least}",
+        f"{pad} echo \"error: the run ended at $&reached s, short of its stop\"",
+        f"{pad}end",
+    ]
+
+
 def decision_step(*slews):
     """Largest step of a trial whose run decides a capture, from its input slews in ns."""
     return min(STEP_SHARE * min(slews) * 1e-9, MAX_STEP)

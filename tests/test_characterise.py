@@ -784,6 +784,11 @@ def test_constraint_shown_by_the_enable_at_the_clock_edge():
         assert line + "\n" in text
     assert "show_mid" not in text and "preamble" not in text
 
+    # Park the held pin's flat edge a second past the reference run, before the edge for a setup
+    assert "alterparam skew = -1\n" in text
+    hold = constraint.constraint_deck(cell, cell.constraints[1], "fall", tt(), (0.0186,), (0.0186,)).text
+    assert "alterparam skew = 1\n" in hold
+
     # Keep EN0 low from the edge on when S rises in time
     text = constraint.constraint_deck(cell, item, "rise", tt(), (0.0186,), (0.0186,)).text
     assert "let window = related_mid - 1.55e-11\n" in text and "meas tran extreme max v(Xcell.EN0)" in text

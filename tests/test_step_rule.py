@@ -213,3 +213,33 @@ def test_worker_count_below_one_stops(capsys):
         print(f"worker count: {name} with -j 0")
         assert main(arguments) == 1
         assert "-j takes a count of one or more, not 0" in capsys.readouterr().err
+
+
+# Runs that end short
+
+def short_run_deck(stop, lines):
+    """RC deck that runs to stop and then takes the control lines."""
+    text = ["* RC run that ends where its tran line says", "V1 a 0 PWL(0 0 1n 1)", "R1 a b 1k", "C1 b 0 10f",
+            *ngspice.control_start(), "let close = 2e-9", "let step = 1e-11", step_rule.tran(f"{stop:.6g}", 1e-11),
+            *lines, "let last = time[length(time) - 1]", *ngspice.point_lines("run", ("last",)), ".endc", ".end"]
+    return Deck("\n".join(text) + "\n", ("run",), ("last",), "tran")
+
+
+@pytest.mark.parametrize("least, stops", [("1.99e-9", False), ("2.01e-9", True)])
+def test_run_short_of_its_least_time_stops(tmp_path, least, stops):
+    print(f"reach: a run to 2 ns against a least time of {least} s")
+    source = short_run_deck(2e-9, step_rule.reached(least))
+    if not stops:
+        assert ngspice.run_deck(tmp_path / "whole", source)["run"]["last"] == pytest.approx(2e-9)
+        return
+    with pytest.raises(NgspiceError, match="error: the run ended at 2E-09 s, short of its stop"):
+        ngspice.run_deck(tmp_path / "short", source)
+
+
+def test_short_trial_runs_again_to_its_close(tmp_path):
+    print("retry: a trial that ends at 1 ns runs again to its close at 2 ns with a 3% shorter step")
+    source = short_run_deck(1e-9, constraint.retry_lines("$&step"))
+    values = ngspice.run_deck(tmp_path / "retry", source)["run"]
+    print(f"retry: the second run ends at {values['last']:.4g} s")
+    assert values["last"] == pytest.approx(2e-9)
+    assert " let retry_step = step * 0.97" in source.text

@@ -58,6 +58,9 @@ SWING_LIMIT = 0.1
 PULSE_FLAT = 1e-3
 TRIAL_NAMES = ("runs", "step", "reference", "passes")
 
+# A trial that ngspice ends short runs once more with its step scaled by this share
+RETRY_SHARE = 0.97
+
 
 @dataclass(frozen=True)
 class Timeline:
@@ -286,12 +289,14 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
     first = Timeline.at(pin_slews[0], related_slews[0])
 
     # The pin moves to the captured level before the edge for setup, away from it after the edge for hold
+    # The reference holds the pin, and its PWL corners lie a second past the related edge, since
+    # flat corners inside the run can leave ngspice short of a timestep at a slow clock edge
     if constraint.check == "setup":
         captured, before, after = new, 1 - new, new
-        pin_mid, offset = "related_mid-skew", "-mid"
+        pin_mid, offset, parked = "related_mid-skew", "-mid", -1
     else:
         captured, before, after = 1 - new, 1 - new, new
-        pin_mid, offset = "related_mid+skew", "mid"
+        pin_mid, offset, parked = "related_mid+skew", "mid", 1
     output_level = captured_level(constraint, captured)
     raising = [level for level, output in constraint.captures if output == 1][0]
 
@@ -353,7 +358,7 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
         for column, related_slew in enumerate(related_slews):
             timeline = Timeline.at(pin_slew, related_slew)
             lines.append("let runs = 0")
-            lines += reference_lines(probe, timeline, raising, vdd, step, origin, later, checks)
+            lines += reference_lines(probe, timeline, raising, vdd, step, origin, later, checks, parked)
             trial = trial_lines(probe, timeline, offset, output_level, before, after, vdd,
                                 "$&step" if step is None else step, origin, later, checks)
 
@@ -429,12 +434,13 @@ def warm_guess(related_slews, row, column):
     return f"found_0_{column - 1} + (found_0_{column - 1} - found_0_{column - 2}) * {exact(share)}"
 
 
-def reference_lines(out, timeline, raising, vdd, step=None, origin=ORIGIN, falling=False, checks=()):
+def reference_lines(out, timeline, raising, vdd, step=None, origin=ORIGIN, falling=False, checks=(), parked=0):
     """Control lines of one grid point's reference run, with the pin held at the level that raises
     the output, which out probes. They leave the output's delay from the related edge that shows
     the capture on the constant plot, and the step of the trials: a tenth of the fastest of the two
     input edges and the output's edge, at most the rule's, or the given step. Where falling is set
-    the related pin's next rise shows the capture. The checks follow the run."""
+    the related pin's next rise shows the capture. The checks follow the run. parked is the skew,
+    in seconds, that moves the pin's flat edge past the run."""
     mid = number(DELAY_THRESHOLD * vdd)
     related_half = number(timeline.related_ramp / 2)
     shown = "show_mid" if falling else "related_mid"
@@ -470,9 +476,10 @@ def reference_lines(out, timeline, raising, vdd, step=None, origin=ORIGIN, falli
         f"alterparam before = {number(raising * vdd)}",
         f"alterparam after = {number(raising * vdd)}",
         "alterparam related_mid = $&related_mid",
-        "alterparam skew = 0",
+        f"alterparam skew = {parked}",
         "reset",
         step_rule.tran("$&close", timeline.step if step is None else step),
+        *step_rule.reached(f"close - {number(timeline.step if step is None else step)}"),
         *checks,
         f"meas tran out_mid when {out}={mid} rise=1 {since}",
         *edge_lines,
@@ -527,12 +534,30 @@ def trial_lines(out, timeline, offset, output_level, before, after, vdd, step, o
         "alterparam skew = $&mid",
         "reset",
         step_rule.tran("$&close", step),
+        *retry_lines(step),
         *checks,
         *judge,
         "set passed = \"$&pass\"",
         "setplot const",
         "let runs = runs + 1",
         "destroy all",
+    ]
+
+
+def retry_lines(step):
+    """Control lines that run a trial that ngspice ended short again once, with a step 3% shorter,
+    and stop the deck where that run ends short too. ngspice may find no timestep where a PWL
+    corner of the pin meets a slave that flips at a slow clock edge, and a shorter step moves the
+    timepoints off that corner."""
+    step = "step" if step == "$&step" else number(step)
+    return [
+        "let reached = time[length(time) - 1]",
+        f"if reached < close - {step}",
+        f" let retry_step = {step} * {RETRY_SHARE}",
+        " reset",
+        step_rule.tran("$&close", "$&retry_step", 1),
+        "end",
+        *step_rule.reached(f"close - {step}"),
     ]
 
 
@@ -730,6 +755,7 @@ def pulse_deck(cell, pulse_width, corner, slews, steps=SEARCH_STEPS, widths=None
             "alterparam pulse_top = $&top",
             "reset",
             step_rule.tran("$&finish", step),
+            *step_rule.reached("close"),
             *held_check(held, vdd),
             *reach,
             f"meas tran after find {out} at=$&close",

@@ -288,6 +288,7 @@ def arc_deck(cell, edge, side_state, corner, slews=SLEWS, loads=LOADS, step=None
         ]
 
     # Measure the last run
+    lines += step_rule.reached("stop", 2)
     lines += held_check(held, vdd, 2)
     lines += [
         f"  meas tran pin_mid when v({edge.pin})={mid} {pin_way} td=$&edge",
@@ -377,6 +378,7 @@ def pin_power_deck(cell, pin_power, corner, slews=SLEWS, step=None):
         " alterparam second = $&second",
         " reset",
         step_rule.tran("$&finish", "$&step", 1),
+        *step_rule.reached("stop", 1),
         *held_check(held, vdd, 1),
         f" meas tran first_mid when v({pin})={mid} {first}=1 td=$&edge",
         f" meas tran second_mid when v({pin})={mid} {second}=1 td=$&second",
