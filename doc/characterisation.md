@@ -41,6 +41,8 @@ Every step is at most 10 ps, which keeps the energy of a long settling tail with
 
 A search trial, for setup, hold or pulse width, decides whether the cell captures, and that decision turns on how fast a latch resolves. Such a trial takes a tenth of the fastest edge that it knows over its whole run. For setup and hold that includes the output's edge in the grid point's reference run. An input energy deck measures inner nodes whose edges no window can be placed on, so it takes a tenth of the pin's slew throughout.
 
+Every run of a search, a pulse width, an arc or an input energy reads its last timepoint, and the deck stops with an error where ngspice ended the run a step or more short of its stop. ngspice keeps the points of a transient that it aborts, and a measure over a window past them need not fail.
+
 The rule is checked against a run with a 1 ps step at the fastest and the slowest grid points of the C2_X1 A arc, where delay and transition agree within 0.5%. The same check on CKG_X1's setup and hold is in the tests with their figures. ngspice must read every deck without a warning, and the run log check stops at any warning that it does not name.
 
 ## Arcs
@@ -94,6 +96,8 @@ The characteriser finds the setup and hold of CKG_X1 for one edge of GATE over t
 The first point is bisected over its whole window, 12 halvings. Each later point starts a warm search from a guess. Along the first row the guess is the point before, or the line through the two before. In later rows it is the point above, moved by the change between the two rows in the column before, or the point above alone in the first column. The trial at the guess tells which side the boundary lies on. The search then steps away from the guess by 8 resolutions, doubling the step each time, until a trial on the other side brackets the boundary, and halves the bracket until it is no wider than the resolution. A boundary outside the window fails the run, as it does for the first point.
 
 Near its boundary a trial's capture need not change only once with the skew, because a latch that is nearly balanced resolves late and its outcome turns on small numerical differences. Where it changes more than once, a warm search and a bisection of the whole window can stop at different changes. At slow clock edges such a band is about 15 ps wide. At tt, with 0.51636 ns on GATE and 2.5074 ns on CLK, a rising GATE is captured at a setup of 105 ps, missed at 110 ps and captured again at 115 ps.
+
+The reference run holds the pin, and the corners of its flat PWL edge lie a second past the run. At a slow clock edge of CKMUX2_X1, corners inside the run met the slave as it flipped, and ngspice found no timestep there. A trial that ngspice ends short for that reason runs once more with a step 3% shorter, which moves the timepoints off the corner, and a second short run stops the deck.
 
 A trial counts as a capture of a high GATE when GCLK stays above 50% of VDD from 1.1 times its reference delay after the clock edge until the run closes. The reference delay is that of GCLK with GATE held high. A trial counts as a capture of a low GATE when GCLK stays below 50% of VDD from the clock edge on.
 
