@@ -680,14 +680,6 @@ def test_unknown_corner_fails(tmp_path, capsys):
 
 # ---------------------------------------------------------------- the library's page
 
-# The comparison reads CKMUX2_X1 with its enables from the committed lib/, which still holds the
-# combinational cell until the views are rebuilt on the final layout, and the page then follows
-STALE_VIEWS = pytest.mark.xfail(strict=True, reason="listed miss: the committed lib/ still holds the combinational "
-                                "CKMUX2_X1 without EN0 and EN1, and doc/kit_comparison.md its old section, until the "
-                                "integrator rebuilds them on the final layout")
-
-
-@STALE_VIEWS
 def test_bench_checks_within_limits(library_run):
     bench, loops = library_run[0].bench, library_run[0].loops
     assert [result.corner.name for result in bench] == ["tt", "ss"]
@@ -701,7 +693,6 @@ def test_bench_checks_within_limits(library_run):
     assert all(result.swap_margin > 0 for result in loops)
 
 
-@STALE_VIEWS
 def test_kit_loop_area(library_run):
     # nand2_1 7.2576, o21ai_1 9.072, a21oi_1 9.072, inv_1 5.4432, nand3_1 9.072 and or3_1 12.7008 um2
     # in the kit's Liberty
@@ -713,7 +704,6 @@ def test_kit_loop_area(library_run):
         assert result.kit.area_um2 == pytest.approx(wanted)
 
 
-@STALE_VIEWS
 def test_clock_cells_of_the_library(library_run):
     results = library_run[0].pairs
     assert [(result.pair.cell, result.corner.name) for result in results] == \
@@ -723,7 +713,6 @@ def test_clock_cells_of_the_library(library_run):
         assert result.kit.area_um2 == pytest.approx({"CKG_X1": 27.216, "CKMUX2_X1": 18.144}[result.pair.cell])
 
 
-@STALE_VIEWS
 def test_committed_page_is_current(library_run):
     page = kc.build_page(library_run[0])
     committed = (ROOT / "doc" / "kit_comparison.md").read_text()

@@ -557,14 +557,8 @@ def test_cell_without_a_model_fails(tmp_path, capsys):
 
 # ---------------------------------------------------------------- the library's own model
 
-STALE_VIEWS = pytest.mark.xfail(strict=True, reason="listed miss: the committed lib/ and verilog/ still hold the "
-                                "combinational CKMUX2_X1 with its arc from S, until the integrator rebuilds them "
-                                "on the final layout")
-
-
 @pytest.mark.parametrize("cell, output, paths", [
-    pytest.param(name, module.OUTPUT, {arc["pin"] for arc in module.ARCS},
-                 marks=STALE_VIEWS if name == "CKMUX2_X1" else ()) for name, module in CELLS.items()
+    (name, module.OUTPUT, {arc["pin"] for arc in module.ARCS}) for name, module in CELLS.items()
 ])
 def test_committed_delays_are_the_named_table_entries(cell, output, paths):
     """Each committed delay against the typical Liberty, looked up without the generator.

@@ -41,7 +41,7 @@ module C2R_X1 (Y, A, B, RN);
 	glint_celem_c2r_x1_iq storage (Y, A, B, RN);
 
 	specify
-		(A +=> Y) = (0.227, 0.220);
+		(A +=> Y) = (0.228, 0.220);
 		(B +=> Y) = (0.229, 0.222);
 		(RN +=> Y) = (0.241, 0.152);
 	endspecify

@@ -32,9 +32,18 @@ WORK = Path("build/glitch")
 SLEW_NS = 0.0186
 LOAD_PF = 0.001
 SLEW_SHARE = 0.6
-S_RISE_NS = 1.0
-S_FALL_NS = 4.0
-STOP_NS = 7.0
+S_RISE_NS = 3.0
+S_FALL_NS = 6.0
+STOP_NS = 9.0
+
+# Before the S edges both copies take A1 low and then A0 low with S low, which sets EN0 of a
+# multiplexer that samples S on falling clock edges and leaves a plain one as it was. The copy
+# with both clocks high then raises them again. The clocks move with the same ramps as S. Each
+# step waits 0.9 ns or more, so that EN1 has cleared before A0 falls and A0 stays low for longer
+# than its narrowest low pulse at every corner.
+PRELUDE_A1_NS = 0.1
+PRELUDE_A0_NS = 1.0
+PRELUDE_BACK_NS = 2.0
 
 # Levels that X must hold before the first S edge and at the end, as a share of VDD
 HIGH_SHARE = 0.9
@@ -106,8 +115,17 @@ def glitch_deck(corner, subject, slew_ns=SLEW_NS, load_pf=LOAD_PF):
     ramp = ramp_ns(slew_ns)
     s_wave = (f"PWL(0 0 {S_RISE_NS:g}n 0 {S_RISE_NS + ramp:.6g}n {vdd:g} "
               f"{S_FALL_NS:g}n {vdd:g} {S_FALL_NS + ramp:.6g}n 0)")
-    high = {"A0": "vdd", "A1": "vdd", "S": "s", "X": "x_high", "VDD": "vdd", "VSS": "0"}
-    low = {"A0": "0", "A1": "0", "S": "s", "X": "x_low", "VDD": "vdd", "VSS": "0"}
+
+    def clock(fall_ns, back):
+        wave = f"PWL(0 {vdd:g} {fall_ns:g}n {vdd:g} {fall_ns + ramp:.6g}n 0"
+        if back:
+            wave += f" {PRELUDE_BACK_NS:g}n 0 {PRELUDE_BACK_NS + ramp:.6g}n {vdd:g}"
+        return wave + ")"
+
+    high = {"A0": "a0_high", "A1": "a1_high", "S": "s", "X": "x_high", "VDD": "vdd", "VSS": "0"}
+    low = {"A0": "a0_low", "A1": "a1_low", "S": "s", "X": "x_low", "VDD": "vdd", "VSS": "0"}
+    clocks = [f"Va0_high a0_high 0 {clock(PRELUDE_A0_NS, True)}", f"Va1_high a1_high 0 {clock(PRELUDE_A1_NS, True)}",
+              f"Va0_low a0_low 0 {clock(PRELUDE_A0_NS, False)}", f"Va1_low a1_low 0 {clock(PRELUDE_A1_NS, False)}"]
     measures = [
         f"meas tran high_before find v(x_high) at={S_RISE_NS:g}n",
         f"meas tran low_before find v(x_low) at={S_RISE_NS:g}n",
@@ -127,6 +145,7 @@ def glitch_deck(corner, subject, slew_ns=SLEW_NS, load_pf=LOAD_PF):
         step_rule.grid_parameters(("rise_grid", "fall_grid")),
         f"Vsupply vdd 0 DC {vdd:g}",
         f"Vs s 0 {s_wave}",
+        *clocks,
         step_rule.grid_source("rise_grid", step_rule.OUTPUT_POINTS),
         step_rule.grid_source("fall_grid", step_rule.OUTPUT_POINTS),
         instance("high", subject, high),

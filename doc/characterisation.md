@@ -65,7 +65,7 @@ The release of RN needs its own arc. Without it a timing tool would never see th
 
 GCLK of CKG_X1 falls from two side states, with GATE still high and with GATE fallen behind the closed latch. The characteriser measures both. At every grid point of both corners they lie within 1.2% in delay and 1.7% in transition, so the arc has its default group alone.
 
-A0 and A1 of CKMUX2_X1 each reach X from four side states, one for each pair of levels of the other clock and S. On the schematic they lie within 3.3% in delay and 8.1% in transition at every grid point of both corners, so each arc has its default group alone. Their energies differ by up to 49%, so the default group's energy table moves between states whose delays differ by less than 1% from one grid point to the next.
+A0 and A1 of CKMUX2_X1 each reach X from four side states, one for each pair of levels of the other clock and S. On the extracted netlist they lie within 1.2% in delay and 4.5% in transition at every grid point of both corners, so each arc has its default group alone. Their energies differ by up to 79% on a falling X and 48% on a rising X, because S and the other clock set what the master of the clock's flip-flop does on each edge. The default group's energy table so moves between states whose delays differ by about 1% from one grid point to the next. The spreads were read from the side state results that `python3 -m glint_celem.characterise -j 8` saved under build/characterise in the run that wrote the committed Liberty files.
 
 A combinational cell carries a Liberty `function`. The characteriser checks each described arc against that function before it runs anything. Every side state must let its edge through with the declared sense, and each level of the other inputs that lets the edge through must have its side state. The leakage states must cover every input state with the output that the function gives. Each side state holds the other inputs at static levels, and its run folder is named after those levels.
 
@@ -112,7 +112,7 @@ X of CKMUX2_X1 would show what an enable took only in the clock's next high phas
 
 Where a check has a side state on a cell that steps, every trial first takes the inputs through its steps, one each 0.85 ns with ramps of the fastest slew, 0.0186 ns, and then moves S to its level before the search in one more step. The search starts 0.85 ns after that. CKMUX2_X1 starts held instead, with S at its level before the search, and its flip-flop nets at the levels that go with that S.
 
-Sign-off's arcs check does not simulate the setups, holds and pulse widths of CKMUX2_X1, because no input sequence that it allows shows them. `tests/test_ckmux2_timing.py` checks them at the first grid point at tt with a second simulation that shares no code with the characteriser. Its bench starts at A0 and A1 high, clears the other enable with a falling clock, moves S and the clock as the check says, and reads X in the clock's next high phase. S moved 10 ps beyond each setup or hold of the typical Liberty must be stored, and S moved 10 ps short of it must not. An A0 high pulse 10 ps wider than its Liberty width must set EN0, and one of half that width must not.
+Sign-off's arcs check does not simulate the setups, holds and high pulse widths of CKMUX2_X1, nor the high pulse width of CKG_X1's CLK, because no input sequence that it allows shows them. `tests/test_clock_cell_timing.py` checks each of them at the first grid point at tt with a second simulation that shares no code with the characteriser. Its CKMUX2_X1 bench starts at A0 and A1 high, clears both enables with falling clocks, moves S and the clock as the check says, and reads the enable and X in the clock's next high phase. It counts a capture as the characteriser does, with the enable's delay measured in a run of its own with S held. S moved 10 ps beyond each setup or hold of the typical Liberty must be captured, and S moved 10 ps short of it must not. A high pulse of A0, A1 or CKG_X1's CLK 10 ps wider than its Liberty width must move the enable or GCLK, and one of half that width must not.
 
 ## Pulse width
 

@@ -11,7 +11,7 @@ Each of our cells below does a job that you could also do with the kit's own cel
 | C2R_X2 | Muller C-element with active-low reset | the kit loop, sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_a21oi_1 and sg13g2_inv_1 with the output fed back | the kit's Liberty for the area, an ngspice bench for the rest |
 | C3_X1 | three-input Muller C-element | the kit loop, sg13g2_nand3_1, sg13g2_or3_1, sg13g2_nand2_1 and sg13g2_nand2_1 with the output fed back | the kit's Liberty for the area, an ngspice bench for the rest |
 | CKG_X1 | latch-based clock gate, GCLK = CLK & latched GATE | sg13g2_lgcp_1 | the kit's Liberty |
-| CKMUX2_X1 | hazard-free clock multiplexer, X = S ? A1 : A0 | sg13g2_mux2_1 | the kit's Liberty |
+| CKMUX2_X1 | glitch-free clock multiplexer, X = the clock that S chose, switched while both are low | sg13g2_mux2_1 | the kit's Liberty |
 
 ## Operating point
 
@@ -49,10 +49,8 @@ Both sides of a comparison are taken in the same states, which this table gives.
 | CKG_X1 and sg13g2_lgcp_1 | CLK cycle with GATE high | CLK falls | GCLK falls | CLK=1, GATE=1, GCLK=1 |
 | CKG_X1 and sg13g2_lgcp_1 | CLK cycle with GATE low | CLK rises | GCLK holds | CLK=0, GATE=0, GCLK=0 |
 | CKG_X1 and sg13g2_lgcp_1 | CLK cycle with GATE low | CLK falls | GCLK holds | CLK=1, GATE=0, GCLK=0 |
-| CKMUX2_X1 and sg13g2_mux2_1 | A0 to X | A0 rises | X rises | A0=0, A1=0, S=0, X=0 |
-| CKMUX2_X1 and sg13g2_mux2_1 | A0 to X | A0 falls | X falls | A0=1, A1=0, S=0, X=1 |
-| CKMUX2_X1 and sg13g2_mux2_1 | S to X | S rises | X rises | A0=0, A1=1, S=0, X=0 |
-| CKMUX2_X1 and sg13g2_mux2_1 | S to X | S falls | X falls | A0=0, A1=1, S=1, X=1 |
+| CKMUX2_X1 and sg13g2_mux2_1 | A0 to X | A0 rises | X rises | A0=0, A1=0, S=0, EN0=1, EN1=0, X=0 |
+| CKMUX2_X1 and sg13g2_mux2_1 | A0 to X | A0 falls | X falls | A0=1, A1=0, S=0, EN0=1, EN1=0, X=1 |
 
 ## C2_X1 and the kit loop
 
@@ -131,9 +129,9 @@ Corner tt uses the models mos_tt at 1.2 V and 25 C.
 | figure | C2R_X1 | kit loop | C2R_X1 / kit loop |
 |---|---|---|---|
 | area (um2) | 18.1440 | 30.8448 | 0.59 |
-| A to Y rise delay (ns) | 0.2274 | 0.2708 | 0.84 |
-| A to Y fall delay (ns) | 0.2199 | 0.2970 | 0.74 |
-| A to Y whole-cell energy per output transition (fJ) | 12.19 | 17.43 | 0.70 |
+| A to Y rise delay (ns) | 0.2276 | 0.2708 | 0.84 |
+| A to Y fall delay (ns) | 0.2201 | 0.2970 | 0.74 |
+| A to Y whole-cell energy per output transition (fJ) | 12.21 | 17.43 | 0.70 |
 | RN to Y fall delay (ns) | 0.1524 | 0.1370 | 1.11 |
 | RN to Y whole-cell energy of the output's fall (fJ) | 18.76 | 15.98 | 1.17 |
 | leakage (pW) | 211.9 | 291.4 | 0.73 |
@@ -145,9 +143,9 @@ Corner ss uses the models mos_ss at 1.08 V and 125 C.
 | figure | C2R_X1 | kit loop | C2R_X1 / kit loop |
 |---|---|---|---|
 | area (um2) | 18.1440 | 30.8448 | 0.59 |
-| A to Y rise delay (ns) | 0.3505 | 0.4084 | 0.86 |
-| A to Y fall delay (ns) | 0.3381 | 0.4586 | 0.74 |
-| A to Y whole-cell energy per output transition (fJ) | 9.89 | 13.86 | 0.71 |
+| A to Y rise delay (ns) | 0.3509 | 0.4084 | 0.86 |
+| A to Y fall delay (ns) | 0.3385 | 0.4586 | 0.74 |
+| A to Y whole-cell energy per output transition (fJ) | 9.91 | 13.86 | 0.71 |
 | RN to Y fall delay (ns) | 0.2239 | 0.2023 | 1.11 |
 | RN to Y whole-cell energy of the output's fall (fJ) | 14.79 | 12.50 | 1.18 |
 | leakage (pW) | 858.3 | 1526.5 | 0.56 |
@@ -192,9 +190,9 @@ Corner tt uses the models mos_tt at 1.2 V and 25 C.
 | figure | C2R_X2 | kit loop | C2R_X2 / kit loop |
 |---|---|---|---|
 | area (um2) | 19.9584 | 30.8448 | 0.65 |
-| A to Y rise delay (ns) | 0.2098 | 0.2708 | 0.77 |
-| A to Y fall delay (ns) | 0.2110 | 0.2970 | 0.71 |
-| A to Y whole-cell energy per output transition (fJ) | 15.06 | 17.43 | 0.86 |
+| A to Y rise delay (ns) | 0.2100 | 0.2708 | 0.78 |
+| A to Y fall delay (ns) | 0.2112 | 0.2970 | 0.71 |
+| A to Y whole-cell energy per output transition (fJ) | 15.07 | 17.43 | 0.86 |
 | RN to Y fall delay (ns) | 0.1295 | 0.1370 | 0.95 |
 | RN to Y whole-cell energy of the output's fall (fJ) | 21.83 | 15.98 | 1.37 |
 | leakage (pW) | 278.1 | 291.4 | 0.95 |
@@ -206,9 +204,9 @@ Corner ss uses the models mos_ss at 1.08 V and 125 C.
 | figure | C2R_X2 | kit loop | C2R_X2 / kit loop |
 |---|---|---|---|
 | area (um2) | 19.9584 | 30.8448 | 0.65 |
-| A to Y rise delay (ns) | 0.3241 | 0.4084 | 0.79 |
-| A to Y fall delay (ns) | 0.3207 | 0.4586 | 0.70 |
-| A to Y whole-cell energy per output transition (fJ) | 12.13 | 13.86 | 0.88 |
+| A to Y rise delay (ns) | 0.3245 | 0.4084 | 0.79 |
+| A to Y fall delay (ns) | 0.3211 | 0.4586 | 0.70 |
+| A to Y whole-cell energy per output transition (fJ) | 12.14 | 13.86 | 0.88 |
 | RN to Y fall delay (ns) | 0.1840 | 0.2023 | 0.91 |
 | RN to Y whole-cell energy of the output's fall (fJ) | 17.32 | 12.50 | 1.39 |
 | leakage (pW) | 1230.3 | 1526.5 | 0.81 |
@@ -253,9 +251,9 @@ Corner tt uses the models mos_tt at 1.2 V and 25 C.
 | figure | C3_X1 | kit loop | C3_X1 / kit loop |
 |---|---|---|---|
 | area (um2) | 16.3296 | 36.2880 | 0.45 |
-| A to Y rise delay (ns) | 0.1872 | 0.1973 | 0.95 |
-| A to Y fall delay (ns) | 0.2258 | 0.3472 | 0.65 |
-| A to Y whole-cell energy per output transition (fJ) | 9.39 | 20.95 | 0.45 |
+| A to Y rise delay (ns) | 0.1873 | 0.1973 | 0.95 |
+| A to Y fall delay (ns) | 0.2260 | 0.3472 | 0.65 |
+| A to Y whole-cell energy per output transition (fJ) | 9.40 | 20.95 | 0.45 |
 | leakage (pW) | 160.1 | 337.5 | 0.47 |
 
 ### Results at ss
@@ -266,8 +264,8 @@ Corner ss uses the models mos_ss at 1.08 V and 125 C.
 |---|---|---|---|
 | area (um2) | 16.3296 | 36.2880 | 0.45 |
 | A to Y rise delay (ns) | 0.2853 | 0.2968 | 0.96 |
-| A to Y fall delay (ns) | 0.3486 | 0.5445 | 0.64 |
-| A to Y whole-cell energy per output transition (fJ) | 7.52 | 16.64 | 0.45 |
+| A to Y fall delay (ns) | 0.3491 | 0.5445 | 0.64 |
+| A to Y whole-cell energy per output transition (fJ) | 7.53 | 16.64 | 0.45 |
 | leakage (pW) | 646.3 | 1789.2 | 0.36 |
 
 ### Where the figures come from
@@ -405,7 +403,7 @@ Corner ss uses the models mos_ss at 1.08 V and 125 C.
 
 ## CKMUX2_X1 and sg13g2_mux2_1
 
-CKMUX2_X1 and sg13g2_mux2_1 both give X = S ? A1 : A0 on the same pins. CKMUX2_X1 adds the consensus term A0·A1 to its first stage, so that X holds its level while S switches with A0 and A1 at the same level. The page shows the arc from A0, the clock path while S is low, and the arc from S, the select path. The arc from A1, the clock path while S is high, is left off.
+CKMUX2_X1 and sg13g2_mux2_1 have the same pins, and both pass A0 to X while S is low. sg13g2_mux2_1 is a plain multiplexer, so X follows S at once. CKMUX2_X1 keeps an enable flip-flop for each clock, EN0 and EN1, that moves only on the falling edge of its own clock, so X changes from one clock to the other while both are low. The page shows the arc from A0 with EN0 set, the clock path while S is low. The arc from A1 is its mirror and is left off, and S has no arc to X in CKMUX2_X1, since it reaches X only through a falling clock edge.
 
 ### Results at tt
 
@@ -413,14 +411,11 @@ Corner tt uses the models mos_tt at 1.2 V and 25 C.
 
 | figure | CKMUX2_X1 | sg13g2_mux2_1 | CKMUX2_X1 / sg13g2_mux2_1 |
 |---|---|---|---|
-| area (um2) | 19.9584 | 18.1440 | 1.10 |
-| A0 to X rise delay (ns) | 0.1590 | 0.1826 | 0.87 |
-| A0 to X fall delay (ns) | 0.1671 | 0.2043 | 0.82 |
-| A0 to X whole-cell energy per output transition (fJ) | 9.45 | 8.80 | 1.07 |
-| S to X rise delay (ns) | 0.2026 | 0.2182 | 0.93 |
-| S to X fall delay (ns) | 0.2164 | 0.2380 | 0.91 |
-| S to X whole-cell energy per output transition (fJ) | 13.73 | 13.05 | 1.05 |
-| leakage (pW) | 288.5 | 246.3 | 1.17 |
+| area (um2) | 85.2768 | 18.1440 | 4.70 |
+| A0 to X rise delay (ns) | 0.1445 | 0.1826 | 0.79 |
+| A0 to X fall delay (ns) | 0.1477 | 0.2043 | 0.72 |
+| A0 to X whole-cell energy per output transition (fJ) | 18.59 | 8.80 | 2.11 |
+| leakage (pW) | 583.9 | 246.3 | 2.37 |
 
 ### Results at ss
 
@@ -428,14 +423,11 @@ Corner ss uses the models mos_ss at 1.08 V and 125 C.
 
 | figure | CKMUX2_X1 | sg13g2_mux2_1 | CKMUX2_X1 / sg13g2_mux2_1 |
 |---|---|---|---|
-| area (um2) | 19.9584 | 18.1440 | 1.10 |
-| A0 to X rise delay (ns) | 0.2337 | 0.2685 | 0.87 |
-| A0 to X fall delay (ns) | 0.2475 | 0.3023 | 0.82 |
-| A0 to X whole-cell energy per output transition (fJ) | 7.70 | 6.70 | 1.15 |
-| S to X rise delay (ns) | 0.3039 | 0.3275 | 0.93 |
-| S to X fall delay (ns) | 0.3269 | 0.3613 | 0.90 |
-| S to X whole-cell energy per output transition (fJ) | 11.11 | 10.47 | 1.06 |
-| leakage (pW) | 1301.9 | 1057.0 | 1.23 |
+| area (um2) | 85.2768 | 18.1440 | 4.70 |
+| A0 to X rise delay (ns) | 0.2098 | 0.2685 | 0.78 |
+| A0 to X fall delay (ns) | 0.2136 | 0.3023 | 0.71 |
+| A0 to X whole-cell energy per output transition (fJ) | 15.17 | 6.70 | 2.26 |
+| leakage (pW) | 2664.7 | 1057.0 | 2.52 |
 
 ## Where the clock cells' figures come from
 
