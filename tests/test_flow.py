@@ -326,6 +326,8 @@ def test_readme_yosys_lines_keep_an_unmarked_clock_multiplexer_out(tmp_path):
     assert "CKMUX2_X1" not in types
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: CKMUX2_X1 is sequential, with a statetable, and ABC maps no combinational logic onto it, so "
+                   "the copy without dont_use does not take it either; the mark stays for tools that read statetables")
 def test_yosys_without_dont_use_takes_the_clock_multiplexer(tmp_path):
     print("the same without -dont_use CKMUX2_X1")
     script = avoid_kit_muxes(readme_script("yosys", unmarked_liberty(tmp_path)))

@@ -123,6 +123,8 @@ def test_yosys_failure_is_caught(tmp_path):
     assert code != 0 and types == []
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: CKMUX2_X1 is sequential, with a statetable, and ABC maps no combinational logic onto it, so "
+                   "the copy without dont_use does not take it either; the mark stays for tools that read statetables")
 def test_clock_multiplexer_without_dont_use_is_caught(tmp_path):
     unmarked = tmp_path / "unmarked.lib"
     body = OURS.read_text()

@@ -42,7 +42,7 @@ You build the block from the project's root.
 make block
 ```
 
-The target first runs `make gds`, then the whole flow from scratch, and then checks the result. It needs `FLOW_HOME`, the committed `lef/` and `lib/` views and `build/gds/`. It uses every core of the machine unless you give `BLOCK_CORES=N`, and a fixed router seed. On 8 cores the flow took between 76 s and 94 s with C2_X1 alone, and 91 s with four row cells. On 2 cores it took 84 s with four row cells, and on 6 cores 91 s with the six of today. The checks take a few seconds more. The flow keeps its work in `build/block/work` and runs with a home folder of its own in `build/block/home`, so it needs nothing from your home folder and writes nothing into the flow's installation.
+The target first runs `make gds`, then the whole flow from scratch, and then checks the result. It needs `FLOW_HOME`, the committed `lef/` and `lib/` views and `build/gds/`. It uses every core of the machine unless you give `BLOCK_CORES=N`, and a fixed router seed. On 8 cores the flow took between 76 s and 94 s with C2_X1 alone, and 91 s with four row cells. On 2 cores it took 84 s with four row cells, and 359 s with the six of today while other runs shared the machine. The checks take a few seconds more. The flow keeps its work in `build/block/work` and runs with a home folder of its own in `build/block/home`, so it needs nothing from your home folder and writes nothing into the flow's installation.
 
 | file | contents |
 |---|---|
@@ -68,14 +68,14 @@ An input that the checks cannot read, such as a missing file, a garbled table or
 
 ## Results
 
-These figures come from `make block BLOCK_CORES=6` with the six row cells, read from `build/block/summary.md` and `build/block/offsets.tsv`.
+These figures come from `make -o install -o gds block BLOCK_CORES=2` with the six row cells of commit ec3f024, read from `build/block/summary.md` and `build/block/offsets.tsv`.
 
 | figure | value |
 |---|---|
 | die | 136.32 um by 139.86 um |
 | core | 100.80 um by 102.06 um, 210 sites by 27 rows |
 | cells without fill | 252 |
-| fill cells | 734 |
+| fill cells | 712 |
 
 | cell | rows | site columns | offsets from the Metal2 tracks (um) |
 |---|---|---|---|

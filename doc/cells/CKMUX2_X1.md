@@ -59,6 +59,21 @@ The cell has no reset, so the enables power up at any level. Within two falling 
 
 CKMUX2_X1 switches only on falling clock edges and belongs in clock paths. Its Liberty cell carries `dont_use : true`. Place it by instantiation.
 
+## Timing
+
+The Liberty files give the delays from A0 and A1 to X, the setup and hold of S against the falling edge of each clock, and the narrowest high and low pulse of each clock that still moves its enable. S has no arc to X. The table gives the figures at the first point of the constraint grid, 0.0186 ns on both pins, from `lib/glint_celem_tt.lib` and `lib/glint_celem_ss.lib`. Each pair is for a rising and a falling S, or for A0 and A1.
+
+| figure | tt (1.2 V, 25 C) | ss (1.08 V, 125 C) |
+|---|---|---|
+| setup of S against a falling A0, S rising and falling | 99.3 ps, 169.3 ps | 162.6 ps, 274.3 ps |
+| hold of S against a falling A0, S rising and falling | -89.5 ps, -139.0 ps | -142.6 ps, -223.5 ps |
+| setup of S against a falling A1, S rising and falling | 219.1 ps, 197.1 ps | 360.9 ps, 324.6 ps |
+| hold of S against a falling A1, S rising and falling | -188.5 ps, -186.7 ps | -308.8 ps, -303.6 ps |
+| narrowest high pulse of A0 and A1 | 186.5 ps, 186.3 ps | 305.6 ps, 304.8 ps |
+| narrowest low pulse of A0 and A1 | 146.0 ps, 145.7 ps | 241.4 ps, 240.9 ps |
+
+A hold below zero lets S change before the clock edge. Setup and hold are counted on the enable that the edge loads. The enable must reach the captured level within 1.1 times its delay with S held, so each window is a little wider than the band in which the flip-flop takes the wrong level. `doc/characterisation.md` says how each figure is searched, and `doc/kit_comparison.md` sets the delays from A0 against sg13g2_mux2_1.
+
 ## Switching between running clocks
 
 The clock switch bench measures what a switch between running clocks leaves at X. A0 runs with a period of 2 ns and A1 with a period of 3 ns, both with a high phase of half the period and edges of 0.0966 ns (20% to 80% of VDD). X drives 0.0234 pF, the operating point of the kit comparison. Both clocks rise together at the start of their common period of 6 ns.
@@ -75,33 +90,31 @@ The table gives the narrowest pulse and the largest runt over all 32 S edges, ea
 
 | corner | cell | narrowest pulse | made by | largest runt | made by |
 |---|---|---|---|---|---|
-| tt (mos_tt, 1.2 V, 25 C) | CKMUX2_X1 | 0.086 ns, high | S fall at 2.8125 ns | 0.469 of VDD, low | S rise at 2.0625 ns |
+| tt (mos_tt, 1.2 V, 25 C) | CKMUX2_X1 | 0.998 ns, low | S rise at 2.4375 ns | 0.002 of VDD, low | S fall at 5.8125 ns |
 | tt (mos_tt, 1.2 V, 25 C) | sg13g2_mux2_1 | 0.073 ns, high | S fall at 2.8125 ns | 0.319 of VDD, low | S rise at 2.0625 ns |
-| ss (mos_ss, 1.08 V, 125 C) | CKMUX2_X1 | 0.092 ns, low | S rise at 3.1875 ns | 0.204 of VDD, low | S rise at 2.0625 ns |
+| ss (mos_ss, 1.08 V, 125 C) | CKMUX2_X1 | 0.997 ns, high | S rise at 2.0625 ns | 0.003 of VDD, low | S fall at 5.8125 ns |
 | ss (mos_ss, 1.08 V, 125 C) | sg13g2_mux2_1 | 0.104 ns, low | S fall at 4.6875 ns | 0.435 of VDD, high | S rise at 3.1875 ns |
 
-`python3 -m glint_celem.benches.clock_switch -j 2` made these figures on the cells of commit a842ddf, from the extracted netlist build/extracted/CKMUX2_X1.spice, with the corners of signoff/glint_celem.limits.toml. `make clock-switch` runs the same bench, and CI runs it after the glitch bench and prints the figures of the commit under test in its log.
+`python3 -m glint_celem.benches.clock_switch -j 3` made these figures on the cells of commit 56ffc64, from the extracted netlist build/extracted/CKMUX2_X1.spice, with the corners of signoff/glint_celem.limits.toml. `make clock-switch` runs the same bench, and CI runs it after the glitch bench and prints the figures of the commit under test in its log.
 
 Sign-off runs the bench on CKMUX2_X1 alone, as the bench `clock_switch` of `signoff/glint_celem.toml`, through `python3 -m glint_celem.benches.clock_switch --signoff`. For each corner, signoff gives the models, the temperature and the netlist from `signoff extract` in its SIGNOFF_ variables, and the bench prints its figures without a prefix. The rows ckmux2_narrowest_pulse and ckmux2_largest_runt judge `narrowest_pulse_ns` and `largest_runt_frac`. The bench also prints the narrowest high and low pulse, the phases of the two worst S edges and `largest_lag_ns`, the largest lag of X behind the selected clock at the end of a window. It stops with an error when a variable is missing or empty, when the netlist lacks the cell and when a simulation fails.
 
-Neither cell waits for the clocks, so both pass on pulses shorter than either half period of 1.0 ns and 1.5 ns. At other phases the pulse that S cuts short turns back before it reaches half of VDD. At tt the S rise 2.0625 ns into the period lifts X of CKMUX2_X1 from the low rail to almost half of VDD and back. A flip-flop downstream may or may not take such a runt for a clock edge. The clocks must stop at one level while S switches. If they cannot stop, use a sequenced clock switch instead of CKMUX2_X1.
+CKMUX2_X1 meets both rows. Its narrowest pulse is a whole phase of the faster clock, 1.0 ns, less the difference between the delays of X's rising and falling edges, and its largest runt is a bump of a few millivolts while X holds a rail. The kit's sg13g2_mux2_1 follows S at once, so it passes on pulses shorter than either half period of 1.0 ns and 1.5 ns, and at other phases the pulse that S cuts short turns back before it reaches half of VDD. A flip-flop downstream may or may not take such a runt for a clock edge.
 
 ## Glitch figures
 
-The glitch bench switches S up and down once with straight ramps of 0.0186 ns (20% to 80% of VDD), the fastest slew of the characterisation grid, while X drives 1 fF, the lightest load of the grid. One copy of the cell has A0 and A1 both high, and the bench takes the deepest dip of X below VDD. Another copy has both low, and the bench takes the highest bump of X above VSS. Each figure is the larger one over the two S edges, as a share of VDD. The kit's sg13g2_mux2_1 runs in the same bench beside it.
+The glitch bench switches S up and down once with straight ramps of 0.0186 ns (20% to 80% of VDD), the fastest slew of the characterisation grid, while X drives 1 fF, the lightest load of the grid. Before the S edges, both clocks of each copy fall in turn with S low, A1 first and then A0 0.9 ns later, which sets EN0. One copy then raises A0 and A1 again, and the bench takes the deepest dip of X below VDD. The other copy keeps both low, and the bench takes the highest bump of X above VSS. Each figure is the larger one over the two S edges, as a share of VDD. The kit's sg13g2_mux2_1 runs in the same bench beside it, where the falling clocks change nothing.
 
 | corner | A0 and A1 | CKMUX2_X1 | sg13g2_mux2_1 |
 |---|---|---|---|
-| tt (mos_tt, 1.2 V, 25 C) | both high, dip | 0.0058 | 0.0048 |
-| tt (mos_tt, 1.2 V, 25 C) | both low, bump | 0.0035 | 0.0030 |
-| ss (mos_ss, 1.08 V, 125 C) | both high, dip | 0.0063 | 0.0049 |
-| ss (mos_ss, 1.08 V, 125 C) | both low, bump | 0.0039 | 0.0031 |
+| tt (mos_tt, 1.2 V, 25 C) | both high, dip | 0.0067 | 0.0048 |
+| tt (mos_tt, 1.2 V, 25 C) | both low, bump | 0.0058 | 0.0030 |
+| ss (mos_ss, 1.08 V, 125 C) | both high, dip | 0.0097 | 0.0049 |
+| ss (mos_ss, 1.08 V, 125 C) | both low, bump | 0.0087 | 0.0031 |
 
-`make glitch` made these figures on the cells of commit a842ddf, from the extracted netlist build/extracted/CKMUX2_X1.spice that `signoff extract` writes, with the corners of signoff/glint_celem.limits.toml. CI runs the same bench after the tests and prints the figures of the commit under test in its log.
+`make glitch` made these figures on the cells and the bench of commit 56ffc64, from the extracted netlist build/extracted/CKMUX2_X1.spice that `signoff extract` writes, with the corners of signoff/glint_celem.limits.toml. CI runs the same bench after the tests and prints the figures of the commit under test in its log.
 
-Both cells keep X within 1% of VDD of its level. In CKMUX2_X1 the excursion that remains is the S edge itself, which couples into the first stage through the gate capacitance of the select devices.
-
-The kit's cell stays as clean in this bench for another reason. In sg13g2_mux2_1 every A0 and A1 device is in series with a select device in both networks, so with A0 and A1 at the same level nothing drives its first stage the wrong way. While S and its inverse are both low or both high during a select edge, nothing drives that stage at all, and it holds its level on its own capacitance. CKMUX2_X1 drives the stage through the whole edge.
+Both cells keep X within 1% of VDD of its level. S reaches X of CKMUX2_X1 only through a falling clock edge, so with the clocks still an S edge moves no enable, and what reaches X is coupling alone.
 
 ## Layout
 
