@@ -222,39 +222,50 @@ def test_mux_pins_offer_a_via_row():
         assert length >= ckmux2.PIN_LENGTH - 1e-9
 
 
-@pytest.mark.parametrize("pin_length, fits", [(1.175, True), (1.18, False)])
+@pytest.mark.parametrize("pin_length, fits", [(1.02, True), (1.025, False)])
 def test_mux_pin_length_limit(monkeypatch, pin_length, fits):
     monkeypatch.setattr(ckmux2, "PIN_LENGTH", pin_length)
     print(f"cells: CKMUX2_X1 asked for {pin_length} um input pins")
     if fits:
         build_cell(ckmux2.NAME)
     else:
-        with pytest.raises(ValueError, match="A1 pin is shorter"):
+        with pytest.raises(ValueError, match="A0 pin is shorter"):
             build_cell(ckmux2.NAME)
 
 
-@pytest.mark.parametrize("sites, fits", [(11, True), (10, False)])
+@pytest.mark.parametrize("sites, fits", [(47, True), (46, False)])
 def test_mux_cell_width_limit(monkeypatch, sites, fits):
     monkeypatch.setattr(ckmux2, "SITES", sites)
     print(f"cells: CKMUX2_X1 in {sites} sites")
     if fits:
         build_cell(ckmux2.NAME)
     else:
-        with pytest.raises(ValueError, match="more than 10 sites"):
+        with pytest.raises(ValueError, match="more than 46 sites"):
             build_cell(ckmux2.NAME)
 
 
 @pytest.mark.parametrize("name, width, fits, message", [
-    ("STAGE_N", 0.96, True, None),
-    ("STAGE_N", 0.965, False, "NW.d"),
+    ("NAND_N", 0.96, True, None),
+    ("NAND_N", 0.965, False, "NW.d"),
     ("OUTPUT_N", 0.965, False, "NW.d"),
-    ("STAGE_P", 1.24, True, None),
-    ("STAGE_P", 1.245, False, "NW.c"),
-    ("SELECT_P", 1.245, False, "NW.c"),
+    ("FLOP_N", 0.32, True, None),
+    ("FLOP_N", 0.325, False, "flip-flop NMOS Activ comes within Cnt.e"),
+    ("SELECT_N", 0.71, True, None),
+    ("SELECT_N", 0.715, False, "select NMOS Activ comes within Cnt.e"),
+    ("FLOP_N", 0.295, False, "FLOP_N is too narrow for a contact"),
+    ("NOR_P", 0.50, True, None),
+    ("NOR_P", 0.505, False, "flip-flop PMOS Activ comes within Cnt.e"),
+    ("FLOP_P", 0.505, False, "flip-flop PMOS Activ comes within Cnt.e"),
+    ("FLOP_P", 0.295, False, "FLOP_P is too narrow for a contact"),
+    ("NAND_CLOCK_P", 0.89, True, None),
+    ("NAND_CLOCK_P", 0.895, False, "NAND PMOS Activ comes within Cnt.e"),
+    ("OUTPUT_P", 0.895, False, "NAND PMOS Activ comes within Cnt.e"),
+    ("NAND_ENABLE_P", 0.895, False, "NAND PMOS Activ comes within Cnt.e"),
+    ("OUTPUT_P", 1.245, False, "NW.c"),
 ])
 def test_mux_row_width_limits(monkeypatch, name, width, fits, message):
     monkeypatch.setattr(ckmux2, name, width)
-    print(f"cells: CKMUX2_X1 with {name} at {width} um against the NWell edge")
+    print(f"cells: CKMUX2_X1 with {name} at {width} um")
     if fits:
         build_cell(ckmux2.NAME)
     else:
@@ -262,7 +273,110 @@ def test_mux_row_width_limits(monkeypatch, name, width, fits, message):
             build_cell(ckmux2.NAME)
 
 
-@pytest.mark.parametrize("gap_y, reach", [(0.18, 0.0), (0.175, 0.045), (0.12, 0.135), (0.0, 0.18), (-0.05, 0.18)])
-def test_mux_corner_reach(gap_y, reach):
-    print(f"cells: sideways reach for M1.b past a corner {gap_y} um apart in y")
-    assert ckmux2.corner_reach(gap_y, 0.18) == pytest.approx(reach)
+@pytest.mark.parametrize("line, shift, fits, message", [
+    ("low", -0.635, True, None),
+    ("low", -0.64, False, "leave the span between the contact rows"),
+    ("high", 0.815, True, None),
+    ("high", 0.82, False, "leave the span between the contact rows"),
+    ("high", -0.37, True, None),
+    ("high", -0.375, False, "closer than M3.b to each other"),
+])
+def test_mux_enable_lines_stay_between_the_contact_rows(monkeypatch, line, shift, fits, message):
+    real = ckmux2.tracks
+    print(f"cells: CKMUX2_X1 with its {line} enable line moved {shift} um")
+
+    def moved():
+        found = real()
+        lines = {"low_line": found.low_line, "high_line": found.high_line}
+        lines[f"{line}_line"] = round(lines[f"{line}_line"] + shift, 6)
+        return ckmux2.Tracks(found.low, found.high, found.channel, **lines)
+
+    monkeypatch.setattr(ckmux2, "tracks", moved)
+    if fits:
+        build_cell(ckmux2.NAME)
+    else:
+        with pytest.raises(ValueError, match=message):
+            build_cell(ckmux2.NAME)
+
+
+# Upper metal clear of the strap vias
+
+def row_cell(shapes=(), sites=4, boundary=True):
+    """A bare row of the given sites with extra boxes, each a layer name and four edges in um."""
+    layout = new_layout()
+    cell = layout.create_cell("RAILS_X1")
+    canvas = Canvas(layout, cell)
+    row.draw_row(canvas, sites)
+    if not boundary:
+        cell.shapes(canvas.layers["prBoundary.boundary"]).clear()
+    for name, *edges in shapes:
+        canvas.box(name, *edges)
+    canvas.merge()
+    return layout, cell
+
+
+def test_strap_via_span():
+    low, high = row.upper_metal_span()
+    print(f"cells: upper metal may run from y {low:.3f} to {high:.3f} um")
+    assert low == pytest.approx(0.355)
+    assert high == pytest.approx(row.ROW_HEIGHT - 0.355)
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_cell_keeps_upper_metal_off_the_strap_vias(name):
+    print(f"cells: {name} upper metal against the strap vias")
+    layout = build_cell(name)
+    row.check_rail_clearance(layout, layout.cell(name))
+
+
+@pytest.mark.parametrize("layer, bottom, top, rail", [
+    ("Metal2", 0.355, 0.555, None),
+    ("Metal2", 0.35, 0.55, "VSS"),
+    ("Metal2", 3.225, 3.425, None),
+    ("Metal2", 3.23, 3.43, "VDD"),
+    ("Metal3", 0.35, 0.55, "VSS"),
+    ("Metal3", 3.23, 3.43, "VDD"),
+    ("Metal2", 3.46, 3.66, "VDD"),
+])
+def test_upper_metal_limits(layer, bottom, top, rail):
+    print(f"cells: {layer} from y {bottom} to {top} um in a bare row")
+    layout, cell = row_cell([(layer, 0.48, bottom, 1.44, top)])
+    if rail is None:
+        row.check_rail_clearance(layout, cell)
+    else:
+        with pytest.raises(ValueError, match=f"{layer} at x 0.480 to 1.440, .* reaches the strap vias on {rail}"):
+            row.check_rail_clearance(layout, cell)
+
+
+def test_upper_metal_check_without_boundary_fails():
+    print("cells: a row cell without its boundary")
+    layout, cell = row_cell(boundary=False)
+    with pytest.raises(ValueError, match="has no boundary"):
+        row.check_rail_clearance(layout, cell)
+
+
+def test_upper_metal_check_on_a_short_boundary_fails():
+    print("cells: a row cell whose boundary is not one row high")
+    layout, cell = row_cell([("prBoundary.boundary", 0, 0, 1.92, 3.0)], boundary=False)
+    with pytest.raises(ValueError, match="not over one row"):
+        row.check_rail_clearance(layout, cell)
+
+
+def test_upper_metal_check_without_cell_fails():
+    print("cells: no cell to check")
+    with pytest.raises(ValueError, match="no cell"):
+        row.check_rail_clearance(new_layout(), None)
+
+
+def test_build_refuses_upper_metal_on_the_rails(monkeypatch):
+    print("cells: CKMUX2_X1 with a Metal2 line under its VDD rail")
+    real = ckmux2.draw
+
+    def planted(canvas):
+        width = real(canvas)
+        canvas.box("Metal2", 7.0, 3.46, 20.915, 3.66)
+        return width
+
+    monkeypatch.setattr(ckmux2, "draw", planted)
+    with pytest.raises(ValueError, match="Metal2 at x 7.000 to 20.915, y 3.460 to 3.660 um reaches the strap vias on VDD"):
+        build_cell(ckmux2.NAME)

@@ -6,7 +6,7 @@ from glint_celem import step_rule
 from glint_celem.characterise import CharacteriseError
 from glint_celem.characterise.deck import (
     DELAY_THRESHOLD, MAX_STEP, PREAMBLE_SETTLE, PREAMBLE_START, SLEW_HIGH, SLEW_LOW, STEP_SHARE, TAIL, TAIL_PER_PF,
-    check_ports, header, number, slew_literal, step_events, waveform,
+    check_ports, header, held_check, held_start, number, slew_literal, step_events, waveform,
 )
 from glint_celem.ngspice import Deck, control_start, point_lines
 
@@ -32,6 +32,16 @@ OBSERVE = 1e-9
 # levels, so the run needs no settling time before it.
 ORIGIN = PREAMBLE_START
 
+# A constraint with a side state first takes its inputs through the steps, one every STEP_GAP
+# with ramps of the fastest slew, and then moves the pin to its level before the search, so that
+# the search starts one gap after that. Against a falling edge, the related pin rises again
+# SHOW_GAP after the later of the two searched edges ends, and the output shows the capture in
+# that high phase.
+STEP_SLEW = 0.0186   # ns
+STEP_RAMP = STEP_SLEW * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+STEP_GAP = STEP_RAMP + PREAMBLE_SETTLE + TAIL + TAIL_PER_PF * 0.001
+SHOW_GAP = 1e-9
+
 SEARCH_NAMES = ("runs", "step", "reference", "good", "bad", "good_passes", "bad_passes", "steps")
 
 # A warm search starts from its neighbour's result and steps out by this many resolutions first.
@@ -47,6 +57,9 @@ PULSE_MARGIN = 1e-9
 SWING_LIMIT = 0.1
 PULSE_FLAT = 1e-3
 TRIAL_NAMES = ("runs", "step", "reference", "passes")
+
+# A trial that ngspice ends short runs once more with its step scaled by this share
+RETRY_SHARE = 0.97
 
 
 @dataclass(frozen=True)
@@ -261,11 +274,11 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
     skews the deck runs one trial at each, at a single grid point, for a check of a search. A setup
     skew is the time from the pin's mid crossing to the related pin's, and a hold skew the time from
     the related pin's mid crossing to the pin's. A step in seconds replaces the rule's step, for a
-    check of the rule.
+    check of the rule. Against a falling edge the output shows the capture once the related pin
+    has risen again.
     """
     check_ports(cell)
-    if constraint.related_direction != "rise":
-        raise CharacteriseError(f"{cell.name}: {constraint.timing_type} needs a rising related edge")
+    falling = constraint.related_direction == "fall"
     pin_slews, related_slews = tuple(pin_slews), tuple(related_slews)
     if not pin_slews or not related_slews:
         raise CharacteriseError(f"{cell.name}: a constraint deck needs a pin slew and a related slew")
@@ -276,18 +289,35 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
     first = Timeline.at(pin_slews[0], related_slews[0])
 
     # The pin moves to the captured level before the edge for setup, away from it after the edge for hold
+    # The reference holds the pin, and its PWL corners lie a second past the related edge, since
+    # flat corners inside the run can leave ngspice short of a timestep at a slow clock edge
     if constraint.check == "setup":
         captured, before, after = new, 1 - new, new
-        pin_mid, offset = "related_mid-skew", "-mid"
+        pin_mid, offset, parked = "related_mid-skew", "-mid", -1
     else:
         captured, before, after = 1 - new, 1 - new, new
-        pin_mid, offset = "related_mid+skew", "mid"
+        pin_mid, offset, parked = "related_mid+skew", "mid", 1
     output_level = captured_level(constraint, captured)
     raising = [level for level, output in constraint.captures if output == 1][0]
 
-    # Sources: the related pin rises once, the pin makes one edge, the others stay. The first
-    # point's timeline with no skew gives the parameters, so that every ramp starts after time zero.
-    origin = ORIGIN
+    # Take the inputs through the side state and the pin to its level before the search, or start
+    # them there where the cell starts held
+    state, nodesets, held = held_start(cell, constraint.side_state, vdd, constraint.pin)
+    count = len(state.steps) + 1 if state and not held else 0
+    origin = ORIGIN + count * STEP_GAP
+
+    # Against a falling edge the output shows the capture in the related pin's next high phase,
+    # unless a node shows it at the edge. That node starts low, as the output does before it shows.
+    later = falling and constraint.shows is None
+    probe = f"v(Xcell.{constraint.shows})" if constraint.shows else f"v({cell.output})"
+    if constraint.shows is not None and held.get(constraint.shows) != 0:
+        raise CharacteriseError(f"{cell.name}: {constraint.timing_type} of {constraint.pin} against "
+                                f"{constraint.related} starts {constraint.shows} at {held.get(constraint.shows)}, "
+                                f"not low, so a capture that leaves it would not show")
+
+    # Sources: the related pin makes its edge, and rises again after a falling one, the pin makes
+    # one edge, the others stay. The first point's timeline with no skew gives the parameters, so
+    # that every ramp starts after time zero.
     lead = max(first.related_ramp, first.pin_ramp) / 2
     lines = header(f"{cell.name} {constraint.timing_type} of {constraint.pin} {direction} against "
                    f"{constraint.related} {constraint.related_direction}, pin slews "
@@ -297,20 +327,30 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
     lines += [
         f".param vdd={number(vdd)} ramp={number(first.pin_ramp)} related_ramp={number(first.related_ramp)}",
         f".param related_mid={number(origin + lead)} skew=0 before={number(before * vdd)} after={number(after * vdd)}",
-        "Vvdd VDD 0 {vdd}",
-        "Vvss VSS 0 0",
-        f"V{constraint.related} {constraint.related} 0 PWL(0 0 {{related_mid-related_ramp/2}} 0 "
-        f"{{related_mid+related_ramp/2}} {{vdd}})",
-        f"V{constraint.pin} {constraint.pin} 0 PWL(0 {{before}} {{{pin_mid}-ramp/2}} {{before}} "
-        f"{{{pin_mid}+ramp/2}} {{after}})",
     ]
-    for pin in cell.inputs:
-        if pin not in (constraint.pin, constraint.related):
-            lines.append(f"V{pin} {pin} 0 {number(others[pin] * vdd)}")
+    if later:
+        lines.append(f".param show_mid={number(origin + lead + first.related_ramp + SHOW_GAP)}")
+    if count:
+        lines.append(f".param preamble={number(PREAMBLE_START)} gap={number(STEP_GAP)} "
+                     f"step_ramp={number(STEP_RAMP)}")
+    lines += ["Vvdd VDD 0 {vdd}", "Vvss VSS 0 0"]
+    if count:
+        lines += side_state_sources(cell, constraint, state, vdd, pin_mid, later)
+    else:
+        lines += [
+            f"V{constraint.related} {constraint.related} 0 PWL({related_tail(falling, later, True)})",
+            f"V{constraint.pin} {constraint.pin} 0 PWL(0 {{before}} {{{pin_mid}-ramp/2}} {{before}} "
+            f"{{{pin_mid}+ramp/2}} {{after}})",
+        ]
+        for pin in cell.inputs:
+            if pin not in (constraint.pin, constraint.related):
+                lines.append(f"V{pin} {pin} 0 {number(others[pin] * vdd)}")
     lines += [
         f"Cload {cell.output} 0 {number(CONSTRAINT_LOAD * 1e-12)}",
         f"Xcell {' '.join(cell.ports)} {cell.name}",
+        *nodesets,
     ]
+    checks = held_check(held, vdd)
     lines += control_start()
     lines.append("let runs = 0")
     points = []
@@ -318,9 +358,9 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
         for column, related_slew in enumerate(related_slews):
             timeline = Timeline.at(pin_slew, related_slew)
             lines.append("let runs = 0")
-            lines += reference_lines(cell, timeline, raising, vdd, step)
-            trial = trial_lines(cell, timeline, offset, output_level, before, after, vdd,
-                                "$&step" if step is None else step)
+            lines += reference_lines(probe, timeline, raising, vdd, step, origin, later, checks, parked)
+            trial = trial_lines(probe, timeline, offset, output_level, before, after, vdd,
+                                "$&step" if step is None else step, origin, later, checks)
 
             # Bisect the first window whole, and start each later one from the results before it
             half = timeline.half_width
@@ -339,6 +379,48 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
     return Deck("\n".join(lines) + "\n", tuple(points), SEARCH_NAMES, "tran")
 
 
+def related_tail(falling, later, start=False):
+    """PWL points of the related pin's searched edge, and of its next rise where that shows the
+    capture, from its level at time zero where start is set."""
+    level, other = ("{vdd}", "0") if falling else ("0", "{vdd}")
+    points = f"{{related_mid-related_ramp/2}} {level} {{related_mid+related_ramp/2}} {other}"
+    if later:
+        points += " {show_mid-related_ramp/2} 0 {show_mid+related_ramp/2} {vdd}"
+    return f"0 {level} {points}" if start else points
+
+
+def side_state_sources(cell, constraint, state, vdd, pin_mid, falling):
+    """Sources of a constraint with a side state: every input through its steps, one each gap with
+    ramps of step_ramp, the pin then to its level before the search, and the searched edges, with
+    the related pin's next rise where falling is set."""
+    count = len(state.steps)
+    start = dict(state.start)
+    tails = {
+        constraint.pin: f" {{{pin_mid}-ramp/2}} {{before}} {{{pin_mid}+ramp/2}} {{after}}",
+        constraint.related: f" {related_tail(constraint.related_direction == 'fall', falling)}",
+    }
+    lines = []
+    for pin in cell.inputs:
+        level = start[pin]
+        points = [f"0 {number(level * vdd)}"]
+        for index, moves in enumerate(state.steps):
+            moved = dict(moves).get(pin, level)
+            if moved != level:
+                time = "preamble" if index == 0 else f"preamble+{index}*gap"
+                points.append(f"{{{time}}} {number(level * vdd)} {{{time}+step_ramp}} {number(moved * vdd)}")
+                level = moved
+        if pin == constraint.pin:
+            time = f"preamble+{count}*gap"
+            points.append(f"{{{time}}} {number(level * vdd)} {{{time}+step_ramp}} {{before}}")
+        if pin in tails:
+            lines.append(f"V{pin} {pin} 0 PWL({' '.join(points)}{tails[pin]})")
+        elif len(points) == 1:
+            lines.append(f"V{pin} {pin} 0 {number(level * vdd)}")
+        else:
+            lines.append(f"V{pin} {pin} 0 PWL({' '.join(points)})")
+    return lines
+
+
 def warm_guess(related_slews, row, column):
     """Control expression of a warm search's start at one grid point, from the results before it."""
     if row > 0:
@@ -352,20 +434,22 @@ def warm_guess(related_slews, row, column):
     return f"found_0_{column - 1} + (found_0_{column - 1} - found_0_{column - 2}) * {exact(share)}"
 
 
-def reference_lines(cell, timeline, raising, vdd, step=None):
+def reference_lines(out, timeline, raising, vdd, step=None, origin=ORIGIN, falling=False, checks=(), parked=0):
     """Control lines of one grid point's reference run, with the pin held at the level that raises
-    the output. They leave the output's delay from the related edge on the constant plot, and the
-    step of the trials: a tenth of the fastest of the two input edges and the output's edge, at
-    most the rule's, or the given step."""
-    out = f"v({cell.output})"
+    the output, which out probes. They leave the output's delay from the related edge that shows
+    the capture on the constant plot, and the step of the trials: a tenth of the fastest of the two
+    input edges and the output's edge, at most the rule's, or the given step. Where falling is set
+    the related pin's next rise shows the capture. The checks follow the run. parked is the skew,
+    in seconds, that moves the pin's flat edge past the run."""
     mid = number(DELAY_THRESHOLD * vdd)
     related_half = number(timeline.related_ramp / 2)
-    origin = number(ORIGIN)
+    shown = "show_mid" if falling else "related_mid"
+    since = "td=$&show_start" if falling else f"td={number(origin)}"
     edge_lines, kept, faster = [], ("reference",), []
     if step is None:
         edge_lines = [
-            f"meas tran out_low when {out}={number(SLEW_LOW * vdd)} rise=1 td={origin}",
-            f"meas tran out_high when {out}={number(SLEW_HIGH * vdd)} rise=1 td={origin}",
+            f"meas tran out_low when {out}={number(SLEW_LOW * vdd)} rise=1 {since}",
+            f"meas tran out_high when {out}={number(SLEW_HIGH * vdd)} rise=1 {since}",
             "let output_edge = abs(out_high - out_low)",
         ]
         kept = ("reference", "output_edge")
@@ -374,43 +458,62 @@ def reference_lines(cell, timeline, raising, vdd, step=None):
             f" let step = output_edge * {number(STEP_SHARE)}",
             "end",
         ]
+    close = [f"let close = related_mid + {related_half} + {number(OBSERVE)}"]
+    if falling:
+        close = [
+            f"let show_mid = related_mid + {number(timeline.related_ramp + SHOW_GAP)}",
+            f"let show_start = show_mid - {related_half}",
+            f"let close = show_mid + {related_half} + {number(OBSERVE)}",
+            "alterparam show_mid = $&show_mid",
+        ]
     return [
         f"let step = {number(timeline.step if step is None else step)}",
         "let runs = runs + 1",
-        f"let related_mid = {origin} + {number(max(timeline.related_ramp, timeline.pin_ramp) / 2)}",
-        f"let close = related_mid + {related_half} + {number(OBSERVE)}",
+        f"let related_mid = {number(origin)} + {number(max(timeline.related_ramp, timeline.pin_ramp) / 2)}",
+        *close,
         f"alterparam ramp = {number(timeline.pin_ramp)}",
         f"alterparam related_ramp = {number(timeline.related_ramp)}",
         f"alterparam before = {number(raising * vdd)}",
         f"alterparam after = {number(raising * vdd)}",
         "alterparam related_mid = $&related_mid",
-        "alterparam skew = 0",
+        f"alterparam skew = {parked}",
         "reset",
         step_rule.tran("$&close", timeline.step if step is None else step),
-        f"meas tran out_mid when {out}={mid} rise=1 td={origin}",
+        *step_rule.reached(f"close - {number(timeline.step if step is None else step)}"),
+        *checks,
+        f"meas tran out_mid when {out}={mid} rise=1 {since}",
         *edge_lines,
-        "let reference = out_mid - related_mid",
+        f"let reference = out_mid - {shown}",
         *keep(kept),
         *faster,
         "destroy all",
     ]
 
 
-def trial_lines(cell, timeline, offset, output_level, before, after, vdd, step):
-    """Control lines of one trial at mid, ending on the constant plot with passed set. The
-    earliest edge starts at the origin, and the run closes OBSERVE after the last edge, so that no
-    trial simulates idle time."""
-    out = f"v({cell.output})"
+def trial_lines(out, timeline, offset, output_level, before, after, vdd, step, origin=ORIGIN, falling=False,
+                checks=()):
+    """Control lines of one trial at mid, ending on the constant plot with passed set; out probes
+    the output. The earliest edge starts at the origin, and the run closes OBSERVE after the last
+    edge, so that no trial simulates idle time. Where falling is set the last edge is the related
+    pin's next rise, SHOW_GAP after the later searched edge, and the output is judged from there.
+    The checks follow the run."""
     mid = number(DELAY_THRESHOLD * vdd)
     pin_half = number(timeline.pin_ramp / 2)
     related_half = number(timeline.related_ramp / 2)
-    origin = number(ORIGIN)
+    shown = "show_mid" if falling else "related_mid"
     if output_level == 1:
-        window = f"related_mid + {number(1 + PUSH_OUT)} * reference"
+        window = f"{shown} + {number(1 + PUSH_OUT)} * reference"
         judge = ["meas tran extreme min " + out + " from=$&window to=$&close", f"let pass = extreme gt {mid}"]
     else:
-        window = f"related_mid - {related_half}"
+        window = f"{shown} - {related_half}"
         judge = ["meas tran extreme max " + out + " from=$&window to=$&close", f"let pass = extreme lt {mid}"]
+    show = []
+    if falling:
+        show = [
+            f"let show_mid = related_mid + lag + {number(SHOW_GAP)} + {related_half}",
+            f"let close = show_mid + {related_half} + {number(OBSERVE)}",
+            "alterparam show_mid = $&show_mid",
+        ]
     return [
         f"let offset = {offset}",
         f"let lead = {related_half}",
@@ -421,8 +524,9 @@ def trial_lines(cell, timeline, offset, output_level, before, after, vdd, step):
         f"if offset + {pin_half} > lag",
         f" let lag = offset + {pin_half}",
         "end",
-        f"let related_mid = {origin} + lead",
+        f"let related_mid = {number(origin)} + lead",
         f"let close = related_mid + lag + {number(OBSERVE)}",
+        *show,
         f"let window = {window}",
         f"alterparam before = {number(before * vdd)}",
         f"alterparam after = {number(after * vdd)}",
@@ -430,11 +534,30 @@ def trial_lines(cell, timeline, offset, output_level, before, after, vdd, step):
         "alterparam skew = $&mid",
         "reset",
         step_rule.tran("$&close", step),
+        *retry_lines(step),
+        *checks,
         *judge,
         "set passed = \"$&pass\"",
         "setplot const",
         "let runs = runs + 1",
         "destroy all",
+    ]
+
+
+def retry_lines(step):
+    """Control lines that run a trial that ngspice ended short again once, with a step 3% shorter,
+    and stop the deck where that run ends short too. ngspice may find no timestep where a PWL
+    corner of the pin meets a slave that flips at a slow clock edge, and a shorter step moves the
+    timepoints off that corner."""
+    step = "step" if step == "$&step" else number(step)
+    return [
+        "let reached = time[length(time) - 1]",
+        f"if reached < close - {step}",
+        f" let retry_step = {step} * {RETRY_SHARE}",
+        " reset",
+        step_rule.tran("$&close", "$&retry_step", 1),
+        "end",
+        *step_rule.reached(f"close - {step}"),
     ]
 
 
@@ -538,7 +661,8 @@ def pulse_deck(cell, pulse_width, corner, slews, steps=SEARCH_STEPS, widths=None
         raise CharacteriseError(f"{cell.name}: a pulse deck takes slews, or one slew with widths")
     vdd = corner.vdd
     pin = pulse_width.pin
-    state = pulse_width.side_state
+    label = pulse_width.side_state.label()
+    state, nodesets, held = held_start(cell, pulse_width.side_state, vdd)
     count = len(state.steps)
     level = state.levels()[pin]
     base = level * vdd
@@ -551,7 +675,7 @@ def pulse_deck(cell, pulse_width, corner, slews, steps=SEARCH_STEPS, widths=None
 
     ramp, gap, start = timeline(slews[0])
     widest = pulse_window(slews[0])[0]
-    lines = header(f"{cell.name} {pin} {pulse_width.pulse} pulse width{state.label()} at "
+    lines = header(f"{cell.name} {pin} {pulse_width.pulse} pulse width{label} at "
                    f"{' '.join(f'{slew} ns' for slew in slews)}, corner {corner.name}", cell, corner)
     lines += [
         f".param vdd={number(vdd)} ramp={number(ramp)} gap={number(gap)} preamble={number(PREAMBLE_START)}",
@@ -561,17 +685,28 @@ def pulse_deck(cell, pulse_width, corner, slews, steps=SEARCH_STEPS, widths=None
         "Vvss VSS 0 0",
     ]
 
-    # Drive every input through the steps, and the pin through its steps and the pulse
+    # Drive every input through the steps, the pin through its steps and the pulse, and the moves
+    # after the pulse one gap apart
+    then = [(f"pulse_end+{index}*gap", dict(move)) for index, move in enumerate(pulse_width.then, 1)]
     for name in cell.inputs:
+        after = [(time, move[name]) for time, move in then if name in move]
+        if name != pin:
+            lines.append(waveform(name, step_events(state, name) + after, dict(state.start)[name], vdd))
+            continue
         text = waveform(name, step_events(state, name), dict(state.start)[name], vdd)
-        if name == pin:
-            text = text[:-1] if text.endswith(")") else f"V{pin} {pin} 0 PWL(0 {number(base)}"
-            text += (f" {{pulse_start}} {number(base)} {{pulse_turn}} {{pulse_top}} {{pulse_back}} {{pulse_top}} "
-                     f"{{pulse_end}} {number(base)})")
-        lines.append(text)
+        text = text[:-1] if text.endswith(")") else f"V{pin} {pin} 0 PWL(0 {number(base)}"
+        text += (f" {{pulse_start}} {number(base)} {{pulse_turn}} {{pulse_top}} {{pulse_back}} {{pulse_top}} "
+                 f"{{pulse_end}} {number(base)}")
+        moved = level
+        for time, new in after:
+            if new != moved:
+                text += f" {{{time}}} {number(moved * vdd)} {{{time}+ramp}} {number(new * vdd)}"
+                moved = new
+        lines.append(text + ")")
     lines += [
         f"Cload {cell.output} 0 {number(CONSTRAINT_LOAD * 1e-12)}",
         f"Xcell {' '.join(cell.ports)} {cell.name}",
+        *nodesets,
     ]
     lines += control_start()
     lines.append("let runs = 0")
@@ -584,12 +719,19 @@ def pulse_deck(cell, pulse_width, corner, slews, steps=SEARCH_STEPS, widths=None
         ramp, gap, start = timeline(slew)
         widest, narrowest, step = pulse_window(slew)
         flat = ramp * PULSE_FLAT
+
+        # Judge the swing until the first move after the pulse, where there is one
+        until = "$&reach_end" if then else "$&close"
         if pulse_width.during:
-            reach = [f"meas tran swing max {out} from={number(start)} to=$&close",
+            reach = [f"meas tran swing max {out} from={number(start)} to={until}",
                      f"let reached = swing gt {number((1 - SWING_LIMIT) * vdd)}"]
         else:
-            reach = [f"meas tran swing min {out} from={number(start)} to=$&close",
+            reach = [f"meas tran swing min {out} from={number(start)} to={until}",
                      f"let reached = swing lt {number(SWING_LIMIT * vdd)}"]
+        closing = [f"let close = {number(start)} + mid + {number(ramp)} + {number(OBSERVE)}"]
+        if then:
+            closing = [f"let reach_end = ending + {number(gap)}",
+                       f"let close = ending + {number(len(then) * gap + ramp + OBSERVE)}"]
         if pulse_width.after:
             settled = f"let settled = after gt {number((1 - SWING_LIMIT) * vdd)}"
         else:
@@ -605,7 +747,7 @@ def pulse_deck(cell, pulse_width, corner, slews, steps=SEARCH_STEPS, widths=None
             "end",
             f"let top = {number(base)} {sign} share * {number(vdd)}",
             f"let ending = {number(start + ramp)} + mid",
-            f"let close = {number(start)} + mid + {number(ramp)} + {number(OBSERVE)}",
+            *closing,
             f"let finish = close + {number(step)}",
             "alterparam pulse_turn = $&turn",
             "alterparam pulse_back = $&back",
@@ -613,6 +755,8 @@ def pulse_deck(cell, pulse_width, corner, slews, steps=SEARCH_STEPS, widths=None
             "alterparam pulse_top = $&top",
             "reset",
             step_rule.tran("$&finish", step),
+            *step_rule.reached("close"),
+            *held_check(held, vdd),
             *reach,
             f"meas tran after find {out} at=$&close",
             settled,
