@@ -136,3 +136,8 @@ Each fault below was found in a landed part and mended at its cause.
 |      | an S edge between running clocks left    | that moves only while that clock is  |                                      |
 |      | 0.09 ns pulses and runts at X.           | low.                                 |                                      |
 +------+------------------------------------------+--------------------------------------+--------------------------------------+
+| F4   | CKMUX2_X1's Liberty took the checks of   | Each captured level of S starts      | tests/test_clock_cell_timing.py      |
+|      | S that clear an enable with that enable  | where its capture moves the enable.  |                                      |
+|      | already clear, so it understated them by |                                      |                                      |
+|      | 34 to 422 ps.                            |                                      |                                      |
++------+------------------------------------------+--------------------------------------+--------------------------------------+

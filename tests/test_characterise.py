@@ -719,6 +719,14 @@ def test_clock_multiplexer_leakage_starts_every_flip_flop_net():
      "S captured at 0 leaves EN1 at 0 at the related edge by the statetable, not 1"),
     ({"CONSTRAINTS": (dict(ckmux2.CONSTRAINTS[0], shows=["EN0"]),)}, "shows must name one state node"),
     ({"CONSTRAINTS": ({k: v for k, v in ckmux2.CONSTRAINTS[0].items() if k != "start"},)}, "has steps but no start"),
+    ({"CONSTRAINTS": ({k: v for k, v in ckmux2.CONSTRAINTS[0].items() if k not in ("start", "steps")},)},
+     "has states of its captured levels but no start"),
+    ({"CONSTRAINTS": (dict(ckmux2.CONSTRAINTS[0], states={2: ckmux2.HELD_EN0}),)},
+     "states must map levels of S, 0 or 1, to side states"),
+    ({"CONSTRAINTS": (dict(ckmux2.CONSTRAINTS[0], states={1: ckmux2.SET_EN0}),)},
+     "its state for S at 1 leaves A0 at 0, not at the level that its fall leaves"),
+    ({"CONSTRAINTS": (dict(ckmux2.CONSTRAINTS[0], states={0: ckmux2.HELD_EN0, 1: ckmux2.HELD_EN0}),)},
+     "S captured at 0 finds EN0 at 1 before the related edge by the statetable, so the capture moves nothing"),
     ({"PULSE_WIDTHS": (dict(ckmux2.PULSE_WIDTHS[0], after=0),)},
      "holds X at 0 during the pulse and 1 after it by the statetable, not 0 and 0"),
     ({"PULSE_WIDTHS": (dict(ckmux2.PULSE_WIDTHS[0], then=({},)),)}, "a move after the pulse that moves nothing"),
@@ -789,9 +797,17 @@ def test_constraint_shown_by_the_enable_at_the_clock_edge():
     hold = constraint.constraint_deck(cell, cell.constraints[1], "fall", tt(), (0.0186,), (0.0186,)).text
     assert "alterparam skew = 1\n" in hold
 
-    # Keep EN0 low from the edge on when S rises in time
+    # Clear a set EN0 within 1.1 times its fall delay with S high when S rises in time
     text = constraint.constraint_deck(cell, item, "rise", tt(), (0.0186,), (0.0186,)).text
-    assert "let window = related_mid - 1.55e-11\n" in text and "meas tran extreme max v(Xcell.EN0)" in text
+    for line in (".ic v(Xcell.EN0)=1.2",
+                 ".ic v(Xcell.M0)={vdd-before}",
+                 "alterparam before = 1.2",
+                 "meas tran out_mid when v(Xcell.EN0)=0.6 fall=1 td=1e-10",
+                 "let window = related_mid + 1.1 * reference",
+                 "meas tran extreme max v(Xcell.EN0) from=$&window to=$&close",
+                 "let pass = extreme lt 0.6"):
+        print(f"constraint deck: {line}")
+        assert line + "\n" in text
 
 
 def test_constraint_shown_by_the_output_waits_for_the_next_rise():
@@ -811,8 +827,18 @@ def test_constraint_shown_by_the_output_waits_for_the_next_rise():
 def test_enable_that_starts_set_cannot_show_a_capture():
     print("constraint deck: EN0 set at power-up, so a setup that sets it would show nothing")
     cell = replace(clock_mux_view(), power_up=(("EN0", 1), ("EN1", 0)))
-    with pytest.raises(CharacteriseError, match="starts EN0 at 1, not low"):
-        constraint.constraint_deck(cell, cell.constraints[0], "rise", tt(), (0.0186,), (0.0186,))
+    with pytest.raises(CharacteriseError, match="S fall against A0 starts EN0 at 1, not 0, so its capture would not move it"):
+        constraint.constraint_deck(cell, cell.constraints[0], "fall", tt(), (0.0186,), (0.0186,))
+
+
+@pytest.mark.parametrize("index, direction", [(0, "rise"), (1, "fall"), (2, "fall"), (3, "rise")])
+def test_clearing_check_without_a_state_of_its_own_stops(index, direction):
+    print("constraint deck: a capture that clears the enable, started with the enable already clear")
+    bare = tuple({key: value for key, value in item.items() if key != "states"} for item in ckmux2.CONSTRAINTS)
+    cell = clock_mux_view(CONSTRAINTS=bare)
+    item = cell.constraints[index]
+    with pytest.raises(CharacteriseError, match=f"starts {item.shows} at 0, not 1, so its capture would not move it"):
+        constraint.constraint_deck(cell, item, direction, tt(), (0.0186,), (0.0186,))
 
 
 def test_pulse_deck_moves_the_clock_again_after_a_high_pulse():

@@ -1,5 +1,6 @@
 """Second simulation of the clock cells' setups, holds and high pulses"""
 
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,6 +14,7 @@ ROOT = Path(__file__).parents[1]
 LIBRARY = ROOT / "lib" / "glint_celem_tt.lib"
 NETLIST = ROOT / "build" / "extracted" / "CKMUX2_X1.spice"
 GATE_NETLIST = ROOT / "build" / "extracted" / "CKG_X1.spice"
+UNDERSTATED = ROOT / "tests" / "cases" / "clock_cell_timing" / "clearing_from_clear.toml"
 
 # Every edge is the first grid slew, 18.6 ps from 20% to 80%, on the constraint load
 SLEW = 0.0186   # ns
@@ -20,10 +22,11 @@ RAMP = SLEW / 0.6
 LOAD = 0.001    # pF
 
 # The stepped bench knows nothing of the characteriser. The inputs start at A0 = A1 = 1. The
-# other clock falls at CLEAR with S at the level that clears its enable, S turns, and the clock
-# under test falls at OWN to clear its own enable and rises at OWN_RISE. S then takes its level
-# before the check at MOVE, and the clock falls at EDGE and rises again SHOW later. X shows the
-# stored enable in that high phase.
+# other clock falls at CLEAR with S at the level that clears its enable. The clock under test
+# falls at OWN and rises at OWN_RISE, after S turns at TURN where its own enable is to start
+# clear, and with S still at the level that sets it where the enable is to start set. S then
+# takes its level before the check at MOVE, and the clock falls at EDGE and rises again SHOW
+# later. X shows the stored enable in that high phase.
 CLEAR = 0.2      # ns
 TURN = 0.4
 OWN = 0.6
@@ -34,9 +37,9 @@ SHOW = 1.5
 LOOK = (0.4, 1.2)   # ns after the rise, where X is judged
 STOP = EDGE + SHOW + LOOK[1] + 0.1
 
-# The Liberty counts a capture of a set enable only where the enable rises within 1.1 times its
-# delay with S held at the level that sets it, and a capture of a clear enable where the enable
-# stays below half of VDD from the edge on, as the kit's setups count a clock-to-output push-out
+# The Liberty counts a capture only where the enable reaches the captured level within 1.1 times
+# its delay with S held at that level, as the kit's setups count a clock-to-output push-out. A
+# capture that sets the enable starts with it clear, and one that clears it starts with it set.
 PUSH_OUT = 1.1
 
 # A trial just beyond the Liberty figure must give the captured level, and one just short of it
@@ -72,15 +75,19 @@ def pwl(name, start, moves, vdd):
     return f"V{name} {name} 0 PWL({' '.join(points)})"
 
 
-NAMES = ("shown_low", "shown_high", "enable_mid", "enable_low", "enable_high")
+NAMES = ("shown_low", "shown_high", "enable_mid", "enable_before", "enable_low", "enable_high")
 
 
-def bench(corner, clock, before, s_moves, clock_moves):
-    """Deck that clears both enables, sets S to before, and runs the S and clock moves after it."""
+def bench(corner, clock, before, s_moves, clock_moves, start=0):
+    """Deck that clears the other enable, leaves the clock's own enable at start, sets S to before,
+    and runs the S and clock moves after it."""
     vdd = corner.vdd
     enable = f"v(Xcell.{clock.enable})"
-    s_first = [(TURN, 1 - clock.sets)] + ([(MOVE, before)] if before != 1 - clock.sets else [])
+    turned = 1 - clock.sets if start == 0 else clock.sets
+    s_first = ([(TURN, turned)] if turned != clock.sets else []) + ([(MOVE, before)] if before != turned else [])
     look = f"from={(EDGE + SHOW + LOOK[0]) * 1e-9:.6g} to={(EDGE + SHOW + LOOK[1]) * 1e-9:.6g}"
+    around = f"from={(EDGE - RAMP) * 1e-9:.6g} to={(EDGE + SHOW) * 1e-9:.6g}"
+    crossing, reached = ("rise", f"enable_high gt {vdd / 2:g}") if start == 0 else ("fall", f"enable_low lt {vdd / 2:g}")
     lines = [
         "* CKMUX2_X1 stepped capture bench",
         f".lib cornerMOSlv.lib {corner.models}",
@@ -97,12 +104,12 @@ def bench(corner, clock, before, s_moves, clock_moves):
         f"tran {RAMP * 1e-10:.6g} {STOP * 1e-9:.6g} 0 {RAMP * 1e-10:.6g}",
         f"meas tran shown_low min v(X) {look}",
         f"meas tran shown_high max v(X) {look}",
-        f"meas tran enable_low min {enable} from={(EDGE - RAMP) * 1e-9:.6g} to={(EDGE + SHOW) * 1e-9:.6g}",
-        f"meas tran enable_high max {enable} from={(EDGE - RAMP) * 1e-9:.6g} to={(EDGE + SHOW) * 1e-9:.6g}",
+        f"meas tran enable_before find {enable} at={(EDGE - RAMP) * 1e-9:.6g}",
+        f"meas tran enable_low min {enable} {around}",
+        f"meas tran enable_high max {enable} {around}",
         "let enable_mid = 0",
-        f"if enable_high gt {vdd / 2:g}",
-        f" meas tran enable_mid when {enable}={vdd / 2:g} rise=last from={(EDGE - RAMP) * 1e-9:.6g} "
-        f"to={(EDGE + SHOW) * 1e-9:.6g}",
+        f"if {reached}",
+        f" meas tran enable_mid when {enable}={vdd / 2:g} {crossing}=last {around}",
         "end",
         *ngspice.point_lines("bench", NAMES),
         ".endc",
@@ -121,41 +128,51 @@ def shown_enable(values, vdd, what):
     raise AssertionError(f"{what}: X moves from {low:.3f} V to {high:.3f} V where it should show a held enable")
 
 
-def run_bench(tmp_path, corner, clock, name, before, s_moves, clock_moves):
-    values = ngspice.run_deck(tmp_path / name, bench(corner, clock, before, s_moves, clock_moves))["bench"]
-    if values["enable_low"] > 0.1 * corner.vdd:
-        raise AssertionError(f"{name}: {clock.enable} stands at {values['enable_low']:.3f} V before the edge, not low")
+def run_bench(tmp_path, corner, clock, name, before, s_moves, clock_moves, start=0):
+    values = ngspice.run_deck(tmp_path / name, bench(corner, clock, before, s_moves, clock_moves, start))["bench"]
+    if abs(values["enable_before"] - start * corner.vdd) > 0.1 * corner.vdd:
+        raise AssertionError(f"{name}: {clock.enable} stands at {values['enable_before']:.3f} V before the edge, "
+                             f"not {'high' if start else 'low'}")
     return values
 
 
-def enable_delay(tmp_path, corner, clock):
-    """Delay in ns of the enable from the clock's falling edge with S held at the level that sets it."""
-    values = run_bench(tmp_path, corner, clock, f"reference_{clock.name}", clock.sets, [],
-                       [(EDGE, 0), (EDGE + SHOW, 1)])
-    if values["enable_high"] < 0.9 * corner.vdd:
-        raise AssertionError(f"{clock.enable} does not rise with S held at {clock.sets}")
+def enable_delay(tmp_path, corner, clock, start=0):
+    """Delay in ns of the enable from the clock's falling edge, from start with S held at the level
+    that moves it."""
+    level = clock.sets if start == 0 else 1 - clock.sets
+    values = run_bench(tmp_path, corner, clock, f"reference_{clock.name}_{start}", level, [],
+                       [(EDGE, 0), (EDGE + SHOW, 1)], start)
+    moved = values["enable_high"] > 0.9 * corner.vdd if start == 0 else values["enable_low"] < 0.1 * corner.vdd
+    if not moved:
+        raise AssertionError(f"{clock.enable} does not {'rise' if start == 0 else 'fall'} with S held at {level}")
     return values["enable_mid"] * 1e9 - EDGE
 
 
-def captures(tmp_path, corner, clock, check, after, offset, reference):
+def captures(tmp_path, corner, clock, check, after, offset, reference, start=0):
     """Whether the clock's falling edge captures the level that the check wants when S moves from
-    1 - after to after, offset ns before the edge for a setup and after it for a hold."""
+    1 - after to after, offset ns before the edge for a setup and after it for a hold, with the
+    clock's enable at start before the edge."""
     before = 1 - after
     wanted = after if check == "setup" else before
     mid = EDGE - offset if check == "setup" else EDGE + offset
-    name = f"{check}_{clock.name}_{after}_{offset * 1e3:.1f}ps"
-    values = run_bench(tmp_path, corner, clock, name, before, [(mid, after)], [(EDGE, 0), (EDGE + SHOW, 1)])
+    name = f"{check}_{clock.name}_{after}_from_{start}_{offset * 1e3:.1f}ps"
+    values = run_bench(tmp_path, corner, clock, name, before, [(mid, after)], [(EDGE, 0), (EDGE + SHOW, 1)], start)
     shown = shown_enable(values, corner.vdd, name)
-    if wanted == clock.sets:
-        delay = values["enable_mid"] * 1e9 - EDGE
-        held = shown == 1 and values["enable_high"] > corner.vdd / 2 and delay <= PUSH_OUT * reference
-        told = f"{clock.enable} rises {delay * 1e3:.1f} ps after the edge"
+    level = 1 if wanted == clock.sets else 0
+    if level == start:
+        extreme = values["enable_low"] if level else values["enable_high"]
+        held = shown == level and (extreme > corner.vdd / 2 if level else extreme < corner.vdd / 2)
+        told = f"{clock.enable} reaches {extreme:.3f} V"
     else:
-        held = shown == 0 and values["enable_high"] < corner.vdd / 2
-        told = f"{clock.enable} reaches {values['enable_high']:.3f} V"
+        delay = values["enable_mid"] * 1e9 - EDGE
+        extreme = values["enable_high"] if level else values["enable_low"]
+        crossed = extreme > corner.vdd / 2 if level else extreme < corner.vdd / 2
+        held = shown == level and crossed and delay <= PUSH_OUT * reference
+        told = (f"{clock.enable} {'rises' if level else 'falls'} {delay * 1e3:.1f} ps after the edge" if crossed
+                else f"{clock.enable} stays {'low' if level else 'high'}")
     print(f"bench: S to {after} {offset * 1e3:.1f} ps {'before' if check == 'setup' else 'after'} "
-          f"{clock.name} falls, {told}, X shows it {'set' if shown else 'clear'}, "
-          f"{'captured' if held else 'missed'}")
+          f"{clock.name} falls with {clock.enable} {'set' if start else 'clear'}, {told}, "
+          f"X shows it {'set' if shown else 'clear'}, {'captured' if held else 'missed'}")
     return held
 
 
@@ -186,6 +203,13 @@ def corner():
 
 # Setup and hold of S against each clock
 
+def captured_enable(clock, check, direction):
+    """The enable level that a check's capture leaves, 1 where it sets the enable."""
+    after = 1 if direction == "rise" else 0
+    wanted = after if check == "setup" else 1 - after
+    return 1 if wanted == clock.sets else 0
+
+
 @pytest.mark.parametrize("related", ["A0", "A1"])
 @pytest.mark.parametrize("check", ["setup", "hold"])
 @pytest.mark.parametrize("direction", ["rise", "fall"])
@@ -193,13 +217,42 @@ def test_stepped_bench_captures_s_at_the_liberty_figure(tmp_path, corner, relate
     clock = CLOCKS[related]
     figure = liberty_figure(f"{check}_falling", related, f"{direction}_constraint")
     after = 1 if direction == "rise" else 0
-    reference = enable_delay(tmp_path, corner, clock)
+    start = 1 - captured_enable(clock, check, direction)
+    reference = enable_delay(tmp_path, corner, clock, start)
     print(f"liberty: {check} of S {direction} against {related} fall is {figure * 1e3:.1f} ps at tt; "
-          f"{clock.enable} rises {reference * 1e3:.1f} ps after the edge with S held")
+          f"{clock.enable} {'falls' if start else 'rises'} {reference * 1e3:.1f} ps after the edge with S held")
 
-    # Capture just beyond the figure and miss just short of it
-    assert captures(tmp_path, corner, clock, check, after, figure + MARGIN, reference)
-    assert not captures(tmp_path, corner, clock, check, after, figure - MARGIN, reference)
+    # Capture just beyond the figure and miss just short of it, starting where the capture moves the enable
+    assert captures(tmp_path, corner, clock, check, after, figure + MARGIN, reference, start)
+    assert not captures(tmp_path, corner, clock, check, after, figure - MARGIN, reference, start)
+
+
+CLEARING = [("A0", "setup", "rise"), ("A0", "hold", "fall"), ("A1", "setup", "fall"), ("A1", "hold", "rise")]
+
+
+@pytest.mark.parametrize("related, check, direction", CLEARING)
+def test_clearing_figure_also_holds_with_the_enable_already_clear(tmp_path, corner, related, check, direction):
+    clock = CLOCKS[related]
+    assert captured_enable(clock, check, direction) == 0
+    figure = liberty_figure(f"{check}_falling", related, f"{direction}_constraint")
+    print(f"liberty: {check} of S {direction} against {related} fall is {figure * 1e3:.1f} ps at tt, "
+          f"tried with {clock.enable} clear before the edge")
+
+    # Keep the enable clear with S just beyond the figure, so that the figure covers both states
+    assert captures(tmp_path, corner, clock, check, 1 if direction == "rise" else 0, figure + MARGIN, 0.0, 0)
+
+
+@pytest.mark.parametrize("related, check, direction", CLEARING)
+def test_clearing_figure_taken_from_a_clear_enable_is_caught(tmp_path, corner, related, check, direction):
+    clock = CLOCKS[related]
+    figure = tomllib.loads(UNDERSTATED.read_text())[related][check][direction]
+    reference = enable_delay(tmp_path, corner, clock, 1)
+    print(f"case: {check} of S {direction} against {related} fall of {figure * 1e3:.1f} ps, found with "
+          f"{clock.enable} already clear")
+
+    # Leave the set enable standing with S just beyond the understated figure
+    assert not captures(tmp_path, corner, clock, check, 1 if direction == "rise" else 0, figure + MARGIN,
+                        reference, 1)
 
 
 # Narrowest high pulse of each clock

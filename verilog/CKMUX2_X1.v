@@ -102,8 +102,8 @@ module CKMUX2_X1 (X, A0, A1, S);
 	specify
 		(A0 +=> X) = (0.144, 0.148);
 		(A1 +=> X) = (0.147, 0.150);
-		$setuphold(negedge A0, S, 0.169, -0.089);
-		$setuphold(negedge A1, S, 0.219, -0.187);
+		$setuphold(negedge A0, S, 0.173, -0.044);
+		$setuphold(negedge A1, S, 0.274, -0.093);
 		$width(posedge A0, 0.187);
 		$width(negedge A0, 0.146);
 		$width(posedge A1, 0.186);

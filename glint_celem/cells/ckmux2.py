@@ -83,17 +83,22 @@ ARCS = (
 )
 
 # Setup and hold of S against the falling edge of each clock, with the other enable cleared and
-# its clock held low. The enable that the clock loads shows the capture at the clock's edge: S low
-# sets EN0 and S high keeps it clear, and the other way round for EN1.
+# its clock held low. The enable that the clock loads shows the capture at the clock's edge. Each
+# captured level starts where its capture moves that enable. S low sets EN0 from clear and S high
+# clears it from set, with A0 high again after the edge that set it, and the other way round for EN1.
+CLEAR_EN1 = {"start": {"A0": 1, "A1": 1, "S": 0}, "steps": ({"A1": 0},)}
+CLEAR_EN0 = {"start": {"A0": 1, "A1": 1, "S": 1}, "steps": ({"A0": 0},)}
+HELD_EN0 = {"start": SET_EN0["start"], "steps": SET_EN0["steps"] + ({"A0": 1},)}
+HELD_EN1 = {"start": SET_EN1["start"], "steps": SET_EN1["steps"] + ({"A1": 1},)}
 CONSTRAINTS = (
     {"pin": "S", "related": "A0", "timing_type": "setup_falling", "captures": {0: 1, 1: 0}, "shows": "EN0",
-     "start": {"A0": 1, "A1": 1, "S": 0}, "steps": ({"A1": 0},)},
+     **CLEAR_EN1, "states": {1: HELD_EN0}},
     {"pin": "S", "related": "A0", "timing_type": "hold_falling", "captures": {0: 1, 1: 0}, "shows": "EN0",
-     "start": {"A0": 1, "A1": 1, "S": 0}, "steps": ({"A1": 0},)},
+     **CLEAR_EN1, "states": {1: HELD_EN0}},
     {"pin": "S", "related": "A1", "timing_type": "setup_falling", "captures": {0: 0, 1: 1}, "shows": "EN1",
-     "start": {"A0": 1, "A1": 1, "S": 1}, "steps": ({"A0": 0},)},
+     **CLEAR_EN0, "states": {0: HELD_EN1}},
     {"pin": "S", "related": "A1", "timing_type": "hold_falling", "captures": {0: 0, 1: 1}, "shows": "EN1",
-     "start": {"A0": 1, "A1": 1, "S": 1}, "steps": ({"A0": 0},)},
+     **CLEAR_EN0, "states": {0: HELD_EN1}},
 )
 
 # S has no arc, so its capacitance is taken with both clocks low and both masters holding

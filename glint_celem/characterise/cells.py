@@ -113,10 +113,15 @@ class Constraint:
     levels: tuple      # (pin, level) of the other inputs
     side_state: object = None   # SideState that the inputs take before the search, where the cell needs one
     shows: str = None   # state node judged in place of the output, which shows the capture at the related edge
+    states: tuple = ()   # (pin level, SideState) of each captured level that starts from a state of its own
 
     @property
     def check(self):
         return CHECKS[self.timing_type][0]
+
+    def state_of(self, level):
+        """Side state that a search capturing the pin at level starts from."""
+        return dict(self.states).get(level, self.side_state)
 
     @property
     def related_direction(self):
@@ -125,9 +130,10 @@ class Constraint:
     def moves(self, level):
         """Start and moves of the inputs, as dicts, that capture the pin at level and show it: the
         side state, the pin to level, the related edge, and for a falling edge the next rise."""
-        start = dict(self.side_state.start) if self.side_state else {
+        state = self.state_of(level)
+        start = dict(state.start) if state else {
             **dict(self.levels), self.pin: level, self.related: 0 if self.related_direction == "rise" else 1}
-        moves = [dict(step) for step in self.side_state.steps] if self.side_state else []
+        moves = [dict(step) for step in state.steps] if state else []
         moves.append({self.pin: level})
         if self.related_direction == "rise":
             moves.append({self.related: 1})
@@ -434,6 +440,12 @@ def check_constraints_against_statetable(logic, constraints):
                 raise CharacteriseError(f"{what}: {item.pin} captured at {level} leaves {item.shows} at "
                                         f"{states[item.shows]} at the related edge by the statetable, not {shown}")
 
+            # Refuse a state that already holds the captured level, where the capture would move nothing
+            _outputs, states = logic.trace(start, moves[:len(moves) - edge])
+            if states[item.shows] == str(shown):
+                raise CharacteriseError(f"{what}: {item.pin} captured at {level} finds {item.shows} at {shown} "
+                                        f"before the related edge by the statetable, so the capture moves nothing")
+
 
 def check_pulse_widths_against_statetable(logic, pulse_widths):
     """Require the output levels during and after each pulse that the description gives."""
@@ -622,7 +634,8 @@ def constraint_from_data(name, data, inputs, output):
     captures = data["captures"]
     if set(captures) != {0, 1} or set(captures.values()) != {0, 1}:
         raise CharacteriseError(f"{what}: captures must map levels 0 and 1 of {pin} to both levels of {output}")
-    unknown = sorted(set(data) - {"pin", "related", "timing_type", "captures", "levels", "start", "steps", "shows"})
+    unknown = sorted(set(data) - {"pin", "related", "timing_type", "captures", "levels", "start", "steps", "shows",
+                                  "states"})
     if unknown:
         raise CharacteriseError(f"{what} has unknown keys {' '.join(unknown)}")
 
@@ -631,6 +644,8 @@ def constraint_from_data(name, data, inputs, output):
     if "start" not in data:
         if "steps" in data:
             raise CharacteriseError(f"{what} has steps but no start")
+        if "states" in data:
+            raise CharacteriseError(f"{what} has states of its captured levels but no start")
         others = levels(data.get("levels", {}), inputs, what)
         if {name for name, _level in others} != set(inputs) - {pin, related}:
             raise CharacteriseError(f"{what}: levels must give every input but {pin} and {related}")
@@ -642,12 +657,24 @@ def constraint_from_data(name, data, inputs, output):
         raise CharacteriseError(f"{what}: shows must name one state node, not {shows!r}")
     state = side_state_from_data({key: data[key] for key in ("start", "steps") if key in data}, pin, None,
                                  inputs, what)
+
+    # A captured level may start from a state of its own, in which its capture moves the node
+    given = data.get("states", {})
+    if (not isinstance(given, dict) or not set(given) <= {0, 1}
+            or not all(isinstance(entry, dict) for entry in given.values())):
+        raise CharacteriseError(f"{what}: states must map levels of {pin}, 0 or 1, to side states")
+    states = tuple((level, side_state_from_data(given[level], pin, None, inputs, f"{what} captured at {level}"))
+                   for level in sorted(given))
+
+    # Require every state to leave the related pin at the level that its edge leaves
     before = 0 if CHECKS[timing_type][1] == "rise" else 1
-    if state.levels()[related] != before:
-        raise CharacteriseError(f"{what}: its side state leaves {related} at {1 - before}, "
-                                f"not at the level that its {CHECKS[timing_type][1]} leaves")
+    for label, item in (("its side state", state), *((f"its state for {pin} at {level}", own)
+                                                      for level, own in states)):
+        if item.levels()[related] != before:
+            raise CharacteriseError(f"{what}: {label} leaves {related} at {1 - before}, "
+                                    f"not at the level that its {CHECKS[timing_type][1]} leaves")
     others = tuple(item for item in sorted(state.levels().items()) if item[0] not in (pin, related))
-    return Constraint(pin, related, timing_type, tuple(sorted(captures.items())), others, state, shows)
+    return Constraint(pin, related, timing_type, tuple(sorted(captures.items())), others, state, shows, states)
 
 
 def pin_power_from_data(name, entry, inputs, output, nodes=()):

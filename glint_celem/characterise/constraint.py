@@ -19,10 +19,11 @@ CONSTRAINT_LOAD = 0.001                                # pF on the output
 SEARCH_STEPS = 12
 WINDOW_BASE = 0.5e-9
 
-# Capture criterion. A trial captures a high output when the output stays above the
-# delay threshold from PUSH_OUT past its reference delay until the run closes, and a
-# low output when it stays below the delay threshold from the related edge on. The
-# reference delay is that of the output with the pin held at the level that raises it.
+# Capture criterion. A trial captures a level that moves the output when the output is
+# past the delay threshold from PUSH_OUT past its reference delay until the run closes,
+# and a level that keeps it when it stays on its side of the threshold from the related
+# edge on. The reference delay is that of the output with the pin held at the level that
+# moves it.
 PUSH_OUT = 0.1
 
 # A trial's run closes this long after its last input edge ends
@@ -298,22 +299,26 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
         captured, before, after = 1 - new, 1 - new, new
         pin_mid, offset, parked = "related_mid+skew", "mid", 1
     output_level = captured_level(constraint, captured)
-    raising = [level for level, output in constraint.captures if output == 1][0]
 
-    # Take the inputs through the side state and the pin to its level before the search, or start
-    # them there where the cell starts held
-    state, nodesets, held = held_start(cell, constraint.side_state, vdd, constraint.pin)
+    # Take the inputs through the side state of the captured level and the pin to its level before
+    # the search, or start them there where the cell starts held
+    state, nodesets, held = held_start(cell, constraint.state_of(captured), vdd, constraint.pin)
     count = len(state.steps) + 1 if state and not held else 0
     origin = ORIGIN + count * STEP_GAP
 
     # Against a falling edge the output shows the capture in the related pin's next high phase,
-    # unless a node shows it at the edge. That node starts low, as the output does before it shows.
+    # unless a node shows it at the edge. The output starts low before it shows. The node must
+    # start at the other level from the one that the capture gives it, so that the capture moves it.
     later = falling and constraint.shows is None
     probe = f"v(Xcell.{constraint.shows})" if constraint.shows else f"v({cell.output})"
-    if constraint.shows is not None and held.get(constraint.shows) != 0:
-        raise CharacteriseError(f"{cell.name}: {constraint.timing_type} of {constraint.pin} against "
-                                f"{constraint.related} starts {constraint.shows} at {held.get(constraint.shows)}, "
-                                f"not low, so a capture that leaves it would not show")
+    start = held.get(constraint.shows) if constraint.shows else 0
+    if constraint.shows is not None and start != 1 - output_level:
+        raise CharacteriseError(f"{cell.name}: {constraint.timing_type} of {constraint.pin} {direction} against "
+                                f"{constraint.related} starts {constraint.shows} at {start}, not "
+                                f"{1 - output_level}, so its capture would not move it")
+
+    # The reference holds the pin at the level whose capture moves the probe from its start
+    moving = [level for level, output in constraint.captures if output != start][0]
 
     # Sources: the related pin makes its edge, and rises again after a falling one, the pin makes
     # one edge, the others stay. The first point's timeline with no skew gives the parameters, so
@@ -358,9 +363,10 @@ def constraint_deck(cell, constraint, direction, corner, pin_slews, related_slew
         for column, related_slew in enumerate(related_slews):
             timeline = Timeline.at(pin_slew, related_slew)
             lines.append("let runs = 0")
-            lines += reference_lines(probe, timeline, raising, vdd, step, origin, later, checks, parked)
+            lines += reference_lines(probe, timeline, moving, vdd, step, origin, later, checks, parked,
+                                     "fall" if start else "rise")
             trial = trial_lines(probe, timeline, offset, output_level, before, after, vdd,
-                                "$&step" if step is None else step, origin, later, checks)
+                                "$&step" if step is None else step, origin, later, checks, start)
 
             # Bisect the first window whole, and start each later one from the results before it
             half = timeline.half_width
@@ -434,13 +440,14 @@ def warm_guess(related_slews, row, column):
     return f"found_0_{column - 1} + (found_0_{column - 1} - found_0_{column - 2}) * {exact(share)}"
 
 
-def reference_lines(out, timeline, raising, vdd, step=None, origin=ORIGIN, falling=False, checks=(), parked=0):
-    """Control lines of one grid point's reference run, with the pin held at the level that raises
-    the output, which out probes. They leave the output's delay from the related edge that shows
-    the capture on the constant plot, and the step of the trials: a tenth of the fastest of the two
-    input edges and the output's edge, at most the rule's, or the given step. Where falling is set
-    the related pin's next rise shows the capture. The checks follow the run. parked is the skew,
-    in seconds, that moves the pin's flat edge past the run."""
+def reference_lines(out, timeline, moving, vdd, step=None, origin=ORIGIN, falling=False, checks=(), parked=0,
+                    edge="rise"):
+    """Control lines of one grid point's reference run, with the pin held at the level moving, which
+    makes an edge of the output that out probes. They leave the output's delay from the related edge
+    that shows the capture on the constant plot, and the step of the trials: a tenth of the fastest
+    of the two input edges and the output's edge, at most the rule's, or the given step. Where
+    falling is set the related pin's next rise shows the capture. The checks follow the run. parked
+    is the skew, in seconds, that moves the pin's flat edge past the run."""
     mid = number(DELAY_THRESHOLD * vdd)
     related_half = number(timeline.related_ramp / 2)
     shown = "show_mid" if falling else "related_mid"
@@ -448,8 +455,8 @@ def reference_lines(out, timeline, raising, vdd, step=None, origin=ORIGIN, falli
     edge_lines, kept, faster = [], ("reference",), []
     if step is None:
         edge_lines = [
-            f"meas tran out_low when {out}={number(SLEW_LOW * vdd)} rise=1 {since}",
-            f"meas tran out_high when {out}={number(SLEW_HIGH * vdd)} rise=1 {since}",
+            f"meas tran out_low when {out}={number(SLEW_LOW * vdd)} {edge}=1 {since}",
+            f"meas tran out_high when {out}={number(SLEW_HIGH * vdd)} {edge}=1 {since}",
             "let output_edge = abs(out_high - out_low)",
         ]
         kept = ("reference", "output_edge")
@@ -473,15 +480,15 @@ def reference_lines(out, timeline, raising, vdd, step=None, origin=ORIGIN, falli
         *close,
         f"alterparam ramp = {number(timeline.pin_ramp)}",
         f"alterparam related_ramp = {number(timeline.related_ramp)}",
-        f"alterparam before = {number(raising * vdd)}",
-        f"alterparam after = {number(raising * vdd)}",
+        f"alterparam before = {number(moving * vdd)}",
+        f"alterparam after = {number(moving * vdd)}",
         "alterparam related_mid = $&related_mid",
         f"alterparam skew = {parked}",
         "reset",
         step_rule.tran("$&close", timeline.step if step is None else step),
         *step_rule.reached(f"close - {number(timeline.step if step is None else step)}"),
         *checks,
-        f"meas tran out_mid when {out}={mid} rise=1 {since}",
+        f"meas tran out_mid when {out}={mid} {edge}=1 {since}",
         *edge_lines,
         f"let reference = out_mid - {shown}",
         *keep(kept),
@@ -491,21 +498,26 @@ def reference_lines(out, timeline, raising, vdd, step=None, origin=ORIGIN, falli
 
 
 def trial_lines(out, timeline, offset, output_level, before, after, vdd, step, origin=ORIGIN, falling=False,
-                checks=()):
+                checks=(), start=0):
     """Control lines of one trial at mid, ending on the constant plot with passed set; out probes
-    the output. The earliest edge starts at the origin, and the run closes OBSERVE after the last
-    edge, so that no trial simulates idle time. Where falling is set the last edge is the related
-    pin's next rise, SHOW_GAP after the later searched edge, and the output is judged from there.
-    The checks follow the run."""
+    the output, which stands at start before the related edge. The earliest edge starts at the
+    origin, and the run closes OBSERVE after the last edge, so that no trial simulates idle time.
+    Where falling is set the last edge is the related pin's next rise, SHOW_GAP after the later
+    searched edge, and the output is judged from there. The checks follow the run."""
     mid = number(DELAY_THRESHOLD * vdd)
     pin_half = number(timeline.pin_ramp / 2)
     related_half = number(timeline.related_ramp / 2)
     shown = "show_mid" if falling else "related_mid"
-    if output_level == 1:
+
+    # Judge a captured level that moves the output from PUSH_OUT past its reference delay, and one
+    # that keeps it from the related edge on
+    if output_level != start:
         window = f"{shown} + {number(1 + PUSH_OUT)} * reference"
-        judge = ["meas tran extreme min " + out + " from=$&window to=$&close", f"let pass = extreme gt {mid}"]
     else:
         window = f"{shown} - {related_half}"
+    if output_level == 1:
+        judge = ["meas tran extreme min " + out + " from=$&window to=$&close", f"let pass = extreme gt {mid}"]
+    else:
         judge = ["meas tran extreme max " + out + " from=$&window to=$&close", f"let pass = extreme lt {mid}"]
     show = []
     if falling:

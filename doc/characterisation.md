@@ -83,8 +83,10 @@ No state of the cell follows from input levels alone, so each side state is writ
 |---|---|
 | A0 to X | EN0 set, then A1 and S at each pair of levels |
 | A1 to X | EN1 set, then A0 and S at each pair of levels |
-| setup and hold of S against the falling A0 | EN1 cleared by A1, which then stays low |
-| setup and hold of S against the falling A1 | EN0 cleared by A0, which then stays low |
+| setup and hold of S against the falling A0, S captured low | EN1 cleared by A1, which then stays low |
+| setup and hold of S against the falling A0, S captured high | EN1 cleared by A1, which then stays low, and EN0 set by A0, which then rises again |
+| setup and hold of S against the falling A1, S captured high | EN0 cleared by A0, which then stays low |
+| setup and hold of S against the falling A1, S captured low | EN0 cleared by A0, which then stays low, and EN1 set by A1, which then rises again |
 | leakage | every input state with both enables low, EN0 set or EN1 set, the 24 states that the cell reaches from power-up |
 
 The characteriser lists every state that single input moves reach from the power-up levels and fails unless the leakage states are exactly those. Each leakage condition and each input energy condition of CKMUX2_X1 names EN0 and EN1 where it needs them, since X alone does not tell them. OpenSTA reads a `when` that names an internal pin.
@@ -101,18 +103,20 @@ The reference run holds the pin, and the corners of its flat PWL edge lie a seco
 
 A trial counts as a capture of a high GATE when GCLK stays above 50% of VDD from 1.1 times its reference delay after the clock edge until the run closes. The reference delay is that of GCLK with GATE held high. A trial counts as a capture of a low GATE when GCLK stays below 50% of VDD from the clock edge on.
 
-X of CKMUX2_X1 would show what an enable took only in the clock's next high phase, while the enable itself moves just after the falling edge. A check of S is therefore judged on the enable that the clock loads, which the module names with `shows`, in place of X. The enable starts low, as GCLK does before a rising CLK, and is judged as GCLK is. Its reference delay is that of the enable after the falling edge with S held at the level that sets it, and the run closes 1 ns after the later of the two searched edges.
+X of CKMUX2_X1 would show what an enable took only in the clock's next high phase, while the enable itself moves just after the falling edge. A check of S is therefore judged on the enable that the clock loads, which the module names with `shows`, in place of X.
 
-| check | S captured | enable after the clock falls |
-|---|---|---|
-| against the falling A0 | low | EN0 set |
-| against the falling A0 | high | EN0 clear |
-| against the falling A1 | low | EN1 clear |
-| against the falling A1 | high | EN1 set |
+The Liberty groups of S carry no `when`, so each figure must hold in every state in which the check applies. A capture that moves the enable needs S to settle earlier and to stay longer than one that leaves the enable where it stands, because the flip-flop then has to overturn the level that its slave holds. Each captured level of S therefore starts from the state in which its capture moves the enable, which the module gives with `states`. The capture counts when the enable crosses 50% of VDD towards the captured level within 1.1 times its reference delay after the clock edge and stays there until the run closes. The reference delay is that of the same enable edge with S held at the captured level, and the run closes 1 ns after the later of the two searched edges. The characteriser stops a check whose enable already stands at the captured level before the edge.
+
+| check | S captured | enable before the clock falls | enable after the clock falls |
+|---|---|---|---|
+| against the falling A0 | low | EN0 clear | EN0 set |
+| against the falling A0 | high | EN0 set | EN0 clear |
+| against the falling A1 | low | EN1 set | EN1 clear |
+| against the falling A1 | high | EN1 clear | EN1 set |
 
 Where a check has a side state on a cell that steps, every trial first takes the inputs through its steps, one each 0.85 ns with ramps of the fastest slew, 0.0186 ns, and then moves S to its level before the search in one more step. The search starts 0.85 ns after that. CKMUX2_X1 starts held instead, with S at its level before the search, and its flip-flop nets at the levels that go with that S.
 
-Sign-off's arcs check does not simulate the setups, holds and high pulse widths of CKMUX2_X1, nor the high pulse width of CKG_X1's CLK, because no input sequence that it allows shows them. `tests/test_clock_cell_timing.py` checks each of them at the first grid point at tt with a second simulation that shares no code with the characteriser. Its CKMUX2_X1 bench starts at A0 and A1 high, clears both enables with falling clocks, moves S and the clock as the check says, and reads the enable and X in the clock's next high phase. It counts a capture as the characteriser does, with the enable's delay measured in a run of its own with S held. S moved 10 ps beyond each setup or hold of the typical Liberty must be captured, and S moved 10 ps short of it must not. A high pulse of A0, A1 or CKG_X1's CLK 10 ps wider than its Liberty width must move the enable or GCLK, and one of half that width must not.
+Sign-off's arcs check does not simulate the setups, holds and high pulse widths of CKMUX2_X1, nor the high pulse width of CKG_X1's CLK, because no input sequence that it allows shows them. `tests/test_clock_cell_timing.py` checks each of them at the first grid point at tt with a second simulation that shares no code with the characteriser. Its CKMUX2_X1 bench starts at A0 and A1 high and clears the other enable with a falling clock. A falling edge of the checked clock then clears its enable for a capture that sets it, and sets it for a capture that clears it. The bench moves S and the clock as the check says, and reads the enable and X in the clock's next high phase. It counts a capture as the characteriser does, with the enable's delay measured in a run of its own with S held. S moved 10 ps beyond each setup or hold of the typical Liberty must be captured, and S moved 10 ps short of it must not. For the four checks that clear an enable, S moved 10 ps beyond the figure must also keep an enable clear that was clear before the edge, and the figures that the characteriser found from a clear enable, kept in `tests/cases/clock_cell_timing/`, must fail. A high pulse of A0, A1 or CKG_X1's CLK 10 ps wider than its Liberty width must move the enable or GCLK, and one of half that width must not.
 
 ## Pulse width
 

@@ -65,14 +65,14 @@ The Liberty files give the delays from A0 and A1 to X, the setup and hold of S a
 
 | figure | tt (1.2 V, 25 C) | ss (1.08 V, 125 C) |
 |---|---|---|
-| setup of S against a falling A0, S rising and falling | 99.3 ps, 169.3 ps | 162.6 ps, 274.3 ps |
-| hold of S against a falling A0, S rising and falling | -89.5 ps, -139.0 ps | -142.6 ps, -223.5 ps |
-| setup of S against a falling A1, S rising and falling | 219.1 ps, 197.1 ps | 360.9 ps, 324.6 ps |
-| hold of S against a falling A1, S rising and falling | -188.5 ps, -186.7 ps | -308.8 ps, -303.6 ps |
+| setup of S against a falling A0, S rising and falling | 172.7 ps, 169.3 ps | 296.4 ps, 274.3 ps |
+| hold of S against a falling A0, S rising and falling | -89.5 ps, -44.1 ps | -142.6 ps, -52.6 ps |
+| setup of S against a falling A1, S rising and falling | 219.1 ps, 273.5 ps | 360.9 ps, 461.8 ps |
+| hold of S against a falling A1, S rising and falling | -93.1 ps, -186.7 ps | -137.7 ps, -303.6 ps |
 | narrowest high pulse of A0 and A1 | 186.5 ps, 186.3 ps | 305.6 ps, 304.8 ps |
 | narrowest low pulse of A0 and A1 | 146.0 ps, 145.7 ps | 241.4 ps, 240.9 ps |
 
-A hold below zero lets S change before the clock edge. Setup and hold are counted on the enable that the edge loads. The enable must reach the captured level within 1.1 times its delay with S held, so each window is a little wider than the band in which the flip-flop takes the wrong level. `doc/characterisation.md` says how each figure is searched, and `doc/kit_comparison.md` sets the delays from A0 against sg13g2_mux2_1.
+A hold below zero lets S change before the clock edge. Setup and hold are counted on the enable that the edge loads. Each check starts with that enable at the other level from the one that S gives it, so the edge must move the enable, and the figure also holds where the enable already stands at that level. The enable must reach the captured level within 1.1 times its delay with S held, so each window is a little wider than the band in which the flip-flop takes the wrong level. `doc/characterisation.md` says how each figure is searched, and `doc/kit_comparison.md` sets the delays from A0 against sg13g2_mux2_1.
 
 ## Switching between running clocks
 
