@@ -725,8 +725,6 @@ def test_clock_multiplexer_leakage_starts_every_flip_flop_net():
      "states must map levels of S, 0 or 1, to side states"),
     ({"CONSTRAINTS": (dict(ckmux2.CONSTRAINTS[0], states={1: ckmux2.SET_EN0}),)},
      "its state for S at 1 leaves A0 at 0, not at the level that its fall leaves"),
-    ({"CONSTRAINTS": (dict(ckmux2.CONSTRAINTS[0], states={0: ckmux2.HELD_EN0, 1: ckmux2.HELD_EN0}),)},
-     "S captured at 0 finds EN0 at 1 before the related edge by the statetable, so the capture moves nothing"),
     ({"PULSE_WIDTHS": (dict(ckmux2.PULSE_WIDTHS[0], after=0),)},
      "holds X at 0 during the pulse and 1 after it by the statetable, not 0 and 0"),
     ({"PULSE_WIDTHS": (dict(ckmux2.PULSE_WIDTHS[0], then=({},)),)}, "a move after the pulse that moves nothing"),
@@ -824,10 +822,16 @@ def test_constraint_shown_by_the_output_waits_for_the_next_rise():
         assert line + "\n" in text
 
 
-def test_enable_that_starts_set_cannot_show_a_capture():
-    print("constraint deck: EN0 set at power-up, so a setup that sets it would show nothing")
-    cell = replace(clock_mux_view(), power_up=(("EN0", 1), ("EN1", 0)))
-    with pytest.raises(CharacteriseError, match="S fall against A0 starts EN0 at 1, not 0, so its capture would not move it"):
+@pytest.mark.parametrize("case", ["power-up", "own state"])
+def test_enable_that_starts_set_cannot_show_a_capture(case):
+    print(f"constraint deck: a setup that sets EN0, with EN0 already set by the {case}")
+    if case == "power-up":
+        cell = replace(clock_mux_view(), power_up=(("EN0", 1), ("EN1", 0)))
+    else:
+        held = {0: ckmux2.HELD_EN0, 1: ckmux2.HELD_EN0}
+        cell = clock_mux_view(CONSTRAINTS=(dict(ckmux2.CONSTRAINTS[0], states=held),))
+    message = "S fall against A0 starts EN0 at 1, not 0, so its capture would not move it"
+    with pytest.raises(CharacteriseError, match=message):
         constraint.constraint_deck(cell, cell.constraints[0], "fall", tt(), (0.0186,), (0.0186,))
 
 
@@ -837,7 +841,8 @@ def test_clearing_check_without_a_state_of_its_own_stops(index, direction):
     bare = tuple({key: value for key, value in item.items() if key != "states"} for item in ckmux2.CONSTRAINTS)
     cell = clock_mux_view(CONSTRAINTS=bare)
     item = cell.constraints[index]
-    with pytest.raises(CharacteriseError, match=f"starts {item.shows} at 0, not 1, so its capture would not move it"):
+    message = f"starts {item.shows} at 0, not 1, so its capture would not move it"
+    with pytest.raises(CharacteriseError, match=message):
         constraint.constraint_deck(cell, item, direction, tt(), (0.0186,), (0.0186,))
 
 

@@ -87,7 +87,9 @@ def bench(corner, clock, before, s_moves, clock_moves, start=0):
     s_first = ([(TURN, turned)] if turned != clock.sets else []) + ([(MOVE, before)] if before != turned else [])
     look = f"from={(EDGE + SHOW + LOOK[0]) * 1e-9:.6g} to={(EDGE + SHOW + LOOK[1]) * 1e-9:.6g}"
     around = f"from={(EDGE - RAMP) * 1e-9:.6g} to={(EDGE + SHOW) * 1e-9:.6g}"
-    crossing, reached = ("rise", f"enable_high gt {vdd / 2:g}") if start == 0 else ("fall", f"enable_low lt {vdd / 2:g}")
+    crossing, reached = ("rise", f"enable_high gt {vdd / 2:g}")
+    if start == 1:
+        crossing, reached = ("fall", f"enable_low lt {vdd / 2:g}")
     lines = [
         "* CKMUX2_X1 stepped capture bench",
         f".lib cornerMOSlv.lib {corner.models}",
@@ -148,17 +150,23 @@ def enable_delay(tmp_path, corner, clock, start=0):
     return values["enable_mid"] * 1e9 - EDGE
 
 
+def captured_enable(clock, check, direction):
+    """The enable level that a check's capture leaves, 1 where it sets the enable."""
+    after = 1 if direction == "rise" else 0
+    wanted = after if check == "setup" else 1 - after
+    return 1 if wanted == clock.sets else 0
+
+
 def captures(tmp_path, corner, clock, check, after, offset, reference, start=0):
     """Whether the clock's falling edge captures the level that the check wants when S moves from
     1 - after to after, offset ns before the edge for a setup and after it for a hold, with the
     clock's enable at start before the edge."""
     before = 1 - after
-    wanted = after if check == "setup" else before
     mid = EDGE - offset if check == "setup" else EDGE + offset
     name = f"{check}_{clock.name}_{after}_from_{start}_{offset * 1e3:.1f}ps"
     values = run_bench(tmp_path, corner, clock, name, before, [(mid, after)], [(EDGE, 0), (EDGE + SHOW, 1)], start)
     shown = shown_enable(values, corner.vdd, name)
-    level = 1 if wanted == clock.sets else 0
+    level = captured_enable(clock, check, "rise" if after else "fall")
     if level == start:
         extreme = values["enable_low"] if level else values["enable_high"]
         held = shown == level and (extreme > corner.vdd / 2 if level else extreme < corner.vdd / 2)
@@ -202,13 +210,6 @@ def corner():
 
 
 # Setup and hold of S against each clock
-
-def captured_enable(clock, check, direction):
-    """The enable level that a check's capture leaves, 1 where it sets the enable."""
-    after = 1 if direction == "rise" else 0
-    wanted = after if check == "setup" else 1 - after
-    return 1 if wanted == clock.sets else 0
-
 
 @pytest.mark.parametrize("related", ["A0", "A1"])
 @pytest.mark.parametrize("check", ["setup", "hold"])

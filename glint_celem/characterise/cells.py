@@ -440,12 +440,6 @@ def check_constraints_against_statetable(logic, constraints):
                 raise CharacteriseError(f"{what}: {item.pin} captured at {level} leaves {item.shows} at "
                                         f"{states[item.shows]} at the related edge by the statetable, not {shown}")
 
-            # Refuse a state that already holds the captured level, where the capture would move nothing
-            _outputs, states = logic.trace(start, moves[:len(moves) - edge])
-            if states[item.shows] == str(shown):
-                raise CharacteriseError(f"{what}: {item.pin} captured at {level} finds {item.shows} at {shown} "
-                                        f"before the related edge by the statetable, so the capture moves nothing")
-
 
 def check_pulse_widths_against_statetable(logic, pulse_widths):
     """Require the output levels during and after each pulse that the description gives."""
